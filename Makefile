@@ -1,0 +1,25 @@
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+export OMP_NUM_THREADS := 1
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: run test signoff clean
+
+$(BIN)/besig: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+run: $(BIN)/besig
+	$(BIN)/besig all
+
+test: $(BIN)/besig
+	$(BIN)/python -m pytest -q
+
+signoff: run
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/besig.toml
+
+clean:
+	rm -rf build

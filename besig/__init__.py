@@ -1,0 +1,2 @@
+class BesigError(Exception):
+    pass

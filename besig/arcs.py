@@ -1,0 +1,130 @@
+import itertools
+import re
+
+from besig import BesigError
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!()&|*+^'])|(\S))")
+
+
+def parse_function(text, pins):
+    """Liberty function to a callable on a dict of pin levels, and the pins it uses."""
+    tokens = []
+    for name, op, bad in TOKEN.findall(text):
+        if bad:
+            raise BesigError(f"function '{text}': unexpected character '{bad}'")
+        tokens.append(name or op)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def primary():
+        token = peek()
+        if token is None:
+            raise BesigError(f"function '{text}': ends early")
+        if token == "!":
+            take()
+            inner = primary()
+            return lambda v: not inner(v)
+        if token == "(":
+            take()
+            inner = expression()
+            if take_or_none() != ")":
+                raise BesigError(f"function '{text}': unbalanced parentheses")
+            node = inner
+        elif re.fullmatch(r"[A-Za-z_]\w*", token):
+            take()
+            if token not in pins:
+                raise BesigError(f"function '{text}': unknown pin '{token}'")
+            used.add(token)
+            node = lambda v, t=token: bool(v[t])
+        else:
+            raise BesigError(f"function '{text}': unexpected '{token}'")
+        while peek() == "'":
+            take()
+            node = (lambda n: lambda v: not n(v))(node)
+        return node
+
+    def take_or_none():
+        return take() if peek() is not None else None
+
+    def term():
+        node = primary()
+        while peek() is not None and (peek() in "&*" or peek() == "!" or peek() == "("
+                                      or re.fullmatch(r"[A-Za-z_]\w*", peek())):
+            if peek() in "&*":
+                take()
+            right = primary()
+            node = (lambda a, b: lambda v: a(v) and b(v))(node, right)
+        return node
+
+    def xor():
+        node = term()
+        while peek() == "^":
+            take()
+            right = term()
+            node = (lambda a, b: lambda v: a(v) != b(v))(node, right)
+        return node
+
+    def expression():
+        node = xor()
+        while peek() in ("|", "+"):
+            take()
+            right = xor()
+            node = (lambda a, b: lambda v: a(v) or b(v))(node, right)
+        return node
+
+    used = set()
+    if not tokens:
+        raise BesigError(f"function '{text}' is empty")
+    root = expression()
+    if position != len(tokens):
+        raise BesigError(f"function '{text}': unexpected '{tokens[position]}'")
+    return root, used
+
+
+def when_text(state):
+    return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
+
+
+def combinational(cell):
+    """Arcs of each output: one entry per related pin, with its sensitising side states."""
+    pins = cell["pins"]
+    inputs = sorted(p for p, e in pins.items() if e["direction"] == "input")
+    arcs = []
+    for out, entry in sorted(pins.items()):
+        if entry["direction"] != "output":
+            continue
+        if "function" not in entry:
+            raise BesigError(f"{cell['cell']}: output {out} has no function")
+        function, support = parse_function(entry["function"], inputs)
+        for pin in sorted(support):
+            side = [p for p in sorted(support) if p != pin]
+            states = []
+            for levels in itertools.product((0, 1), repeat=len(side)):
+                state = dict(zip(side, levels))
+                low = function({**state, pin: 0})
+                high = function({**state, pin: 1})
+                if low != high:
+                    states.append({"state": state, "sense": "positive_unate" if high else "negative_unate"})
+            if not states:
+                continue
+            senses = {s["sense"] for s in states}
+            if len(senses) == 1:
+                arcs.append({"name": f"{pin}_{out}", "pin": out, "related_pin": pin,
+                             "timing_type": "combinational", "timing_sense": senses.pop(),
+                             "when": None, "states": [s["state"] for s in states]})
+            else:
+                for s in states:
+                    arcs.append({"name": f"{pin}_{out}_{when_text(s['state']).replace('!', 'n').replace('&', '_')}",
+                                 "pin": out, "related_pin": pin, "timing_type": "combinational",
+                                 "timing_sense": s["sense"], "when": when_text(s["state"]),
+                                 "states": [s["state"]]})
+    if not arcs:
+        raise BesigError(f"{cell['cell']}: no timing arc found")
+    return arcs

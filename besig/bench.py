@@ -1,0 +1,131 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from besig import BesigError
+from besig import spice
+
+
+@dataclass
+class Case:
+    """One arc in one side state: the related pin moves, the side pins hold."""
+    arc: dict
+    state: dict
+    inputs: list
+
+    @property
+    def name(self):
+        levels = "".join(f"_{p}{v}" for p, v in sorted(self.state.items()))
+        return f"{self.arc['name']}{levels}"
+
+    def output_edge(self, input_edge):
+        if self.arc["timing_sense"] == "positive_unate":
+            return input_edge
+        return "fall" if input_edge == "rise" else "rise"
+
+    def stimulus(self):
+        lines = [f"vin {self.arc['related_pin'].lower()} 0 pulse(0 0 0 1e-12 1e-12 1 2)"]
+        for pin in self.inputs:
+            if pin == self.arc["related_pin"]:
+                continue
+            level = self.state.get(pin, 0)
+            lines.append(f"v_{pin.lower()} {pin.lower()} 0 dc <<level_{level}>>")
+        return "\n".join(lines)
+
+
+@dataclass
+class Point:
+    key: str
+    slew: float
+    load: float
+    input_edge: str
+
+
+@dataclass
+class Context:
+    cell: dict
+    corner: object
+    header: dict
+    models: str
+    nominal: dict
+    thresholds: dict = field(init=False)
+
+    def __post_init__(self):
+        h = self.header
+        if float(h["slew_derate_from_library"]) != 1.0:
+            raise BesigError("slew_derate_from_library other than 1 is not supported")
+        if h["time_unit"] != "1ns" or [str(x).lower() for x in h["capacitive_load_unit"]] != ["1", "pf"]:
+            raise BesigError(f"library units {h['time_unit']} and {h['capacitive_load_unit']} are not ns and pF")
+        self.thresholds = {
+            edge: {
+                "input": float(h[f"input_threshold_pct_{edge}"]) / 100,
+                "output": float(h[f"output_threshold_pct_{edge}"]) / 100,
+                "lower": float(h[f"slew_lower_threshold_pct_{edge}"]) / 100,
+                "upper": float(h[f"slew_upper_threshold_pct_{edge}"]) / 100,
+            } for edge in ("rise", "fall")
+        }
+
+    @property
+    def inputs(self):
+        return sorted(p for p, e in self.cell["pins"].items() if e["direction"] == "input")
+
+    def ramp(self, slew, edge):
+        t = self.thresholds[edge]
+        return slew / (t["upper"] - t["lower"])
+
+    def point_values(self, case, point, estimate):
+        """Deck values for one point; times in seconds, estimate gives (delay, slew) in ns."""
+        vdd = self.corner.vdd
+        out_edge = case.output_edge(point.input_edge)
+        t_in = self.thresholds[point.input_edge]
+        t_out = self.thresholds[out_edge]
+        ramp = self.ramp(point.slew, point.input_edge)
+        delay_guess, slew_guess = estimate
+        start = float(self.nominal["start_ns"])
+        stop = start + ramp + 3 * abs(delay_guess) + 4 * slew_guess + 0.05
+        step = max(float(self.nominal["minimum_step_ps"]) * 1e-3,
+                   slew_guess / float(self.nominal["points_per_slew"]))
+        first, second = (t_out["lower"], t_out["upper"]) if out_edge == "rise" else (t_out["upper"], t_out["lower"])
+        v0, v1 = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
+        return dict(
+            key=point.key, load=spice.number(point.load * 1e-12),
+            v0=spice.number(v0), v1=spice.number(v1), start=spice.number(start * 1e-9),
+            ramp=spice.number(ramp * 1e-9), width=spice.number(10 * stop * 1e-9),
+            period=spice.number(30 * stop * 1e-9),
+            step=spice.number(step * 1e-9), stop=spice.number(stop * 1e-9),
+            input=case.arc["related_pin"].lower(), output=case.arc["pin"].lower(),
+            input_level=spice.number(t_in["input"] * vdd), output_level=spice.number(t_out["output"] * vdd),
+            input_edge=point.input_edge, output_edge=out_edge,
+            slew_first=spice.number(first * vdd), slew_second=spice.number(second * vdd),
+        )
+
+    def deck(self, case, title, blocks, shifts=None, options=None):
+        stimulus = case.stimulus().replace("<<level_0>>", "0").replace("<<level_1>>", spice.number(self.corner.vdd))
+        return spice.render(
+            "delay.sp", title=title, models=self.models, section=self.corner.section,
+            temp=spice.number(self.corner.temp), vdd=spice.number(self.corner.vdd),
+            stimulus=stimulus, dut=spice.dut_netlist(self.cell, shifts),
+            options=f".options {options}" if options else "* default tolerances",
+            output=case.arc["pin"].lower(), points="\n".join(blocks))
+
+
+def cases(cell, arcs):
+    inputs = sorted(p for p, e in cell["pins"].items() if e["direction"] == "input")
+    return [Case(arc, state, inputs) for arc in arcs for state in arc["states"]]
+
+
+def bilinear(x, y, index_1, index_2, values):
+    """Bilinear interpolation on a table, extrapolating linearly past its last interval."""
+    index_1 = np.asarray(index_1, float)
+    index_2 = np.asarray(index_2, float)
+    values = np.asarray(values, float)
+    if values.shape[:2] != (len(index_1), len(index_2)):
+        raise BesigError(f"table of shape {values.shape} does not fit an index of {len(index_1)} x {len(index_2)}")
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise BesigError("interpolation needs at least two points on each axis")
+    i = int(np.clip(np.searchsorted(index_1, x) - 1, 0, len(index_1) - 2))
+    j = int(np.clip(np.searchsorted(index_2, y) - 1, 0, len(index_2) - 2))
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])

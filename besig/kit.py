@@ -1,0 +1,201 @@
+import json
+import re
+from pathlib import Path
+
+from besig import BesigError
+
+HEADER_KEYS = [
+    "time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
+    "pulling_resistance_unit", "leakage_power_unit",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+    "delay_model",
+]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({NUMBER})([fpnumk]?)[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def read_subckt(netlist, cell, device_types):
+    """Ports and transistors of one cell from the kit's netlist, with sizes in metres."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BesigError(f"kit file {path} does not exist")
+    lines = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.strip()
+        if text.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        elif text and not text.startswith("*"):
+            lines.append((number, text))
+    body = None
+    for number, text in lines:
+        words = text.split()
+        head = words[0].lower()
+        if body is None:
+            if head == ".subckt" and len(words) > 1 and words[1] == cell:
+                body = {"cell": cell, "ports": words[2:], "line": number, "transistors": []}
+                if not body["ports"]:
+                    raise BesigError(f"{path}:{number}: subcircuit {cell} has no ports")
+            continue
+        if head == ".ends":
+            break
+        if not head.startswith("x"):
+            raise BesigError(f"{path}:{number}: unexpected line in {cell}: {text}")
+        body["transistors"].append(parse_transistor(path, number, words, device_types))
+    else:
+        if body is None:
+            raise BesigError(f"{path}: no subcircuit named {cell}")
+        raise BesigError(f"{path}:{body['line']}: subcircuit {cell} has no .ends")
+    if not body["transistors"]:
+        raise BesigError(f"{path}:{body['line']}: subcircuit {cell} has no transistors")
+    return body
+
+
+def parse_transistor(path, number, words, device_types):
+    nodes = [w for w in words[1:] if "=" not in w]
+    params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    if len(nodes) != 5 or nodes[4] not in device_types:
+        raise BesigError(f"{path}:{number}: garbled transistor line: {' '.join(words)}")
+    try:
+        w = spice_number(params["w"])
+        l = spice_number(params["l"])
+        ng = int(spice_number(params.get("ng", "1")))
+        m = int(spice_number(params.get("m", "1")))
+    except (KeyError, ValueError):
+        raise BesigError(f"{path}:{number}: transistor {words[0]} lacks a readable w, l, ng or m") from None
+    if w <= 0 or l <= 0 or ng < 1 or m != 1:
+        raise BesigError(f"{path}:{number}: transistor {words[0]} has w={w}, l={l}, ng={ng}, m={m}")
+    return {
+        "name": words[0],
+        "type": device_types[nodes[4]],
+        "model": nodes[4],
+        "d": nodes[0], "g": nodes[1], "s": nodes[2], "b": nodes[3],
+        "w": w, "l": l, "ng": ng,
+        "params": {k: v for k, v in params.items()},
+    }
+
+
+def unquote(value):
+    text = str(value)
+    return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
+
+
+def header_value(value):
+    if isinstance(value, list):
+        return [header_value(v) for v in value]
+    if isinstance(value, (int, float)):
+        return value
+    return unquote(value)
+
+
+def read_liberty(path, cells):
+    """Header values and each cell's pins, area and own index grid from the shipped Liberty."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise BesigError(f"kit file {path} does not exist")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as err:
+        raise BesigError(f"{path}: cannot be parsed: {err}") from None
+    header = {}
+    for key in HEADER_KEYS:
+        if library.get(key) is None:
+            raise BesigError(f"{path}: header has no {key}")
+        header[key] = header_value(library[key])
+    result = {"header": header, "library": library.args[0], "cells": {}}
+    for cell in cells:
+        groups = library.get_groups("cell", cell)
+        if not groups:
+            raise BesigError(f"{path}: no cell named {cell}")
+        result["cells"][cell] = read_cell(path, groups[0])
+    return result
+
+
+def read_cell(path, group):
+    cell = group.args[0]
+    pins = {}
+    grids = {}
+    for pin in group.get_groups("pin"):
+        name = unquote(pin.args[0])
+        entry = {"direction": unquote(pin["direction"])}
+        for key in ("function", "three_state"):
+            if pin.get(key) is not None:
+                entry[key] = unquote(pin[key])
+        for key in ("capacitance", "max_capacitance", "max_transition"):
+            if pin.get(key) is not None:
+                entry[key] = float(pin[key])
+        pins[name] = entry
+        for timing in pin.get_groups("timing"):
+            for table in timing.get_groups("cell_rise") + timing.get_groups("cell_fall"):
+                grid = ([float(x) for x in table.get_array("index_1")[0]],
+                        [float(x) for x in table.get_array("index_2")[0]])
+                if name in grids and grids[name] != grid:
+                    raise BesigError(f"{path}: {cell} pin {name} has tables on different grids")
+                grids[name] = grid
+    outputs = [p for p, e in pins.items() if e["direction"] == "output"]
+    if not outputs:
+        raise BesigError(f"{path}: {cell} has no output pin")
+    for name in outputs:
+        if "function" not in pins[name]:
+            raise BesigError(f"{path}: {cell} output {name} has no function")
+        if name not in grids:
+            raise BesigError(f"{path}: {cell} output {name} has no delay table to take a grid from")
+        if "max_capacitance" not in pins[name]:
+            raise BesigError(f"{path}: {cell} output {name} has no max_capacitance")
+    return {
+        "area": float(group["area"]),
+        "pins": pins,
+        "grids": {p: {"index_1": g[0], "index_2": g[1]} for p, g in grids.items()},
+    }
+
+
+def build(config, cells):
+    netlist = config.kit_file("netlist")
+    liberty = config.kit_file("liberty")
+    config.kit_file("models")
+    config.kit_file("spiceinit")
+    types = {config.data["kit"]["nmos"]: "nmos", config.data["kit"]["pmos"]: "pmos"}
+    subckts = {cell: read_subckt(netlist, cell, types) for cell in cells}
+    lib = read_liberty(liberty, cells)
+    merged = {}
+    for cell in cells:
+        data = dict(subckts[cell])
+        data.update(lib["cells"][cell])
+        ports = set(data["ports"]) - {"VDD", "VSS"}
+        if ports != set(data["pins"]):
+            raise BesigError(f"{cell}: ports {sorted(ports)} in {netlist} differ from pins "
+                             f"{sorted(data['pins'])} in {liberty}")
+        merged[cell] = data
+    out = config.build / "kit"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "header.json").write_text(json.dumps(
+        {"header": lib["header"], "library": lib["library"], "source": str(liberty)}, indent=1))
+    for cell, data in merged.items():
+        (out / f"{cell}.json").write_text(json.dumps(data, indent=1))
+    return out
+
+
+def load(config, cell):
+    path = config.build / "kit" / f"{cell}.json"
+    if not path.is_file():
+        raise BesigError(f"{path} does not exist: run `besig kit` first")
+    return json.loads(path.read_text())
+
+
+def load_header(config):
+    path = config.build / "kit" / "header.json"
+    if not path.is_file():
+        raise BesigError(f"{path} does not exist: run `besig kit` first")
+    return json.loads(path.read_text())

@@ -1,0 +1,329 @@
+import json
+import math
+import os
+
+from besig import BesigError
+
+NOMINAL = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+MOMENTS = ["mean_shift", "std_dev", "skewness"]
+QUOTED = ["time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"]
+PLAIN = [
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+]
+
+
+def number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def numbers(values):
+    return ", ".join(number(v) for v in values)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def need(mapping, key, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise BesigError(f"{where}: no {key}")
+    return mapping[key]
+
+
+def need_number(mapping, key, where):
+    value = need(mapping, key, where)
+    if not is_number(value):
+        raise BesigError(f"{where}: {key} is {value!r}, not a finite number")
+    return float(value)
+
+
+def check_index(values, name, where):
+    if not isinstance(values, list) or not values:
+        raise BesigError(f"{where}: {name} is not a list of numbers")
+    for value in values:
+        if not is_number(value):
+            raise BesigError(f"{where}: {name} holds {value!r}, not a finite number")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise BesigError(f"{where}: {name} {values} does not increase")
+    return [float(v) for v in values]
+
+
+def check_table(table, rows, columns, where):
+    if not isinstance(table, list) or len(table) != rows:
+        count = len(table) if isinstance(table, list) else "no"
+        raise BesigError(f"{where}: {count} rows, index_1 has {rows}")
+    for i, row in enumerate(table):
+        if not isinstance(row, list) or len(row) != columns:
+            count = len(row) if isinstance(row, list) else "no"
+            raise BesigError(f"{where}: row {i} has {count} values, index_2 has {columns}")
+        for j, value in enumerate(row):
+            if not is_number(value):
+                raise BesigError(f"{where}: value {value!r} at row {i}, column {j} is not a finite number")
+    return [[float(v) for v in row] for row in table]
+
+
+def same_index(first, second):
+    return len(first) == len(second) and all(
+        math.isclose(a, b, rel_tol=1e-9, abs_tol=0.0) for a, b in zip(first, second))
+
+
+class Writer:
+    def __init__(self, template, index_1, index_2):
+        self.lines = []
+        self.depth = 0
+        self.template = template
+        self.index = (index_1, index_2)
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def attribute(self, key, value):
+        self.line(f"{key} : {value};")
+
+    def open(self, head):
+        self.line(head + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def axes(self):
+        self.line(f'index_1 ("{numbers(self.index[0])}");')
+        self.line(f'index_2 ("{numbers(self.index[1])}");')
+
+    def table(self, name, rows, sigma_type=None):
+        self.open(f"{name} ({self.template})")
+        if sigma_type:
+            self.attribute("sigma_type", sigma_type)
+        self.axes()
+        self.line("values ( \\")
+        for i, row in enumerate(rows):
+            end = ", \\" if i < len(rows) - 1 else " \\"
+            self.line(f'  "{numbers(row)}"{end}')
+        self.line(");")
+        self.close()
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+LABELS = {"header": "header", "char": "nominal data", "var": "variation data"}
+
+
+def render(header, corner, char, var):
+    return render_from(header, corner, char, var, LABELS)
+
+
+def render_from(header, corner, char, var, labels):
+    # inputs agree
+    cell = need(char, "cell", labels["char"])
+    if not isinstance(cell, str):
+        raise BesigError(f"{labels['char']}: cell is {cell!r}")
+    if need(var, "cell", labels["var"]) != cell:
+        raise BesigError(f"{labels['var']}: cell {var['cell']!r}, the nominal data has {cell}")
+    for source, data in (("char", char), ("var", var)):
+        if need(data, "corner", labels[source]) != corner.name:
+            raise BesigError(f"{labels[source]}: {cell} at corner {data['corner']!r}, not {corner.name}")
+    where = f"{labels['char']}: {cell}"
+    for key, value in (("vdd", corner.vdd), ("temp", corner.temp)):
+        if not math.isclose(need_number(char, key, where), value, rel_tol=1e-9, abs_tol=1e-12):
+            raise BesigError(f"{where}: {key} {char[key]}, corner {corner.name} has {value}")
+
+    index_1 = check_index(need(char, "index_1", where), "index_1", where)
+    index_2 = check_index(need(char, "index_2", where), "index_2", where)
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        other = check_index(need(var, name, f"{labels['var']}: {cell}"), name, f"{labels['var']}: {cell}")
+        if not same_index(index, other):
+            raise BesigError(f"{labels['var']}: {cell} {name} {other} differs from "
+                             f"{index} in {labels['char']}")
+    rows, columns = len(index_1), len(index_2)
+
+    units = need(header, "header", labels["header"])
+    source_library = need(header, "library", labels["header"])
+    template = f"delay_template_{rows}x{columns}"
+    out = Writer(template, index_1, index_2)
+
+    # library header
+    out.open(f"library (besig_{cell}_{corner.name})")
+    out.attribute("comment", f'"units and thresholds of {source_library}"')
+    out.attribute("delay_model", need(units, "delay_model", labels["header"]))
+    for key in QUOTED:
+        out.attribute(key, f'"{need(units, key, labels["header"])}"')
+    load_unit = need(units, "capacitive_load_unit", labels["header"])
+    if not (isinstance(load_unit, list) and len(load_unit) == 2 and is_number(load_unit[0])
+            and isinstance(load_unit[1], str)):
+        raise BesigError(f"{labels['header']}: capacitive_load_unit is {load_unit!r}")
+    out.line(f"capacitive_load_unit ({number(load_unit[0])},{load_unit[1]});")
+    for key in PLAIN:
+        out.attribute(key, number(need_number(units, key, labels["header"])))
+    out.attribute("nom_process", 1)
+    out.attribute("nom_temperature", number(corner.temp))
+    out.attribute("nom_voltage", number(corner.vdd))
+    out.open(f"operating_conditions ({corner.name})")
+    out.attribute("process", 1)
+    out.attribute("temperature", number(corner.temp))
+    out.attribute("voltage", number(corner.vdd))
+    out.close()
+    out.attribute("default_operating_conditions", corner.name)
+    # the ocv_table_template takes the lu_table_template's name: OpenSTA 3.1 looks LVF
+    # tables up among lu_table_templates only and drops one that names an ocv template,
+    # while readers that follow the Liberty kind look among the ocv templates.
+    for kind in ("lu_table_template", "ocv_table_template"):
+        out.open(f"{kind} ({template})")
+        out.attribute("variable_1", "input_net_transition")
+        out.attribute("variable_2", "total_output_net_capacitance")
+        out.axes()
+        out.close()
+
+    # cell and pins
+    out.open(f"cell ({cell})")
+    out.attribute("area", number(need_number(char, "area", where)))
+    max_transition = need_number(char, "max_transition", where)
+    pins = need(char, "pins", where)
+    if not isinstance(pins, dict) or not pins:
+        raise BesigError(f"{where}: no pins")
+    arcs = arc_tables(cell, char, var, rows, columns, pins, labels)
+    for pin, entry in pins.items():
+        pin_where = f"{where} pin {pin}"
+        direction = need(entry, "direction", pin_where)
+        out.open(f"pin ({pin})")
+        out.attribute("direction", direction)
+        if direction == "input":
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                out.attribute(key, number(need_number(entry, key, pin_where)))
+            out.attribute("max_transition", number(max_transition))
+        elif direction == "output":
+            out.attribute("function", f'"{need(entry, "function", pin_where)}"')
+            if entry.get("three_state") is not None:
+                out.attribute("three_state", f'"{entry["three_state"]}"')
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if entry.get(key) is not None:
+                    out.attribute(key, number(need_number(entry, key, pin_where)))
+            out.attribute("max_capacitance", number(need_number(entry, "max_capacitance", pin_where)))
+            out.attribute("max_transition", number(max_transition))
+            for arc, nominal, variation in arcs:
+                if arc["pin"] == pin:
+                    timing(out, arc, nominal, variation)
+        else:
+            raise BesigError(f"{pin_where}: direction {direction!r} is not input or output")
+        out.close()
+    out.close()
+    out.close()
+    return out.text()
+
+
+def arc_tables(cell, char, var, rows, columns, pins, labels):
+    char_arcs = need(char, "arcs", f"{labels['char']}: {cell}")
+    var_arcs = need(var, "arcs", f"{labels['var']}: {cell}")
+    if not isinstance(char_arcs, list) or not char_arcs:
+        raise BesigError(f"{labels['char']}: {cell} has no arcs")
+    if not isinstance(var_arcs, list):
+        raise BesigError(f"{labels['var']}: {cell} arcs is not a list")
+    by_name = {}
+    for arc in var_arcs:
+        name = need(arc, "name", f"{labels['var']}: {cell} arc")
+        if name in by_name:
+            raise BesigError(f"{labels['var']}: {cell} arc {name} is there twice")
+        by_name[name] = arc
+    result = []
+    seen = set()
+    for arc in char_arcs:
+        name = need(arc, "name", f"{labels['char']}: {cell} arc")
+        if name in seen:
+            raise BesigError(f"{labels['char']}: {cell} arc {name} is there twice")
+        seen.add(name)
+        where = f"{labels['char']}: {cell} arc {name}"
+        for key in ("pin", "related_pin", "timing_type", "timing_sense"):
+            if not isinstance(need(arc, key, where), str):
+                raise BesigError(f"{where}: {key} is {arc[key]!r}")
+        if pins.get(arc["pin"], {}).get("direction") != "output":
+            raise BesigError(f"{where}: pin {arc['pin']} is not an output of the cell")
+        if arc["related_pin"] not in pins:
+            raise BesigError(f"{where}: related pin {arc['related_pin']} is not a pin of the cell")
+        tables = need(arc, "tables", where)
+        nominal = {}
+        for table in NOMINAL:
+            if not isinstance(tables, dict) or table not in tables:
+                raise BesigError(f"{where} table {table}: missing")
+            nominal[table] = check_table(tables[table], rows, columns, f"{where} table {table}")
+        where = f"{labels['var']}: {cell} arc {name}"
+        if name not in by_name:
+            raise BesigError(f"{where}: missing")
+        groups = need(by_name[name], "variation", where)
+        variation = {}
+        for table in NOMINAL:
+            group = groups.get(table) if isinstance(groups, dict) else None
+            if not isinstance(group, dict):
+                raise BesigError(f"{where} table {table}: missing")
+            for kind in ["sigma"] + MOMENTS:
+                label = f"{where} table {table} {kind}"
+                if kind not in group:
+                    raise BesigError(f"{label}: missing")
+                values = check_table(group[kind], rows, columns, label)
+                if kind in ("sigma", "std_dev") and any(v < 0 for row in values for v in row):
+                    raise BesigError(f"{label}: negative value")
+                variation[(kind, table)] = values
+        result.append((arc, nominal, variation))
+    extra = sorted(set(by_name) - seen)
+    if extra:
+        raise BesigError(f"{labels['var']}: {cell} arc {', '.join(extra)} not in {labels['char']}")
+    return result
+
+
+def timing(out, arc, nominal, variation):
+    out.open("timing ()")
+    out.attribute("related_pin", f'"{arc["related_pin"]}"')
+    out.attribute("timing_sense", arc["timing_sense"])
+    out.attribute("timing_type", arc["timing_type"])
+    if arc.get("when") is not None:
+        out.attribute("when", f'"{arc["when"]}"')
+    for table in NOMINAL:
+        out.table(table, nominal[table])
+    # sigma_type goes inside each ocv_sigma group, as OpenSTA 3.1 ignores it in the timing group
+    for table in NOMINAL:
+        out.table(f"ocv_sigma_{table}", variation[("sigma", table)], sigma_type="early_and_late")
+    for kind in MOMENTS:
+        for table in NOMINAL:
+            out.table(f"ocv_{kind}_{table}", variation[(kind, table)])
+    out.close()
+
+
+def load_json(path, step):
+    if not path.is_file():
+        raise BesigError(f"{path} does not exist: run `besig {step}` first")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise BesigError(f"{path}: cannot be read: {err}") from None
+    if not isinstance(data, dict):
+        raise BesigError(f"{path}: not a JSON object")
+    return data
+
+
+def write(config, cell, corner_name):
+    corner = config.corner(corner_name)
+    paths = {
+        "header": config.build / "kit" / "header.json",
+        "char": config.build / "char" / corner_name / f"{cell}.json",
+        "var": config.build / "var" / corner_name / f"{cell}.json",
+    }
+    steps = {"header": "kit", "char": "nominal", "var": "sigma"}
+    data = {key: load_json(path, steps[key]) for key, path in paths.items()}
+    for key in ("char", "var"):
+        if data[key].get("cell") != cell:
+            raise BesigError(f"{paths[key]}: holds cell {data[key].get('cell')!r}, not {cell}")
+    text = render_from(data["header"], corner, data["char"], data["var"],
+                       {key: str(path) for key, path in paths.items()})
+    out = config.build / "lib" / corner_name / f"{cell}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    # output
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, out)
+    return out

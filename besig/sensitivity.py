@@ -1,0 +1,226 @@
+import json
+
+import numpy as np
+
+from besig import BesigError, arcs as arcs_step, kit, spice
+from besig.bench import Point, bilinear, cases
+from besig.characterise import EDGES, Estimator, context, parallel
+
+
+def load_char(config, cell, corner):
+    path = config.build / "char" / corner / f"{cell}.json"
+    if not path.is_file():
+        raise BesigError(f"{path} does not exist: run `besig nominal` first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise BesigError(f"{path}: {err}") from None
+
+
+def run_point(runner, ctx, case, point_slew, point_load, estimator, step_mv, label, options=None):
+    """Nominal and +-step runs of every gate source at one point, both input edges, in one session."""
+    sources = " ".join(f"v_dvt_{t['name'].lower()}" for t in ctx.cell["transistors"])
+    shifts = f"{spice.number(-step_mv * 1e-3)} {spice.number(step_mv * 1e-3)}"
+    blocks = []
+    points = [Point(e, point_slew, point_load, e) for e in EDGES]
+    for p in points:
+        values = ctx.point_values(case, p, estimator(case, p))
+        blocks.append(spice.render("sensitivity_point.sp", sources=sources, shifts=shifts, **values))
+    title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} sensitivity {label}"
+    count = len(points) * (1 + 2 * len(ctx.cell["transistors"]))
+    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.sens.{label}",
+                         ctx.deck(case, title, blocks, options=options), count)
+    where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name}, slew {point_slew} ns, load {point_load} pF"
+    found = {}
+    for record in records:
+        key = (record.get("point"), record.get("source"), record.get("shift"))
+        if key in found:
+            raise BesigError(f"{where}: {key} reported twice")
+        found[key] = (spice.float_of(record, "delay", where) * 1e9, spice.float_of(record, "slew", where) * 1e9)
+    out = {}
+    for p in points:
+        nominal = found.get((p.key, "none", "0"))
+        if nominal is None:
+            raise BesigError(f"{where}: no nominal result for input {p.key}")
+        delay_g, slew_g = [], []
+        for t in ctx.cell["transistors"]:
+            source = f"v_dvt_{t['name'].lower()}"
+            minus = plus = None
+            for (key, src, shift), value in found.items():
+                if key == p.key and src == source:
+                    if float(shift) < 0:
+                        minus = value
+                    elif float(shift) > 0:
+                        plus = value
+            if minus is None or plus is None:
+                raise BesigError(f"{where}: no shifted result for {source} on input {p.key}")
+            delay_g.append((plus[0] - minus[0]) / (2 * step_mv * 1e-3))
+            slew_g.append((plus[1] - minus[1]) / (2 * step_mv * 1e-3))
+        out[case.output_edge(p.key)] = {"delay": nominal[0], "slew": nominal[1],
+                                        "delay_g": delay_g, "slew_g": slew_g}
+    return out
+
+
+def vector_error(direct, interpolated):
+    """Largest coefficient error as a share of the largest direct coefficient."""
+    direct = np.asarray(direct, float)
+    scale = np.max(np.abs(direct))
+    if scale == 0:
+        raise BesigError("every coefficient is zero; the arc does not respond to any gate source")
+    return float(np.max(np.abs(np.asarray(interpolated, float) - direct)) / scale)
+
+
+def nearest_inside(index, low, high):
+    """The table index point nearest the interval's middle, strictly inside it."""
+    inside = [x for x in index if low < x < high]
+    if not inside:
+        return None
+    middle = 0.5 * (low + high)
+    return min(inside, key=lambda x: abs(x - middle))
+
+
+def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store):
+    tasks = []
+    keys = []
+    for case in all_cases:
+        for s, c in points:
+            if (case.name, s, c) in store:
+                continue
+            keys.append((case.name, s, c))
+            tasks.append((run_point, runner, ctx, case, s, c, estimator, step_mv, f"{label}_{s:.6g}_{c:.6g}"))
+    for key, result in zip(keys, parallel(runner, tasks)):
+        store[key] = result
+
+
+def grid_arrays(case, store, index_1, index_2, edge, kind):
+    return np.array([[store[(case.name, s, c)][edge][kind] for c in index_2] for s in index_1])
+
+
+def check_points(table_1, table_2, index_1, index_2):
+    """For each sensitivity cell, the table point nearest its middle; its coefficients are written there.
+
+    An axis with no table point inside the cell's interval uses the cell's lower grid line, and a cell with
+    none inside on either axis has no interpolated table point and no check.
+    """
+    points = {}
+    for i in range(len(index_1) - 1):
+        for j in range(len(index_2) - 1):
+            x = nearest_inside(table_1, index_1[i], index_1[i + 1])
+            y = nearest_inside(table_2, index_2[j], index_2[j + 1])
+            if x is None and y is None:
+                continue
+            key = (x if x is not None else index_1[i], y if y is not None else index_2[j])
+            points.setdefault(key, (i, j))
+    return [(s, c, i, j) for (s, c), (i, j) in sorted(points.items())]
+
+
+def centre_errors(all_cases, store, index_1, index_2, centres, pct):
+    """Centres where interpolated dtau/dVT misses the direct run, and the slew coefficients' errors.
+
+    Slew coefficients are compared on the scale of the larger of the two vectors, delay and slew, because
+    where the input ramp sets the output slew they are near zero and change sign from point to point.
+    """
+    misses, slew_errors = [], []
+    for case in all_cases:
+        for edge in EDGES:
+            delay_values = grid_arrays(case, store, index_1, index_2, edge, "delay_g")
+            slew_values = grid_arrays(case, store, index_1, index_2, edge, "slew_g")
+            for s, c, i, j in centres:
+                direct = store[(case.name, s, c)][edge]
+                error = vector_error(direct["delay_g"], bilinear(s, c, index_1, index_2, delay_values))
+                if error > pct / 100:
+                    misses.append({"case": case.name, "edge": edge, "kind": "delay_g", "i": i, "j": j,
+                                   "slew": s, "load": c, "error_pct": 100 * error})
+                scale = max(np.max(np.abs(direct["delay_g"])), np.max(np.abs(direct["slew_g"])))
+                got = bilinear(s, c, index_1, index_2, slew_values)
+                slew_errors.append({"case": case.name, "edge": edge, "kind": "slew_g", "slew": s, "load": c,
+                                    "error_pct": 100 * float(np.max(np.abs(got - direct["slew_g"])) / scale)})
+    return misses, slew_errors
+
+
+def sensitivities(config, runner, cell_name, corner_name):
+    cell = kit.load(config, cell_name)
+    char = load_char(config, cell_name, corner_name)
+    ctx = context(config, cell, corner_name)
+    settings = config.sensitivity
+    step_mv = float(settings["step_mv"])
+    pct = float(settings["refine_pct"])
+    rounds = int(settings["refine_rounds"])
+    arcs = arcs_step.combinational(cell)
+    all_cases = cases(cell, arcs)
+    table_1, table_2 = char["index_1"], char["index_2"]
+    ref = tuple(char["reference"])
+    estimator = Estimator()
+    for arc in char["arcs"]:
+        for case in (c for c in all_cases if c.arc["name"] == arc["name"]):
+            for e in EDGES:
+                out = case.output_edge(e)
+                delay_name = "cell_rise" if out == "rise" else "cell_fall"
+                slew_name = "rise_transition" if out == "rise" else "fall_transition"
+                estimator.tables[(case.name, e)] = (table_1, table_2, np.array(arc["tables"][delay_name]),
+                                                     np.array(arc["tables"][slew_name]))
+    index_1 = sorted({table_1[0], ref[0], table_1[-1]})
+    index_2 = sorted({table_2[0], ref[1], table_2[-1]})
+    store = {}
+    history = []
+    for round_number in range(rounds + 1):
+        gather(runner, ctx, all_cases, [(s, c) for s in index_1 for c in index_2], estimator, step_mv,
+               f"grid{round_number}", store)
+        centres = check_points(table_1, table_2, index_1, index_2)
+        gather(runner, ctx, all_cases, [(s, c) for s, c, _, _ in centres], estimator, step_mv,
+               f"centres{round_number}", store)
+        misses, slew_errors = centre_errors(all_cases, store, index_1, index_2, centres, pct)
+        worst = max(misses, key=lambda m: m["error_pct"], default=None)
+        history.append({"round": round_number, "points": [len(index_1), len(index_2)], "misses": len(misses),
+                        "worst": worst})
+        if not misses or round_number == rounds:
+            break
+        add_1 = {m["slew"] for m in misses if m["slew"] not in index_1}
+        add_2 = {m["load"] for m in misses if m["load"] not in index_2}
+        if not add_1 and not add_2:
+            break
+        index_1 = sorted(set(index_1) | add_1)
+        index_2 = sorted(set(index_2) | add_2)
+    slew_worst = max(slew_errors, key=lambda m: m["error_pct"], default=None)
+    refinement = {"pass": not misses, "limit_pct": pct, "rounds": history, "misses": misses,
+                  "slew_worst": slew_worst}
+    step_check = check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv)
+    arc_out = []
+    for arc in arcs:
+        states = []
+        for case in (c for c in all_cases if c.arc is arc):
+            edges = {}
+            for edge in EDGES:
+                edges[edge] = {kind: grid_arrays(case, store, index_1, index_2, edge, kind).tolist()
+                               for kind in ("delay", "slew", "delay_g", "slew_g")}
+            states.append({"state": case.state, "edges": edges})
+        arc_out.append({"name": arc["name"], "states": states})
+    transistors = [{k: t[k] for k in ("name", "type", "w", "l", "ng")} for t in cell["transistors"]]
+    return {"cell": cell_name, "corner": corner_name, "vdd": ctx.corner.vdd, "step_mv": step_mv,
+            "index_1": index_1, "index_2": index_2, "reference": list(ref), "transistors": transistors,
+            "arcs": arc_out, "refinement": refinement, "step_check": step_check,
+            "units": {"delay": "ns", "slew": "ns", "delay_g": "ns/V", "slew_g": "ns/V"}}
+
+
+def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
+    """The coefficients at the reference point again with the check step; the worst relative change."""
+    check_mv = float(config.sensitivity["check_step_mv"])
+    other = {}
+    gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other)
+    worst = None
+    for case in all_cases:
+        for edge in EDGES:
+            for kind in ("delay_g", "slew_g"):
+                error = vector_error(store[(case.name, ref[0], ref[1])][edge][kind], other[(case.name,) + ref][edge][kind])
+                if worst is None or error > worst["error_pct"] / 100:
+                    worst = {"case": case.name, "edge": edge, "kind": kind, "error_pct": 100 * error}
+    return {"step_mv": step_mv, "check_step_mv": check_mv, "worst": worst}
+
+
+def write(config, runner, cell_name, corner_name):
+    data = sensitivities(config, runner, cell_name, corner_name)
+    out = config.build / "sens" / corner_name
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{cell_name}.json"
+    path.write_text(json.dumps(data, indent=1))
+    return path

@@ -1,0 +1,132 @@
+import os
+import queue
+import re
+import shutil
+import subprocess
+import threading
+from importlib import resources
+from pathlib import Path
+
+from besig import BesigError
+
+PLACEHOLDER = re.compile(r"<<(\w+)>>")
+RECORD = re.compile(r"^besig\s+(.*)$")
+ERROR = re.compile(r"^\s*(Error\b.*|.*\bfailed!.*|.*[Ff]atal.*)$")
+
+
+def template(name):
+    return resources.files("besig").joinpath("decks", name).read_text()
+
+
+def render(name, **values):
+    text = template(name)
+    missing = sorted(set(PLACEHOLDER.findall(text)) - set(values))
+    if missing:
+        raise BesigError(f"deck {name}: no value for {', '.join(missing)}")
+    return PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def dut_netlist(cell, shifts=None):
+    """The cell's transistors flattened into the deck, each gate fed through its own V_dvt source.
+
+    A positive source value weakens either device: the nMOS gate sits below its net, the pMOS gate above.
+    """
+    shifts = shifts or {}
+    ports = set(cell["ports"])
+    lines = []
+
+    def net(name):
+        if name in ports:
+            return name.lower()
+        return f"n_{name.lower()}"
+
+    for t in cell["transistors"]:
+        name = t["name"].lower()
+        gate = f"g_{name}"
+        value = number(shifts.get(t["name"], 0.0))
+        if t["type"] == "nmos":
+            lines.append(f"V_dvt_{name} {net(t['g'])} {gate} dc {value}")
+        else:
+            lines.append(f"V_dvt_{name} {gate} {net(t['g'])} dc {value}")
+        params = " ".join(f"{k}={v}" for k, v in t["params"].items())
+        lines.append(f"{name} {net(t['d'])} {gate} {net(t['s'])} {net(t['b'])} {t['model']} {params}")
+    return "\n".join(lines)
+
+
+def parse_records(text):
+    records = []
+    for line in text.splitlines():
+        match = RECORD.match(line.strip())
+        if not match:
+            continue
+        entry = {}
+        for word in match.group(1).split():
+            if "=" not in word:
+                raise BesigError(f"unparsed record line: {line.strip()}")
+            key, value = word.split("=", 1)
+            entry[key] = value
+        records.append(entry)
+    return records
+
+
+def float_of(record, key, where):
+    try:
+        return float(record[key])
+    except (KeyError, ValueError):
+        raise BesigError(f"{where}: measure {key} failed in record {record}") from None
+
+
+class Runner:
+    """Runs ngspice decks, one thread and one run folder per worker."""
+
+    def __init__(self, config, workers=None):
+        self.config = config
+        self.workers = workers or int(os.environ.get("BESIG_WORKERS", 0)) or os.cpu_count() or 1
+        self.root = config.build / "run"
+        self.folders = queue.Queue()
+        self.spiceinit = config.kit_file("spiceinit")
+        if shutil.which("ngspice") is None:
+            raise BesigError("ngspice is not on PATH")
+        for index in range(self.workers):
+            folder = self.root / f"w{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            # ngspice built with OpenMP starts two threads unless told otherwise, whatever OMP_NUM_THREADS says
+            text = self.spiceinit.read_text()
+            (folder / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
+            self.folders.put(folder)
+        self.lock = threading.Lock()
+        self.sessions = 0
+        self.runs = 0
+
+    def run(self, name, deck, transients):
+        """Run one deck; return its besig records. Any ngspice error or failed measure raises."""
+        folder = self.folders.get()
+        try:
+            safe = re.sub(r"[^A-Za-z0-9_.-]", "_", name)
+            deck_path = folder / f"{safe}.sp"
+            log_path = folder / f"{safe}.log"
+            deck_path.write_text(deck)
+            env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.config.kit_root.parent),
+                       OMP_NUM_THREADS="1")
+            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                                    stdin=subprocess.DEVNULL, capture_output=True, text=True)
+            output = result.stdout + result.stderr
+            log_path.write_text(output)
+        finally:
+            self.folders.put(folder)
+        with self.lock:
+            self.sessions += 1
+            self.runs += transients
+        if result.returncode != 0:
+            raise BesigError(f"ngspice failed on {name} (exit {result.returncode}), see {log_path}")
+        for line in output.splitlines():
+            if ERROR.match(line):
+                raise BesigError(f"ngspice error on {name}: {line.strip()} (see {log_path})")
+        records = parse_records(result.stdout)
+        if not records:
+            raise BesigError(f"ngspice printed no result for {name}, see {log_path}")
+        return records

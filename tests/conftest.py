@@ -1,0 +1,39 @@
+import os
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from besig import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CONFIG = ROOT / "config" / "besig.toml"
+SHIPPED_CELLS = ["sg13g2_inv_1", "sg13g2_nor3_1", "sg13g2_buf_8"]
+
+
+@pytest.fixture(scope="session")
+def settings():
+    return tomllib.loads(CONFIG.read_text())
+
+
+@pytest.fixture(scope="session")
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set; the kit tests read the installed ihp-sg13g2 kit")
+    path = Path(pdk_root) / "ihp-sg13g2"
+    if not path.is_dir():
+        pytest.fail(f"kit folder {path} does not exist")
+    return path
+
+
+@pytest.fixture(scope="session")
+def kit_files(kit_root, settings):
+    return {key: kit_root / settings["kit"][key] for key in ("netlist", "liberty", "models", "spiceinit")}
+
+
+# parse the shipped Liberty once per session; it takes about 2 s
+@pytest.fixture(scope="session")
+def shipped(kit_files):
+    return kit.read_liberty(kit_files["liberty"], SHIPPED_CELLS)
