@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test signoff clean
+.PHONY: run test report signoff clean
 
 $(BIN)/besig: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -14,6 +14,9 @@ $(BIN)/besig: pyproject.toml
 
 run: $(BIN)/besig
 	$(BIN)/besig all
+
+report: $(BIN)/besig
+	$(BIN)/besig report
 
 test: $(BIN)/besig
 	$(BIN)/python -m pytest -q

@@ -286,7 +286,10 @@ def characterise(config, runner, cell_name, corner_name):
 
 
 def write(config, runner, cell_name, corner_name):
+    before = runner.counted(cell_name, corner_name)
     data = characterise(config, runner, cell_name, corner_name)
+    after = runner.counted(cell_name, corner_name)
+    data["ngspice"] = {k: after[k] - before[k] for k in after}
     out = config.build / "char" / corner_name
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{cell_name}.json"

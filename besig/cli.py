@@ -71,6 +71,13 @@ def step_liberty(config, args):
         print(f"liberty: {path}")
 
 
+def step_report(config, args):
+    from besig import report
+    _, _, items = pairs(config, args)
+    path = report.write(config, items, args.output or config.root / "reports" / "characterisation.md")
+    print(f"report: {path}")
+
+
 def step_all(config, args):
     start = time.monotonic()
     step_kit(config, args)
@@ -88,6 +95,7 @@ STEPS = {
     "sensitivity": (step_sensitivity, "dtau/dVT and dslew/dVT on the sensitivity grid"),
     "sigma": (step_sigma, "mean shift, sigma, skewness tables and 3-sigma tails"),
     "liberty": (step_liberty, "one Liberty side file per cell and corner"),
+    "report": (step_report, "summary of grids, residuals and reference-point figures"),
     "all": (step_all, "every step in order"),
 }
 
@@ -101,6 +109,8 @@ def main(argv=None):
         p.add_argument("--cells", nargs="+")
         p.add_argument("--corners", nargs="+")
         p.add_argument("--workers", type=int, default=None)
+        if name == "report":
+            p.add_argument("--output", default=None)
     args = parser.parse_args(argv)
     try:
         config = config_module.load(args.config)

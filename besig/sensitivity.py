@@ -218,7 +218,10 @@ def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
 
 
 def write(config, runner, cell_name, corner_name):
+    before = runner.counted(cell_name, corner_name)
     data = sensitivities(config, runner, cell_name, corner_name)
+    after = runner.counted(cell_name, corner_name)
+    data["ngspice"] = {k: after[k] - before[k] for k in after}
     out = config.build / "sens" / corner_name
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{cell_name}.json"

@@ -85,7 +85,7 @@ class Runner:
 
     def __init__(self, config, workers=None):
         self.config = config
-        self.workers = workers or int(os.environ.get("BESIG_WORKERS", 0)) or os.cpu_count() or 1
+        self.workers = workers or int(os.environ.get("BESIG_WORKERS", 0)) or len(os.sched_getaffinity(0))
         self.root = config.build / "run"
         self.folders = queue.Queue()
         self.spiceinit = config.kit_file("spiceinit")
@@ -101,6 +101,13 @@ class Runner:
         self.lock = threading.Lock()
         self.sessions = 0
         self.runs = 0
+        self.by_group = {}
+
+    def counted(self, cell, corner):
+        """ngspice sessions and transient runs so far for one cell and corner."""
+        with self.lock:
+            sessions, runs = self.by_group.get(f"{cell}.{corner}", (0, 0))
+        return {"sessions": sessions, "runs": runs}
 
     def run(self, name, deck, transients):
         """Run one deck; return its besig records. Any ngspice error or failed measure raises."""
@@ -121,6 +128,9 @@ class Runner:
         with self.lock:
             self.sessions += 1
             self.runs += transients
+            group = ".".join(name.split(".")[:2])
+            sessions, runs = self.by_group.get(group, (0, 0))
+            self.by_group[group] = (sessions + 1, runs + transients)
         if result.returncode != 0:
             raise BesigError(f"ngspice failed on {name} (exit {result.returncode}), see {log_path}")
         for line in output.splitlines():

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The rows below are the faults found in the architecture before any design work (R1 to R12) and
+the cases of the second review of the plan (S1 to S3). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. A row marked open
+names the issue that will build its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The disable delay of sg13g2_ebufn_2 never triggers on a capacitor, because nothing moves Z
+       once both output devices are off.
+     - high
+     - Hold Z at half the supply with a source and end the delay when its current falls to 10% of
+       the driven value; compare one point with a pull-resistor testbench.
+     - open, issue 4
+   * - R2
+     - OpenSTA's path sigma adds only each arc's own delay sigma and takes the next stage at the
+       mean slew, so it cannot be held to a chain Monte Carlo by 10%.
+     - high
+     - Split the path check into OpenSTA against the root-sum-square of the written sigmas and the
+       chain's linear sum against paired direct runs.
+     - open, issue 8
+   * - R3
+     - A sigma-only table puts OpenSTA's late 3-sigma point at a third of the true 99.865th
+       percentile for an arc that one device dominates.
+     - high
+     - Write ocv_mean_shift, ocv_std_dev and ocv_skewness beside ocv_sigma and time in
+       skew_normal mode; the tail is the 99.865th percentile of 10⁶ draws.
+     - ``tests/test_liberty.py`` fixes the skewness unit in OpenSTA on a hand-made side file;
+       ``tests/test_rtn.py`` and ``tests/test_sigma.py`` hold the formulas to 10⁶ draws and a
+       hand calculation
+   * - R4
+     - A fixed tiny time step made each run 10 to 20 times slower with no gain in k.
+     - high
+     - Default tolerances, the time step tied to the expected output slew, the ramp's corners as
+       breakpoints.
+     - ``tests/test_method.py``, k at the reference point against a reltol 1e-6 run, within 1%
+   * - R5
+     - The first plan's run count did not fit CI on two cores.
+     - high
+     - Central differences (1 + 2n runs per point and edge), default tolerances, a measured CI
+       sample. CI now builds sg13g2_inv_1 and sg13g2_nor3_1 at nom only.
+     - open, issue 3 (the inv_1 and xor2_1 sample at four corners)
+   * - R6
+     - Interpolating k misses by up to 73% where the input ramp dominates.
+     - high
+     - Interpolate dτ/dVT and add table points to the sensitivity grid until the table point
+       nearest each sensitivity cell's middle lands within 3%.
+     - the sensitivity step on every arc of both cells at nom; ``tests/test_refinement.py`` holds
+       the limit
+   * - R7
+     - At nom the validation scale leaves sigma under the 1 ps floor, so two of the three planted
+       faults pass.
+     - high
+     - Validate each listed arc at its largest slew and load and say which term of each bound
+       governs.
+     - open, issue 6
+   * - R8
+     - The first linearity sweep started at ±20 mV and had no point inside the range at 0.8 V and
+       0.6 V.
+     - medium
+     - Sweep ±1 to ±160 mV, interpolate, and list a range below the smallest point.
+     - open, issue 5
+   * - R9
+     - Fitting VT with α at 0.6 V drove α to 7.
+     - medium
+     - VT by constant current, α over VT + 0.2 V to VDD, equation (3) not applicable where
+       VDD − VT < 0.3 V.
+     - open, issue 5; ``tests/test_method.py`` uses the same fit for its hand estimate
+   * - R10
+     - A template grid would extrapolate sg13g2_buf_8 eight times past its table.
+     - medium
+     - Each cell's own index and max_capacitance, read from the shipped Liberty.
+     - ``tests/test_kit.py`` reads buf_8's grid to 2.4 pF; the build of buf_8 is open, issue 3
+   * - R11
+     - A weak cell at 0.6 V drives a strong one at twice its last slew index.
+     - medium
+     - Extend every cell's slew index at a corner to the largest output slew of any written cell.
+     - open, issue 3
+   * - R12
+     - Ranking at the table's largest value puts every arc at the slowest input and lightest load.
+     - medium
+     - Rank at the reference point and give the largest value and its place beside it.
+     - open, issue 7
+   * - S1
+     - The planned checks read the sensitivities, not the written side files, so swapped rise and
+       fall sigma tables or sigma in the wrong unit would ship; slew sigma has no Monte Carlo
+       bound.
+     - high
+     - Read all four ocv_sigma tables back from each side file and hold them, scaled by the
+       validation factor, to the Monte Carlo sigma of delay and slew, one point off the
+       sensitivity grid.
+     - open, issue 6; ``tests/test_liberty.py`` catches a rise and fall swap and a unit error in
+       the writer on a hand-made case
+   * - S2
+     - Z of sg13g2_ebufn_2 is indexed by total net capacitance; a testbench that loads Z with the
+       index value counts Z's own capacitance twice once OpenSTA adds the pin capacitance. A ramp
+       on Z at nom with TE_B high drew 4.54 fF with A low and 5.5 fF with A high, against the
+       axis offset of 0.0045 pF (0.0055 pF less the usual 0.001 pF).
+     - high
+     - Load Z with the index value less Z's off-state capacitance, in the direct runs too, and put
+       a lightly loaded ebufn_2 in the path chain.
+     - open, issues 4 and 8
+   * - S3
+     - The validation list leaves the enable and disable arcs of sg13g2_ebufn_2 without a Monte
+       Carlo check.
+     - high
+     - List a rise and a fall arc of every class of every written cell and fail the build where a
+       written class has none.
+     - open, issues 4 and 6

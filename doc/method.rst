@@ -1,0 +1,166 @@
+Method
+======
+
+besig applies the sensitivity method of "Supply voltage and RTN in skewed ring oscillators"
+(Sec. II.D, equations (4) and (7)) to the timing arcs of whole sg13g2_stdcell cells. Every number
+it writes comes from its own ngspice runs on the kit's plain cell netlists with the kit's PSP models
+(``cornerMOSlv.lib``, section ``mos_tt``).
+
+Data flow
+---------
+
+Each step reads the files of the step before it and stops with an error that names the file when
+one is missing or garbled. A failed ngspice run or measure is an error and never becomes a value.
+
+============ ============================================ ====================================
+Step         Reads                                        Writes under ``build/``
+============ ============================================ ====================================
+kit          netlist, models, shipped Liberty of the kit  ``kit/header.json``, ``kit/CELL.json``
+nominal      kit files                                    ``char/CORNER/CELL.json``
+sensitivity  kit files, nominal tables                    ``sens/CORNER/CELL.json``
+sigma        nominal tables, sensitivities                ``var/CORNER/CELL.json``
+liberty      header, nominal tables, variation tables     ``lib/CORNER/CELL.lib``
+============ ============================================ ====================================
+
+Threshold shift in the netlist
+------------------------------
+
+The cell's transistors are flattened into the testbench. The gate of each transistor ``Xn`` is
+renamed to a private node and a source ``V_dvt_xn`` joins it to the gate net. A positive source
+value weakens either device.
+
+====== ========================================== ==========================
+Device Source                                     Effect of a positive value
+====== ========================================== ==========================
+nMOS   V(gate node) = V(gate net) − ΔVT           slower pull-down
+pMOS   V(gate node) = V(gate net) + ΔVT           slower pull-up
+====== ========================================== ==========================
+
+A multi-finger device carries one source, and its gate area is its total width times its length.
+
+Testbenches
+-----------
+
+``besig/decks/delay.sp`` is the delay and slew testbench. The related pin is driven by a straight
+ramp whose 20% to 80% time is the table's input slew, the side inputs are held at their sensitising
+state, and the output is loaded with an ideal capacitor. Delay is measured at 50% of the supply on
+both pins and slew between 20% and 80% of the output swing, as the shipped header gives. One
+session per arc state alters the load and the ramp and loops over its points, one block from
+``delay_point.sp`` per point and input edge.
+
+Runs use ngspice's default tolerances. The ramp's corners are breakpoints of the pulse source. The
+time step is capped at the expected output slew divided by 25 (``points_per_slew``), and the stop
+time leaves three expected delays and four expected slews after the ramp. Before the first table,
+a pilot at the smallest input slew and the smallest and largest load gives those expectations, with
+a window that doubles (eight times at most) until every measure succeeds. Later runs take them
+from the tables already simulated.
+
+ngspice is built with OpenMP here and starts two threads per run even with
+``OMP_NUM_THREADS=1``. The run folders' ``.spiceinit`` therefore ends with
+``set num_threads=1``, so that each worker holds one core.
+
+Nominal tables
+--------------
+
+The grid starts from the cell's own 7 × 7 index in the shipped Liberty. besig simulates the centre
+of every grid cell and compares it with bilinear interpolation of the simulated corners, for every
+table of every arc. Where the centre misses by more than 2% or 1 ps, whichever is larger, the
+interval is split. The axis to split is the one whose second differences beside the interval
+predict the larger midpoint error, or both where they are within a factor of two. The check and
+split repeat up to six rounds; the residual of the last round is written with the tables. The same
+index serves every table of a cell at one corner.
+
+An arc whose input is positive in some side states and negative in others gives one timing group
+per state with a ``when`` condition. Otherwise one group covers all its sensitising states and its
+delay and slew tables hold the largest value among them point by point.
+
+Pin capacitance is the charge drawn from the driving source over a rising and a falling ramp at the
+reference point, divided by the supply and averaged.
+
+Sensitivity coefficients
+------------------------
+
+For one arc state and one point, ``sensitivity_point.sp`` runs the nominal transient and then loops
+in one ngspice session over every gate source, sets it to −5 mV and +5 mV and resets it. That is
+1 + 2n transients per input edge for n transistors. The central difference gives dτ/dVT and
+dslew/dVT, and k = (dτ/dVT)/τ.
+
+Coefficients are simulated on a sensitivity grid that starts with the table's four corners and the
+reference point (the third index of each of the cell's own axes, 0.174 ns and 0.039 pF for most
+cells) and is a subset of the table grid. Between its points dτ/dVT is interpolated bilinearly,
+never k, because k goes as 1/τ where the input ramp dominates.
+
+For every sensitivity cell besig runs the table point nearest the cell's middle and compares its
+dτ/dVT vector with the interpolated one. The error is the largest difference over the transistors
+as a share of the largest direct coefficient. Where it exceeds 3% the point joins the sensitivity
+grid, up to six rounds. The comparison is made at a table point because the variation tables are
+written at table points, and a sensitivity cell with no table point inside has nothing interpolated.
+On sg13g2_inv_1 at nom dτ/dVT has a diagonal ridge where the input ramp stops setting the delay, and
+the grid grows to the whole table grid before every point lands within 3%.
+
+The slew coefficients are interpolated on the same grid and are not refined. Their error at the
+check points is written beside the delay's, on the scale of the larger of the two vectors, because
+where the input ramp sets the output slew they are near zero and change sign from point to point.
+
+The coefficients at the reference point are simulated once more at ±10 mV, and the largest relative
+change is written as the step check.
+
+ΔVT distribution
+----------------
+
+For a device of gate area A = W·L, ln(ΔVT / 1 mV) ~ N(μ_A, s²) with μ_A = μ_ref + ln(A_ref / A),
+μ_ref = −0.15, s = 0.902 and A_ref = 0.140 µm × 0.065 µm. The values are those of
+"Supply voltage and RTN in skewed ring oscillators", Sec. III.E, and the 1/(W·L) law is that of
+"RTN in logic circuits on a circuit matrix array", Sec. III.B. Both papers measured 65 nm
+processes, not this kit. The first gives the parameters without a unit and its devices without a
+length, so besig takes millivolts and a reference length of 65 nm. Shifts of different transistors
+are independent, and every device is taken in its slow state, so a shift only weakens a device.
+
+Variation tables
+----------------
+
+With g_i = dτ/dVT of transistor i at a table point:
+
+============ ==============================================================
+Figure       Value
+============ ==============================================================
+mean shift   Σ g_i E[ΔVT_i]
+sigma        √(Σ g_i² Var[ΔVT_i])
+skewness     Σ g_i³ μ3[ΔVT_i] / sigma³, μ3 the third central moment
+3-sigma tail 99.865th percentile of Σ g_i ΔVT_i over 10⁶ draws, seed 20240611
+============ ==============================================================
+
+The transition tables use the slew coefficients. A group that covers several side states takes,
+point by point, the state with the largest sigma, and its mean shift and skewness come from the
+same state. The tail is written per arc state at the reference point in ``build/var``.
+
+Liberty side files
+------------------
+
+Each cell and corner gets ``build/lib/CORNER/CELL.lib``, a library named ``besig_CELL_CORNER``. Its
+units, thresholds and slew derate come from the shipped header and its operating conditions from
+the corner. Each timing group holds the four nominal tables, ``ocv_sigma_cell_rise``,
+``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition``, and the
+moment tables ``ocv_mean_shift_*``, ``ocv_std_dev_*`` and ``ocv_skewness_*`` of the same four.
+Sigma and standard deviation carry the same values. Every pin has ``max_transition``, the last slew
+index, and every output has the kit's ``max_capacitance``.
+
+OpenSTA 3.1 reads the LVF tables only through an ``lu_table_template``, takes ``sigma_type`` inside
+each ``ocv_sigma_*`` group, and uses ``ocv_std_dev_*`` instead of ``ocv_sigma_*`` where both are
+present. In ``skew_normal`` mode its late arc delay is nominal + mean shift + σ·(3 + 8γ/6) with γ
+the plain skewness value; ``tests/test_liberty.py`` fixes that unit on a hand-made side file.
+
+Planned checks
+--------------
+
+The checks below are part of the design and are not built yet. Each stands in ``signoff/pending``.
+
+* The written ``ocv_sigma_*`` tables, the transition tables included, are read back from each side
+  file, scaled by the validation factor and held to the Monte Carlo sigma of delay and slew, at
+  least one point of which lies off the sensitivity grid.
+* The validation list holds a rise and a fall arc of every arc class of every written cell, the
+  enable and disable arcs of sg13g2_ebufn_2 included, and the build fails for a written class that
+  has none.
+* Z of sg13g2_ebufn_2 is indexed by the total net capacitance (its kit axis starts at 0.0055 pF).
+  Its testbench load is the index value less Z's own capacitance measured with the driver off, and
+  the direct runs use the same convention.
