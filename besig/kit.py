@@ -2,7 +2,7 @@ import json
 import re
 from pathlib import Path
 
-from besig import BesigError
+from besig import BesigError, load_json
 
 HEADER_KEYS = [
     "time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
@@ -188,14 +188,8 @@ def build(config, cells):
 
 
 def load(config, cell):
-    path = config.build / "kit" / f"{cell}.json"
-    if not path.is_file():
-        raise BesigError(f"{path} does not exist: run `besig kit` first")
-    return json.loads(path.read_text())
+    return load_json(config.build / "kit" / f"{cell}.json", "kit")
 
 
 def load_header(config):
-    path = config.build / "kit" / "header.json"
-    if not path.is_file():
-        raise BesigError(f"{path} does not exist: run `besig kit` first")
-    return json.loads(path.read_text())
+    return load_json(config.build / "kit" / "header.json", "kit")

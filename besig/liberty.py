@@ -1,8 +1,7 @@
-import json
 import math
 import os
 
-from besig import BesigError
+from besig import BesigError, load_json
 
 NOMINAL = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 MOMENTS = ["mean_shift", "std_dev", "skewness"]
@@ -292,18 +291,6 @@ def timing(out, arc, nominal, variation):
         for table in NOMINAL:
             out.table(f"ocv_{kind}_{table}", variation[(kind, table)])
     out.close()
-
-
-def load_json(path, step):
-    if not path.is_file():
-        raise BesigError(f"{path} does not exist: run `besig {step}` first")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise BesigError(f"{path}: cannot be read: {err}") from None
-    if not isinstance(data, dict):
-        raise BesigError(f"{path}: not a JSON object")
-    return data
 
 
 def write(config, cell, corner_name):

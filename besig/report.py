@@ -1,20 +1,10 @@
-import json
 import os
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from besig import BesigError
-
-
-def load(path):
-    if not path.is_file():
-        raise BesigError(f"{path} does not exist")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as err:
-        raise BesigError(f"{path}: {err}") from None
+from besig import load_json
 
 
 def commit(root):
@@ -43,9 +33,9 @@ def render(config, pairs, wall_seconds=None):
               "|---|---|---|---|---|---|---|---|---|"]
     rows = []
     for cell, corner in pairs:
-        char = load(config.build / "char" / corner / f"{cell}.json")
-        sens = load(config.build / "sens" / corner / f"{cell}.json")
-        var = load(config.build / "var" / corner / f"{cell}.json")
+        char = load_json(config.build / "char" / corner / f"{cell}.json", "nominal")
+        sens = load_json(config.build / "sens" / corner / f"{cell}.json", "sensitivity")
+        var = load_json(config.build / "var" / corner / f"{cell}.json", "sigma")
         last = char["refinement"]["rounds"][-1]
         centre = "none" if not last["misses"] else worst_text(last["worst"])
         sens_last = sens["refinement"]["rounds"][-1]

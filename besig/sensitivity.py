@@ -2,19 +2,13 @@ import json
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, kit, spice
+from besig import BesigError, arcs as arcs_step, kit, load_json, spice
 from besig.bench import Point, bilinear, cases
 from besig.characterise import EDGES, Estimator, context, parallel
 
 
 def load_char(config, cell, corner):
-    path = config.build / "char" / corner / f"{cell}.json"
-    if not path.is_file():
-        raise BesigError(f"{path} does not exist: run `besig nominal` first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as err:
-        raise BesigError(f"{path}: {err}") from None
+    return load_json(config.build / "char" / corner / f"{cell}.json", "nominal")
 
 
 def run_point(runner, ctx, case, point_slew, point_load, estimator, step_mv, label, options=None):

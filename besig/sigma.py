@@ -2,7 +2,7 @@ import json
 
 import numpy as np
 
-from besig import BesigError
+from besig import BesigError, load_json
 from besig.bench import bilinear
 from besig.rtn import Distribution
 from besig.sensitivity import load_char
@@ -12,13 +12,7 @@ TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
 
 
 def load_sens(config, cell, corner):
-    path = config.build / "sens" / corner / f"{cell}.json"
-    if not path.is_file():
-        raise BesigError(f"{path} does not exist: run `besig sensitivity` first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as err:
-        raise BesigError(f"{path}: {err}") from None
+    return load_json(config.build / "sens" / corner / f"{cell}.json", "sensitivity")
 
 
 def figures(g, moments):

@@ -5,7 +5,6 @@ import shutil
 import subprocess
 import threading
 from importlib import resources
-from pathlib import Path
 
 from besig import BesigError
 

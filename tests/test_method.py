@@ -1,5 +1,3 @@
-import math
-import re
 from types import SimpleNamespace
 
 import numpy as np
