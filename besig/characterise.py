@@ -5,6 +5,7 @@ import numpy as np
 
 from besig import BesigError, arcs as arcs_step, kit, spice
 from besig.bench import Context, Point, bilinear, cases
+from besig.report import commit
 
 EDGES = ("rise", "fall")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -290,6 +291,8 @@ def write(config, runner, cell_name, corner_name):
     data = characterise(config, runner, cell_name, corner_name)
     after = runner.counted(cell_name, corner_name)
     data["ngspice"] = {k: after[k] - before[k] for k in after}
+    data["commit"] = commit(config.root)
+    data["workers"] = runner.workers
     out = config.build / "char" / corner_name
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{cell_name}.json"
