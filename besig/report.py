@@ -55,6 +55,10 @@ def render(config, pairs, wall_seconds=None):
     lines += ["", "## Reference point", "",
               "Figures at the cell's reference point (third index of each of its own axes) for the default "
               "ΔVT distribution. k is that of the transistor with the largest coefficient.", "",
+              "The distribution is ln(ΔVT / 1 mV) ~ N(−0.15, 0.902²) at 0.140 µm × 0.065 µm, scaled to each "
+              "device by the 1/(W·L) law. Its parameters were measured on a 65 nm process, not on this kit; "
+              "the millivolt unit and the 65 nm reference length are assumptions, because the source paper "
+              "gives neither.", "",
               "| Cell | Corner | Arc | State | Table | Delay (ps) | Dominant | k (/V) | Mean shift (ps) "
               "| Sigma (ps) | Skewness | 99.865th percentile (ps) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
