@@ -22,6 +22,13 @@ def worst_text(entry, keys=("error_pct",)):
     return f"{entry['error_pct']:.2f}% at ({entry['slew']:.4g} ns, {entry['load']:.4g} pF)"
 
 
+def distribution_text(d):
+    return (f"The distribution is ln(ΔVT / {d['unit_mv']:g} mV) ~ N({d['mu']:g}, {d['s']:g}²) at "
+            f"{d['width_um']:g} µm × {d['length_um']:g} µm, scaled to each device by the 1/(W·L) law. Its "
+            "parameters were measured on a 65 nm process, not on this kit. The millivolt unit and the 65 nm "
+            "reference length are assumptions, because the source paper gives neither.")
+
+
 def render(config, pairs, wall_seconds=None):
     made = sorted({load_json(config.build / "char" / corner / f"{cell}.json", "nominal").get("commit", "unknown")
                    for cell, corner in pairs})
@@ -55,10 +62,7 @@ def render(config, pairs, wall_seconds=None):
     lines += ["", "## Reference point", "",
               "Figures at the cell's reference point (third index of each of its own axes) for the default "
               "ΔVT distribution. k is that of the transistor with the largest coefficient.", "",
-              "The distribution is ln(ΔVT / 1 mV) ~ N(−0.15, 0.902²) at 0.140 µm × 0.065 µm, scaled to each "
-              "device by the 1/(W·L) law. Its parameters were measured on a 65 nm process, not on this kit; "
-              "the millivolt unit and the 65 nm reference length are assumptions, because the source paper "
-              "gives neither.", "",
+              distribution_text(rows[0][4]["distribution"]) if rows else "", "",
               "| Cell | Corner | Arc | State | Table | Delay (ps) | Dominant | k (/V) | Mean shift (ps) "
               "| Sigma (ps) | Skewness | 99.865th percentile (ps) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
