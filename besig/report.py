@@ -29,7 +29,7 @@ def distribution_text(d):
             "reference length are assumptions, because the source paper gives neither.")
 
 
-def render(config, pairs, wall_seconds=None):
+def render(config, pairs):
     made = sorted({load_json(config.build / "char" / corner / f"{cell}.json", "nominal").get("commit", "unknown")
                    for cell, corner in pairs})
     lines = ["# Characterisation summary", "",
@@ -82,8 +82,6 @@ def render(config, pairs, wall_seconds=None):
                 f"| {cell} | {corner} | {tail['arc']} | {state_text} | {tail['table']} | {delay * 1e3:.1f} "
                 f"| {names[dominant]} | {g[dominant] / delay:.3f} | {tail['mean_shift'] * 1e3:.4f} "
                 f"| {tail['sigma'] * 1e3:.4f} | {tail['skewness']:.3f} | {tail['tail'] * 1e3:.4f} |")
-    if wall_seconds is not None:
-        lines += ["", f"The run took {wall_seconds:.0f} s of wall time."]
     return "\n".join(lines) + "\n"
 
 
