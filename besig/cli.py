@@ -67,7 +67,11 @@ def step_liberty(config, args):
     from besig import liberty
     _, _, items = pairs(config, args)
     for cell, corner in items:
-        path = liberty.write(config, cell, corner)
+        try:
+            path = liberty.write(config, cell, corner)
+        except liberty.LeftOut as left:
+            print(f"liberty: {left}")
+            continue
         print(f"liberty: {path}")
 
 

@@ -293,6 +293,37 @@ def timing(out, arc, nominal, variation):
     out.close()
 
 
+class LeftOut(Exception):
+    """A cell and corner that missed one of besig's own checks and stays out of the written library."""
+
+    def __init__(self, cell, corner, reasons):
+        super().__init__(f"{cell} at {corner} left out: " + "; ".join(reasons))
+        self.reasons = reasons
+
+
+def misses(char, var, where):
+    """Every own check that the cell and corner missed, with its measured error."""
+    reasons = []
+    refinement = need(char, "refinement", where)
+    if not need(refinement, "pass", where):
+        worst = refinement["rounds"][-1]["worst"]
+        reasons.append(f"nominal grid: {worst['arc']} {worst['table']} misses bilinear interpolation at "
+                       f"({worst['slew']:.4g} ns, {worst['load']:.4g} pF) by {worst['error_pct']:.2f}% "
+                       f"({worst['error_ps']:.2f} ps) after {len(refinement['rounds']) - 1} rounds")
+    checks = need(var, "checks", where)
+    grid = need(checks, "sensitivity_grid", where)
+    if not need(grid, "pass", where):
+        worst = grid["worst"]
+        reasons.append(f"sensitivity grid: {worst['case']} {worst['edge']} dtau/dVT misses interpolation at "
+                       f"({worst['slew']:.4g} ns, {worst['load']:.4g} pF) by {worst['error_pct']:.2f}%")
+    step = need(checks, "step", where)
+    if not need(step, "pass", where):
+        worst = step["delay_g"]
+        reasons.append(f"step check: {worst['case']} {worst['edge']} dtau/dVT at +-{step['check_step_mv']:g} mV "
+                       f"differs from +-{step['step_mv']:g} mV by {worst['error_pct']:.2f}%")
+    return reasons
+
+
 def write(config, cell, corner_name):
     corner = config.corner(corner_name)
     paths = {
@@ -305,9 +336,13 @@ def write(config, cell, corner_name):
     for key in ("char", "var"):
         if data[key].get("cell") != cell:
             raise BesigError(f"{paths[key]}: holds cell {data[key].get('cell')!r}, not {cell}")
+    out = config.build / "lib" / corner_name / f"{cell}.lib"
+    reasons = misses(data["char"], data["var"], f"{paths['char']} and {paths['var']}")
+    if reasons:
+        out.unlink(missing_ok=True)
+        raise LeftOut(cell, corner_name, reasons)
     text = render_from(data["header"], corner, data["char"], data["var"],
                        {key: str(path) for key, path in paths.items()})
-    out = config.build / "lib" / corner_name / f"{cell}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     # output
     partial = out.with_name(out.name + ".partial")

@@ -37,7 +37,7 @@ def render(config, pairs):
              "Do not edit by hand.", ""]
     lines += ["## Grids and residuals", "",
               "| Cell | Corner | Table grid | Worst centre miss | Sensitivity grid | Worst dτ/dVT miss "
-              "| Worst slew coefficient error | Step check (5 against 10 mV) | ngspice runs |",
+              "| Worst slew coefficient error | Step check, dτ/dVT (slew) | ngspice runs |",
               "|---|---|---|---|---|---|---|---|---|"]
     rows = []
     for cell, corner in pairs:
@@ -47,7 +47,7 @@ def render(config, pairs):
         last = char["refinement"]["rounds"][-1]
         centre = "none" if not last["misses"] else worst_text(last["worst"])
         sens_last = sens["refinement"]["rounds"][-1]
-        step = sens["step_check"]["worst"]
+        step = sens["step_check"]
         runs = char["ngspice"]["runs"] + sens["ngspice"]["runs"]
         if sens["index_1"] == char["index_1"] and sens["index_2"] == char["index_2"]:
             delay_miss = slew_error = "none interpolated"
@@ -57,7 +57,7 @@ def render(config, pairs):
         lines.append(
             f"| {cell} | {corner} | {len(char['index_1'])} × {len(char['index_2'])} | {centre} "
             f"| {len(sens['index_1'])} × {len(sens['index_2'])} | {delay_miss} | {slew_error} "
-            f"| {step['error_pct']:.2f}% ({step['kind']}, {step['edge']}) | {runs} |")
+            f"| {step['delay_g']['error_pct']:.2f}% ({step['slew_g']['error_pct']:.2f}%) | {runs} |")
         rows.append((cell, corner, char, sens, var))
     lines += ["", "## Reference point", "",
               "Figures at the cell's reference point (third index of each of its own axes) for the default "

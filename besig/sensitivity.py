@@ -197,18 +197,28 @@ def sensitivities(config, runner, cell_name, corner_name):
 
 
 def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
-    """The coefficients at the reference point again with the check step; the worst relative change."""
+    """The coefficients at the reference point again with the check step.
+
+    dtau/dVT must agree within the refinement limit; the slew coefficients' change is reported on the scale
+    of the larger of the delay and slew vectors, as at the check points.
+    """
     check_mv = float(config.sensitivity["check_step_mv"])
+    pct = float(config.sensitivity["refine_pct"])
     other = {}
     gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other)
-    worst = None
+    worst = {"delay_g": None, "slew_g": None}
     for case in all_cases:
         for edge in EDGES:
-            for kind in ("delay_g", "slew_g"):
-                error = vector_error(store[(case.name, ref[0], ref[1])][edge][kind], other[(case.name,) + ref][edge][kind])
-                if worst is None or error > worst["error_pct"] / 100:
-                    worst = {"case": case.name, "edge": edge, "kind": kind, "error_pct": 100 * error}
-    return {"step_mv": step_mv, "check_step_mv": check_mv, "worst": worst}
+            first = store[(case.name, ref[0], ref[1])][edge]
+            second = other[(case.name,) + ref][edge]
+            scale = max(np.max(np.abs(first["delay_g"])), np.max(np.abs(first["slew_g"])))
+            errors = {"delay_g": vector_error(first["delay_g"], second["delay_g"]),
+                      "slew_g": float(np.max(np.abs(np.subtract(second["slew_g"], first["slew_g"]))) / scale)}
+            for kind, error in errors.items():
+                if worst[kind] is None or error > worst[kind]["error_pct"] / 100:
+                    worst[kind] = {"case": case.name, "edge": edge, "error_pct": 100 * error}
+    return {"step_mv": step_mv, "check_step_mv": check_mv, "limit_pct": pct,
+            "pass": worst["delay_g"]["error_pct"] <= pct, "delay_g": worst["delay_g"], "slew_g": worst["slew_g"]}
 
 
 def write(config, runner, cell_name, corner_name):

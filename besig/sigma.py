@@ -80,7 +80,10 @@ def variation(config, cell, corner):
             "index_1": index_1, "index_2": index_2, "reference": list(ref),
             "distribution": {k: settings[k] for k in ("mu", "s", "unit_mv", "width_um", "length_um")},
             "quantile": quantile, "draws": int(settings["tail_draws"]), "seed": int(settings["seed"]),
-            "arcs": arcs, "tails": tails, "units": "ns"}
+            "arcs": arcs, "tails": tails, "units": "ns",
+            "checks": {"sensitivity_grid": {"pass": sens["refinement"]["pass"],
+                                            "worst": sens["refinement"]["rounds"][-1]["worst"]},
+                       "step": sens["step_check"]}}
 
 
 def write(config, cell, corner):

@@ -102,8 +102,9 @@ The slew coefficients are interpolated on the same grid and are not refined. The
 check points is written beside the delay's, on the scale of the larger of the two vectors, because
 where the input ramp sets the output slew they are near zero and change sign from point to point.
 
-The coefficients at the reference point are simulated once more at ±10 mV, and the largest relative
-change is written as the step check.
+The coefficients at the reference point are simulated once more at ±10 mV. The step check holds the
+dτ/dVT vector of every arc state to the ±5 mV one within 3% of its largest coefficient; the change of
+the slew coefficients is written beside it.
 
 ΔVT distribution
 ----------------
@@ -144,6 +145,11 @@ the corner. Each timing group holds the four nominal tables, ``ocv_sigma_cell_ri
 moment tables ``ocv_mean_shift_*``, ``ocv_std_dev_*`` and ``ocv_skewness_*`` of the same four.
 Sigma and standard deviation carry the same values. Every pin has ``max_transition``, the last slew
 index, and every output has the kit's ``max_capacitance``.
+
+A cell and corner whose nominal grid still misses its limit after six rounds, whose sensitivity grid
+misses 3%, or whose step check fails is left out of ``build/lib``. The liberty step prints it as left
+out with the measured error, and sign-off then fails it as ``CELL/CORNER/present`` until
+``signoff/pending`` lists it with that error.
 
 OpenSTA 3.1 reads the LVF tables only through an ``lu_table_template``, takes ``sigma_type`` inside
 each ``ocv_sigma_*`` group, and uses ``ocv_std_dev_*`` instead of ``ocv_sigma_*`` where both are

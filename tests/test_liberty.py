@@ -214,3 +214,45 @@ def test_missing_or_garbled_file_is_named(inputs, tmp_path):
     with pytest.raises(BesigError, match=f"var/nom/{CELL}.json does not exist"):
         liberty.write(config, CELL, "nom")
     assert not (build / "lib").exists()
+
+
+def miss_nominal(char, var):
+    char["refinement"]["pass"] = False
+    char["refinement"]["rounds"].append({"round": 1, "points": [3, 3], "misses": 1, "worst": {
+        "arc": "A_Y", "table": "cell_rise", "slew": 0.15, "load": 0.02, "error_pct": 2.01, "error_ps": 3.2}})
+
+
+def miss_grid(char, var):
+    var["checks"]["sensitivity_grid"] = {"pass": False, "worst": {
+        "case": "A_Y", "edge": "fall", "slew": 0.15, "load": 0.02, "error_pct": 3.01}}
+
+
+def miss_step(char, var):
+    var["checks"]["step"]["pass"] = False
+    var["checks"]["step"]["delay_g"] = {"case": "A_Y", "edge": "rise", "error_pct": 3.01}
+
+
+@pytest.mark.parametrize("spoil, words", [(miss_nominal, ["nominal grid", "2.01%", "3.20 ps"]),
+                                          (miss_grid, ["sensitivity grid", "3.01%"]),
+                                          (miss_step, ["step check", "3.01%"])])
+def test_missed_check_leaves_the_cell_out(inputs, tmp_path, spoil, words):
+    header, char, var = inputs
+    config = build_folder(tmp_path, header, char, var)
+    written = liberty.write(config, CELL, "nom")
+    spoil(char, var)
+    (config.build / "char" / "nom" / f"{CELL}.json").write_text(json.dumps(char))
+    (config.build / "var" / "nom" / f"{CELL}.json").write_text(json.dumps(var))
+    with pytest.raises(liberty.LeftOut) as left:
+        liberty.write(config, CELL, "nom")
+    for word in [CELL, "nom"] + words:
+        assert word in str(left.value)
+    assert not written.exists()
+
+
+def test_missing_check_record_fails(inputs, tmp_path):
+    header, char, var = inputs
+    del var["checks"]
+    config = build_folder(tmp_path, header, char, var)
+    with pytest.raises(BesigError, match="checks"):
+        liberty.write(config, CELL, "nom")
+    assert not (config.build / "lib").exists()
