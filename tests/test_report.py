@@ -1,0 +1,49 @@
+import json
+from types import SimpleNamespace
+
+import pytest
+
+from besig import BesigError, report
+
+CELL = "sg13g2_inv_1"
+INDEX_1, INDEX_2 = [0.1, 0.2], [0.01, 0.02]
+DISTRIBUTION = {"mu": -0.15, "s": 0.902, "unit_mv": 1.0, "width_um": 0.14, "length_um": 0.065}
+
+
+def write_build(tmp_path, g):
+    build = tmp_path / "build"
+    char = {"cell": CELL, "index_1": INDEX_1, "index_2": INDEX_2, "commit": "abc1234",
+            "refinement": {"rounds": [{"misses": 0, "worst": None}]}, "ngspice": {"runs": 40}}
+    grid = [[g, g], [g, g]]
+    sens = {"index_1": INDEX_1, "index_2": INDEX_2, "reference": [0.2, 0.02],
+            "transistors": [{"name": "XN0"}, {"name": "XP0"}],
+            "arcs": [{"name": "A_Y", "states": [{"state": {}, "edges": {"fall": {"delay_g": grid}}}]}],
+            "refinement": {"rounds": [{"misses": 0, "worst": None}], "slew_worst": None},
+            "step_check": {"delay_g": {"error_pct": 0.4}, "slew_g": {"error_pct": 1.6}}, "ngspice": {"runs": 60}}
+    var = {"distribution": DISTRIBUTION, "tails": [
+        {"arc": "A_Y", "state": {}, "table": "cell_fall", "delay": 0.2, "mean_shift": 1e-4, "sigma": 2e-4,
+         "skewness": 4.77, "tail": 9e-4}]}
+    for step, data in (("char", char), ("sens", sens), ("var", var)):
+        (build / step / "nom").mkdir(parents=True)
+        (build / step / "nom" / f"{CELL}.json").write_text(json.dumps(data))
+    return SimpleNamespace(build=build, root=tmp_path)
+
+
+@pytest.mark.parametrize("g, dominant, k", [([0.3, -0.5], "XP0", -2.5), ([-0.5, 0.3], "XN0", -2.5),
+                                            ([0.4, 0.1], "XN0", 2.0)])
+def test_dominant_transistor_and_k(tmp_path, g, dominant, k):
+    text = report.render(write_build(tmp_path, g), [(CELL, "nom")])
+    row = next(line for line in text.splitlines() if line.startswith(f"| {CELL} | nom | A_Y"))
+    cells = [c.strip() for c in row.split("|")[1:-1]]
+    assert cells[6] == dominant
+    assert float(cells[7]) == pytest.approx(k)
+    assert cells[5] == "200.0" and cells[11] == "0.9000"
+    assert "commit abc1234" in text and "65 nm process, not on this kit" in text
+    assert f"| {CELL} | nom | 2 × 2 | none | 2 × 2 | none interpolated | none interpolated | 0.40% (1.60%) | 100 |" in text
+
+
+def test_missing_variation_fails(tmp_path):
+    config = write_build(tmp_path, [0.3, 0.1])
+    (config.build / "var" / "nom" / f"{CELL}.json").unlink()
+    with pytest.raises(BesigError, match="run `besig sigma` first"):
+        report.render(config, [(CELL, "nom")])
