@@ -35,7 +35,7 @@ names the issue that will build its cover.
      - high
      - Write ocv_mean_shift, ocv_std_dev and ocv_skewness beside ocv_sigma and time in
        skew_normal mode; the tail is the 99.865th percentile of 10⁶ draws.
-     - ``tests/test_liberty.py`` fixes the skewness unit in OpenSTA on a hand-made side file;
+     - ``tests/test_liberty.py`` fixes the skewness unit in OpenSTA on a side file from tests/cases;
        ``tests/test_rtn.py`` and ``tests/test_sigma.py`` hold the formulas to 10⁶ draws and a
        hand calculation
    * - R4
@@ -100,7 +100,7 @@ names the issue that will build its cover.
        validation factor, to the Monte Carlo sigma of delay and slew, one point off the
        sensitivity grid.
      - open, issue 6; ``tests/test_liberty.py`` catches a rise and fall swap and a unit error in
-       the writer on a hand-made case
+       the writer on a case from tests/cases
    * - S2
      - Z of sg13g2_ebufn_2 is indexed by total net capacitance; a testbench that loads Z with the
        index value counts Z's own capacitance twice once OpenSTA adds the pin capacitance. A ramp

@@ -154,7 +154,7 @@ out with the measured error, and sign-off then fails it as ``CELL/CORNER/present
 OpenSTA 3.1 reads the LVF tables only through an ``lu_table_template``, takes ``sigma_type`` inside
 each ``ocv_sigma_*`` group, and uses ``ocv_std_dev_*`` instead of ``ocv_sigma_*`` where both are
 present. In ``skew_normal`` mode its late arc delay is nominal + mean shift + σ·(3 + 8γ/6) with γ
-the plain skewness value; ``tests/test_liberty.py`` fixes that unit on a hand-made side file.
+the plain skewness value; ``tests/test_liberty.py`` fixes that unit on a side file from ``tests/cases``.
 
 Planned checks
 --------------

@@ -14,7 +14,7 @@ from besig.config import Corner
 CASES = Path(__file__).parent / "cases" / "liberty"
 CELL = "sg13g2_inv_1"
 NOM = Corner("nom", "tt", "mos_tt", 1.2, 25.0)
-# centre of the hand-made 3x3 grid, so OpenSTA reads table entries without interpolation
+# centre of the 3x3 grid of the test case, so OpenSTA reads table entries without interpolation
 SLEW, LOAD, POINT = 0.2, 0.03, (1, 1)
 TOLERANCE = 2e-6
 NETLIST = f"""module top (in, out);
