@@ -1,11 +1,9 @@
-import json
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, kit, spice
+from besig import BesigError, arcs as arcs_step, commit, kit, save_json, spice
 from besig.bench import Context, Point, bilinear, cases
-from besig.report import commit
 
 EDGES = ("rise", "fall")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -293,8 +291,4 @@ def write(config, runner, cell_name, corner_name):
     data["ngspice"] = {k: after[k] - before[k] for k in after}
     data["commit"] = commit(config.root)
     data["workers"] = runner.workers
-    out = config.build / "char" / corner_name
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{cell_name}.json"
-    path.write_text(json.dumps(data, indent=1))
-    return path
+    return save_json(config, "char", corner_name, cell_name, data)

@@ -1,8 +1,6 @@
-import json
-
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, kit, load_json, spice
+from besig import BesigError, arcs as arcs_step, kit, load_json, save_json, spice
 from besig.bench import Point, bilinear, cases
 from besig.characterise import EDGES, Estimator, context, parallel
 
@@ -62,6 +60,12 @@ def vector_error(direct, interpolated):
     if scale == 0:
         raise BesigError("every coefficient is zero; the arc does not respond to any gate source")
     return float(np.max(np.abs(np.asarray(interpolated, float) - direct)) / scale)
+
+
+def slew_error(direct, other):
+    """Largest slew coefficient difference on the scale of the larger of the delay and slew vectors."""
+    scale = max(np.max(np.abs(direct["delay_g"])), np.max(np.abs(direct["slew_g"])))
+    return float(np.max(np.abs(np.subtract(other, direct["slew_g"]))) / scale)
 
 
 def nearest_inside(index, low, high):
@@ -125,10 +129,9 @@ def centre_errors(all_cases, store, index_1, index_2, centres, pct):
                 if error > pct / 100:
                     misses.append({"case": case.name, "edge": edge, "kind": "delay_g", "i": i, "j": j,
                                    "slew": s, "load": c, "error_pct": 100 * error})
-                scale = max(np.max(np.abs(direct["delay_g"])), np.max(np.abs(direct["slew_g"])))
-                got = bilinear(s, c, index_1, index_2, slew_values)
+                error = slew_error(direct, bilinear(s, c, index_1, index_2, slew_values))
                 slew_errors.append({"case": case.name, "edge": edge, "kind": "slew_g", "slew": s, "load": c,
-                                    "error_pct": 100 * float(np.max(np.abs(got - direct["slew_g"])) / scale)})
+                                    "error_pct": 100 * error})
     return misses, slew_errors
 
 
@@ -211,9 +214,8 @@ def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
         for edge in EDGES:
             first = store[(case.name, ref[0], ref[1])][edge]
             second = other[(case.name,) + ref][edge]
-            scale = max(np.max(np.abs(first["delay_g"])), np.max(np.abs(first["slew_g"])))
             errors = {"delay_g": vector_error(first["delay_g"], second["delay_g"]),
-                      "slew_g": float(np.max(np.abs(np.subtract(second["slew_g"], first["slew_g"]))) / scale)}
+                      "slew_g": slew_error(first, second["slew_g"])}
             for kind, error in errors.items():
                 if worst[kind] is None or error > worst[kind]["error_pct"] / 100:
                     worst[kind] = {"case": case.name, "edge": edge, "error_pct": 100 * error}
@@ -226,8 +228,4 @@ def write(config, runner, cell_name, corner_name):
     data = sensitivities(config, runner, cell_name, corner_name)
     after = runner.counted(cell_name, corner_name)
     data["ngspice"] = {k: after[k] - before[k] for k in after}
-    out = config.build / "sens" / corner_name
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{cell_name}.json"
-    path.write_text(json.dumps(data, indent=1))
-    return path
+    return save_json(config, "sens", corner_name, cell_name, data)

@@ -1,8 +1,6 @@
-import json
-
 import numpy as np
 
-from besig import BesigError, load_json
+from besig import BesigError, load_json, save_json
 from besig.bench import bilinear
 from besig.rtn import Distribution
 from besig.sensitivity import load_char
@@ -87,9 +85,4 @@ def variation(config, cell, corner):
 
 
 def write(config, cell, corner):
-    data = variation(config, cell, corner)
-    out = config.build / "var" / corner
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{cell}.json"
-    path.write_text(json.dumps(data, indent=1))
-    return path
+    return save_json(config, "var", corner, cell, variation(config, cell, corner))
