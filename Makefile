@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test report signoff clean
+.PHONY: run library test report signoff clean
 
 $(BIN)/besig: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -14,6 +14,13 @@ $(BIN)/besig: pyproject.toml
 
 run: $(BIN)/besig
 	$(BIN)/besig all
+	$(BIN)/besig place
+
+library: $(BIN)/besig
+	$(BIN)/besig kit
+	$(BIN)/besig target
+	$(BIN)/besig all --library
+	$(BIN)/besig publish
 
 report: $(BIN)/besig
 	$(BIN)/besig report

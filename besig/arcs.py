@@ -88,6 +88,14 @@ def parse_function(text, pins):
     return root, used
 
 
+def check_when(text, pins):
+    """A when condition must parse and use only the cell's input pins."""
+    if not isinstance(text, str) or not text.strip():
+        raise BesigError(f"when condition {text!r} is empty")
+    parse_function(text, pins)
+    return text
+
+
 def when_text(state):
     return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
 

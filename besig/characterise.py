@@ -1,11 +1,14 @@
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, commit, kit, save_json, spice
+from besig import BesigError, arcs as arcs_step, commit, kit, save_json, spice, target
 from besig.bench import Context, Point, bilinear, cases
 
 EDGES = ("rise", "fall")
+# points per ngspice session, fixed so that a build splits its work the same way on any machine
+CHUNK = 16
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
@@ -93,11 +96,14 @@ def point_key(edge, slew, load):
 
 
 def simulate_grid(runner, ctx, all_cases, points_of, estimator, results, label):
-    tasks = []
+    tasks, owners = [], []
     for case in all_cases:
         wanted = [p for p in points_of(case) if p.key not in results[case.name]]
-        tasks.append((run_points, runner, ctx, case, wanted, estimator, label))
-    for case, found in zip(all_cases, parallel(runner, tasks)):
+        for start in range(0, len(wanted), CHUNK):
+            tasks.append((run_points, runner, ctx, case, wanted[start:start + CHUNK], estimator,
+                          f"{label}_{start // CHUNK}"))
+            owners.append(case)
+    for case, found in zip(owners, parallel(runner, tasks)):
         results[case.name].update(found)
 
 
@@ -257,7 +263,9 @@ def characterise(config, runner, cell_name, corner_name):
     if len(outputs) != 1:
         raise BesigError(f"{cell_name}: only one output is supported, found {outputs}")
     grid = cell["grids"][outputs[0]]
-    index_1, index_2 = list(grid["index_1"]), list(grid["index_2"])
+    target_path, slew_target = target.load(config, corner_name)
+    index_1 = target.extended(grid["index_1"], slew_target, str(target_path))
+    index_2 = list(grid["index_2"])
     all_cases = cases(cell, arcs)
     estimator = Estimator()
     parallel(runner, [(pilot, runner, ctx, c, index_1[0], [index_2[0], index_2[-1]], estimator) for c in all_cases])
@@ -280,15 +288,18 @@ def characterise(config, runner, cell_name, corner_name):
         "cell": cell_name, "corner": corner_name, "vdd": ctx.corner.vdd, "temp": ctx.corner.temp,
         "area": cell["area"], "index_1": index_1, "index_2": index_2,
         "reference": list(ctx.reference), "max_transition": index_1[-1],
+        "slew_target": {"target": slew_target["target"], "extension": slew_target["extension"]},
         "pins": pins, "arcs": arc_out, "refinement": refinement,
     }
 
 
-def write(config, runner, cell_name, corner_name):
+def write(config, runner, cell_name, corner_name, **extra):
     before = runner.counted(cell_name, corner_name)
+    start = time.monotonic()
     data = characterise(config, runner, cell_name, corner_name)
     after = runner.counted(cell_name, corner_name)
-    data["ngspice"] = {k: after[k] - before[k] for k in after}
+    data["ngspice"] = {k: after[k] - before[k] for k in after} | {"wall_s": round(time.monotonic() - start, 1)}
     data["commit"] = commit(config.root)
     data["workers"] = runner.workers
+    data.update(extra)
     return save_json(config, "char", corner_name, cell_name, data)

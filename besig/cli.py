@@ -1,21 +1,36 @@
 import argparse
+import dataclasses
+import json
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
 
-from besig import BesigError, config as config_module
+from besig import BesigError, commit, config as config_module, stamp
+
+# cell and corner steps that run at once, each spread over all workers
+CONCURRENT = 2
+
+
+def unique(items):
+    return list(dict.fromkeys(items))
 
 
 def pairs(config, args):
-    cells = args.cells or config.run["cells"]
-    corners = args.corners or config.run["corners"]
+    """The cell and corner pairs of a step: the library's or the CI sample's, or the cross of the given lists."""
+    base = config.library_pairs if getattr(args, "library", False) else config.sample
+    if not args.cells and not args.corners:
+        return base
+    cells = args.cells or unique(c for c, _ in base)
+    corners = args.corners or unique(k for _, k in base)
     for corner in corners:
         config.corner(corner)
-    return cells, corners, [(cell, corner) for corner in corners for cell in cells]
+    return [(cell, corner) for corner in corners for cell in cells]
 
 
-def each(function, items, workers):
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+def each(function, items, concurrent=CONCURRENT):
+    with ThreadPoolExecutor(max_workers=max(1, concurrent)) as pool:
         futures = [(item, pool.submit(function, *item)) for item in items]
         failures = []
         for item, future in futures:
@@ -27,9 +42,46 @@ def each(function, items, workers):
         raise BesigError("\n".join(failures))
 
 
+def inputs(config, step, cell, corner):
+    """Files and settings that a stamped step reads for one cell and corner."""
+    from besig import target
+    build = config.build
+    kit_files = [build / "kit" / f"{cell}.json", build / "kit" / "header.json"]
+    common = {"kit": config.data["kit"], "nominal": config.nominal,
+              "corner": dataclasses.asdict(config.corner(corner))}
+    if step == "nominal":
+        return (kit_files + [target.path_of(config, corner)] + stamp.model_files(config),
+                common | {"reference": config.sensitivity["reference"]})
+    if step == "sensitivity":
+        return (kit_files + [build / "char" / corner / f"{cell}.json"] + stamp.model_files(config),
+                common | {"sensitivity": config.sensitivity})
+    if step == "sigma":
+        return ([build / "char" / corner / f"{cell}.json", build / "sens" / corner / f"{cell}.json"],
+                {"distribution": config.distribution})
+    raise BesigError(f"step {step} has no stamp")
+
+
+FOLDERS = {"nominal": "char", "sensitivity": "sens", "sigma": "var"}
+MODULES = {"nominal": "characterise", "sensitivity": "sensitivity", "sigma": "sigma"}
+
+
+def stamped(config, step, cell, corner, function):
+    """Run one step for a cell and corner unless its output carries the stamp of its present inputs."""
+    files, sections = inputs(config, step, cell, corner)
+    value = stamp.stamp(config, MODULES[step], files, sections)
+    out = config.build / FOLDERS[step] / corner / f"{cell}.json"
+    if stamp.current(out, value):
+        print(f"{step}: {cell} at {corner} is up to date", flush=True)
+        return
+    start = time.monotonic()
+    function(stamp=value)
+    print(f"{step}: {cell} at {corner} done in {time.monotonic() - start:.0f} s", flush=True)
+
+
 def step_kit(config, args):
     from besig import kit
-    cells, _, _ = pairs(config, args)
+    cells = unique([c for c, _ in pairs(config, args)] + list(config.library["cells"])
+                   + list(config.slew_target["cells"]))
     out = kit.build(config, cells)
     print(f"kit: {len(cells)} cells read into {out}")
 
@@ -39,46 +91,81 @@ def runner_for(config, args):
     return Runner(config, args.workers)
 
 
-def step_nominal(config, args, runner=None):
+def step_target(config, args):
+    from besig import target
+    runner = runner_for(config, args)
+    corners = args.corners or unique(k for _, k in config.library_pairs)
+    for corner in corners:
+        config.corner(corner)
+    for corner in corners:
+        path, data = target.write(config, runner, corner)
+        last = data["rounds"][-1]
+        print(f"target: {corner} slew index ends at {data['extension'][-1] if data['extension'] else data['target']}"
+              f" ns, largest output slew {last['output_slew']:.4g} ns ({last['cell']} {last['case']}), {path}")
+    print(f"target: {runner.sessions} ngspice sessions, {runner.runs} transient runs")
+
+
+def nominal_one(config, runner, cell, corner):
     from besig import characterise
+    stamped(config, "nominal", cell, corner,
+            lambda **extra: characterise.write(config, runner, cell, corner, **extra))
+
+
+def sensitivity_one(config, runner, cell, corner):
+    from besig import sensitivity
+    stamped(config, "sensitivity", cell, corner,
+            lambda **extra: sensitivity.write(config, runner, cell, corner, **extra))
+
+
+def sigma_one(config, cell, corner):
+    from besig import sigma
+    stamped(config, "sigma", cell, corner, lambda **extra: sigma.write(config, cell, corner, **extra))
+
+
+def liberty_one(config, cell, corner):
+    from besig import liberty
+    left = config.build / "lib" / corner / f"{cell}.left_out.json"
+    try:
+        path = liberty.write(config, cell, corner)
+    except liberty.LeftOut as out:
+        left.parent.mkdir(parents=True, exist_ok=True)
+        left.write_text(json.dumps({"cell": cell, "corner": corner, "reasons": out.reasons}, indent=1) + "\n")
+        print(f"liberty: {out}", flush=True)
+        return
+    left.unlink(missing_ok=True)
+    print(f"liberty: {path}", flush=True)
+
+
+def step_nominal(config, args, runner=None):
     runner = runner or runner_for(config, args)
-    _, _, items = pairs(config, args)
-    each(lambda cell, corner: characterise.write(config, runner, cell, corner), items, runner.workers)
+    items = pairs(config, args)
+    each(lambda cell, corner: nominal_one(config, runner, cell, corner), items)
     print(f"nominal: {len(items)} cell corners, {runner.sessions} ngspice sessions, {runner.runs} transient runs")
 
 
 def step_sensitivity(config, args, runner=None):
-    from besig import sensitivity
     runner = runner or runner_for(config, args)
-    _, _, items = pairs(config, args)
-    each(lambda cell, corner: sensitivity.write(config, runner, cell, corner), items, runner.workers)
-    print(f"sensitivity: {len(items)} cell corners, {runner.sessions} ngspice sessions, {runner.runs} transient runs")
+    items = pairs(config, args)
+    each(lambda cell, corner: sensitivity_one(config, runner, cell, corner), items)
+    print(f"sensitivity: {len(items)} cell corners, {runner.sessions} ngspice sessions, "
+          f"{runner.runs} transient runs")
 
 
 def step_sigma(config, args):
-    from besig import sigma
-    _, _, items = pairs(config, args)
+    items = pairs(config, args)
     for cell, corner in items:
-        sigma.write(config, cell, corner)
+        sigma_one(config, cell, corner)
     print(f"sigma: {len(items)} cell corners")
 
 
 def step_liberty(config, args):
-    from besig import liberty
-    _, _, items = pairs(config, args)
-    for cell, corner in items:
-        try:
-            path = liberty.write(config, cell, corner)
-        except liberty.LeftOut as left:
-            print(f"liberty: {left}")
-            continue
-        print(f"liberty: {path}")
+    for cell, corner in pairs(config, args):
+        liberty_one(config, cell, corner)
 
 
 def step_report(config, args):
     from besig import report
-    _, _, items = pairs(config, args)
-    path = report.write(config, items, args.output or config.root / "reports" / "characterisation.md")
+    path = report.write(config, pairs(config, args), args.output or config.root / "reports" / "characterisation.md")
     print(f"report: {path}")
 
 
@@ -86,21 +173,78 @@ def step_all(config, args):
     start = time.monotonic()
     step_kit(config, args)
     runner = runner_for(config, args)
-    step_nominal(config, args, runner)
-    step_sensitivity(config, args, runner)
-    step_sigma(config, args)
-    step_liberty(config, args)
-    print(f"all: {time.monotonic() - start:.0f} s wall, {runner.workers} workers")
+    items = pairs(config, args)
+
+    def one(cell, corner):
+        nominal_one(config, runner, cell, corner)
+        sensitivity_one(config, runner, cell, corner)
+        sigma_one(config, cell, corner)
+        liberty_one(config, cell, corner)
+
+    each(one, items)
+    wall = time.monotonic() - start
+    log = config.build / "runs.json"
+    entries = json.loads(log.read_text()) if log.is_file() else []
+    entries.append({"finished": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                    "commit": commit(config.root), "workers": runner.workers, "wall_s": round(wall),
+                    "sessions": runner.sessions, "runs": runner.runs,
+                    "pairs": [list(p) for p in items]})
+    log.write_text(json.dumps(entries, indent=1) + "\n")
+    print(f"all: {len(items)} cell corners, {wall:.0f} s wall, {runner.workers} workers, "
+          f"{runner.sessions} ngspice sessions, {runner.runs} transient runs")
+
+
+def step_publish(config, args):
+    from besig import report
+    args.library = True
+    items = pairs(config, args)
+    for cell, corner in items:
+        built = config.build / "lib" / corner / f"{cell}.lib"
+        left = config.build / "lib" / corner / f"{cell}.left_out.json"
+        committed = config.root / "lib" / corner / f"{cell}.lib"
+        if built.is_file():
+            committed.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(built, committed)
+            print(f"publish: {committed}")
+        elif left.is_file():
+            committed.unlink(missing_ok=True)
+            print(f"publish: {cell} at {corner} left out")
+        else:
+            raise BesigError(f"{built} does not exist and {cell} at {corner} was not left out: "
+                             "run `besig all --library` first")
+    path = report.write_library(config, items, config.root / "reports" / "library.md")
+    print(f"publish: {path}")
+
+
+def step_place(config, args):
+    """Committed side files of the library pairs that the sample does not rebuild, beside the rebuilt ones."""
+    rebuilt = set(config.sample)
+    for cell, corner in config.library_pairs:
+        built = config.build / "lib" / corner / f"{cell}.lib"
+        committed = config.root / "lib" / corner / f"{cell}.lib"
+        if (cell, corner) in rebuilt:
+            state = "rebuilt" if built.is_file() else "rebuilt and left out"
+        elif committed.is_file():
+            built.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(committed, built)
+            state = "judged as committed"
+        else:
+            built.unlink(missing_ok=True)
+            state = "not in lib/, left out of the library"
+        print(f"place: {cell} at {corner}: {state}")
 
 
 STEPS = {
     "kit": (step_kit, "read cell netlists, header and index grids from the kit"),
+    "target": (step_target, "each corner's slew index extension, written to lib/CORNER/slew_target.json"),
     "nominal": (step_nominal, "delay and slew tables and pin capacitances"),
     "sensitivity": (step_sensitivity, "dtau/dVT and dslew/dVT on the sensitivity grid"),
     "sigma": (step_sigma, "mean shift, sigma, skewness tables and 3-sigma tails"),
     "liberty": (step_liberty, "one Liberty side file per cell and corner"),
     "report": (step_report, "summary of grids, residuals and reference-point figures"),
     "all": (step_all, "every step in order"),
+    "publish": (step_publish, "copy the library's side files to lib/ and write reports/library.md"),
+    "place": (step_place, "put the committed side files that the sample does not rebuild into build/lib"),
 }
 
 
@@ -113,6 +257,7 @@ def main(argv=None):
         p.add_argument("--cells", nargs="+")
         p.add_argument("--corners", nargs="+")
         p.add_argument("--workers", type=int, default=None)
+        p.add_argument("--library", action="store_true", help="the library's cells and corners, not the sample's")
         if name == "report":
             p.add_argument("--output", default=None)
     args = parser.parse_args(argv)

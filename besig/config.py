@@ -32,8 +32,12 @@ class Config:
             self.nominal = data["nominal"]
             self.sensitivity = data["sensitivity"]
             self.run = data["run"]
+            self.library = data["library"]
+            self.slew_target = data["slew_target"]
         except KeyError as err:
             raise BesigError(f"{self.path}: missing key {err}") from None
+        self.sample = self.pairs_of(self.run, "run")
+        self.library_pairs = self.pairs_of(self.library, "library")
         for key in ("netlist", "liberty", "models", "spiceinit", "nmos", "pmos"):
             if key not in kit:
                 raise BesigError(f"{self.path}: missing key kit.{key}")
@@ -46,6 +50,25 @@ class Config:
         if not self.kit_root.is_dir():
             raise BesigError(f"kit folder {self.kit_root} does not exist")
         self.build = self.root / data.get("build", "build")
+
+    def pairs_of(self, section, name):
+        """Cell and corner pairs of a section: its cells at its corners, and each cell of its sample table at
+        the corners listed there."""
+        pairs = []
+        for corner in section.get("corners", []):
+            self.corner(corner)
+            pairs += [(cell, corner) for cell in section.get("cells", [])]
+        for cell, corners in section.get("sample", {}).items():
+            if not isinstance(corners, list):
+                raise BesigError(f"{self.path}: {name}.sample.{cell} is not a list of corners")
+            for corner in corners:
+                self.corner(corner)
+                pairs.append((cell, corner))
+        if not pairs:
+            raise BesigError(f"{self.path}: section {name} names no cell and corner")
+        if len(set(pairs)) != len(pairs):
+            raise BesigError(f"{self.path}: section {name} names a cell and corner twice")
+        return pairs
 
     def kit_file(self, key):
         path = self.kit_root / self.data["kit"][key]

@@ -138,7 +138,8 @@ def read_cell(path, group):
                 entry[key] = float(pin[key])
         pins[name] = entry
         for timing in pin.get_groups("timing"):
-            for table in timing.get_groups("cell_rise") + timing.get_groups("cell_fall"):
+            # the index of cell_rise is the grid: the kit offsets the fall load index of three-state outputs
+            for table in timing.get_groups("cell_rise"):
                 grid = ([float(x) for x in table.get_array("index_1")[0]],
                         [float(x) for x in table.get_array("index_2")[0]])
                 if name in grids and grids[name] != grid:

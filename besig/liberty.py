@@ -2,6 +2,7 @@ import math
 import os
 
 from besig import BesigError, load_json
+from besig.arcs import check_when
 
 NOMINAL = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 MOMENTS = ["mean_shift", "std_dev", "skewness"]
@@ -245,6 +246,12 @@ def arc_tables(cell, char, var, rows, columns, pins, labels):
             raise BesigError(f"{where}: pin {arc['pin']} is not an output of the cell")
         if arc["related_pin"] not in pins:
             raise BesigError(f"{where}: related pin {arc['related_pin']} is not a pin of the cell")
+        if arc.get("when") is not None:
+            inputs = [p for p, e in pins.items() if isinstance(e, dict) and e.get("direction") == "input"]
+            try:
+                check_when(arc["when"], inputs)
+            except BesigError as err:
+                raise BesigError(f"{where}: {err}") from None
         tables = need(arc, "tables", where)
         nominal = {}
         for table in NOMINAL:

@@ -1,3 +1,5 @@
+import time
+
 import numpy as np
 
 from besig import BesigError, arcs as arcs_step, kit, load_json, save_json, spice
@@ -223,9 +225,11 @@ def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
             "pass": worst["delay_g"]["error_pct"] <= pct, "delay_g": worst["delay_g"], "slew_g": worst["slew_g"]}
 
 
-def write(config, runner, cell_name, corner_name):
+def write(config, runner, cell_name, corner_name, **extra):
     before = runner.counted(cell_name, corner_name)
+    start = time.monotonic()
     data = sensitivities(config, runner, cell_name, corner_name)
     after = runner.counted(cell_name, corner_name)
-    data["ngspice"] = {k: after[k] - before[k] for k in after}
+    data["ngspice"] = {k: after[k] - before[k] for k in after} | {"wall_s": round(time.monotonic() - start, 1)}
+    data.update(extra)
     return save_json(config, "sens", corner_name, cell_name, data)

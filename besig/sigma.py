@@ -84,5 +84,5 @@ def variation(config, cell, corner):
                        "step": sens["step_check"]}}
 
 
-def write(config, cell, corner):
-    return save_json(config, "var", corner, cell, variation(config, cell, corner))
+def write(config, cell, corner, **extra):
+    return save_json(config, "var", corner, cell, variation(config, cell, corner) | extra)
