@@ -1,6 +1,7 @@
 import argparse
 import dataclasses
 import json
+import os
 import shutil
 import sys
 import time
@@ -43,20 +44,22 @@ def each(function, items, concurrent=CONCURRENT):
 
 
 def inputs(config, step, cell, corner):
-    """Files and settings that a stamped step reads for one cell and corner."""
+    """Files, each with the step that makes it, and settings that a stamped step reads for one pair."""
     from besig import target
     build = config.build
-    kit_files = [build / "kit" / f"{cell}.json", build / "kit" / "header.json"]
+    kit_files = [(build / "kit" / f"{cell}.json", "kit"), (build / "kit" / "header.json", "kit")]
+    models = [(path, None) for path in stamp.model_files(config)]
     common = {"kit": config.data["kit"], "nominal": config.nominal,
               "corner": dataclasses.asdict(config.corner(corner))}
     if step == "nominal":
-        return (kit_files + [target.path_of(config, corner)] + stamp.model_files(config),
+        return (kit_files + [(target.path_of(config, corner), "target")] + models,
                 common | {"reference": config.sensitivity["reference"]})
     if step == "sensitivity":
-        return (kit_files + [build / "char" / corner / f"{cell}.json"] + stamp.model_files(config),
+        return (kit_files + [(build / "char" / corner / f"{cell}.json", "nominal")] + models,
                 common | {"sensitivity": config.sensitivity})
     if step == "sigma":
-        return ([build / "char" / corner / f"{cell}.json", build / "sens" / corner / f"{cell}.json"],
+        return ([(build / "char" / corner / f"{cell}.json", "nominal"),
+                 (build / "sens" / corner / f"{cell}.json", "sensitivity")],
                 {"distribution": config.distribution})
     raise BesigError(f"step {step} has no stamp")
 
@@ -65,10 +68,17 @@ FOLDERS = {"nominal": "char", "sensitivity": "sens", "sigma": "var"}
 MODULES = {"nominal": "characterise", "sensitivity": "sensitivity", "sigma": "sigma"}
 
 
+def stamp_of(config, step, cell, corner):
+    files, sections = inputs(config, step, cell, corner)
+    for path, maker in files:
+        if not path.is_file():
+            raise BesigError(f"{path} does not exist" + (f": run `besig {maker}` first" if maker else ""))
+    return stamp.stamp(config, MODULES[step], [path for path, _ in files], sections)
+
+
 def stamped(config, step, cell, corner, function):
     """Run one step for a cell and corner unless its output carries the stamp of its present inputs."""
-    files, sections = inputs(config, step, cell, corner)
-    value = stamp.stamp(config, MODULES[step], files, sections)
+    value = stamp_of(config, step, cell, corner)
     out = config.build / FOLDERS[step] / corner / f"{cell}.json"
     if stamp.current(out, value):
         print(f"{step}: {cell} at {corner} is up to date", flush=True)
@@ -76,6 +86,23 @@ def stamped(config, step, cell, corner, function):
     start = time.monotonic()
     function(stamp=value)
     print(f"{step}: {cell} at {corner} done in {time.monotonic() - start:.0f} s", flush=True)
+
+
+def log_run(config, args, step, runner, wall, items):
+    """One line a finished invocation in build/runs.json, which reports/library.md sums."""
+    log = config.build / "runs.json"
+    try:
+        entries = json.loads(log.read_text()) if log.is_file() else []
+    except json.JSONDecodeError as err:
+        raise BesigError(f"{log}: cannot be read: {err}") from None
+    selection = "given" if args.cells or args.corners else ("library" if args.library else "sample")
+    entries.append({"step": step, "selection": selection,
+                    "finished": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                    "commit": commit(config.root), "cores": len(os.sched_getaffinity(0)),
+                    "workers": runner.workers, "wall_s": round(wall), "sessions": runner.sessions,
+                    "runs": runner.runs, "pairs": [list(p) for p in items]})
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(json.dumps(entries, indent=1) + "\n")
 
 
 def step_kit(config, args):
@@ -93,6 +120,7 @@ def runner_for(config, args):
 
 def step_target(config, args):
     from besig import target
+    start = time.monotonic()
     runner = runner_for(config, args)
     corners = args.corners or unique(k for _, k in config.library_pairs)
     for corner in corners:
@@ -102,6 +130,7 @@ def step_target(config, args):
         last = data["rounds"][-1]
         print(f"target: {corner} slew index ends at {data['extension'][-1] if data['extension'] else data['target']}"
               f" ns, largest output slew {last['output_slew']:.4g} ns ({last['cell']} {last['case']}), {path}")
+    log_run(config, args, "target", runner, time.monotonic() - start, [("all cells", c) for c in corners])
     print(f"target: {runner.sessions} ngspice sessions, {runner.runs} transient runs")
 
 
@@ -183,13 +212,7 @@ def step_all(config, args):
 
     each(one, items)
     wall = time.monotonic() - start
-    log = config.build / "runs.json"
-    entries = json.loads(log.read_text()) if log.is_file() else []
-    entries.append({"finished": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-                    "commit": commit(config.root), "workers": runner.workers, "wall_s": round(wall),
-                    "sessions": runner.sessions, "runs": runner.runs,
-                    "pairs": [list(p) for p in items]})
-    log.write_text(json.dumps(entries, indent=1) + "\n")
+    log_run(config, args, "all", runner, wall, items)
     print(f"all: {len(items)} cell corners, {wall:.0f} s wall, {runner.workers} workers, "
           f"{runner.sessions} ngspice sessions, {runner.runs} transient runs")
 
@@ -200,18 +223,20 @@ def step_publish(config, args):
     items = pairs(config, args)
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
+        if not built.is_file() and not built.with_suffix(".left_out.json").is_file():
+            raise BesigError(f"{built} does not exist and {cell} at {corner} was not left out: "
+                             "run `besig all --library` first")
+    for cell, corner in items:
+        built = config.build / "lib" / corner / f"{cell}.lib"
         left = config.build / "lib" / corner / f"{cell}.left_out.json"
         committed = config.root / "lib" / corner / f"{cell}.lib"
         if built.is_file():
             committed.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(built, committed)
             print(f"publish: {committed}")
-        elif left.is_file():
-            committed.unlink(missing_ok=True)
-            print(f"publish: {cell} at {corner} left out")
         else:
-            raise BesigError(f"{built} does not exist and {cell} at {corner} was not left out: "
-                             "run `besig all --library` first")
+            committed.unlink(missing_ok=True)
+            print(f"publish: {cell} at {corner} left out, see {left}")
     path = report.write_library(config, items, config.root / "reports" / "library.md")
     print(f"publish: {path}")
 

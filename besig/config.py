@@ -55,6 +55,9 @@ class Config:
         """Cell and corner pairs of a section: its cells at its corners, and each cell of its sample table at
         the corners listed there."""
         pairs = []
+        for key in ("cells", "corners"):
+            if not isinstance(section.get(key, []), list):
+                raise BesigError(f"{self.path}: {name}.{key} is not a list")
         for corner in section.get("corners", []):
             self.corner(corner)
             pairs += [(cell, corner) for cell in section.get("cells", [])]

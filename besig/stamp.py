@@ -3,6 +3,7 @@ import hashlib
 import json
 import os
 import re
+import shutil
 from pathlib import Path
 
 from besig import BesigError
@@ -54,7 +55,8 @@ def source_files(module):
 
 
 def model_files(config):
-    """The model library, every file it includes, and the OSDI binaries that the kit's .spiceinit loads."""
+    """The model library, every file it includes, the kit's .spiceinit, the OSDI binaries it loads and the
+    ngspice program."""
     first = config.kit_file("models")
     seen = []
     todo = [first]
@@ -76,7 +78,10 @@ def model_files(config):
             name = re.sub(r"\$(\w+)", lambda m: values.get(m.group(1), os.environ.get(m.group(1), "")),
                           match.group(1))
             seen.append(Path(name))
-    return sorted(seen)
+    program = shutil.which("ngspice")
+    if program is None:
+        raise BesigError("ngspice is not on PATH")
+    return sorted(seen) + [config.kit_file("spiceinit"), Path(program).resolve()]
 
 
 def source_digest(module):

@@ -58,7 +58,8 @@ def extension(last, target):
     """Slew points past the kit's last index, at most doubling, ending at the target rounded up."""
     if target <= last:
         return []
-    steps = math.ceil(math.log(target / last) / math.log(2) - 1e-9)
+    # a ratio just under two keeps each step at most doubling after the four-digit rounding
+    steps = math.ceil(math.log(target / last) / math.log(1.999))
     points = [float(f"{last * (target / last) ** (k / steps):.4g}") for k in range(1, steps)]
     return [p for p in points if p > last] + [round_up(target)]
 
@@ -117,6 +118,9 @@ def load(config, corner):
         raise BesigError(f"{path}: cannot be read: {err}") from None
     if not isinstance(data, dict) or data.get("corner") != corner:
         raise BesigError(f"{path}: not the slew target of corner {corner}")
+    value = data.get("target")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+        raise BesigError(f"{path}: target is {value!r}, not a positive number")
     points = data.get("extension")
     if not isinstance(points, list) or any(not isinstance(p, (int, float)) or isinstance(p, bool) for p in points):
         raise BesigError(f"{path}: extension is not a list of numbers")

@@ -16,7 +16,9 @@ one is missing or garbled. A failed ngspice run or measure is an error and never
 Step         Reads                                        Writes under ``build/``
 ============ ============================================ ====================================
 kit          netlist, models, shipped Liberty of the kit  ``kit/header.json``, ``kit/CELL.json``
-nominal      kit files                                    ``char/CORNER/CELL.json``
+target       kit files                                    ``lib/CORNER/slew_target.json``
+                                                          (committed, outside ``build/``)
+nominal      kit files, slew target                       ``char/CORNER/CELL.json``
 sensitivity  kit files, nominal tables                    ``sens/CORNER/CELL.json``
 sigma        nominal tables, sensitivities                ``var/CORNER/CELL.json``
 liberty      header, nominal tables, variation tables     ``lib/CORNER/CELL.lib``
@@ -70,6 +72,17 @@ predict the larger midpoint error, or both where they are within a factor of two
 split repeat up to six rounds; the residual of the last round is written with the tables. The same
 index serves every table of a cell at one corner.
 
+At each corner the slew index of every cell is extended past the kit's last point (2.5074 ns)
+until it covers the largest output slew that any cell of the library produces at its own
+``max_capacitance``, so that one written cell driving another stays inside the tables. ``besig
+target`` finds that target with a few runs per arc state at the last slew index and the largest
+load, sets the input slew to the largest output slew found and repeats until the target moves by
+less than 1%. The points it adds at most double from one to the next and the last is the target
+rounded up at four digits. The target covers sg13g2_ebufn_2 through its A to Z arc before that
+cell's own tables exist. It is written to ``lib/CORNER/slew_target.json``, a generated file that
+is committed, so that CI, which rebuilds only its sample, builds every table on the same index as
+the library. Every pin's ``max_transition`` is the last slew index.
+
 An arc whose input is positive in some side states and negative in others gives one timing group
 per state with a ``when`` condition. Otherwise one group covers all its sensitising states and its
 delay and slew tables hold the largest value among them point by point.
@@ -93,7 +106,7 @@ never k, because k goes as 1/τ where the input ramp dominates.
 For every sensitivity cell besig runs the table point nearest the cell's middle and compares its
 dτ/dVT vector with the interpolated one. The error is the largest difference over the transistors
 as a share of the largest direct coefficient. Where it exceeds 3% the point joins the sensitivity
-grid, up to six rounds. The comparison is made at a table point because the variation tables are
+grid, up to twelve rounds. The comparison is made at a table point because the variation tables are
 written at table points, and a sensitivity cell with no table point inside has nothing interpolated.
 On sg13g2_inv_1 at nom dτ/dVT has a diagonal ridge where the input ramp stops setting the delay, and
 the grid grows to the whole table grid before every point lands within 3%.
@@ -155,6 +168,27 @@ OpenSTA 3.1 reads the LVF tables only through an ``lu_table_template``, takes ``
 each ``ocv_sigma_*`` group, and uses ``ocv_std_dev_*`` instead of ``ocv_sigma_*`` where both are
 present. In ``skew_normal`` mode its late arc delay is nominal + mean shift + σ·(3 + 8γ/6) with γ
 the plain skewness value; ``tests/test_liberty.py`` fixes that unit on a side file from ``tests/cases``.
+
+Library build and stamps
+------------------------
+
+``make library`` builds the seven combinational cells at the four corners and copies the side
+files to ``lib/``. Two cell and corner pairs run at a time, each spread over all workers, and each
+pair goes through nominal, sensitivity, sigma and liberty before the next starts. Nominal points
+are sent to ngspice sixteen to a session, a number fixed so that a build splits its work the same
+way on any machine.
+
+The nominal, sensitivity and sigma outputs carry a stamp, the hash of
+
+* the step's module, every package module it imports and the deck templates,
+* every file the step reads: the previous step's outputs, the kit's cell and header files, the
+  model library with the files it includes and the OSDI binaries that the kit's ``.spiceinit``
+  loads, and the corner's slew target,
+* every configuration section the step reads.
+
+A rerun skips a pair whose stamp holds and redoes every other, so a stopped build resumes where it
+stopped and a change of code or input never leaves a stale table. The source is hashed once a
+process, so an edit made while a build runs cannot stamp a step with code that did not run.
 
 Planned checks
 --------------
