@@ -1,8 +1,9 @@
 Design review
 =============
 
-The rows below are the faults found in the architecture before any design work (R1 to R12) and
-the cases of the second review of the plan (S1 to S3). Each row gives the failing case, its
+The rows below are the faults found in the architecture before any design work (R1 to R12), the
+cases of the second review of the plan (S1 to S3) and the review of the cost change made after the
+first cells landed (C1 to C5). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A row marked open
 names the issue that will build its cover.
 
@@ -48,8 +49,10 @@ names the issue that will build its cover.
      - The first plan's run count did not fit CI on two cores.
      - high
      - Central differences (1 + 2n runs per point and edge), default tolerances, a measured CI
-       sample. CI now builds sg13g2_inv_1 and sg13g2_nor3_1 at nom only.
-     - open, issue 3 (the inv_1 and xor2_1 sample at four corners)
+       sample: sg13g2_inv_1 at four corners and sg13g2_nor3_1 at nom, with the rest of the
+       library committed under lib/ by ``make library``.
+     - the CI time measured on two cores in the closing note of issue 3; reports/library.md for
+       the library build
    * - R6
      - Interpolating k misses by up to 73% where the input ramp dominates.
      - high
@@ -80,12 +83,17 @@ names the issue that will build its cover.
      - A template grid would extrapolate sg13g2_buf_8 eight times past its table.
      - medium
      - Each cell's own index and max_capacitance, read from the shipped Liberty.
-     - ``tests/test_kit.py`` reads buf_8's grid to 2.4 pF; the build of buf_8 is open, issue 3
+     - ``tests/test_kit.py`` reads buf_8's grid to 2.4 pF; signoff's liberty and arcs checks on
+       lib/CORNER/sg13g2_buf_8.lib at four corners; ebufn_2 is open, issue 4
    * - R11
      - A weak cell at 0.6 V drives a strong one at twice its last slew index.
      - medium
      - Extend every cell's slew index at a corner to the largest output slew of any written cell.
-     - open, issue 3
+       ``besig target`` finds it; sg13g2_nor3_1 rising into 0.3 pF sets it at every corner
+       (3.76 ns at nom, 31.6 ns at v0p6).
+     - ``tests/test_target.py`` (a target just past and just inside the last index);
+       lib/CORNER/slew_target.json; the path test with a weak cell driving a strong one is open,
+       issue 8
    * - R12
      - Ranking at the table's largest value puts every arc at the slowest input and lightest load.
      - medium
@@ -117,3 +125,40 @@ names the issue that will build its cover.
      - List a rise and a fall arc of every class of every written cell and fail the build where a
        written class has none.
      - open, issues 4 and 6
+   * - C1
+     - A four-corner xor2_1 sample with its Monte Carlo and the ebufn_2 classes would take 55 to
+       73 minutes of CI on two cores.
+     - high
+     - CI rebuilds sg13g2_inv_1 at four corners and sg13g2_nor3_1 at nom; xor2_1 enters CI through
+       the validation's listed points, whose Monte Carlo runs at nom and v0p6.
+     - the CI sample and its measured time in the closing note of issue 3; the Monte Carlo part is
+       open, issue 6
+   * - C2
+     - A stamp of configuration, kit files and package version misses code changes and the
+       previous step's files, so a fixed deck or a refined nominal grid leaves stale tables.
+     - high
+     - Stamp each step with a hash of its source modules and the deck templates, every file it
+       reads (the kit's .spiceinit and the ngspice program included) and every setting it reads.
+     - ``tests/test_stamp.py``: a change of a deck, a kit file, a nominal table or a setting
+       reruns exactly the steps that read it
+   * - C3
+     - A slew index extended in the library but not in CI's lone rebuild makes [[rebuilt]] fail on
+       every landing.
+     - high
+     - A first pass finds each corner's slew target and writes it to the committed
+       lib/CORNER/slew_target.json; every nominal table is built on it and stamped with it.
+     - the [[rebuilt]] entries of signoff/besig.toml on the CI sample at four corners
+   * - C4
+     - The swap fault reruns the sigma stage on xor2_1 build files that CI no longer makes.
+     - high
+     - The validation writes its listed-point coefficients in the sensitivity file format under
+       build/validate, and each fault reruns them.
+     - open, issue 6
+   * - C5
+     - Check points run every device, so dropping idle devices saves little, and a grid that
+       reaches the whole table never reruns a dropped device.
+     - medium
+     - Check points run the kept devices only; dropping is checked on the table's corners and
+       diagonal with every device, and the largest dropped share is written.
+     - open, not built yet (signoff/pending, plan:sensitivity:device_dropping); every device runs
+       at every point meanwhile

@@ -76,6 +76,13 @@ corners, are judged as committed. `besig place` prints one line a pair that says
 the `[[rebuilt]]` entries of signoff/besig.toml hold the committed sample files to the rebuilt
 ones.
 
+## Benchmark
+
+`python benchmarks/sensitivity_cost.py`, run in the virtual environment, prints the ngspice runs
+and core-seconds that one LVF table point costs with the sensitivity method and with a 200-sample
+Monte Carlo of the same point, on sg13g2_xor2_1 A to X at nom and v0p6, at the reference point and
+at the largest slew and load. It compares cost only and is not part of the tests.
+
 ## Outputs
 
 | Path | Contents |
