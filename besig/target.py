@@ -2,7 +2,7 @@ import json
 import math
 import os
 
-from besig import BesigError, arcs as arcs_step, characterise, kit
+from besig import BesigError, arcs as arcs_step, characterise, kit, load_json
 from besig.bench import Point, cases
 
 GENERATOR = "besig target"
@@ -110,13 +110,8 @@ def write(config, runner, corner):
 
 def load(config, corner):
     path = path_of(config, corner)
-    if not path.is_file():
-        raise BesigError(f"{path} does not exist: run `besig target --corners {corner}` first")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise BesigError(f"{path}: cannot be read: {err}") from None
-    if not isinstance(data, dict) or data.get("corner") != corner:
+    data = load_json(path, f"target --corners {corner}")
+    if data.get("corner") != corner:
         raise BesigError(f"{path}: not the slew target of corner {corner}")
     value = data.get("target")
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:

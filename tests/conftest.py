@@ -1,4 +1,5 @@
 import os
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -10,6 +11,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 CONFIG = ROOT / "config" / "besig.toml"
 SHIPPED_CELLS = ["sg13g2_inv_1", "sg13g2_nor3_1", "sg13g2_buf_8"]
+
+
+@pytest.fixture
+def project(tmp_path):
+    (tmp_path / "config").mkdir()
+    shutil.copy(CONFIG, tmp_path / "config" / "besig.toml")
+    return tmp_path
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,4 @@
 import re
-import shutil
 from argparse import Namespace
 
 import pytest
@@ -9,13 +8,6 @@ from conftest import CONFIG
 
 SAMPLE = '[run.sample]\nsg13g2_nor3_1 = ["nom"]\nsg13g2_inv_1 = ["nom", "v1p0", "v0p8", "v0p6"]\n'
 INV, NOR3, NAND2, BUF8 = "sg13g2_inv_1", "sg13g2_nor3_1", "sg13g2_nand2_1", "sg13g2_buf_8"
-
-
-@pytest.fixture
-def project(tmp_path):
-    (tmp_path / "config").mkdir()
-    shutil.copy(CONFIG, tmp_path / "config" / "besig.toml")
-    return tmp_path
 
 
 def with_sample(project, lines):

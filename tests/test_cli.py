@@ -1,16 +1,6 @@
-import shutil
-
 import pytest
 
 from besig import cli
-from conftest import CONFIG
-
-
-@pytest.fixture
-def project(tmp_path):
-    (tmp_path / "config").mkdir()
-    shutil.copy(CONFIG, tmp_path / "config" / "besig.toml")
-    return tmp_path
 
 
 def test_wrong_kit_name_fails(project, capsys):

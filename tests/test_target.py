@@ -177,7 +177,7 @@ def test_load_missing_file(tmp_path):
 
 @pytest.mark.parametrize("text, changes, fault", [
     ((CASES / "slew_target.json").read_text()[:-60], {}, "cannot be read"),
-    ("[]", {}, "not the slew target of corner v0p6"),
+    ("[]", {}, "not a JSON object"),
     (None, {"corner": "v0p8"}, "not the slew target of corner v0p6"),
     (None, {"extension": [3.751, 3.751]}, "does not increase"),
     (None, {"extension": [3.751, 3.75]}, "does not increase"),

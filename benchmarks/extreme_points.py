@@ -1,0 +1,75 @@
+import json
+import sys
+from pathlib import Path
+
+from besig import BesigError, arcs, commit, config, kit, spice, target
+from besig.bench import cases
+from besig.characterise import EDGES, Estimator, context, pilot, reference_point
+from besig.sensitivity import run_point
+from sensitivity_cost import children_seconds
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("sg13g2_inv_1", "sg13g2_nor3_1")
+CORNERS = ("nom", "v1p0", "v0p8", "v0p6")
+
+
+def points(setup, cell, corner):
+    """The four corners of the cell's slew-extended table grid and its reference point."""
+    out = next(p for p, e in cell["pins"].items() if e["direction"] == "output")
+    grid = cell["grids"][out]
+    path, data = target.load(setup, corner)
+    slews = target.extended(grid["index_1"], data, str(path))
+    loads = grid["index_2"]
+    return {"fast light": (slews[0], loads[0]), "fast heavy": (slews[0], loads[-1]),
+            "slow light": (slews[-1], loads[0]), "slow heavy": (slews[-1], loads[-1]),
+            "reference": reference_point(cell, setup)}
+
+
+def benchmark(setup, runner):
+    rows = []
+    step_mv = float(setup.sensitivity["step_mv"])
+    for name in CELLS:
+        cell = kit.load(setup, name)
+        case = cases(cell, arcs.combinational(cell))[0]
+        expected = len(EDGES) * (1 + 2 * len(cell["transistors"]))
+        for corner in CORNERS:
+            ctx = context(setup, cell, corner)
+            estimator = Estimator()
+            grid = cell["grids"][case.arc["pin"]]
+            # shared set-up, outside the measurement
+            pilot(runner, ctx, case, grid["index_1"][0], [grid["index_2"][0], grid["index_2"][-1]], estimator)
+            for label, (slew, load) in points(setup, cell, corner).items():
+                runs, seconds = runner.runs, children_seconds()
+                run_point(runner, ctx, case, slew, load, estimator, step_mv, label.replace(" ", "_"))
+                runs, seconds = runner.runs - runs, children_seconds() - seconds
+                if runs != expected:
+                    raise BesigError(f"{name} at {corner}, {label}: {runs} transients, expected {expected}")
+                rows.append({"cell": name, "arc": case.name, "corner": corner, "point": label, "slew_ns": slew,
+                             "load_pf": load, "runs": runs, "core_s": seconds, "core_s_per_run": seconds / runs})
+    return rows
+
+
+def main():
+    setup = config.load(ROOT / "config" / "besig.toml")
+    out = setup.build / "benchmarks"
+    setup.build = out / "extreme_points"
+    kit.build(setup, list(CELLS))
+    runner = spice.Runner(setup, 1)
+    rows = benchmark(setup, runner)
+    print("core-seconds per transient run of one sensitivity session, one worker")
+    print(f"{'cell':14} {'corner':6} {'point':10} {'slew ns':>8} {'load pF':>8} {'runs':>5} {'core-s':>7} "
+          f"{'ms/run':>7}")
+    for r in rows:
+        print(f"{r['cell']:14} {r['corner']:6} {r['point']:10} {r['slew_ns']:8.4g} {r['load_pf']:8.4g} "
+              f"{r['runs']:5d} {r['core_s']:7.2f} {1e3 * r['core_s_per_run']:7.1f}")
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "extreme_points.json"
+    path.write_text(json.dumps({"commit": commit(ROOT), "rows": rows}, indent=1))
+    print(f"written {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BesigError as err:
+        sys.exit(f"extreme_points: {err}")
