@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from besig import BesigError, arcs, commit, config, kit, spice, target
-from besig.bench import cases
-from besig.characterise import EDGES, Estimator, context, pilot, reference_point
+from besig.bench import Point, cases
+from besig.characterise import EDGES, Estimator, context, pilot, reference_point, run_points
 from besig.sensitivity import run_point
 from sensitivity_cost import children_seconds
 
@@ -25,13 +25,23 @@ def points(setup, cell, corner):
             "reference": reference_point(cell, setup)}
 
 
+def expectations(runner, ctx, case, slew, load, estimator, label):
+    """Delay and slew simulated at the point itself, as the nominal tables hand them to the sensitivity step.
+
+    The pilot alone guesses the output slew of a slow input ramp low, which would cap the step tighter than
+    a library build does.
+    """
+    found = run_points(runner, ctx, case, [Point(e, slew, load, e) for e in EDGES], estimator, f"expect_{label}")
+    return lambda c, p: found[p.input_edge]
+
+
 def benchmark(setup, runner):
     rows = []
     step_mv = float(setup.sensitivity["step_mv"])
     for name in CELLS:
         cell = kit.load(setup, name)
         case = cases(cell, arcs.combinational(cell))[0]
-        expected = len(EDGES) * (1 + 2 * len(cell["transistors"]))
+        count = len(EDGES) * (1 + 2 * len(cell["transistors"]))
         for corner in CORNERS:
             ctx = context(setup, cell, corner)
             estimator = Estimator()
@@ -39,11 +49,12 @@ def benchmark(setup, runner):
             # shared set-up, outside the measurement
             pilot(runner, ctx, case, grid["index_1"][0], [grid["index_2"][0], grid["index_2"][-1]], estimator)
             for label, (slew, load) in points(setup, cell, corner).items():
+                expected = expectations(runner, ctx, case, slew, load, estimator, label.replace(" ", "_"))
                 runs, seconds = runner.runs, children_seconds()
-                run_point(runner, ctx, case, slew, load, estimator, step_mv, label.replace(" ", "_"))
+                run_point(runner, ctx, case, slew, load, expected, step_mv, label.replace(" ", "_"))
                 runs, seconds = runner.runs - runs, children_seconds() - seconds
-                if runs != expected:
-                    raise BesigError(f"{name} at {corner}, {label}: {runs} transients, expected {expected}")
+                if runs != count:
+                    raise BesigError(f"{name} at {corner}, {label}: {runs} transients, expected {count}")
                 rows.append({"cell": name, "arc": case.name, "corner": corner, "point": label, "slew_ns": slew,
                              "load_pf": load, "runs": runs, "core_s": seconds, "core_s_per_run": seconds / runs})
     return rows

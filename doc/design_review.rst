@@ -44,7 +44,9 @@ names the issue that will build its cover.
      - high
      - Default tolerances, the time step tied to the expected output slew, the ramp's corners as
        breakpoints.
-     - ``tests/test_method.py``, k at the reference point against a reltol 1e-6 run, within 1%
+     - ``tests/test_method.py``, k at the reference point against a reltol 1e-6 run, within 1%;
+       ``benchmarks/time_step_cap.py`` on inv_1 and nor3_1 at nom and v0p6, table corners and
+       reference point, worst 0.83% at 25 points a slew (doc/method.rst)
    * - R5
      - The first plan's run count did not fit CI on two cores.
      - high

@@ -52,7 +52,23 @@ session per arc state alters the load and the ramp and loops over its points, on
 
 Runs use ngspice's default tolerances. The ramp's corners are breakpoints of the pulse source. The
 time step is capped at the expected output slew divided by 25 (``points_per_slew``), and the stop
-time leaves three expected delays and four expected slews after the ramp. Before the first table,
+time leaves three expected delays and four expected slews after the ramp.
+
+The cap of 25 points a slew is the loosest of 10, 15 and 25 that keeps every k within 1% of a run
+with ``reltol=1e-6`` and 100 points a slew. ``benchmarks/time_step_cap.py`` measured it on
+sg13g2_inv_1 and sg13g2_nor3_1 at nom and v0p6, at the four corners of the slew-extended table
+grid and the reference point, both input edges, on the code of commit a64fbbb.
+
+======== ===================== ========================================
+Cap      Worst error of k      Where
+======== ===================== ========================================
+10       2.97%                 nor3_1 at nom, 0.0186 ns, 0.001 pF, fall
+15       1.40%                 nor3_1 at v0p6, reference point, fall
+25       0.83%                 nor3_1 at v0p6, reference point, fall
+======== ===================== ========================================
+
+The error does not fall steadily with the step, because at the reference point the ±5 mV delay
+changes of a few picoseconds are close to the step itself. Before the first table,
 a pilot at the smallest input slew and the smallest and largest load gives those expectations, with
 a window that doubles (eight times at most) until every measure succeeds. Later runs take them
 from the tables already simulated.
