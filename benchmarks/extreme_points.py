@@ -1,14 +1,11 @@
-import json
 import sys
-from pathlib import Path
 
-from besig import BesigError, arcs, commit, config, kit, spice, target
+from besig import BesigError, arcs, kit, target
 from besig.bench import Point, cases
 from besig.characterise import EDGES, Estimator, context, pilot, reference_point, run_points
 from besig.sensitivity import run_point
-from sensitivity_cost import children_seconds
+from workspace import children_seconds, prepare, save
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("sg13g2_inv_1", "sg13g2_nor3_1")
 CORNERS = ("nom", "v1p0", "v0p8", "v0p6")
 
@@ -61,11 +58,7 @@ def benchmark(setup, runner):
 
 
 def main():
-    setup = config.load(ROOT / "config" / "besig.toml")
-    out = setup.build / "benchmarks"
-    setup.build = out / "extreme_points"
-    kit.build(setup, list(CELLS))
-    runner = spice.Runner(setup, 1)
+    setup, runner = prepare("extreme_points", CELLS)
     rows = benchmark(setup, runner)
     print("core-seconds per transient run of one sensitivity session, one worker")
     print(f"{'cell':14} {'corner':6} {'point':10} {'slew ns':>8} {'load pF':>8} {'runs':>5} {'core-s':>7} "
@@ -73,10 +66,7 @@ def main():
     for r in rows:
         print(f"{r['cell']:14} {r['corner']:6} {r['point']:10} {r['slew_ns']:8.4g} {r['load_pf']:8.4g} "
               f"{r['runs']:5d} {r['core_s']:7.2f} {1e3 * r['core_s_per_run']:7.1f}")
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / "extreme_points.json"
-    path.write_text(json.dumps({"commit": commit(ROOT), "rows": rows}, indent=1))
-    print(f"written {path.relative_to(ROOT)}")
+    save(setup, "extreme_points", {"rows": rows})
 
 
 if __name__ == "__main__":

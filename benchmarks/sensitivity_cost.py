@@ -1,15 +1,13 @@
-import json
-import resource
 import sys
 from pathlib import Path
 
-from besig import BesigError, arcs, commit, config, kit, spice
+from besig import BesigError, arcs, kit, spice
 from besig.bench import Point, cases
 from besig.characterise import EDGES, Estimator, context, pilot, reference_point
 from besig.rtn import Distribution
+from workspace import measured, prepare, save
 from besig.sensitivity import run_point
 
-ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = Path(__file__).with_name("monte_carlo_point.sp")
 CELL = "sg13g2_xor2_1"
 ARC = "A_X"
@@ -23,18 +21,6 @@ def render(**values):
     if missing:
         raise BesigError(f"deck {TEMPLATE.name}: no value for {', '.join(missing)}")
     return spice.PLACEHOLDER.sub(lambda m: str(values[m.group(1)]), text)
-
-
-def children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def measured(runner, task, *args):
-    """Result, transient count and children core-seconds of one call."""
-    runs, seconds = runner.runs, children_seconds()
-    result = task(runner, *args)
-    return result, runner.runs - runs, children_seconds() - seconds
 
 
 def monte_carlo(runner, ctx, case, slew, load, estimator, shifts, label):
@@ -131,23 +117,15 @@ def table(rows):
 
 
 def main():
-    setup = config.load(ROOT / "config" / "besig.toml")
-    out = setup.build / "benchmarks"
-    setup.build = out / "sensitivity_cost"
-    kit.build(setup, [CELL])
-    runner = spice.Runner(setup, 1)
+    setup, runner = prepare("sensitivity_cost", [CELL])
     rows = benchmark(setup, runner)
     print(f"{CELL} arc {ARC}, {SAMPLES} Monte Carlo draws per state and input edge, one worker")
     print("an LVF table point is one (slew, load) entry: both states and both input edges")
     print(table(rows))
     settings = setup.distribution
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / "sensitivity_cost.json"
-    path.write_text(json.dumps({
+    save(setup, "sensitivity_cost", {
         "cell": CELL, "arc": ARC, "corners": list(CORNERS), "samples": SAMPLES, "seed": int(settings["seed"]),
-        "step_mv": float(setup.sensitivity["step_mv"]), "workers": runner.workers, "commit": commit(ROOT),
-        "rows": rows}, indent=1))
-    print(f"written {path.relative_to(ROOT)}")
+        "step_mv": float(setup.sensitivity["step_mv"]), "workers": runner.workers, "rows": rows})
 
 
 if __name__ == "__main__":

@@ -1,17 +1,14 @@
-import json
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from besig import BesigError, arcs, commit, config, kit, spice
+from besig import BesigError, arcs, kit
 from besig.bench import Context, Point, cases
 from besig.characterise import EDGES, Estimator, context, pilot
 from besig.sensitivity import run_point, vector_error
 from extreme_points import expectations, points
-from sensitivity_cost import measured
+from workspace import measured, prepare, save
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("sg13g2_inv_1", "sg13g2_nor3_1")
 CORNERS = ("nom", "v0p6")
 SETTINGS = (10, 15, 25)
@@ -94,11 +91,7 @@ def summary(rows):
 
 
 def main():
-    setup = config.load(ROOT / "config" / "besig.toml")
-    out = setup.build / "benchmarks"
-    setup.build = out / "time_step_cap"
-    kit.build(setup, list(CELLS))
-    runner = spice.Runner(setup, 1)
+    setup, runner = prepare("time_step_cap", CELLS)
     rows = benchmark(setup, runner)
     worst = summary(rows)
     print(f"error of k against a {TIGHT_OPTIONS} run at points_per_slew {TIGHT_POINTS_PER_SLEW}: largest difference "
@@ -110,14 +103,11 @@ def main():
         verdict = "within" if w["within_limit"] else "outside"
         print(f"points_per_slew {n:2d}: worst {w['worst_pct']:.3f}% at {w['cell']} {w['corner']} {w['point']} "
               f"{w['input_edge']}, {verdict} the {LIMIT_PCT:g}% limit")
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / "time_step_cap.json"
-    path.write_text(json.dumps({
+    save(setup, "time_step_cap", {
         "cells": list(CELLS), "corners": list(CORNERS), "settings": list(SETTINGS),
         "tight": {"options": TIGHT_OPTIONS, "points_per_slew": TIGHT_POINTS_PER_SLEW},
         "limit_pct": LIMIT_PCT, "step_mv": float(setup.sensitivity["step_mv"]), "workers": runner.workers,
-        "commit": commit(ROOT), "worst": worst, "rows": rows}, indent=1))
-    print(f"written {path.relative_to(ROOT)}")
+        "worst": worst, "rows": rows})
 
 
 if __name__ == "__main__":

@@ -31,9 +31,9 @@ def file_digest(path):
 def imported(module):
     """Modules of the package that a module imports, directly or through others, itself included."""
     seen = set()
-    todo = [module]
-    while todo:
-        name = todo.pop()
+    unread = [module]
+    while unread:
+        name = unread.pop()
         if name in seen:
             continue
         path = PACKAGE / f"{name}.py"
@@ -42,11 +42,11 @@ def imported(module):
         seen.add(name)
         for node in ast.walk(ast.parse(path.read_text())):
             if isinstance(node, ast.ImportFrom) and node.module == "besig":
-                todo += [alias.name for alias in node.names if (PACKAGE / f"{alias.name}.py").is_file()]
+                unread += [alias.name for alias in node.names if (PACKAGE / f"{alias.name}.py").is_file()]
             elif isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("besig."):
-                todo.append(node.module.split(".")[1])
+                unread.append(node.module.split(".")[1])
             elif isinstance(node, ast.Import):
-                todo += [alias.name.split(".")[1] for alias in node.names if alias.name.startswith("besig.")]
+                unread += [alias.name.split(".")[1] for alias in node.names if alias.name.startswith("besig.")]
     return sorted(seen | {"__init__"})
 
 
@@ -59,9 +59,9 @@ def model_files(config):
     ngspice program."""
     first = config.kit_file("models")
     seen = []
-    todo = [first]
-    while todo:
-        path = todo.pop()
+    unread = [first]
+    while unread:
+        path = unread.pop()
         if path in seen:
             continue
         if not path.is_file():
@@ -70,7 +70,7 @@ def model_files(config):
         for line in path.read_text(errors="replace").splitlines():
             match = INCLUDE.match(line)
             if match:
-                todo.append((path.parent / (match.group(1) or match.group(2))).resolve())
+                unread.append((path.parent / (match.group(1) or match.group(2))).resolve())
     values = {"PDK_ROOT": str(config.kit_root.parent), "PDK": config.kit_name}
     for line in config.kit_file("spiceinit").read_text().splitlines():
         match = OSDI.match(line)
