@@ -198,8 +198,8 @@ The nominal, sensitivity and sigma outputs carry a stamp, the hash of
 
 * the step's module, every package module it imports and the deck templates,
 * every file the step reads: the previous step's outputs, the kit's cell and header files, the
-  model library with the files it includes and the OSDI binaries that the kit's ``.spiceinit``
-  loads, and the corner's slew target,
+  model library with the files it includes, the kit's ``.spiceinit`` with the OSDI binaries it
+  loads, the ngspice program, and the corner's slew target,
 * every configuration section the step reads.
 
 A rerun skips a pair whose stamp holds and redoes every other, so a stopped build resumes where it

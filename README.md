@@ -47,7 +47,8 @@ all workers.
 
 Each nominal, sensitivity and sigma output carries a stamp: a hash of the step's source modules
 and deck templates, of every file the step read (the previous step's outputs, the kit's files, the
-model library with its includes and OSDI binaries, the slew target) and of the settings it used.
+model library with its includes, the kit's `.spiceinit` with the OSDI binaries it loads, the ngspice
+program, the slew target) and of the settings it used.
 A rerun skips a pair whose stamp still holds and redoes every other.
 
 A missing or garbled input stops a step with an error that names the file, and a failed ngspice
