@@ -221,11 +221,15 @@ def step_publish(config, args):
     from besig import report
     args.library = True
     items = pairs(config, args)
+    unfinished = []
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
         if not built.is_file() and not built.with_suffix(".left_out.json").is_file():
-            raise BesigError(f"{built} does not exist and {cell} at {corner} was not left out: "
-                             "run `besig all --library` first")
+            unfinished.append((cell, corner))
+    if unfinished and not getattr(args, "unfinished", False):
+        cell, corner = unfinished[0]
+        raise BesigError(f"{config.build / 'lib' / corner / f'{cell}.lib'} does not exist and {cell} at {corner} was "
+                         "not left out: run `besig all --library` first, or publish with --unfinished")
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
         left = config.build / "lib" / corner / f"{cell}.left_out.json"
@@ -234,10 +238,14 @@ def step_publish(config, args):
             committed.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(built, committed)
             print(f"publish: {committed}")
+        elif (cell, corner) in unfinished:
+            committed.unlink(missing_ok=True)
+            print(f"publish: {cell} at {corner} not built yet")
         else:
             committed.unlink(missing_ok=True)
             print(f"publish: {cell} at {corner} left out, see {left}")
-    path = report.write_library(config, items, config.root / "reports" / "library.md")
+    done = [item for item in items if item not in unfinished]
+    path = report.write_library(config, done, config.root / "reports" / "library.md", unfinished)
     print(f"publish: {path}")
 
 
@@ -285,6 +293,9 @@ def main(argv=None):
         p.add_argument("--library", action="store_true", help="the library's cells and corners, not the sample's")
         if name == "report":
             p.add_argument("--output", default=None)
+        if name == "publish":
+            p.add_argument("--unfinished", action="store_true",
+                           help="publish what is built and list the pairs whose build has not finished")
     args = parser.parse_args(argv)
     try:
         config = config_module.load(args.config)

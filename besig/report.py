@@ -94,7 +94,7 @@ def library_rows(config, items):
     return rows
 
 
-def render_library(config, items, runs, targets):
+def render_library(config, items, runs, targets, unfinished=()):
     rows = library_rows(config, items)
     work = [r for r in runs if r.get("runs", 0) > 0 and r.get("step") in ("all", "target", None)]
     if not work:
@@ -127,6 +127,11 @@ def render_library(config, items, runs, targets):
         lines.append(f"| {r['cell']} | {r['corner']} | {written} | {len(r['char']['index_1'])} × "
                      f"{len(r['char']['index_2'])} | {len(r['sens']['index_1'])} × {len(r['sens']['index_2'])} "
                      f"| {r['runs']} | {r['wall_s']:.0f} |")
+    if unfinished:
+        lines += ["", "## Not built yet", "",
+                  "These pairs had not finished when the side files were published. `make library` resumes "
+                  "them; they are not in lib/ and stand in signoff/pending.", ""]
+        lines += [f"- {cell} at {corner}" for cell, corner in unfinished]
     left = [r for r in rows if r["reasons"]]
     if left:
         lines += ["", "## Left out", ""]
@@ -135,7 +140,7 @@ def render_library(config, items, runs, targets):
     return "\n".join(lines) + "\n"
 
 
-def write_library(config, items, path):
+def write_library(config, items, path, unfinished=()):
     import json
     from besig import target
     log = config.build / "runs.json"
@@ -145,10 +150,10 @@ def write_library(config, items, path):
         runs = json.loads(log.read_text())
     except json.JSONDecodeError as err:
         raise BesigError(f"{log}: cannot be read: {err}") from None
-    corners = list(dict.fromkeys(corner for _, corner in items))
+    corners = list(dict.fromkeys(corner for _, corner in list(items) + list(unfinished)))
     targets = [(corner, target.load(config, corner)[1]) for corner in corners]
     try:
-        text = render_library(config, items, runs, targets)
+        text = render_library(config, items, runs, targets, unfinished)
     except (KeyError, TypeError, ValueError) as err:
         raise BesigError(f"{log} or a step output is garbled: {err}") from None
     path = Path(path)

@@ -22,8 +22,8 @@ def load(project):
     return config.load(project / "config" / "besig.toml", root=project)
 
 
-def given(cells=None, corners=None, library=False):
-    return Namespace(cells=cells, corners=corners, library=library)
+def given(cells=None, corners=None, library=False, unfinished=False):
+    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished)
 
 
 @pytest.mark.parametrize("lines, expected", [
@@ -148,8 +148,8 @@ def test_place_follows_the_library(project, capsys):
 def written(monkeypatch):
     calls = []
 
-    def write_library(config, items, path):
-        calls.append((config, items, path))
+    def write_library(config, items, path, unfinished=()):
+        calls.append((config, items, path, unfinished))
         return path
 
     monkeypatch.setattr(report, "write_library", write_library, raising=False)
@@ -173,7 +173,7 @@ def test_publish(project, written, built, left_out, committed, result):
     cli.step_publish(setup, given())
     assert (published.read_text() if published.is_file() else None) == result
     assert side_file(project, INV, "nom", None).read_text() == "inv built"
-    assert written == [(setup, setup.library_pairs, project / "reports" / "library.md")]
+    assert written == [(setup, setup.library_pairs, project / "reports" / "library.md", [])]
 
 
 def test_publish_uses_the_library_pairs(project, written, capsys):
@@ -188,7 +188,7 @@ def test_publish_uses_the_library_pairs(project, written, capsys):
 
 @pytest.mark.parametrize("order", [
     [(NAND2, "v0p6"), (INV, "nom")],
-    ([(INV, "nom"), (NAND2, "v0p6")]),
+    [(INV, "nom"), (NAND2, "v0p6")],
 ])
 def test_publish_without_side_file_fails(project, written, order):
     setup = load(project)
@@ -200,3 +200,19 @@ def test_publish_without_side_file_fails(project, written, order):
         cli.step_publish(setup, given())
     assert committed.read_text() == "inv committed"
     assert written == []
+
+
+@pytest.mark.parametrize("order", [
+    [(NAND2, "v0p6"), (INV, "nom")],
+    [(INV, "nom"), (NAND2, "v0p6")],
+])
+def test_publish_unfinished_lists_the_pair(project, written, order):
+    setup = load(project)
+    setup.library_pairs = order
+    side_file(setup.build, INV, "nom", "inv built")
+    side_file(setup.build, NAND2, "v0p6", None)
+    stale = side_file(project, NAND2, "v0p6", "nand2 committed")
+    cli.step_publish(setup, given(unfinished=True))
+    assert side_file(project, INV, "nom", None).read_text() == "inv built"
+    assert not stale.exists()
+    assert written[0][1] == [(INV, "nom")] and written[0][3] == [(NAND2, "v0p6")]

@@ -47,3 +47,27 @@ def test_missing_variation_fails(tmp_path):
     (config.build / "var" / "nom" / f"{CELL}.json").unlink()
     with pytest.raises(BesigError, match="run `besig sigma` first"):
         report.render(config, [(CELL, "nom")])
+
+
+TARGET = {"rounds": [{"output_slew": 3.762, "cell": "sg13g2_nor3_1", "case": "C_Y_A0_B0"}],
+          "extension": [3.763], "kit_last_slew": 2.5074}
+RUNS = [{"step": "all", "finished": "2026-01-01 00:00 UTC", "commit": "abc1234", "cores": 8, "workers": 7,
+         "wall_s": 100, "runs": 100}]
+
+
+def test_library_report_lists_unfinished_and_left_out(tmp_path):
+    setup = write_build(tmp_path, 0.01)
+    left = setup.build / "lib" / "nom" / f"{CELL}.left_out.json"
+    left.parent.mkdir(parents=True)
+    left.write_text(json.dumps({"reasons": ["step check: A_Y fall differs by 3.10%"]}))
+    text = report.render_library(setup, [(CELL, "nom")], RUNS, [("nom", TARGET)], [("sg13g2_mux2_1", "v0p6")])
+    assert "| sg13g2_inv_1 | nom | left out | 2 × 2 | 2 × 2 | 100 |" in text
+    assert "- sg13g2_inv_1 at nom: step check: A_Y fall differs by 3.10%" in text
+    assert "## Not built yet" in text and "- sg13g2_mux2_1 at v0p6" in text
+    assert "| nom | 3.762 | sg13g2_nor3_1 C_Y_A0_B0 | 3.763 |" in text
+
+
+def test_library_report_needs_a_run(tmp_path):
+    setup = write_build(tmp_path, 0.01)
+    with pytest.raises(ValueError, match="no invocation that ran ngspice"):
+        report.render_library(setup, [(CELL, "nom")], [], [("nom", TARGET)])
