@@ -15,6 +15,7 @@ $(BIN)/besig: pyproject.toml
 run: $(BIN)/besig
 	$(BIN)/besig all
 	$(BIN)/besig place
+	$(BIN)/besig direct
 
 library: $(BIN)/besig
 	$(BIN)/besig kit

@@ -100,8 +100,19 @@ def when_text(state):
     return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
 
 
+def output_condition(cell, out, entry, key, inputs):
+    """A Liberty expression of an output pin, with the cell and pin named in any error."""
+    try:
+        return parse_function(entry[key], inputs)
+    except BesigError as err:
+        raise BesigError(f"{cell['cell']}: output {out} {key}: {err}") from None
+
+
 def combinational(cell):
-    """Arcs of each output: one entry per related pin, with its sensitising side states."""
+    """Arcs of each output: one entry per related pin, with its sensitising side states.
+
+    A three-state output is held driven: its three_state pins join the side states at levels that enable it.
+    """
     pins = cell["pins"]
     inputs = sorted(p for p, e in pins.items() if e["direction"] == "input")
     arcs = []
@@ -110,12 +121,21 @@ def combinational(cell):
             continue
         if "function" not in entry:
             raise BesigError(f"{cell['cell']}: output {out} has no function")
-        function, support = parse_function(entry["function"], inputs)
+        function, support = output_condition(cell, out, entry, "function", inputs)
+        disabled, enable_pins = None, set()
+        if entry.get("three_state") is not None:
+            disabled, enable_pins = output_condition(cell, out, entry, "three_state", inputs)
+            shared = sorted(support & enable_pins)
+            if shared:
+                raise BesigError(f"{cell['cell']}: output {out} has {', '.join(shared)} in both its function "
+                                 "and its three_state condition, which is not supported")
         for pin in sorted(support):
-            side = [p for p in sorted(support) if p != pin]
+            side = [p for p in sorted(support | enable_pins) if p != pin]
             states = []
             for levels in itertools.product((0, 1), repeat=len(side)):
                 state = dict(zip(side, levels))
+                if disabled is not None and disabled(state):
+                    continue
                 low = function({**state, pin: 0})
                 high = function({**state, pin: 1})
                 if low != high:
@@ -136,3 +156,54 @@ def combinational(cell):
     if not arcs:
         raise BesigError(f"{cell['cell']}: no timing arc found")
     return arcs
+
+
+OTHER = {"rise": "fall", "fall": "rise"}
+
+
+def three_state(cell):
+    """Enable and disable arcs of each three-state output, one of each kind for every pin of its condition.
+
+    Each state holds the data inputs at levels that drive the output to one rail, and its edge pair names
+    the related pin's edge and the output's Liberty edge: an enable arc rises to 1 and falls to 0, while a
+    disable arc's rise leaves 0 and its fall leaves 1.
+    """
+    pins = cell["pins"]
+    inputs = sorted(p for p, e in pins.items() if e["direction"] == "input")
+    arcs = []
+    for out, entry in sorted(pins.items()):
+        if entry["direction"] != "output" or entry.get("three_state") is None:
+            continue
+        function, support = output_condition(cell, out, entry, "function", inputs)
+        disabled, enable_pins = output_condition(cell, out, entry, "three_state", inputs)
+        for pin in sorted(enable_pins):
+            side = [p for p in sorted(support | enable_pins) if p != pin]
+            found = {"three_state_enable": [], "three_state_disable": []}
+            for levels in itertools.product((0, 1), repeat=len(side)):
+                state = dict(zip(side, levels))
+                off_low, off_high = disabled({**state, pin: 0}), disabled({**state, pin: 1})
+                if off_low == off_high:
+                    continue
+                enabling = "rise" if off_low else "fall"
+                level = function(state)
+                found["three_state_enable"].append((state, enabling, "rise" if level else "fall"))
+                found["three_state_disable"].append((state, OTHER[enabling], "fall" if level else "rise"))
+            for kind, entries in found.items():
+                if not entries:
+                    continue
+                edges = {e for _, e, _ in entries}
+                if len(edges) != 1:
+                    raise BesigError(f"{cell['cell']}: {pin} both enables and disables {out} on the same edge "
+                                     "in different states, which is not supported")
+                edge = edges.pop()
+                arcs.append({"name": f"{pin}_{out}_{kind.split('_')[-1]}", "pin": out, "related_pin": pin,
+                             "timing_type": kind,
+                             "timing_sense": "positive_unate" if edge == "rise" else "negative_unate",
+                             "when": None, "states": [s for s, _, _ in entries],
+                             "edges": [{e: o} for _, e, o in entries]})
+    return arcs
+
+
+def timing_arcs(cell):
+    """Every arc of the cell: combinational first, then the enable and disable arcs of three-state outputs."""
+    return combinational(cell) + three_state(cell)

@@ -6,22 +6,54 @@ from besig import BesigError
 from besig import spice
 
 
+OTHER = {"rise": "fall", "fall": "rise"}
+DISABLE = "three_state_disable"
+ENABLE = "three_state_enable"
+
+
 @dataclass
 class Case:
-    """One arc in one side state: the related pin moves, the side pins hold."""
+    """One arc in one side state: the related pin moves, the side pins hold.
+
+    edges maps each input edge that the case runs to the output's Liberty edge.
+    """
     arc: dict
     state: dict
     inputs: list
+    edges: dict = None
+
+    def __post_init__(self):
+        if self.edges is None:
+            positive = self.arc["timing_sense"] == "positive_unate"
+            self.edges = {e: e if positive else OTHER[e] for e in ("rise", "fall")}
 
     @property
     def name(self):
         levels = "".join(f"_{p}{v}" for p, v in sorted(self.state.items()))
         return f"{self.arc['name']}{levels}"
 
+    @property
+    def kind(self):
+        return self.arc["timing_type"]
+
+    @property
+    def input_edges(self):
+        return list(self.edges)
+
+    @property
+    def output_edges(self):
+        return list(self.edges.values())
+
     def output_edge(self, input_edge):
-        if self.arc["timing_sense"] == "positive_unate":
-            return input_edge
-        return "fall" if input_edge == "rise" else "rise"
+        if input_edge not in self.edges:
+            raise BesigError(f"{self.name} has no {input_edge} input edge")
+        return self.edges[input_edge]
+
+    def template(self, step):
+        """The deck block of one point: a disable arc is timed on the current of a held output."""
+        if self.kind == DISABLE:
+            return {"point": "disable_point.sp", "sensitivity": "disable_sensitivity_point.sp"}[step]
+        return {"point": "delay_point.sp", "sensitivity": "sensitivity_point.sp"}[step]
 
     def stimulus(self):
         lines = [f"vin {self.arc['related_pin'].lower()} 0 pulse(0 0 0 1e-12 1e-12 1 2)"]
@@ -31,6 +63,19 @@ class Case:
             level = self.state.get(pin, 0)
             lines.append(f"v_{pin.lower()} {pin.lower()} 0 dc <<level_{level}>>")
         return "\n".join(lines)
+
+    def output_load(self, vdd):
+        out = self.arc["pin"].lower()
+        if self.kind == DISABLE:
+            return f"vhold {out} 0 dc {spice.number(vdd / 2)}"
+        return f"cload {out} 0 1f"
+
+    def initial(self, vdd):
+        """An enabled output starts at the rail opposite the one it is driven to."""
+        if self.kind != ENABLE:
+            return "* no initial condition"
+        (edge,) = self.output_edges
+        return f".ic v({self.arc['pin'].lower()})={0 if edge == 'rise' else spice.number(vdd)}"
 
 
 @dataclass
@@ -49,6 +94,8 @@ class Context:
     models: str
     nominal: dict
     thresholds: dict = field(init=False)
+    # the output's own capacitance, taken off each load index per output edge (three-state outputs)
+    load_offset: dict = field(default_factory=lambda: {"rise": 0.0, "fall": 0.0})
 
     def __post_init__(self):
         h = self.header
@@ -87,8 +134,12 @@ class Context:
                    slew_guess / float(self.nominal["points_per_slew"]))
         first, second = (t_out["lower"], t_out["upper"]) if out_edge == "rise" else (t_out["upper"], t_out["lower"])
         v0, v1 = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
+        load = point.load - self.load_offset[out_edge]
+        if load <= 0:
+            raise BesigError(f"{self.cell['cell']} {case.name}: load index {point.load:.6g} pF is not above the "
+                             f"output's own {out_edge} capacitance {self.load_offset[out_edge]:.6g} pF")
         return dict(
-            key=point.key, load=spice.number(point.load * 1e-12),
+            key=point.key, load=spice.number(load * 1e-12),
             v0=spice.number(v0), v1=spice.number(v1), start=spice.number(start * 1e-9),
             ramp=spice.number(ramp * 1e-9), width=spice.number(10 * stop * 1e-9),
             period=spice.number(30 * stop * 1e-9),
@@ -97,6 +148,8 @@ class Context:
             input_level=spice.number(t_in["input"] * vdd), output_level=spice.number(t_out["output"] * vdd),
             input_edge=point.input_edge, output_edge=out_edge,
             slew_first=spice.number(first * vdd), slew_second=spice.number(second * vdd),
+            before=spice.number(0.5 * start * 1e-9), end_fraction=0.1,
+            first_fraction=spice.number(t_out["upper"]), second_fraction=spice.number(t_out["lower"]),
         )
 
     def deck(self, case, title, blocks, shifts=None, options=None):
@@ -106,12 +159,14 @@ class Context:
             temp=spice.number(self.corner.temp), vdd=spice.number(self.corner.vdd),
             stimulus=stimulus, dut=spice.dut_netlist(self.cell, shifts),
             options=f".options {options}" if options else "* default tolerances",
-            output=case.arc["pin"].lower(), points="\n".join(blocks))
+            output_load=case.output_load(self.corner.vdd), initial=case.initial(self.corner.vdd),
+            points="\n".join(blocks))
 
 
 def cases(cell, arcs):
     inputs = sorted(p for p, e in cell["pins"].items() if e["direction"] == "input")
-    return [Case(arc, state, inputs) for arc in arcs for state in arc["states"]]
+    return [Case(arc, state, inputs, arc["edges"][k] if arc.get("edges") else None)
+            for arc in arcs for k, state in enumerate(arc["states"])]
 
 
 def bilinear(x, y, index_1, index_2, values):

@@ -3,8 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, commit, kit, save_json, spice, target
-from besig.bench import Context, Point, bilinear, cases
+from besig import BesigError, arcs as arcs_step, commit, kit, save_json, spice, target, three_state
+from besig.bench import DISABLE, Context, Point, bilinear, cases
 
 EDGES = ("rise", "fall")
 # points per ngspice session, fixed so that a build splits its work the same way on any machine
@@ -21,7 +21,9 @@ def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=
     """Delay and slew at each point for one case, in one ngspice session."""
     if not points:
         return {}
-    blocks = [spice.render("delay_point.sp", **ctx.point_values(case, p, estimate(case, p)))
+    if case.kind == DISABLE:
+        return flat_in_load(runner, ctx, case, points, estimate, label)
+    blocks = [spice.render(case.template("point"), **ctx.point_values(case, p, estimate(case, p)))
               for p in points]
     title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
     records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.{label}",
@@ -41,6 +43,36 @@ def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=
     if missing:
         raise BesigError(f"{where}: no result for points {', '.join(missing)}")
     return found
+
+
+def flat_in_load(runner, ctx, case, points, estimate, label):
+    """A disable delay does not depend on the load, because the bench holds the output with a source.
+
+    One run at each input slew and edge serves every load of the table.
+    """
+    first = {}
+    for p in points:
+        first.setdefault((p.input_edge, p.slew), p)
+    runs = [Point(f"{e}_{s:.6g}", s, p.load, e) for (e, s), p in first.items()]
+    blocks = [spice.render(case.template("point"), **ctx.point_values(case, r, estimate(case, r))) for r in runs]
+    title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
+    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.{label}",
+                         ctx.deck(case, title, blocks), len(runs))
+    where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label})"
+    by_run = {}
+    for record in records:
+        key = record.get("point")
+        if key in by_run:
+            raise BesigError(f"{where}: point {key} reported twice")
+        delay = spice.float_of(record, "delay", where) * 1e9
+        slew = spice.float_of(record, "slew", where) * 1e9
+        if slew <= 0:
+            raise BesigError(f"{where}: point {key} has a current fall time of {slew} ns")
+        by_run[key] = (delay, slew)
+    missing = [r.key for r in runs if r.key not in by_run]
+    if missing:
+        raise BesigError(f"{where}: no result for points {', '.join(missing)}")
+    return {p.key: by_run[f"{p.input_edge}_{p.slew:.6g}"] for p in points}
 
 
 def parallel(runner, tasks):
@@ -77,14 +109,14 @@ def pilot(runner, ctx, case, slew, loads, estimator, attempts=8):
     window = 1.0
     last = None
     for _ in range(attempts):
-        points = [Point(f"{e}{k}", slew, c, e) for e in EDGES for k, c in enumerate(loads)]
+        points = [Point(f"{e}{k}", slew, c, e) for e in case.input_edges for k, c in enumerate(loads)]
         try:
             found = run_points(runner, ctx, case, points, lambda c, p: (0.0, window / 4), "pilot")
         except BesigError as err:
             last = err
             window *= 2
             continue
-        for e in EDGES:
+        for e in case.input_edges:
             estimator.pilot[(case.name, e)] = (list(loads), [found[f"{e}{k}"][0] for k in range(2)],
                                                [found[f"{e}{k}"][1] for k in range(2)])
         return
@@ -107,14 +139,14 @@ def simulate_grid(runner, ctx, all_cases, points_of, estimator, results, label):
         results[case.name].update(found)
 
 
-def grid_points(index_1, index_2):
-    return [Point(point_key(e, s, c), s, c, e) for e in EDGES for s in index_1 for c in index_2]
+def grid_points(case, index_1, index_2):
+    return [Point(point_key(e, s, c), s, c, e) for e in case.input_edges for s in index_1 for c in index_2]
 
 
 def case_tables(case, results, index_1, index_2):
     """Per output edge: delay and slew arrays of one case on the grid."""
     tables = {}
-    for e in EDGES:
+    for e in case.input_edges:
         out = case.output_edge(e)
         delay = np.array([[results[case.name][point_key(e, s, c)][0] for c in index_2] for s in index_1])
         slew = np.array([[results[case.name][point_key(e, s, c)][1] for c in index_2] for s in index_1])
@@ -127,7 +159,9 @@ def merged(arc, arc_cases, results, index_1, index_2):
     out = {}
     for edge in EDGES:
         delay_name, slew_name = TABLES[edge]
-        per_case = [case_tables(c, results, index_1, index_2)[edge] for c in arc_cases]
+        per_case = [case_tables(c, results, index_1, index_2)[edge] for c in arc_cases if edge in c.output_edges]
+        if not per_case:
+            raise BesigError(f"arc {arc['name']} has no state with a {edge} output")
         out[delay_name] = np.max([t[0] for t in per_case], axis=0)
         out[slew_name] = np.max([t[1] for t in per_case], axis=0)
     return out
@@ -142,9 +176,10 @@ def centre_misses(arc, arc_cases, results, index_1, index_2, pct, ps):
             s = 0.5 * (index_1[i] + index_1[i + 1])
             c = 0.5 * (index_2[j] + index_2[j + 1])
             for edge in EDGES:
-                in_edges = [e for e in EDGES if arc_cases[0].output_edge(e) == edge]
-                sim_delay = max(results[k.name][point_key(in_edges[0], s, c)][0] for k in arc_cases)
-                sim_slew = max(results[k.name][point_key(in_edges[0], s, c)][1] for k in arc_cases)
+                runs = [results[k.name][point_key(e, s, c)] for k in arc_cases for e, o in k.edges.items()
+                        if o == edge]
+                sim_delay = max(r[0] for r in runs)
+                sim_slew = max(r[1] for r in runs)
                 for name, sim in ((TABLES[edge][0], sim_delay), (TABLES[edge][1], sim_slew)):
                     got = bilinear(s, c, index_1, index_2, tables[name])
                     error = abs(got - sim)
@@ -176,10 +211,11 @@ def refine(runner, ctx, arcs, all_cases, index_1, index_2, estimator, results):
             tables = case_tables(case, results, index_1, index_2)
             for out, (delay, slew, e) in tables.items():
                 estimator.tables[(case.name, e)] = (index_1, index_2, delay, slew)
-        centres = [Point(point_key(e, 0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1])),
-                         0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]), e)
-                   for e in EDGES for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
-        simulate_grid(runner, ctx, all_cases, lambda c: centres, estimator, results, f"centres{round_number}")
+        middles = [(0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]))
+                   for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+        simulate_grid(runner, ctx, all_cases,
+                      lambda c: [Point(point_key(e, s, l), s, l, e) for e in c.input_edges for s, l in middles],
+                      estimator, results, f"centres{round_number}")
         misses = []
         for arc in arcs:
             arc_cases = [c for c in all_cases if c.arc is arc]
@@ -206,7 +242,7 @@ def refine(runner, ctx, arcs, all_cases, index_1, index_2, estimator, results):
         new_2 = sorted(set(index_2) | {0.5 * (index_2[j] + index_2[j + 1]) for j in split_2})
         index_1 = [float(f"{x:.6g}") for x in new_1]
         index_2 = [float(f"{x:.6g}") for x in new_2]
-        simulate_grid(runner, ctx, all_cases, lambda c: grid_points(index_1, index_2), estimator, results,
+        simulate_grid(runner, ctx, all_cases, lambda c: grid_points(c, index_1, index_2), estimator, results,
                       f"grid{round_number + 1}")
 
 
@@ -215,14 +251,15 @@ def pin_capacitance(runner, ctx, arcs, estimator, index_1, index_2):
     ref = ctx.reference
     out = {}
     for pin in ctx.inputs:
-        arc = next((a for a in arcs if a["related_pin"] == pin), None)
-        if arc is None:
+        related = [a for a in arcs if a["related_pin"] == pin]
+        if not related:
             raise BesigError(f"{ctx.cell['cell']}: input {pin} drives no arc")
+        arc = next((a for a in related if a["timing_type"] == "combinational"), related[0])
         case = next(c for c in cases(ctx.cell, [arc]))
         slew, load = ref
         ramp = ctx.ramp(slew, "rise")
         guess = max(estimator(case, Point("", slew, load, e))[0] + 4 * estimator(case, Point("", slew, load, e))[1]
-                    for e in EDGES)
+                    for e in case.input_edges)
         half = ramp + max(3 * guess, 0.2)
         start = float(ctx.nominal["start_ns"])
         stimulus = case.stimulus().replace("<<level_0>>", "0").replace("<<level_1>>", spice.number(ctx.corner.vdd))
@@ -258,7 +295,7 @@ def characterise(config, runner, cell_name, corner_name):
     cell = kit.load(config, cell_name)
     ctx = context(config, cell, corner_name)
     ctx.reference = reference_point(cell, config)
-    arcs = arcs_step.combinational(cell)
+    arcs = arcs_step.timing_arcs(cell)
     outputs = sorted({a["pin"] for a in arcs})
     if len(outputs) != 1:
         raise BesigError(f"{cell_name}: only one output is supported, found {outputs}")
@@ -267,16 +304,30 @@ def characterise(config, runner, cell_name, corner_name):
     index_1 = target.extended(grid["index_1"], slew_target, str(target_path))
     index_2 = list(grid["index_2"])
     all_cases = cases(cell, arcs)
+    off_state = {}
+    if cell["pins"][outputs[0]].get("three_state") is not None:
+        off_state = three_state.off_capacitance(runner, ctx, outputs[0])
+        ctx.load_offset = {"rise": off_state["rise_capacitance"], "fall": off_state["fall_capacitance"]}
     estimator = Estimator()
     parallel(runner, [(pilot, runner, ctx, c, index_1[0], [index_2[0], index_2[-1]], estimator) for c in all_cases])
     results = {c.name: {} for c in all_cases}
-    simulate_grid(runner, ctx, all_cases, lambda c: grid_points(index_1, index_2), estimator, results, "grid0")
+    simulate_grid(runner, ctx, all_cases, lambda c: grid_points(c, index_1, index_2), estimator, results, "grid0")
     index_1, index_2, refinement = refine(runner, ctx, arcs, all_cases, index_1, index_2, estimator, results)
     pins = pin_capacitance(runner, ctx, arcs, estimator, index_1, index_2)
+    checks = {}
+    if off_state:
+        for case in all_cases:
+            for out_edge, (delay, slew, e) in case_tables(case, results, index_1, index_2).items():
+                estimator.tables[(case.name, e)] = (index_1, index_2, delay, slew)
+        checks["capacitance"] = three_state.capacitance_check(runner, ctx, outputs[0], off_state)
+        checks["disable"] = three_state.disable_check(
+            runner, ctx, [c for c in all_cases if c.kind == DISABLE], ctx.reference[0], estimator)
     for name, entry in cell["pins"].items():
         if entry["direction"] == "output":
             pins[name] = {"direction": "output", "function": entry["function"],
                           "max_capacitance": entry["max_capacitance"]}
+            if entry.get("three_state") is not None:
+                pins[name] |= {"three_state": entry["three_state"]} | off_state
     arc_out = []
     for arc in arcs:
         arc_cases = [c for c in all_cases if c.arc is arc]
@@ -289,7 +340,7 @@ def characterise(config, runner, cell_name, corner_name):
         "area": cell["area"], "index_1": index_1, "index_2": index_2,
         "reference": list(ctx.reference), "max_transition": index_1[-1],
         "slew_target": {"target": slew_target["target"], "extension": slew_target["extension"]},
-        "pins": pins, "arcs": arc_out, "refinement": refinement,
+        "pins": pins, "arcs": arc_out, "refinement": refinement, "three_state_checks": checks,
     }
 
 

@@ -155,13 +155,19 @@ def liberty_one(config, cell, corner):
     from besig import liberty
     left = config.build / "lib" / corner / f"{cell}.left_out.json"
     try:
-        path = liberty.write(config, cell, corner)
+        path, dropped = liberty.write(config, cell, corner)
     except liberty.LeftOut as out:
         left.parent.mkdir(parents=True, exist_ok=True)
         left.write_text(json.dumps({"cell": cell, "corner": corner, "reasons": out.reasons}, indent=1) + "\n")
         print(f"liberty: {out}", flush=True)
         return
-    left.unlink(missing_ok=True)
+    if dropped:
+        left.write_text(json.dumps({"cell": cell, "corner": corner, "reasons": [], "arcs": dropped}, indent=1)
+                        + "\n")
+        for arc, reasons in dropped.items():
+            print(f"liberty: {cell} at {corner} arc {arc} left out: " + "; ".join(reasons), flush=True)
+    else:
+        left.unlink(missing_ok=True)
     print(f"liberty: {path}", flush=True)
 
 
@@ -221,6 +227,11 @@ def step_publish(config, args):
     from besig import report
     args.library = True
     items = pairs(config, args)
+    partial = bool(args.cells or args.corners)
+    if partial and not args.report:
+        raise BesigError("publishing part of the library needs --report, so that reports/library.md keeps "
+                         "the report of the whole build")
+    target_report = config.root / (args.report or "reports/library.md")
     unfinished = []
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
@@ -245,7 +256,7 @@ def step_publish(config, args):
             committed.unlink(missing_ok=True)
             print(f"publish: {cell} at {corner} left out, see {left}")
     done = [item for item in items if item not in unfinished]
-    path = report.write_library(config, done, config.root / "reports" / "library.md", unfinished)
+    path = report.write_library(config, done, target_report, unfinished)
     print(f"publish: {path}")
 
 
@@ -267,6 +278,30 @@ def step_place(config, args):
         print(f"place: {cell} at {corner}: {state}")
 
 
+def step_direct(config, args):
+    """Direct runs of the written tables of three-state cells, which sign-off loads differently."""
+    from besig import direct, kit
+    runner = runner_for(config, args)
+    given = args.cells or args.corners
+    items = pairs(config, argparse.Namespace(**vars(args) | {"library": True}))
+    if not given:
+        items = [(c, k) for c, k in items
+                 if any(e.get("three_state") is not None for e in kit.load(config, c)["pins"].values())]
+    misses = []
+    for cell, corner in items:
+        result = direct.write(config, runner, cell, corner)
+        for row in result["rows"]:
+            print(f"direct: {cell} at {corner} {row['arc']} {row['name']} {row['place']} "
+                  f"({row['slew']:.4g} ns, {row['load']:.4g} pF): table {row['table'] * 1e3:.2f} ps, "
+                  f"ngspice {row['simulated'] * 1e3:.2f} ps, off by {row['error_ps']:.2f} ps, "
+                  f"{'within' if row['pass'] else 'past'} {row['allowed_ps']:.2f} ps ({row['governed_by']})")
+        if not result["pass"]:
+            misses.append(f"{cell} at {corner}")
+    print(f"direct: {len(items)} cell corners, {runner.runs} transient runs")
+    if misses:
+        raise BesigError("direct runs miss the written tables of " + ", ".join(misses))
+
+
 STEPS = {
     "kit": (step_kit, "read cell netlists, header and index grids from the kit"),
     "target": (step_target, "each corner's slew index extension, written to lib/CORNER/slew_target.json"),
@@ -277,6 +312,7 @@ STEPS = {
     "report": (step_report, "summary of grids, residuals and reference-point figures"),
     "all": (step_all, "every step in order"),
     "publish": (step_publish, "copy the library's side files to lib/ and write reports/library.md"),
+    "direct": (step_direct, "direct runs of the written tables of three-state cells, with their loads"),
     "place": (step_place, "put the committed side files that the sample does not rebuild into build/lib"),
 }
 
@@ -296,6 +332,9 @@ def main(argv=None):
         if name == "publish":
             p.add_argument("--unfinished", action="store_true",
                            help="publish what is built and list the pairs whose build has not finished")
+            p.add_argument("--report", default=None,
+                           help="report of the published pairs, relative to the project (default "
+                                "reports/library.md, which a partial publish may not replace)")
     args = parser.parse_args(argv)
     try:
         config = config_module.load(args.config)

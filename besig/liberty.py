@@ -331,6 +331,33 @@ def misses(char, var, where):
     return reasons
 
 
+def three_state_misses(char, where):
+    """A failed capacitance check leaves the cell out; a failed disable check leaves its disable arcs out."""
+    checks = char.get("three_state_checks") or {}
+    if not isinstance(checks, dict):
+        raise BesigError(f"{where}: three_state_checks is not a table")
+    three_state = [p for p, e in need(char, "pins", where).items() if e.get("three_state") is not None]
+    if three_state and not ("capacitance" in checks and "disable" in checks):
+        raise BesigError(f"{where}: three-state output {three_state[0]} has no capacitance or disable check")
+    reasons, arcs = [], {}
+    if "capacitance" in checks and not need(checks["capacitance"], "pass", where):
+        worst = checks["capacitance"]["worst"]
+        reasons.append(f"output capacitance: the ramp bench gives {worst['first'] * 1e3:.3f} fF and the current "
+                       f"step {worst['second'] * 1e3:.3f} fF ({worst['direction']}, {worst['state']}), "
+                       f"{worst['error_pct']:.1f}% against {worst['limit_pct']:g}%")
+    if "disable" in checks:
+        for row in need(checks["disable"], "rows", where):
+            if not row["pass"]:
+                arcs.setdefault(row["arc"], []).append(
+                    f"disable check: {row['case']} at slew {row['slew']:g} ns, hold bench {row['first'] * 1e3:.1f} ps, "
+                    f"pull bench {row['second'] * 1e3:.1f} ps, {row['error_pct']:.0f}% against {row['limit_pct']:g}%")
+    return reasons, arcs
+
+
+def without(data, names):
+    return data | {"arcs": [a for a in data["arcs"] if a.get("name") not in names]}
+
+
 def write(config, cell, corner_name):
     corner = config.corner(corner_name)
     paths = {
@@ -344,15 +371,18 @@ def write(config, cell, corner_name):
         if data[key].get("cell") != cell:
             raise BesigError(f"{paths[key]}: holds cell {data[key].get('cell')!r}, not {cell}")
     out = config.build / "lib" / corner_name / f"{cell}.lib"
-    reasons = misses(data["char"], data["var"], f"{paths['char']} and {paths['var']}")
+    where = f"{paths['char']} and {paths['var']}"
+    reasons = misses(data["char"], data["var"], where)
+    cell_reasons, dropped = three_state_misses(data["char"], where)
+    reasons += cell_reasons
     if reasons:
         out.unlink(missing_ok=True)
         raise LeftOut(cell, corner_name, reasons)
-    text = render_from(data["header"], corner, data["char"], data["var"],
+    text = render_from(data["header"], corner, without(data["char"], dropped), without(data["var"], dropped),
                        {key: str(path) for key, path in paths.items()})
     out.parent.mkdir(parents=True, exist_ok=True)
     # output
     partial = out.with_name(out.name + ".partial")
     partial.write_text(text)
     os.replace(partial, out)
-    return out
+    return out, dropped

@@ -89,8 +89,10 @@ def library_rows(config, items):
         char = load_json(config.build / "char" / corner / f"{cell}.json", "nominal")
         sens = load_json(config.build / "sens" / corner / f"{cell}.json", "sensitivity")
         left = config.build / "lib" / corner / f"{cell}.left_out.json"
-        reasons = load_json(left, "liberty")["reasons"] if left.is_file() else []
-        rows.append({"cell": cell, "corner": corner, "char": char, "sens": sens, "reasons": reasons,
+        entry = load_json(left, "liberty") if left.is_file() else {}
+        reasons = entry.get("reasons", [])
+        arcs = entry.get("arcs", {})
+        rows.append({"cell": cell, "corner": corner, "char": char, "sens": sens, "reasons": reasons, "arcs": arcs,
                      "runs": char["ngspice"]["runs"] + sens["ngspice"]["runs"],
                      "wall_s": char["ngspice"].get("wall_s", 0) + sens["ngspice"].get("wall_s", 0)})
     return rows
@@ -134,7 +136,7 @@ def render_library(config, items, runs, targets, unfinished=()):
               "| Cell | Corner | Written | Table grid | Sensitivity grid | ngspice runs | Step time (s) |",
               "|---|---|---|---|---|---|---|"]
     for r in rows:
-        written = "yes" if not r["reasons"] else "left out"
+        written = "left out" if r["reasons"] else "without " + ", ".join(r["arcs"]) if r["arcs"] else "yes"
         lines.append(f"| {r['cell']} | {r['corner']} | {written} | {len(r['char']['index_1'])} × "
                      f"{len(r['char']['index_2'])} | {len(r['sens']['index_1'])} × {len(r['sens']['index_2'])} "
                      f"| {r['runs']} | {r['wall_s']:.0f} |")
@@ -143,11 +145,14 @@ def render_library(config, items, runs, targets, unfinished=()):
                   "These pairs had not finished when the side files were published. `make library` resumes "
                   "them; they are not in lib/ and stand in signoff/pending.", ""]
         lines += [f"- {cell} at {corner}" for cell, corner in unfinished]
-    left = [r for r in rows if r["reasons"]]
+    left = [r for r in rows if r["reasons"] or r["arcs"]]
     if left:
         lines += ["", "## Left out", ""]
         for r in left:
-            lines.append(f"- {r['cell']} at {r['corner']}: {'; '.join(r['reasons'])}")
+            if r["reasons"]:
+                lines.append(f"- {r['cell']} at {r['corner']}: {'; '.join(r['reasons'])}")
+            for arc, reasons in r["arcs"].items():
+                lines.append(f"- {r['cell']} at {r['corner']}, arc {arc}: {'; '.join(reasons)}")
     return "\n".join(lines) + "\n"
 
 

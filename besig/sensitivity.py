@@ -3,7 +3,7 @@ import time
 import numpy as np
 
 from besig import BesigError, arcs as arcs_step, kit, load_json, save_json, spice
-from besig.bench import Point, bilinear, cases
+from besig.bench import DISABLE, Point, bilinear, cases
 from besig.characterise import EDGES, Estimator, context, parallel
 
 
@@ -16,10 +16,10 @@ def run_point(runner, ctx, case, point_slew, point_load, estimator, step_mv, lab
     sources = " ".join(f"v_dvt_{t['name'].lower()}" for t in ctx.cell["transistors"])
     shifts = f"{spice.number(-step_mv * 1e-3)} {spice.number(step_mv * 1e-3)}"
     blocks = []
-    points = [Point(e, point_slew, point_load, e) for e in EDGES]
+    points = [Point(e, point_slew, point_load, e) for e in case.input_edges]
     for p in points:
         values = ctx.point_values(case, p, estimator(case, p))
-        blocks.append(spice.render("sensitivity_point.sp", sources=sources, shifts=shifts, **values))
+        blocks.append(spice.render(case.template("sensitivity"), sources=sources, shifts=shifts, **values))
     title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} sensitivity {label}"
     count = len(points) * (1 + 2 * len(ctx.cell["transistors"]))
     records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.sens.{label}",
@@ -80,16 +80,32 @@ def nearest_inside(index, low, high):
 
 
 def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store):
-    tasks = []
-    keys = []
+    """Coefficients of every case at the points not yet in the store.
+
+    A disable arc runs once for each slew and that run serves every load, because its bench holds the
+    output with a source.
+    """
+    tasks, keys, followers = [], [], {}
     for case in all_cases:
         for s, c in points:
-            if (case.name, s, c) in store:
+            key = (case.name, s, c)
+            if key in store:
                 continue
-            keys.append((case.name, s, c))
+            if case.kind == DISABLE:
+                done = next((k for k in store if k[:2] == key[:2]), None)
+                if done is not None:
+                    store[key] = store[done]
+                    continue
+                if key[:2] in followers:
+                    followers[key[:2]].append(key)
+                    continue
+                followers[key[:2]] = []
+            keys.append(key)
             tasks.append((run_point, runner, ctx, case, s, c, estimator, step_mv, f"{label}_{s:.6g}_{c:.6g}"))
     for key, result in zip(keys, parallel(runner, tasks)):
         store[key] = result
+        for other in followers.get(key[:2], []):
+            store[other] = result
 
 
 def grid_arrays(case, store, index_1, index_2, edge, kind):
@@ -122,7 +138,7 @@ def centre_errors(all_cases, store, index_1, index_2, centres, pct):
     """
     misses, slew_errors = [], []
     for case in all_cases:
-        for edge in EDGES:
+        for edge in case.output_edges:
             delay_values = grid_arrays(case, store, index_1, index_2, edge, "delay_g")
             slew_values = grid_arrays(case, store, index_1, index_2, edge, "slew_g")
             for s, c, i, j in centres:
@@ -145,14 +161,17 @@ def sensitivities(config, runner, cell_name, corner_name):
     step_mv = float(settings["step_mv"])
     pct = float(settings["refine_pct"])
     rounds = int(settings["refine_rounds"])
-    arcs = arcs_step.combinational(cell)
+    arcs = arcs_step.timing_arcs(cell)
     all_cases = cases(cell, arcs)
+    for pin in char["pins"].values():
+        if pin.get("three_state") is not None:
+            ctx.load_offset = {"rise": pin["rise_capacitance"], "fall": pin["fall_capacitance"]}
     table_1, table_2 = char["index_1"], char["index_2"]
     ref = tuple(char["reference"])
     estimator = Estimator()
     for arc in char["arcs"]:
         for case in (c for c in all_cases if c.arc["name"] == arc["name"]):
-            for e in EDGES:
+            for e in case.input_edges:
                 out = case.output_edge(e)
                 delay_name = "cell_rise" if out == "rise" else "cell_fall"
                 slew_name = "rise_transition" if out == "rise" else "fall_transition"
@@ -189,7 +208,7 @@ def sensitivities(config, runner, cell_name, corner_name):
         states = []
         for case in (c for c in all_cases if c.arc is arc):
             edges = {}
-            for edge in EDGES:
+            for edge in case.output_edges:
                 edges[edge] = {kind: grid_arrays(case, store, index_1, index_2, edge, kind).tolist()
                                for kind in ("delay", "slew", "delay_g", "slew_g")}
             states.append({"state": case.state, "edges": edges})
@@ -213,7 +232,7 @@ def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
     gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other)
     worst = {"delay_g": None, "slew_g": None}
     for case in all_cases:
-        for edge in EDGES:
+        for edge in case.output_edges:
             first = store[(case.name, ref[0], ref[1])][edge]
             second = other[(case.name,) + ref][edge]
             errors = {"delay_g": vector_error(first["delay_g"], second["delay_g"]),

@@ -55,7 +55,7 @@ def variation(config, cell, corner):
         out = {}
         for (edge, kind), name in TABLES.items():
             best = None
-            for state in arc["states"]:
+            for state in (s for s in arc["states"] if edge in s["edges"]):
                 g = on_table(sens["index_1"], sens["index_2"], state["edges"][edge][f"{kind}_g"], index_1, index_2)
                 mean, sigma, skew = figures(g, moments)
                 if best is None:
@@ -71,6 +71,8 @@ def variation(config, cell, corner):
                                   "delay": state["edges"][edge]["delay"][ri][rj],
                                   "mean_shift": float(m), "sigma": float(s), "skewness": float(k),
                                   "tail": tail(g_ref, shifts, quantile), "mean_plus_3_sigma": float(m + 3 * s)})
+            if best is None:
+                raise BesigError(f"{cell} at {corner}: arc {arc['name']} has no state with a {edge} output")
             out[name] = {"sigma": best[1].tolist(), "mean_shift": best[0].tolist(),
                          "std_dev": best[1].tolist(), "skewness": best[2].tolist()}
         arcs.append({"name": arc["name"], "variation": out})

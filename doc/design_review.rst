@@ -21,8 +21,11 @@ names the issue that will build its cover.
        once both output devices are off.
      - high
      - Hold Z at half the supply with a source and end the delay when its current falls to 10% of
-       the driven value; compare one point with a pull-resistor testbench.
-     - open, issue 4
+       the driven value; compare one point a corner with a pull-resistor testbench.
+     - ``tests/test_three_state.py``: the disable testbench on ebufn_2 at nom and v0p6, driven high
+       and low, against the kit's disable tables at nom, on a capacitor where Z never moves, and at
+       the 10% current limit on a driver with a known current; the pull-resistor check of every
+       corner in reports/library.md
    * - R2
      - OpenSTA's path sigma adds only each arc's own delay sigma and takes the next stage at the
        mean slew, so it cannot be held to a chain Monte Carlo by 10%.
@@ -117,16 +120,18 @@ names the issue that will build its cover.
        on Z at nom with TE_B high drew 4.54 fF with A low and 5.5 fF with A high, against the
        axis offset of 0.0045 pF (0.0055 pF less the usual 0.001 pF).
      - high
-     - Load Z with the index value less Z's off-state capacitance, in the direct runs too, and put
-       a lightly loaded ebufn_2 in the path chain.
-     - open, issues 4 and 8
+     - Load Z with the index value less Z's off-state capacitance of the output edge, in the direct
+       runs too, and put a lightly loaded ebufn_2 in the path chain.
+     - ``tests/test_three_state.py`` holds the testbench load to the index less Z's capacitance and
+       shows that OpenSTA adds Z's rise and fall capacitance to the net; the path chain is open,
+       issue 8
    * - S3
      - The validation list leaves the enable and disable arcs of sg13g2_ebufn_2 without a Monte
        Carlo check.
      - high
      - List a rise and a fall arc of every class of every written cell and fail the build where a
        written class has none.
-     - open, issues 4 and 6
+     - open, issue 6; the enable and disable arcs of ebufn_2 exist since issue 4
    * - C1
      - A four-corner xor2_1 sample with its Monte Carlo and the ebufn_2 classes would take 55 to
        73 minutes of CI on two cores.

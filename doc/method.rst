@@ -106,6 +106,70 @@ delay and slew tables hold the largest value among them point by point.
 Pin capacitance is the charge drawn from the driving source over a rising and a falling ramp at the
 reference point, divided by the supply and averaged.
 
+Three-state outputs
+-------------------
+
+sg13g2_ebufn_2 drives Z with the function A while TE_B is low. Its arcs come from the output's
+``function`` and ``three_state`` attributes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Arc
+     - Liberty type
+     - Testbench
+   * - A to Z
+     - combinational
+     - TE_B is held at the level that enables Z, as any side input is held.
+   * - TE_B to Z
+     - three_state_enable
+     - TE_B falls. A holds the rail that Z is driven to and ``.ic`` starts Z at the other rail.
+       ``cell_rise`` drives Z to 1 and ``cell_fall`` to 0.
+   * - TE_B to Z
+     - three_state_disable
+     - TE_B rises and a source ``vhold`` holds Z at half the supply. The delay ends when the
+       source's current falls to 10% of its value before the edge, and the transition is the time
+       the current takes from 80% to 20% of it. ``cell_rise`` leaves 0 and ``cell_fall`` leaves 1.
+
+A disable arc cannot be timed on a capacitor, because once both output devices are off nothing
+moves Z. A source at the driven rail carries no current, so the source holds Z at half the supply.
+The disable bench does not depend on the load, so it runs once for each input slew and its value
+fills every load of the table, and its sensitivity runs likewise.
+
+Z is indexed by the total capacitance of its net, as in the kit, whose Z axis starts at
+0.0055 pF. OpenSTA adds the driver pin's own ``rise_capacitance`` or ``fall_capacitance`` to the
+net before it looks a table up: on a side file that gave Z 0.005 pF, ``report_net`` counted
+0.0076 pF on a net whose only load pin had 0.0026 pF. Each testbench on Z is therefore loaded with
+the index value less Z's own capacitance of the output edge, and a load index that is not above it
+is an error.
+
+Z's capacitance is measured with the driver off, for every input state in which TE_B turns Z off.
+A ramp source drives Z from the operating point through a full rise and, in a second run, a full
+fall. The charge over the swing gives the rise and fall capacitance, each averaged over the states,
+and ``capacitance`` is their mean.
+
+Two second testbenches check what sign-off does not simulate, at the reference slew of each corner.
+
+=================== ======================================================== =========
+Figure              Second testbench                                         Limit
+=================== ======================================================== =========
+Z capacitance       a current step into Z with the driver off, timed over    5%
+                    the whole swing from the operating point, each state
+                    and direction
+disable delay       a resistor pulls Z towards the other rail and the delay  30%
+                    ends when Z has moved a tenth of the supply, each edge
+=================== ======================================================== =========
+
+The resistor is 0.9·VDD / (0.1·I0), where I0 is the held source's current before the edge. It
+then carries the hold bench's end current when Z has moved its tenth, which makes the two events
+the same in the quasi-static limit. Z's own capacitance charges through the resistor, so the
+resistor bench is later by about C·VDD/I0, which at nom is as long as the fast disable edge. The
+30% bound serves to catch a factor of two or a swapped edge, not a small error. A cell whose
+capacitance check misses is left out. A disable arc whose check misses at a corner is left out of
+that corner's side file while the cell's other arcs are written, and the liberty step writes the
+measured error to ``CELL.left_out.json``.
+
 Sensitivity coefficients
 ------------------------
 
@@ -188,8 +252,10 @@ the plain skewness value; ``tests/test_liberty.py`` fixes that unit on a side fi
 Library build and stamps
 ------------------------
 
-``make library`` builds the seven combinational cells at the four corners and copies the side
-files to ``lib/``. Two cell and corner pairs run at a time, each spread over all workers, and each
+``make library`` builds the seven combinational cells and sg13g2_ebufn_2 at the four corners and
+copies the side files to ``lib/``. ``besig publish`` with ``--cells`` or ``--corners`` publishes
+part of a library build, and its report goes to the file that ``--report`` names, so that
+``reports/library.md`` keeps the report of the whole build. Two cell and corner pairs run at a time, each spread over all workers, and each
 pair goes through nominal, sensitivity, sigma and liberty before the next starts. Nominal points
 are sent to ngspice sixteen to a session, a number fixed so that a build splits its work the same
 way on any machine.
@@ -217,6 +283,3 @@ The checks below are part of the design and are not built yet. Each stands in ``
 * The validation list holds a rise and a fall arc of every arc class of every written cell, the
   enable and disable arcs of sg13g2_ebufn_2 included, and the build fails for a written class that
   has none.
-* Z of sg13g2_ebufn_2 is indexed by the total net capacitance (its kit axis starts at 0.0055 pF).
-  Its testbench load is the index value less Z's own capacitance measured with the driver off, and
-  the direct runs use the same convention.

@@ -22,8 +22,8 @@ def load(project):
     return config.load(project / "config" / "besig.toml", root=project)
 
 
-def given(cells=None, corners=None, library=False, unfinished=False):
-    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished)
+def given(cells=None, corners=None, library=False, unfinished=False, report=None):
+    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished, report=report)
 
 
 @pytest.mark.parametrize("lines, expected", [
@@ -216,3 +216,17 @@ def test_publish_unfinished_lists_the_pair(project, written, order):
     assert side_file(project, INV, "nom", None).read_text() == "inv built"
     assert not stale.exists()
     assert written[0][1] == [(INV, "nom")] and written[0][3] == [(NAND2, "v0p6")]
+
+
+def test_partial_publish_needs_its_own_report(project, written):
+    setup = load(project)
+    setup.library_pairs = [(INV, "nom"), (NAND2, "nom")]
+    side_file(setup.build, NAND2, "nom", "nand2 built")
+    committed = side_file(project, INV, "nom", "inv committed")
+    with pytest.raises(BesigError, match="needs --report"):
+        cli.step_publish(setup, given(cells=[NAND2]))
+    assert written == [] and not side_file(project, NAND2, "nom", None).exists()
+    cli.step_publish(setup, given(cells=[NAND2], report="reports/library_nand2.md"))
+    assert side_file(project, NAND2, "nom", None).read_text() == "nand2 built"
+    assert committed.read_text() == "inv committed"
+    assert written[0][1:3] == ([(NAND2, "nom")], project / "reports" / "library_nand2.md")

@@ -101,7 +101,7 @@ def skew_normal(nominal, moment, time_scale=1.0, skew_scale=1.0):
 def test_written_file_reads_cleanly(inputs, tmp_path):
     header, char, var = inputs
     config = build_folder(tmp_path, header, char, var)
-    path = liberty.write(config, CELL, "nom")
+    path, _ = liberty.write(config, CELL, "nom")
     assert path == config.build / "lib" / "nom" / f"{CELL}.lib"
     text = path.read_text()
     assert text == liberty.render(header, NOM, char, var)
@@ -238,7 +238,7 @@ def miss_step(char, var):
 def test_missed_check_leaves_the_cell_out(inputs, tmp_path, spoil, words):
     header, char, var = inputs
     config = build_folder(tmp_path, header, char, var)
-    written = liberty.write(config, CELL, "nom")
+    written, _ = liberty.write(config, CELL, "nom")
     spoil(char, var)
     (config.build / "char" / "nom" / f"{CELL}.json").write_text(json.dumps(char))
     (config.build / "var" / "nom" / f"{CELL}.json").write_text(json.dumps(var))

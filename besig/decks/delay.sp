@@ -6,7 +6,8 @@ vdd vdd 0 <<vdd>>
 vss vss 0 0
 <<stimulus>>
 <<dut>>
-cload <<output>> 0 1f
+<<output_load>>
+<<initial>>
 .control
 set noaskquit
 <<points>>

@@ -1,0 +1,126 @@
+import json
+import math
+
+import numpy as np
+
+from besig import BesigError, arcs as arcs_step, kit
+from besig.bench import DISABLE, Point, bilinear, cases
+from besig.characterise import TABLES, context, reference_point, run_points
+
+LIMIT_PCT = 5.0
+LIMIT_PS = 2.0
+
+
+def within(table, simulated, pct=LIMIT_PCT, ps=LIMIT_PS):
+    """A table value against a direct run, in ns: pct of the run or ps, whichever is larger."""
+    for name, value in (("table", table), ("simulated", simulated)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise BesigError(f"{name} value {value!r} is not a finite number")
+    error = abs(table - simulated)
+    relative = pct / 100 * abs(simulated)
+    absolute = ps * 1e-3
+    return {"table": table, "simulated": simulated, "error_ps": 1e3 * error,
+            "error_pct": 100 * error / abs(simulated) if simulated else math.inf,
+            "allowed_ps": 1e3 * max(relative, absolute),
+            "governed_by": f"{pct:g}%" if relative >= absolute else f"{ps:g} ps",
+            "pass": error <= max(relative, absolute)}
+
+
+def worst_of(rows):
+    """The row furthest past, or least within, its allowance; the first of equal rows."""
+    return max(rows, key=lambda r: r["error_ps"] / r["allowed_ps"], default=None)
+
+
+def read_side_file(path, cell):
+    """Pins, output capacitances and timing tables of one cell from a side file that besig wrote."""
+    from liberty.parser import parse_liberty
+    if not path.is_file():
+        raise BesigError(f"{path} does not exist: run `besig liberty` or `besig place` first")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as err:
+        raise BesigError(f"{path}: cannot be parsed: {err}") from None
+    groups = library.get_groups("cell", cell)
+    if not groups:
+        raise BesigError(f"{path}: no cell named {cell}")
+    pins, timings = {}, []
+    for pin in groups[0].get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        pins[name] = {key: float(pin[key]) for key in ("rise_capacitance", "fall_capacitance")
+                      if pin.get(key) is not None}
+        for timing in pin.get_groups("timing"):
+            tables = {}
+            for table in TABLES.values():
+                for kind in table:
+                    found = timing.get_groups(kind)
+                    if not found:
+                        raise BesigError(f"{path}: {cell} {name} timing from {timing['related_pin']} has no {kind}")
+                    group = found[0]
+                    tables[kind] = (np.asarray(group.get_array("index_1"), float).ravel(),
+                                    np.asarray(group.get_array("index_2"), float).ravel(),
+                                    np.asarray(group.get_array("values"), float))
+            when = timing.get("when")
+            timings.append({"pin": name, "related_pin": str(timing["related_pin"]).strip('"'),
+                            "timing_type": str(timing["timing_type"]).strip('"'),
+                            "when": str(when).strip('"') if when is not None else None, "tables": tables})
+    return pins, timings
+
+
+def points_of(index_1, index_2, reference):
+    """The reference point, which the written grid holds, and the centre of the grid cell above it."""
+    place = []
+    for index, value in ((index_1, reference[0]), (index_2, reference[1])):
+        at = [k for k, x in enumerate(index) if math.isclose(x, value, rel_tol=1e-6)]
+        if not at or at[0] + 1 >= len(index):
+            raise BesigError(f"reference point {reference} is not on the written grid with a cell above it")
+        place.append(at[0])
+    i, j = place
+    return {"grid": (index_1[i], index_2[j]),
+            "between": (0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]))}
+
+
+def check(config, runner, cell_name, corner):
+    """Direct runs against the written delay and slew tables of every timed arc, with the side file's loads."""
+    path = config.build / "lib" / corner / f"{cell_name}.lib"
+    pins, timings = read_side_file(path, cell_name)
+    cell = kit.load(config, cell_name)
+    ctx = context(config, cell, corner)
+    outputs = [p for p, e in cell["pins"].items() if e["direction"] == "output"]
+    for out in outputs:
+        if cell["pins"][out].get("three_state") is not None:
+            if set(pins.get(out, {})) != {"rise_capacitance", "fall_capacitance"}:
+                raise BesigError(f"{path}: three-state output {out} has no rise and fall capacitance")
+            ctx.load_offset = {"rise": pins[out]["rise_capacitance"], "fall": pins[out]["fall_capacitance"]}
+    rows = []
+    for arc in (a for a in arcs_step.timing_arcs(cell) if a["timing_type"] != DISABLE):
+        group = next((t for t in timings if (t["pin"], t["related_pin"], t["timing_type"], t["when"])
+                      == (arc["pin"], arc["related_pin"], arc["timing_type"], arc["when"])), None)
+        if group is None:
+            raise BesigError(f"{path}: no {arc['timing_type']} timing of {arc['pin']} from {arc['related_pin']}")
+        index_1, index_2, _ = group["tables"]["cell_rise"]
+        for place, (slew, load) in points_of(list(index_1), list(index_2), reference_point(cell, config)).items():
+            for edge, (delay_name, slew_name) in TABLES.items():
+                expected = {name: float(bilinear(slew, load, *group["tables"][name])) for name in TABLES[edge]}
+                runs = []
+                for case in (c for c in cases(cell, [arc]) if edge in c.output_edges):
+                    input_edge = next(e for e, o in case.edges.items() if o == edge)
+                    point = Point("direct", slew, load, input_edge)
+                    found = run_points(runner, ctx, case, [point],
+                                       lambda c, p: (expected[delay_name], expected[slew_name]),
+                                       f"direct_{place}_{edge}")
+                    runs.append(found["direct"])
+                if not runs:
+                    raise BesigError(f"{cell_name}: arc {arc['name']} has no state with a {edge} output")
+                for name, simulated in ((delay_name, max(r[0] for r in runs)), (slew_name, max(r[1] for r in runs))):
+                    rows.append(within(expected[name], simulated) | {
+                        "arc": arc["name"], "name": name, "place": place, "slew": slew, "load": load})
+    return {"cell": cell_name, "corner": corner, "side_file": str(path), "pass": all(r["pass"] for r in rows),
+            "worst": worst_of(rows), "rows": rows, "limit_pct": LIMIT_PCT, "limit_ps": LIMIT_PS}
+
+
+def write(config, runner, cell_name, corner):
+    result = check(config, runner, cell_name, corner)
+    out = config.build / "direct" / corner / f"{cell_name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    return result

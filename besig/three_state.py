@@ -1,0 +1,188 @@
+import itertools
+
+from besig import BesigError, spice
+from besig.arcs import parse_function
+from besig.bench import DISABLE, Point
+
+# limits of the two second benches; each catches a factor of two or a swapped edge, not a small error
+CAPACITANCE_LIMIT_PCT = 5.0
+DISABLE_LIMIT_PCT = 30.0
+
+
+def held(ctx, levels):
+    return "\n".join(f"v_{pin.lower()} {pin.lower()} 0 dc {spice.number(ctx.corner.vdd if level else 0.0)}"
+                     for pin, level in sorted(levels.items()))
+
+
+def off_states(cell, out):
+    """Every input state that turns the output off."""
+    entry = cell["pins"][out]
+    inputs = sorted(p for p, e in cell["pins"].items() if e["direction"] == "input")
+    try:
+        disabled, _ = parse_function(entry["three_state"], inputs)
+    except BesigError as err:
+        raise BesigError(f"{cell['cell']}: output {out} three_state: {err}") from None
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, levels))
+        if disabled(state):
+            states.append(state)
+    if not states:
+        raise BesigError(f"{cell['cell']}: output {out} is never off under three_state {entry['three_state']!r}")
+    return states
+
+
+def state_text(state):
+    return "".join(f"{p}{v}" for p, v in sorted(state.items()))
+
+
+def off_capacitance(runner, ctx, out):
+    """Charge drawn by the output over a rising and a falling ramp with the driver off, over the swing.
+
+    Each ramp starts from the operating point, so the internal nodes of the output stack have settled as
+    on a bus that has rested. Rise and fall are each averaged over every off state of the inputs, which
+    hold those nodes differently.
+    """
+    vdd = ctx.corner.vdd
+    ramp = ctx.ramp(ctx.reference[0], "rise")
+    start = float(ctx.nominal["start_ns"])
+    stop = start + ramp + 0.2
+    per_state = []
+    for state in off_states(ctx.cell, out):
+        deck = spice.render(
+            "off_capacitance.sp", title=f"{ctx.cell['cell']} {out} off {state_text(state)} {ctx.corner.name}",
+            models=ctx.models, section=ctx.corner.section, temp=spice.number(ctx.corner.temp),
+            vdd=spice.number(vdd), held=held(ctx, state), pin=out.lower(), state=state_text(state),
+            start=spice.number(start * 1e-9), ramp=spice.number(ramp * 1e-9), dut=spice.dut_netlist(ctx.cell),
+            step=spice.number(max(ramp / 50, 1e-4) * 1e-9), stop=spice.number(stop * 1e-9))
+        records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.off_{out}_{state_text(state)}", deck, 2)
+        where = f"{ctx.cell['cell']} {out} off-state capacitance at {ctx.corner.name}, {state_text(state)}"
+        charge = {}
+        for record in records:
+            if record.get("edge") in charge or record.get("edge") not in ("rise", "fall"):
+                raise BesigError(f"{where}: unexpected record {record}")
+            charge[record["edge"]] = abs(spice.float_of(record, "charge", where)) / vdd * 1e12
+        if set(charge) != {"rise", "fall"}:
+            raise BesigError(f"{where}: no result for the {'rise' if 'rise' not in charge else 'fall'} ramp")
+        rise, fall = charge["rise"], charge["fall"]
+        per_state.append({"state": state, "rise_capacitance": rise, "fall_capacitance": fall})
+    rise = sum(s["rise_capacitance"] for s in per_state) / len(per_state)
+    fall = sum(s["fall_capacitance"] for s in per_state) / len(per_state)
+    return {"capacitance": 0.5 * (rise + fall), "rise_capacitance": rise, "fall_capacitance": fall,
+            "off_states": per_state}
+
+
+def step_capacitance(runner, ctx, out, state, direction, estimate_pf):
+    """Second bench: a current step into the output with the driver off, timed over the whole swing."""
+    vdd = ctx.corner.vdd
+    if estimate_pf <= 0:
+        raise BesigError(f"{ctx.cell['cell']} {out}: capacitance estimate {estimate_pf} pF is not positive")
+    # a current that sweeps the estimate across the swing in about a nanosecond
+    current = estimate_pf * 1e-12 * vdd / 1e-9
+    edge = 1e-12
+    sign, begin, end = (1, 0.0, vdd) if direction == "rise" else (-1, vdd, 0.0)
+    deck = spice.render(
+        "current_step.sp", title=f"{ctx.cell['cell']} {out} step {direction} {state_text(state)} {ctx.corner.name}",
+        models=ctx.models, section=ctx.corner.section, temp=spice.number(ctx.corner.temp),
+        vdd=spice.number(vdd), held=held(ctx, state), pin=out.lower(), state=state_text(state),
+        direction=direction, edge=spice.number(edge), current=spice.number(sign * current),
+        dut=spice.dut_netlist(ctx.cell), step=spice.number(2e-12), stop=spice.number(4e-9),
+        to=spice.number(end), **{"from": spice.number(begin)})
+    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.step_{out}_{direction}_{state_text(state)}",
+                         deck, 1)
+    where = f"{ctx.cell['cell']} {out} current step {direction} at {ctx.corner.name}, {state_text(state)}"
+    reach = spice.float_of(records[0], "reach", where)
+    return current * (reach - edge / 2) / vdd * 1e12
+
+
+def agreement(first, second, limit_pct, what):
+    """Relative difference of two measurements of one quantity against a limit in percent."""
+    for name, value in (("first", first), ("second", second)):
+        if not isinstance(value, (int, float)) or value != value:
+            raise BesigError(f"{what}: {name} value {value!r} is not a number")
+    if second == 0:
+        raise BesigError(f"{what}: the second measurement is zero")
+    error = 100 * abs(first - second) / abs(second)
+    return {"first": first, "second": second, "error_pct": error, "limit_pct": limit_pct,
+            "pass": error <= limit_pct}
+
+
+def worst_of(rows):
+    """The row with the largest error; the first of equal rows."""
+    return max(rows, key=lambda r: r["error_pct"], default=None)
+
+
+def capacitance_check(runner, ctx, out, measured):
+    """Each off state and direction of the ramp bench against the current-step bench."""
+    rows = []
+    for entry in measured["off_states"]:
+        for direction in ("rise", "fall"):
+            first = entry[f"{direction}_capacitance"]
+            second = step_capacitance(runner, ctx, out, entry["state"], direction, first)
+            row = agreement(first, second, CAPACITANCE_LIMIT_PCT,
+                            f"{ctx.cell['cell']} {out} {direction} capacitance, {state_text(entry['state'])}")
+            rows.append(row | {"state": entry["state"], "direction": direction})
+    return {"pass": all(r["pass"] for r in rows), "worst": worst_of(rows), "rows": rows,
+            "limit_pct": CAPACITANCE_LIMIT_PCT}
+
+
+def pull_delay(runner, ctx, case, slew, resistance, estimate):
+    """Second disable bench: a resistor to the opposite rail, timed to a 10% move of the output."""
+    if case.kind != DISABLE:
+        raise BesigError(f"{case.name} is not a disable arc")
+    vdd = ctx.corner.vdd
+    (input_edge,) = case.input_edges
+    out_edge = case.output_edge(input_edge)
+    # a disable arc's rise leaves 0, so the resistor pulls up; its fall leaves 1 and pulls down
+    rail, move = ("vdd", 0.1 * vdd) if out_edge == "rise" else ("vss", -0.1 * vdd)
+    values = ctx.point_values(case, Point("pull", slew, ctx.load_offset[out_edge] + 1.0, input_edge), estimate)
+    values["move"] = spice.number(move)
+    out = case.arc["pin"].lower()
+    stimulus = case.stimulus().replace("<<level_0>>", "0").replace("<<level_1>>", spice.number(vdd))
+    deck = spice.render(
+        "delay.sp", title=f"{ctx.cell['cell']} {case.name} {ctx.corner.name} pull check", models=ctx.models,
+        section=ctx.corner.section, temp=spice.number(ctx.corner.temp), vdd=spice.number(vdd),
+        stimulus=stimulus, dut=spice.dut_netlist(ctx.cell), options="* default tolerances",
+        output_load=f"rpull {out} {rail} {spice.number(resistance)}", initial="* no initial condition",
+        points=spice.render("pull_point.sp", **values))
+    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.pull", deck, 1)
+    where = f"{ctx.cell['cell']} {case.name} pull bench at {ctx.corner.name}"
+    return spice.float_of(records[0], "delay", where) * 1e9
+
+
+def hold_point(runner, ctx, case, slew, estimate):
+    """Disable delay, current fall time and driven current at one input slew, from the hold bench."""
+    (input_edge,) = case.input_edges
+    values = ctx.point_values(case, Point("hold", slew, ctx.load_offset[case.output_edge(input_edge)] + 1.0,
+                                          input_edge), estimate)
+    deck = ctx.deck(case, f"{ctx.cell['cell']} {case.name} {ctx.corner.name} hold check",
+                    [spice.render(case.template("point"), **values)])
+    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.hold", deck, 1)
+    where = f"{ctx.cell['cell']} {case.name} hold bench at {ctx.corner.name}"
+    return {key: spice.float_of(records[0], key, where) for key in ("delay", "slew", "driven")}
+
+
+def pull_resistance(vdd, driven):
+    """The resistor that carries the hold bench's end current with the output moved by a tenth of the supply."""
+    if not driven:
+        raise BesigError("the hold bench's driven current is zero")
+    return 0.9 * vdd / (0.1 * abs(driven))
+
+
+def disable_check(runner, ctx, disable_cases, slew, estimator):
+    """Each disable case at one slew: the hold bench against the pull-resistor bench."""
+    rows = []
+    for case in disable_cases:
+        (input_edge,) = case.input_edges
+        out_edge = case.output_edge(input_edge)
+        estimate = estimator(case, Point("", slew, ctx.reference[1], input_edge))
+        hold = hold_point(runner, ctx, case, slew, estimate)
+        resistance = pull_resistance(ctx.corner.vdd, hold["driven"])
+        lag = resistance * ctx.load_offset[out_edge] * 1e-3
+        pull = pull_delay(runner, ctx, case, slew, resistance, (estimate[0] + lag, estimate[1] + lag))
+        row = agreement(hold["delay"] * 1e9, pull, DISABLE_LIMIT_PCT,
+                        f"{ctx.cell['cell']} {case.name} disable delay at {ctx.corner.name}")
+        rows.append(row | {"arc": case.arc["name"], "case": case.name, "output_edge": out_edge, "slew": slew,
+                           "driven_current": hold["driven"], "resistance": resistance})
+    return {"pass": all(r["pass"] for r in rows), "worst": worst_of(rows), "rows": rows,
+            "limit_pct": DISABLE_LIMIT_PCT}

@@ -19,10 +19,10 @@ besig with its Python packages into it.
 
 | Command | Does |
 |---|---|
-| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, and places the committed side files of the other library cells beside it |
+| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, and times the written tables of sg13g2_ebufn_2 with `besig direct` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
-The whole library, seven cells at four corners, is built by `make library`. It finds each corner's
+The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
 slew target, characterises every cell and corner of `[library]`, copies the side files to `lib/`
 and writes [reports/library.md](reports/library.md), which names the run. It takes hours on eight
 cores; a build that is stopped resumes where it stopped.
@@ -42,8 +42,9 @@ all workers.
 | `besig liberty` | `build/kit/`, `build/char/`, `build/var/` | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
 | `besig all` | | kit, then nominal, sensitivity, sigma and liberty for each pair |
 | `besig report` | `build/char/`, `build/sens/`, `build/var/` | `reports/characterisation.md` |
-| `besig publish` | `build/lib/`, `build/runs.json` | `lib/CORNER/CELL.lib` and `reports/library.md` |
+| `besig publish` | `build/lib/`, `build/runs.json` | `lib/CORNER/CELL.lib` and `reports/library.md`, or with `--cells` or `--corners` the report that `--report` names |
 | `besig place` | `lib/` | the committed side files of library pairs outside the sample, in `build/lib/` |
+| `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells in `build/direct/CORNER/CELL.json`; fails on a miss |
 
 Each nominal, sensitivity and sigma output carries a stamp: a hash of the step's source modules
 and deck templates, of every file the step read (the previous step's outputs, the kit's files, the
@@ -63,16 +64,23 @@ project's root:
 
 It reads the side files under `build/lib/`, simulates their delay and slew tables again on and off
 the grid, compares them with the kit's tables at nom, and checks that OpenSTA and Yosys read them.
-Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+sg13g2_ebufn_2 is in the command's cell list, but its side files are not among the files it reads.
+The command loads Z with the table's index value, whereas OpenSTA adds Z's own capacitance to the
+net before it looks a table up, so besig indexes Z by the total net capacitance as the kit does.
+`besig direct` runs the written A to Z and enable tables of ebufn_2 at the reference point and
+between grid points with that load, within 5% or 2 ps, and fails CI on a miss. The row of
+signoff/pending that holds ebufn_2 open begins with `tool:`. `SIGNOFF OPEN` means that
 everything that failed stands in [signoff/pending](signoff/pending), the one list of what is not
 met or not built yet, with its reason. No release is cut while that list holds a row.
 
 ## Continuous integration
 
-`.ci/run` runs `make test`, `make run` and `signoff run signoff/besig.toml`, and prints
-`signoff/pending`. It passes with an empty `HOME`. CI characterises sg13g2_inv_1 at nom, v1p0,
+`.ci/run` runs `make test`, `make run` (with `besig direct`) and `signoff run signoff/besig.toml`,
+and prints `signoff/pending`. It passes with an empty `HOME`. CI characterises sg13g2_inv_1 at nom, v1p0,
 v0p8 and v0p6 and sg13g2_nor3_1 at nom afresh on every landing, on the committed slew targets.
-The side files of the other five cells at every corner, and of sg13g2_nor3_1 at the three lower
+The side files of the other six cells at every corner, and of sg13g2_nor3_1 at the three lower
 corners, are judged as committed. `besig place` prints one line a pair that says which it is, and
 the `[[rebuilt]]` entries of signoff/besig.toml hold the committed sample files to the rebuilt
 ones.
