@@ -22,7 +22,7 @@ def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=
     if not points:
         return {}
     if case.kind == DISABLE:
-        return flat_in_load(runner, ctx, case, points, estimate, label)
+        return flat_in_load(runner, ctx, case, points, estimate, label, shifts, options)
     blocks = [spice.render(case.template("point"), **ctx.point_values(case, p, estimate(case, p)))
               for p in points]
     title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
@@ -45,7 +45,7 @@ def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=
     return found
 
 
-def flat_in_load(runner, ctx, case, points, estimate, label):
+def flat_in_load(runner, ctx, case, points, estimate, label, shifts=None, options=None):
     """A disable delay does not depend on the load, because the bench holds the output with a source.
 
     One run at each input slew and edge serves every load of the table.
@@ -57,7 +57,7 @@ def flat_in_load(runner, ctx, case, points, estimate, label):
     blocks = [spice.render(case.template("point"), **ctx.point_values(case, r, estimate(case, r))) for r in runs]
     title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
     records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.{label}",
-                         ctx.deck(case, title, blocks), len(runs))
+                         ctx.deck(case, title, blocks, shifts, options), len(runs))
     where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label})"
     by_run = {}
     for record in records:

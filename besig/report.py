@@ -98,6 +98,31 @@ def library_rows(config, items):
     return rows
 
 
+def three_state_lines(rows):
+    """Z's off-state capacitance and the two second testbenches of every three-state cell and corner."""
+    checked = [r for r in rows if r["char"].get("three_state_checks")]
+    if not checked:
+        return []
+    lines = ["", "## Three-state outputs", "",
+             "Z's capacitance with the driver off is held to a current-step testbench within 5%, and the "
+             "disable delay at the reference slew to a pull-resistor testbench within 30%, a bound that "
+             "catches a factor of two or a swapped edge (doc/method.rst, Three-state outputs).", "",
+             "| Cell | Corner | Z rise, fall (fF) | Worst capacitance error | Disable edge | Hold bench (ps) "
+             "| Pull bench (ps) | Error | Within 30% |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in checked:
+        checks = r["char"]["three_state_checks"]
+        pin = next(e for e in r["char"]["pins"].values() if e.get("three_state") is not None)
+        capacitance = f"{pin['rise_capacitance'] * 1e3:.3f}, {pin['fall_capacitance'] * 1e3:.3f}"
+        worst = f"{checks['capacitance']['worst']['error_pct']:.2f}%"
+        for row in checks["disable"]["rows"]:
+            leaves = "0" if row["output_edge"] == "rise" else "1"
+            lines.append(f"| {r['cell']} | {r['corner']} | {capacitance} | {worst} | {row['output_edge']} "
+                         f"(leaves {leaves}) | {row['first'] * 1e3:.1f} | {row['second'] * 1e3:.1f} "
+                         f"| {row['error_pct']:.0f}% | {'yes' if row['pass'] else 'no'} |")
+    return lines
+
+
 def render_library(config, items, runs, targets, unfinished=()):
     rows = library_rows(config, items)
     work = [r for r in runs if r.get("runs", 0) > 0 and r.get("step") in ("all", "target", None)]
@@ -140,6 +165,7 @@ def render_library(config, items, runs, targets, unfinished=()):
         lines.append(f"| {r['cell']} | {r['corner']} | {written} | {len(r['char']['index_1'])} × "
                      f"{len(r['char']['index_2'])} | {len(r['sens']['index_1'])} × {len(r['sens']['index_2'])} "
                      f"| {r['runs']} | {r['wall_s']:.0f} |")
+    lines += three_state_lines(rows)
     if unfinished:
         lines += ["", "## Not built yet", "",
                   "These pairs had not finished when the side files were published. `make library` resumes "

@@ -2,8 +2,8 @@ Design review
 =============
 
 The rows below are the faults found in the architecture before any design work (R1 to R12), the
-cases of the second review of the plan (S1 to S3) and the review of the cost change made after the
-first cells landed (C1 to C5). Each row gives the failing case, its
+cases of the second review of the plan (S1 to S3), the review of the cost change made after the
+first cells landed (C1 to C5) and the findings of the sg13g2_ebufn_2 build (E1 and E2). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A row marked open
 names the issue that will build its cover.
 
@@ -169,3 +169,23 @@ names the issue that will build its cover.
        diagonal with every device, and the largest dropped share is written.
      - open, not built yet (signoff/pending, plan:sensitivity:device_dropping); every device runs
        at every point meanwhile
+   * - E1
+     - The sign-off command loads Z of sg13g2_ebufn_2 with the table's index value, while OpenSTA
+       adds Z's own capacitance to the net before it looks a table up. Its arcs check at nom missed
+       10 of 18 items of tables built on the total net capacitance, each below its own run.
+     - high
+     - Keep the total net capacitance, which OpenSTA and the kit's Z axes use. ebufn_2 stays in the
+       command's cell list but out of the files it reads, with a ``tool:`` row in signoff/pending,
+       and ``besig direct`` times its written tables with Z loaded by the index less the written
+       capacitance, within 5% or 2 ps.
+     - ``tests/test_three_state.py`` (OpenSTA adds Z's capacitance), ``tests/test_direct.py``, and
+       ``besig direct`` in CI on the committed side files
+   * - E2
+     - The pull-resistor testbench of R1 times a move of Z that waits for Z's own capacitance to
+       charge through the resistor, about C·VDD/I0, which at nom is as long as the disable delay
+       of the edge that leaves 1 (28.5 ps). At 0.174 ns and nom the two benches differ by 22% on
+       the edge leaving 0 and by 55% on the edge leaving 1, past the 30% of the check.
+     - medium
+     - None yet. The disable arc is left out of a corner's side file where its check misses and
+       stands in signoff/pending with the measured error.
+     - the disable check of every corner in the library build's report

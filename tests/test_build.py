@@ -23,7 +23,8 @@ def load(project):
 
 
 def given(cells=None, corners=None, library=False, unfinished=False, report=None):
-    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished, report=report)
+    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished, report=report,
+                     workers=1)
 
 
 @pytest.mark.parametrize("lines, expected", [
@@ -230,3 +231,41 @@ def test_partial_publish_needs_its_own_report(project, written):
     assert side_file(project, NAND2, "nom", None).read_text() == "nand2 built"
     assert committed.read_text() == "inv committed"
     assert written[0][1:3] == ([(NAND2, "nom")], project / "reports" / "library_nand2.md")
+
+
+EBUFN = "sg13g2_ebufn_2"
+
+
+@pytest.fixture
+def directed(monkeypatch):
+    from besig import direct, kit, spice
+    calls = []
+    three_state = {INV: None, EBUFN: "TE_B"}
+
+    def write(config, runner, cell, corner):
+        calls.append((cell, corner))
+        row = {"arc": "A_Z", "name": "cell_rise", "place": "grid", "slew": 0.174, "load": 0.08, "table": 0.3,
+               "simulated": 0.3, "error_ps": 0.0, "allowed_ps": 15.0, "governed_by": "5%", "pass": True}
+        missed = (cell, corner) == (EBUFN, "v0p6")
+        return {"pass": not missed, "rows": [row | {"pass": not missed}]}
+
+    monkeypatch.setattr(direct, "write", write)
+    monkeypatch.setattr(kit, "load", lambda config, cell: {"pins": {
+        "Z": {"direction": "output", "three_state": three_state[cell]}}})
+    monkeypatch.setattr(spice, "Runner", lambda config, workers: Namespace(runs=0, workers=1))
+    return calls
+
+
+def test_direct_runs_the_three_state_cells_of_the_library(project, directed):
+    setup = load(project)
+    setup.library_pairs = [(INV, "nom"), (EBUFN, "nom")]
+    cli.step_direct(setup, given())
+    assert directed == [(EBUFN, "nom")]
+
+
+def test_direct_miss_fails_and_names_the_pair(project, directed):
+    setup = load(project)
+    setup.library_pairs = [(EBUFN, "v0p6"), (EBUFN, "nom")]
+    with pytest.raises(BesigError, match=f"miss the written tables of {EBUFN} at v0p6$"):
+        cli.step_direct(setup, given())
+    assert directed == [(EBUFN, "v0p6"), (EBUFN, "nom")]

@@ -71,3 +71,22 @@ def test_library_report_needs_a_run(tmp_path):
     setup = write_build(tmp_path, 0.01)
     with pytest.raises(ValueError, match="no invocation that ran ngspice"):
         report.render_library(setup, [(CELL, "nom")], [], [("nom", TARGET)])
+
+
+def test_library_report_lists_three_state_checks_and_left_out_arcs(tmp_path):
+    setup = write_build(tmp_path, 0.01)
+    path = setup.build / "char" / "nom" / f"{CELL}.json"
+    char = json.loads(path.read_text())
+    char["pins"] = {"Z": {"three_state": "TE_B", "rise_capacitance": 0.00505, "fall_capacitance": 0.00499}}
+    rows = [{"output_edge": "rise", "first": 0.082, "second": 0.1055, "error_pct": 22.2, "pass": True},
+            {"output_edge": "fall", "first": 0.0285, "second": 0.064, "error_pct": 55.5, "pass": False}]
+    char["three_state_checks"] = {"capacitance": {"worst": {"error_pct": 0.91}}, "disable": {"rows": rows}}
+    path.write_text(json.dumps(char))
+    left = setup.build / "lib" / "nom" / f"{CELL}.left_out.json"
+    left.parent.mkdir(parents=True)
+    left.write_text(json.dumps({"reasons": [], "arcs": {"TE_B_Z_disable": ["disable check: 55%"]}}))
+    text = report.render_library(setup, [(CELL, "nom")], RUNS, [("nom", TARGET)])
+    assert "| sg13g2_inv_1 | nom | without TE_B_Z_disable | 2 × 2 | 2 × 2 | 100 |" in text
+    assert "- sg13g2_inv_1 at nom, arc TE_B_Z_disable: disable check: 55%" in text
+    assert "| sg13g2_inv_1 | nom | 5.050, 4.990 | 0.91% | rise (leaves 0) | 82.0 | 105.5 | 22% | yes |" in text
+    assert "| sg13g2_inv_1 | nom | 5.050, 4.990 | 0.91% | fall (leaves 1) | 28.5 | 64.0 | 56% | no |" in text

@@ -327,3 +327,31 @@ def test_bench_load_is_the_index_less_the_output_capacitance(ebufn, edge, offset
     assert math.isclose(float(values["load"]), (0.01 - offset) * 1e-12, rel_tol=1e-5)
     with pytest.raises(BesigError, match="not above the output's own"):
         ctx.point_values(case, Point("p", 0.174, offset, edge), (0.1, 0.1))
+
+
+def test_disable_coefficient_by_second_simulation(ebufn):
+    """dtau/dVT of the footer nMOS on the disable arc from low, against runs shifted by +-20 mV."""
+    from besig.sensitivity import run_point
+    ctx = context(ebufn.setup, ebufn.cell, "nom")
+    case = disable_cases(ebufn.cell)[0]
+    names = [t["name"] for t in ebufn.cell["transistors"]]
+    coefficient = run_point(ebufn.runner, ctx, case, 0.174, 0.0824993, lambda c, p: (0.1, 0.05), 5.0,
+                            "k")["rise"]["delay_g"][names.index("XN3")]
+    point = [Point("p", 0.174, 0.0824993, "rise")]
+    weaker = run_points(ebufn.runner, ctx, case, point, lambda c, p: (0.1, 0.05), "up", {"XN3": 0.02})["p"][0]
+    stronger = run_points(ebufn.runner, ctx, case, point, lambda c, p: (0.1, 0.05), "down", {"XN3": -0.02})["p"][0]
+    # a weaker footer lets go of Z sooner, so the coefficient is negative
+    assert coefficient < 0
+    assert abs((weaker - stronger) / 0.04 / coefficient - 1) < 0.10
+
+
+@pytest.mark.parametrize("corner", ["nom", "v0p6"])
+def test_off_capacitance_by_second_simulation(ebufn, corner):
+    ctx = context(ebufn.setup, ebufn.cell, corner)
+    ctx.reference = (0.174, 0.0824993)
+    measured = three_state.off_capacitance(ebufn.runner, ctx, "Z")
+    check = three_state.capacitance_check(ebufn.runner, ctx, "Z", measured)
+    assert check["pass"], check["worst"]
+    assert len(check["rows"]) == 4
+    # Z must lie below the first load index, which the testbench takes it from
+    assert 0 < measured["rise_capacitance"] < 0.0055 and 0 < measured["fall_capacitance"] < 0.0055
