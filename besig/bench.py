@@ -3,10 +3,10 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from besig import BesigError
+from besig.arcs import OTHER
 from besig import spice
 
 
-OTHER = {"rise": "fall", "fall": "rise"}
 DISABLE = "three_state_disable"
 ENABLE = "three_state_enable"
 

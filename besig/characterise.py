@@ -21,13 +21,18 @@ def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=
     """Delay and slew at each point for one case, in one ngspice session."""
     if not points:
         return {}
+    runs = points
     if case.kind == DISABLE:
-        return flat_in_load(runner, ctx, case, points, estimate, label, shifts, options)
+        # the held output makes a disable delay independent of the load, so one run a slew serves every load
+        first = {}
+        for p in points:
+            first.setdefault((p.input_edge, p.slew), p)
+        runs = [Point(f"{e}_{s:.6g}", s, p.load, e) for (e, s), p in first.items()]
     blocks = [spice.render(case.template("point"), **ctx.point_values(case, p, estimate(case, p)))
-              for p in points]
+              for p in runs]
     title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
     records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.{label}",
-                         ctx.deck(case, title, blocks, shifts, options), len(points))
+                         ctx.deck(case, title, blocks, shifts, options), len(runs))
     where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label})"
     found = {}
     for record in records:
@@ -38,41 +43,30 @@ def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=
         slew = spice.float_of(record, "slew", where) * 1e9
         if slew <= 0:
             raise BesigError(f"{where}: point {key} has slew {slew} ns")
+        if case.kind == DISABLE:
+            check_driven(case, spice.float_of(record, "driven", where), f"{where}: point {key}")
         found[key] = (delay, slew)
-    missing = [p.key for p in points if p.key not in found]
+    missing = [p.key for p in runs if p.key not in found]
     if missing:
         raise BesigError(f"{where}: no result for points {', '.join(missing)}")
+    if case.kind == DISABLE:
+        return {p.key: found[f"{p.input_edge}_{p.slew:.6g}"] for p in points}
     return found
 
 
-def flat_in_load(runner, ctx, case, points, estimate, label, shifts=None, options=None):
-    """A disable delay does not depend on the load, because the bench holds the output with a source.
+# a driven output pushes far more than this into a source half a supply away; leakage is nanoamperes
+DRIVEN_MINIMUM_A = 1e-6
 
-    One run at each input slew and edge serves every load of the table.
-    """
-    first = {}
-    for p in points:
-        first.setdefault((p.input_edge, p.slew), p)
-    runs = [Point(f"{e}_{s:.6g}", s, p.load, e) for (e, s), p in first.items()]
-    blocks = [spice.render(case.template("point"), **ctx.point_values(case, r, estimate(case, r))) for r in runs]
-    title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
-    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.{label}",
-                         ctx.deck(case, title, blocks, shifts, options), len(runs))
-    where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label})"
-    by_run = {}
-    for record in records:
-        key = record.get("point")
-        if key in by_run:
-            raise BesigError(f"{where}: point {key} reported twice")
-        delay = spice.float_of(record, "delay", where) * 1e9
-        slew = spice.float_of(record, "slew", where) * 1e9
-        if slew <= 0:
-            raise BesigError(f"{where}: point {key} has a current fall time of {slew} ns")
-        by_run[key] = (delay, slew)
-    missing = [r.key for r in runs if r.key not in by_run]
-    if missing:
-        raise BesigError(f"{where}: no result for points {', '.join(missing)}")
-    return {p.key: by_run[f"{p.input_edge}_{p.slew:.6g}"] for p in points}
+
+def check_driven(case, driven, where):
+    """The held output's current before a disable edge: large enough, and into the source from a high output."""
+    (edge,) = case.output_edges
+    expected = 1 if edge == "fall" else -1
+    if not driven * expected >= DRIVEN_MINIMUM_A:
+        level = "1" if edge == "fall" else "0"
+        raise BesigError(f"{where}: the held output carries {driven * 1e6:.4g} uA before the disable edge; an "
+                         f"output driven to {level} carries at least {DRIVEN_MINIMUM_A * 1e6:g} uA "
+                         f"{'into' if expected > 0 else 'out of'} the source")
 
 
 def parallel(runner, tasks):
@@ -214,7 +208,7 @@ def refine(runner, ctx, arcs, all_cases, index_1, index_2, estimator, results):
         middles = [(0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]))
                    for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
         simulate_grid(runner, ctx, all_cases,
-                      lambda c: [Point(point_key(e, s, l), s, l, e) for e in c.input_edges for s, l in middles],
+                      lambda case: [Point(point_key(e, s, c), s, c, e) for e in case.input_edges for s, c in middles],
                       estimator, results, f"centres{round_number}")
         misses = []
         for arc in arcs:
@@ -271,7 +265,8 @@ def pin_capacitance(runner, ctx, arcs, estimator, index_1, index_2):
             "capacitance.sp", title=f"{ctx.cell['cell']} pin {pin} {ctx.corner.name}", models=ctx.models,
             section=ctx.corner.section, temp=spice.number(ctx.corner.temp), vdd=spice.number(ctx.corner.vdd),
             stimulus=stimulus, dut=spice.dut_netlist(ctx.cell), output=arc["pin"].lower(),
-            load=spice.number(load * 1e-12), step=spice.number(max(ramp / 50, 1e-4) * 1e-9),
+            load=spice.number((load - min(ctx.load_offset.values())) * 1e-12),
+            step=spice.number(max(ramp / 50, 1e-4) * 1e-9),
             stop=spice.number((start + 2 * half + ramp) * 1e-9), pin=pin,
             rise_from=0, rise_to=spice.number((start + half) * 1e-9),
             fall_from=spice.number((start + half) * 1e-9), fall_to=spice.number((start + 2 * half + ramp) * 1e-9))

@@ -33,13 +33,7 @@ def worst_of(rows):
 
 def read_side_file(path, cell):
     """Pins, output capacitances and timing tables of one cell from a side file that besig wrote."""
-    from liberty.parser import parse_liberty
-    if not path.is_file():
-        raise BesigError(f"{path} does not exist: run `besig liberty` or `besig place` first")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as err:
-        raise BesigError(f"{path}: cannot be parsed: {err}") from None
+    library = kit.parse(path, f"{path} does not exist: run `besig liberty` or `besig place` first")
     groups = library.get_groups("cell", cell)
     if not groups:
         raise BesigError(f"{path}: no cell named {cell}")

@@ -98,17 +98,23 @@ def header_value(value):
     return unquote(value)
 
 
-def read_liberty(path, cells):
-    """Header values and each cell's pins, area and own index grid from the shipped Liberty."""
+def parse(path, absent):
+    """A Liberty file parsed whole; absent is the error for a file that does not exist."""
     from liberty.parser import parse_liberty
 
     path = Path(path)
     if not path.is_file():
-        raise BesigError(f"kit file {path} does not exist")
+        raise BesigError(absent)
     try:
-        library = parse_liberty(path.read_text())
+        return parse_liberty(path.read_text())
     except Exception as err:
         raise BesigError(f"{path}: cannot be parsed: {err}") from None
+
+
+def read_liberty(path, cells):
+    """Header values and each cell's pins, area and own index grid from the shipped Liberty."""
+    path = Path(path)
+    library = parse(path, f"kit file {path} does not exist")
     header = {}
     for key in HEADER_KEYS:
         if library.get(key) is None:

@@ -346,7 +346,13 @@ def three_state_misses(char, where):
                        f"step {worst['second'] * 1e3:.3f} fF ({worst['direction']}, {worst['state']}), "
                        f"{worst['error_pct']:.1f}% against {worst['limit_pct']:g}%")
     if "disable" in checks:
-        for row in need(checks["disable"], "rows", where):
+        names = {a.get("name") for a in need(char, "arcs", where)}
+        rows = need(checks["disable"], "rows", where)
+        if need(checks["disable"], "pass", where) != all(need(r, "pass", where) for r in rows):
+            raise BesigError(f"{where}: the disable check's verdict disagrees with its rows")
+        for row in rows:
+            if need(row, "arc", where) not in names:
+                raise BesigError(f"{where}: the disable check names arc {row['arc']!r}, which the cell lacks")
             if not row["pass"]:
                 arcs.setdefault(row["arc"], []).append(
                     f"disable check: {row['case']} at slew {row['slew']:g} ns, hold bench {row['first'] * 1e3:.1f} ps, "

@@ -89,8 +89,8 @@ def library_rows(config, items):
         char = load_json(config.build / "char" / corner / f"{cell}.json", "nominal")
         sens = load_json(config.build / "sens" / corner / f"{cell}.json", "sensitivity")
         left = config.build / "lib" / corner / f"{cell}.left_out.json"
-        entry = load_json(left, "liberty") if left.is_file() else {}
-        reasons = entry.get("reasons", [])
+        entry = load_json(left, "liberty") if left.is_file() else {"reasons": []}
+        reasons = entry["reasons"]
         arcs = entry.get("arcs", {})
         rows.append({"cell": cell, "corner": corner, "char": char, "sens": sens, "reasons": reasons, "arcs": arcs,
                      "runs": char["ngspice"]["runs"] + sens["ngspice"]["runs"],

@@ -163,9 +163,13 @@ def sensitivities(config, runner, cell_name, corner_name):
     rounds = int(settings["refine_rounds"])
     arcs = arcs_step.timing_arcs(cell)
     all_cases = cases(cell, arcs)
-    for pin in char["pins"].values():
-        if pin.get("three_state") is not None:
-            ctx.load_offset = {"rise": pin["rise_capacitance"], "fall": pin["fall_capacitance"]}
+    for name, entry in cell["pins"].items():
+        if entry.get("three_state") is not None:
+            pin = char["pins"].get(name, {})
+            if not all(isinstance(pin.get(f"{e}_capacitance"), float) for e in EDGES):
+                raise BesigError(f"{cell_name} at {corner_name}: the nominal data has no rise and fall "
+                                 f"capacitance of three-state output {name}")
+            ctx.load_offset = {e: pin[f"{e}_capacitance"] for e in EDGES}
     table_1, table_2 = char["index_1"], char["index_2"]
     ref = tuple(char["reference"])
     estimator = Estimator()

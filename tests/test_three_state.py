@@ -354,4 +354,30 @@ def test_off_capacitance_by_second_simulation(ebufn, corner):
     assert check["pass"], check["worst"]
     assert len(check["rows"]) == 4
     # Z must lie below the first load index, which the testbench takes it from
-    assert 0 < measured["rise_capacitance"] < 0.0055 and 0 < measured["fall_capacitance"] < 0.0055
+    first = ebufn.cell["grids"]["Z"]["index_2"][0]
+    assert 0 < measured["rise_capacitance"] < first and 0 < measured["fall_capacitance"] < first
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda checks: checks["disable"].update({"pass": False}), "verdict disagrees with its rows"),
+    (lambda checks: checks["disable"]["rows"][0].update({"arc": "TE_B_Z_off"}), "names arc 'TE_B_Z_off'"),
+])
+def test_garbled_disable_check_fails(tmp_path, spoil, words):
+    header, char, var = three_state_inputs()
+    spoil(char["three_state_checks"])
+    with pytest.raises(BesigError, match=words):
+        write_three_state(tmp_path, header, char, var)
+
+
+@pytest.mark.parametrize("level, driven, passed", [
+    (1, 1.01e-6, True), (1, 0.99e-6, False), (1, -50e-6, False),
+    (0, -1.01e-6, True), (0, -0.99e-6, False), (0, 50e-6, False),
+])
+def test_driven_current_before_the_disable_edge(level, driven, passed):
+    from besig.characterise import check_driven
+    case = {c.state["A"]: c for c in cases(EBUFN, arcs.timing_arcs(EBUFN)) if c.kind == DISABLE}[level]
+    if passed:
+        check_driven(case, driven, "case")
+    else:
+        with pytest.raises(BesigError, match="before the disable edge"):
+            check_driven(case, driven, "case")
