@@ -162,11 +162,10 @@ OTHER = {"rise": "fall", "fall": "rise"}
 
 
 def three_state(cell):
-    """Enable and disable arcs of each three-state output, one of each kind for every pin of its condition.
+    """Enable and disable arcs of each three-state output, one of each for every pin of its condition.
 
-    Each state holds the data inputs at levels that drive the output to one rail, and its edge pair names
-    the related pin's edge and the output's Liberty edge: an enable arc rises to 1 and falls to 0, while a
-    disable arc's rise leaves 0 and its fall leaves 1.
+    Each state maps the related pin's edge to the output's Liberty edge. A disable arc's rise leaves 0 and
+    its fall leaves 1, as Liberty defines it.
     """
     pins = cell["pins"]
     inputs = sorted(p for p, e in pins.items() if e["direction"] == "input")

@@ -342,7 +342,7 @@ def three_state_misses(char, where):
     reasons, arcs = [], {}
     if "capacitance" in checks and not need(checks["capacitance"], "pass", where):
         worst = checks["capacitance"]["worst"]
-        reasons.append(f"output capacitance: the ramp bench gives {worst['first'] * 1e3:.3f} fF and the current "
+        reasons.append(f"output capacitance: the ramp testbench gives {worst['first'] * 1e3:.3f} fF and the current "
                        f"step {worst['second'] * 1e3:.3f} fF ({worst['direction']}, {worst['state']}), "
                        f"{worst['error_pct']:.1f}% against {worst['limit_pct']:g}%")
     if "disable" in checks:
@@ -355,8 +355,8 @@ def three_state_misses(char, where):
                 raise BesigError(f"{where}: the disable check names arc {row['arc']!r}, which the cell lacks")
             if not row["pass"]:
                 arcs.setdefault(row["arc"], []).append(
-                    f"disable check: {row['case']} at slew {row['slew']:g} ns, hold bench {row['first'] * 1e3:.1f} ps, "
-                    f"pull bench {row['second'] * 1e3:.1f} ps, {row['error_pct']:.0f}% against {row['limit_pct']:g}%")
+                    f"disable check: {row['case']} at slew {row['slew']:g} ns, holding testbench {row['first'] * 1e3:.1f} ps, "
+                    f"pull-resistor testbench {row['second'] * 1e3:.1f} ps, {row['error_pct']:.0f}% against {row['limit_pct']:g}%")
     return reasons, arcs
 
 

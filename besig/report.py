@@ -103,12 +103,16 @@ def three_state_lines(rows):
     checked = [r for r in rows if r["char"].get("three_state_checks")]
     if not checked:
         return []
+    first = checked[0]["char"]["three_state_checks"]
+    capacitance_limit = first["capacitance"]["limit_pct"]
+    disable_limit = first["disable"]["limit_pct"]
     lines = ["", "## Three-state outputs", "",
-             "Z's capacitance with the driver off is held to a current-step testbench within 5%, and the "
-             "disable delay at the reference slew to a pull-resistor testbench within 30%, a bound that "
-             "catches a factor of two or a swapped edge (doc/method.rst, Three-state outputs).", "",
-             "| Cell | Corner | Z rise, fall (fF) | Worst capacitance error | Disable edge | Hold bench (ps) "
-             "| Pull bench (ps) | Error | Within 30% |",
+             f"Z's capacitance with the driver off is held to a current-step testbench within "
+             f"{capacitance_limit:g}%, and the disable delay at the reference slew to a pull-resistor testbench "
+             f"within {disable_limit:g}%, a bound that catches a factor of two or a swapped edge "
+             "(doc/method.rst, Three-state outputs).", "",
+             "| Cell | Corner | Z rise, fall (fF) | Worst capacitance error | Disable edge | Holding testbench (ps) "
+             f"| Pull-resistor testbench (ps) | Error | Within {disable_limit:g}% |",
              "|---|---|---|---|---|---|---|---|---|"]
     for r in checked:
         checks = r["char"]["three_state_checks"]
@@ -161,7 +165,12 @@ def render_library(config, items, runs, targets, unfinished=()):
               "| Cell | Corner | Written | Table grid | Sensitivity grid | ngspice runs | Step time (s) |",
               "|---|---|---|---|---|---|---|"]
     for r in rows:
-        written = "left out" if r["reasons"] else "without " + ", ".join(r["arcs"]) if r["arcs"] else "yes"
+        if r["reasons"]:
+            written = "left out"
+        elif r["arcs"]:
+            written = "without " + ", ".join(r["arcs"])
+        else:
+            written = "yes"
         lines.append(f"| {r['cell']} | {r['corner']} | {written} | {len(r['char']['index_1'])} × "
                      f"{len(r['char']['index_2'])} | {len(r['sens']['index_1'])} × {len(r['sens']['index_2'])} "
                      f"| {r['runs']} | {r['wall_s']:.0f} |")

@@ -82,8 +82,7 @@ def nearest_inside(index, low, high):
 def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store):
     """Coefficients of every case at the points not yet in the store.
 
-    A disable arc runs once for each slew and that run serves every load, because its bench holds the
-    output with a source.
+    A disable case runs once for each slew, because its held output makes every load alike.
     """
     tasks, keys, followers = [], [], {}
     for case in all_cases:

@@ -4,7 +4,7 @@ from besig import BesigError, spice
 from besig.arcs import parse_function
 from besig.bench import DISABLE, Point
 
-# limits of the two second benches; each catches a factor of two or a swapped edge, not a small error
+# limits of the second testbenches
 CAPACITANCE_LIMIT_PCT = 5.0
 DISABLE_LIMIT_PCT = 30.0
 
@@ -37,11 +37,9 @@ def state_text(state):
 
 
 def off_capacitance(runner, ctx, out):
-    """Charge drawn by the output over a rising and a falling ramp with the driver off, over the swing.
+    """Charge over the swing of a rising and a falling ramp on the output with the driver off.
 
-    Each ramp starts from the operating point, so the internal nodes of the output stack have settled as
-    on a bus that has rested. Rise and fall are each averaged over every off state of the inputs, which
-    hold those nodes differently.
+    Each ramp starts from the operating point, where the output stack's inner nodes have settled.
     """
     vdd = ctx.corner.vdd
     ramp = ctx.ramp(ctx.reference[0], "rise")
@@ -73,7 +71,7 @@ def off_capacitance(runner, ctx, out):
 
 
 def step_capacitance(runner, ctx, out, state, direction, estimate_pf):
-    """Second bench: a current step into the output with the driver off, timed over the whole swing."""
+    """A current step into the output with the driver off, timed over the whole swing from the operating point."""
     vdd = ctx.corner.vdd
     if estimate_pf <= 0:
         raise BesigError(f"{ctx.cell['cell']} {out}: capacitance estimate {estimate_pf} pF is not positive")
@@ -113,7 +111,7 @@ def worst_of(rows):
 
 
 def capacitance_check(runner, ctx, out, measured):
-    """Each off state and direction of the ramp bench against the current-step bench."""
+    """Each off state and direction of the ramp testbench against the current-step testbench."""
     rows = []
     for entry in measured["off_states"]:
         for direction in ("rise", "fall"):
@@ -127,7 +125,7 @@ def capacitance_check(runner, ctx, out, measured):
 
 
 def pull_delay(runner, ctx, case, slew, resistance, estimate):
-    """Second disable bench: a resistor to the opposite rail, timed to a 10% move of the output."""
+    """A resistor to the opposite rail, with the delay timed to a move of the output by a tenth of the supply."""
     if case.kind != DISABLE:
         raise BesigError(f"{case.name} is not a disable arc")
     vdd = ctx.corner.vdd
@@ -146,31 +144,31 @@ def pull_delay(runner, ctx, case, slew, resistance, estimate):
         output_load=f"rpull {out} {rail} {spice.number(resistance)}", initial="* no initial condition",
         points=spice.render("pull_point.sp", **values))
     records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.pull", deck, 1)
-    where = f"{ctx.cell['cell']} {case.name} pull bench at {ctx.corner.name}"
+    where = f"{ctx.cell['cell']} {case.name} pull-resistor testbench at {ctx.corner.name}"
     return spice.float_of(records[0], "delay", where) * 1e9
 
 
 def hold_point(runner, ctx, case, slew, estimate):
-    """Disable delay, current fall time and driven current at one input slew, from the hold bench."""
+    """Disable delay, current fall time and driven current at one input slew, from the holding testbench."""
     (input_edge,) = case.input_edges
     values = ctx.point_values(case, Point("hold", slew, ctx.load_offset[case.output_edge(input_edge)] + 1.0,
                                           input_edge), estimate)
     deck = ctx.deck(case, f"{ctx.cell['cell']} {case.name} {ctx.corner.name} hold check",
                     [spice.render(case.template("point"), **values)])
     records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.hold", deck, 1)
-    where = f"{ctx.cell['cell']} {case.name} hold bench at {ctx.corner.name}"
+    where = f"{ctx.cell['cell']} {case.name} holding testbench at {ctx.corner.name}"
     return {key: spice.float_of(records[0], key, where) for key in ("delay", "slew", "driven")}
 
 
 def pull_resistance(vdd, driven):
-    """The resistor that carries the hold bench's end current with the output moved by a tenth of the supply."""
+    """The resistor that carries the holding testbench's end current once the output has moved a tenth of the supply."""
     if not driven:
-        raise BesigError("the hold bench's driven current is zero")
+        raise BesigError("the holding testbench's driven current is zero")
     return 0.9 * vdd / (0.1 * abs(driven))
 
 
 def disable_check(runner, ctx, disable_cases, slew, estimator):
-    """Each disable case at one slew: the hold bench against the pull-resistor bench."""
+    """Each disable case at one slew, the holding testbench against the pull-resistor testbench."""
     rows = []
     for case in disable_cases:
         (input_edge,) = case.input_edges

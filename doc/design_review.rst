@@ -21,11 +21,11 @@ names the issue that will build its cover.
        once both output devices are off.
      - high
      - Hold Z at half the supply with a source and end the delay when its current falls to 10% of
-       the driven value; compare one point a corner with a pull-resistor testbench.
+       the driven value; compare one point at each corner with a pull-resistor testbench.
      - ``tests/test_three_state.py``: the disable testbench on ebufn_2 at nom and v0p6, driven high
        and low, against the kit's disable tables at nom, on a capacitor where Z never moves, and at
        the 10% current limit on a driver with a known current; the pull-resistor check of every
-       corner in reports/library.md
+       corner in reports/library_ebufn_2.md
    * - R2
      - OpenSTA's path sigma adds only each arc's own delay sigma and takes the next stage at the
        mean slew, so it cannot be held to a chain Monte Carlo by 10%.
@@ -188,4 +188,4 @@ names the issue that will build its cover.
      - medium
      - None yet. The disable arc is left out of a corner's side file where its check misses and
        stands in signoff/pending with the measured error.
-     - the disable check of every corner in the library build's report
+     - the disable check of every corner in reports/library_ebufn_2.md

@@ -137,19 +137,18 @@ moves Z. A source at the driven rail carries no current, so the source holds Z a
 The disable bench does not depend on the load, so it runs once for each input slew and its value
 fills every load of the table, and its sensitivity runs likewise.
 
-Z is indexed by the total capacitance of its net, as in the kit, whose Z axis starts at
-0.0055 pF. OpenSTA adds the driver pin's own ``rise_capacitance`` or ``fall_capacitance`` to the
-net before it looks a table up: on a side file that gave Z 0.005 pF, ``report_net`` counted
-0.0076 pF on a net whose only load pin had 0.0026 pF. Each testbench on Z is therefore loaded with
-the index value less Z's own capacitance of the output edge, and a load index that is not above it
-is an error.
+Z is indexed by the total capacitance of its net, as in the kit, whose Z axes start at its own Z
+rise and fall capacitance plus 1 fF. OpenSTA adds the driver pin's own ``rise_capacitance`` or
+``fall_capacitance`` to the net before it looks a table up, which ``tests/test_three_state.py``
+shows with ``report_net``. Every testbench that loads Z therefore loads it with the index value less
+Z's own capacitance of the output edge, and a load index that is not above it is an error.
 
 Z's capacitance is measured with the driver off, for every input state in which TE_B turns Z off.
 A ramp source drives Z from the operating point through a full rise and, in a second run, a full
 fall. The charge over the swing gives the rise and fall capacitance, each averaged over the states,
 and ``capacitance`` is their mean.
 
-Two second testbenches check what sign-off does not simulate, at the reference slew of each corner.
+A second testbench checks each of two figures that sign-off does not simulate, at every corner.
 
 =================== ======================================================== =========
 Figure              Second testbench                                         Limit
@@ -159,6 +158,7 @@ Z capacitance       a current step into Z with the driver off, timed over    5%
                     and direction
 disable delay       a resistor pulls Z towards the other rail and the delay  30%
                     ends when Z has moved a tenth of the supply, each edge
+                    at the reference slew
 =================== ======================================================== =========
 
 The resistor is 0.9·VDD / (0.1·I0), where I0 is the held source's current before the edge. It
@@ -253,12 +253,14 @@ Library build and stamps
 ------------------------
 
 ``make library`` builds the seven combinational cells and sg13g2_ebufn_2 at the four corners and
-copies the side files to ``lib/``. ``besig publish`` with ``--cells`` or ``--corners`` publishes
-part of a library build, and its report goes to the file that ``--report`` names, so that
-``reports/library.md`` keeps the report of the whole build. Two cell and corner pairs run at a time, each spread over all workers, and each
-pair goes through nominal, sensitivity, sigma and liberty before the next starts. Nominal points
-are sent to ngspice sixteen to a session, a number fixed so that a build splits its work the same
-way on any machine.
+copies the side files to ``lib/``. Two cell and corner pairs run at a time, each spread over all
+workers, and each pair goes through nominal, sensitivity, sigma and liberty before the next starts.
+Nominal points are sent to ngspice sixteen to a session, a number fixed so that a build splits its
+work the same way on any machine.
+
+``besig publish`` with ``--cells`` or ``--corners`` publishes part of a library build. Its report goes
+to the file that ``--report`` names, so that ``reports/library.md`` keeps the report of the whole
+build.
 
 The nominal, sensitivity and sigma outputs carry a stamp, the hash of
 

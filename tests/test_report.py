@@ -80,7 +80,8 @@ def test_library_report_lists_three_state_checks_and_left_out_arcs(tmp_path):
     char["pins"] = {"Z": {"three_state": "TE_B", "rise_capacitance": 0.00505, "fall_capacitance": 0.00499}}
     rows = [{"output_edge": "rise", "first": 0.082, "second": 0.1055, "error_pct": 22.2, "pass": True},
             {"output_edge": "fall", "first": 0.0285, "second": 0.064, "error_pct": 55.5, "pass": False}]
-    char["three_state_checks"] = {"capacitance": {"worst": {"error_pct": 0.91}}, "disable": {"rows": rows}}
+    char["three_state_checks"] = {"capacitance": {"worst": {"error_pct": 0.91}, "limit_pct": 5.0},
+                                  "disable": {"rows": rows, "limit_pct": 30.0}}
     path.write_text(json.dumps(char))
     left = setup.build / "lib" / "nom" / f"{CELL}.left_out.json"
     left.parent.mkdir(parents=True)

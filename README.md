@@ -44,7 +44,7 @@ all workers.
 | `besig report` | `build/char/`, `build/sens/`, `build/var/` | `reports/characterisation.md` |
 | `besig publish` | `build/lib/`, `build/runs.json` | `lib/CORNER/CELL.lib` and `reports/library.md`, or with `--cells` or `--corners` the report that `--report` names |
 | `besig place` | `lib/` | the committed side files of library pairs outside the sample, in `build/lib/` |
-| `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells in `build/direct/CORNER/CELL.json`; fails on a miss |
+| `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells, in `build/direct/CORNER/CELL.json`, and an error on a miss |
 
 Each nominal, sensitivity and sigma output carries a stamp: a hash of the step's source modules
 and deck templates, of every file the step read (the previous step's outputs, the kit's files, the
@@ -64,16 +64,16 @@ project's root:
 
 It reads the side files under `build/lib/`, simulates their delay and slew tables again on and off
 the grid, compares them with the kit's tables at nom, and checks that OpenSTA and Yosys read them.
-Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in [signoff/pending](signoff/pending), the one list of what is not
+met or not built yet, with its reason. No release is cut while that list holds a row.
 
 sg13g2_ebufn_2 is in the command's cell list, but its side files are not among the files it reads.
 The command loads Z with the table's index value, whereas OpenSTA adds Z's own capacitance to the
 net before it looks a table up, so besig indexes Z by the total net capacitance as the kit does.
 `besig direct` runs the written A to Z and enable tables of ebufn_2 at the reference point and
 between grid points with that load, within 5% or 2 ps, and fails CI on a miss. The row of
-signoff/pending that holds ebufn_2 open begins with `tool:`. `SIGNOFF OPEN` means that
-everything that failed stands in [signoff/pending](signoff/pending), the one list of what is not
-met or not built yet, with its reason. No release is cut while that list holds a row.
+signoff/pending that holds ebufn_2 open begins with `tool:`.
 
 ## Continuous integration
 
