@@ -200,10 +200,12 @@ def render_from(header, corner, char, var, labels):
             out.attribute("max_transition", number(max_transition))
         elif direction == "output":
             out.attribute("function", f'"{need(entry, "function", pin_where)}"')
-            if entry.get("three_state") is not None:
+            three_state = entry.get("three_state") is not None
+            if three_state:
                 out.attribute("three_state", f'"{entry["three_state"]}"')
+            # a three-state output must carry the capacitance that its load index leaves out
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if entry.get(key) is not None:
+                if three_state or entry.get(key) is not None:
                     out.attribute(key, number(need_number(entry, key, pin_where)))
             out.attribute("max_capacitance", number(need_number(entry, "max_capacitance", pin_where)))
             out.attribute("max_transition", number(max_transition))

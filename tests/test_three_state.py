@@ -381,3 +381,10 @@ def test_driven_current_before_the_disable_edge(level, driven, passed):
     else:
         with pytest.raises(BesigError, match="before the disable edge"):
             check_driven(case, driven, "case")
+
+
+def test_three_state_output_without_capacitance_fails(tmp_path):
+    header, char, var = three_state_inputs()
+    del char["pins"]["Z"]["fall_capacitance"]
+    with pytest.raises(BesigError, match="pin Z: no fall_capacitance"):
+        write_three_state(tmp_path, header, char, var)
