@@ -85,8 +85,9 @@ of every grid cell and compares it with bilinear interpolation of the simulated 
 table of every arc. Where the centre misses by more than 2% or 1 ps, whichever is larger, the
 interval is split. The axis to split is the one whose second differences beside the interval
 predict the larger midpoint error, or both where they are within a factor of two. The check and
-split repeat up to six rounds; the residual of the last round is written with the tables. The same
-index serves every table of a cell at one corner.
+split repeat up to ten rounds; the residual of the last round is written with the tables. Six rounds
+left the enable arc of sg13g2_ebufn_2 at v1p0 1.11 ps off at 4.309 ns, where its delay is only
+9 ps. The same index serves every table of a cell at one corner.
 
 At each corner the slew index of every cell is extended past the kit's last point (2.5074 ns)
 until it covers the largest output slew that any cell of the library produces at its own
@@ -239,7 +240,7 @@ moment tables ``ocv_mean_shift_*``, ``ocv_std_dev_*`` and ``ocv_skewness_*`` of 
 Sigma and standard deviation carry the same values. Every pin has ``max_transition``, the last slew
 index, and every output has the kit's ``max_capacitance``.
 
-A cell and corner whose nominal grid still misses its limit after six rounds, whose sensitivity grid
+A cell and corner whose nominal grid still misses its limit after ten rounds, whose sensitivity grid
 misses 3%, or whose step check fails is left out of ``build/lib``. The liberty step prints it as left
 out with the measured error, and sign-off then fails it as ``CELL/CORNER/present`` until
 ``signoff/pending`` lists it with that error.
