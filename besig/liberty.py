@@ -310,15 +310,24 @@ class LeftOut(Exception):
         self.reasons = reasons
 
 
-def misses(char, var, where):
-    """Every own check that the cell and corner missed, with its measured error."""
+def grid_text(worst, rounds):
+    return (f"nominal grid: {worst['arc']} {worst['table']} misses bilinear interpolation at "
+            f"({worst['slew']:.4g} ns, {worst['load']:.4g} pF) by {worst['error_pct']:.2f}% "
+            f"({worst['error_ps']:.2f} ps) after {rounds} rounds")
+
+
+def misses(char, var, where, dropped=()):
+    """Every own check that the cell and corner missed, with its measured error.
+
+    A nominal grid miss on an arc that is left out for its own check does not leave the cell out.
+    """
     reasons = []
     refinement = need(char, "refinement", where)
     if not need(refinement, "pass", where):
-        worst = refinement["rounds"][-1]["worst"]
-        reasons.append(f"nominal grid: {worst['arc']} {worst['table']} misses bilinear interpolation at "
-                       f"({worst['slew']:.4g} ns, {worst['load']:.4g} pF) by {worst['error_pct']:.2f}% "
-                       f"({worst['error_ps']:.2f} ps) after {len(refinement['rounds']) - 1} rounds")
+        kept = [m for m in need(refinement, "misses", where) if need(m, "arc", where) not in dropped]
+        if kept or not need(refinement, "misses", where):
+            worst = max(kept, key=lambda m: m["error_pct"]) if kept else refinement["rounds"][-1]["worst"]
+            reasons.append(grid_text(worst, len(refinement["rounds"]) - 1))
     checks = need(var, "checks", where)
     grid = need(checks, "sensitivity_grid", where)
     if not need(grid, "pass", where):
@@ -380,9 +389,14 @@ def write(config, cell, corner_name):
             raise BesigError(f"{paths[key]}: holds cell {data[key].get('cell')!r}, not {cell}")
     out = config.build / "lib" / corner_name / f"{cell}.lib"
     where = f"{paths['char']} and {paths['var']}"
-    reasons = misses(data["char"], data["var"], where)
     cell_reasons, dropped = three_state_misses(data["char"], where)
-    reasons += cell_reasons
+    reasons = misses(data["char"], data["var"], where, dropped) + cell_reasons
+    refinement = data["char"]["refinement"]
+    for arc in dropped:
+        arc_misses = [m for m in refinement["misses"] if m["arc"] == arc]
+        if arc_misses:
+            worst = max(arc_misses, key=lambda m: m["error_pct"])
+            dropped[arc].append(grid_text(worst, len(refinement["rounds"]) - 1))
     if reasons:
         out.unlink(missing_ok=True)
         raise LeftOut(cell, corner_name, reasons)

@@ -189,3 +189,13 @@ names the issue that will build its cover.
      - None yet. The disable arc is left out of a corner's side file where its check misses and
        stands in signoff/pending with the measured error.
      - the disable check of every corner in reports/library_ebufn_2.md
+   * - E3
+     - At v0p6 the disable transition of sg13g2_ebufn_2, the time the held source's current takes
+       from 80% to 20% of its driven value, steps from 216.8 ps to 196.9 ps between input slews of
+       0.915 ns and 0.920 ns while the delay stays smooth, so the nominal grid cannot converge on
+       it. A threshold crossing on a current that is not monotonic jumps when a bump passes the
+       threshold.
+     - medium
+     - None yet. The disable arc is left out at every corner by E2, and a grid miss on a left-out
+       arc no longer leaves the cell out.
+     - ``tests/test_three_state.py`` (a grid miss on a left-out arc keeps the cell)

@@ -388,3 +388,21 @@ def test_three_state_output_without_capacitance_fails(tmp_path):
     del char["pins"]["Z"]["fall_capacitance"]
     with pytest.raises(BesigError, match="pin Z: no fall_capacitance"):
         write_three_state(tmp_path, header, char, var)
+
+
+@pytest.mark.parametrize("arc, written", [("TE_B_Z_disable", True), ("TE_B_Z_enable", False)])
+def test_grid_miss_on_a_dropped_arc_keeps_the_cell(tmp_path, arc, written):
+    header, char, var = three_state_inputs()
+    char["three_state_checks"]["disable"]["rows"][0] |= {"second": 0.2, "error_pct": 60.0, "pass": False}
+    char["three_state_checks"]["disable"]["pass"] = False
+    miss = {"arc": arc, "table": "rise_transition", "slew": 0.9179, "load": 0.00693, "error_pct": 4.53,
+            "error_ps": 9.79}
+    char["refinement"] |= {"pass": False, "misses": [miss]}
+    char["refinement"]["rounds"].append({"round": 6, "points": [47, 13], "misses": 1, "worst": miss})
+    if not written:
+        with pytest.raises(liberty.LeftOut, match="nominal grid: TE_B_Z_enable rise_transition"):
+            write_three_state(tmp_path, header, char, var)
+        return
+    path, dropped = write_three_state(tmp_path, header, char, var)
+    assert "three_state_disable" not in path.read_text()
+    assert "nominal grid: TE_B_Z_disable rise_transition" in dropped["TE_B_Z_disable"][-1]
