@@ -193,8 +193,8 @@ names the issue that will build its cover.
      - At v0p6 the disable transition of sg13g2_ebufn_2, the time the held source's current takes
        from 80% to 20% of its driven value, steps from 216.8 ps to 196.9 ps between input slews of
        0.915 ns and 0.920 ns while the delay stays smooth, so the nominal grid cannot converge on
-       it. A threshold crossing on a current that is not monotonic jumps when a bump passes the
-       threshold.
+       it. The current rises briefly as it passes 20% of its driven value: at 0.915 ns it crosses
+       20% three times and the last crossing comes 23 ps after the first, at 0.920 ns once.
      - medium
      - None yet. The disable arc is left out at every corner by E2, and a grid miss on a left-out
        arc no longer leaves the cell out.
