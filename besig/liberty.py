@@ -319,7 +319,7 @@ def grid_text(worst, rounds):
 def misses(char, var, where, dropped=()):
     """Every own check that the cell and corner missed, with its measured error.
 
-    A nominal grid miss on an arc that is left out for its own check does not leave the cell out.
+    A miss on an arc that is left out for its own check does not leave the cell out.
     """
     reasons = []
     refinement = need(char, "refinement", where)
@@ -330,13 +330,19 @@ def misses(char, var, where, dropped=()):
             reasons.append(grid_text(worst, len(refinement["rounds"]) - 1))
     checks = need(var, "checks", where)
     grid = need(checks, "sensitivity_grid", where)
-    if not need(grid, "pass", where):
-        worst = grid["worst"]
+    kept = [m for m in grid.get("misses", []) if need(m, "arc", where) not in dropped]
+    if not need(grid, "pass", where) and (kept or not grid.get("misses")):
+        worst = max(kept, key=lambda m: m["error_pct"]) if kept else grid["worst"]
         reasons.append(f"sensitivity grid: {worst['case']} {worst['edge']} dtau/dVT misses interpolation at "
                        f"({worst['slew']:.4g} ns, {worst['load']:.4g} pF) by {worst['error_pct']:.2f}%")
     step = need(checks, "step", where)
-    if not need(step, "pass", where):
+    limit = need_number(step, "limit_pct", where)
+    kept = [r for r in step.get("rows", []) if need(r, "arc", where) not in dropped and r["delay_g_pct"] > limit]
+    if not need(step, "pass", where) and (kept or not step.get("rows")):
         worst = step["delay_g"]
+        if kept:
+            top = max(kept, key=lambda r: r["delay_g_pct"])
+            worst = {"case": top["case"], "edge": top["edge"], "error_pct": top["delay_g_pct"]}
         reasons.append(f"step check: {worst['case']} {worst['edge']} dtau/dVT at +-{step['check_step_mv']:g} mV "
                        f"differs from +-{step['step_mv']:g} mV by {worst['error_pct']:.2f}%")
     return reasons
@@ -392,11 +398,17 @@ def write(config, cell, corner_name):
     cell_reasons, dropped = three_state_misses(data["char"], where)
     reasons = misses(data["char"], data["var"], where, dropped) + cell_reasons
     refinement = data["char"]["refinement"]
+    step = data["var"]["checks"]["step"]
     for arc in dropped:
         arc_misses = [m for m in refinement["misses"] if m["arc"] == arc]
         if arc_misses:
             worst = max(arc_misses, key=lambda m: m["error_pct"])
             dropped[arc].append(grid_text(worst, len(refinement["rounds"]) - 1))
+        for row in step.get("rows", []):
+            if row["arc"] == arc and row["delay_g_pct"] > step["limit_pct"]:
+                dropped[arc].append(f"step check: {row['case']} {row['edge']} dtau/dVT at "
+                                    f"+-{step['check_step_mv']:g} mV differs from +-{step['step_mv']:g} mV by "
+                                    f"{row['delay_g_pct']:.2f}%")
     if reasons:
         out.unlink(missing_ok=True)
         raise LeftOut(cell, corner_name, reasons)

@@ -144,7 +144,8 @@ def centre_errors(all_cases, store, index_1, index_2, centres, pct):
                 direct = store[(case.name, s, c)][edge]
                 error = vector_error(direct["delay_g"], bilinear(s, c, index_1, index_2, delay_values))
                 if error > pct / 100:
-                    misses.append({"case": case.name, "edge": edge, "kind": "delay_g", "i": i, "j": j,
+                    misses.append({"arc": case.arc["name"], "case": case.name, "edge": edge, "kind": "delay_g",
+                                   "i": i, "j": j,
                                    "slew": s, "load": c, "error_pct": 100 * error})
                 error = slew_error(direct, bilinear(s, c, index_1, index_2, slew_values))
                 slew_errors.append({"case": case.name, "edge": edge, "kind": "slew_g", "slew": s, "load": c,
@@ -234,17 +235,21 @@ def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
     other = {}
     gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other)
     worst = {"delay_g": None, "slew_g": None}
+    rows = []
     for case in all_cases:
         for edge in case.output_edges:
             first = store[(case.name, ref[0], ref[1])][edge]
             second = other[(case.name,) + ref][edge]
             errors = {"delay_g": vector_error(first["delay_g"], second["delay_g"]),
                       "slew_g": slew_error(first, second["slew_g"])}
+            rows.append({"arc": case.arc["name"], "case": case.name, "edge": edge,
+                         "delay_g_pct": 100 * errors["delay_g"], "slew_g_pct": 100 * errors["slew_g"]})
             for kind, error in errors.items():
                 if worst[kind] is None or error > worst[kind]["error_pct"] / 100:
                     worst[kind] = {"case": case.name, "edge": edge, "error_pct": 100 * error}
     return {"step_mv": step_mv, "check_step_mv": check_mv, "limit_pct": pct,
-            "pass": worst["delay_g"]["error_pct"] <= pct, "delay_g": worst["delay_g"], "slew_g": worst["slew_g"]}
+            "pass": worst["delay_g"]["error_pct"] <= pct, "delay_g": worst["delay_g"], "slew_g": worst["slew_g"],
+            "rows": rows}
 
 
 def write(config, runner, cell_name, corner_name, **extra):

@@ -82,7 +82,8 @@ def variation(config, cell, corner):
             "quantile": quantile, "draws": int(settings["tail_draws"]), "seed": int(settings["seed"]),
             "arcs": arcs, "tails": tails, "units": "ns",
             "checks": {"sensitivity_grid": {"pass": sens["refinement"]["pass"],
-                                            "worst": sens["refinement"]["rounds"][-1]["worst"]},
+                                            "worst": sens["refinement"]["rounds"][-1]["worst"],
+                                            "misses": sens["refinement"]["misses"]},
                        "step": sens["step_check"]}}
 
 

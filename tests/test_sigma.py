@@ -98,7 +98,7 @@ def write_build(tmp_path, settings, states):
             {"state": {"B": level},
              "edges": {edge: {"delay": delay, "slew": delay, "delay_g": g, "slew_g": g} for edge in ("rise", "fall")}}
             for level, g in states]}],
-        "refinement": {"pass": True, "rounds": [{"round": 0, "worst": None}]},
+        "refinement": {"pass": True, "rounds": [{"round": 0, "worst": None}], "misses": []},
         "step_check": {"step_mv": 5.0, "check_step_mv": 10.0, "pass": True},
     }
     for folder, data in (("char", char), ("sens", sens)):

@@ -406,3 +406,22 @@ def test_grid_miss_on_a_dropped_arc_keeps_the_cell(tmp_path, arc, written):
     path, dropped = write_three_state(tmp_path, header, char, var)
     assert "three_state_disable" not in path.read_text()
     assert "nominal grid: TE_B_Z_disable rise_transition" in dropped["TE_B_Z_disable"][-1]
+
+
+@pytest.mark.parametrize("arc, written", [("TE_B_Z_disable", True), ("TE_B_Z_enable", False)])
+def test_step_check_miss_on_a_dropped_arc_keeps_the_cell(tmp_path, arc, written):
+    header, char, var = three_state_inputs()
+    char["three_state_checks"]["disable"]["rows"][1] |= {"second": 0.2, "error_pct": 60.0, "pass": False}
+    char["three_state_checks"]["disable"]["pass"] = False
+    step = var["checks"]["step"]
+    row = {"arc": arc, "case": f"{arc}_A1", "edge": "fall", "delay_g_pct": 10.99, "slew_g_pct": 1.0}
+    step |= {"pass": False, "limit_pct": 3.0, "delay_g": {"case": row["case"], "edge": "fall", "error_pct": 10.99},
+             "rows": [row, {"arc": "A_Z", "case": "A_Z_TE_B0", "edge": "rise", "delay_g_pct": 2.99,
+                            "slew_g_pct": 1.0}]}
+    if not written:
+        with pytest.raises(liberty.LeftOut, match="step check: TE_B_Z_enable_A1 fall .* by 10.99%"):
+            write_three_state(tmp_path, header, char, var)
+        return
+    path, dropped = write_three_state(tmp_path, header, char, var)
+    assert "three_state_disable" not in path.read_text()
+    assert any("step check: TE_B_Z_disable_A1 fall" in text for text in dropped["TE_B_Z_disable"])
