@@ -194,8 +194,11 @@ names the issue that will build its cover.
        from 80% to 20% of its driven value, steps from 216.8 ps to 196.9 ps between input slews of
        0.915 ns and 0.920 ns while the delay stays smooth, so the nominal grid cannot converge on
        it. The current rises briefly as it passes 20% of its driven value: at 0.915 ns it crosses
-       20% three times and the last crossing comes 23 ps after the first, at 0.920 ns once.
+       20% three times and the last crossing comes 23 ps after the first, at 0.920 ns once. At the
+       same corner the disable coefficients of the edge that leaves 1 differ by 10.99% between the
+       ±5 mV and ±10 mV steps, past the step check's 3%.
      - medium
-     - None yet. The disable arc is left out at every corner by E2, and a grid miss on a left-out
-       arc no longer leaves the cell out.
-     - ``tests/test_three_state.py`` (a grid miss on a left-out arc keeps the cell)
+     - None yet. The disable arc is left out at every corner by E2, and a grid or step-check miss
+       on a left-out arc no longer leaves the cell out.
+     - ``tests/test_three_state.py`` (a grid miss and a step-check miss on a left-out arc keep the
+       cell)

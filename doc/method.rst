@@ -169,8 +169,8 @@ resistor bench is later by about C·VDD/I0, which at nom is as long as the fast 
 30% bound serves to catch a factor of two or a swapped edge, not a small error. A cell whose
 capacitance check misses is left out. A disable arc whose check misses at a corner is left out of
 that corner's side file while the cell's other arcs are written, and the liberty step writes the
-measured error to ``CELL.left_out.json``. A nominal grid miss on an arc that is left out is written
-with it and does not leave the cell out.
+measured error to ``CELL.left_out.json``. A miss of the nominal grid, the sensitivity grid or the step
+check on an arc that is left out is written with it and does not leave the cell out.
 
 Sensitivity coefficients
 ------------------------
