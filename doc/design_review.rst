@@ -172,7 +172,8 @@ names the issue that will build its cover.
    * - E1
      - The sign-off command loads Z of sg13g2_ebufn_2 with the table's index value, while OpenSTA
        adds Z's own capacitance to the net before it looks a table up. Its arcs check at nom missed
-       10 of 18 items of tables built on the total net capacitance, each below its own run.
+       11 of 18 items of lib/nom/sg13g2_ebufn_2.lib, built on the total net capacitance, by 5.4% to
+       76%, each below its own run.
      - high
      - Keep the total net capacitance, which OpenSTA and the kit's Z axes use. ebufn_2 stays in the
        command's cell list but out of the files it reads, with a ``tool:`` row in signoff/pending,
