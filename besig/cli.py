@@ -271,7 +271,7 @@ def step_place(config, args):
         elif committed.is_file():
             built.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(committed, built)
-            state = "judged as committed"
+            state = "placed as committed"
         else:
             built.unlink(missing_ok=True)
             state = "not in lib/, left out of the library"

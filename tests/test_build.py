@@ -116,8 +116,8 @@ def side_file(root, cell, corner, text, suffix=".lib"):
 @pytest.mark.parametrize("sampled, built, committed, result, state", [
     (True, "built", "committed", "built", "rebuilt"),
     (True, None, "committed", None, "rebuilt and left out"),
-    (False, None, "committed", "committed", "judged as committed"),
-    (False, "stale", "committed", "committed", "judged as committed"),
+    (False, None, "committed", "committed", "placed as committed"),
+    (False, "stale", "committed", "committed", "placed as committed"),
     (False, "stale", None, None, "not in lib/, left out of the library"),
     (False, None, None, None, "not in lib/, left out of the library"),
 ])
@@ -140,7 +140,7 @@ def test_place_follows_the_library(project, capsys):
     side_file(setup.build, INV, "nom", "built")
     side_file(project, NAND2, "nom", "committed")
     cli.step_place(setup, given())
-    assert capsys.readouterr().out.splitlines() == [f"place: {NAND2} at nom: judged as committed",
+    assert capsys.readouterr().out.splitlines() == [f"place: {NAND2} at nom: placed as committed",
                                                     f"place: {INV} at nom: rebuilt"]
     assert not side_file(setup.build, BUF8, "v0p6", None).exists()
 

@@ -81,9 +81,9 @@ signoff/pending that holds ebufn_2 open begins with `tool:`.
 and prints `signoff/pending`. It passes with an empty `HOME`. CI characterises sg13g2_inv_1 at nom, v1p0,
 v0p8 and v0p6 and sg13g2_nor3_1 at nom afresh on every landing, on the committed slew targets.
 The side files of the other six cells at every corner, and of sg13g2_nor3_1 at the three lower
-corners, are judged as committed. `besig place` prints one line a pair that says which it is, and
-the `[[rebuilt]]` entries of signoff/besig.toml hold the committed sample files to the rebuilt
-ones.
+corners, are placed as committed, and sign-off judges them all but sg13g2_ebufn_2's, which
+`besig direct` times. `besig place` prints one line a pair that says which it is, and the
+`[[rebuilt]]` entries of signoff/besig.toml hold the committed sample files to the rebuilt ones.
 
 ## Benchmark
 
