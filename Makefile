@@ -16,6 +16,7 @@ run: $(BIN)/besig
 	$(BIN)/besig all
 	$(BIN)/besig place
 	$(BIN)/besig direct
+	$(BIN)/besig validate
 
 library: $(BIN)/besig
 	$(BIN)/besig kit

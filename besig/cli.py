@@ -38,7 +38,7 @@ def each(function, items, concurrent=CONCURRENT):
             try:
                 future.result()
             except BesigError as err:
-                failures.append(f"{item[0]} at {item[1]}: {err}")
+                failures.append(f"{item[0] or 'validation'} at {item[1]}: {err}")
     if failures:
         raise BesigError("\n".join(failures))
 
@@ -151,6 +151,37 @@ def sigma_one(config, cell, corner):
     stamped(config, "sigma", cell, corner, lambda **extra: sigma.write(config, cell, corner, **extra))
 
 
+def validate_inputs(config, corner):
+    """Files and settings that the validation reads at one corner."""
+    from besig import target, validate
+    build = config.build
+    files = [(build / "kit" / "header.json", "kit"), (target.path_of(config, corner), "target")]
+    files += [(build / "kit" / f"{cell}.json", "kit") for cell in validate.listed(config)]
+    files += [(path, None) for path in stamp.model_files(config)]
+    sections = {"kit": config.data["kit"], "nominal": config.nominal, "sensitivity": config.sensitivity,
+                "linearity": config.linearity, "validate": config.validate,
+                "corner": dataclasses.asdict(config.corner(corner))}
+    return files, sections
+
+
+def validate_one(config, runner, corner):
+    from besig import validate
+    files, sections = validate_inputs(config, corner)
+    for path, maker in files:
+        if not path.is_file():
+            raise BesigError(f"{path} does not exist" + (f": run `besig {maker}` first" if maker else ""))
+    value = stamp.stamp(config, "validate", [path for path, _ in files], sections)
+    if stamp.current(validate.path_of(config, corner), value):
+        print(f"validate: {corner} is up to date", flush=True)
+        return
+    start = time.monotonic()
+    groups = ["alpha"] + list(validate.listed(config))
+    before = sum(runner.counted(group, corner)["runs"] for group in groups)
+    path = validate.write(config, runner, corner, stamp=value)
+    runs = sum(runner.counted(group, corner)["runs"] for group in groups) - before
+    print(f"validate: {corner} done in {time.monotonic() - start:.0f} s, {runs} transient runs, {path}", flush=True)
+
+
 def liberty_one(config, cell, corner):
     from besig import liberty
     left = config.build / "lib" / corner / f"{cell}.left_out.json"
@@ -193,6 +224,49 @@ def step_sigma(config, args):
     print(f"sigma: {len(items)} cell corners")
 
 
+def validation_corners(config, args, items):
+    """Corners of the validation list that the step's pairs reach through a listed cell."""
+    from besig import validate
+    if args.cells or args.corners or not items:
+        reached = {corner for cell, corner in items if cell in validate.listed(config)}
+        return [c for c in validate.corners(config) if c in reached]
+    return validate.corners(config)
+
+
+def step_validate(config, args):
+    """Run the validation where it is not up to date and print every linear-sum row. An arc that misses must be
+    absent from build/lib, where the liberty step leaves it out and `besig place` puts the committed files."""
+    from besig import report, validate
+    start = time.monotonic()
+    runner = runner_for(config, args)
+    corners = args.corners or validate.corners(config)
+    each(lambda _, corner: validate_one(config, runner, corner), [("validate", c) for c in corners])
+    results = [validate.load(config, corner) for corner in corners]
+    log_run(config, args, "validate", runner, time.monotonic() - start, [("validation list", c) for c in corners])
+    for result in results:
+        for row in result["rows"]:
+            print(f"validate: {result['corner']} {row['cell']} {row['case']} {row['edge']} {row['point']} "
+                  f"{row['pattern']}: linear sum {row['table'] * 1e3:.2f} ps, direct {row['simulated'] * 1e3:.2f} ps, "
+                  f"off by {row['error_ps']:.2f} ps, {'within' if row['pass'] else 'past'} {row['allowed_ps']:.2f} ps "
+                  f"({row['governed_by']})")
+    path = report.write_linearity(config, results, args.report or config.build / "report" / "linearity.md")
+    print(f"validate: {len(corners)} corners, {runner.runs} transient runs, report {path}")
+    written = []
+    for result in results:
+        corner = result["corner"]
+        for cell, arcs in validate.listed(config).items():
+            missed = validate.misses(result, cell, arcs, str(validate.path_of(config, corner)))
+            for arc, reasons in missed.items():
+                print(f"validate: {cell} at {corner} arc {arc} misses: {reasons[0]}"
+                      + (f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""))
+            held = validate.still_written(config, corner, cell, list(missed))
+            written += [f"{cell} {arc} in {config.build / 'lib' / corner / (cell + '.lib')}" for arc in held]
+            for arc in sorted(set(missed) - set(held)):
+                print(f"validate: {cell} at {corner} arc {arc} is left out of the written library")
+    if written:
+        raise BesigError("arcs whose linear sum misses are still in the written library:\n" + "\n".join(written))
+
+
 def step_liberty(config, args):
     for cell, corner in pairs(config, args):
         liberty_one(config, cell, corner)
@@ -211,12 +285,16 @@ def step_all(config, args):
     items = pairs(config, args)
 
     def one(cell, corner):
+        if cell is None:
+            validate_one(config, runner, corner)
+            return
         nominal_one(config, runner, cell, corner)
         sensitivity_one(config, runner, cell, corner)
         sigma_one(config, cell, corner)
-        liberty_one(config, cell, corner)
 
-    each(one, items)
+    each(one, [(None, c) for c in validation_corners(config, args, items)] + items)
+    for cell, corner in items:
+        liberty_one(config, cell, corner)
     wall = time.monotonic() - start
     log_run(config, args, "all", runner, wall, items)
     print(f"all: {len(items)} cell corners, {wall:.0f} s wall, {runner.workers} workers, "
@@ -308,6 +386,8 @@ STEPS = {
     "nominal": (step_nominal, "delay and slew tables and pin capacitances"),
     "sensitivity": (step_sensitivity, "dtau/dVT and dslew/dVT on the sensitivity grid"),
     "sigma": (step_sigma, "mean shift, sigma, skewness tables and 3-sigma tails"),
+    "validate": (step_validate, "alpha-power fit, linearity range and linear sum against direct runs on the "
+                                "validation list"),
     "liberty": (step_liberty, "one Liberty side file per cell and corner"),
     "report": (step_report, "summary of grids, residuals and reference-point figures"),
     "all": (step_all, "every step in order"),
@@ -329,6 +409,9 @@ def main(argv=None):
         p.add_argument("--library", action="store_true", help="the library's cells and corners, not the sample's")
         if name == "report":
             p.add_argument("--output", default=None)
+        if name == "validate":
+            p.add_argument("--report", default=None, help="where the linearity report goes (default "
+                                                          "build/report/linearity.md, plots beside it)")
         if name == "publish":
             p.add_argument("--unfinished", action="store_true",
                            help="publish what is built and list the pairs whose build has not finished")

@@ -34,6 +34,8 @@ class Config:
             self.run = data["run"]
             self.library = data["library"]
             self.slew_target = data["slew_target"]
+            self.linearity = data["linearity"]
+            self.validate = data["validate"]
         except KeyError as err:
             raise BesigError(f"{self.path}: missing key {err}") from None
         self.sample = self.pairs_of(self.run, "run")

@@ -381,6 +381,16 @@ def without(data, names):
     return data | {"arcs": [a for a in data["arcs"] if a.get("name") not in names]}
 
 
+def validation_misses(config, cell, corner_name):
+    """Listed arcs of the cell whose linear sum misses at this corner; nothing for a pair off the list."""
+    from besig import validate
+    arcs = validate.listed(config).get(cell)
+    if not arcs or corner_name not in validate.corners(config):
+        return {}
+    where = str(validate.path_of(config, corner_name))
+    return validate.misses(validate.load(config, corner_name), cell, arcs, where)
+
+
 def write(config, cell, corner_name):
     corner = config.corner(corner_name)
     paths = {
@@ -396,6 +406,8 @@ def write(config, cell, corner_name):
     out = config.build / "lib" / corner_name / f"{cell}.lib"
     where = f"{paths['char']} and {paths['var']}"
     cell_reasons, dropped = three_state_misses(data["char"], where)
+    for arc, texts in validation_misses(config, cell, corner_name).items():
+        dropped.setdefault(arc, []).extend(texts)
     reasons = misses(data["char"], data["var"], where, dropped) + cell_reasons
     refinement = data["char"]["refinement"]
     step = data["var"]["checks"]["step"]
@@ -409,6 +421,8 @@ def write(config, cell, corner_name):
                 dropped[arc].append(f"step check: {row['case']} {row['edge']} dtau/dVT at "
                                     f"+-{step['check_step_mv']:g} mV differs from +-{step['step_mv']:g} mV by "
                                     f"{row['delay_g_pct']:.2f}%")
+    if not reasons and {a.get("name") for a in data["char"]["arcs"]} <= set(dropped):
+        reasons = [f"every arc is left out: {arc}: {'; '.join(texts)}" for arc, texts in dropped.items()]
     if reasons:
         out.unlink(missing_ok=True)
         raise LeftOut(cell, corner_name, reasons)

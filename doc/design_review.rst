@@ -77,13 +77,18 @@ names the issue that will build its cover.
        0.6 V.
      - medium
      - Sweep ±1 to ±160 mV, interpolate, and list a range below the smallest point.
-     - open, issue 5
+     - ``tests/test_validate.py``: the range reader on a curve that crosses 5% between sweep points
+       and in the last interval, one past 5% at 1 mV (unresolved), one just inside, and unequal
+       signs in both orders; the sweep of inv_1 at nom against k at 2 mV; the ranges of every
+       corner in reports/linearity.md
    * - R9
      - Fitting VT with α at 0.6 V drove α to 7.
      - medium
      - VT by constant current, α over VT + 0.2 V to VDD, equation (3) not applicable where
        VDD − VT < 0.3 V.
-     - open, issue 5; ``tests/test_method.py`` uses the same fit for its hand estimate
+     - ``tests/test_alpha.py``: VT and α of sg13g2_lv_nmos at nom against a hand calculation from
+       the sweep's points, the 0.3 V limit just met and just missed, and a falling current; the
+       fits of every corner in reports/linearity.md
    * - R10
      - A template grid would extrapolate sg13g2_buf_8 eight times past its table.
      - medium

@@ -21,7 +21,9 @@ target       kit files                                    ``lib/CORNER/slew_targ
 nominal      kit files, slew target                       ``char/CORNER/CELL.json``
 sensitivity  kit files, nominal tables                    ``sens/CORNER/CELL.json``
 sigma        nominal tables, sensitivities                ``var/CORNER/CELL.json``
-liberty      header, nominal tables, variation tables     ``lib/CORNER/CELL.lib``
+validate     kit files, slew target                       ``validate/CORNER.json``
+liberty      header, nominal tables, variation tables,    ``lib/CORNER/CELL.lib``
+             validation of listed cells
 ============ ============================================ ====================================
 
 Threshold shift in the netlist
@@ -250,6 +252,63 @@ OpenSTA 3.1 reads the LVF tables only through an ``lu_table_template``, takes ``
 each ``ocv_sigma_*`` group, and uses ``ocv_std_dev_*`` instead of ``ocv_sigma_*`` where both are
 present. In ``skew_normal`` mode its late arc delay is nominal + mean shift + σ·(3 + 8γ/6) with γ
 the plain skewness value; ``tests/test_liberty.py`` fixes that unit on a side file from ``tests/cases``.
+
+Validation
+----------
+
+The validation checks the linear model against direct runs on a fixed list of arcs, the
+``[validate]`` section of ``config/besig.toml``. The list holds sg13g2_inv_1 A to Y and the four
+arcs of sg13g2_xor2_1 at every corner. Each listed arc is checked at its table's largest slew and
+load and at the cell's reference point. The validation does not read the nominal or sensitivity
+steps. It runs a pilot, measures the nominal delay at both points, and simulates the coefficients
+there itself with the library's ±5 mV step, so that CI can check sg13g2_xor2_1 without building
+its tables. ``besig all`` runs it for every corner that a rebuilt listed cell reaches, and
+``besig validate`` runs it where its stamp no longer holds.
+
+Alpha-power fit
+~~~~~~~~~~~~~~~
+
+The drain current of sg13g2_lv_nmos (W 0.74 µm) and sg13g2_lv_pmos (W 1.12 µm), both L 0.13 µm,
+is swept against Vgs at |Vds| = VDD in 121 operating points, from the deck ``iv_sweep.sp``. VT is
+the gate voltage where the current reaches 100 nA × W/L, interpolated on log Id. α is the
+least-squares slope of log Id against log(Vgs − VT) from VT + 0.2 V to VDD. Where VDD − VT is below
+0.3 V, equation (3) is reported as not applicable, because the device is not in strong inversion.
+That is the case for both devices at v0p6. A sweep whose current does not rise at every step is an
+error.
+
+Equation (3) is evaluated as printed in "Supply voltage and RTN in skewed ring oscillators",
+Sec. II.D, Δτ/τ = 1 − (1 − ΔVT/(VDD − VT))^α. It agrees with the linear form to first order and
+differs from the α-power delay ((1 − ΔVT/(VDD − VT))^−α − 1) at second order.
+
+Linearity range
+~~~~~~~~~~~~~~~
+
+For each listed cell the first listed arc is swept at the reference point on its falling output.
+The device with the largest dτ/dVT there is shifted by ±1, 2, 5, 10, 20, 40, 80 and 160 mV, one
+direct run a shift. The report plots the simulated Δτ/τ, equation (3) with the fitted α and VT of
+the device's type, and k·ΔVT. The linearity range of each sign is the widest ΔVT from zero over
+which k·ΔVT stays within 5% of the simulated change, with the error interpolated linearly between
+sweep points. A range that ends below 1 mV is unresolved and one that holds to 160 mV is reported as
+beyond the sweep. Neither becomes a number. The corner's range is the smallest of the ranges read at
+that corner over the listed cells and both signs.
+
+Linear sum
+~~~~~~~~~~
+
+Every device of the cell is shifted at once by 0.7 times the corner's range in four fixed
+patterns: all weaker, all stronger, alternating from the first device, and its mirror. One direct
+run a pattern, point and input edge gives the delay shift, which equation (7) with the simulated
+dτ/dVT must match within 5% of the direct shift or 2 ps, whichever is larger. The ±5 mV step of the
+coefficients is never one of these shifts. The largest point is chosen so that the direct shift
+exceeds 40 ps and the 5% term governs. ``reports/linearity.md`` gives the direct shifts of each
+corner and point and counts the rows that each term governs.
+
+Every row is gated, those at the reference point included. A listed arc with a row past its bound at
+a corner is left out of that corner's side file, and the liberty step writes the rows it missed to
+``CELL.left_out.json``. If a range is unresolved the linear sum cannot run, and every listed arc
+at that corner is left out. ``besig validate`` prints every row, writes the report, and fails when
+an arc that misses is still in ``build/lib``, which holds the rebuilt side files and the placed
+committed ones.
 
 Library build and stamps
 ------------------------

@@ -45,3 +45,6 @@ def kit_files(kit_root, settings):
 @pytest.fixture(scope="session")
 def shipped(kit_files):
     return kit.read_liberty(kit_files["liberty"], SHIPPED_CELLS)
+
+# a validation list without the cells that the liberty tests write, which then need no validation file
+OFF_LIST = {"corners": ["nom"], "arcs": [{"cell": "sg13g2_buf_8", "arc": "A_X"}]}

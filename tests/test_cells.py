@@ -9,7 +9,7 @@ from besig.arcs import check_when, combinational
 from besig.bench import cases
 from besig.characterise import EDGES, context, merged, point_key
 from besig.config import Corner
-from conftest import CASES, CONFIG
+from conftest import CASES, CONFIG, OFF_LIST
 
 A21OI = {"cell": "sg13g2_a21oi_1",
          "pins": {"A1": {"direction": "input"}, "A2": {"direction": "input"}, "B1": {"direction": "input"},
@@ -145,7 +145,7 @@ def test_liberty_refuses_when_on_unknown_pin(tmp_path, when, pin):
                                ("var/nom", f"{INVERTER}.json", var)):
         (build / folder).mkdir(parents=True)
         (build / folder / name).write_text(json.dumps(data))
-    setup = SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__)
+    setup = SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__, validate=OFF_LIST)
     char_path = build / "char" / "nom" / f"{INVERTER}.json"
     with pytest.raises(BesigError, match=re.escape(f"{char_path}: {INVERTER} arc A_Y") + f".*unknown pin '{pin}'"):
         liberty.write(setup, INVERTER, "nom")

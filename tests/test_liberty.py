@@ -10,6 +10,7 @@ import pytest
 
 from besig import BesigError, liberty
 from besig.config import Corner
+from conftest import OFF_LIST
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CELL = "sg13g2_inv_1"
@@ -57,7 +58,7 @@ def build_folder(tmp_path, header, char, var):
                                ("var/nom", f"{CELL}.json", var)):
         (build / folder).mkdir(parents=True)
         (build / folder / name).write_text(json.dumps(data))
-    return SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__)
+    return SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__, validate=OFF_LIST)
 
 
 def run_sta(folder, text, mode="skew_normal", commands=PATHS):
@@ -207,7 +208,7 @@ def test_missing_or_garbled_file_is_named(inputs, tmp_path):
     (build / "kit" / "header.json").write_text(json.dumps(header))
     (build / "char" / "nom").mkdir(parents=True)
     (build / "char" / "nom" / f"{CELL}.json").write_text(json.dumps(char)[:-40])
-    config = SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__)
+    config = SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__, validate=OFF_LIST)
     with pytest.raises(BesigError, match=f"char/nom/{CELL}.json: cannot be read"):
         liberty.write(config, CELL, "nom")
     (build / "char" / "nom" / f"{CELL}.json").write_text(json.dumps(char))

@@ -10,7 +10,7 @@ import pytest
 from besig import BesigError, arcs, config, kit, liberty, spice, three_state
 from besig.bench import DISABLE, Point, cases
 from besig.characterise import context, run_points
-from conftest import CONFIG
+from conftest import CONFIG, OFF_LIST
 
 EBUFN = {"cell": "sg13g2_ebufn_2", "pins": {
     "A": {"direction": "input"}, "TE_B": {"direction": "input"},
@@ -245,7 +245,7 @@ def write_three_state(tmp_path, header, char, var):
                                ("var/nom", "sg13g2_ebufn_2.json", var)):
         (build / folder).mkdir(parents=True, exist_ok=True)
         (build / folder / name).write_text(json.dumps(data))
-    return liberty.write(SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__), "sg13g2_ebufn_2", "nom")
+    return liberty.write(SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__, validate=OFF_LIST), "sg13g2_ebufn_2", "nom")
 
 
 def read_by_opensta(folder, path):

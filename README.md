@@ -19,7 +19,7 @@ besig with its Python packages into it.
 
 | Command | Does |
 |---|---|
-| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, and times the written tables of sg13g2_ebufn_2 with `besig direct` |
+| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, and checks the linear sum on the validation list with `besig validate` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
@@ -39,14 +39,15 @@ all workers.
 | `besig nominal` | `build/kit/`, `lib/CORNER/slew_target.json` | delay, slew and pin capacitance in `build/char/CORNER/CELL.json` |
 | `besig sensitivity` | `build/kit/`, `build/char/` | dτ/dVT and dslew/dVT in `build/sens/CORNER/CELL.json` |
 | `besig sigma` | `build/char/`, `build/sens/` | variation tables and tails in `build/var/CORNER/CELL.json` |
-| `besig liberty` | `build/kit/`, `build/char/`, `build/var/` | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
-| `besig all` | | kit, then nominal, sensitivity, sigma and liberty for each pair |
+| `besig validate` | `build/kit/`, `lib/CORNER/slew_target.json` | α and VT fits, linearity ranges and linear-sum rows of the validation list in `build/validate/CORNER.json`, the report `build/report/linearity.md` (or `--report`) with its plots, and an error when an arc that misses is in `build/lib/` |
+| `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, `build/validate/` for listed cells | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
+| `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation at each corner that a listed cell reaches, then liberty for each pair |
 | `besig report` | `build/char/`, `build/sens/`, `build/var/` | `reports/characterisation.md` |
 | `besig publish` | `build/lib/`, `build/runs.json` | `lib/CORNER/CELL.lib` and `reports/library.md`, or with `--cells` or `--corners` the report that `--report` names |
 | `besig place` | `lib/` | the committed side files of library pairs outside the sample, in `build/lib/` |
 | `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells, in `build/direct/CORNER/CELL.json`, and an error on a miss |
 
-Each nominal, sensitivity and sigma output carries a stamp: a hash of the step's source modules
+Each nominal, sensitivity, sigma and validation output carries a stamp: a hash of the step's source modules
 and deck templates, of every file the step read (the previous step's outputs, the kit's files, the
 model library with its includes, the kit's `.spiceinit` with the OSDI binaries it loads, the ngspice
 program, the slew target) and of the settings it used.
@@ -84,6 +85,9 @@ The side files of the other six cells at every corner, and of sg13g2_nor3_1 at t
 corners, are placed as committed, and sign-off judges them all but sg13g2_ebufn_2's, which
 `besig direct` times. `besig place` prints one line a pair that says which it is, and the
 `[[rebuilt]]` entries of signoff/besig.toml hold the committed sample files to the rebuilt ones.
+The validation list, sg13g2_inv_1 A to Y and the four arcs of sg13g2_xor2_1, runs at all four
+corners in CI as in `make library`, and `besig validate` fails CI when an arc whose linear sum misses
+is in a written side file.
 
 ## Benchmark
 
@@ -103,3 +107,5 @@ at the largest slew and load. It compares cost only and is not part of the tests
 | `build/lib/CORNER/CELL.lib` | side files of the last `besig all` |
 | `build/var/CORNER/CELL.json` | mean shift, sigma and skewness tables, and the 99.865th percentile of the delay shift at the reference point |
 | `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the CI sample |
+| `reports/linearity.md` | α and VT, the linearity range of each corner and sign, and the linear-sum errors of the validation list, from `besig validate --report reports/linearity.md` at the commit it names |
+| `build/report/` | the plots of the three curves per cell and corner and the histogram of linear-sum errors |
