@@ -3,9 +3,9 @@ Design review
 
 The rows below are the faults found in the architecture before any design work (R1 to R12), the
 cases of the second review of the plan (S1 to S3), the review of the cost change made after the
-first cells landed (C1 to C5) and the findings of the sg13g2_ebufn_2 build (E1 and E2). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. A row marked open
-names the issue that will build its cover.
+first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3) and of the
+validation (V1). Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. A row marked open names the issue that will build its cover.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +208,19 @@ names the issue that will build its cover.
        on a left-out arc no longer leaves the cell out.
      - ``tests/test_three_state.py`` (a grid miss and a step-check miss on a left-out arc keep the
        cell)
+   * - V1
+     - With every device of sg13g2_xor2_1 shifted at once by 0.7 times the corner's range, the
+       linear sum misses 5% on A_X_nB and B_X_nA at every corner and on B_X_A at v0p6. The worst
+       rows are 11.78% at nom, 14.58% at v1p0 and 14.18% at v0p8, and at v0p6 13.27 ps against a
+       direct shift of 0.30 ps (reports/linearity.md). A pattern and its mirror miss with offsets of
+       the same sign (B_X_nA falling at nom, +4.42 ps with every device weaker and +3.95 ps with
+       every device stronger), so the miss is a second-order term summed over ten devices. Where a
+       pattern cancels the linear terms the relative error grows further. The range is read on one
+       device, and its 5% does not bound a sum over ten.
+     - high
+     - None in the method. The arcs are left out of ``lib/`` at those corners and stand in
+       signoff/pending with their errors. A vector that shrinks with the number of devices would
+       change the check that the specification sets, and is left to its owners.
+     - ``besig validate`` at four corners in CI; ``tests/test_validate.py`` repeats the falling
+       B_X_nA row at nom with 200 points a slew and reltol 1e-5, which moves the direct shift by
+       less than 0.2 ps, and holds the linear sum past 5% of it

@@ -212,3 +212,28 @@ def test_reference_sweep_of_the_inverter_at_nom(inverter):
     assert positive["simulated"][1] == pytest.approx(sweep["k"] * 0.002, rel=0.02)
     assert positive["simulated"][1] > 0 and sweep["sweeps"]["negative"]["simulated"][1] < 0
     assert all(20e-3 < sweep["ranges"][s]["range"] < 60e-3 for s in ("positive", "negative"))
+
+
+def test_xor2_miss_at_nom_is_not_numerical(tmp_path):
+    # B_X_nA falling at the largest point, every device 19.22 mV weaker (0.7 times the nom range of the
+    # committed report): the same direct shift with 200 points a slew and reltol 1e-5, and a linear sum
+    # that misses 5% of it
+    setup = config.load(CONFIG)
+    setup.build = tmp_path / "build"
+    kit.build(setup, ["sg13g2_xor2_1"])
+    runner = spice.Runner(setup, 2)
+    cell = validate.Cell(setup, runner, "sg13g2_xor2_1", "nom", ["B_X_nA"])
+    case = cell.cases[0]
+    store = validate.coefficients(setup, runner, cell)
+    vector = validate.patterns(len(cell.devices), 0.01922)["all_up"]
+    shifts = dict(zip(cell.devices, vector.tolist()))
+    point = Point("fall_largest", *cell.points["largest"], "fall")
+    direct = []
+    for points_per_slew, options in ((25, None), (200, "reltol=1e-5")):
+        cell.ctx.nominal = dict(cell.ctx.nominal, points_per_slew=points_per_slew)
+        base = run_points(runner, cell.ctx, case, [point], cell.estimate, "base", None, options)[point.key][0]
+        moved = run_points(runner, cell.ctx, case, [point], cell.estimate, "moved", shifts, options)[point.key][0]
+        direct.append(moved - base)
+    assert direct[1] == pytest.approx(direct[0], abs=0.2e-3)
+    linear = validate.linear_sum(store[(case.name, "largest")]["fall"]["delay_g"], vector)
+    assert not within(linear, direct[0], 5.0, 2.0)["pass"]
