@@ -222,6 +222,7 @@ def range_text(entry):
 
 
 def render_linearity(results):
+    from besig.direct import worst_of
     if not results:
         raise BesigError("no validation result to report")
     commits = sorted({r.get("commit", "unknown") for r in results})
@@ -266,7 +267,7 @@ def render_linearity(results):
             rows = [x for x in r["rows"] if x["point"] == point]
             if not rows:
                 raise BesigError(f"validation at {r['corner']} has no row at the {point} point")
-            worst = max(rows, key=lambda x: x["error_ps"] / x["allowed_ps"])
+            worst = worst_of(rows)
             shifts = [abs(x["simulated"]) * 1e3 for x in rows]
             relative = sum(x["governed_by"].endswith("%") for x in rows)
             lines.append(f"| {r['corner']} | {r['size_v'] * 1e3:.2f} | {point} | {len(rows)} "
@@ -282,7 +283,7 @@ def render_linearity(results):
         for x in r["rows"]:
             arcs.setdefault((x["cell"], x["arc"]), []).append(x)
         for (cell, arc), rows in arcs.items():
-            worst = max(rows, key=lambda x: x["error_ps"] / x["allowed_ps"])
+            worst = worst_of(rows)
             passed = sum(x["pass"] for x in rows)
             lines.append(f"| {r['corner']} | {cell} | {arc} | {len(rows)} | {passed} | {worst['error_pct']:.2f}%, "
                          f"{worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps ({worst['edge']}, "

@@ -169,6 +169,13 @@ def coefficients(config, runner, cell):
     return dict(zip(keys, parallel(runner, tasks)))
 
 
+def dominant_device(devices, coefficients):
+    """The device with the largest dtau/dVT in size; the first of equal ones."""
+    if len(devices) != len(coefficients) or not devices:
+        raise BesigError(f"{len(coefficients)} coefficients for {len(devices)} devices")
+    return devices[int(np.argmax(np.abs(np.asarray(coefficients, float))))]
+
+
 def reference_sweep(config, runner, cell, store):
     """The dominant device of the cell's first listed arc at the reference point, swept in both signs."""
     case = cell.cases[0]
@@ -176,7 +183,7 @@ def reference_sweep(config, runner, cell, store):
     input_edge = next(e for e, o in case.edges.items() if o == edge)
     entry = store[(case.name, "reference")][edge]
     g = np.array(entry["delay_g"])
-    dominant = cell.devices[int(np.argmax(np.abs(g)))]
+    dominant = dominant_device(cell.devices, g)
     tau = cell.nominal[case.name][f"{input_edge}_reference"][0]
     k = float(g[cell.devices.index(dominant)] / tau)
     point = Point(f"{input_edge}_reference", *cell.points["reference"], input_edge)

@@ -237,3 +237,13 @@ def test_xor2_miss_at_nom_is_not_numerical(tmp_path):
     assert direct[1] == pytest.approx(direct[0], abs=0.2e-3)
     linear = validate.linear_sum(store[(case.name, "largest")]["fall"]["delay_g"], vector)
     assert not within(linear, direct[0], 5.0, 2.0)["pass"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_dominant_device_in_both_orders(order):
+    devices, g = ["XN0", "XP0"], [0.5, -0.9]
+    if order:
+        devices, g = devices[::-1], g[::-1]
+    assert validate.dominant_device(devices, g) == "XP0"
+    with pytest.raises(BesigError, match="1 coefficients for 2 devices"):
+        validate.dominant_device(devices, g[:1])
