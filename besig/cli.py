@@ -159,7 +159,7 @@ def validate_inputs(config, corner):
     files += [(build / "kit" / f"{cell}.json", "kit") for cell in validate.listed(config)]
     files += [(path, None) for path in stamp.model_files(config)]
     sections = {"kit": config.data["kit"], "nominal": config.nominal, "sensitivity": config.sensitivity,
-                "linearity": config.linearity, "validate": config.validate,
+                "linearity": config.linearity, "validate": config.validate, "distribution": config.distribution,
                 "corner": dataclasses.asdict(config.corner(corner))}
     return files, sections
 
@@ -234,8 +234,9 @@ def validation_corners(config, args, items):
 
 
 def step_validate(config, args):
-    """Run the validation where it is not up to date and print every linear-sum row. An arc that misses must be
-    absent from build/lib, where the liberty step leaves it out and `besig place` puts the committed files."""
+    """Run the validation where it is not up to date and print its ranges, scales and draw rows. An arc that the
+    validation leaves out must be absent from build/lib, where the liberty step leaves it out and `besig place`
+    puts the committed files."""
     from besig import report, validate
     start = time.monotonic()
     runner = runner_for(config, args)
@@ -244,11 +245,30 @@ def step_validate(config, args):
     results = [validate.load(config, corner) for corner in corners]
     log_run(config, args, "validate", runner, time.monotonic() - start, [("validation list", c) for c in corners])
     for result in results:
-        for row in result["rows"]:
-            print(f"validate: {result['corner']} {row['cell']} {row['case']} {row['edge']} {row['point']} "
-                  f"{row['pattern']}: linear sum {row['table'] * 1e3:.2f} ps, direct {row['simulated'] * 1e3:.2f} ps, "
-                  f"off by {row['error_ps']:.2f} ps, {'within' if row['pass'] else 'past'} {row['allowed_ps']:.2f} ps "
-                  f"({row['governed_by']})")
+        corner = result["corner"]
+        for cell, entry in result["cells"].items():
+            for arc, found in entry["arc_ranges"].items():
+                text = ("unresolved, " + found["reason"] if found["range"] is None else
+                        f"{found['range']:.1f} times the median ({found['state']}), largest shift "
+                        f"{found['largest_shift_v'] * 1e3:.2f} mV")
+                print(f"validate: {corner} {cell} {arc} cell range {text}; stated percentile "
+                      f"{found['percentile_v'] * 1e3:.2f} mV {'inside' if found['inside'] else 'outside'}")
+            scale = entry["scale"]
+            print(f"validate: {corner} {cell} scale {scale['scale']}, largest draw {scale['largest_draw']:.2f} times "
+                  f"the median" + (f"; {scale['floor']}" if scale["floor"] else ""))
+            for row in entry["draws"]:
+                print(f"validate: {corner} {cell} {row['case']} {row['edge']} {row['point']} draw {row['sample']}: "
+                      f"linear sum {row['table'] * 1e3:.2f} ps, direct {row['simulated'] * 1e3:.2f} ps, off by "
+                      f"{row['error_ps']:.2f} ps, {'within' if row['pass'] else 'past'} {row['allowed_ps']:.2f} ps "
+                      f"({row['governed_by']})")
+            for row in validate.floors(result, cell):
+                print(f"validate: {corner} {cell} {row['case']} {row['edge']} at the largest point has sigma "
+                      f"{row['sigma_ps']:.2f} ps at scale {row['scale']}; the 1 ps floor governs there")
+        for row in result["study"]:
+            if not row["pass"]:
+                print(f"validate: {corner} {row['cell']} {row['case']} {row['edge']} {row['point']} "
+                      f"{row['pattern']}: departure, linear sum {row['table'] * 1e3:.2f} ps, direct "
+                      f"{row['simulated'] * 1e3:.2f} ps, {row['error_pct']:.2f}%")
     path = report.write_linearity(config, results, args.report or config.build / "report" / "linearity.md")
     print(f"validate: {len(corners)} corners, {runner.runs} transient runs, report {path}")
     written = []
@@ -264,7 +284,8 @@ def step_validate(config, args):
             for arc in sorted(set(missed) - set(held)):
                 print(f"validate: {cell} at {corner} arc {arc} is left out of the written library")
     if written:
-        raise BesigError("arcs whose linear sum misses are still in the written library:\n" + "\n".join(written))
+        raise BesigError("arcs that the validation leaves out are still in the written library:\n"
+                         + "\n".join(written))
 
 
 def step_liberty(config, args):
@@ -386,8 +407,8 @@ STEPS = {
     "nominal": (step_nominal, "delay and slew tables and pin capacitances"),
     "sensitivity": (step_sensitivity, "dtau/dVT and dslew/dVT on the sensitivity grid"),
     "sigma": (step_sigma, "mean shift, sigma, skewness tables and 3-sigma tails"),
-    "validate": (step_validate, "alpha-power fit, linearity range and linear sum against direct runs on the "
-                                "validation list"),
+    "validate": (step_validate, "alpha-power fit, device and cell ranges, validation scale, draw gate and "
+                                "sign-pattern study on the validation list"),
     "liberty": (step_liberty, "one Liberty side file per cell and corner"),
     "report": (step_report, "summary of grids, residuals and reference-point figures"),
     "all": (step_all, "every step in order"),

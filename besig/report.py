@@ -221,6 +221,36 @@ def range_text(entry):
     return text if entry["state"] == "read" else f"beyond {text}"
 
 
+def draw_gate_lines(results):
+    from besig.direct import worst_of
+    lines = ["", "## Draw gate", "",
+             "Equation (7) against a direct run with every device shifted at once, on the draws with the largest "
+             "linear shift and a fixed share of the others, at the validation scale. Each row is held to 5% of the "
+             "direct shift or 2 ps, whichever is larger. An arc with a row past its bound is left out of that "
+             "corner's side file. The last columns count the rows where each term governs.", "",
+             "| Corner | Cell | Arc | Scale | Rows | Within | Direct shift (ps) | Worst row | 5% / 2 ps | Side file |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for name, cell in r["cells"].items():
+            for arc, entry in cell["arc_ranges"].items():
+                rows = [x for x in cell["draws"] if x["arc"] == arc]
+                if entry["range"] is None:
+                    lines.append(f"| {r['corner']} | {name} | {arc} | | | | | cell range unresolved | | left out |")
+                    continue
+                if not rows:
+                    raise BesigError(f"validation at {r['corner']} has no draw row for {name} {arc}")
+                worst = worst_of(rows)
+                shifts = [abs(x["simulated"]) * 1e3 for x in rows]
+                relative = sum(x["governed_by"].endswith("%") for x in rows)
+                passed = sum(x["pass"] for x in rows)
+                lines.append(f"| {r['corner']} | {name} | {arc} | {cell['scale']['scale']} | {len(rows)} | {passed} "
+                             f"| {min(shifts):.2f} to {max(shifts):.2f} | draw {worst['sample']}, {worst['edge']} at "
+                             f"{worst['point']}: {worst['table'] * 1e3:.2f} ps against {worst['simulated'] * 1e3:.2f} ps, "
+                             f"{worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps | {relative} / "
+                             f"{len(rows) - relative} | {'written' if passed == len(rows) else 'left out'} |")
+    return lines
+
+
 def render_linearity(results):
     from besig.direct import worst_of
     if not results:
@@ -240,10 +270,11 @@ def render_linearity(results):
             residual = f"{100 * fit['residual']:.1f}%" if fit.get("residual") is not None else "none"
             lines.append(f"| {r['corner']} | {fit['model']} | {fit['vt']:.4f} | {alpha} | {residual} "
                          f"| {'applicable' if fit['applicable'] else 'not applicable, ' + fit['reason']} |")
-    lines += ["", "## Linearity range", "",
+    lines += ["", "## Device range", "",
               "The widest ΔVT from zero over which k·ΔVT stays within 5% of the simulated delay change, for the "
-              "dominant device of each cell's first listed arc at its reference point, read by interpolation "
-              "between the sweep points. The corner's range is the smallest of these.", "",
+              "dominant device of each cell's first listed arc alone at its reference point, read by interpolation "
+              "between the sweep points. The corner's device range is the smallest of these and sizes the study "
+              "of sign patterns.", "",
               "| Corner | Cell | Arc | Edge | Device | k (/V) | Positive (mV) | Negative (mV) |",
               "|---|---|---|---|---|---|---|---|"]
     for r in results:
@@ -252,42 +283,88 @@ def render_linearity(results):
             lines.append(f"| {r['corner']} | {name} | {sweep['arc']} | {sweep['edge']} | {sweep['dominant']} "
                          f"| {sweep['k']:.3f} | {range_text(sweep['ranges']['positive'])} "
                          f"| {range_text(sweep['ranges']['negative'])} |")
-    lines += ["", "## Linear sum", "",
-              "Equation (7) against one direct run with every device shifted at once by 0.7 times the corner's "
-              "range, in four fixed sign patterns, at the table's largest slew and load and at the reference "
-              "point. The bound is 5% of the direct shift or 2 ps, whichever is larger. The last column counts "
-              "the rows where each term governs.", "",
-              "| Corner | Shift (mV) | Point | Rows | Within | Direct shift (ps) | Worst row | 5% / 2 ps |",
+    lines += ["", "## Cell range", "",
+              "Every device of the cell shifted at once by the same multiple of its own area-scaled median, read "
+              "where equation (7) leaves the bound of the draw gate (5% of the direct shift or 2 ps, whichever is "
+              "larger) by interpolation between sweep points, at both points and edges of each listed arc. The "
+              "arc's range is the least of these. The largest shift is that of the device with the largest "
+              "median. The stated percentile is the distribution's 99.865th percentile in the same terms.", "",
+              "| Corner | Cell | Arc | Range (× median) | Largest shift (mV) | Stated percentile (× median, mV) "
+              "| Inside | Least at |", "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for name, cell in r["cells"].items():
+            for arc, entry in cell["arc_ranges"].items():
+                if entry["range"] is None:
+                    lines.append(f"| {r['corner']} | {name} | {arc} | unresolved | | {entry['percentile']:.2f}, "
+                                 f"{entry['percentile_v'] * 1e3:.2f} | no | {entry['reason']} |")
+                    continue
+                prefix = "" if entry["state"] == "read" else "at least "
+                lines.append(f"| {r['corner']} | {name} | {arc} | {prefix}{entry['range']:.1f} "
+                             f"| {prefix}{entry['largest_shift_v'] * 1e3:.2f} | {entry['percentile']:.2f}, "
+                             f"{entry['percentile_v'] * 1e3:.2f} | {'yes' if entry['inside'] else 'no'} "
+                             f"| {entry['at']} |")
+    lines += ["", "## Validation scale", "",
+              "The largest power of two, never below 1, by which the medians are multiplied so that the largest of "
+              "the fixed-seed draws stays inside the cell range of every listed arc of the cell. The draw gate and "
+              "the Monte Carlo run at this scale; the Liberty tables use the stated distribution.", "",
+              "| Corner | Cell | Draws | Seed | Largest draw (× median) | Scale | Note |", "|---|---|---|---|---|---|---|"]
+    for r in results:
+        for name, cell in r["cells"].items():
+            scale = cell["scale"]
+            lines.append(f"| {r['corner']} | {name} | {scale['samples']} | {scale['seed']} "
+                         f"| {scale['largest_draw']:.2f} | {scale['scale']} | {scale['floor'] or ''} |")
+    lines += draw_gate_lines(results)
+    lines += ["", "## Sigma at the validation scale", "",
+              "Sigma of the linear sum at each listed arc's largest slew and load, from the coefficients and the "
+              "distribution's variance at the validation scale. Under 10 ps the 1 ps floor of the Monte Carlo "
+              "bound governs that point.", "",
+              "| Corner | Cell | Arc | Edge | Scale | Sigma (ps) | Mean shift (ps) | Governing term |",
               "|---|---|---|---|---|---|---|---|"]
     for r in results:
-        if r.get("reason"):
-            lines.append(f"| {r['corner']} | none | both | 0 | not run, {r['reason']} | | | |")
+        for name, cell in r["cells"].items():
+            for x in cell["sigmas"]:
+                if x["point"] != "largest":
+                    continue
+                lines.append(f"| {r['corner']} | {name} | {x['arc']} | {x['edge']} | {x['scale']} "
+                             f"| {x['sigma_ps']:.2f} | {x['mean_shift_ps']:.2f} | {'1 ps' if x['floor'] else '10%'} |")
+    lines += ["", "## Study of sign patterns", "",
+              "Equation (7) against one direct run with every device shifted at once by 0.7 times the corner's "
+              "device range, in four fixed sign patterns, at the largest slew and load and at the reference point. "
+              "These vectors hold mixed signs that RTN does not produce and lie far beyond the stated distribution. "
+              "A row past the bound is a departure and leaves no arc out.", "",
+              "| Corner | Shift (mV) | Over the stated percentile | Point | Rows | Within | Direct shift (ps) "
+              "| Worst row | 5% / 2 ps |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        if r.get("study_reason"):
+            lines.append(f"| {r['corner']} | none | | both | 0 | not run, {r['study_reason']} | | | |")
             continue
+        percentiles = [m * a["percentile"] for c in r["cells"].values() for m in c["medians_v"]
+                       for a in list(c["arc_ranges"].values())[:1]]
+        ratio = f"{r['study_size_v'] / max(percentiles):.1f} to {r['study_size_v'] / min(percentiles):.1f}"
         for point in ("largest", "reference"):
-            rows = [x for x in r["rows"] if x["point"] == point]
+            rows = [x for x in r["study"] if x["point"] == point]
             if not rows:
-                raise BesigError(f"validation at {r['corner']} has no row at the {point} point")
+                raise BesigError(f"validation at {r['corner']} has no study row at the {point} point")
             worst = worst_of(rows)
             shifts = [abs(x["simulated"]) * 1e3 for x in rows]
             relative = sum(x["governed_by"].endswith("%") for x in rows)
-            lines.append(f"| {r['corner']} | {r['size_v'] * 1e3:.2f} | {point} | {len(rows)} "
+            lines.append(f"| {r['corner']} | {r['study_size_v'] * 1e3:.2f} | {ratio} | {point} | {len(rows)} "
                          f"| {sum(x['pass'] for x in rows)} | {min(shifts):.1f} to {max(shifts):.1f} "
                          f"| {worst['error_pct']:.2f}%, {worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps "
                          f"({worst['cell']} {worst['case']} {worst['edge']} {worst['pattern']}) "
                          f"| {relative} / {len(rows) - relative} |")
-    lines += ["", "## Listed arcs", "",
-              "An arc with a row past its bound at a corner is left out of that corner's side file.", "",
-              "| Corner | Cell | Arc | Rows | Within | Worst row | Side file |", "|---|---|---|---|---|---|---|"]
+    lines += ["", "## Departures", "",
+              "Listed arcs with a study row past its bound, with the worst row.", "",
+              "| Corner | Cell | Arc | Rows past | Worst row |", "|---|---|---|---|---|"]
+    from besig.validate import departures
     for r in results:
-        arcs = {}
-        for x in r["rows"]:
-            arcs.setdefault((x["cell"], x["arc"]), []).append(x)
-        for (cell, arc), rows in arcs.items():
-            worst = worst_of(rows)
-            passed = sum(x["pass"] for x in rows)
-            lines.append(f"| {r['corner']} | {cell} | {arc} | {len(rows)} | {passed} | {worst['error_pct']:.2f}%, "
-                         f"{worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps ({worst['edge']}, "
-                         f"{worst['point']}, {worst['pattern']}) | {'written' if passed == len(rows) else 'left out'} |")
+        for name, cell in r["cells"].items():
+            for arc, rows in departures(r, name, list(cell["arc_ranges"])).items():
+                worst = rows[0]
+                lines.append(f"| {r['corner']} | {name} | {arc} | {len(rows)} | {worst['error_pct']:.2f}%, "
+                             f"{worst['table'] * 1e3:.2f} ps against {worst['simulated'] * 1e3:.2f} ps "
+                             f"({worst['edge']}, {worst['point']}, {worst['pattern']}) |")
     return "\n".join(lines) + "\n"
 
 
@@ -322,17 +399,22 @@ def plot_linearity(results, folder):
             figure.savefig(path, dpi=100)
             pyplot.close(figure)
             written.append(path)
-    shares = [x["error_ps"] / x["allowed_ps"] for r in results for x in r["rows"]]
-    figure, axes = pyplot.subplots(figsize=(6, 4))
-    top = max(2.0, min(max(shares, default=0.0), 10.0))
-    axes.hist(np.minimum(shares, top), bins=np.linspace(0, top, 41))
-    axes.axvline(1.0, color="r")
-    axes.set_xlabel("linear-sum error over its bound (larger of 5% and 2 ps); the last bin holds the rest")
-    axes.set_ylabel("rows")
-    path = folder / "linear_sum_errors.png"
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
-    return written + [path]
+    groups = {"draw_gate_errors": [x for r in results for c in r["cells"].values() for x in c["draws"]],
+              "study_errors": [x for r in results for x in r["study"]]}
+    for stem, rows in groups.items():
+        shares = [x["error_ps"] / x["allowed_ps"] for x in rows]
+        figure, axes = pyplot.subplots(figsize=(6, 4))
+        top = max(2.0, min(max(shares, default=0.0), 10.0))
+        axes.hist(np.minimum(shares, top), bins=np.linspace(0, top, 41))
+        axes.axvline(1.0, color="r")
+        axes.set_xlabel("linear-sum error over its bound (larger of 5% and 2 ps); the last bin holds the rest")
+        axes.set_ylabel("rows")
+        axes.set_title("draw gate" if stem == "draw_gate_errors" else "study of sign patterns")
+        path = folder / f"{stem}.png"
+        figure.savefig(path, dpi=100)
+        pyplot.close(figure)
+        written.append(path)
+    return written
 
 
 def write_linearity(config, results, path):

@@ -1,9 +1,13 @@
+import math
+from statistics import NormalDist
+
 import numpy as np
 
 from besig import BesigError, alpha, arcs as arcs_step, commit, kit, load_json, target, three_state
 from besig.bench import Point, cases
 from besig.characterise import Estimator, context, parallel, pilot, reference_point, run_points
 from besig.direct import within
+from besig.rtn import Distribution
 from besig.sensitivity import run_point
 
 RANGE_LIMIT_PCT = 5.0
@@ -113,6 +117,77 @@ def patterns(count, size):
     return {"all_up": up, "all_down": -up, "alternating": alternating, "alternating_mirror": -alternating}
 
 
+def over_bound(linear, direct, pct, ps):
+    """The linear sum's error as a share of its allowance: pct of the direct shift or ps, whichever is larger."""
+    row = within(linear, direct, pct, ps)
+    return row["error_ps"] / row["allowed_ps"]
+
+
+def cell_range(multiples, linear, direct, pct, ps):
+    """The multiple of every device's median at which the linear sum leaves its bound, along one ray.
+
+    The error over its allowance is interpolated linearly between sweep points. A sweep may stop early: at the
+    first point past the bound, or at a run that gave no delay (None), which ends the range at the point before.
+    """
+    multiples = np.asarray(multiples, float)
+    if not (len(multiples) == len(linear) == len(direct)) or len(multiples) == 0:
+        raise BesigError("a cell-range sweep needs equal numbers of multiples, linear and direct shifts")
+    if multiples[0] <= 0 or np.any(np.diff(multiples) <= 0):
+        raise BesigError("cell-range multiples must be positive and grow")
+    over = []
+    for k, (m, lin, dir_) in enumerate(zip(multiples, linear, direct)):
+        if dir_ is None:
+            if k == 0:
+                return {"range": None, "state": "unresolved", "over": over,
+                        "reason": f"no delay at {m:g} times the median"}
+            return {"range": float(multiples[k - 1]), "state": "no result past", "over": over,
+                    "reason": f"no delay at {m:g} times the median"}
+        over.append(over_bound(lin, dir_, pct, ps))
+        if over[-1] > 1:
+            if k == 0:
+                return {"range": None, "state": "unresolved", "over": over,
+                        "reason": f"past the bound at {m:g} times the median, the smallest multiple"}
+            fraction = (1 - over[k - 1]) / (over[k] - over[k - 1])
+            return {"range": float(multiples[k - 1] + fraction * (m - multiples[k - 1])), "state": "read",
+                    "over": over, "reason": None}
+    return {"range": float(multiples[-1]), "state": "beyond the sweep", "over": over, "reason": None}
+
+
+def validation_scale(ranges, largest_draw):
+    """The largest power of two, never below 1, that keeps the largest draw inside every resolved cell range.
+
+    Ranges and the draw are multiples of each device's median. None in ranges is an unresolved arc, which is
+    left out alone and does not set the scale.
+    """
+    if not math.isfinite(largest_draw) or largest_draw <= 0:
+        raise BesigError(f"largest draw {largest_draw!r} is not a positive number")
+    resolved = [r for r in ranges if r is not None]
+    if not resolved:
+        return 1, "no listed arc of the cell has a resolved cell range"
+    bound = min(resolved)
+    if largest_draw > bound:
+        return 1, (f"the largest draw, {largest_draw:.2f} times the median, lies past the cell range of "
+                   f"{bound:.2f} times at the stated distribution")
+    scale = 1
+    while 2 * scale * largest_draw <= bound:
+        scale *= 2
+    return scale, None
+
+
+def chosen_draws(linear, largest, share):
+    """Indices of the draws with the largest linear shifts in size, then a fixed share of the others, evenly
+    spread over the rest in draw order; equal shifts go in draw order."""
+    linear = np.asarray(linear, float)
+    if largest < 0 or not 0 <= share <= 1 or largest > len(linear):
+        raise BesigError(f"draw selection of {largest} largest and a share of {share} among {len(linear)} draws")
+    order = sorted(range(len(linear)), key=lambda k: (-abs(linear[k]), k))
+    top = sorted(order[:largest])
+    rest = sorted(order[largest:])
+    count = round(share * len(rest))
+    spread = [rest[int(k * len(rest) / count)] for k in range(count)] if count else []
+    return [(k, "largest") for k in top] + [(k, "share") for k in spread]
+
+
 class Cell:
     """One listed cell at one corner: its cases, the two points of each listed arc and the measured nominal."""
 
@@ -156,6 +231,17 @@ class Cell:
     @property
     def devices(self):
         return [t["name"] for t in self.kit["transistors"]]
+
+    def medians(self, config):
+        """The stated distribution's median shift of each device in volts, scaled to its gate area."""
+        dist = Distribution(config.distribution)
+        return np.array([dist.unit * math.exp(dist.log_median(t["w"], t["l"])) for t in self.kit["transistors"]])
+
+    def normal(self, config):
+        """The fixed-seed standard normal draws, one row a sample and one column a device."""
+        settings = config.validate
+        rng = np.random.default_rng(int(settings["seed"]))
+        return rng.standard_normal((int(settings["samples"]), len(self.devices)))
 
 
 def coefficients(config, runner, cell):
@@ -205,8 +291,143 @@ def reference_sweep(config, runner, cell, store):
     return out
 
 
-def linear_sums(config, runner, cell, store, size):
-    """Equation (7) against one direct run a pattern, at both points of every listed case and edge."""
+def keys_of(cell):
+    """Each listed case at each point and input edge, the unit of a cell-range sweep and of a draw row."""
+    return [(case, place, input_edge) for case in cell.cases for place in cell.points for input_edge in case.input_edges]
+
+
+def attempt(*task):
+    """measured() that gives None where no window gives a delay, so a sweep can end on it."""
+    try:
+        return measured(*task)
+    except BesigError:
+        return None
+
+
+def cell_ranges(config, runner, cell, store, medians):
+    """Every device at the same multiple of its own median, multiple by multiple, until each sweep leaves its
+    bound; one sweep a listed case, point and input edge."""
+    settings = config.validate
+    pct, ps = float(config.linearity["sum_limit_pct"]), float(config.linearity["sum_limit_ps"])
+    multiples = [float(m) for m in settings["cell_multiples"]]
+    keys = keys_of(cell)
+    sweeps = [{"multiples": [], "linear": [], "direct": []} for _ in keys]
+    open_keys = list(range(len(keys)))
+    for m in multiples:
+        vector = m * medians
+        shifts = dict(zip(cell.devices, vector.tolist()))
+        tasks = []
+        for k in open_keys:
+            case, place, input_edge = keys[k]
+            point = Point(f"{input_edge}_{place}", *cell.points[place], input_edge)
+            tasks.append((attempt, runner, cell.ctx, case, [point], cell.estimate, f"cell_{m:g}", shifts))
+        still = []
+        for k, found in zip(open_keys, parallel(runner, tasks)):
+            case, place, input_edge = keys[k]
+            edge = case.output_edge(input_edge)
+            entry = sweeps[k]
+            entry["multiples"].append(m)
+            entry["linear"].append(linear_sum(store[(case.name, place)][edge]["delay_g"], vector))
+            if found is None:
+                entry["direct"].append(None)
+                continue
+            key = f"{input_edge}_{place}"
+            entry["direct"].append(found[key][0] - cell.nominal[case.name][key][0])
+            if over_bound(entry["linear"][-1], entry["direct"][-1], pct, ps) <= 1:
+                still.append(k)
+        open_keys = still
+        if not open_keys:
+            break
+    rows = []
+    largest = float(np.max(medians))
+    for (case, place, input_edge), entry in zip(keys, sweeps):
+        found = cell_range(entry["multiples"], entry["linear"], entry["direct"], pct, ps)
+        slew, load = cell.points[place]
+        rows.append(entry | found | {
+            "arc": case.arc["name"], "case": case.name, "edge": case.output_edge(input_edge), "point": place,
+            "slew": slew, "load": load,
+            "largest_shift_v": None if found["range"] is None else found["range"] * largest})
+    return rows
+
+
+def arc_ranges(config, cell, rows, medians):
+    """Each listed arc's cell range, the least over its points and edges, beside the stated percentile."""
+    quantile = float(config.distribution["tail_quantile"])
+    percentile = math.exp(float(config.distribution["s"]) * NormalDist().inv_cdf(quantile))
+    largest = float(np.max(medians))
+    out = {}
+    for arc in dict.fromkeys(r["arc"] for r in rows):
+        mine = [r for r in rows if r["arc"] == arc]
+        unresolved = [r for r in mine if r["range"] is None]
+        if unresolved:
+            first = unresolved[0]
+            out[arc] = {"range": None, "state": "unresolved", "reason": f"{first['case']} {first['edge']} at the "
+                        f"{first['point']} point: {first['reason']}", "largest_shift_v": None}
+        else:
+            least = min(mine, key=lambda r: r["range"])
+            out[arc] = {"range": least["range"], "state": least["state"], "reason": None,
+                        "at": f"{least['case']} {least['edge']} at the {least['point']} point",
+                        "largest_shift_v": least["range"] * largest}
+        out[arc] |= {"percentile": percentile, "percentile_v": percentile * largest, "quantile": quantile,
+                     "inside": out[arc]["range"] is not None and percentile <= out[arc]["range"]}
+    return out
+
+
+def scaled_sigmas(config, cell, store, scale):
+    """Sigma and mean shift of the linear sum at the validation scale, each listed case, point and edge."""
+    dist = Distribution(config.distribution)
+    moments = np.array([dist.moments(t["w"], t["l"]) for t in cell.kit["transistors"]])
+    target_ps = float(config.validate["sigma_target_ps"])
+    rows = []
+    for case, place, input_edge in keys_of(cell):
+        edge = case.output_edge(input_edge)
+        g = np.asarray(store[(case.name, place)][edge]["delay_g"], float)
+        sigma = scale * math.sqrt(float((g ** 2) @ moments[:, 1]))
+        rows.append({"arc": case.arc["name"], "case": case.name, "edge": edge, "point": place, "scale": scale,
+                     "sigma_ps": 1e3 * sigma, "mean_shift_ps": 1e3 * scale * float(g @ moments[:, 0]),
+                     "floor": place == "largest" and 1e3 * sigma < target_ps})
+    return rows
+
+
+def draw_gate(config, runner, cell, store, shifts):
+    """Equation (7) against a direct run with every device shifted at once, on the chosen draws of each listed
+    case, point and edge."""
+    settings = config.validate
+    pct, ps = float(config.linearity["sum_limit_pct"]), float(config.linearity["sum_limit_ps"])
+    wanted = {}
+    for case, place, input_edge in keys_of(cell):
+        edge = case.output_edge(input_edge)
+        g = store[(case.name, place)][edge]["delay_g"]
+        for sample, chosen_by in chosen_draws(shifts @ np.asarray(g, float), int(settings["draw_largest"]),
+                                              float(settings["draw_share"])):
+            wanted.setdefault((case.name, sample), []).append((place, input_edge, chosen_by))
+    cases_by_name = {case.name: case for case in cell.cases}
+    tasks, keys = [], []
+    for (name, sample), entries in wanted.items():
+        case = cases_by_name[name]
+        points = [Point(f"{e}_{place}", *cell.points[place], e) for place, e, _ in entries]
+        keys.append((case, sample))
+        tasks.append((measured, runner, cell.ctx, case, points, cell.estimate, f"draw_{sample}",
+                      dict(zip(cell.devices, shifts[sample].tolist()))))
+    rows = []
+    for (case, sample), found in zip(keys, parallel(runner, tasks)):
+        for place, input_edge, chosen_by in wanted[(case.name, sample)]:
+            key = f"{input_edge}_{place}"
+            edge = case.output_edge(input_edge)
+            direct = found[key][0] - cell.nominal[case.name][key][0]
+            linear = linear_sum(store[(case.name, place)][edge]["delay_g"], shifts[sample])
+            slew, load = cell.points[place]
+            rows.append(within(linear, direct, pct, ps) | {
+                "cell": cell.name, "arc": case.arc["name"], "case": case.name, "edge": edge, "point": place,
+                "slew": slew, "load": load, "sample": sample, "chosen_by": chosen_by,
+                "shifts_v": shifts[sample].tolist()})
+    rows.sort(key=lambda r: (r["case"], r["point"], r["edge"], r["sample"]))
+    return rows
+
+
+def study(config, runner, cell, store, size):
+    """The four sign patterns at a fraction of the device range, against one direct run each, at both points
+    of every listed case and edge; past its bound a row is a departure and leaves no arc out."""
     settings = config.linearity
     tasks, keys = [], []
     vectors = patterns(len(cell.devices), size)
@@ -232,35 +453,45 @@ def linear_sums(config, runner, cell, store, size):
 
 
 def validate(config, runner, corner_name):
-    """The alpha-power fit, each listed cell's linearity sweep and the linear sum at one corner."""
+    """At one corner: the alpha-power fit, each listed cell's device sweep and cell ranges, the validation scale,
+    the draw gate and the sign-pattern study."""
     fits = alpha.device_fits(config, runner, corner_name)
     vdd = config.corner(corner_name).vdd
-    cells, stores, sweeps = {}, {}, {}
+    cells, stores, sweeps, out = {}, {}, {}, {}
     for name, arc_names in listed(config).items():
         cell = Cell(config, runner, name, corner_name, arc_names)
         cells[name] = cell
-        stores[name] = coefficients(config, runner, cell)
-        sweep = reference_sweep(config, runner, cell, stores[name])
+        store = stores[name] = coefficients(config, runner, cell)
+        sweep = reference_sweep(config, runner, cell, store)
         fitted = fits[sweep["type"]]
         for entry in sweep["sweeps"].values():
             entry["equation_3"] = (alpha.equation_3(entry["shifts_v"], fitted["alpha"], fitted["vt"], vdd).tolist()
                                    if fitted["applicable"] else None)
         sweeps[name] = sweep
+        medians = cell.medians(config)
+        ranges = cell_ranges(config, runner, cell, store, medians)
+        per_arc = arc_ranges(config, cell, ranges, medians)
+        normal = cell.normal(config)
+        largest_draw = float(np.exp(float(config.distribution["s"]) * normal).max())
+        scale, floor = validation_scale([a["range"] for a in per_arc.values()], largest_draw)
+        shifts = scale * medians * np.exp(float(config.distribution["s"]) * normal)
+        out[name] = {
+            "transistors": [{k: t[k] for k in ("name", "type", "w", "l", "ng")} for t in cell.kit["transistors"]],
+            "medians_v": medians.tolist(), "points": {k: list(v) for k, v in cell.points.items()},
+            "sweep": sweep, "arcs": coefficient_arcs(cell, store), "cell_ranges": ranges, "arc_ranges": per_arc,
+            "scale": {"scale": scale, "largest_draw": largest_draw, "floor": floor,
+                      "samples": int(config.validate["samples"]), "seed": int(config.validate["seed"])},
+            "sigmas": scaled_sigmas(config, cell, store, scale),
+            "draws": draw_gate(config, runner, cell, store, shifts)}
     ranges = {f"{name} {sign}": s["ranges"][sign] for name, s in sweeps.items() for sign in ("positive", "negative")}
     smallest, reason = corner_range(ranges)
     size = float(config.linearity["sum_fraction"]) * smallest if smallest is not None else None
     rows = []
     if size is not None:
         for name, cell in cells.items():
-            rows += linear_sums(config, runner, cell, stores[name], size)
-    return {"corner": corner_name, "vdd": vdd, "fits": fits, "range_v": smallest, "size_v": size, "reason": reason,
-            "step_mv": float(config.sensitivity["step_mv"]),
-            "cells": {name: {"transistors": [{k: t[k] for k in ("name", "type", "w", "l", "ng")}
-                                             for t in cell.kit["transistors"]],
-                             "points": {k: list(v) for k, v in cell.points.items()},
-                             "sweep": sweeps[name], "arcs": coefficient_arcs(cell, stores[name])}
-                      for name, cell in cells.items()},
-            "rows": rows, "pass": reason is None and all(r["pass"] for r in rows)}
+            rows += study(config, runner, cell, stores[name], size)
+    return {"corner": corner_name, "vdd": vdd, "fits": fits, "device_range_v": smallest, "study_size_v": size,
+            "study_reason": reason, "step_mv": float(config.sensitivity["step_mv"]), "cells": out, "study": rows}
 
 
 def coefficient_arcs(cell, store):
@@ -294,24 +525,70 @@ def write(config, runner, corner_name, **extra):
     return path
 
 
+DRAW_FIELDS = ("table", "simulated", "error_ps", "error_pct", "allowed_ps")
+
+
+def checked_rows(result, cell, where):
+    """The cell's ranges and draw rows, refused when a part is missing or a row is garbled."""
+    entry = result.get("cells", {}).get(cell) if isinstance(result.get("cells"), dict) else None
+    if not isinstance(entry, dict):
+        raise BesigError(f"{where}: no validation of {cell}")
+    for key in ("arc_ranges", "draws", "transistors"):
+        if key not in entry:
+            raise BesigError(f"{where}: {cell} has no {key.replace('_', ' ')}")
+    count = len(entry["transistors"])
+    for k, row in enumerate(entry["draws"]):
+        good = isinstance(row, dict) and isinstance(row.get("pass"), bool) and isinstance(row.get("arc"), str)
+        good = good and all(isinstance(row.get(f), (int, float)) and not isinstance(row.get(f), bool)
+                            and math.isfinite(row[f]) for f in DRAW_FIELDS if f != "error_pct")
+        shifts = row.get("shifts_v") if isinstance(row, dict) else None
+        good = good and isinstance(shifts, list) and len(shifts) == count and all(
+            isinstance(v, (int, float)) and math.isfinite(v) for v in shifts)
+        if not good:
+            raise BesigError(f"{where}: draw row {k} of {cell} is garbled")
+    return entry
+
+
 def misses(result, cell, arc_names, where):
-    """Listed arcs of a cell whose linear sum misses or could not run, each with its reasons."""
-    if not isinstance(result.get("rows"), list):
-        raise BesigError(f"{where}: no linear-sum rows")
-    if result.get("reason"):
-        return {arc: [f"linear sum not run at {result['corner']}: {result['reason']}"] for arc in arc_names}
+    """Listed arcs of a cell left out by the validation, each with its reasons: an unresolved cell range or a
+    draw whose linear sum misses."""
+    entry = checked_rows(result, cell, where)
     out = {}
     for arc in arc_names:
-        rows = [r for r in result["rows"] if r["cell"] == cell and r["arc"] == arc]
+        found = entry["arc_ranges"].get(arc)
+        if not isinstance(found, dict) or "range" not in found:
+            raise BesigError(f"{where}: no cell range for {cell} {arc}")
+        if found["range"] is None:
+            out.setdefault(arc, []).append(f"cell range unresolved at {result['corner']}: {found['reason']}")
+            continue
+        rows = [r for r in entry["draws"] if r["arc"] == arc]
         if not rows:
-            raise BesigError(f"{where}: no linear-sum row for {cell} {arc}")
+            raise BesigError(f"{where}: no draw row for {cell} {arc}")
         for row in rows:
             if not row["pass"]:
                 out.setdefault(arc, []).append(
-                    f"linear sum: {row['case']} {row['edge']} at the {row['point']} point, {row['pattern']} at "
-                    f"{row['size_v'] * 1e3:.2f} mV a device, gives {row['table'] * 1e3:.2f} ps against "
+                    f"draw gate: {row['case']} {row['edge']} at the {row['point']} point, draw {row['sample']} at "
+                    f"scale {entry['scale']['scale']}, gives {row['table'] * 1e3:.2f} ps against "
                     f"{row['simulated'] * 1e3:.2f} ps direct, {row['error_pct']:.2f}% ({row['governed_by']} governs)")
     return out
+
+
+def departures(result, cell, arc_names):
+    """Study rows of the listed arcs past their bound, worst first; they leave no arc out."""
+    if not isinstance(result.get("study"), list):
+        raise BesigError(f"validation at {result.get('corner')} has no study rows")
+    out = {}
+    for arc in arc_names:
+        rows = [r for r in result["study"] if r["cell"] == cell and r["arc"] == arc and not r["pass"]]
+        if rows:
+            out[arc] = sorted(rows, key=lambda r: -r["error_ps"] / r["allowed_ps"])
+    return out
+
+
+def floors(result, cell):
+    """Listed largest points whose sigma at the validation scale stays under the target, so the 1 ps floor
+    governs there."""
+    return [r for r in result["cells"][cell]["sigmas"] if r["floor"]]
 
 
 def still_written(config, corner_name, cell, arc_names):

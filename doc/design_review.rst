@@ -3,9 +3,10 @@ Design review
 
 The rows below are the faults found in the architecture before any design work (R1 to R12), the
 cases of the second review of the plan (S1 to S3), the review of the cost change made after the
-first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3) and of the
-validation (V1). Each row gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. A row marked open names the issue that will build its cover.
+first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3), of the first
+validation (V1), and of the review of the linearity change that followed it (L1 to L3). Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row marked open names the issue that will build its cover.
 
 .. list-table::
    :header-rows: 1
@@ -167,13 +168,11 @@ and the test or run that covers it. A row marked open names the issue that will 
        build/validate, and each fault reruns them.
      - open, issue 6
    * - C5
-     - Check points run every device, so dropping idle devices saves little, and a grid that
-       reaches the whole table never reruns a dropped device.
+     - Dropping idle devices would save at most about 1.5 times on sg13g2_nor3_1 and nothing on
+       sg13g2_inv_1, and the whole library is already built.
      - medium
-     - Check points run the kept devices only; dropping is checked on the table's corners and
-       diagonal with every device, and the largest dropped share is written.
-     - open, not built yet (signoff/pending, plan:sensitivity:device_dropping); every device runs
-       at every point meanwhile
+     - Not built. Every device runs at every point.
+     - the sensitivity step, which perturbs every device of every arc at every point
    * - E1
      - The sign-off command loads Z of sg13g2_ebufn_2 with the table's index value, while OpenSTA
        adds Z's own capacitance to the net before it looks a table up. Its arcs check at nom missed
@@ -209,18 +208,45 @@ and the test or run that covers it. A row marked open names the issue that will 
      - ``tests/test_three_state.py`` (a grid miss and a step-check miss on a left-out arc keep the
        cell)
    * - V1
-     - With every device of sg13g2_xor2_1 shifted at once by 0.7 times the corner's range, the
-       linear sum misses 5% on A_X_nB and B_X_nA at every corner and on B_X_A at v0p6. The worst
-       rows are 11.78% at nom, 14.58% at v1p0 and 14.18% at v0p8, and at v0p6 13.27 ps against a
-       direct shift of 0.30 ps (reports/linearity.md). A pattern and its mirror miss with offsets of
-       the same sign (B_X_nA falling at nom, +4.42 ps with every device weaker and +3.95 ps with
-       every device stronger), so the miss is a second-order term summed over ten devices. Where a
-       pattern cancels the linear terms the relative error grows further. The range is read on one
-       device, and its 5% does not bound a sum over ten.
+     - With every device of sg13g2_xor2_1 shifted at once by ±0.7 times inv_1's one-device range,
+       the linear sum misses 5% on A_X_nB and B_X_nA at every corner and on B_X_A at v0p6, worst
+       14.58% at v1p0 and, at v0p6, 13.27 ps against a direct shift of 0.30 ps. A pattern and its
+       mirror miss with offsets of the same sign, so the miss is a second-order term summed over ten
+       devices. Such vectors hold mixed signs that RTN does not produce.
      - high
-     - None in the method. The arcs are left out of ``lib/`` at those corners and stand in
-       signoff/pending with their errors. A vector that shrinks with the number of devices would
-       change the check that the specification sets, and is left to its owners.
-     - ``besig validate`` at four corners in CI; ``tests/test_validate.py`` repeats the falling
-       B_X_nA row at nom with 200 points a slew and reltol 1e-5, which moves the direct shift by
-       less than 0.2 ps, and holds the linear sum past 5% of it
+     - Read a cell range per arc along the stated distribution, gate the linear sum on draws of
+       that distribution at the validation scale, and keep the sign patterns as a study whose
+       misses stand as ``departure:`` rows and leave the arc written.
+     - the draw gate of ``besig validate`` at four corners in CI, and the departure rows of
+       signoff/pending; ``tests/test_validate.py`` holds a draw miss that leaves its arc out and a
+       study miss that keeps it, each in both orders, and repeats the falling B_X_nA study row at
+       nom with 200 points a slew and reltol 1e-5
+   * - L1
+     - Sign patterns off the ray that the range was read on still miss, and all devices up on that
+       ray passes by construction.
+     - high
+     - Gate on draws of the distribution, which lie on no fixed ray.
+     - the draw gate; ``tests/test_validate.py`` checks one inv_1 draw at nom by hand, from its two
+       standard normal values, the 1/(W L) law and the two coefficients
+   * - L2
+     - A smaller range pulls the validation scale to 1 or below, so sigma at the listed largest
+       points falls under 10 ps and the 1 ps floor governs unnoticed; below 1 the checks would run
+       on a narrower distribution than the tables.
+     - high
+     - The scale is never below 1. Where the stated distribution leaves a cell range the checks run
+       at 1 and a miss leaves the arc out. A listed largest point under 10 ps of sigma at the scale
+       used is named in the report and stands in signoff/pending as a ``floor:`` row.
+     - ``tests/test_validate.py``: the largest draw just inside and just past the range, a stated
+       distribution past the range giving 1, the least of unequal ranges in both orders, and a
+       sigma of 9.99 ps named where one of 10 ps is not; the floor rows of reports/linearity.md
+       against signoff/pending
+   * - L3
+     - The cell-range ray is the mean-shift direction, which crosses zero where coefficients of
+       both signs cancel, so a 5%-only reading comes out unresolved or tiny and as a corner minimum
+       would stop every cell at that corner.
+     - high
+     - Read each range with the gate's own bound (5% or 2 ps) and keep a range per arc; the
+       corner's least range is not an input, and an unresolved arc is left out alone.
+     - ``tests/test_validate.py``: a sweep through zero held by the 2 ps term, a range crossing the
+       bound between sweep points, just past and just inside at the first multiple, and an
+       unresolved arc that leaves out only itself

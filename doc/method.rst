@@ -280,35 +280,81 @@ Equation (3) is evaluated as printed in "Supply voltage and RTN in skewed ring o
 Sec. II.D, Δτ/τ = 1 − (1 − ΔVT/(VDD − VT))^α. It agrees with the linear form to first order and
 differs from the α-power delay ((1 − ΔVT/(VDD − VT))^−α − 1) at second order.
 
-Linearity range
-~~~~~~~~~~~~~~~
+Device range
+~~~~~~~~~~~~
 
 For each listed cell the first listed arc is swept at the reference point on its falling output.
-The device with the largest dτ/dVT there is shifted by ±1, 2, 5, 10, 20, 40, 80 and 160 mV, one
-direct run a shift. The report plots the simulated Δτ/τ, equation (3) with the fitted α and VT of
-the device's type, and k·ΔVT. The linearity range of each sign is the widest ΔVT from zero over
+The device with the largest dτ/dVT there is shifted alone by ±1, 2, 5, 10, 20, 40, 80 and 160 mV,
+one direct run a shift. The report plots the simulated Δτ/τ, equation (3) with the fitted α and VT
+of the device's type, and k·ΔVT. The device range of each sign is the widest ΔVT from zero over
 which k·ΔVT stays within 5% of the simulated change, with the error interpolated linearly between
 sweep points. A range that ends below 1 mV is unresolved and one that holds to 160 mV is reported as
-beyond the sweep. Neither becomes a number. The corner's range is the smallest of the ranges read at
-that corner over the listed cells and both signs.
+beyond the sweep. Neither becomes a number. The corner's device range is the smallest over the
+listed cells and both signs. It sizes the study of sign patterns and nothing else.
 
-Linear sum
+Cell range
 ~~~~~~~~~~
 
-Every device of the cell is shifted at once by 0.7 times the corner's range in four fixed
-patterns: all weaker, all stronger, alternating from the first device, and its mirror. One direct
-run a pattern, point and input edge gives the delay shift, which equation (7) with the simulated
-dτ/dVT must match within 5% of the direct shift or 2 ps, whichever is larger. The ±5 mV step of the
-coefficients is never one of these shifts. The largest point is chosen so that the direct shift
-exceeds 40 ps and the 5% term governs. ``reports/linearity.md`` gives the direct shifts of each
-corner and point and counts the rows that each term governs.
+A range read on one device does not bound a sum over ten (review V1). The cell range is read
+instead along the stated distribution. Every device of the cell is shifted at once by the same
+multiple of its own area-scaled median, so all shifts are positive and unequal. The multiples are
+1, 2, 4 and so on to 1024 (``cell_multiples``), and one direct run a multiple is made for each
+listed case, point and input edge. A sweep stops at the first multiple where equation (7) leaves the
+bound of the draw gate, 5% of the direct shift or 2 ps, whichever is larger. The range is read
+where the error over that bound reaches 1, interpolated linearly between the two multiples around
+it.
 
-Every row is gated, those at the reference point included. A listed arc with a row past its bound at
-a corner is left out of that corner's side file, and the liberty step writes the rows it missed to
-``CELL.left_out.json``. If a range is unresolved the linear sum cannot run, and every listed arc
-at that corner is left out. ``besig validate`` prints every row, writes the report, and fails when
-an arc that misses is still in ``build/lib``, which holds the rebuilt side files and the placed
-committed ones.
+An arc's cell range is the least over its points and edges. It is reported as a multiple and as the
+shift of the device with the largest median, beside the stated 99.865th percentile, which is
+exp(3.0 s) = 14.97 times the median. A sweep past the bound at its first multiple is unresolved,
+and so is one whose first run gives no delay. An unresolved arc is left out of the side file on its
+own and stops no other arc. A run without a delay later in the sweep ends the range at the multiple
+before it. Because the 2 ps term is part of the bound, a direct shift that passes through zero
+where coefficients of both signs cancel does not end the range (review L3).
+
+Validation scale
+~~~~~~~~~~~~~~~~
+
+The draw gate and the Monte Carlo use 200 draws of a standard normal value for each device, from
+the fixed seed of ``[validate]``. A draw's shift is the scale times the device's median times
+exp(s z). The validation scale of a cell is the largest power of two for which the largest of these
+draws, as a multiple of its median, stays inside the cell range of every resolved listed arc of the
+cell. It is never below 1. Where even the stated distribution leaves a cell range, the checks run
+at 1 and a miss leaves the arc out (review L2).
+
+The sigma of the linear sum at the scale is computed at each listed arc's largest slew and load
+from the coefficients and the distribution's variance. Where it stays under 10 ps
+(``sigma_target_ps``), the 1 ps floor of the Monte Carlo bound governs that point. The report names
+such a point, and it stands in ``signoff/pending`` as a ``floor:`` row.
+
+Draw gate
+~~~~~~~~~
+
+For each listed case, point and input edge, the linear shift of every draw at the validation scale
+is computed with equation (7). The two draws with the largest shift in size (``draw_largest``) and
+3% of the others (``draw_share``), spread evenly in draw order, are run directly with every device
+shifted at once. Each is held to 5% of the direct shift or 2 ps, whichever is larger. These vectors
+are unseen: the coefficients come from one-device steps of ±5 mV, the range from one ray, and no
+draw lies on that ray. A listed arc with a row past its bound at a corner is left out of that
+corner's side file, and the liberty step writes its rows to ``CELL.left_out.json``. A validation
+file without an arc's cell range, or with a draw row that is missing a value or holds one that is
+not a finite number, stops the liberty step of a listed cell.
+
+Study of sign patterns
+~~~~~~~~~~~~~~~~~~~~~~
+
+The gate of the first validation stays in every run as a study beyond the stated distribution.
+Every device is shifted at once by 0.7 times the corner's device range in four fixed patterns: all
+weaker, all stronger, alternating from the first device, and its mirror. These vectors hold mixed
+signs that RTN does not produce, and the report gives their size as multiples of each device's
+99.865th percentile. One
+direct run a pattern, point and input edge is held to the same bound. A row past it is a departure.
+It stands in ``signoff/pending`` as a ``departure:`` row with its error and leaves the arc written,
+because the arc's tables are gated on the draws.
+
+``besig validate`` prints the ranges, scales, draw rows, floor points and departures, writes the
+report, and fails when an arc that the validation leaves out is still in ``build/lib``, which holds
+the rebuilt side files and the placed committed ones.
 
 Library build and stamps
 ------------------------

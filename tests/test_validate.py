@@ -88,33 +88,82 @@ def test_linear_sum_gate(linear, direct, passed, governed):
     assert row["pass"] is passed and row["governed_by"] == governed
 
 
-def row(arc, passed, error=1.0, point="largest"):
+def draw(arc, passed, error=1.0, point="largest", sample=7):
     return {"cell": "sg13g2_inv_1", "arc": arc, "case": f"{arc}_case", "edge": "fall", "point": point,
-            "pattern": "all_up", "size_v": 0.026, "table": 0.1, "simulated": 0.105, "error_pct": error,
-            "governed_by": "5%", "pass": passed}
+            "sample": sample, "chosen_by": "largest", "table": 0.1, "simulated": 0.105, "error_ps": 5.0,
+            "error_pct": error, "allowed_ps": 5.25, "governed_by": "5%", "pass": passed, "shifts_v": [0.001, 0.002]}
 
 
-def result(rows, reason=None):
-    return {"corner": "nom", "reason": reason, "rows": rows}
+def study_row(arc, passed, error=1.0):
+    return {"cell": "sg13g2_inv_1", "arc": arc, "case": f"{arc}_case", "edge": "rise", "point": "largest",
+            "pattern": "alternating", "size_v": 0.026, "table": 0.1, "simulated": 0.1 / (1 + error / 100),
+            "error_ps": error, "allowed_ps": 5.0, "error_pct": error, "governed_by": "5%", "pass": passed}
+
+
+def arc_range(value=80.0):
+    return {"range": value, "state": "read" if value else "unresolved", "largest_shift_v": value and value * 1e-4,
+            "reason": None if value else "past the bound at 1 times the median, the smallest multiple",
+            "percentile": 14.97, "percentile_v": 1.5e-3, "inside": bool(value)}
+
+
+def result(draws, ranges=None, study=()):
+    ranges = ranges or {arc: arc_range() for arc in dict.fromkeys(d["arc"] for d in draws)}
+    return {"corner": "nom", "study": list(study),
+            "cells": {"sg13g2_inv_1": {"transistors": [{"name": "XN0"}, {"name": "XP0"}], "arc_ranges": ranges,
+                                       "scale": {"scale": 8}, "draws": draws}}}
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_missed_linear_sum_names_its_arc(order):
-    rows = [row("A_Y", True), row("B_Y", False, 6.2, "reference")]
+def test_draw_gate_miss_names_its_arc(order):
+    rows = [draw("A_Y", True), draw("B_Y", False, 6.2, "reference", 31), draw("B_Y", False, 5.4)]
     found = validate.misses(result(rows if order == 0 else rows[::-1]), "sg13g2_inv_1", ["A_Y", "B_Y"], "file")
-    assert list(found) == ["B_Y"] and "6.20%" in found["B_Y"][0] and "reference point" in found["B_Y"][0]
+    assert list(found) == ["B_Y"] and len(found["B_Y"]) == 2
+    assert any("draw 31 at scale 8" in text and "6.20%" in text and "reference point" in text
+               for text in found["B_Y"])
 
 
-def test_unrun_linear_sum_misses_every_listed_arc():
-    found = validate.misses(result([], "the inv positive range is unresolved"), "sg13g2_inv_1", ["A_Y"], "file")
-    assert found == {"A_Y": ["linear sum not run at nom: the inv positive range is unresolved"]}
+@pytest.mark.parametrize("order", [0, 1])
+def test_study_miss_is_a_departure_and_keeps_the_arc(order):
+    study = [study_row("A_Y", False, 7.5), study_row("A_Y", False, 12.0), study_row("B_Y", True)]
+    found = result([draw("A_Y", True), draw("B_Y", True)], study=study if order == 0 else study[::-1])
+    assert validate.misses(found, "sg13g2_inv_1", ["A_Y", "B_Y"], "file") == {}
+    out = validate.departures(found, "sg13g2_inv_1", ["A_Y", "B_Y"])
+    assert list(out) == ["A_Y"] and [r["error_pct"] for r in out["A_Y"]] == [12.0, 7.5]
 
 
-def test_listed_arc_without_a_row_fails():
-    with pytest.raises(BesigError, match="file: no linear-sum row for sg13g2_inv_1 B_Y"):
-        validate.misses(result([row("A_Y", True)]), "sg13g2_inv_1", ["A_Y", "B_Y"], "file")
-    with pytest.raises(BesigError, match="file: no linear-sum rows"):
-        validate.misses({"corner": "nom"}, "sg13g2_inv_1", ["A_Y"], "file")
+@pytest.mark.parametrize("order", [0, 1])
+def test_unresolved_cell_range_leaves_out_only_its_arc(order):
+    ranges = {"A_Y": arc_range(None), "B_Y": arc_range(60.0)}
+    if order:
+        ranges = dict(reversed(list(ranges.items())))
+    found = validate.misses(result([draw("B_Y", True)], ranges), "sg13g2_inv_1", ["A_Y", "B_Y"], "file")
+    assert list(found) == ["A_Y"] and "cell range unresolved at nom" in found["A_Y"][0]
+
+
+def test_listed_arc_without_a_range_or_a_draw_fails():
+    with pytest.raises(BesigError, match="file: no draw row for sg13g2_inv_1 B_Y"):
+        validate.misses(result([draw("A_Y", True)], {"A_Y": arc_range(), "B_Y": arc_range()}), "sg13g2_inv_1",
+                        ["A_Y", "B_Y"], "file")
+    with pytest.raises(BesigError, match="file: no cell range for sg13g2_inv_1 B_Y"):
+        validate.misses(result([draw("A_Y", True), draw("B_Y", True)], {"A_Y": arc_range()}), "sg13g2_inv_1",
+                        ["A_Y", "B_Y"], "file")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda r: r["cells"]["sg13g2_inv_1"].pop("arc_ranges"), "sg13g2_inv_1 has no arc ranges"),
+    (lambda r: r["cells"]["sg13g2_inv_1"].pop("draws"), "sg13g2_inv_1 has no draws"),
+    (lambda r: r["cells"].clear(), "no validation of sg13g2_inv_1"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].pop("simulated"), "draw row 0 of sg13g2_inv_1 is garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(table="0.1"), "draw row 0 .* garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(pass_=1, **{"pass": 1}), "draw row 0 .* garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(shifts_v=[0.001]), "draw row 0 .* garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(allowed_ps=float("nan")), "draw row 0 .* garbled"),
+])
+def test_garbled_validation_fails(change, words):
+    found = result([draw("A_Y", True)])
+    change(found)
+    with pytest.raises(BesigError, match=words):
+        validate.misses(found, "sg13g2_inv_1", ["A_Y"], "file")
 
 
 def test_missing_validation_file_fails(tmp_path):
@@ -134,29 +183,41 @@ def test_garbled_validation_list_fails(entries, words):
         validate.listed(setup)
 
 
-def listed_setup(tmp_path, passed):
+def listed_setup(tmp_path, found):
     from test_liberty import CELL, build_folder, case
     setup = build_folder(tmp_path, case("header.json"), case(f"{CELL}.char.json"), case(f"{CELL}.var.json"))
     setup.validate = {"corners": ["nom"], "arcs": [{"cell": CELL, "arc": "A_Y"}]}
     (setup.build / "validate").mkdir()
-    (setup.build / "validate" / "nom.json").write_text(json.dumps(result([row("A_Y", passed, 5.01)])))
+    (setup.build / "validate" / "nom.json").write_text(json.dumps(found))
     return setup, CELL
 
 
-def test_missed_linear_sum_leaves_the_arc_out(tmp_path):
-    setup, cell = listed_setup(tmp_path, False)
-    with pytest.raises(liberty.LeftOut, match="every arc is left out: A_Y: linear sum: .* 5.01%"):
+def test_draw_gate_miss_leaves_the_arc_out(tmp_path):
+    setup, cell = listed_setup(tmp_path, result([draw("A_Y", True), draw("A_Y", False, 5.01)]))
+    with pytest.raises(liberty.LeftOut, match="every arc is left out: A_Y: draw gate: .* 5.01%"):
         liberty.write(setup, cell, "nom")
 
 
-def test_passed_linear_sum_keeps_the_arc(tmp_path):
-    setup, cell = listed_setup(tmp_path, True)
+def test_passed_draw_gate_keeps_the_arc_with_a_departure(tmp_path):
+    setup, cell = listed_setup(tmp_path, result([draw("A_Y", True)], study=[study_row("A_Y", False, 9.0)]))
     path, dropped = liberty.write(setup, cell, "nom")
     assert path.is_file() and dropped == {}
 
 
+@pytest.mark.parametrize("change, words", [
+    (lambda r: r["cells"]["sg13g2_inv_1"].pop("arc_ranges"), "has no arc ranges"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(error_ps=None), "draw row 0 of sg13g2_inv_1 is garbled"),
+])
+def test_listed_pair_with_a_garbled_validation_fails_liberty(tmp_path, change, words):
+    found = result([draw("A_Y", True)])
+    change(found)
+    setup, cell = listed_setup(tmp_path, found)
+    with pytest.raises(BesigError, match=words):
+        liberty.write(setup, cell, "nom")
+
+
 def test_listed_pair_without_validation_fails(tmp_path):
-    setup, cell = listed_setup(tmp_path, True)
+    setup, cell = listed_setup(tmp_path, result([draw("A_Y", True)]))
     (setup.build / "validate" / "nom.json").unlink()
     with pytest.raises(BesigError, match="run `besig validate` first"):
         liberty.write(setup, cell, "nom")
@@ -184,11 +245,11 @@ def test_arc_still_written(inverter, tmp_path):
     assert validate.still_written(placed, "nom", CELL, ["A_Y"]) == []
 
 
-def test_linear_sum_against_a_second_run_at_nom(inverter):
+def test_study_against_a_second_run_at_nom(inverter):
     # every device 10 mV weaker: the falling output slows, mostly through XN0, and the rising one through XP0
     setup, runner, cell, store = inverter
     size = 0.010
-    rows = validate.linear_sums(setup, runner, cell, store, size)
+    rows = validate.study(setup, runner, cell, store, size)
     case = cell.cases[0]
     for edge, input_edge, device in (("fall", "rise", "XN0"), ("rise", "fall", "XP0")):
         found = next(r for r in rows if r["edge"] == edge and r["point"] == "reference" and r["pattern"] == "all_up")
@@ -247,3 +308,166 @@ def test_dominant_device_in_both_orders(order):
     assert validate.dominant_device(devices, g) == "XP0"
     with pytest.raises(BesigError, match="1 coefficients for 2 devices"):
         validate.dominant_device(devices, g[:1])
+
+
+MULTIPLES = [1, 2, 4, 8, 16]
+
+
+def ray(errors_pct, direct_ps=(100, 200, 400, 800, 1600)):
+    direct = np.array(direct_ps[:len(errors_pct)]) * 1e-3
+    return direct * (1 + np.array(errors_pct) / 100), direct
+
+
+def test_cell_range_interpolated_between_sweep_points():
+    # over its bound 0.2, 0.4, 0.8, then 1.2 at 8 times: 1 lies halfway between 4 and 8
+    linear, direct = ray([1, 2, 4, 6])
+    found = validate.cell_range(MULTIPLES[:4], linear, direct, 5.0, 2.0)
+    assert found["state"] == "read" and found["range"] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("first, state", [(5.01, "unresolved"), (4.99, "read")])
+def test_cell_range_just_past_and_just_inside_at_the_first_multiple(first, state):
+    linear, direct = ray([first, 6.0])
+    found = validate.cell_range(MULTIPLES[:2], linear, direct, 5.0, 2.0)
+    assert found["state"] == state
+    if state == "read":
+        assert found["range"] == pytest.approx(1 + (1 - first / 5) / (6.0 / 5 - first / 5))
+    else:
+        assert found["range"] is None
+
+
+def test_cell_range_through_zero_is_held_by_the_two_picosecond_term():
+    # the direct shift crosses zero where coefficients of both signs cancel; 1.5 ps off is hundreds of percent
+    # there, but within the 2 ps term, so the range runs to the end of the sweep (L3)
+    direct = np.array([0.8, 0.3, -0.2, -0.7, -1.6]) * 1e-3
+    linear = direct + 1.5e-3
+    assert within(linear[2], direct[2], 5.0, 2.0)["error_pct"] > 5
+    found = validate.cell_range(MULTIPLES, linear, direct, 5.0, 2.0)
+    assert found["state"] == "beyond the sweep" and found["range"] == 16
+    found = validate.cell_range(MULTIPLES, direct + 2.01e-3, direct, 5.0, 2.0)
+    assert found["state"] == "unresolved"
+
+
+def test_cell_range_ends_before_a_run_without_a_delay():
+    linear, direct = ray([1, 2, 3])
+    found = validate.cell_range(MULTIPLES[:3], linear, [direct[0], direct[1], None], 5.0, 2.0)
+    assert (found["state"], found["range"]) == ("no result past", 2.0)
+    found = validate.cell_range(MULTIPLES[:1], linear[:1], [None], 5.0, 2.0)
+    assert found["state"] == "unresolved" and found["range"] is None
+
+
+def test_cell_range_refuses_garbled_input():
+    linear, direct = ray([1, 2])
+    with pytest.raises(BesigError, match="equal numbers"):
+        validate.cell_range(MULTIPLES, linear, direct, 5.0, 2.0)
+    with pytest.raises(BesigError, match="positive and grow"):
+        validate.cell_range([2, 1], linear, direct, 5.0, 2.0)
+    with pytest.raises(BesigError, match="not a finite number"):
+        validate.cell_range(MULTIPLES[:2], [float("nan"), 0.2], direct, 5.0, 2.0)
+
+
+@pytest.mark.parametrize("largest, scale", [(25.0, 4), (25.001, 2), (100.0, 1), (12.5, 8)])
+def test_validation_scale_just_inside_and_just_past(largest, scale):
+    assert validate.validation_scale([100.0], largest) == (scale, None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_validation_scale_takes_the_least_range(order):
+    ranges = [100.0, 60.0, None]
+    found = validate.validation_scale(ranges if order == 0 else ranges[::-1], 12.0)
+    assert found == (4, None)
+
+
+def test_validation_scale_never_below_one():
+    scale, reason = validate.validation_scale([10.0], 12.0)
+    assert scale == 1 and "lies past the cell range" in reason
+    assert validate.validation_scale([None], 12.0) == (1, "no listed arc of the cell has a resolved cell range")
+    with pytest.raises(BesigError, match="not a positive number"):
+        validate.validation_scale([10.0], float("nan"))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_chosen_draws_take_the_largest_in_size_then_a_share(order):
+    linear = [0.1, -0.9, 0.3, 0.2, 0.8, 0.05, 0.0, 0.4, 0.6, 0.7]
+    if order:
+        linear = linear[::-1]
+    found = validate.chosen_draws(linear, 2, 0.25)
+    top = {1, 4} if order == 0 else {8, 5}
+    assert {k for k, by in found if by == "largest"} == top
+    shared = [k for k, by in found if by == "share"]
+    assert len(shared) == 2 and not set(shared) & top
+    with pytest.raises(BesigError, match="draw selection"):
+        validate.chosen_draws(linear, 11, 0.1)
+
+
+def sigma_cell(g_value):
+    from besig.bench import cases
+    setup = config.load(CONFIG)
+    inverter = {"transistors": [{"name": "XN0", "type": "nmos", "w": 0.74e-6, "l": 0.13e-6, "ng": 1}]}
+    case = SimpleNamespace(name="A_Y", arc={"name": "A_Y"}, input_edges=["rise"], output_edge=lambda e: "fall")
+    cell = SimpleNamespace(kit=inverter, cases=[case], points={"largest": (2.5, 0.3)})
+    store = {("A_Y", "largest"): {"fall": {"delay_g": [g_value]}}}
+    return setup, cell, store
+
+
+@pytest.mark.parametrize("sigma_ps, floor", [(9.99, True), (10.0 * (1 + 1e-9), False)])
+def test_floor_named_under_ten_picoseconds(sigma_ps, floor):
+    from besig.rtn import Distribution
+    setup, _, _ = sigma_cell(1.0)
+    variance = Distribution(setup.distribution).moments(0.74e-6, 0.13e-6)[1]
+    g = sigma_ps * 1e-3 / (4 * variance ** 0.5)
+    setup, cell, store = sigma_cell(g)
+    rows = validate.scaled_sigmas(setup, cell, store, 4)
+    assert rows[0]["sigma_ps"] == pytest.approx(sigma_ps, rel=1e-9) and rows[0]["floor"] is floor
+    found = validate.floors({"cells": {"inv": {"sigmas": rows}}}, "inv")
+    assert len(found) == (1 if floor else 0)
+
+
+def test_draw_row_of_the_inverter_by_hand(inverter):
+    # one draw at scale 8: each shift from its standard normal value and the 1/(W L) law, then equation (7)
+    import math
+    from besig import report
+    setup, runner, cell, store = inverter
+    medians = cell.medians(setup)
+    normal = cell.normal(setup)
+    shifts = 8 * medians * np.exp(0.902 * normal)
+    rows = validate.draw_gate(setup, runner, cell, store, shifts)
+    worst = max(rows, key=lambda r: r["error_ps"] / r["allowed_ps"])
+    k = worst["sample"]
+    by_hand = [8 * 1e-3 * math.exp(-0.15 + math.log(0.140 * 0.065 / (0.74 * 0.13)) + 0.902 * normal[k][0]),
+               8 * 1e-3 * math.exp(-0.15 + math.log(0.140 * 0.065 / (1.12 * 0.13)) + 0.902 * normal[k][1])]
+    assert cell.devices == ["XN0", "XP0"] and worst["shifts_v"] == pytest.approx(by_hand, rel=1e-12)
+    g = store[(worst["case"], worst["point"])][worst["edge"]]["delay_g"]
+    linear = g[0] * by_hand[0] + g[1] * by_hand[1]
+    assert worst["table"] == pytest.approx(linear, rel=1e-12)
+    found = {"corner": "nom", "cells": {cell.name: {"arc_ranges": {"A_Y": {"range": 100.0}}, "draws": rows,
+                                                    "scale": {"scale": 8}}}}
+    assert f"{linear * 1e3:.2f} ps against {worst['simulated'] * 1e3:.2f} ps" in "\n".join(
+        report.draw_gate_lines([found]))
+    assert len(rows) == 4 * (int(setup.validate["draw_largest"])
+                             + round(float(setup.validate["draw_share"]) * (int(setup.validate["samples"]) - 2)))
+
+
+def pending_rows():
+    from conftest import ROOT
+    return {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
+
+
+def report_table(title):
+    from conftest import ROOT
+    text = (ROOT / "reports" / "linearity.md").read_text()
+    assert f"## {title}\n" in text, f"reports/linearity.md has no section {title}"
+    block = text.split(f"## {title}\n", 1)[1].split("\n## ", 1)[0]
+    return [[c.strip() for c in line.strip("|").split("|")] for line in block.splitlines()
+            if line.startswith("| ") and not line.startswith("| Corner")]
+
+
+def test_report_misses_stand_in_pending():
+    rows = pending_rows()
+    for corner, cell, arc, *rest in report_table("Sigma at the validation scale"):
+        if rest[-1] == "1 ps":
+            assert f"floor:{cell}/{corner}/{arc}" in rows
+    for corner, cell, arc, *rest in report_table("Departures"):
+        assert f"departure:{cell}/{corner}/{arc}" in rows
+    for corner, cell, arc, *rest in report_table("Draw gate"):
+        assert (f"arc:{cell}/{corner}/{arc}" in rows) is (rest[-1] == "left out")
