@@ -221,8 +221,14 @@ def range_text(entry):
     return text if entry["state"] == "read" else f"beyond {text}"
 
 
-def draw_gate_lines(results):
+def gate_summary(rows):
+    """The worst row, the least and largest direct shift in ps, and the rows where the relative term governs."""
     from besig.direct import worst_of
+    shifts = [abs(x["simulated"]) * 1e3 for x in rows]
+    return worst_of(rows), min(shifts), max(shifts), sum(x["governed_by"].endswith("%") for x in rows)
+
+
+def draw_gate_lines(results):
     lines = ["", "## Draw gate", "",
              "Equation (7) against a direct run with every device shifted at once, on the draws with the largest "
              "linear shift and a fixed share of the others, at the validation scale. Each row is held to 5% of the "
@@ -239,12 +245,10 @@ def draw_gate_lines(results):
                     continue
                 if not rows:
                     raise BesigError(f"validation at {r['corner']} has no draw row for {name} {arc}")
-                worst = worst_of(rows)
-                shifts = [abs(x["simulated"]) * 1e3 for x in rows]
-                relative = sum(x["governed_by"].endswith("%") for x in rows)
+                worst, least, largest, relative = gate_summary(rows)
                 passed = sum(x["pass"] for x in rows)
                 lines.append(f"| {r['corner']} | {name} | {arc} | {cell['scale']['scale']} | {len(rows)} | {passed} "
-                             f"| {min(shifts):.2f} to {max(shifts):.2f} | draw {worst['sample']}, {worst['edge']} at "
+                             f"| {least:.2f} to {largest:.2f} | draw {worst['sample']}, {worst['edge']} at "
                              f"{worst['point']}: {worst['table'] * 1e3:.2f} ps against {worst['simulated'] * 1e3:.2f} ps, "
                              f"{worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps | {relative} / "
                              f"{len(rows) - relative} | {'written' if passed == len(rows) else 'left out'} |")
@@ -252,7 +256,6 @@ def draw_gate_lines(results):
 
 
 def render_linearity(results):
-    from besig.direct import worst_of
     if not results:
         raise BesigError("no validation result to report")
     commits = sorted({r.get("commit", "unknown") for r in results})
@@ -346,11 +349,9 @@ def render_linearity(results):
             rows = [x for x in r["study"] if x["point"] == point]
             if not rows:
                 raise BesigError(f"validation at {r['corner']} has no study row at the {point} point")
-            worst = worst_of(rows)
-            shifts = [abs(x["simulated"]) * 1e3 for x in rows]
-            relative = sum(x["governed_by"].endswith("%") for x in rows)
+            worst, least, largest, relative = gate_summary(rows)
             lines.append(f"| {r['corner']} | {r['study_size_v'] * 1e3:.2f} | {ratio} | {point} | {len(rows)} "
-                         f"| {sum(x['pass'] for x in rows)} | {min(shifts):.1f} to {max(shifts):.1f} "
+                         f"| {sum(x['pass'] for x in rows)} | {least:.1f} to {largest:.1f} "
                          f"| {worst['error_pct']:.2f}%, {worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps "
                          f"({worst['cell']} {worst['case']} {worst['edge']} {worst['pattern']}) "
                          f"| {relative} / {len(rows) - relative} |")
