@@ -234,10 +234,11 @@ def validation_corners(config, args, items):
 
 
 def step_validate(config, args):
-    """Run the validation where it is not up to date and print its ranges, scales and draw rows. An arc that the
+    """Run the validation where it is not up to date and print its ranges, scales and draw gate. An arc that the
     validation leaves out must be absent from build/lib, where the liberty step leaves it out and `besig place`
     puts the committed files."""
     from besig import report, validate
+    from besig.direct import worst_of
     start = time.monotonic()
     runner = runner_for(config, args)
     corners = args.corners or validate.corners(config)
@@ -256,11 +257,15 @@ def step_validate(config, args):
             scale = entry["scale"]
             print(f"validate: {corner} {cell} scale {scale['scale']}, largest draw {scale['largest_draw']:.2f} times "
                   f"the median" + (f"; {scale['floor']}" if scale["floor"] else ""))
-            for row in entry["draws"]:
-                print(f"validate: {corner} {cell} {row['case']} {row['edge']} {row['point']} draw {row['sample']}: "
-                      f"linear sum {row['table'] * 1e3:.2f} ps, direct {row['simulated'] * 1e3:.2f} ps, off by "
-                      f"{row['error_ps']:.2f} ps, {'within' if row['pass'] else 'past'} {row['allowed_ps']:.2f} ps "
-                      f"({row['governed_by']})")
+            for arc in entry["arc_ranges"]:
+                rows = [row for row in entry["draws"] if row["arc"] == arc]
+                if not rows:
+                    continue
+                worst = worst_of(rows)
+                print(f"validate: {corner} {cell} {arc} draw gate: {sum(r['pass'] for r in rows)} of {len(rows)} "
+                      f"rows within; worst draw {worst['sample']}, {worst['edge']} at the {worst['point']} point, "
+                      f"linear sum {worst['table'] * 1e3:.2f} ps, direct {worst['simulated'] * 1e3:.2f} ps, off by "
+                      f"{worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps ({worst['governed_by']})")
             for row in validate.floors(result, cell):
                 print(f"validate: {corner} {cell} {row['case']} {row['edge']} at the largest point has sigma "
                       f"{row['sigma_ps']:.2f} ps at scale {row['scale']}; the 1 ps floor governs there")

@@ -352,7 +352,7 @@ direct run a pattern, point and input edge is held to the same bound. A row past
 It stands in ``signoff/pending`` as a ``departure:`` row with its error and leaves the arc written,
 because the arc's tables are gated on the draws.
 
-``besig validate`` prints the ranges, scales, draw rows, floor points and departures, writes the
+``besig validate`` prints the ranges, scales, draw gate of each arc, floor points and departures, writes the
 report, and fails when an arc that the validation leaves out is still in ``build/lib``, which holds
 the rebuilt side files and the placed committed ones.
 
