@@ -31,6 +31,31 @@ def listed(config):
     return cells
 
 
+SETTINGS = {"samples": int, "seed": int, "cell_multiples": list, "draw_largest": int, "draw_share": float,
+            "sigma_target_ps": float}
+
+
+def settings_of(config):
+    """The draw and range settings of [validate], each present and of its kind."""
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+    out = {}
+    for key, kind in SETTINGS.items():
+        value = config.validate.get(key)
+        if kind is list:
+            good = isinstance(value, list) and bool(value) and all(number(v) for v in value)
+        else:
+            good = number(value) and (kind is float or value == int(value))
+        if not good:
+            wanted = "a list of numbers" if kind is list else "a whole number" if kind is int else "a number"
+            raise BesigError(f"{config.path}: validate.{key} must be {wanted}, not {value!r}")
+        out[key] = [float(v) for v in value] if kind is list else kind(value)
+    if out["samples"] < 2:
+        raise BesigError(f"{config.path}: validate.samples must be at least 2")
+    return out
+
+
 def corners(config):
     found = config.validate.get("corners")
     if not isinstance(found, list) or not found:
@@ -135,14 +160,14 @@ def cell_range(multiples, linear, direct, pct, ps):
     if multiples[0] <= 0 or np.any(np.diff(multiples) <= 0):
         raise BesigError("cell-range multiples must be positive and grow")
     over = []
-    for k, (m, lin, dir_) in enumerate(zip(multiples, linear, direct)):
-        if dir_ is None:
+    for k, (m, estimate, shift) in enumerate(zip(multiples, linear, direct)):
+        if shift is None:
             if k == 0:
                 return {"range": None, "state": "unresolved", "over": over,
                         "reason": f"no delay at {m:g} times the median"}
             return {"range": float(multiples[k - 1]), "state": "no result past", "over": over,
                     "reason": f"no delay at {m:g} times the median"}
-        over.append(over_bound(lin, dir_, pct, ps))
+        over.append(over_bound(estimate, shift, pct, ps))
         if over[-1] > 1:
             if k == 0:
                 return {"range": None, "state": "unresolved", "over": over,
@@ -239,9 +264,9 @@ class Cell:
 
     def normal(self, config):
         """The fixed-seed standard normal draws, one row a sample and one column a device."""
-        settings = config.validate
-        rng = np.random.default_rng(int(settings["seed"]))
-        return rng.standard_normal((int(settings["samples"]), len(self.devices)))
+        settings = settings_of(config)
+        rng = np.random.default_rng(settings["seed"])
+        return rng.standard_normal((settings["samples"], len(self.devices)))
 
 
 def coefficients(config, runner, cell):
@@ -307,9 +332,8 @@ def attempt(*task):
 def cell_ranges(config, runner, cell, store, medians):
     """Every device at the same multiple of its own median, multiple by multiple, until each sweep leaves its
     bound; one sweep a listed case, point and input edge."""
-    settings = config.validate
     pct, ps = float(config.linearity["sum_limit_pct"]), float(config.linearity["sum_limit_ps"])
-    multiples = [float(m) for m in settings["cell_multiples"]]
+    multiples = settings_of(config)["cell_multiples"]
     keys = keys_of(cell)
     sweeps = [{"multiples": [], "linear": [], "direct": []} for _ in keys]
     open_keys = list(range(len(keys)))
@@ -377,7 +401,7 @@ def scaled_sigmas(config, cell, store, scale):
     """Sigma and mean shift of the linear sum at the validation scale, each listed case, point and edge."""
     dist = Distribution(config.distribution)
     moments = np.array([dist.moments(t["w"], t["l"]) for t in cell.kit["transistors"]])
-    target_ps = float(config.validate["sigma_target_ps"])
+    target_ps = settings_of(config)["sigma_target_ps"]
     rows = []
     for case, place, input_edge in keys_of(cell):
         edge = case.output_edge(input_edge)
@@ -392,14 +416,14 @@ def scaled_sigmas(config, cell, store, scale):
 def draw_gate(config, runner, cell, store, shifts):
     """Equation (7) against a direct run with every device shifted at once, on the chosen draws of each listed
     case, point and edge."""
-    settings = config.validate
+    settings = settings_of(config)
     pct, ps = float(config.linearity["sum_limit_pct"]), float(config.linearity["sum_limit_ps"])
     wanted = {}
     for case, place, input_edge in keys_of(cell):
         edge = case.output_edge(input_edge)
         g = store[(case.name, place)][edge]["delay_g"]
-        for sample, chosen_by in chosen_draws(shifts @ np.asarray(g, float), int(settings["draw_largest"]),
-                                              float(settings["draw_share"])):
+        for sample, chosen_by in chosen_draws(shifts @ np.asarray(g, float), settings["draw_largest"],
+                                              settings["draw_share"]):
             wanted.setdefault((case.name, sample), []).append((place, input_edge, chosen_by))
     cases_by_name = {case.name: case for case in cell.cases}
     tasks, keys = [], []
@@ -480,7 +504,7 @@ def validate(config, runner, corner_name):
             "medians_v": medians.tolist(), "points": {k: list(v) for k, v in cell.points.items()},
             "sweep": sweep, "arcs": coefficient_arcs(cell, store), "cell_ranges": ranges, "arc_ranges": per_arc,
             "scale": {"scale": scale, "largest_draw": largest_draw, "floor": floor,
-                      "samples": int(config.validate["samples"]), "seed": int(config.validate["seed"])},
+                      "samples": settings_of(config)["samples"], "seed": settings_of(config)["seed"]},
             "sigmas": scaled_sigmas(config, cell, store, scale),
             "draws": draw_gate(config, runner, cell, store, shifts)}
     ranges = {f"{name} {sign}": s["ranges"][sign] for name, s in sweeps.items() for sign in ("positive", "negative")}

@@ -471,3 +471,22 @@ def test_report_misses_stand_in_pending():
         assert f"departure:{cell}/{corner}/{arc}" in rows
     for corner, cell, arc, *rest in report_table("Draw gate"):
         assert (f"arc:{cell}/{corner}/{arc}" in rows) is (rest[-1] == "left out")
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("samples", None, "validate.samples must be a whole number, not None"),
+    ("samples", 1, "validate.samples must be at least 2"),
+    ("seed", 4.5, "validate.seed must be a whole number"),
+    ("cell_multiples", [], "validate.cell_multiples must be a list of numbers"),
+    ("cell_multiples", [1, "2"], "validate.cell_multiples must be a list of numbers"),
+    ("draw_share", True, "validate.draw_share must be a number"),
+])
+def test_missing_or_garbled_draw_settings_fail(key, value, words):
+    setup = config.load(CONFIG)
+    setup.validate = dict(setup.validate)
+    if value is None:
+        setup.validate.pop(key)
+    else:
+        setup.validate[key] = value
+    with pytest.raises(BesigError, match=words):
+        validate.settings_of(setup)
