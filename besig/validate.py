@@ -316,6 +316,11 @@ def reference_sweep(config, runner, cell, store):
     return out
 
 
+def gate_bound(config):
+    """The linear sum's bound: a share of the direct shift in percent and a floor in ps."""
+    return float(config.linearity["sum_limit_pct"]), float(config.linearity["sum_limit_ps"])
+
+
 def keys_of(cell):
     """Each listed case at each point and input edge, the unit of a cell-range sweep and of a draw row."""
     return [(case, place, input_edge) for case in cell.cases for place in cell.points for input_edge in case.input_edges]
@@ -332,7 +337,7 @@ def attempt(*task):
 def cell_ranges(config, runner, cell, store, medians):
     """Every device at the same multiple of its own median, multiple by multiple, until each sweep leaves its
     bound; one sweep a listed case, point and input edge."""
-    pct, ps = float(config.linearity["sum_limit_pct"]), float(config.linearity["sum_limit_ps"])
+    pct, ps = gate_bound(config)
     multiples = settings_of(config)["cell_multiples"]
     keys = keys_of(cell)
     sweeps = [{"multiples": [], "linear": [], "direct": []} for _ in keys]
@@ -417,7 +422,7 @@ def draw_gate(config, runner, cell, store, shifts):
     """Equation (7) against a direct run with every device shifted at once, on the chosen draws of each listed
     case, point and edge."""
     settings = settings_of(config)
-    pct, ps = float(config.linearity["sum_limit_pct"]), float(config.linearity["sum_limit_ps"])
+    pct, ps = gate_bound(config)
     wanted = {}
     for case, place, input_edge in keys_of(cell):
         edge = case.output_edge(input_edge)
@@ -452,7 +457,7 @@ def draw_gate(config, runner, cell, store, shifts):
 def study(config, runner, cell, store, size):
     """The four sign patterns at a fraction of the device range, against one direct run each, at both points
     of every listed case and edge; past its bound a row is a departure and leaves no arc out."""
-    settings = config.linearity
+    pct, ps = gate_bound(config)
     tasks, keys = [], []
     vectors = patterns(len(cell.devices), size)
     for case in cell.cases:
@@ -467,12 +472,11 @@ def study(config, runner, cell, store, size):
             edge = case.output_edge(input_edge)
             direct = delay - cell.nominal[case.name][key][0]
             g = store[(case.name, place)][edge]["delay_g"]
-            row = within(linear_sum(g, vectors[pattern]), direct, float(settings["sum_limit_pct"]),
-                         float(settings["sum_limit_ps"]))
+            row = within(linear_sum(g, vectors[pattern]), direct, pct, ps)
             slew, load = cell.points[place]
             rows.append(row | {"cell": cell.name, "arc": case.arc["name"], "case": case.name, "edge": edge,
                                "point": place, "slew": slew, "load": load, "pattern": pattern, "size_v": size,
-                               "above_target": abs(direct) * 1e3 >= float(settings["sum_target_ps"])})
+                               "above_target": abs(direct) * 1e3 >= float(config.linearity["sum_target_ps"])})
     return rows
 
 
@@ -495,16 +499,16 @@ def validate(config, runner, corner_name):
         medians = cell.medians(config)
         ranges = cell_ranges(config, runner, cell, store, medians)
         per_arc = arc_ranges(config, cell, ranges, medians)
-        normal = cell.normal(config)
-        largest_draw = float(np.exp(float(config.distribution["s"]) * normal).max())
+        multiples = np.exp(float(config.distribution["s"]) * cell.normal(config))
+        largest_draw = float(multiples.max())
         scale, floor = validation_scale([a["range"] for a in per_arc.values()], largest_draw)
-        shifts = scale * medians * np.exp(float(config.distribution["s"]) * normal)
+        shifts = scale * medians * multiples
         out[name] = {
             "transistors": [{k: t[k] for k in ("name", "type", "w", "l", "ng")} for t in cell.kit["transistors"]],
             "medians_v": medians.tolist(), "points": {k: list(v) for k, v in cell.points.items()},
             "sweep": sweep, "arcs": coefficient_arcs(cell, store), "cell_ranges": ranges, "arc_ranges": per_arc,
             "scale": {"scale": scale, "largest_draw": largest_draw, "floor": floor,
-                      "samples": settings_of(config)["samples"], "seed": settings_of(config)["seed"]},
+                      "samples": len(multiples), "seed": settings_of(config)["seed"]},
             "sigmas": scaled_sigmas(config, cell, store, scale),
             "draws": draw_gate(config, runner, cell, store, shifts)}
     ranges = {f"{name} {sign}": s["ranges"][sign] for name, s in sweeps.items() for sign in ("positive", "negative")}
