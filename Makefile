@@ -17,11 +17,13 @@ run: $(BIN)/besig
 	$(BIN)/besig place
 	$(BIN)/besig direct
 	$(BIN)/besig validate
+	$(BIN)/besig montecarlo
 
 library: $(BIN)/besig
 	$(BIN)/besig kit
 	$(BIN)/besig target
 	$(BIN)/besig all --library
+	$(BIN)/besig montecarlo --library --report reports/montecarlo.md
 	$(BIN)/besig publish
 
 report: $(BIN)/besig

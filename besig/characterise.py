@@ -17,22 +17,31 @@ def context(config, cell, corner_name):
     return Context(cell, config.corner(corner_name), header, str(config.kit_file("models")), config.nominal)
 
 
+def point_runs(case, points):
+    """The runs that serve the points: a disable arc runs once a slew, since its held output ignores the load."""
+    if case.kind != DISABLE:
+        return points
+    first = {}
+    for p in points:
+        first.setdefault((p.input_edge, p.slew), p)
+    return [Point(f"{e}_{s:.6g}", s, p.load, e) for (e, s), p in first.items()]
+
+
+def points_deck(ctx, case, points, estimate, label, shifts=None, options=None):
+    """The deck of one case over its points, with its run name."""
+    blocks = [spice.render(case.template("point"), **ctx.point_values(case, p, estimate(case, p)))
+              for p in point_runs(case, points)]
+    title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
+    return f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.{label}", ctx.deck(case, title, blocks, shifts, options)
+
+
 def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=None):
     """Delay and slew at each point for one case, in one ngspice session."""
     if not points:
         return {}
-    runs = points
-    if case.kind == DISABLE:
-        # the held output makes a disable delay independent of the load, so one run a slew serves every load
-        first = {}
-        for p in points:
-            first.setdefault((p.input_edge, p.slew), p)
-        runs = [Point(f"{e}_{s:.6g}", s, p.load, e) for (e, s), p in first.items()]
-    blocks = [spice.render(case.template("point"), **ctx.point_values(case, p, estimate(case, p)))
-              for p in runs]
-    title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
-    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.{label}",
-                         ctx.deck(case, title, blocks, shifts, options), len(runs))
+    runs = point_runs(case, points)
+    name, deck = points_deck(ctx, case, points, estimate, label, shifts, options)
+    records = runner.run(name, deck, len(runs))
     where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label})"
     found = {}
     for record in records:

@@ -182,11 +182,51 @@ def validate_one(config, runner, corner):
     print(f"validate: {corner} done in {time.monotonic() - start:.0f} s, {runs} transient runs, {path}", flush=True)
 
 
-def liberty_one(config, cell, corner):
+def montecarlo_inputs(config, corner, chosen):
+    """Files and settings that the Monte Carlo reads at one corner."""
+    from besig import target, validate
+    build = config.build
+    files = [(build / "kit" / "header.json", "kit"), (target.path_of(config, corner), "target"),
+             (validate.path_of(config, corner), "validate")]
+    for cell in chosen["cells"]:
+        files += [(build / "kit" / f"{cell}.json", "kit"), (validate.coefficient_path(config, corner, cell), "validate")]
+    files += [(path, None) for path in stamp.model_files(config)]
+    sections = {"kit": config.data["kit"], "nominal": config.nominal, "sensitivity": config.sensitivity,
+                "validate": config.validate, "montecarlo": config.montecarlo,
+                "distribution": config.distribution, "corner": dataclasses.asdict(config.corner(corner)),
+                "selection": chosen}
+    return files, sections
+
+
+def montecarlo_one(config, runner, corner, chosen, force=False):
+    """The Monte Carlo at one corner unless its file carries the stamp of its present inputs; with force its
+    coefficients are run again, so the stamp is taken after the run."""
+    from besig import montecarlo
+    files, sections = montecarlo_inputs(config, corner, chosen)
+    for path, maker in files:
+        if not path.is_file():
+            raise BesigError(f"{path} does not exist" + (f": run `besig {maker}` first" if maker else ""))
+    value = stamp.stamp(config, "montecarlo", [path for path, _ in files], sections)
+    if not force and stamp.current(montecarlo.path_of(config, corner), value):
+        print(f"montecarlo: {corner} is up to date", flush=True)
+        return
+    start = time.monotonic()
+    before = sum(runner.counted(cell, corner)["runs"] for cell in chosen["cells"])
+    path = montecarlo.write(config, runner, corner, chosen, force, **({} if force else {"stamp": value}))
+    if force:
+        files, sections = montecarlo_inputs(config, corner, chosen)
+        data = json.loads(path.read_text())
+        data["stamp"] = stamp.stamp(config, "montecarlo", [file for file, _ in files], sections)
+        path.write_text(json.dumps(data, indent=1))
+    runs = sum(runner.counted(cell, corner)["runs"] for cell in chosen["cells"]) - before
+    print(f"montecarlo: {corner} done in {time.monotonic() - start:.0f} s, {runs} transient runs, {path}", flush=True)
+
+
+def liberty_one(config, cell, corner, library=False):
     from besig import liberty
     left = config.build / "lib" / corner / f"{cell}.left_out.json"
     try:
-        path, dropped = liberty.write(config, cell, corner)
+        path, dropped = liberty.write(config, cell, corner, library)
     except liberty.LeftOut as out:
         left.parent.mkdir(parents=True, exist_ok=True)
         left.write_text(json.dumps({"cell": cell, "corner": corner, "reasons": out.reasons}, indent=1) + "\n")
@@ -293,9 +333,74 @@ def step_validate(config, args):
                          + "\n".join(written))
 
 
+def step_montecarlo(config, args):
+    """Run the Monte Carlo where it is not up to date, print its gate by arc class, read the written sigma tables
+    back, and fail on a miss. An arc that misses must also be absent from build/lib."""
+    from besig import kit, montecarlo, report, validate
+    start = time.monotonic()
+    runner = runner_for(config, args)
+    chosen = montecarlo.selection(config, args.library)
+    corners = args.corners or chosen["corners"]
+    for corner in corners:
+        if corner not in chosen["corners"]:
+            raise BesigError(f"the Monte Carlo {'library' if args.library else 'sample'} selection does not run "
+                             f"{corner}; it runs {', '.join(chosen['corners'])}")
+    each(lambda _, corner: montecarlo_one(config, runner, corner, chosen, args.force),
+         [("montecarlo", c) for c in corners])
+    results = [montecarlo.load(config, corner) for corner in corners]
+    log_run(config, args, "montecarlo", runner, time.monotonic() - start, [("Monte Carlo", c) for c in corners])
+    missed, held, read = [], [], {}
+    for result in results:
+        corner = result["corner"]
+        where = str(montecarlo.path_of(config, corner))
+        cells = montecarlo.checked(result, where)
+        for cell, entry in cells.items():
+            rows = entry["rows"]
+            for name, worst in montecarlo.worst_by_class(rows).items():
+                count = [r for r in rows if montecarlo.arc_class(r) == name]
+                print(f"montecarlo: {corner} {cell} {name}: {sum(r['pass'] for r in count)} of {len(count)} rows "
+                      f"within; worst {worst['case']} at the {worst['point']} point, sigma {worst['table'] * 1e3:.2f} "
+                      f"ps linear sum against {worst['simulated'] * 1e3:.2f} ps direct at scale {worst['scale']}, off "
+                      f"by {worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps ({worst['governed_by']})")
+            for arc, reasons in montecarlo.misses(result, cell, where).items():
+                missed += [f"{cell} {arc}: {text}" for text in reasons]
+                if arc in validate.still_written(config, corner, cell, [arc]):
+                    held.append(f"{cell} {arc} in {config.build / 'lib' / corner / (cell + '.lib')}")
+            for figure in ("mean_shift", "sigma", "skewness"):
+                found = [r["analytic"][figure] for r in rows]
+                worst = max(found, key=lambda f: f["error_pct"])
+                print(f"montecarlo: {corner} {cell} {figure.replace('_', ' ')} formula against "
+                      f"{rows[0]['analytic']['draws']:,} draws: {sum(f['pass'] for f in found)} of {len(found)} "
+                      f"within {rows[0]['analytic']['limit_pct']:g}%, worst {worst['error_pct']:.2f}% with a "
+                      f"standard error of {worst['standard_error_pct']:.2f}%")
+            side = config.build / "lib" / corner / f"{cell}.lib"
+            if side.is_file():
+                tables = montecarlo.written_tables(side, cell, kit.load(config, cell))
+                read[(corner, cell)] = montecarlo.read_back(rows, tables, str(side))
+                for row in read[(corner, cell)]:
+                    if not row["pass"]:
+                        missed.append(f"{cell} {row['arc']} at {corner}: written ocv_sigma_{row['table_name']} at the "
+                                      f"{row['point']} point gives {row['table'] * 1e3:.2f} ps at scale "
+                                      f"{row['scale']} against {row['simulated'] * 1e3:.2f} ps from the formula")
+                print(f"montecarlo: {corner} {cell} written sigma tables: {sum(r['pass'] for r in read[(corner, cell)])}"
+                      f" of {len(read[(corner, cell)])} within the bound of the formula on the validation's "
+                      f"coefficients")
+            else:
+                print(f"montecarlo: {corner} {cell} has no side file in build/lib to read back")
+    path = report.write_montecarlo(config, results, read, args.report or config.build / "report" / "montecarlo.md")
+    print(f"montecarlo: {len(corners)} corners, {runner.runs} transient runs, report {path}")
+    parts = []
+    if missed:
+        parts.append("Monte Carlo gate missed:\n" + "\n".join(missed))
+    if held:
+        parts.append("arcs that the Monte Carlo leaves out are still in the written library:\n" + "\n".join(held))
+    if parts:
+        raise BesigError("\n".join(parts))
+
+
 def step_liberty(config, args):
     for cell, corner in pairs(config, args):
-        liberty_one(config, cell, corner)
+        liberty_one(config, cell, corner, args.library)
 
 
 def step_report(config, args):
@@ -305,14 +410,19 @@ def step_report(config, args):
 
 
 def step_all(config, args):
+    from besig import montecarlo
     start = time.monotonic()
     step_kit(config, args)
     runner = runner_for(config, args)
     items = pairs(config, args)
 
+    chosen = montecarlo.selection(config, args.library)
+
     def one(cell, corner):
         if cell is None:
             validate_one(config, runner, corner)
+            if corner in chosen["corners"]:
+                montecarlo_one(config, runner, corner, chosen)
             return
         nominal_one(config, runner, cell, corner)
         sensitivity_one(config, runner, cell, corner)
@@ -320,7 +430,7 @@ def step_all(config, args):
 
     each(one, [(None, c) for c in validation_corners(config, args, items)] + items)
     for cell, corner in items:
-        liberty_one(config, cell, corner)
+        liberty_one(config, cell, corner, args.library)
     wall = time.monotonic() - start
     log_run(config, args, "all", runner, wall, items)
     print(f"all: {len(items)} cell corners, {wall:.0f} s wall, {runner.workers} workers, "
@@ -414,6 +524,8 @@ STEPS = {
     "sigma": (step_sigma, "mean shift, sigma, skewness tables and 3-sigma tails"),
     "validate": (step_validate, "alpha-power fit, device and cell ranges, validation scale, draw gate and "
                                 "sign-pattern study on the validation list"),
+    "montecarlo": (step_montecarlo, "sigma of the linear sum against fixed-seed Monte Carlo runs on the selected "
+                                    "arcs, and the written sigma tables read back"),
     "liberty": (step_liberty, "one Liberty side file per cell and corner"),
     "report": (step_report, "summary of grids, residuals and reference-point figures"),
     "all": (step_all, "every step in order"),
@@ -438,6 +550,12 @@ def main(argv=None):
         if name == "validate":
             p.add_argument("--report", default=None, help="where the linearity report goes (default "
                                                           "build/report/linearity.md, plots beside it)")
+        if name == "montecarlo":
+            p.add_argument("--report", default=None, help="where the Monte Carlo report goes (default "
+                                                          "build/report/montecarlo.md, plots beside it)")
+            p.add_argument("--force", action="store_true",
+                           help="run the coefficients of the listed points again before the comparison; the direct "
+                                "sample runs still come from their cache")
         if name == "publish":
             p.add_argument("--unfinished", action="store_true",
                            help="publish what is built and list the pairs whose build has not finished")

@@ -36,6 +36,7 @@ class Config:
             self.slew_target = data["slew_target"]
             self.linearity = data["linearity"]
             self.validate = data["validate"]
+            self.montecarlo = data["montecarlo"]
         except KeyError as err:
             raise BesigError(f"{self.path}: missing key {err}") from None
         self.sample = self.pairs_of(self.run, "run")

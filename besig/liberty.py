@@ -381,17 +381,24 @@ def without(data, names):
     return data | {"arcs": [a for a in data["arcs"] if a.get("name") not in names]}
 
 
-def validation_misses(config, cell, corner_name):
-    """Listed arcs of the cell whose linear sum misses at this corner; nothing for a pair off the list."""
-    from besig import validate
+def validation_misses(config, cell, corner_name, library=False):
+    """Listed arcs of the cell whose linear sum misses at this corner, or whose sigma misses the Monte Carlo where
+    the selection runs it; nothing for a pair off the list."""
+    from besig import montecarlo, validate
     arcs = validate.listed(config).get(cell)
     if not arcs or corner_name not in validate.corners(config):
         return {}
     where = str(validate.path_of(config, corner_name))
-    return validate.misses(validate.load(config, corner_name), cell, arcs, where)
+    found = validate.misses(validate.load(config, corner_name), cell, arcs, where)
+    chosen = montecarlo.selection(config, library)
+    if corner_name in chosen["corners"] and cell in chosen["cells"]:
+        result = montecarlo.load(config, corner_name)
+        for arc, texts in montecarlo.misses(result, cell, str(montecarlo.path_of(config, corner_name))).items():
+            found.setdefault(arc, []).extend(texts)
+    return found
 
 
-def write(config, cell, corner_name):
+def write(config, cell, corner_name, library=False):
     corner = config.corner(corner_name)
     paths = {
         "header": config.build / "kit" / "header.json",
@@ -406,7 +413,7 @@ def write(config, cell, corner_name):
     out = config.build / "lib" / corner_name / f"{cell}.lib"
     where = f"{paths['char']} and {paths['var']}"
     cell_reasons, dropped = three_state_misses(data["char"], where)
-    for arc, texts in validation_misses(config, cell, corner_name).items():
+    for arc, texts in validation_misses(config, cell, corner_name, library).items():
         dropped.setdefault(arc, []).extend(texts)
     reasons = misses(data["char"], data["var"], where, dropped) + cell_reasons
     refinement = data["char"]["refinement"]

@@ -32,7 +32,8 @@ def number(value):
 def dut_netlist(cell, shifts=None):
     """The cell's transistors flattened into the deck, each gate fed through its own V_dvt source.
 
-    A positive source value weakens either device: the nMOS gate sits below its net, the pMOS gate above.
+    A positive source value weakens either device: the nMOS gate sits below its net, the pMOS gate above. A shift
+    given as text is a deck expression and goes in braces.
     """
     shifts = shifts or {}
     ports = set(cell["ports"])
@@ -46,7 +47,8 @@ def dut_netlist(cell, shifts=None):
     for t in cell["transistors"]:
         name = t["name"].lower()
         gate = f"g_{name}"
-        value = number(shifts.get(t["name"], 0.0))
+        shift = shifts.get(t["name"], 0.0)
+        value = f"{{{shift}}}" if isinstance(shift, str) else number(shift)
         if t["type"] == "nmos":
             lines.append(f"V_dvt_{name} {net(t['g'])} {gate} dc {value}")
         else:

@@ -1,3 +1,4 @@
+import json
 import math
 from statistics import NormalDist
 
@@ -490,6 +491,7 @@ def validate(config, runner, corner_name):
         cell = Cell(config, runner, name, corner_name, arc_names)
         cells[name] = cell
         store = stores[name] = coefficients(config, runner, cell)
+        write_coefficients(config, corner_name, cell, store)
         sweep = reference_sweep(config, runner, cell, store)
         fitted = fits[sweep["type"]]
         for entry in sweep["sweeps"].values():
@@ -536,6 +538,34 @@ def coefficient_arcs(cell, store):
     return out
 
 
+def coefficient_path(config, corner, cell):
+    return config.build / "validate" / "sens" / corner / f"{cell}.json"
+
+
+def write_coefficients(config, corner, cell, store):
+    """The listed points' coefficients in the sensitivity file's arc, state and edge layout, one entry a point."""
+    path = coefficient_path(config, corner, cell.name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {"cell": cell.name, "corner": corner, "vdd": cell.ctx.corner.vdd,
+            "step_mv": float(config.sensitivity["step_mv"]),
+            "transistors": [{k: t[k] for k in ("name", "type", "w", "l", "ng")} for t in cell.kit["transistors"]],
+            "points": {k: list(v) for k, v in cell.points.items()},
+            "arcs": coefficient_arcs(cell, store)}
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+def load_coefficients(config, corner, cell):
+    path = coefficient_path(config, corner, cell)
+    data = load_json(path, "validate")
+    if data.get("cell") != cell:
+        raise BesigError(f"{path}: holds cell {data.get('cell')!r}, not {cell}")
+    for key in ("transistors", "points", "arcs"):
+        if key not in data:
+            raise BesigError(f"{path}: no {key}")
+    return data
+
+
 def path_of(config, corner_name):
     return config.build / "validate" / f"{corner_name}.json"
 
@@ -545,7 +575,6 @@ def load(config, corner_name):
 
 
 def write(config, runner, corner_name, **extra):
-    import json
     data = validate(config, runner, corner_name) | {"commit": commit(config.root)} | extra
     path = path_of(config, corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -207,8 +207,8 @@ def test_imported_unknown_module_fails(tmp_path, monkeypatch, module, missing):
 def test_imported_in_package():
     assert {"sensitivity", "rtn", "characterise", "__init__"} <= set(stamp.imported("sigma"))
     assert "sensitivity" not in stamp.imported("characterise")
-    assert {"__init__", "arcs", "liberty", "validate", "alpha"} <= set(stamp.imported("liberty"))
-    assert "sigma" not in stamp.imported("liberty")
+    assert {"__init__", "arcs", "liberty", "validate", "alpha", "montecarlo"} <= set(stamp.imported("liberty"))
+    assert not {"cli", "report"} & set(stamp.imported("liberty"))
 
 
 def test_model_files(tmp_path, monkeypatch):

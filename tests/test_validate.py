@@ -183,13 +183,46 @@ def test_garbled_validation_list_fails(entries, words):
         validate.listed(setup)
 
 
-def listed_setup(tmp_path, found):
+def sigma_row(arc, passed, error_ps=0.2):
+    return {"cell": "sg13g2_inv_1", "arc": arc, "case": arc, "table_name": "cell_fall", "point": "largest",
+            "scale": 8, "table": 0.03, "simulated": 0.03 + error_ps * 1e-3, "error_ps": error_ps, "allowed_ps": 3.0,
+            "governed_by": "10%", "pass": passed}
+
+
+def listed_setup(tmp_path, found, sampled=None):
     from test_liberty import CELL, build_folder, case
     setup = build_folder(tmp_path, case("header.json"), case(f"{CELL}.char.json"), case(f"{CELL}.var.json"))
+    setup.path = "besig.toml"
     setup.validate = {"corners": ["nom"], "arcs": [{"cell": CELL, "arc": "A_Y"}]}
-    (setup.build / "validate").mkdir()
+    setup.montecarlo = {"sample": {"corners": ["nom"], "points": ["largest"], "arcs": [{"cell": CELL, "arc": "A_Y"}]}}
+    (setup.build / "validate" / "montecarlo").mkdir(parents=True)
     (setup.build / "validate" / "nom.json").write_text(json.dumps(found))
+    sampled = [sigma_row("A_Y", True)] if sampled is None else sampled
+    if sampled:
+        (setup.build / "validate" / "montecarlo" / "nom.json").write_text(
+            json.dumps({"corner": "nom", "cells": {CELL: {"rows": sampled}}}))
     return setup, CELL
+
+
+def test_monte_carlo_miss_leaves_the_arc_out(tmp_path):
+    setup, cell = listed_setup(tmp_path, result([draw("A_Y", True)]),
+                               [sigma_row("A_Y", True), sigma_row("A_Y", False, 3.01)])
+    with pytest.raises(liberty.LeftOut, match="every arc is left out: A_Y: Monte Carlo at nom: .* off by 3.01 ps"):
+        liberty.write(setup, cell, "nom")
+
+
+def test_sampled_pair_without_monte_carlo_fails_liberty(tmp_path):
+    setup, cell = listed_setup(tmp_path, result([draw("A_Y", True)]), [])
+    with pytest.raises(BesigError, match="montecarlo/nom.json does not exist"):
+        liberty.write(setup, cell, "nom")
+
+
+def test_garbled_monte_carlo_row_fails_liberty(tmp_path):
+    row = sigma_row("A_Y", True)
+    row["table"] = None
+    setup, cell = listed_setup(tmp_path, result([draw("A_Y", True)]), [row])
+    with pytest.raises(BesigError, match="Monte Carlo row 0 of sg13g2_inv_1 is garbled"):
+        liberty.write(setup, cell, "nom")
 
 
 def test_draw_gate_miss_leaves_the_arc_out(tmp_path):

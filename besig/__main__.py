@@ -1,0 +1,5 @@
+import sys
+
+from besig.cli import main
+
+sys.exit(main())
