@@ -290,8 +290,8 @@ def render_linearity(results):
     lines += ["", "## Cell range", "",
               "Every device of the cell shifted at once by the same multiple of its own area-scaled median, read "
               "where equation (7) leaves the bound of the draw gate (5% of the direct shift or 2 ps, whichever is "
-              "larger) by interpolation between sweep points, at both points and edges of each listed arc. The "
-              "arc's range is the least of these. The largest shift is that of the device with the largest "
+              "larger) by interpolation between sweep points, at both points and edges of each listed arc, on the "
+              "delay and on the output slew. The arc's range is the least of these. The largest shift is that of the device with the largest "
               "median. The stated percentile is the distribution's 99.865th percentile in the same terms.", "",
               "| Corner | Cell | Arc | Range (× median) | Largest shift (mV) | Stated percentile (× median, mV) "
               "| Inside | Least at |", "|---|---|---|---|---|---|---|---|"]

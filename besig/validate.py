@@ -335,13 +335,17 @@ def attempt(*task):
         return None
 
 
+TABLE_KINDS = ("delay", "slew")
+
+
 def cell_ranges(config, runner, cell, store, medians):
     """Every device at the same multiple of its own median, multiple by multiple, until each sweep leaves its
-    bound; one sweep a listed case, point and input edge."""
+    bound; one sweep a listed case, point and input edge, read on the delay and on the output slew, since the
+    Monte Carlo holds the sigma of both."""
     pct, ps = gate_bound(config)
     multiples = settings_of(config)["cell_multiples"]
     keys = keys_of(cell)
-    sweeps = [{"multiples": [], "linear": [], "direct": []} for _ in keys]
+    sweeps = [{kind: {"multiples": [], "linear": [], "direct": []} for kind in TABLE_KINDS} for _ in keys]
     open_keys = list(range(len(keys)))
     for m in multiples:
         vector = m * medians
@@ -355,33 +359,38 @@ def cell_ranges(config, runner, cell, store, medians):
         for k, found in zip(open_keys, parallel(runner, tasks)):
             case, place, input_edge = keys[k]
             edge = case.output_edge(input_edge)
-            entry = sweeps[k]
-            entry["multiples"].append(m)
-            entry["linear"].append(linear_sum(store[(case.name, place)][edge]["delay_g"], vector))
-            if found is None:
-                entry["direct"].append(None)
-                continue
             key = f"{input_edge}_{place}"
-            entry["direct"].append(found[key][0] - cell.nominal[case.name][key][0])
-            if over_bound(entry["linear"][-1], entry["direct"][-1], pct, ps) <= 1:
+            inside = True
+            for position, kind in enumerate(TABLE_KINDS):
+                entry = sweeps[k][kind]
+                entry["multiples"].append(m)
+                entry["linear"].append(linear_sum(store[(case.name, place)][edge][f"{kind}_g"], vector))
+                if found is None:
+                    entry["direct"].append(None)
+                    inside = False
+                    continue
+                entry["direct"].append(found[key][position] - cell.nominal[case.name][key][position])
+                inside = inside and over_bound(entry["linear"][-1], entry["direct"][-1], pct, ps) <= 1
+            if inside:
                 still.append(k)
         open_keys = still
         if not open_keys:
             break
     rows = []
     largest = float(np.max(medians))
-    for (case, place, input_edge), entry in zip(keys, sweeps):
-        found = cell_range(entry["multiples"], entry["linear"], entry["direct"], pct, ps)
-        slew, load = cell.points[place]
-        rows.append(entry | found | {
-            "arc": case.arc["name"], "case": case.name, "edge": case.output_edge(input_edge), "point": place,
-            "slew": slew, "load": load,
-            "largest_shift_v": None if found["range"] is None else found["range"] * largest})
+    for (case, place, input_edge), entries in zip(keys, sweeps):
+        for kind, entry in entries.items():
+            found = cell_range(entry["multiples"], entry["linear"], entry["direct"], pct, ps)
+            slew, load = cell.points[place]
+            rows.append(entry | found | {
+                "arc": case.arc["name"], "case": case.name, "edge": case.output_edge(input_edge), "point": place,
+                "kind": kind, "slew": slew, "load": load,
+                "largest_shift_v": None if found["range"] is None else found["range"] * largest})
     return rows
 
 
 def arc_ranges(config, cell, rows, medians):
-    """Each listed arc's cell range, the least over its points and edges, beside the stated percentile."""
+    """Each listed arc's cell range, the least over its points, edges and tables, beside the stated percentile."""
     quantile = float(config.distribution["tail_quantile"])
     percentile = math.exp(float(config.distribution["s"]) * NormalDist().inv_cdf(quantile))
     largest = float(np.max(medians))
@@ -391,12 +400,13 @@ def arc_ranges(config, cell, rows, medians):
         unresolved = [r for r in mine if r["range"] is None]
         if unresolved:
             first = unresolved[0]
-            out[arc] = {"range": None, "state": "unresolved", "reason": f"{first['case']} {first['edge']} at the "
-                        f"{first['point']} point: {first['reason']}", "largest_shift_v": None}
+            out[arc] = {"range": None, "state": "unresolved", "reason": f"{first['case']} {first['edge']} "
+                        f"{first.get('kind', 'delay')} at the {first['point']} point: {first['reason']}",
+                        "largest_shift_v": None}
         else:
             least = min(mine, key=lambda r: r["range"])
             out[arc] = {"range": least["range"], "state": least["state"], "reason": None,
-                        "at": f"{least['case']} {least['edge']} at the {least['point']} point",
+                        "at": f"{least['case']} {least['edge']} {least.get('kind', 'delay')} at the {least['point']} point",
                         "largest_shift_v": least["range"] * largest}
         out[arc] |= {"percentile": percentile, "percentile_v": percentile * largest, "quantile": quantile,
                      "inside": out[arc]["range"] is not None and percentile <= out[arc]["range"]}

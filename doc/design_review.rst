@@ -72,7 +72,8 @@ covers it. A row marked open names the issue that will build its cover.
      - high
      - Validate each listed arc at its largest slew and load and say which term of each bound
        governs.
-     - open, issue 6
+     - the three [[fault]] entries of signoff/besig.toml, each caught at v0p6 where the 10% term
+       governs (Planted faults below); the governing term of every row in reports/montecarlo.md
    * - R8
      - The first linearity sweep started at ±20 mV and had no point inside the range at 0.8 V and
        0.6 V.
@@ -118,8 +119,11 @@ covers it. A row marked open names the issue that will build its cover.
      - Read all four ocv_sigma tables back from each side file and hold them, scaled by the
        validation factor, to the Monte Carlo sigma of delay and slew, one point off the
        sensitivity grid.
-     - open, issue 6; ``tests/test_liberty.py`` catches a rise and fall swap and a unit error in
-       the writer on a case from tests/cases
+     - ``besig montecarlo`` reads the four tables of every selected arc back from build/lib at the
+       listed points and holds them to the formula, which the paired Monte Carlo holds to direct
+       runs, transitions included; ``tests/test_liberty.py`` catches a rise and fall swap and a
+       unit error in the writer on a case from tests/cases; a point off the sensitivity grid is
+       open (signoff/pending, plan:validate:written_tables)
    * - S2
      - Z of sg13g2_ebufn_2 is indexed by total net capacitance; a testbench that loads Z with the
        index value counts Z's own capacitance twice once OpenSTA adds the pin capacitance. A ramp
@@ -137,15 +141,16 @@ covers it. A row marked open names the issue that will build its cover.
      - high
      - List a rise and a fall arc of every class of every written cell and fail the build where a
        written class has none.
-     - open, issue 6; the enable and disable arcs of ebufn_2 exist since issue 4
+     - open (signoff/pending, plan:validate:every_arc_class); the Monte Carlo runs on every arc of
+       the list
    * - C1
      - A four-corner xor2_1 sample with its Monte Carlo and the ebufn_2 classes would take 55 to
        73 minutes of CI on two cores.
      - high
      - CI rebuilds sg13g2_inv_1 at four corners and sg13g2_nor3_1 at nom; xor2_1 enters CI through
        the validation's listed points, whose Monte Carlo runs at nom and v0p6.
-     - the CI sample and its measured time in the closing note of issue 3; the Monte Carlo part is
-       open, issue 6
+     - the CI sample and its measured time in the closing note of issue 3; the Monte Carlo at nom
+       and v0p6 on three listed arcs and its CI time in the closing note of issue 6
    * - C2
      - A stamp of configuration, kit files and package version misses code changes and the
        previous step's files, so a fixed deck or a refined nominal grid leaves stale tables.
@@ -166,7 +171,8 @@ covers it. A row marked open names the issue that will build its cover.
      - high
      - The validation writes its listed-point coefficients in the sensitivity file format under
        build/validate, and each fault reruns them.
-     - open, issue 6
+     - the three [[fault]] entries, whose command ``besig montecarlo --force --corners v0p6`` runs
+       the coefficients again on the copy and takes the direct runs from its cache
    * - C5
      - Dropping idle devices would save at most about 1.5 times on sg13g2_nor3_1 and nothing on
        sg13g2_inv_1, and the whole library is already built.

@@ -21,9 +21,12 @@ target       kit files                                    ``lib/CORNER/slew_targ
 nominal      kit files, slew target                       ``char/CORNER/CELL.json``
 sensitivity  kit files, nominal tables                    ``sens/CORNER/CELL.json``
 sigma        nominal tables, sensitivities                ``var/CORNER/CELL.json``
-validate     kit files, slew target                       ``validate/CORNER.json``
+validate     kit files, slew target                       ``validate/CORNER.json``,
+                                                          ``validate/sens/CORNER/CELL.json``
+montecarlo   validation, its coefficients, kit files      ``validate/montecarlo/CORNER.json``,
+                                                          ``validate/samples/CORNER/CELL.json``
 liberty      header, nominal tables, variation tables,    ``lib/CORNER/CELL.lib``
-             validation of listed cells
+             validation and Monte Carlo of listed cells
 ============ ============================================ ====================================
 
 Threshold shift in the netlist
@@ -299,12 +302,13 @@ A range read on one device does not bound a sum over ten (review V1). The cell r
 instead along the stated distribution. Every device of the cell is shifted at once by the same
 multiple of its own area-scaled median, so all shifts are positive and unequal. The multiples are
 1, 2, 4 and so on to 1024 (``cell_multiples``), and one direct run a multiple is made for each
-listed case, point and input edge. A sweep stops at the first multiple where equation (7) leaves the
-bound of the draw gate, 5% of the direct shift or 2 ps, whichever is larger. The range is read
-where the error over that bound reaches 1, interpolated linearly between the two multiples around
-it.
+listed case, point and input edge. Equation (7) is applied to the delay and to the output slew of
+each run, because the Monte Carlo holds the sigma of both. A sweep stops at the first multiple where
+either leaves the bound of the draw gate, 5% of the direct shift or 2 ps, whichever is larger. Each
+range is read where the error over that bound reaches 1, interpolated linearly between the two
+multiples around it.
 
-An arc's cell range is the least over its points and edges. It is reported as a multiple and as the
+An arc's cell range is the least over its points, edges and the two tables. It is reported as a multiple and as the
 shift of the device with the largest median, beside the stated 99.865th percentile, which is
 exp(3.0 s) = 14.97 times the median. A sweep past the bound at its first multiple is unresolved,
 and so is one whose first run gives no delay. An unresolved arc is left out of the side file on its
@@ -356,6 +360,65 @@ because the arc's tables are gated on the draws.
 report, and fails when an arc that the validation leaves out is still in ``build/lib``, which holds
 the rebuilt side files and the placed committed ones.
 
+The validation also writes the coefficients of its listed points to
+``build/validate/sens/CORNER/CELL.json``, in the arc, state and edge layout of the sensitivity file
+with one entry a point. The Monte Carlo and the planted faults run on them without a build of the
+cell.
+
+Monte Carlo
+~~~~~~~~~~~
+
+The Monte Carlo holds the sigma of the linear sum to the sigma of direct runs over the same 200
+draws at the cell's validation scale. Each sample is one deck a case, with every device of the
+cell shifted by its own source. The deck computes each shift in a brace expression on the source
+line,
+
+.. code-block:: text
+
+   scale * unit * exp(mu + ln(W_ref * L_ref / (W * L)) + s * z)
+
+from the device's standard normal draw z, the parameters of ``[distribution]`` and the ``w`` and
+``l`` of the device's own netlist line, so the area law in the deck does not come from
+``besig/rtn.py``. The deck loops over the selected points of the case, both input edges at each.
+The linear sum of the same sample uses besig's coefficients and ``besig/rtn.py`` on the same draw.
+The two sigmas are paired, so their difference is model error and not sampling error.
+
+Each case, point, output edge and table (the delay and the transition) gives one row. The sigma of
+the linear sum must lie within 10% of the direct sigma or 1 ps, whichever is larger
+(``limit_pct``, ``limit_ps``). The rows are reported by arc class, the timing type and the Liberty
+table. A row past its bound leaves its arc out of that corner's side file, and ``besig montecarlo``
+fails. The report gives for each row the standard error of the direct sigma and of the paired
+difference, both by resampling the samples with replacement (``bootstrap``, ``bootstrap_seed``).
+
+========== ================================= ==============================================
+Selection  Corners and points                Arcs
+========== ================================= ==============================================
+sample     nom and v0p6, largest slew and    sg13g2_inv_1 A to Y, sg13g2_xor2_1 A to X with
+           load (``[montecarlo]`` sample)    B low and with B high
+library    every validation corner, both     the whole validation list
+           points (``--library``)
+========== ================================= ==============================================
+
+The direct runs are kept in ``build/validate/samples/CORNER/CELL.json``, keyed by a hash of each
+deck's text. A rerun runs only decks whose text changed, so a change to besig's area law or to its
+coefficients reuses every direct run. A missing or truncated sample result is an error and never a
+zero.
+
+Three more checks run on the same rows.
+
+* The written ``ocv_sigma_*`` table of each selected arc is read back from its side file in
+  ``build/lib`` at the row's point, multiplied by the scale, and held with the same bound to the
+  sigma formula on the validation's coefficients, the largest among the arc's states.
+* The mean shift, sigma and skewness formulas are compared with the linear sum over 10⁶ draws of
+  the stated distribution (``analytic_draws``), each to 1%. The report gives the standard error of
+  each drawn figure from 100 equal batches of the draws.
+* The relative standard error of a 200-sample sigma, 1/√(2·199) = 5.0% for a normal variable, is
+  recomputed in ``tests/test_montecarlo.py``, and for the lognormal sums by resampling the
+  committed samples of ``tests/cases/montecarlo``.
+
+``besig montecarlo --force`` runs the coefficients of the listed points again before the
+comparison and takes the direct runs from their cache. The planted faults use it.
+
 Library build and stamps
 ------------------------
 
@@ -386,9 +449,8 @@ Planned checks
 
 The checks below are part of the design and are not built yet. Each stands in ``signoff/pending``.
 
-* The written ``ocv_sigma_*`` tables, the transition tables included, are read back from each side
-  file, scaled by the validation factor and held to the Monte Carlo sigma of delay and slew, at
-  least one point of which lies off the sensitivity grid.
+* The written ``ocv_sigma_*`` tables are read back at a point off the sensitivity grid, where
+  they rest on interpolated coefficients. The listed points lie on it.
 * The validation list holds a rise and a fall arc of every arc class of every written cell, the
   enable and disable arcs of sg13g2_ebufn_2 included, and the build fails for a written class that
   has none.

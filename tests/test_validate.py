@@ -523,3 +523,39 @@ def test_missing_or_garbled_draw_settings_fail(key, value, words):
         setup.validate[key] = value
     with pytest.raises(BesigError, match=words):
         validate.settings_of(setup)
+
+
+@pytest.mark.parametrize("bent", ["delay", "slew"])
+def test_cell_range_is_read_on_delay_and_slew(monkeypatch, bent):
+    # the linear sum of the bent table leaves 5% between 4 and 8 times the median, the other never does
+    case = SimpleNamespace(name="A_Y", arc={"name": "A_Y"}, input_edges=["rise"], output_edge=lambda e: "fall")
+    medians = np.array([1e-4, 2e-4])
+    g = {"delay_g": [2.0, 1.0], "slew_g": [1.5, 3.0]}
+    cell = SimpleNamespace(devices=["XN0", "XP0"], cases=[case], points={"largest": (2.5, 0.3)}, ctx=None,
+                           estimate=None, nominal={"A_Y": {"rise_largest": (1.0, 0.5)}})
+    store = {("A_Y", "largest"): {"fall": g}}
+
+    def fake(runner, ctx, case, points, estimate, label, shifts):
+        vector = np.array([shifts["XN0"], shifts["XP0"]])
+        delay, slew = np.dot(g["delay_g"], vector), np.dot(g["slew_g"], vector)
+        m = vector[0] / medians[0]
+        if bent == "delay":
+            delay *= 1 + 0.01 * m
+        else:
+            slew *= 1 + 0.01 * m
+        return {"rise_largest": (1.0 + delay, 0.5 + slew)}
+
+    monkeypatch.setattr(validate, "attempt", fake)
+    monkeypatch.setattr(validate, "parallel", lambda runner, tasks: [t[0](*t[1:]) for t in tasks])
+    setup = SimpleNamespace(path="besig.toml", linearity={"sum_limit_pct": 5.0, "sum_limit_ps": 0.0001},
+                            validate={"samples": 200, "seed": 1, "cell_multiples": [1, 2, 4, 8, 16], "draw_largest": 2,
+                                      "draw_share": 0.03, "sigma_target_ps": 10.0},
+                            distribution={"tail_quantile": 0.99865, "s": 0.902})
+    rows = validate.cell_ranges(setup, None, cell, store, medians)
+    assert [(r["kind"], r["state"]) for r in rows] == [
+        ("delay", "read" if bent == "delay" else "beyond the sweep"),
+        ("slew", "read" if bent == "slew" else "beyond the sweep")]
+    # the error over its bound is 0.2 m / (1 + 0.01 m), read between 4 and 8 times the median
+    found = validate.arc_ranges(setup, cell, rows, medians)["A_Y"]
+    assert found["range"] == pytest.approx(4 + (1 - 0.8 / 1.04) / (1.6 / 1.08 - 0.8 / 1.04) * 4, rel=1e-9)
+    assert f"fall {bent} at the largest point" in found["at"]

@@ -19,12 +19,13 @@ besig with its Python packages into it.
 
 | Command | Does |
 |---|---|
-| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, and checks the linear sum on the validation list with `besig validate` |
+| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the validation list with `besig validate`, and holds its sigma to the Monte Carlo with `besig montecarlo` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
-slew target, characterises every cell and corner of `[library]`, copies the side files to `lib/`
-and writes [reports/library.md](reports/library.md), which names the run. It takes hours on eight
+slew target, characterises every cell and corner of `[library]`, runs the Monte Carlo on the whole
+validation list at every corner into [reports/montecarlo.md](reports/montecarlo.md), copies the
+side files to `lib/` and writes [reports/library.md](reports/library.md), which names the run. It takes hours on eight
 cores; a build that is stopped resumes where it stopped.
 
 `besig` runs one step or all of them, on the CI sample, on the library (`--library`) or on
@@ -40,14 +41,15 @@ all workers.
 | `besig sensitivity` | `build/kit/`, `build/char/` | dτ/dVT and dslew/dVT in `build/sens/CORNER/CELL.json` |
 | `besig sigma` | `build/char/`, `build/sens/` | variation tables and tails in `build/var/CORNER/CELL.json` |
 | `besig validate` | `build/kit/`, `lib/CORNER/slew_target.json` | α and VT fits, device and cell ranges, the validation scale of each cell, the draw gate and the sign-pattern study of the validation list in `build/validate/CORNER.json`, the report `build/report/linearity.md` (or `--report`) with its plots, and an error when an arc that the validation leaves out is in `build/lib/` |
+| `besig montecarlo` | `build/validate/`, `build/kit/`, `build/lib/` | 200 fixed-seed sample decks a listed case against the linear sum of the same draws in `build/validate/montecarlo/CORNER.json`, the direct runs in `build/validate/samples/`, the written sigma tables read back, the report `build/report/montecarlo.md` (or `--report`) with its plots, and an error on a miss; `--library` runs the whole validation list at every corner and both points, `--force` runs the listed points' coefficients again |
 | `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, `build/validate/` for listed cells | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
-| `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation at each corner that a listed cell reaches, then liberty for each pair |
+| `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation and Monte Carlo at each corner that a listed cell reaches, then liberty for each pair |
 | `besig report` | `build/char/`, `build/sens/`, `build/var/` | `reports/characterisation.md` |
 | `besig publish` | `build/lib/`, `build/runs.json` | `lib/CORNER/CELL.lib` and `reports/library.md`, or with `--cells` or `--corners` the report that `--report` names |
 | `besig place` | `lib/` | the committed side files of library pairs outside the sample, in `build/lib/` |
 | `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells, in `build/direct/CORNER/CELL.json`, and an error on a miss |
 
-Each nominal, sensitivity, sigma and validation output carries a stamp: a hash of the step's source modules
+Each nominal, sensitivity, sigma, validation and Monte Carlo output carries a stamp: a hash of the step's source modules
 and deck templates, of every file the step read (the previous step's outputs, the kit's files, the
 model library with its includes, the kit's `.spiceinit` with the OSDI binaries it loads, the ngspice
 program, the slew target) and of the settings it used.
@@ -76,6 +78,11 @@ net before it looks a table up, so besig indexes Z by the total net capacitance 
 between grid points with that load, within 5% or 2 ps, and fails CI on a miss. The row of
 signoff/pending that holds ebufn_2 open begins with `tool:`.
 
+The three planted faults of the specification are patches under `tests/faults/`, each a
+`[[fault]]` entry of signoff/besig.toml. The command applies one to a copy of the project and its
+build and runs `besig montecarlo --force --corners v0p6` there, which must print
+`Monte Carlo gate missed`. doc/design_review.rst gives where each one trips.
+
 ## Continuous integration
 
 `.ci/run` runs `make test`, `make run` (with `besig direct`) and `signoff run signoff/besig.toml`,
@@ -87,7 +94,9 @@ corners, are placed as committed, and sign-off judges them all but sg13g2_ebufn_
 `[[rebuilt]]` entries of signoff/besig.toml hold the committed sample files to the rebuilt ones.
 The validation list, sg13g2_inv_1 A to Y and the four arcs of sg13g2_xor2_1, runs at all four
 corners in CI as in `make library`, and `besig validate` fails CI when an arc that the draw gate
-leaves out is in a written side file.
+leaves out is in a written side file. The Monte Carlo runs in CI at nom and v0p6 on sg13g2_inv_1
+A to Y and the two A arcs of sg13g2_xor2_1 at their largest slew and load, and `besig montecarlo`
+fails CI on a miss.
 
 ## Benchmark
 
@@ -108,4 +117,5 @@ at the largest slew and load. It compares cost only and is not part of the tests
 | `build/var/CORNER/CELL.json` | mean shift, sigma and skewness tables, and the 99.865th percentile of the delay shift at the reference point |
 | `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the CI sample |
 | `reports/linearity.md` | α and VT, the device range of each corner and sign, the cell range of each listed arc beside the stated 99.865th percentile, the validation scale of each cell, the draw gate, the sigma at each listed largest point and the study of sign patterns with its departures, from `besig validate --report reports/linearity.md` at the commit it names |
-| `build/report/` | the plots of the three curves per cell and corner and the histograms of the draw gate's and the study's errors over their bound |
+| `reports/montecarlo.md` | the Monte Carlo of the whole validation list at four corners and both points, with the written tables read back, the analytic figures and the standard errors, from `besig montecarlo --library` at the commit it names |
+| `build/report/` | the plots of the three curves per cell and corner, the histograms of the draw gate's and the study's errors over their bound, and one histogram of the Monte Carlo's errors per arc class |
