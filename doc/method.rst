@@ -308,9 +308,9 @@ either leaves the bound of the draw gate, 5% of the direct shift or 2 ps, whiche
 range is read where the error over that bound reaches 1, interpolated linearly between the two
 multiples around it.
 
-An arc's cell range is the least over its points, edges and the two tables. It is reported as a multiple and as the
-shift of the device with the largest median, beside the stated 99.865th percentile, which is
-exp(3.0 s) = 14.97 times the median. A sweep past the bound at its first multiple is unresolved,
+An arc's cell range is the least over its points, edges and the two tables. It is reported as a
+multiple and as the shift of the device with the largest median, beside the stated 99.865th
+percentile, which is exp(3.0 s) = 14.97 times the median. A sweep past the bound at its first multiple is unresolved,
 and so is one whose first run gives no delay. An unresolved arc is left out of the side file on its
 own and stops no other arc. A run without a delay later in the sweep ends the range at the multiple
 before it. Because the 2 ps term is part of the bound, a direct shift that passes through zero
