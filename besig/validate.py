@@ -239,17 +239,19 @@ class Cell:
         self.estimator = Estimator()
         loads = [grid["index_2"][0], grid["index_2"][-1]]
         parallel(runner, [(pilot, runner, self.ctx, c, index_1[0], loads, self.estimator) for c in self.cases])
-        self.nominal = {}
-        tasks = [(measured, runner, self.ctx, c, self.point_list(c), self.estimator, "nominal") for c in self.cases]
-        for case, found in zip(self.cases, parallel(runner, tasks)):
-            self.nominal[case.name] = found
+        tasks = [(measured, runner, self.ctx, c, self.point_list(c), self.estimator, "guess") for c in self.cases]
+        self.guess = {case.name: found for case, found in zip(self.cases, parallel(runner, tasks))}
+        # measure the nominal again on the guess, since every shifted run takes its time step and stop from the
+        # guess and a slew of 20 ns moves by several ps with them
+        tasks = [(measured, runner, self.ctx, c, self.point_list(c), self.estimate, "nominal") for c in self.cases]
+        self.nominal = {case.name: found for case, found in zip(self.cases, parallel(runner, tasks))}
 
     def point_list(self, case):
         return [Point(f"{e}_{name}", slew, load, e) for name, (slew, load) in self.points.items()
                 for e in case.input_edges]
 
     def estimate(self, case, point):
-        return self.nominal[case.name][f"{point.input_edge}_{self.place(point)}"]
+        return self.guess[case.name][f"{point.input_edge}_{self.place(point)}"]
 
     def place(self, point):
         return next(name for name, p in self.points.items() if p == (point.slew, point.load))
