@@ -4,7 +4,8 @@ Design review
 The rows below are the faults found in the architecture before any design work (R1 to R12), the
 cases of the second review of the plan (S1 to S3), the review of the cost change made after the
 first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3), of the first
-validation (V1), and of the review of the linearity change that followed it (L1 to L3). Each row
+validation (V1), of the review of the linearity change that followed it (L1 to L3), and of the
+first Monte Carlo (M1 to M3). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row marked open names the issue that will build its cover.
 
@@ -256,3 +257,62 @@ covers it. A row marked open names the issue that will build its cover.
      - ``tests/test_validate.py``: a sweep through zero held by the 2 ps term, a range crossing the
        bound between sweep points, just past and just inside at the first multiple, and an
        unresolved arc that leaves out only itself
+   * - M1
+     - The validation scale was read on the delay alone, so the output slew left its linear range
+       first. sg13g2_inv_1 A to Y at v0p8, at the largest slew and load (9.79 ns, 0.3 pF) and scale
+       16, had a fall transition sigma of 9.10 ps from the linear sum against 10.21 ps direct,
+       1.12 ps past its bound of 1.02 ps. The direct shifts were a quadratic of the linear ones,
+       0.0029 /ps times its square, within 0.10 ps.
+     - high
+     - Read the cell range on the output slew as well as the delay. The scales of sg13g2_inv_1 fall
+       from 64, 32, 16 and 4 to 16, 8, 4 and 1 at nom, v1p0, v0p8 and v0p6, and that of
+       sg13g2_xor2_1 at v0p8 from 4 to 2. More largest points then stand as ``floor:`` rows.
+     - ``tests/test_validate.py``: a range bent in the delay and one bent in the slew, each read on
+       its own table; every row of reports/montecarlo.md at four corners and both points
+   * - M2
+     - The validation measured its nominal on the pilot's guess while every shifted run took its
+       time step and stop from that nominal. At v0p6 the output slew of sg13g2_xor2_1 B to X with A
+       high at the largest point, 23.19 ns, moved by 4.4 ps between the two, which left its slew
+       range unresolved at 1 times the median.
+     - medium
+     - Keep the guess fixed, measure the nominal again on it, and run every shifted run on the
+       same guess.
+     - ``tests/test_validate.py``: a run with every source at zero reproduces the nominal of
+       sg13g2_inv_1 at both points and edges to the last printed digit
+   * - M3
+     - The skewness of the linear sum over 10⁶ draws cannot be held to 1%. Over 100 batches of the
+       draws its standard error is 1.2% to 38%, and 153 of the 160 rows of the library's Monte
+       Carlo miss 1%, while the mean shift and sigma pass on all of them.
+     - medium
+     - None. The limit stands, the rows stand in signoff/pending as ``analytic:skewness``, and the
+       report gives the standard error of every drawn figure.
+     - the Analytic figures section of reports/montecarlo.md and its test against signoff/pending
+       in ``tests/test_montecarlo.py``
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults and a [[fault]] entry of signoff/besig.toml whose command,
+``besig montecarlo --force --corners v0p6``, runs the coefficients of the listed points again on
+the patched copy and compares them with the cached direct runs. The figures below are that command's
+on copies of commit 0e21f9e with the validation build of the same commit. Every row named lies at
+the largest slew and load of v0p6 (31.6 ns, 0.3 pF), where the 10% term governs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Fault
+     - Where it trips
+     - Sigma shift there
+   * - xor2_swap
+     - sg13g2_xor2_1 A to X with B high, cell_rise, scale 2
+     - 39.29 ps from the linear sum against 22.96 ps direct, +71%. Seven of the eight xor2_1 rows
+       miss, the least A to X with B low, cell_rise, by +10.1%. sg13g2_inv_1 passes.
+   * - area_sqrt
+     - sg13g2_inv_1 A to Y, cell_fall, scale 1
+     - 37.90 ps against 11.63 ps, +226%. Every row misses, xor2_1's by +217% to +299%.
+   * - wrong_corner
+     - sg13g2_inv_1 A to Y, cell_fall, scale 1
+     - 2.25 ps against 11.63 ps, −81%. Every row misses, by −77% to −94%, because the
+       coefficients are those of v0p8 at its own largest slew of 9.79 ns.

@@ -263,7 +263,9 @@ The validation checks the linear model against direct runs on a fixed list of ar
 ``[validate]`` section of ``config/besig.toml``. The list holds sg13g2_inv_1 A to Y and the four
 arcs of sg13g2_xor2_1 at every corner. Each listed arc is checked at its table's largest slew and
 load and at the cell's reference point. The validation does not read the nominal or sensitivity
-steps. It runs a pilot, measures the nominal delay at both points, and simulates the coefficients
+steps. It runs a pilot and a first measure of both points, which becomes the fixed guess of every
+later run's time step and stop. It then measures the nominal on that guess, so that a run with every
+source at zero reproduces it to the last printed digit (review M2), and simulates the coefficients
 there itself with the library's ±5 mV step, so that CI can check sg13g2_xor2_1 without building
 its tables. ``besig all`` runs it for every corner that a rebuilt listed cell reaches, and
 ``besig validate`` runs it where its stamp no longer holds.

@@ -416,3 +416,21 @@ def test_read_back_of_a_table_the_arc_lacks_fails(inverter, tmp_path):
     assert set(tables["A_Y"]) == {"cell_rise", "cell_fall", "rise_transition"}
     with pytest.raises(BesigError, match="file: arc A_Y has no ocv_sigma_fall_transition"):
         montecarlo.read_back([read_row("fall_transition", 0.01, 31.6, 0.3)], tables, "file")
+
+
+def test_report_misses_stand_in_pending():
+    text = (ROOT / "reports" / "montecarlo.md").read_text()
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
+    for title, column in (("Sigma against direct runs", -1), ("Written tables", -1)):
+        block = text.split(f"## {title}\n", 1)[1].split("\n## ", 1)[0]
+        for line in block.splitlines():
+            if line.startswith("| ") and not line.startswith("| Corner"):
+                cells = [c.strip() for c in line.strip("|").split("|")]
+                assert cells[column] == "within", f"a Monte Carlo miss in reports/montecarlo.md: {line}"
+    block = text.split("## Analytic figures\n", 1)[1].split("\n## ", 1)[0]
+    table = [[c.strip() for c in line.strip("|").split("|")] for line in block.splitlines()
+             if line.startswith("| ") and not line.startswith("| Corner")]
+    assert table
+    for position, figure in ((5, "mean_shift"), (6, "sigma"), (7, "skewness")):
+        missed = any(row[position].endswith("past") for row in table)
+        assert (f"analytic:{figure}" in rows) is missed

@@ -559,3 +559,16 @@ def test_cell_range_is_read_on_delay_and_slew(monkeypatch, bent):
     found = validate.arc_ranges(setup, cell, rows, medians)["A_Y"]
     assert found["range"] == pytest.approx(4 + (1 - 0.8 / 1.04) / (1.6 / 1.08 - 0.8 / 1.04) * 4, rel=1e-9)
     assert f"fall {bent} at the largest point" in found["at"]
+
+
+def test_nominal_is_the_zero_point_of_every_shifted_run(inverter):
+    # a run with every source at zero, in the deck of a shifted run, gives the nominal to the last printed digit
+    setup, runner, cell, _ = inverter
+    case = cell.cases[0]
+    for place in cell.points:
+        for input_edge in case.input_edges:
+            key = f"{input_edge}_{place}"
+            point = Point(key, *cell.points[place], input_edge)
+            found = validate.measured(runner, cell.ctx, case, [point], cell.estimate, "zero",
+                                      dict.fromkeys(cell.devices, 0.0))
+            assert found[key] == cell.nominal[case.name][key]
