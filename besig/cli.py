@@ -340,6 +340,12 @@ def step_montecarlo(config, args):
     start = time.monotonic()
     runner = runner_for(config, args)
     chosen = montecarlo.selection(config, args.library)
+    for cell in args.cells or []:
+        if cell not in chosen["cells"]:
+            raise BesigError(f"the Monte Carlo {'library' if args.library else 'sample'} selection has no {cell}; it "
+                             f"holds {', '.join(chosen['cells'])}")
+    if args.cells:
+        chosen["cells"] = {cell: arcs for cell, arcs in chosen["cells"].items() if cell in args.cells}
     corners = args.corners or chosen["corners"]
     for corner in corners:
         if corner not in chosen["corners"]:

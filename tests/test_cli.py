@@ -34,3 +34,20 @@ def test_unknown_cell_fails(project, capsys):
     assert cli.main(["--config", str(path), "kit", "--cells", "sg13g2_nocell_1"]) == 1
     assert "sg13g2_nocell_1" in capsys.readouterr().err
     assert not (project / "build").exists()
+
+
+@pytest.mark.parametrize("flags, words", [
+    (["--cells", "sg13g2_nor3_1"], "selection has no sg13g2_nor3_1; it holds sg13g2_inv_1, sg13g2_xor2_1"),
+    (["--corners", "v1p0"], "sample selection does not run v1p0; it runs nom, v0p6"),
+])
+def test_monte_carlo_outside_its_selection_fails(project, capsys, flags, words):
+    path = project / "config" / "besig.toml"
+    assert cli.main(["--config", str(path), "montecarlo", "--workers", "1"] + flags) == 1
+    assert words in capsys.readouterr().err
+    assert not (project / "build" / "validate").exists()
+
+
+def test_monte_carlo_without_its_validation_names_the_file(project, capsys):
+    path = project / "config" / "besig.toml"
+    assert cli.main(["--config", str(path), "montecarlo", "--corners", "v0p6", "--workers", "1"]) == 1
+    assert "kit/header.json does not exist: run `besig kit` first" in capsys.readouterr().err
