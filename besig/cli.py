@@ -382,7 +382,9 @@ def step_montecarlo(config, args):
             side = config.build / "lib" / corner / f"{cell}.lib"
             if side.is_file():
                 tables = montecarlo.written_tables(side, cell, kit.load(config, cell))
-                read[(corner, cell)] = montecarlo.read_back(rows, tables, str(side))
+                read[(corner, cell)] = (montecarlo.read_back(rows, tables, str(side))
+                                        + montecarlo.off_grid(config, runner, corner, cell, result["arcs"][cell],
+                                                              entry["scale"], side))
                 for row in read[(corner, cell)]:
                     if not row["pass"]:
                         missed.append(f"{cell} {row['arc']} at {corner}: written ocv_sigma_{row['table_name']} at the "

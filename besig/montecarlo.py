@@ -399,3 +399,51 @@ def read_back(rows, tables, where):
             "cell": first["cell"], "arc": arc, "case": first["case"], "table_name": name, "point": place,
             "slew": first["slew"], "load": first["load"], "scale": first["scale"], "written": written})
     return out
+
+
+def off_grid(config, runner, corner, cell, arcs, scale, side):
+    """The written sigma of each selected arc at the centre of the grid cell above the reference point, where the
+    tables rest on interpolated coefficients, against the sigma formula on coefficients run there directly, at
+    the scale and with the Monte Carlo bound; an arc that the file leaves out gives no row."""
+    from besig import arcs as arcs_step, kit
+    from besig.bench import bilinear, cases
+    from besig.characterise import TABLES, context, reference_point
+    from besig.direct import points_of, read_side_file
+    from besig.sensitivity import run_point
+    settings = settings_of(config)
+    kit_cell = kit.load(config, cell)
+    if any(p.get("three_state") is not None for p in kit_cell["pins"].values()):
+        raise BesigError(f"{cell}: the read-back off the grid does not load a three-state output")
+    _, timings = read_side_file(side, cell)
+    sigma_tables = written_tables(side, cell, kit_cell)
+    ctx = context(config, kit_cell, corner)
+    dist = Distribution(config.distribution)
+    moments = np.array([dist.moments(t["w"], t["l"]) for t in kit_cell["transistors"]])
+    rows = []
+    for arc in (a for a in arcs_step.timing_arcs(kit_cell) if a["name"] in arcs and a["name"] in sigma_tables):
+        group = next(t for t in timings if (t["pin"], t["related_pin"], t["timing_type"], t["when"])
+                     == (arc["pin"], arc["related_pin"], arc["timing_type"], arc["when"]))
+        index_1, index_2, _ = group["tables"]["cell_rise"]
+        slew, load = points_of(list(index_1), list(index_2), reference_point(kit_cell, config))["between"]
+
+        def estimate(case, point):
+            delay_name, slew_name = TABLES[case.output_edge(point.input_edge)]
+            return (float(bilinear(point.slew, point.load, *group["tables"][delay_name])),
+                    float(bilinear(point.slew, point.load, *group["tables"][slew_name])))
+        largest = {}
+        for case in cases(kit_cell, [arc]):
+            found = run_point(runner, ctx, case, slew, load, estimate, float(config.sensitivity["step_mv"]),
+                              "off_grid")
+            for edge, entry in found.items():
+                for kind, names in KINDS.items():
+                    sigma = float(figures(entry[f"{kind}_g"], moments)[1])
+                    largest[names[edge]] = max(largest.get(names[edge], 0.0), sigma)
+        for name, sigma in largest.items():
+            table = sigma_tables[arc["name"]].get(name)
+            if table is None:
+                raise BesigError(f"{side}: arc {arc['name']} has no ocv_sigma_{name}")
+            written = float(bilinear(slew, load, *table))
+            rows.append(within(scale * written, scale * sigma, settings["limit_pct"], settings["limit_ps"]) | {
+                "cell": cell, "arc": arc["name"], "case": arc["name"], "table_name": name, "point": "between",
+                "slew": slew, "load": load, "scale": scale, "written": written})
+    return rows
