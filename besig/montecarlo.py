@@ -402,13 +402,14 @@ def read_back(rows, tables, where):
 
 
 def off_grid(config, runner, corner, cell, arcs, scale, side):
-    """The written sigma of each selected arc at the centre of the grid cell above the reference point, where the
-    tables rest on interpolated coefficients, against the sigma formula on coefficients run there directly, at
-    the scale and with the Monte Carlo bound; an arc that the file leaves out gives no row."""
+    """The written sigma of each selected arc at the centre of the last grid cell of its table, off the grid in
+    both axes where the tables rest on interpolated coefficients and sigma is large, against the sigma formula on
+    coefficients run there directly, at the scale and with the Monte Carlo bound; an arc that the file leaves out
+    gives no row."""
     from besig import arcs as arcs_step, kit
     from besig.bench import bilinear, cases
-    from besig.characterise import TABLES, context, reference_point
-    from besig.direct import points_of, read_side_file
+    from besig.characterise import TABLES, context
+    from besig.direct import read_side_file
     from besig.sensitivity import run_point
     settings = settings_of(config)
     kit_cell = kit.load(config, cell)
@@ -424,7 +425,7 @@ def off_grid(config, runner, corner, cell, arcs, scale, side):
         group = next(t for t in timings if (t["pin"], t["related_pin"], t["timing_type"], t["when"])
                      == (arc["pin"], arc["related_pin"], arc["timing_type"], arc["when"]))
         index_1, index_2, _ = group["tables"]["cell_rise"]
-        slew, load = points_of(list(index_1), list(index_2), reference_point(kit_cell, config))["between"]
+        slew, load = 0.5 * (index_1[-2] + index_1[-1]), 0.5 * (index_2[-2] + index_2[-1])
 
         def estimate(case, point):
             delay_name, slew_name = TABLES[case.output_edge(point.input_edge)]
@@ -444,6 +445,6 @@ def off_grid(config, runner, corner, cell, arcs, scale, side):
                 raise BesigError(f"{side}: arc {arc['name']} has no ocv_sigma_{name}")
             written = float(bilinear(slew, load, *table))
             rows.append(within(scale * written, scale * sigma, settings["limit_pct"], settings["limit_ps"]) | {
-                "cell": cell, "arc": arc["name"], "case": arc["name"], "table_name": name, "point": "between",
-                "slew": slew, "load": load, "scale": scale, "written": written})
+                "cell": cell, "arc": arc["name"], "case": arc["name"], "table_name": name, "point": "off the grid",
+                "slew": float(slew), "load": float(load), "scale": scale, "written": written})
     return rows
