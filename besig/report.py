@@ -475,9 +475,11 @@ def render_montecarlo(results, read):
                      f"{worst['case']} at the {worst['point']} point, {worst['error_ps']:.2f} ps of "
                      f"{worst['allowed_ps']:.2f} ps ({worst['governed_by']}) |")
     lines += ["", "## Written tables", "",
-              "The ocv_sigma table of each arc read back from its side file in build/lib at the row's point, times "
-              "the scale, against the sigma formula on the validation's coefficients at the same scale, with the "
-              "bound above. The tables hold the stated distribution.", "",
+              "The ocv_sigma table of each arc read back from its side file in build/lib, times the scale, against "
+              "the sigma formula at the same scale, with the bound above. At the listed points the formula takes "
+              "the validation's coefficients. Off the grid, at the centre of the table's last grid cell, where the "
+              "tables rest on interpolated coefficients, it takes coefficients run there. The tables hold the "
+              "stated distribution.", "",
               "| Corner | Cell | Arc | Table | Point | Written (ps) | Times scale (ps) | Formula (ps) | Result |",
               "|---|---|---|---|---|---|---|---|---|"]
     for r in results:

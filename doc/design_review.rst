@@ -121,10 +121,10 @@ covers it. A row marked open names the issue that will build its cover.
        validation factor, to the Monte Carlo sigma of delay and slew, one point off the
        sensitivity grid.
      - ``besig montecarlo`` reads the four tables of every selected arc back from build/lib at the
-       listed points and holds them to the formula, which the paired Monte Carlo holds to direct
-       runs, transitions included; ``tests/test_liberty.py`` catches a rise and fall swap and a
-       unit error in the writer on a case from tests/cases; a point off the sensitivity grid is
-       open (signoff/pending, plan:validate:written_tables)
+       listed points, which the paired Monte Carlo holds to direct runs, transitions included, and
+       at the centre of the last grid cell, off the grid, against coefficients run there;
+       ``tests/test_montecarlo.py`` fails a cell_fall table 12% high off the grid, and
+       ``tests/test_liberty.py`` catches a rise and fall swap and a unit error in the writer
    * - S2
      - Z of sg13g2_ebufn_2 is indexed by total net capacitance; a testbench that loads Z with the
        index value counts Z's own capacitance twice once OpenSTA adds the pin capacitance. A ramp

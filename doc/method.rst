@@ -409,8 +409,11 @@ zero.
 Three more checks run on the same rows.
 
 * The written ``ocv_sigma_*`` table of each selected arc is read back from its side file in
-  ``build/lib`` at the row's point, multiplied by the scale, and held with the same bound to the
-  sigma formula on the validation's coefficients, the largest among the arc's states.
+  ``build/lib``, multiplied by the scale, and held with the same bound to the sigma formula, the
+  largest among the arc's states. At the listed points the formula takes the validation's
+  coefficients. At the centre of the table's last grid cell, off the grid in both axes, where the
+  tables rest on interpolated coefficients and sigma is large, it takes coefficients that the step
+  runs there with the library's ±5 mV step.
 * The mean shift, sigma and skewness formulas are compared with the linear sum over 10⁶ draws of
   the stated distribution (``analytic_draws``), each to 1%. The report gives the standard error of
   each drawn figure from 100 equal batches of the draws.
@@ -451,8 +454,6 @@ Planned checks
 
 The checks below are part of the design and are not built yet. Each stands in ``signoff/pending``.
 
-* The written ``ocv_sigma_*`` tables are read back at a point off the sensitivity grid, where
-  they rest on interpolated coefficients. The listed points lie on it.
 * The validation list holds a rise and a fall arc of every arc class of every written cell, the
   enable and disable arcs of sg13g2_ebufn_2 included, and the build fails for a written class that
   has none.

@@ -434,3 +434,40 @@ def test_report_misses_stand_in_pending():
     for position, figure in ((5, "mean_shift"), (6, "sigma"), (7, "skewness")):
         missed = any(row[position].endswith("past") for row in table)
         assert (f"analytic:{figure}" in rows) is missed
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    setup = config.load(ROOT / "config" / "besig.toml")
+    setup.build = tmp_path_factory.mktemp("montecarlo") / "build"
+    kit.build(setup, [CELL])
+    return setup
+
+
+def scaled_side_file(path, table, factor):
+    """A copy of the committed v0p6 side file with one ocv_sigma table's values multiplied."""
+    text = SIDE_FILE.read_text()
+    start = text.index(f"        ocv_sigma_{table} (")
+    end = text.index("        }\n", start)
+    block = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group()) * factor:.6g}",
+                   text[start:end].split("values", 1)[1])
+    path.write_text(text[:start] + text[start:end].split("values", 1)[0] + "values" + block + text[end:])
+    return path
+
+
+def test_off_grid_read_back_of_the_inverter(built, tmp_path):
+    # one simulated point at the centre of the last grid cell, where v0p6 sigma is 4 to 13 ps
+    from besig.bench import bilinear
+    from besig.spice import Runner
+    runner = Runner(built, 2)
+    rows = montecarlo.off_grid(built, runner, "v0p6", CELL, ["A_Y"], 1, SIDE_FILE)
+    assert sorted(r["table_name"] for r in rows) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert all(r["pass"] for r in rows)
+    assert (rows[0]["slew"], rows[0]["load"]) == pytest.approx((0.5 * (24.185 + 31.6), 0.5 * (0.24 + 0.3)))
+    tables = montecarlo.written_tables(SIDE_FILE, CELL, kit.load(built, CELL))
+    fall = next(r for r in rows if r["table_name"] == "cell_fall")
+    assert fall["written"] == pytest.approx(float(bilinear(fall["slew"], fall["load"], *tables["A_Y"]["cell_fall"])))
+    assert fall["table"] > 10e-3 and fall["governed_by"] == "10%"
+    scaled = scaled_side_file(tmp_path / f"{CELL}.lib", "cell_fall", 1.12)
+    rows = montecarlo.off_grid(built, runner, "v0p6", CELL, ["A_Y"], 1, scaled)
+    assert [r["table_name"] for r in rows if not r["pass"]] == ["cell_fall"]
