@@ -11,6 +11,7 @@ from besig.direct import within, worst_of
 from besig.rtn import Distribution
 from besig.sigma import figures
 
+
 def finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
