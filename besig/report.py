@@ -528,18 +528,19 @@ def plot_montecarlo(results, folder):
     written = []
     for name in dict.fromkeys(arc_class(x) for x in rows):
         mine = [x for x in rows if arc_class(x) == name]
-        figure, (left, right) = pyplot.subplots(1, 2, figsize=(10, 4))
+        figure, (left, right) = pyplot.subplots(1, 2, figsize=(11, 4.5))
         errors = np.concatenate([1e3 * (np.array(x["linear"]) - np.array(x["direct"])) for x in mine])
         left.hist(errors, bins=40)
-        left.set_xlabel("linear sum minus direct run, per sample (ps)")
+        left.set_xlabel("linear sum minus direct run,\nper sample (ps)")
         left.set_ylabel("samples")
         shares = [(x["table"] - x["simulated"]) * 1e3 / x["allowed_ps"] for x in mine]
         right.hist(np.clip(shares, -1.5, 1.5), bins=np.linspace(-1.5, 1.5, 31))
         right.axvline(-1.0, color="r")
         right.axvline(1.0, color="r")
-        right.set_xlabel("sigma error over its bound (larger of 10% and 1 ps); the end bins hold the rest")
+        right.set_xlabel("sigma error over its bound (larger of 10% and 1 ps),\nthe end bins hold the rest")
         right.set_ylabel("rows")
         figure.suptitle(f"Monte Carlo, {name}")
+        figure.tight_layout()
         path = folder / f"montecarlo_{name.replace(' ', '_')}.png"
         figure.savefig(path, dpi=100)
         pyplot.close(figure)
