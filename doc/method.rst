@@ -406,7 +406,7 @@ deck's text. A rerun runs only decks whose text changed, so a change to besig's 
 coefficients reuses every direct run. A missing or truncated sample result is an error and never a
 zero.
 
-Three more checks run on the same rows.
+The step makes two more checks on the same arcs and points.
 
 * The written ``ocv_sigma_*`` table of each selected arc is read back from its side file in
   ``build/lib``, multiplied by the scale, and held with the same bound to the sigma formula, the
@@ -417,9 +417,10 @@ Three more checks run on the same rows.
 * The mean shift, sigma and skewness formulas are compared with the linear sum over 10⁶ draws of
   the stated distribution (``analytic_draws``), each to 1%. The report gives the standard error of
   each drawn figure from 100 equal batches of the draws.
-* The relative standard error of a 200-sample sigma, 1/√(2·199) = 5.0% for a normal variable, is
-  recomputed in ``tests/test_montecarlo.py``, and for the lognormal sums by resampling the
-  committed samples of ``tests/cases/montecarlo``.
+
+The relative standard error of a 200-sample sigma, 1/√(2·199) = 5.0% for a normal variable, is
+recomputed in ``tests/test_montecarlo.py``, and for the lognormal sums by resampling the committed
+samples of ``tests/cases/montecarlo``.
 
 ``besig montecarlo --force`` runs the coefficients of the listed points again before the
 comparison and takes the direct runs from their cache. The planted faults use it.
