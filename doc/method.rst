@@ -406,7 +406,7 @@ deck's text. A rerun runs only decks whose text changed, so a change to besig's 
 coefficients reuses every direct run. A missing or truncated sample result is an error and never a
 zero.
 
-The step makes two more checks on the same arcs and points.
+The step makes two more checks on the same arcs.
 
 * The written ``ocv_sigma_*`` table of each selected arc is read back from its side file in
   ``build/lib``, multiplied by the scale, and held with the same bound to the sigma formula, the
