@@ -18,16 +18,18 @@ run: $(BIN)/besig
 	$(BIN)/besig direct
 	$(BIN)/besig validate
 	$(BIN)/besig montecarlo
+	$(BIN)/besig report --output build/report/characterisation.md --findings build/report/findings.md
 
 library: $(BIN)/besig
 	$(BIN)/besig kit
 	$(BIN)/besig target
 	$(BIN)/besig all --library
 	$(BIN)/besig montecarlo --library --report reports/montecarlo.md
+	$(BIN)/besig report --library
 	$(BIN)/besig publish
 
 report: $(BIN)/besig
-	$(BIN)/besig report
+	$(BIN)/besig report --library
 
 test: $(BIN)/besig
 	$(BIN)/python -m pytest -q

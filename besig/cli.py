@@ -412,9 +412,14 @@ def step_liberty(config, args):
 
 
 def step_report(config, args):
-    from besig import report
-    path = report.write(config, pairs(config, args), args.output or config.root / "reports" / "characterisation.md")
+    from besig import findings, report
+    items = pairs(config, args)
+    path = report.write(config, items, args.output or config.root / "reports" / "characterisation.md")
     print(f"report: {path}")
+    path, found = findings.write(config, items, args.findings or config.root / "reports" / "findings.md",
+                                 args.library)
+    print(f"report: {len(found['rows'])} arcs ranked at {len(found['corners'])} corners, "
+          f"{len(found['departures'])} departures, {path}")
 
 
 def step_all(config, args):
@@ -554,7 +559,10 @@ def main(argv=None):
         p.add_argument("--workers", type=int, default=None)
         p.add_argument("--library", action="store_true", help="the library's cells and corners, not the sample's")
         if name == "report":
-            p.add_argument("--output", default=None)
+            p.add_argument("--output", default=None, help="where the characterisation summary goes (default "
+                                                          "reports/characterisation.md)")
+            p.add_argument("--findings", default=None, help="where the findings go (default reports/findings.md, "
+                                                            "plots in build/report)")
         if name == "validate":
             p.add_argument("--report", default=None, help="where the linearity report goes (default "
                                                           "build/report/linearity.md, plots beside it)")

@@ -1,6 +1,6 @@
 import numpy as np
 
-from besig import BesigError, load_json, save_json
+from besig import BesigError, commit, load_json, save_json
 from besig.bench import bilinear
 from besig.rtn import Distribution
 from besig.sensitivity import load_char
@@ -88,4 +88,5 @@ def variation(config, cell, corner):
 
 
 def write(config, cell, corner, **extra):
-    return save_json(config, "var", corner, cell, variation(config, cell, corner) | extra)
+    return save_json(config, "var", corner, cell, variation(config, cell, corner) | {"commit": commit(config.root)}
+                     | extra)

@@ -111,7 +111,8 @@ covers it. A row marked open names the issue that will build its cover.
      - Ranking at the table's largest value puts every arc at the slowest input and lightest load.
      - medium
      - Rank at the reference point and give the largest value and its place beside it.
-     - open, issue 7
+     - ``tests/test_findings.py`` (the ranking, the largest value in the table and the tail on
+       unequal inputs in both orders, ties by cell and then arc); reports/findings.md
    * - S1
      - The planned checks read the sensitivities, not the written side files, so swapped rise and
        fall sigma tables or sigma in the wrong unit would ship; slew sigma has no Monte Carlo

@@ -27,6 +27,8 @@ montecarlo   validation, its coefficients, kit files      ``validate/montecarlo/
                                                           ``validate/samples/CORNER/CELL.json``
 liberty      header, nominal tables, variation tables,    ``lib/CORNER/CELL.lib``
              validation and Monte Carlo of listed cells
+report       nominal, sensitivity and sigma files,        ``report/findings_NAME.png``, and
+             validation and Monte Carlo                   the two reports under ``reports/``
 ============ ============================================ ====================================
 
 Threshold shift in the netlist
@@ -424,6 +426,46 @@ samples of ``tests/cases/montecarlo``.
 
 ``besig montecarlo --force`` runs the coefficients of the listed points again before the
 comparison and takes the direct runs from their cache. The planted faults use it.
+
+Findings
+--------
+
+``besig report`` writes the findings of its cell and corner pairs to ``reports/findings.md`` (or
+``--findings``) beside the characterisation summary. It reads the nominal, sensitivity and sigma
+files of each pair, the validation of each corner on the validation list, the validation's own
+coefficients of each listed cell, and the Monte Carlo of each selected corner. A missing or garbled
+file is an error that names it.
+
+=================== ==================================================================
+Finding             Definition
+=================== ==================================================================
+ranking             the written delay sigma over the written delay at the cell's reference
+                    point, on the edge where it is larger, ranked at each corner; ties go
+                    by cell name and then arc name
+largest in table    the greatest sigma over delay over both delay tables and its place
+growth              the ratio at the lowest supply over that at the highest, per arc
+dominant transistor the device with the largest share g_i² Var[ΔVT_i] of the sigma, in the
+                    state whose sigma is written at the reference point
+departures          arcs with a draw gate, sign-pattern study or Monte Carlo row past half
+                    its bound, with the worst row
+3-sigma tail        per cell and corner, the largest 99.865th percentile of the delay shift
+                    over its arcs and states at the reference point, with mean + 3 sigma
+=================== ==================================================================
+
+The reference point is the third index of each kit axis. It is the same at every supply, so the
+ranking does not drift to the slowest input and lightest load as the largest table value does
+(review R12). Each finding has an error histogram from the validation runs, written to
+``build/report/findings_NAME.png``.
+
+============ ===================================================================================
+Histogram    Errors
+============ ===================================================================================
+ranking      Monte Carlo sigma of the linear sum against the direct sigma, delay tables, in %
+dominant     each device's share at the reference point, sensitivity file against the
+             validation's own coefficient runs, in percentage points
+departures   every draw gate, study and Monte Carlo row's error over its bound
+tails        each Monte Carlo draw's linear sum against its direct run, in direct sigmas
+============ ===================================================================================
 
 Library build and stamps
 ------------------------
