@@ -288,6 +288,15 @@ def commits_text(entries):
     return "; ".join(f"commit {made} for {', '.join(pairs)}" for made, pairs in sorted(by_commit.items()))
 
 
+def left_out(config, cell, corner, arc):
+    """Whether the liberty step left the arc, or the whole cell, out of its side file in build/lib."""
+    path = config.build / "lib" / corner / f"{cell}.left_out.json"
+    if not path.is_file():
+        return False
+    entry = load_json(path, "liberty")
+    return bool(entry.get("reasons")) or arc in entry.get("arcs", {})
+
+
 def runs_text(command, results):
     by_commit = {}
     for r in results:
@@ -331,6 +340,8 @@ def gather(config, pairs, library=False):
                 raise BesigError(f"{cell} at {corner}: the validation's coefficient file is garbled: {err!r}") \
                     from None
     departures = [d for v in validations for d in departure_rows(v, by_corner.get(v["corner"]))]
+    for r in rows:
+        r["left_out"] = left_out(config, r["cell"], r["corner"], r["arc"])
     vdd = {c: config.corner(c).vdd for c in corners}
     first, last = max(corners, key=lambda c: vdd[c]), min(corners, key=lambda c: vdd[c])
     return {"pairs": pairs, "corners": corners, "rows": rows, "tails": tails, "departures": departures,
@@ -358,7 +369,7 @@ def render(found, plots):
              "written sigma of the delay over the written delay, on the edge where that is larger, and the "
              "dominant device is the one with the largest share g² Var[ΔVT] of that sigma. Ties are broken by "
              "cell name and then arc name. The largest sigma over delay anywhere in the arc's tables is given "
-             "beside it."]
+             "beside it. An arc marked left out is ranked but is not in its side file in build/lib."]
     for corner in corners:
         lines += ["", f"### {corner}", "",
                   "| Rank | Cell | Arc | Edge | Delay (ps) | Sigma (ps) | Sigma / delay | Dominant device | Share "
@@ -366,7 +377,8 @@ def render(found, plots):
                   "|---|---|---|---|---|---|---|---|---|---|---|"]
         for n, r in enumerate(ranked([r for r in rows if r["corner"] == corner]), 1):
             big = r["largest"]
-            lines.append(f"| {n} | {r['cell']} | {r['arc']} | {r['edge']} | {ps(r['delay'])} | {ps(r['sigma'], 3)} "
+            arc = f"{r['arc']} (left out)" if r.get("left_out") else r["arc"]
+            lines.append(f"| {n} | {r['cell']} | {arc} | {r['edge']} | {ps(r['delay'])} | {ps(r['sigma'], 3)} "
                          f"| {pct(r['ratio'])} | {r['dominant']['device']} | {100 * r['dominant']['share']:.1f}% "
                          f"| {pct(big['ratio'])} | {big['slew']:g}, {big['load']:g} |")
     lines += ["", f"## Growth from {found['first']} to {found['last']}", ""]

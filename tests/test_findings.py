@@ -272,6 +272,10 @@ def test_garbled_sigma_file_fails(tmp_path):
         findings.gather(config, [("sg13g2_nand2_1", "nom")])
 
 
+def section_of(text, heading):
+    return text.split(heading)[1].split("##")[0]
+
+
 def validation_file(corner, rows):
     return {"corner": corner, "commit": "def5678", "cells": {"sg13g2_inv_1": {"draws": [], "sweep": {}}},
             "study": rows}
@@ -298,6 +302,9 @@ def test_report_names_its_runs_and_writes_the_histograms(tmp_path):
                       linear=[1e-3, 2e-3], direct=[1.1e-3, 1.9e-3])
     (config.build / "validate" / "montecarlo" / "nom.json").write_text(json.dumps(
         {"corner": "nom", "commit": "fed9876", "cells": {"sg13g2_inv_1": {"rows": [mc_row]}}}))
+    (config.build / "lib" / "v0p6").mkdir(parents=True)
+    (config.build / "lib" / "v0p6" / "sg13g2_nand2_1.left_out.json").write_text(json.dumps(
+        {"cell": "sg13g2_nand2_1", "corner": "v0p6", "reasons": [], "arcs": {"B_Y": ["draw gate missed"]}}))
     pairs = [(c, k) for k in ("nom", "v0p6") for c in ("sg13g2_inv_1", "sg13g2_nand2_1")]
     path, found = findings.write(config, pairs, tmp_path / "findings.md")
     text = path.read_text()
@@ -312,6 +319,9 @@ def test_report_names_its_runs_and_writes_the_histograms(tmp_path):
     assert len(found["differences"]) == 8 and max(map(abs, found["differences"])) > 0
     for name in findings.HISTOGRAMS:
         assert (config.build / "report" / f"findings_{name}.png").stat().st_size > 1000
+    v0p6 = text.split("### v0p6")[1].split("##")[0]
+    assert "| sg13g2_nand2_1 | B_Y (left out) |" in v0p6 and "| sg13g2_nand2_1 | A_Y |" in v0p6
+    assert "(left out)" not in section_of(text, "### nom")
     # the nom table lists its three arcs by falling ratio
     section = text.split("### nom")[1].split("###")[0]
     listed = [line.split(" | ")[1:3] for line in section.splitlines() if line.startswith("| ") and "sg13g2" in line]

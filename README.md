@@ -19,12 +19,13 @@ besig with its Python packages into it.
 
 | Command | Does |
 |---|---|
-| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the validation list with `besig validate`, and holds its sigma to the Monte Carlo with `besig montecarlo` |
+| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the validation list with `besig validate`, holds its sigma to the Monte Carlo with `besig montecarlo`, and writes the characterisation summary and the findings of the sample to `build/report/` with `besig report` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
 slew target, characterises every cell and corner of `[library]`, runs the Monte Carlo on the whole
-validation list at every corner into [reports/montecarlo.md](reports/montecarlo.md), copies the
+validation list at every corner into [reports/montecarlo.md](reports/montecarlo.md), writes the
+findings of the library into [reports/findings.md](reports/findings.md), copies the
 side files to `lib/` and writes [reports/library.md](reports/library.md), which names the run. It takes hours on eight
 cores; a build that is stopped resumes where it stopped.
 
@@ -44,7 +45,7 @@ all workers.
 | `besig montecarlo` | `build/validate/`, `build/kit/`, `build/lib/` | 200 fixed-seed sample decks a listed case against the linear sum of the same draws in `build/validate/montecarlo/CORNER.json`, the direct runs in `build/validate/samples/`, the written sigma tables read back, the report `build/report/montecarlo.md` (or `--report`) with its plots, and an error on a miss; `--library` runs the whole validation list at every corner and both points, `--force` runs the listed points' coefficients again |
 | `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, `build/validate/` for listed cells | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
 | `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation and Monte Carlo at each corner that a listed cell reaches, then liberty for each pair |
-| `besig report` | `build/char/`, `build/sens/`, `build/var/` | `reports/characterisation.md` |
+| `besig report` | `build/char/`, `build/sens/`, `build/var/`, `build/validate/`, `build/lib/` | `reports/characterisation.md` (or `--output`), and the findings in `reports/findings.md` (or `--findings`) with their error histograms in `build/report/`: arcs ranked by sigma over delay at the reference point, the dominant transistor of each, the departures of the linear sum and the 3-sigma tail of each cell and corner |
 | `besig publish` | `build/lib/`, `build/runs.json` | `lib/CORNER/CELL.lib` and `reports/library.md`, or with `--cells` or `--corners` the report that `--report` names |
 | `besig place` | `lib/` | the committed side files of library pairs outside the sample, in `build/lib/` |
 | `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells, in `build/direct/CORNER/CELL.json`, and an error on a miss |
@@ -96,7 +97,8 @@ The validation list, sg13g2_inv_1 A to Y and the four arcs of sg13g2_xor2_1, run
 corners in CI as in `make library`, and `besig validate` fails CI when an arc that the draw gate
 leaves out is in a written side file. The Monte Carlo runs in CI at nom and v0p6 on sg13g2_inv_1
 A to Y and the two A arcs of sg13g2_xor2_1 at their largest slew and load, and `besig montecarlo`
-fails CI on a miss.
+fails CI on a miss. `besig report` then writes the findings of the sample to
+`build/report/findings.md`.
 
 ## Benchmark
 
@@ -115,7 +117,8 @@ at the largest slew and load. It compares cost only and is not part of the tests
 | `reports/library_mux2_1_v0p6.md`, `reports/library_ebufn_2.md`, `reports/library_xor2_1.md` | the later runs that added sg13g2_mux2_1 at v0p6 and sg13g2_ebufn_2 at four corners, and rebuilt sg13g2_xor2_1 at four corners with every arc that passes the draw gate |
 | `build/lib/CORNER/CELL.lib` | side files of the last `besig all` |
 | `build/var/CORNER/CELL.json` | mean shift, sigma and skewness tables, and the 99.865th percentile of the delay shift at the reference point |
-| `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the CI sample |
+| `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the library build that the findings read |
+| `reports/findings.md` | the ranking, dominant transistors, departures and 3-sigma tails of the library, from `besig report --library` with the runs it names |
 | `reports/linearity.md` | α and VT, the device range of each corner and sign, the cell range of each listed arc beside the stated 99.865th percentile, the validation scale of each cell, the draw gate, the sigma at each listed largest point and the study of sign patterns with its departures, from `besig validate --report reports/linearity.md` at the commit it names |
 | `reports/montecarlo.md` | the Monte Carlo of the whole validation list at four corners and both points, with the written tables read back, the analytic figures and the standard errors, from `besig montecarlo --library` at the commit it names |
-| `build/report/` | the plots of the three curves per cell and corner, the histograms of the draw gate's and the study's errors over their bound, and one histogram of the Monte Carlo's errors per arc class |
+| `build/report/` | the plots of the three curves per cell and corner, the histograms of the draw gate's and the study's errors over their bound, one histogram of the Monte Carlo's errors per arc class, and one error histogram per finding |
