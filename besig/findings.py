@@ -350,7 +350,7 @@ def gather(config, pairs, library=False):
             "distribution": distributions[0]}
 
 
-def render(found, plots):
+def render(found, samples, plots):
     from besig.report import distribution_text
     rows, corners = found["rows"], found["corners"]
     made = commits_text([(r["cell"], r["corner"], r["commit"]) for r in found["tails"]])
@@ -420,7 +420,6 @@ def render(found, plots):
     for t in found["tails"]:
         lines.append(f"| {t['cell']} | {t['corner']} | {t['arc']} | {t['table']} | {state_text(t['state'])} "
                      f"| {ps(t['delay'])} | {ps(t['tail'])} | {pct(t['share'])} | {ps(t['mean_plus_3_sigma'])} |")
-    samples = errors(found["validations"], found["montecarlos"], found["differences"])
     lines += ["", "## Error histograms", "",
               "Each figure has a histogram of the errors of the model behind it against the validation runs.", "",
               "| Figure | Errors | Plot | Values | Median | Largest in size |", "|---|---|---|---|---|---|"]
@@ -443,7 +442,7 @@ def write(config, pairs, path, library=False):
         raise BesigError(f"a validation or Monte Carlo file under {config.build / 'validate'} is garbled: "
                          f"{err!r}") from None
     plots = plot(samples, config.build / "report")
-    text = render(found, plots)
+    text = render(found, samples, plots)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

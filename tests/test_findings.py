@@ -281,7 +281,7 @@ def validation_file(corner, rows):
             "study": rows}
 
 
-def test_report_names_its_runs_and_writes_the_histograms(tmp_path):
+def report_build(tmp_path):
     config = config_for(tmp_path, listed=[("sg13g2_inv_1", "A_Y")])
     for corner, scale in (("nom", 1.0), ("v0p6", 4.0)):
         write_pair(config.build, "sg13g2_inv_1", corner, {"A_Y": (0.05 * scale, 0.04 * scale, [1.0, 3.0], [2.0, 0.5])})
@@ -306,6 +306,11 @@ def test_report_names_its_runs_and_writes_the_histograms(tmp_path):
     (config.build / "lib" / "v0p6" / "sg13g2_nand2_1.left_out.json").write_text(json.dumps(
         {"cell": "sg13g2_nand2_1", "corner": "v0p6", "reasons": [], "arcs": {"B_Y": ["draw gate missed"]}}))
     pairs = [(c, k) for k in ("nom", "v0p6") for c in ("sg13g2_inv_1", "sg13g2_nand2_1")]
+    return config, pairs
+
+
+def test_report_names_its_runs_and_writes_the_histograms(tmp_path):
+    config, pairs = report_build(tmp_path)
     path, found = findings.write(config, pairs, tmp_path / "findings.md")
     text = path.read_text()
     assert "commit abc1234 for sg13g2_inv_1 at nom, sg13g2_inv_1 at v0p6" in text
@@ -334,3 +339,13 @@ def test_report_needs_the_validation_of_its_corners(tmp_path):
     write_pair(config.build, "sg13g2_inv_1", "nom", {"A_Y": (0.05, 0.04, [1.0, 3.0], [2.0, 0.5])})
     with pytest.raises(BesigError, match=r"validate/nom.json does not exist: run `besig validate`"):
         findings.gather(config, [("sg13g2_inv_1", "nom")])
+
+
+def test_report_refuses_a_garbled_monte_carlo_row(tmp_path):
+    config, pairs = report_build(tmp_path)
+    path = config.build / "validate" / "montecarlo" / "nom.json"
+    data = json.loads(path.read_text())
+    del data["cells"]["sg13g2_inv_1"]["rows"][0]["linear"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(BesigError, match="garbled"):
+        findings.write(config, pairs, tmp_path / "findings.md")
