@@ -52,16 +52,19 @@ def dominant(names, g, variances):
 
 
 def largest_ratio(index_1, index_2, tables):
-    """The greatest sigma over delay over the arc's delay tables, with its place."""
+    """The greatest sigma over delay over the arc's delay tables, with its place, where the delay is positive.
+
+    An enable arc's delay goes negative at slow input ramps, where the output moves before the input's
+    midpoint, so those entries carry no ratio."""
     best = None
     for name in sorted(tables):
         sigma, delay = (np.asarray(t, float) for t in tables[name])
         if sigma.shape != (len(index_1), len(index_2)) or delay.shape != sigma.shape:
             raise BesigError(f"{name}: table shape {sigma.shape} or {delay.shape} is not the grid "
                              f"{len(index_1)} × {len(index_2)}")
-        if np.any(delay <= 0):
-            raise BesigError(f"{name}: a delay of zero or less cannot scale a sigma")
-        ratio = sigma / delay
+        if not np.any(delay > 0):
+            raise BesigError(f"{name}: no positive delay to scale a sigma")
+        ratio = np.where(delay > 0, sigma / np.where(delay > 0, delay, 1.0), -np.inf)
         i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
         if best is None or ratio[i, j] > best["ratio"]:
             best = {"ratio": float(ratio[i, j]), "table": name, "slew": index_1[i], "load": index_2[j]}
@@ -368,8 +371,8 @@ def render(found, samples, plots):
              "every supply (" + ", ".join(f"{s:g} ns and {c:g} pF" for s, c in references) + "). Its figure is the "
              "written sigma of the delay over the written delay, on the edge where that is larger, and the "
              "dominant device is the one with the largest share g² Var[ΔVT] of that sigma. Ties are broken by "
-             "cell name and then arc name. The largest sigma over delay anywhere in the arc's tables is given "
-             "beside it. An arc marked left out is ranked but is not in its side file in build/lib."]
+             "cell name and then arc name. The largest sigma over delay anywhere in the arc's tables where the "
+             "delay is positive is given beside it. An arc marked left out is ranked but is not in its side file in build/lib."]
     for corner in corners:
         lines += ["", f"### {corner}", "",
                   "| Rank | Cell | Arc | Edge | Delay (ps) | Sigma (ps) | Sigma / delay | Dominant device | Share "

@@ -92,13 +92,23 @@ def test_largest_ratio_in_the_table_in_both_orders(first, second, table):
     assert best["ratio"] == pytest.approx(max(first, second) / delay[i, j])
 
 
-def test_largest_ratio_refuses_a_wrong_shape_and_a_zero_delay():
+def test_largest_ratio_passes_over_delays_of_zero_or_less():
+    delay = np.array(grid(1.0))
+    sigma = delay * 0.001
+    sigma[3, 3], delay[3, 3] = 0.5, -0.2
+    sigma[0, 1], delay[0, 1] = 0.4, 0.0
+    sigma[1, 1] = 0.01
+    best = findings.largest_ratio(INDEX_1, INDEX_2, {"cell_rise": (sigma, delay)})
+    assert (best["slew"], best["load"]) == (INDEX_1[1], INDEX_2[1])
+    assert best["ratio"] == pytest.approx(0.01 / delay[1, 1])
+
+
+def test_largest_ratio_refuses_a_wrong_shape_and_no_positive_delay():
     delay = np.array(grid(1.0))
     with pytest.raises(BesigError, match="not the grid"):
         findings.largest_ratio(INDEX_1, INDEX_2, {"cell_rise": (delay[:2], delay)})
-    delay[0, 0] = 0
-    with pytest.raises(BesigError, match="delay of zero"):
-        findings.largest_ratio(INDEX_1, INDEX_2, {"cell_rise": (delay, delay)})
+    with pytest.raises(BesigError, match="no positive delay"):
+        findings.largest_ratio(INDEX_1, INDEX_2, {"cell_rise": (delay, -delay)})
 
 
 def tail_entry(arc, value, table="cell_rise"):
