@@ -238,7 +238,7 @@ def errors(validations, montecarlos, differences=()):
 
 HISTOGRAMS = {
     "ranking": ("sigma of the linear sum against direct Monte Carlo runs, delay tables", "error (% of direct sigma)"),
-    "dominant": ("device shares at the reference point, sensitivity file against the validation's own runs",
+    "dominant": ("device shares at the reference point, sensitivity file against validation runs",
                  "difference (percentage points)"),
     "departures": ("linear-sum error over its bound, every checked row", "error / bound"),
     "tails": ("linear sum against direct run, each Monte Carlo draw, delay tables", "error (direct sigmas)"),
@@ -259,7 +259,7 @@ def plot(samples, folder):
         figure, axes = pyplot.subplots(figsize=(6, 4))
         axes.hist(values, bins=40, color="0.4")
         axes.set_xlabel(label)
-        axes.set_ylabel("rows")
+        axes.set_ylabel("count")
         axes.set_title(title, fontsize=9)
         figure.tight_layout()
         path = folder / f"findings_{name}.png"
