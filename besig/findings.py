@@ -288,7 +288,7 @@ def commits_text(entries):
         by_commit.setdefault(made, []).append(f"{cell} at {corner}")
     if len(by_commit) == 1:
         return f"commit {next(iter(by_commit))}"
-    return "; ".join(f"commit {made} for {', '.join(pairs)}" for made, pairs in sorted(by_commit.items()))
+    return " and ".join(f"commit {made} for {', '.join(pairs)}" for made, pairs in sorted(by_commit.items()))
 
 
 def left_out(config, cell, corner, arc):
