@@ -186,40 +186,28 @@ def departure_rows(validation, montecarlo=None):
     return sorted(worst.values(), key=lambda d: (-d["share"], d["cell"], d["arc"]))
 
 
-def share_differences(sens, coefficients, variances):
-    """Each device's share at the reference point, from the sensitivity file less that from the validation's own
-    coefficient runs, in percentage points."""
-    names = [t["name"] for t in sens["transistors"]]
-    if [t["name"] for t in coefficients["transistors"]] != names:
-        raise BesigError(f"{sens['cell']} at {sens['corner']}: the validation's devices differ from the "
-                         "sensitivity file's")
-    if [float(x) for x in coefficients["points"]["reference"]] != [float(x) for x in sens["reference"]]:
-        raise BesigError(f"{sens['cell']} at {sens['corner']}: the validation's reference point "
-                         f"{coefficients['points']['reference']} is not the sensitivity file's {sens['reference']}")
-    si = index_of(sens["index_1"], float(sens["reference"][0]), "slew")
-    sj = index_of(sens["index_2"], float(sens["reference"][1]), "load")
+def sweep_errors(validation):
+    """The swept device's k·ΔVT against its simulated delay change, at the sweep points within the coefficient's
+    own step, which hold the stated distribution's 99.865th percentile."""
+    step = float(validation["step_mv"]) * 1e-3
     out = []
-    for arc in coefficients["arcs"]:
-        sens_arc = next((a for a in sens["arcs"] if a["name"] == arc["name"]), None)
-        if sens_arc is None:
-            raise BesigError(f"{sens['cell']} at {sens['corner']}: arc {arc['name']} has no sensitivities")
-        for state in arc["states"]:
-            match = next((s for s in sens_arc["states"] if s["state"] == state["state"]), None)
-            if match is None:
-                raise BesigError(f"{sens['cell']} at {sens['corner']}: {arc['name']} state {state['state']} has no "
-                                 "sensitivities")
-            for edge, places in state["edges"].items():
-                mine = shares(match["edges"][edge]["delay_g"][si][sj], variances)
-                theirs = shares(places["reference"]["delay_g"], variances)
-                out += (100 * (mine - theirs)).tolist()
+    for cell in validation["cells"].values():
+        sweep = cell["sweep"]
+        for sign in ("positive", "negative"):
+            shifts = sweep["sweeps"][sign]["shifts_v"]
+            found = sweep["ranges"][sign]["errors"]
+            if len(shifts) != len(found):
+                raise BesigError(f"validation at {validation['corner']}: the {sign} sweep of {sweep['dominant']} "
+                                 "has unequal numbers of shifts and errors")
+            out += [e for x, e in zip(shifts, found) if abs(x) <= step * (1 + 1e-9)]
     return out
 
 
-def errors(validations, montecarlos, differences=()):
+def errors(validations, montecarlos):
     """Error samples behind each figure, from the validation runs."""
-    ranking, tails, departures = [], [], []
-    dominant_errors = list(differences)
+    ranking, tails, departures, dominant_errors = [], [], [], []
     for v in validations:
+        dominant_errors += sweep_errors(v)
         for cell in v["cells"].values():
             for row in cell["draws"]:
                 departures.append(row["error_ps"] / row["allowed_ps"])
@@ -238,8 +226,8 @@ def errors(validations, montecarlos, differences=()):
 
 HISTOGRAMS = {
     "ranking": ("sigma of the linear sum against direct Monte Carlo runs, delay tables", "error (% of direct sigma)"),
-    "dominant": ("device shares at the reference point, sensitivity file against validation runs",
-                 "difference (percentage points)"),
+    "dominant": ("k·ΔVT of the swept device alone against its run, shifts up to the coefficient's step",
+                 "error (% of simulated shift)"),
     "departures": ("linear-sum error over its bound, every checked row", "error / bound"),
     "tails": ("linear sum against direct run, each Monte Carlo draw, delay tables", "error (direct sigmas)"),
 }
@@ -312,9 +300,8 @@ def gather(config, pairs, library=False):
     if not pairs:
         raise BesigError("no cell and corner to report")
     rows, tails, distributions = [], [], []
-    loaded = {}
     for cell, corner in pairs:
-        files = loaded[(cell, corner)] = load_pair(config, cell, corner)
+        files = load_pair(config, cell, corner)
         try:
             rows += arc_rows(files)
             tails.append(cell_tail(files["var"], cell, corner) | {"commit": made_at(files)})
@@ -330,18 +317,6 @@ def gather(config, pairs, library=False):
     sampled = [c for c in montecarlo.selection(config, library)["corners"] if c in corners]
     montecarlos = [montecarlo.load(config, c) for c in sampled]
     by_corner = {m["corner"]: m for m in montecarlos}
-    differences = []
-    for cell, corner in pairs:
-        if corner in checked and cell in validate.listed(config):
-            files = loaded[(cell, corner)]
-            dist = Distribution(files["var"]["distribution"])
-            variances = [dist.moments(d["w"], d["l"])[1] for d in files["sens"]["transistors"]]
-            try:
-                differences += share_differences(files["sens"], validate.load_coefficients(config, corner, cell),
-                                                 variances)
-            except (KeyError, TypeError, ValueError, IndexError) as err:
-                raise BesigError(f"{cell} at {corner}: the validation's coefficient file is garbled: {err!r}") \
-                    from None
     departures = [d for v in validations for d in departure_rows(v, by_corner.get(v["corner"]))]
     for r in rows:
         r["left_out"] = left_out(config, r["cell"], r["corner"], r["arc"])
@@ -349,8 +324,7 @@ def gather(config, pairs, library=False):
     first, last = max(corners, key=lambda c: vdd[c]), min(corners, key=lambda c: vdd[c])
     return {"pairs": pairs, "corners": corners, "rows": rows, "tails": tails, "departures": departures,
             "growth": growth(rows, first, last) if first != last else [], "first": first, "last": last,
-            "validations": validations, "montecarlos": montecarlos, "differences": differences,
-            "distribution": distributions[0]}
+            "validations": validations, "montecarlos": montecarlos, "distribution": distributions[0]}
 
 
 def render(found, samples, plots):
@@ -372,7 +346,9 @@ def render(found, samples, plots):
              "written sigma of the delay over the written delay, on the edge where that is larger, and the "
              "dominant device is the one with the largest share g² Var[ΔVT] of that sigma. Ties are broken by "
              "cell name and then arc name. The largest sigma over delay anywhere in the arc's tables where the "
-             "delay is positive is given beside it. An arc marked left out is ranked but is not in its side file in build/lib."]
+             "delay is positive is given beside it. Where an enable arc's delay passes through zero at slow ramps, that ratio grows without "
+             "bound, and its place shows it. An arc marked left out is ranked but is not in its side file in "
+             "build/lib."]
     for corner in corners:
         lines += ["", f"### {corner}", "",
                   "| Rank | Cell | Arc | Edge | Delay (ps) | Sigma (ps) | Sigma / delay | Dominant device | Share "
@@ -440,7 +416,7 @@ def render(found, samples, plots):
 def write(config, pairs, path, library=False):
     found = gather(config, pairs, library)
     try:
-        samples = errors(found["validations"], found["montecarlos"], found["differences"])
+        samples = errors(found["validations"], found["montecarlos"])
     except (KeyError, TypeError, ValueError) as err:
         raise BesigError(f"a validation or Monte Carlo file under {config.build / 'validate'} is garbled: "
                          f"{err!r}") from None

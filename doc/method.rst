@@ -276,7 +276,7 @@ Alpha-power fit
 ~~~~~~~~~~~~~~~
 
 The drain current of sg13g2_lv_nmos (W 0.74 µm) and sg13g2_lv_pmos (W 1.12 µm), both L 0.13 µm,
-is swept against Vgs at |Vds| = VDD in 121 operating points, from the deck ``iv_sweep.sp``. VT is
+is swept against Vgs at \|Vds\| = VDD in 121 operating points, from the deck ``iv_sweep.sp``. VT is
 the gate voltage where the current reaches 100 nA × W/L, interpolated on log Id. α is the
 least-squares slope of log Id against log(Vgs − VT) from VT + 0.2 V to VDD. Where VDD − VT is below
 0.3 V, equation (3) is reported as not applicable, because the device is not in strong inversion.
@@ -432,8 +432,8 @@ Findings
 
 ``besig report`` writes the findings of its cell and corner pairs to ``reports/findings.md`` (or
 ``--findings``) beside the characterisation summary. It reads the nominal, sensitivity and sigma
-files of each pair, the validation of each corner on the validation list, the validation's own
-coefficients of each listed cell, and the Monte Carlo of each selected corner. A missing or garbled
+files of each pair, the validation of each corner on the validation list and the Monte Carlo of
+each selected corner, and the liberty step's list of arcs left out in ``build/lib``. A missing or garbled
 file is an error that names it.
 
 =================== ==================================================================
@@ -442,7 +442,8 @@ Finding             Definition
 ranking             the written delay sigma over the written delay at the cell's reference
                     point, on the edge where it is larger, ranked at each corner; ties go
                     by cell name and then arc name
-largest in table    the greatest sigma over delay over both delay tables and its place
+largest in table    the greatest sigma over delay over both delay tables where the delay is
+                    positive, and its place
 growth              the ratio at the lowest supply over that at the highest, per arc
 dominant transistor the device with the largest share g_i² Var[ΔVT_i] of the sigma, in the
                     state whose sigma is written at the reference point
@@ -454,15 +455,16 @@ departures          arcs with a draw gate, sign-pattern study or Monte Carlo row
 
 The reference point is the third index of each kit axis. It is the same at every supply, so the
 ranking does not drift to the slowest input and lightest load as the largest table value does
-(review R12). Each finding has an error histogram from the validation runs, written to
+(review R12). An enable arc's delay goes through zero at slow input ramps, where the output moves
+before the input's midpoint, and its largest ratio lies there. Each finding has an error histogram from the validation runs, written to
 ``build/report/findings_NAME.png``.
 
 ============ ===================================================================================
 Histogram    Errors
 ============ ===================================================================================
 ranking      Monte Carlo sigma of the linear sum against the direct sigma, delay tables, in %
-dominant     each device's share at the reference point, sensitivity file against the
-             validation's own coefficient runs, in percentage points
+dominant     k·ΔVT of the validation's swept device alone against its run, at the sweep points
+             within the coefficient's ±5 mV step, in %
 departures   every draw gate, study and Monte Carlo row's error over its bound
 tails        each Monte Carlo draw's linear sum against its direct run, in direct sigmas
 ============ ===================================================================================

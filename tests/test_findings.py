@@ -231,21 +231,18 @@ def test_departure_refuses_a_garbled_row():
         findings.departure_rows({"corner": "nom", "cells": {}, "study": None})
 
 
-def test_share_differences_zero_for_the_same_coefficients_and_not_for_swapped_ones(tmp_path):
-    files = write_pair(tmp_path / "build", "sg13g2_inv_1", "nom", {"A_Y": (0.05, 0.04, [1.0, 3.0], [2.0, 0.5])})
-    sens = files["sens"]
-    v = [variance(d) for d in DEVICES]
+def sweep_validation(shifts_mv, errors):
+    sweeps = {sign: {"shifts_v": [k * x * 1e-3 for x in shifts_mv]} for sign, k in (("positive", 1), ("negative", -1))}
+    ranges = {sign: {"errors": list(errors)} for sign in ("positive", "negative")}
+    return {"corner": "nom", "step_mv": 5.0, "study": [],
+            "cells": {"sg13g2_inv_1": {"draws": [], "sweep": {"dominant": "XN0", "sweeps": sweeps, "ranges": ranges}}}}
 
-    def coefficients(g_rise, g_fall, devices=DEVICES):
-        return {"transistors": devices, "points": {"reference": REFERENCE},
-                "arcs": [{"name": "A_Y", "states": [{"state": {}, "edges": {
-                    "rise": {"reference": {"delay_g": g_rise}}, "fall": {"reference": {"delay_g": g_fall}}}}]}]}
 
-    assert findings.share_differences(sens, coefficients([1.0, 3.0], [2.0, 0.5]), v) == pytest.approx([0] * 4)
-    swapped = findings.share_differences(sens, coefficients([3.0, 1.0], [2.0, 0.5]), v)
-    assert abs(swapped[0]) > 10 and swapped[0] == pytest.approx(-swapped[1])
-    with pytest.raises(BesigError, match="devices differ"):
-        findings.share_differences(sens, coefficients([1.0, 3.0], [2.0, 0.5], DEVICES[::-1]), v)
+def test_sweep_errors_up_to_the_coefficient_step():
+    found = findings.sweep_errors(sweep_validation([1, 2, 5, 5.01, 10], [0.5, 0.6, 0.9, 0.95, 1.4]))
+    assert found == [0.5, 0.6, 0.9] * 2
+    with pytest.raises(BesigError, match="unequal numbers"):
+        findings.sweep_errors(sweep_validation([1, 2, 5], [0.5, 0.6]))
 
 
 def test_missing_corner_in_the_sensitivity_files_fails(tmp_path):
@@ -287,8 +284,8 @@ def section_of(text, heading):
 
 
 def validation_file(corner, rows):
-    return {"corner": corner, "commit": "def5678", "cells": {"sg13g2_inv_1": {"draws": [], "sweep": {}}},
-            "study": rows}
+    return sweep_validation([1, 2, 5, 10], [0.5, 0.6, 0.9, 1.4]) | {"corner": corner, "commit": "def5678",
+                                                                      "study": rows}
 
 
 def report_build(tmp_path):
@@ -299,15 +296,9 @@ def report_build(tmp_path):
                                                             "B_Y": (0.06, 0.05, [1.0, 1.0], [0.5, 0.5])},
                    commit="1234abc")
     for corner in VDD:
-        (config.build / "validate" / "sens" / corner).mkdir(parents=True, exist_ok=True)
         (config.build / "validate" / "montecarlo").mkdir(parents=True, exist_ok=True)
         (config.build / "validate" / f"{corner}.json").write_text(json.dumps(validation_file(
             corner, [gate_row("sg13g2_inv_1", "A_Y", 1.5, pattern="all_up")])))
-        coefficients = {"cell": "sg13g2_inv_1", "transistors": DEVICES, "points": {"reference": REFERENCE},
-                        "arcs": [{"name": "A_Y", "states": [{"state": {}, "edges": {
-                            "rise": {"reference": {"delay_g": [1.1, 3.0]}},
-                            "fall": {"reference": {"delay_g": [2.0, 0.5]}}}}]}]}
-        (config.build / "validate" / "sens" / corner / "sg13g2_inv_1.json").write_text(json.dumps(coefficients))
     mc_row = gate_row("sg13g2_inv_1", "A_Y", 0.2, 1.0, table_name="cell_fall", table=1.01e-3, simulated=1e-3,
                       linear=[1e-3, 2e-3], direct=[1.1e-3, 1.9e-3])
     (config.build / "validate" / "montecarlo" / "nom.json").write_text(json.dumps(
@@ -331,7 +322,7 @@ def test_report_names_its_runs_and_writes_the_histograms(tmp_path):
     assert "## Growth from nom to v0p6" in text and "| sg13g2_inv_1 | A_Y |" in text
     assert "| nom | sg13g2_inv_1 | A_Y | sign-pattern study | 1.50 | 2.00 | 0.75 |" in text
     assert len(found["rows"]) == 6 and len(found["tails"]) == 4
-    assert len(found["differences"]) == 8 and max(map(abs, found["differences"])) > 0
+    assert "| dominant | k·ΔVT of the swept device alone" in text and "| 12 | 0.6 | 0.9 (% of simulated shift) |" in text
     for name in findings.HISTOGRAMS:
         assert (config.build / "report" / f"findings_{name}.png").stat().st_size > 1000
     v0p6 = text.split("### v0p6")[1].split("##")[0]
