@@ -118,7 +118,7 @@ at the largest slew and load. It compares cost only and is not part of the tests
 | `build/lib/CORNER/CELL.lib` | side files of the last `besig all` |
 | `build/var/CORNER/CELL.json` | mean shift, sigma and skewness tables, and the 99.865th percentile of the delay shift at the reference point |
 | `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the library build that the findings read |
-| `reports/findings.md` | the ranking, dominant transistors, departures and 3-sigma tails of the library, from `besig report --library` with the runs it names |
+| `reports/findings.md` | the ranking, dominant transistors, departures and 3-sigma tails of seven library cells at four corners, from `besig report --library` with the runs it names; sg13g2_mux2_1 is not in it yet and stands in signoff/pending |
 | `reports/linearity.md` | α and VT, the device range of each corner and sign, the cell range of each listed arc beside the stated 99.865th percentile, the validation scale of each cell, the draw gate, the sigma at each listed largest point and the study of sign patterns with its departures, from `besig validate --report reports/linearity.md` at the commit it names |
 | `reports/montecarlo.md` | the Monte Carlo of the whole validation list at four corners and both points, with the written tables read back, the analytic figures and the standard errors, from `besig montecarlo --library` at the commit it names |
 | `build/report/` | the plots of the three curves per cell and corner, the histograms of the draw gate's and the study's errors over their bound, one histogram of the Monte Carlo's errors per arc class, and one error histogram per finding |
