@@ -346,9 +346,9 @@ def render(found, samples, plots):
              "written sigma of the delay over the written delay, on the edge where that is larger, and the "
              "dominant device is the one with the largest share g² Var[ΔVT] of that sigma. Ties are broken by "
              "cell name and then arc name. The largest sigma over delay anywhere in the arc's tables where the "
-             "delay is positive is given beside it. Where an enable arc's delay passes through zero at slow ramps, that ratio grows without "
-             "bound, and its place shows it. An arc marked left out is ranked but is not in its side file in "
-             "build/lib."]
+             "delay is positive is given beside it. Where an enable arc's delay passes through zero at slow "
+             "ramps, that ratio grows without bound, and its place shows it. An arc marked left out is ranked "
+             "but is not in its side file in build/lib."]
     for corner in corners:
         lines += ["", f"### {corner}", "",
                   "| Rank | Cell | Arc | Edge | Delay (ps) | Sigma (ps) | Sigma / delay | Dominant device | Share "

@@ -126,7 +126,8 @@ def test_cell_tail_is_the_largest_in_both_orders(values, arc):
 def test_cell_tail_ties_by_arc_and_cells_by_name():
     var = {"quantile": 0.99865, "tails": [tail_entry("B_Y", 2e-4), tail_entry("A_Y", 2e-4)]}
     assert findings.cell_tail(var, "sg13g2_nand2_1", "nom")["arc"] == "A_Y"
-    tails = [{"cell": "sg13g2_nor3_1", "arc": "A_Y", "tail": 1e-4}, {"cell": "sg13g2_inv_1", "arc": "A_Y", "tail": 1e-4}]
+    tails = [{"cell": "sg13g2_nor3_1", "arc": "A_Y", "tail": 1e-4},
+             {"cell": "sg13g2_inv_1", "arc": "A_Y", "tail": 1e-4}]
     assert [t["cell"] for t in findings.largest_tails(tails)] == ["sg13g2_inv_1", "sg13g2_nor3_1"]
 
 
@@ -322,7 +323,8 @@ def test_report_names_its_runs_and_writes_the_histograms(tmp_path):
     assert "## Growth from nom to v0p6" in text and "| sg13g2_inv_1 | A_Y |" in text
     assert "| nom | sg13g2_inv_1 | A_Y | sign-pattern study | 1.50 | 2.00 | 0.75 |" in text
     assert len(found["rows"]) == 6 and len(found["tails"]) == 4
-    assert "| dominant | k·ΔVT of the swept device alone" in text and "| 12 | 0.6 | 0.9 (% of simulated shift) |" in text
+    assert "| dominant | k·ΔVT of the swept device alone" in text
+    assert "| 12 | 0.6 | 0.9 (% of simulated shift) |" in text
     for name in findings.HISTOGRAMS:
         assert (config.build / "report" / f"findings_{name}.png").stat().st_size > 1000
     v0p6 = text.split("### v0p6")[1].split("##")[0]
