@@ -9,6 +9,8 @@ from besig import spice
 
 DISABLE = "three_state_disable"
 ENABLE = "three_state_enable"
+# the end level of a disable delay, as a share of the driven current
+END_FRACTION = 0.1
 
 
 @dataclass
@@ -134,6 +136,12 @@ class Context:
                    slew_guess / float(self.nominal["points_per_slew"]))
         first, second = (t_out["lower"], t_out["upper"]) if out_edge == "rise" else (t_out["upper"], t_out["lower"])
         v0, v1 = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
+        try:
+            band = float(self.nominal["disable_band"])
+        except (KeyError, TypeError, ValueError):
+            raise BesigError(f"nominal.disable_band is {self.nominal.get('disable_band')!r}, not a number") from None
+        if not 0 < band < 0.1:
+            raise BesigError(f"nominal.disable_band is {band:g}; it must lie between 0 and 0.1")
         load = point.load - self.load_offset[out_edge]
         if load <= 0:
             raise BesigError(f"{self.cell['cell']} {case.name}: load index {point.load:.6g} pF is not above the "
@@ -148,8 +156,9 @@ class Context:
             input_level=spice.number(t_in["input"] * vdd), output_level=spice.number(t_out["output"] * vdd),
             input_edge=point.input_edge, output_edge=out_edge,
             slew_first=spice.number(first * vdd), slew_second=spice.number(second * vdd),
-            before=spice.number(0.5 * start * 1e-9), end_fraction=0.1,
+            before=spice.number(0.5 * start * 1e-9), end_fraction=END_FRACTION,
             first_fraction=spice.number(t_out["upper"]), second_fraction=spice.number(t_out["lower"]),
+            band=spice.number(band),
         )
 
     def deck(self, case, title, blocks, shifts=None, options=None):

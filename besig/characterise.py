@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from besig import BesigError, arcs as arcs_step, commit, kit, save_json, spice, target, three_state
-from besig.bench import DISABLE, Context, Point, bilinear, cases
+from besig.bench import DISABLE, END_FRACTION, Context, Point, bilinear, cases
 
 EDGES = ("rise", "fall")
 # points per ngspice session, fixed so that a build splits its work the same way on any machine
@@ -53,7 +53,7 @@ def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=
         if slew <= 0:
             raise BesigError(f"{where}: point {key} has slew {slew} ns")
         if case.kind == DISABLE:
-            check_driven(case, spice.float_of(record, "driven", where), f"{where}: point {key}")
+            check_held(case, record, float(ctx.nominal["disable_band"]), f"{where}: point {key}")
         found[key] = (delay, slew)
     missing = [p.key for p in runs if p.key not in found]
     if missing:
@@ -76,6 +76,16 @@ def check_driven(case, driven, where):
         raise BesigError(f"{where}: the held output carries {driven * 1e6:.4g} uA before the disable edge; an "
                          f"output driven to {level} carries at least {DRIVEN_MINIMUM_A * 1e6:g} uA "
                          f"{'into' if expected > 0 else 'out of'} the source")
+
+
+def check_held(case, record, band, where):
+    """A disable run's held current: driven before the edge, and past the lowest level's band at the run's end,
+    since the time above a level is only counted up to the end of the run."""
+    check_driven(case, spice.float_of(record, "driven", where), where)
+    final = spice.float_of(record, "final", where)
+    if not final < END_FRACTION - band / 2:
+        raise BesigError(f"{where}: the held current is still {100 * final:.3g}% of its driven value at the end of "
+                         f"the run; it must fall under {100 * (END_FRACTION - band / 2):.3g}%")
 
 
 def parallel(runner, tasks):
@@ -325,7 +335,7 @@ def characterise(config, runner, cell_name, corner_name):
                 estimator.tables[(case.name, e)] = (index_1, index_2, delay, slew)
         checks["capacitance"] = three_state.capacitance_check(runner, ctx, outputs[0], off_state)
         checks["disable"] = three_state.disable_check(
-            runner, ctx, [c for c in all_cases if c.kind == DISABLE], ctx.reference[0], estimator)
+            runner, ctx, [c for c in all_cases if c.kind == DISABLE], ctx.reference[0], estimator, off_state)
     for name, entry in cell["pins"].items():
         if entry["direction"] == "output":
             pins[name] = {"direction": "output", "function": entry["function"],

@@ -4,7 +4,7 @@ import numpy as np
 
 from besig import BesigError, arcs as arcs_step, kit, load_json, save_json, spice
 from besig.bench import DISABLE, Point, bilinear, cases
-from besig.characterise import EDGES, Estimator, context, parallel
+from besig.characterise import EDGES, Estimator, check_held, context, parallel
 
 
 def load_char(config, cell, corner):
@@ -30,6 +30,8 @@ def run_point(runner, ctx, case, point_slew, point_load, estimator, step_mv, lab
         key = (record.get("point"), record.get("source"), record.get("shift"))
         if key in found:
             raise BesigError(f"{where}: {key} reported twice")
+        if case.kind == DISABLE:
+            check_held(case, record, float(ctx.nominal["disable_band"]), f"{where}: {key}")
         found[key] = (spice.float_of(record, "delay", where) * 1e9, spice.float_of(record, "slew", where) * 1e9)
     out = {}
     for p in points:

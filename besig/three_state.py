@@ -1,4 +1,5 @@
 import itertools
+import math
 
 from besig import BesigError, spice
 from besig.arcs import parse_function
@@ -125,7 +126,10 @@ def capacitance_check(runner, ctx, out, measured):
 
 
 def pull_delay(runner, ctx, case, slew, resistance, estimate):
-    """A resistor to the opposite rail, with the delay timed to a move of the output by a tenth of the supply."""
+    """A resistor to the opposite rail, with the delay timed to a move of the output by a tenth of the supply.
+
+    Returns the delay in ns and the output's level before the edge, as a share of the supply away from its rail.
+    """
     if case.kind != DISABLE:
         raise BesigError(f"{case.name} is not a disable arc")
     vdd = ctx.corner.vdd
@@ -143,44 +147,121 @@ def pull_delay(runner, ctx, case, slew, resistance, estimate):
         stimulus=stimulus, dut=spice.dut_netlist(ctx.cell), options="* default tolerances",
         output_load=f"rpull {out} {rail} {spice.number(resistance)}", initial="* no initial condition",
         points=spice.render("pull_point.sp", **values))
-    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.pull", deck, 1)
+    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.pull_{resistance:.6g}", deck, 1)
     where = f"{ctx.cell['cell']} {case.name} pull-resistor testbench at {ctx.corner.name}"
-    return spice.float_of(records[0], "delay", where) * 1e9
+    level = spice.float_of(records[0], "driven", where)
+    away = level / vdd if out_edge == "rise" else 1 - level / vdd
+    return spice.float_of(records[0], "delay", where) * 1e9, away
 
 
-def hold_point(runner, ctx, case, slew, estimate):
-    """Disable delay, current fall time and driven current at one input slew, from the holding testbench."""
+def hold_point(runner, ctx, case, slew, estimate, level=None):
+    """Disable delay, transition and driven current at one input slew, from the holding testbench, with the output
+    held at half the supply or at the level given."""
     (input_edge,) = case.input_edges
     values = ctx.point_values(case, Point("hold", slew, ctx.load_offset[case.output_edge(input_edge)] + 1.0,
                                           input_edge), estimate)
     deck = ctx.deck(case, f"{ctx.cell['cell']} {case.name} {ctx.corner.name} hold check",
                     [spice.render(case.template("point"), **values)])
-    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.hold", deck, 1)
+    if level is not None:
+        held = case.output_load(ctx.corner.vdd)
+        deck = deck.replace(held, f"{held.rsplit(' ', 1)[0]} {spice.number(level)}")
+    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.hold"
+                         + (f"_{level:.6g}" if level is not None else ""), deck, 1)
     where = f"{ctx.cell['cell']} {case.name} holding testbench at {ctx.corner.name}"
     return {key: spice.float_of(records[0], key, where) for key in ("delay", "slew", "driven")}
 
 
-def pull_resistance(vdd, driven):
-    """The resistor that carries the holding testbench's end current once the output has moved a tenth of the supply."""
-    if not driven:
-        raise BesigError("the holding testbench's driven current is zero")
-    return 0.9 * vdd / (0.1 * abs(driven))
+# the pull-resistor testbench's output starts within this share of the supply from its rail
+HOLD_SHARE = 0.1
+# the driver's hold at R, as the resistor run sees it, against the holding run that set R
+HOLD_TOLERANCE = 1e-3
+LINE_LIMIT_PCT = 10.0
+SLOPE_LIMIT_PCT = 10.0
 
 
-def disable_check(runner, ctx, disable_cases, slew, estimator):
-    """Each disable case at one slew, the holding testbench against the pull-resistor testbench."""
+def pull_resistance(vdd, current):
+    """The resistor through which a driver that carries current with its output a tenth of the supply from its rail
+    holds the output there."""
+    if not current:
+        raise BesigError("the driver carries no current with its output a tenth of the supply from its rail")
+    return (1 - HOLD_SHARE) * vdd / abs(current)
+
+
+def extrapolation(resistance, times, capacitance):
+    """The resistor testbench's delays at R, 2R and 4R against the line through the first and last.
+
+    Times in ns, resistance in ohm and capacitance in pF; the slope is in ns per ohm, and the expected slope is that
+    of a tenth of the supply reached through R on the capacitance, ln(10/9) R C.
+    """
+    if not resistance > 0:
+        raise BesigError(f"resistance {resistance!r} is not positive")
+    if not capacitance > 0:
+        raise BesigError(f"capacitance {capacitance!r} pF is not positive")
+    if len(times) != 3:
+        raise BesigError(f"the extrapolation needs the times at R, 2R and 4R, got {len(times)}")
+    for value in times:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise BesigError(f"time {value!r} is not a finite number")
+    first, middle, last = times
+    slope = (last - first) / (3 * resistance)
+    line = first + slope * resistance
+    expected = math.log(10 / 9) * capacitance * 1e-12 * 1e9
+    line_error = 100 * abs(middle - line) / abs(line) if line else math.inf
+    slope_error = 100 * abs(slope - expected) / expected
+    return {"times": list(times), "slope": slope, "expected_slope": expected, "intercept": first - slope * resistance,
+            "line_error_pct": line_error, "slope_error_pct": slope_error,
+            "resolved": line_error <= LINE_LIMIT_PCT and slope_error <= SLOPE_LIMIT_PCT}
+
+
+def capacitance_of(off_state, side, edge):
+    """The output's own capacitance in the off state that a disable edge leaves, found by the case's side pins, in
+    the direction that the output then moves."""
+    for entry in off_state["off_states"]:
+        if all(entry["state"].get(pin) == level for pin, level in side.items()):
+            return entry[f"{edge}_capacitance"]
+    raise BesigError(f"no off state has the side pins {state_text(side)}")
+
+
+def disable_check(runner, ctx, disable_cases, slew, estimator, off_state):
+    """Each disable case at one slew: the resistor testbench at R, 2R and 4R extrapolated to no resistance against
+    the holding testbench.
+
+    R is the resistor through which the driver holds the output a tenth of the supply from its rail, from a holding
+    run at that level. The check is unresolved where the middle time leaves the line or the slope leaves ln(10/9)
+    times the output's own capacitance.
+    """
+    vdd = ctx.corner.vdd
     rows = []
     for case in disable_cases:
         (input_edge,) = case.input_edges
         out_edge = case.output_edge(input_edge)
+        where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name}"
         estimate = estimator(case, Point("", slew, ctx.reference[1], input_edge))
         hold = hold_point(runner, ctx, case, slew, estimate)
-        resistance = pull_resistance(ctx.corner.vdd, hold["driven"])
-        lag = resistance * ctx.load_offset[out_edge] * 1e-3
-        pull = pull_delay(runner, ctx, case, slew, resistance, (estimate[0] + lag, estimate[1] + lag))
-        row = agreement(hold["delay"] * 1e9, pull, DISABLE_LIMIT_PCT,
-                        f"{ctx.cell['cell']} {case.name} disable delay at {ctx.corner.name}")
-        rows.append(row | {"arc": case.arc["name"], "case": case.name, "output_edge": out_edge, "slew": slew,
-                           "driven_current": hold["driven"], "resistance": resistance})
+        near = HOLD_SHARE * vdd if out_edge == "rise" else (1 - HOLD_SHARE) * vdd
+        current = hold_point(runner, ctx, case, slew, estimate, near)["driven"]
+        if not current * hold["driven"] > 0:
+            raise BesigError(f"{where}: the driver carries {current * 1e6:.4g} uA with its output a tenth of the "
+                             f"supply from its rail, against {hold['driven'] * 1e6:.4g} uA at half the supply, so "
+                             f"it cannot hold its rail through a resistor")
+        resistance = pull_resistance(vdd, current)
+        capacitance = capacitance_of(off_state, case.state, out_edge)
+        times = []
+        for multiple in (1, 2, 4):
+            lag = multiple * resistance * capacitance * 1e-3
+            delay, away = pull_delay(runner, ctx, case, slew, multiple * resistance,
+                                     (estimate[0] + lag, estimate[1] + lag))
+            if multiple == 1 and away > HOLD_SHARE * (1 + HOLD_TOLERANCE):
+                raise BesigError(f"{where}: the driver holds its output {100 * away:.3g}% of the supply from its "
+                                 f"rail through {resistance:.4g} ohm, past {100 * HOLD_SHARE:g}%")
+            times.append(delay)
+        line = extrapolation(resistance, times, capacitance)
+        agreed = agreement(line["intercept"], hold["delay"] * 1e9, DISABLE_LIMIT_PCT,
+                           f"{where}: extrapolated disable delay")
+        rows.append(line | agreed | {
+            "arc": case.arc["name"], "case": case.name, "output_edge": out_edge, "slew": slew,
+            "driven_current": hold["driven"], "hold_current": current, "resistance": resistance,
+            "capacitance": capacitance, "line_limit_pct": LINE_LIMIT_PCT, "slope_limit_pct": SLOPE_LIMIT_PCT,
+            "pass": line["resolved"] and agreed["pass"]})
     return {"pass": all(r["pass"] for r in rows), "worst": worst_of(rows), "rows": rows,
-            "limit_pct": DISABLE_LIMIT_PCT}
+            "limit_pct": DISABLE_LIMIT_PCT, "line_limit_pct": LINE_LIMIT_PCT, "slope_limit_pct": SLOPE_LIMIT_PCT}

@@ -1,10 +1,20 @@
 alter @vin[pulse] = [ <<v0>> <<v1>> <<start>> <<ramp>> <<ramp>> <<width>> <<period>> ]
 tran <<step>> <<stop>>
 meas tran driven find i(vhold) at=<<before>>
-let end_level = <<end_fraction>> * driven
-let first_level = <<first_fraction>> * driven
-let second_level = <<second_fraction>> * driven
-meas tran delay trig v(<<input>>) val=<<input_level>> <<input_edge>>=1 targ i(vhold) val=$&end_level cross=last
-meas tran slew trig i(vhold) val=$&first_level cross=last targ i(vhold) val=$&second_level cross=last
-echo "besig point=<<key>> source=none shift=0 delay=$&delay slew=$&slew driven=$&driven"
+let held = i(vhold)[length(time) - 1]
+meas tran input_time when v(<<input>>)=<<input_level>> <<input_edge>>=1
+let share = i(vhold) / driven
+let above = (share - <<end_fraction>>) / <<band>> + 0.5
+let above = above * (above gt 0) * (above lt 1) + (above ge 1)
+meas tran end_time integ above from=<<before>> to=<<stop>>
+let above = (share - <<first_fraction>>) / <<band>> + 0.5
+let above = above * (above gt 0) * (above lt 1) + (above ge 1)
+meas tran first_time integ above from=<<before>> to=<<stop>>
+let above = (share - <<second_fraction>>) / <<band>> + 0.5
+let above = above * (above gt 0) * (above lt 1) + (above ge 1)
+meas tran second_time integ above from=<<before>> to=<<stop>>
+let delay = <<before>> + end_time - input_time
+let slew = second_time - first_time
+let final = held / driven
+echo "besig point=<<key>> source=none shift=0 delay=$&delay slew=$&slew driven=$&driven final=$&final"
 destroy all
