@@ -1,6 +1,6 @@
 import sys
 
-from besig import BesigError, arcs, kit, target
+from besig import BesigError, arcs, kit, slew_target
 from besig.bench import Point, cases
 from besig.characterise import EDGES, Estimator, context, pilot, reference_point, run_points
 from besig.sensitivity import run_point
@@ -14,8 +14,8 @@ def points(setup, cell, corner):
     """The four corners of the cell's slew-extended table grid and its reference point."""
     out = next(p for p, e in cell["pins"].items() if e["direction"] == "output")
     grid = cell["grids"][out]
-    path, data = target.load(setup, corner)
-    slews = target.extended(grid["index_1"], data, str(path))
+    path, data = slew_target.load(setup, corner)
+    slews = slew_target.extended(grid["index_1"], data, str(path))
     loads = grid["index_2"]
     return {"fast light": (slews[0], loads[0]), "fast heavy": (slews[0], loads[-1]),
             "slow light": (slews[-1], loads[0]), "slow heavy": (slews[-1], loads[-1]),

@@ -136,17 +136,11 @@ class Context:
                    slew_guess / float(self.nominal["points_per_slew"]))
         first, second = (t_out["lower"], t_out["upper"]) if out_edge == "rise" else (t_out["upper"], t_out["lower"])
         v0, v1 = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
-        try:
-            band = float(self.nominal["disable_band"])
-        except (KeyError, TypeError, ValueError):
-            raise BesigError(f"nominal.disable_band is {self.nominal.get('disable_band')!r}, not a number") from None
-        if not 0 < band < 0.1:
-            raise BesigError(f"nominal.disable_band is {band:g}; it must lie between 0 and 0.1")
         load = point.load - self.load_offset[out_edge]
         if load <= 0:
             raise BesigError(f"{self.cell['cell']} {case.name}: load index {point.load:.6g} pF is not above the "
                              f"output's own {out_edge} capacitance {self.load_offset[out_edge]:.6g} pF")
-        return dict(
+        values = dict(
             key=point.key, load=spice.number(load * 1e-12),
             v0=spice.number(v0), v1=spice.number(v1), start=spice.number(start * 1e-9),
             ramp=spice.number(ramp * 1e-9), width=spice.number(10 * stop * 1e-9),
@@ -158,8 +152,11 @@ class Context:
             slew_first=spice.number(first * vdd), slew_second=spice.number(second * vdd),
             before=spice.number(0.5 * start * 1e-9), end_fraction=END_FRACTION,
             first_fraction=spice.number(t_out["upper"]), second_fraction=spice.number(t_out["lower"]),
-            band=spice.number(band),
         )
+        if case.kind == DISABLE:
+            values["measure"] = spice.render("disable_measure.sp", source="none", shift="0", **values)
+            values["shifted_measure"] = spice.render("disable_measure.sp", source="$source", shift="$shift", **values)
+        return values
 
     def deck(self, case, title, blocks, shifts=None, options=None):
         stimulus = case.stimulus().replace("<<level_0>>", "0").replace("<<level_1>>", spice.number(self.corner.vdd))

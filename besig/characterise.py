@@ -1,9 +1,9 @@
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, commit, kit, save_json, spice, target, three_state
+from besig import BesigError, arcs as arcs_step, commit, kit, save_json, slew_target as target_file, spice, three_state
 from besig.bench import DISABLE, END_FRACTION, Context, Point, bilinear, cases
 
 EDGES = ("rise", "fall")
@@ -53,7 +53,7 @@ def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=
         if slew <= 0:
             raise BesigError(f"{where}: point {key} has slew {slew} ns")
         if case.kind == DISABLE:
-            check_held(case, record, float(ctx.nominal["disable_band"]), f"{where}: point {key}")
+            check_held(case, record, f"{where}: point {key}")
         found[key] = (delay, slew)
     missing = [p.key for p in runs if p.key not in found]
     if missing:
@@ -78,19 +78,54 @@ def check_driven(case, driven, where):
                          f"{'into' if expected > 0 else 'out of'} the source")
 
 
-def check_held(case, record, band, where):
-    """A disable run's held current: driven before the edge, and past the lowest level's band at the run's end,
-    since the time above a level is only counted up to the end of the run."""
+def check_held(case, record, where):
+    """A disable run's held current: driven before the edge, and under the end level when the run stops, since the
+    time above a level is only counted up to the end of the run."""
     check_driven(case, spice.float_of(record, "driven", where), where)
     final = spice.float_of(record, "final", where)
-    if not final < END_FRACTION - band / 2:
+    if not final < END_FRACTION:
         raise BesigError(f"{where}: the held current is still {100 * final:.3g}% of its driven value at the end of "
-                         f"the run; it must fall under {100 * (END_FRACTION - band / 2):.3g}%")
+                         f"the run; it must fall under {100 * END_FRACTION:g}%")
 
 
 def parallel(runner, tasks):
     with ThreadPoolExecutor(max_workers=runner.workers) as pool:
         futures = [pool.submit(*task) for task in tasks]
+        return [f.result() for f in futures]
+
+
+class Progress:
+    """A round's start line, then one line at each tenth of its points done, whatever order they finish in."""
+
+    def __init__(self, heading, total, unit):
+        self.heading = heading
+        self.total = total
+        self.unit = unit
+        self.done = 0
+        self.tenths = 0
+        self.line(f"{total} {unit}")
+
+    def line(self, text):
+        # newline in the same write, so that two steps printing at once never split a line
+        print(f"{self.heading}: {text}\n", end="", flush=True)
+
+    def add(self, count):
+        self.done += count
+        tenths = 10 * self.done // self.total
+        if tenths > self.tenths:
+            self.tenths = tenths
+            self.line(f"{self.done} of {self.total} {self.unit} done")
+
+
+def parallel_with_progress(runner, tasks, heading, unit, sizes=None):
+    """parallel() with a Progress of the tasks' sizes, counted in the caller's thread as each task finishes."""
+    sizes = [1] * len(tasks) if sizes is None else sizes
+    progress = Progress(heading, sum(sizes), unit)
+    with ThreadPoolExecutor(max_workers=runner.workers) as pool:
+        futures = {pool.submit(*task): size for task, size in zip(tasks, sizes)}
+        for future in as_completed(futures):
+            if future.exception() is None:
+                progress.add(futures[future])
         return [f.result() for f in futures]
 
 
@@ -140,15 +175,17 @@ def point_key(edge, slew, load):
     return f"{edge}_{slew:.6g}_{load:.6g}"
 
 
-def simulate_grid(runner, ctx, all_cases, points_of, estimator, results, label):
-    tasks, owners = [], []
+def simulate_grid(runner, ctx, all_cases, points_of, estimator, results, label, stage):
+    tasks, owners, sizes = [], [], []
     for case in all_cases:
         wanted = [p for p in points_of(case) if p.key not in results[case.name]]
         for start in range(0, len(wanted), CHUNK):
-            tasks.append((run_points, runner, ctx, case, wanted[start:start + CHUNK], estimator,
-                          f"{label}_{start // CHUNK}"))
+            chunk = wanted[start:start + CHUNK]
+            tasks.append((run_points, runner, ctx, case, chunk, estimator, f"{label}_{start // CHUNK}"))
             owners.append(case)
-    for case, found in zip(owners, parallel(runner, tasks)):
+            sizes.append(len(chunk))
+    heading = f"nominal: {ctx.cell['cell']} at {ctx.corner.name} {stage}"
+    for case, found in zip(owners, parallel_with_progress(runner, tasks, heading, "points", sizes)):
         results[case.name].update(found)
 
 
@@ -228,7 +265,7 @@ def refine(runner, ctx, arcs, all_cases, index_1, index_2, estimator, results):
                    for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
         simulate_grid(runner, ctx, all_cases,
                       lambda case: [Point(point_key(e, s, c), s, c, e) for e in case.input_edges for s, c in middles],
-                      estimator, results, f"centres{round_number}")
+                      estimator, results, f"centres{round_number}", f"round {round_number} centres")
         misses = []
         for arc in arcs:
             arc_cases = [c for c in all_cases if c.arc is arc]
@@ -256,7 +293,7 @@ def refine(runner, ctx, arcs, all_cases, index_1, index_2, estimator, results):
         index_1 = [float(f"{x:.6g}") for x in new_1]
         index_2 = [float(f"{x:.6g}") for x in new_2]
         simulate_grid(runner, ctx, all_cases, lambda c: grid_points(c, index_1, index_2), estimator, results,
-                      f"grid{round_number + 1}")
+                      f"grid{round_number + 1}", f"round {round_number + 1} grid")
 
 
 def pin_capacitance(runner, ctx, arcs, estimator, index_1, index_2):
@@ -314,8 +351,8 @@ def characterise(config, runner, cell_name, corner_name):
     if len(outputs) != 1:
         raise BesigError(f"{cell_name}: only one output is supported, found {outputs}")
     grid = cell["grids"][outputs[0]]
-    target_path, slew_target = target.load(config, corner_name)
-    index_1 = target.extended(grid["index_1"], slew_target, str(target_path))
+    target_path, slew_target = target_file.load(config, corner_name)
+    index_1 = target_file.extended(grid["index_1"], slew_target, str(target_path))
     index_2 = list(grid["index_2"])
     all_cases = cases(cell, arcs)
     off_state = {}
@@ -325,7 +362,8 @@ def characterise(config, runner, cell_name, corner_name):
     estimator = Estimator()
     parallel(runner, [(pilot, runner, ctx, c, index_1[0], [index_2[0], index_2[-1]], estimator) for c in all_cases])
     results = {c.name: {} for c in all_cases}
-    simulate_grid(runner, ctx, all_cases, lambda c: grid_points(c, index_1, index_2), estimator, results, "grid0")
+    simulate_grid(runner, ctx, all_cases, lambda c: grid_points(c, index_1, index_2), estimator, results, "grid0",
+                  "round 0 grid")
     index_1, index_2, refinement = refine(runner, ctx, arcs, all_cases, index_1, index_2, estimator, results)
     pins = pin_capacitance(runner, ctx, arcs, estimator, index_1, index_2)
     checks = {}

@@ -45,14 +45,14 @@ def each(function, items, concurrent=CONCURRENT):
 
 def inputs(config, step, cell, corner):
     """Files, each with the step that makes it, and settings that a stamped step reads for one pair."""
-    from besig import target
+    from besig import slew_target
     build = config.build
     kit_files = [(build / "kit" / f"{cell}.json", "kit"), (build / "kit" / "header.json", "kit")]
     models = [(path, None) for path in stamp.model_files(config)]
     common = {"kit": config.data["kit"], "nominal": config.nominal,
               "corner": dataclasses.asdict(config.corner(corner))}
     if step == "nominal":
-        return (kit_files + [(target.path_of(config, corner), "target")] + models,
+        return (kit_files + [(slew_target.path_of(config, corner), "target")] + models,
                 common | {"reference": config.sensitivity["reference"]})
     if step == "sensitivity":
         return (kit_files + [(build / "char" / corner / f"{cell}.json", "nominal")] + models,
@@ -68,11 +68,20 @@ FOLDERS = {"nominal": "char", "sensitivity": "sens", "sigma": "var"}
 MODULES = {"nominal": "characterise", "sensitivity": "sensitivity", "sigma": "sigma"}
 
 
+def require(config, files):
+    """Stop at the first input that does not exist, naming the step that makes it."""
+    from besig import kit
+    for path, maker in files:
+        if path.is_file():
+            continue
+        if maker == "kit" and path.parent == config.build / "kit" and path.name != "header.json":
+            raise kit.missing(config, path.stem)
+        raise BesigError(f"{path} does not exist" + (f": run `besig {maker}` first" if maker else ""))
+
+
 def stamp_of(config, step, cell, corner):
     files, sections = inputs(config, step, cell, corner)
-    for path, maker in files:
-        if not path.is_file():
-            raise BesigError(f"{path} does not exist" + (f": run `besig {maker}` first" if maker else ""))
+    require(config, files)
     return stamp.stamp(config, MODULES[step], [path for path, _ in files], sections)
 
 
@@ -111,6 +120,17 @@ def step_kit(config, args):
                    + list(config.slew_target["cells"]))
     out = kit.build(config, cells)
     print(f"kit: {len(cells)} cells read into {out}")
+
+
+def worker_count(text):
+    """The --workers count, refused by the parser before any step starts."""
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"takes a whole number of at least 1, got {text}")
+    return count
 
 
 def runner_for(config, args):
@@ -153,9 +173,9 @@ def sigma_one(config, cell, corner):
 
 def validate_inputs(config, corner):
     """Files and settings that the validation reads at one corner."""
-    from besig import target, validate
+    from besig import slew_target, validate
     build = config.build
-    files = [(build / "kit" / "header.json", "kit"), (target.path_of(config, corner), "target")]
+    files = [(build / "kit" / "header.json", "kit"), (slew_target.path_of(config, corner), "target")]
     files += [(build / "kit" / f"{cell}.json", "kit") for cell in validate.listed(config)]
     files += [(path, None) for path in stamp.model_files(config)]
     sections = {"kit": config.data["kit"], "nominal": config.nominal, "sensitivity": config.sensitivity,
@@ -167,9 +187,7 @@ def validate_inputs(config, corner):
 def validate_one(config, runner, corner):
     from besig import validate
     files, sections = validate_inputs(config, corner)
-    for path, maker in files:
-        if not path.is_file():
-            raise BesigError(f"{path} does not exist" + (f": run `besig {maker}` first" if maker else ""))
+    require(config, files)
     value = stamp.stamp(config, "validate", [path for path, _ in files], sections)
     if stamp.current(validate.path_of(config, corner), value):
         print(f"validate: {corner} is up to date", flush=True)
@@ -184,9 +202,9 @@ def validate_one(config, runner, corner):
 
 def montecarlo_inputs(config, corner, chosen):
     """Files and settings that the Monte Carlo reads at one corner."""
-    from besig import target, validate
+    from besig import slew_target, validate
     build = config.build
-    files = [(build / "kit" / "header.json", "kit"), (target.path_of(config, corner), "target"),
+    files = [(build / "kit" / "header.json", "kit"), (slew_target.path_of(config, corner), "target"),
              (validate.path_of(config, corner), "validate")]
     for cell in chosen["cells"]:
         files += [(build / "kit" / f"{cell}.json", "kit"), (validate.coefficient_path(config, corner, cell), "validate")]
@@ -203,9 +221,7 @@ def montecarlo_one(config, runner, corner, chosen, force=False):
     coefficients are run again, so the stamp is taken after the run."""
     from besig import montecarlo
     files, sections = montecarlo_inputs(config, corner, chosen)
-    for path, maker in files:
-        if not path.is_file():
-            raise BesigError(f"{path} does not exist" + (f": run `besig {maker}` first" if maker else ""))
+    require(config, files)
     value = stamp.stamp(config, "montecarlo", [path for path, _ in files], sections)
     if not force and stamp.current(montecarlo.path_of(config, corner), value):
         print(f"montecarlo: {corner} is up to date", flush=True)
@@ -451,23 +467,32 @@ def step_all(config, args):
 
 
 def step_publish(config, args):
-    from besig import report
+    from besig import ledger, report
     args.library = True
+    if args.fold:
+        if args.cells or args.corners or args.unfinished:
+            raise BesigError("--fold reads earlier reports only and takes no --cells, --corners or --unfinished")
+        started = not ledger.path_of(config).is_file()
+        published = report.publication(config, ledger.fold(config, args.fold))
+        for path in report.write_library(config, published):
+            print(f"publish: {path}" + (", started from the folded reports" if started and path.suffix == ".json"
+                                        else ""))
+        return
     items = pairs(config, args)
-    partial = bool(args.cells or args.corners)
-    if partial and not args.report:
-        raise BesigError("publishing part of the library needs --report, so that reports/library.md keeps "
-                         "the report of the whole build")
-    target_report = config.root / (args.report or "reports/library.md")
     unfinished = []
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
         if not built.is_file() and not built.with_suffix(".left_out.json").is_file():
             unfinished.append((cell, corner))
-    if unfinished and not getattr(args, "unfinished", False):
+    if unfinished and not args.unfinished:
         cell, corner = unfinished[0]
         raise BesigError(f"{config.build / 'lib' / corner / f'{cell}.lib'} does not exist and {cell} at {corner} was "
                          "not left out: run `besig all --library` first, or publish with --unfinished")
+    done = [item for item in items if item not in unfinished]
+    # read and render everything before lib/ changes, so that an error leaves lib/ and the ledger as they were
+    entries = ledger.from_build(config, done, running=args.unfinished)
+    after = {(c, k): (config.build / "lib" / k / f"{c}.lib").is_file() for c, k in items}
+    published = report.publication(config, ledger.merged(ledger.read(config), entries, unfinished), after)
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
         left = config.build / "lib" / corner / f"{cell}.left_out.json"
@@ -482,9 +507,8 @@ def step_publish(config, args):
         else:
             committed.unlink(missing_ok=True)
             print(f"publish: {cell} at {corner} left out, see {left}")
-    done = [item for item in items if item not in unfinished]
-    path = report.write_library(config, done, target_report, unfinished)
-    print(f"publish: {path}")
+    for path in report.write_library(config, published):
+        print(f"publish: {path}")
 
 
 def step_place(config, args):
@@ -522,6 +546,8 @@ def step_direct(config, args):
                   f"({row['slew']:.4g} ns, {row['load']:.4g} pF): table {row['table'] * 1e3:.2f} ps, "
                   f"ngspice {row['simulated'] * 1e3:.2f} ps, off by {row['error_ps']:.2f} ps, "
                   f"{'within' if row['pass'] else 'past'} {row['allowed_ps']:.2f} ps ({row['governed_by']})")
+        for arc in result["absent"]:
+            print(f"direct: {cell} at {corner} {arc} is not in the side file, which leaves it out")
         if not result["pass"]:
             misses.append(f"{cell} at {corner}")
     print(f"direct: {len(items)} cell corners, {runner.runs} transient runs")
@@ -556,7 +582,7 @@ def main(argv=None):
         p = sub.add_parser(name, help=text)
         p.add_argument("--cells", nargs="+")
         p.add_argument("--corners", nargs="+")
-        p.add_argument("--workers", type=int, default=None)
+        p.add_argument("--workers", type=worker_count, default=None)
         p.add_argument("--library", action="store_true", help="the library's cells and corners, not the sample's")
         if name == "report":
             p.add_argument("--output", default=None, help="where the characterisation summary goes (default "
@@ -575,9 +601,10 @@ def main(argv=None):
         if name == "publish":
             p.add_argument("--unfinished", action="store_true",
                            help="publish what is built and list the pairs whose build has not finished")
-            p.add_argument("--report", default=None,
-                           help="report of the published pairs, relative to the project (default "
-                                "reports/library.md, which a partial publish may not replace)")
+            p.add_argument("--fold", nargs="+", metavar="REPORT", default=None,
+                           help="fold earlier reports of `besig publish` into reports/library.json in the order "
+                                "given, a later one replacing the pairs of an earlier one, and write "
+                                "reports/library.md; reads no build folder")
     args = parser.parse_args(argv)
     try:
         config = config_module.load(args.config)

@@ -48,7 +48,7 @@ def read_side_file(path, cell):
                 for kind in table:
                     found = timing.get_groups(kind)
                     if not found:
-                        raise BesigError(f"{path}: {cell} {name} timing from {timing['related_pin']} has no {kind}")
+                        continue
                     group = found[0]
                     tables[kind] = (np.asarray(group.get_array("index_1"), float).ravel(),
                                     np.asarray(group.get_array("index_2"), float).ravel(),
@@ -73,6 +73,48 @@ def points_of(index_1, index_2, reference):
             "between": (0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]))}
 
 
+def written_groups(path, cell, timings):
+    """Each timing arc of the cell with its written timing group, every table present; a disable arc may be absent,
+    as it stays out of a side file until its definition check passes."""
+    found, absent = [], []
+    for arc in arcs_step.timing_arcs(cell):
+        group = next((t for t in timings if (t["pin"], t["related_pin"], t["timing_type"], t["when"])
+                      == (arc["pin"], arc["related_pin"], arc["timing_type"], arc["when"])), None)
+        if group is None:
+            if arc["timing_type"] == DISABLE:
+                absent.append(arc["name"])
+                continue
+            raise BesigError(f"{path}: no {arc['timing_type']} timing of {arc['pin']} from {arc['related_pin']}")
+        lacking = [kind for table in TABLES.values() for kind in table if kind not in group["tables"]]
+        if lacking:
+            raise BesigError(f"{path}: arc {arc['name']}, the {arc['timing_type']} timing of {arc['pin']} from "
+                             f"{arc['related_pin']}, has no {', '.join(lacking)}")
+        found.append((arc, group))
+    return found, absent
+
+
+def arc_rows(cell, arc, group, reference, simulate):
+    """The written delay and transition of one arc against direct runs at the reference point and between grid
+    points, the slowest side state of each output edge; simulate(case, point, estimate, label) gives (delay, slew)."""
+    index_1, index_2, _ = group["tables"]["cell_rise"]
+    rows = []
+    for place, (slew, load) in points_of(list(index_1), list(index_2), reference).items():
+        for edge, (delay_name, slew_name) in TABLES.items():
+            expected = {name: float(bilinear(slew, load, *group["tables"][name])) for name in TABLES[edge]}
+            runs = []
+            for case in (c for c in cases(cell, [arc]) if edge in c.output_edges):
+                input_edge = next(e for e, o in case.edges.items() if o == edge)
+                runs.append(simulate(case, Point("direct", slew, load, input_edge),
+                                     (expected[delay_name], expected[slew_name]), f"direct_{place}_{edge}"))
+            if not runs:
+                raise BesigError(f"{cell['cell']}: arc {arc['name']} has no state with a {edge} output")
+            for name, simulated in ((delay_name, max(r[0] for r in runs)), (slew_name, max(r[1] for r in runs))):
+                rows.append(within(expected[name], simulated) | {
+                    "arc": arc["name"], "timing_type": arc["timing_type"], "name": name, "place": place,
+                    "slew": slew, "load": load})
+    return rows
+
+
 def check(config, runner, cell_name, corner):
     """Direct runs against the written delay and slew tables of every timed arc, with the side file's loads."""
     path = config.build / "lib" / corner / f"{cell_name}.lib"
@@ -85,31 +127,17 @@ def check(config, runner, cell_name, corner):
             if set(pins.get(out, {})) != {"rise_capacitance", "fall_capacitance"}:
                 raise BesigError(f"{path}: three-state output {out} has no rise and fall capacitance")
             ctx.load_offset = {"rise": pins[out]["rise_capacitance"], "fall": pins[out]["fall_capacitance"]}
+    groups, absent = written_groups(path, cell, timings)
+    reference = reference_point(cell, config)
+
+    def simulate(case, point, expected, label):
+        return run_points(runner, ctx, case, [point], lambda c, p: expected, label)[point.key]
+
     rows = []
-    for arc in (a for a in arcs_step.timing_arcs(cell) if a["timing_type"] != DISABLE):
-        group = next((t for t in timings if (t["pin"], t["related_pin"], t["timing_type"], t["when"])
-                      == (arc["pin"], arc["related_pin"], arc["timing_type"], arc["when"])), None)
-        if group is None:
-            raise BesigError(f"{path}: no {arc['timing_type']} timing of {arc['pin']} from {arc['related_pin']}")
-        index_1, index_2, _ = group["tables"]["cell_rise"]
-        for place, (slew, load) in points_of(list(index_1), list(index_2), reference_point(cell, config)).items():
-            for edge, (delay_name, slew_name) in TABLES.items():
-                expected = {name: float(bilinear(slew, load, *group["tables"][name])) for name in TABLES[edge]}
-                runs = []
-                for case in (c for c in cases(cell, [arc]) if edge in c.output_edges):
-                    input_edge = next(e for e, o in case.edges.items() if o == edge)
-                    point = Point("direct", slew, load, input_edge)
-                    found = run_points(runner, ctx, case, [point],
-                                       lambda c, p: (expected[delay_name], expected[slew_name]),
-                                       f"direct_{place}_{edge}")
-                    runs.append(found["direct"])
-                if not runs:
-                    raise BesigError(f"{cell_name}: arc {arc['name']} has no state with a {edge} output")
-                for name, simulated in ((delay_name, max(r[0] for r in runs)), (slew_name, max(r[1] for r in runs))):
-                    rows.append(within(expected[name], simulated) | {
-                        "arc": arc["name"], "name": name, "place": place, "slew": slew, "load": load})
+    for arc, group in groups:
+        rows += arc_rows(cell, arc, group, reference, simulate)
     return {"cell": cell_name, "corner": corner, "side_file": str(path), "pass": all(r["pass"] for r in rows),
-            "worst": worst_of(rows), "rows": rows, "limit_pct": LIMIT_PCT, "limit_ps": LIMIT_PS}
+            "worst": worst_of(rows), "rows": rows, "absent": absent, "limit_pct": LIMIT_PCT, "limit_ps": LIMIT_PS}
 
 
 def write(config, runner, cell_name, corner):

@@ -54,7 +54,7 @@ def read_subckt(netlist, cell, device_types):
         body["transistors"].append(parse_transistor(path, number, words, device_types))
     else:
         if body is None:
-            raise BesigError(f"{path}: no subcircuit named {cell}")
+            raise BesigError(f"{cell} is not in the kit's netlist {path}")
         raise BesigError(f"{path}:{body['line']}: subcircuit {cell} has no .ends")
     if not body["transistors"]:
         raise BesigError(f"{path}:{body['line']}: subcircuit {cell} has no transistors")
@@ -194,8 +194,29 @@ def build(config, cells):
     return out
 
 
+def subcircuits(netlist):
+    return {words[1] for words in (line.split() for line in Path(netlist).read_text().splitlines())
+            if len(words) > 1 and words[0].lower() == ".subckt"}
+
+
+def path_of(config, cell):
+    return config.build / "kit" / f"{cell}.json"
+
+
+def missing(config, cell):
+    """The error for a cell without its kit file. A cell that the kit's netlist lacks is named as such, since
+    `besig kit` cannot read it."""
+    netlist = config.kit_file("netlist")
+    if cell not in subcircuits(netlist):
+        return BesigError(f"{cell} is not in the kit's netlist {netlist}")
+    return BesigError(f"{path_of(config, cell)} does not exist: run `besig kit` first")
+
+
 def load(config, cell):
-    return load_json(config.build / "kit" / f"{cell}.json", "kit")
+    path = path_of(config, cell)
+    if not path.is_file():
+        raise missing(config, cell)
+    return load_json(path, "kit")
 
 
 def load_header(config):

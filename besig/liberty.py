@@ -370,11 +370,30 @@ def three_state_misses(char, where):
         for row in rows:
             if need(row, "arc", where) not in names:
                 raise BesigError(f"{where}: the disable check names arc {row['arc']!r}, which the cell lacks")
+            text = disable_text(row, where)
+            if row["pass"] != (row["resolved"] and row["error_pct"] <= row["limit_pct"]):
+                raise BesigError(f"{where}: the disable check's row of {row['case']} is marked "
+                                 f"{'passed' if row['pass'] else 'missed'} against its own figures")
             if not row["pass"]:
-                arcs.setdefault(row["arc"], []).append(
-                    f"disable check: {row['case']} at slew {row['slew']:g} ns, holding testbench {row['first'] * 1e3:.1f} ps, "
-                    f"pull-resistor testbench {row['second'] * 1e3:.1f} ps, {row['error_pct']:.0f}% against {row['limit_pct']:g}%")
+                arcs.setdefault(row["arc"], []).append(text)
     return reasons, arcs
+
+
+def disable_text(row, where):
+    """Why a disable case misses the definition check: an unresolved extrapolation, or an intercept past its bound."""
+    for key in ("case", "slew", "resistance", "times", "line_error_pct", "line_limit_pct", "slope", "expected_slope",
+                "slope_error_pct", "slope_limit_pct", "resolved", "first", "second", "error_pct", "limit_pct"):
+        need(row, key, where)
+    head = (f"disable check: {row['case']} at slew {row['slew']:g} ns, pull-resistor testbench at "
+            f"{row['resistance'] / 1e3:.4g}, 2 and 4 times that kOhm gives "
+            + ", ".join(f"{t * 1e3:.1f}" for t in row["times"]) + " ps")
+    if not row["resolved"]:
+        return (f"{head}, unresolved: the middle time is {row['line_error_pct']:.1f}% off the line through the "
+                f"others (limit {row['line_limit_pct']:g}%) and the slope {row['slope'] * 1e6:.3g} ps/kOhm is "
+                f"{row['slope_error_pct']:.0f}% off ln(10/9) times Z's capacitance, {row['expected_slope'] * 1e6:.3g} "
+                f"ps/kOhm (limit {row['slope_limit_pct']:g}%)")
+    return (f"{head}, extrapolated to {row['first'] * 1e3:.1f} ps against {row['second'] * 1e3:.1f} ps on the "
+            f"holding testbench, {row['error_pct']:.0f}% against {row['limit_pct']:g}%")
 
 
 def without(data, names):

@@ -4,7 +4,7 @@ import numpy as np
 
 from besig import BesigError, arcs as arcs_step, kit, load_json, save_json, spice
 from besig.bench import DISABLE, Point, bilinear, cases
-from besig.characterise import EDGES, Estimator, check_held, context, parallel
+from besig.characterise import EDGES, Estimator, check_held, context, parallel_with_progress
 
 
 def load_char(config, cell, corner):
@@ -31,7 +31,7 @@ def run_point(runner, ctx, case, point_slew, point_load, estimator, step_mv, lab
         if key in found:
             raise BesigError(f"{where}: {key} reported twice")
         if case.kind == DISABLE:
-            check_held(case, record, float(ctx.nominal["disable_band"]), f"{where}: {key}")
+            check_held(case, record, f"{where}: {key}")
         found[key] = (spice.float_of(record, "delay", where) * 1e9, spice.float_of(record, "slew", where) * 1e9)
     out = {}
     for p in points:
@@ -81,10 +81,11 @@ def nearest_inside(index, low, high):
     return min(inside, key=lambda x: abs(x - middle))
 
 
-def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store):
+def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store, stage):
     """Coefficients of every case at the points not yet in the store.
 
-    A disable case runs once for each slew, because its held output makes every load alike.
+    A disable case runs once for each slew, because its held output makes every load alike. Progress counts
+    ngspice sessions, each one case at one point.
     """
     tasks, keys, followers = [], [], {}
     for case in all_cases:
@@ -103,7 +104,8 @@ def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store):
                 followers[key[:2]] = []
             keys.append(key)
             tasks.append((run_point, runner, ctx, case, s, c, estimator, step_mv, f"{label}_{s:.6g}_{c:.6g}"))
-    for key, result in zip(keys, parallel(runner, tasks)):
+    heading = f"sensitivity: {ctx.cell['cell']} at {ctx.corner.name} {stage}"
+    for key, result in zip(keys, parallel_with_progress(runner, tasks, heading, "ngspice sessions")):
         store[key] = result
         for other in followers.get(key[:2], []):
             store[other] = result
@@ -189,10 +191,10 @@ def sensitivities(config, runner, cell_name, corner_name):
     history = []
     for round_number in range(rounds + 1):
         gather(runner, ctx, all_cases, [(s, c) for s in index_1 for c in index_2], estimator, step_mv,
-               f"grid{round_number}", store)
+               f"grid{round_number}", store, f"round {round_number} grid")
         centres = check_points(table_1, table_2, index_1, index_2)
         gather(runner, ctx, all_cases, [(s, c) for s, c, _, _ in centres], estimator, step_mv,
-               f"centres{round_number}", store)
+               f"centres{round_number}", store, f"round {round_number} centres")
         misses, slew_errors = centre_errors(all_cases, store, index_1, index_2, centres, pct)
         worst = max(misses, key=lambda m: m["error_pct"], default=None)
         history.append({"round": round_number, "points": [len(index_1), len(index_2)], "misses": len(misses),
@@ -235,7 +237,7 @@ def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
     check_mv = float(config.sensitivity["check_step_mv"])
     pct = float(config.sensitivity["refine_pct"])
     other = {}
-    gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other)
+    gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other, "step check")
     worst = {"delay_g": None, "slew_g": None}
     rows = []
     for case in all_cases:

@@ -81,12 +81,28 @@ def float_of(record, key, where):
         raise BesigError(f"{where}: measure {key} failed in record {record}") from None
 
 
+def worker_count(value, name):
+    """A count of workers given as an int or as text, refused unless it is a whole number of at least 1."""
+    try:
+        count = int(value) if isinstance(value, str) or type(value) is int else 0
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise BesigError(f"{name} takes a whole number of at least 1, got {value!r}")
+    return count
+
+
 class Runner:
     """Runs ngspice decks, one thread and one run folder per worker."""
 
     def __init__(self, config, workers=None):
         self.config = config
-        self.workers = workers or int(os.environ.get("BESIG_WORKERS", 0)) or len(os.sched_getaffinity(0))
+        if workers is not None:
+            self.workers = worker_count(workers, "the worker count")
+        elif "BESIG_WORKERS" in os.environ:
+            self.workers = worker_count(os.environ["BESIG_WORKERS"], "BESIG_WORKERS")
+        else:
+            self.workers = len(os.sched_getaffinity(0))
         self.root = config.build / "run"
         self.folders = queue.Queue()
         self.spiceinit = config.kit_file("spiceinit")

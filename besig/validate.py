@@ -4,7 +4,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from besig import BesigError, alpha, arcs as arcs_step, commit, kit, load_json, target, three_state
+from besig import BesigError, alpha, arcs as arcs_step, commit, kit, load_json, slew_target as target_file, three_state
 from besig.bench import Point, cases
 from besig.characterise import Estimator, context, parallel, pilot, reference_point, run_points
 from besig.direct import within
@@ -230,8 +230,8 @@ class Cell:
         self.cases.sort(key=lambda c: arc_names.index(c.arc["name"]))
         outputs = sorted({c.arc["pin"] for c in self.cases})
         grid = self.kit["grids"][outputs[0]]
-        target_path, slew_target = target.load(config, corner_name)
-        index_1 = target.extended(grid["index_1"], slew_target, str(target_path))
+        target_path, slew_target = target_file.load(config, corner_name)
+        index_1 = target_file.extended(grid["index_1"], slew_target, str(target_path))
         self.points = {"reference": reference_point(self.kit, config), "largest": (index_1[-1], grid["index_2"][-1])}
         if self.kit["pins"][outputs[0]].get("three_state") is not None:
             off = three_state.off_capacitance(runner, self.ctx, outputs[0])

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from besig import BesigError, direct
@@ -51,14 +52,82 @@ def test_missing_or_garbled_side_file_fails(tmp_path):
 
 
 def test_side_file_without_a_table_fails(tmp_path):
-    from test_three_state import three_state_inputs, write_three_state
+    from test_three_state import EBUFN, three_state_inputs, write_three_state
     path, _ = write_three_state(tmp_path, *three_state_inputs())
     pins, timings = direct.read_side_file(path, "sg13g2_ebufn_2")
     assert pins["Z"] == {"rise_capacitance": 0.0051, "fall_capacitance": 0.0049}
     assert [t["timing_type"] for t in timings] == ["combinational", "three_state_enable", "three_state_disable"]
+    assert [arc["name"] for arc, _ in direct.written_groups(path, EBUFN, timings)[0]] == [
+        "A_Z", "TE_B_Z_enable", "TE_B_Z_disable"]
     text = path.read_text()
-    start = text.index("    rise_transition (")
+    disable = text.index("three_state_disable")
+    start = text.index("    rise_transition (", disable)
     end = text.index("    }", start) + len("    }")
     path.write_text(text[:start] + text[end:])
-    with pytest.raises(BesigError, match="has no rise_transition"):
-        direct.read_side_file(path, "sg13g2_ebufn_2")
+    _, timings = direct.read_side_file(path, "sg13g2_ebufn_2")
+    with pytest.raises(BesigError, match="arc TE_B_Z_disable, the three_state_disable timing of Z from TE_B, has no "
+                                         "rise_transition"):
+        direct.written_groups(path, EBUFN, timings)
+
+
+@pytest.mark.parametrize("timing_type, absent", [("three_state_disable", ["TE_B_Z_disable"]),
+                                                 ("combinational", None)])
+def test_side_file_without_a_timing_group(tmp_path, timing_type, absent):
+    from test_three_state import EBUFN, three_state_inputs, write_three_state
+    path, _ = write_three_state(tmp_path, *three_state_inputs())
+    _, timings = direct.read_side_file(path, "sg13g2_ebufn_2")
+    timings = [t for t in timings if t["timing_type"] != timing_type]
+    if absent is None:
+        with pytest.raises(BesigError, match="no combinational timing of Z from A"):
+            direct.written_groups(path, EBUFN, timings)
+        return
+    groups, found = direct.written_groups(path, EBUFN, timings)
+    assert found == absent
+    assert "TE_B_Z_disable" not in [arc["name"] for arc, _ in groups]
+
+
+SLEWS = [0.0186, 0.174, 0.5, 1.0]
+LOADS = [0.0055, 0.04, 0.0825, 0.2]
+
+
+def disable_group():
+    """Delay and transition tables of a disable arc, every entry over 40 ps and no two corners alike."""
+    values = np.array([[0.06 + 0.1 * s + 0.05 * c + 0.02 * s * c for c in LOADS] for s in SLEWS])
+    index = (np.array(SLEWS), np.array(LOADS))
+    return {"tables": {"cell_rise": index + (values,), "cell_fall": index + (0.8 * values,),
+                       "rise_transition": index + (0.5 * values,), "fall_transition": index + (0.6 * values,)}}
+
+
+@pytest.mark.parametrize("change, passed", [(1.06, False), (1.04, True)])
+def test_disable_delay_against_direct_runs(change, passed):
+    from test_three_state import EBUFN, by_name
+    arc = by_name(EBUFN)["TE_B_Z_disable"]
+    seen = []
+
+    def simulate(case, point, expected, label):
+        seen.append((case.name, point.input_edge, point.slew, point.load))
+        # the written delay is the run's times the change; the transition matches
+        return expected[0] / change, expected[1]
+
+    rows = direct.arc_rows(EBUFN, arc, disable_group(), (0.174, 0.0825), simulate)
+    delays = [r for r in rows if r["name"] in ("cell_rise", "cell_fall")]
+    assert len(delays) == 4 and all(r["table"] > 0.04 for r in delays)
+    for row in delays:
+        assert row["governed_by"] == "5%" and row["pass"] is passed
+        assert row["error_pct"] == pytest.approx(100 * (change - 1), rel=1e-9)
+    assert all(r["pass"] for r in rows if r["name"].endswith("transition"))
+    # a disable arc's rise leaves 0 and its fall leaves 1, each on a rising enable pin
+    assert sorted({(name, edge) for name, edge, _, _ in seen}) == [("TE_B_Z_disable_A0", "rise"),
+                                                                     ("TE_B_Z_disable_A1", "rise")]
+    assert np.allclose(sorted({(s, c) for _, _, s, c in seen}), [(0.174, 0.0825), (0.337, 0.14125)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_disable_row_in_both_orders(order):
+    from test_three_state import EBUFN, by_name
+    arc = by_name(EBUFN)["TE_B_Z_disable"]
+    rows = direct.arc_rows(EBUFN, arc, disable_group(), (0.174, 0.0825),
+                           lambda case, point, expected, label: (expected[0] / (1.03 if point.slew > 0.2 else 1.08),
+                                                                 expected[1]))
+    worst = direct.worst_of(rows[::order])
+    assert worst["pass"] is False and worst["place"] == "grid" and worst["error_pct"] == pytest.approx(8)

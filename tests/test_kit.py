@@ -186,14 +186,46 @@ def test_build_missing_kit_file_keeps_build(tmp_path):
 
 
 def test_unknown_cell(tmp_path, kit_files):
-    with pytest.raises(BesigError, match="no subcircuit named sg13g2_nocell_1"):
-        kit.read_subckt(kit_files["netlist"], "sg13g2_nocell_1", TYPES)
-    with pytest.raises(BesigError, match="no cell named sg13g2_nocell_1"):
-        kit.read_liberty(SMALL_LIB, ["sg13g2_nocell_1"])
+    outside = re.escape(f"sg13g2_nokit_1 is not in the kit's netlist {kit_files['netlist']}")
+    with pytest.raises(BesigError, match=outside):
+        kit.read_subckt(kit_files["netlist"], "sg13g2_nokit_1", TYPES)
+    with pytest.raises(BesigError, match="no cell named sg13g2_nokit_1"):
+        kit.read_liberty(SMALL_LIB, ["sg13g2_nokit_1"])
     setup = config.load(CONFIG, root=tmp_path)
-    with pytest.raises(BesigError, match="no subcircuit named sg13g2_nocell_1"):
-        kit.build(setup, ["sg13g2_inv_1", "sg13g2_nocell_1"])
+    with pytest.raises(BesigError, match=outside):
+        kit.build(setup, ["sg13g2_inv_1", "sg13g2_nokit_1"])
     assert not setup.build.exists()
+
+
+def test_load_names_a_cell_outside_the_kit(tmp_path, monkeypatch, kit_files, shipped):
+    monkeypatch.setattr(kit, "read_liberty",
+                        lambda path, cells: dict(shipped, cells={c: shipped["cells"][c] for c in cells}))
+    setup = config.load(CONFIG, root=tmp_path)
+    unread = re.escape(f"{setup.build / 'kit' / 'sg13g2_inv_1.json'} does not exist: run `besig kit` first")
+    with pytest.raises(BesigError, match=unread):
+        kit.load(setup, "sg13g2_inv_1")
+    kit.build(setup, ["sg13g2_nor3_1"])
+    outside = re.escape(f"sg13g2_nokit_1 is not in the kit's netlist {kit_files['netlist']}")
+    with pytest.raises(BesigError, match=outside):
+        kit.load(setup, "sg13g2_nokit_1")
+    with pytest.raises(BesigError, match=unread):
+        kit.load(setup, "sg13g2_inv_1")
+    assert kit.load(setup, "sg13g2_nor3_1")["cell"] == "sg13g2_nor3_1"
+    assert not (setup.build / "kit" / "sg13g2_nokit_1.json").exists()
+
+
+def test_load_without_the_kit_netlist_names_it(tmp_path):
+    path = edited_config(tmp_path, "sg13g2_stdcell.spice", "sg13g2_stdcell_missing.spice")
+    setup = config.load(path, root=tmp_path)
+    with pytest.raises(BesigError, match=r"kit file .*sg13g2_stdcell_missing\.spice does not exist"):
+        kit.load(setup, "sg13g2_nokit_1")
+
+
+def test_subcircuits_of_the_kit_netlist(kit_files):
+    found = kit.subcircuits(kit_files["netlist"])
+    assert {"sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_nor3_1", "sg13g2_buf_8"} <= found
+    assert "sg13g2_nokit_1" not in found
+    assert kit.subcircuits(CASES / "kit" / "missing_node.spice") == {"sg13g2_inv_1"}
 
 
 def test_config_loads(tmp_path):

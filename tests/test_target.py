@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from besig import BesigError, target
+from besig import BesigError, slew_target, target
 from besig.config import Corner
 
 CASES = Path(__file__).parent / "cases" / "target"
@@ -153,7 +153,7 @@ def test_largest_over_cells_cases_and_edges(monkeypatch, slowest):
 
 
 def placed(tmp_path, text=None, **changes):
-    path = target.path_of(setup(tmp_path), "v0p6")
+    path = slew_target.path_of(setup(tmp_path), "v0p6")
     path.parent.mkdir(parents=True)
     if text is None:
         data = json.loads((CASES / "slew_target.json").read_text()) | changes
@@ -164,15 +164,15 @@ def placed(tmp_path, text=None, **changes):
 
 def test_load_reads_file(tmp_path):
     placed(tmp_path)
-    found, data = target.load(setup(tmp_path), "v0p6")
+    found, data = slew_target.load(setup(tmp_path), "v0p6")
     assert found == tmp_path / "lib" / "v0p6" / "slew_target.json"
     assert data["extension"] == [3.751, 5.613]
 
 
 def test_load_missing_file(tmp_path):
-    path = target.path_of(setup(tmp_path), "v0p6")
+    path = slew_target.path_of(setup(tmp_path), "v0p6")
     with pytest.raises(BesigError, match=re.escape(f"{path} does not exist")):
-        target.load(setup(tmp_path), "v0p6")
+        slew_target.load(setup(tmp_path), "v0p6")
 
 
 @pytest.mark.parametrize("text, changes, fault", [
@@ -187,12 +187,12 @@ def test_load_missing_file(tmp_path):
 def test_load_bad_file_is_named(tmp_path, text, changes, fault):
     path = placed(tmp_path, text, **changes)
     with pytest.raises(BesigError, match=re.escape(f"{path}: ") + ".*" + fault):
-        target.load(setup(tmp_path), "v0p6")
+        slew_target.load(setup(tmp_path), "v0p6")
 
 
 def test_load_just_increasing(tmp_path):
     placed(tmp_path, extension=[3.751, 3.7511])
-    assert target.load(setup(tmp_path), "v0p6")[1]["extension"] == [3.751, 3.7511]
+    assert slew_target.load(setup(tmp_path), "v0p6")[1]["extension"] == [3.751, 3.7511]
 
 
 @pytest.mark.parametrize("target_value", [None, "5.6123"])
@@ -203,16 +203,16 @@ def test_load_without_target_is_named(tmp_path, target_value):
         data["target"] = target_value
     path = placed(tmp_path, json.dumps(data))
     with pytest.raises(BesigError, match=re.escape(str(path))):
-        target.load(setup(tmp_path), "v0p6")
+        slew_target.load(setup(tmp_path), "v0p6")
 
 
 def test_extended_appends_points():
-    assert target.extended([0.0186, LAST], {"extension": [2.5075, 5.015]}, "file") == [0.0186, LAST, 2.5075, 5.015]
-    assert target.extended([0.0186, LAST], {"extension": []}, "file") == [0.0186, LAST]
+    assert slew_target.extended([0.0186, LAST], {"extension": [2.5075, 5.015]}, "file") == [0.0186, LAST, 2.5075, 5.015]
+    assert slew_target.extended([0.0186, LAST], {"extension": []}, "file") == [0.0186, LAST]
 
 
 @pytest.mark.parametrize("first", [LAST, 2.5073])
 def test_extended_must_start_past_last(first):
     with pytest.raises(BesigError, match=r"lib/v0p6/slew_target.json: extension .* does not start past the last "
                                          r"slew index 2.5074"):
-        target.extended([0.0186, LAST], {"extension": [first, 5.015]}, "lib/v0p6/slew_target.json")
+        slew_target.extended([0.0186, LAST], {"extension": [first, 5.015]}, "lib/v0p6/slew_target.json")

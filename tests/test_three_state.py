@@ -105,11 +105,51 @@ def test_worst_row_in_both_orders(order):
 
 
 def test_pull_resistance_by_hand():
-    # 0.9 x 1.2 V over 10% of 280 uA
-    assert math.isclose(three_state.pull_resistance(1.2, -280e-6), 38571.43, rel_tol=1e-6)
-    assert math.isclose(three_state.pull_resistance(1.2, 280e-6), 38571.43, rel_tol=1e-6)
-    with pytest.raises(BesigError, match="zero"):
+    # 0.9 x 1.2 V over the 111 uA that the driver carries a tenth of the supply from its rail
+    assert math.isclose(three_state.pull_resistance(1.2, -111e-6), 9729.73, rel_tol=1e-6)
+    assert math.isclose(three_state.pull_resistance(1.2, 111e-6), 9729.73, rel_tol=1e-6)
+    with pytest.raises(BesigError, match="no current"):
         three_state.pull_resistance(1.2, 0.0)
+
+
+def line_times(release, resistance, capacitance, middle=0.0, slope=1.0):
+    """Times at R, 2R and 4R of a driver that lets go at release, in ns, with the middle one moved off the line
+    by a share and the slope scaled."""
+    step = slope * math.log(10 / 9) * resistance * capacitance * 1e-3
+    times = [release + k * step for k in (1, 2, 4)]
+    times[1] += middle * times[1]
+    return times
+
+
+def test_extrapolation_by_hand():
+    # 20 kOhm and 5 fF give ln(10/9) x 100 ps = 10.54 ps a step of R
+    found = three_state.extrapolation(20e3, line_times(0.03, 20e3, 0.005), 0.005)
+    assert found["slope"] * 20e3 == pytest.approx(0.010536, rel=1e-4)
+    assert found["intercept"] == pytest.approx(0.03, rel=1e-9)
+    assert found["resolved"] and found["line_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("middle, slope, resolved", [
+    (0.099, 1.0, True), (0.101, 1.0, False), (-0.099, 1.0, True), (-0.101, 1.0, False),
+    (0.0, 1.099, True), (0.0, 1.101, False), (0.0, 0.901, True), (0.0, 0.899, False),
+])
+def test_extrapolation_limits(middle, slope, resolved):
+    found = three_state.extrapolation(20e3, line_times(0.03, 20e3, 0.005, middle, slope), 0.005)
+    assert found["resolved"] is resolved
+    # the middle time moves the line check only, and the slope comes from the outer two
+    assert found["slope_error_pct"] == pytest.approx(100 * abs(slope - 1), abs=1e-6)
+
+
+@pytest.mark.parametrize("resistance, times, capacitance, words", [
+    (0.0, [0.1, 0.2, 0.4], 0.005, "resistance 0.0 is not positive"),
+    (1e4, [0.1, 0.2, 0.4], -0.005, "capacitance -0.005 pF is not positive"),
+    (1e4, [0.1, 0.2], 0.005, "needs the times at R, 2R and 4R"),
+    (1e4, [0.1, float("nan"), 0.4], 0.005, "time nan is not a finite number"),
+    (1e4, [0.1, None, 0.4], 0.005, "time None is not a finite number"),
+])
+def test_extrapolation_refuses_garbled_input(resistance, times, capacitance, words):
+    with pytest.raises(BesigError, match=words):
+        three_state.extrapolation(resistance, times, capacitance)
 
 
 def test_off_states_of_the_enable_pin():
@@ -198,14 +238,15 @@ def fake_driver(monkeypatch, level, end_fraction):
 
 
 @pytest.mark.parametrize("level", [0, 1])
-@pytest.mark.parametrize("end_fraction", [0.095, 0.105])
+@pytest.mark.parametrize("end_fraction", [0.095, 0.0999, 0.1001])
 def test_ten_percent_current_limit(ebufn, monkeypatch, level, end_fraction):
     ctx = context(ebufn.setup, ebufn.cell, "nom")
     case = disable_cases(ebufn.cell)[level]
     expected = fake_driver(monkeypatch, level, end_fraction)
     point = Point("p", 0.0186, 0.0824993, "rise")
+    # the current must end under the 10% level, since the time above it is counted to the end of the run
     if end_fraction > 0.1:
-        with pytest.raises(BesigError, match="measure delay failed|meas tran delay"):
+        with pytest.raises(BesigError, match=f"still {100 * end_fraction:.3g}% of its driven value"):
             run_points(ebufn.runner, ctx, case, [point], lambda c, p: (0.3, 0.3), f"fake{level}")
         return
     found = run_points(ebufn.runner, ctx, case, [point], lambda c, p: (0.3, 0.3), f"fake{level}")
@@ -229,8 +270,11 @@ def three_state_inputs():
     char["arcs"] = [template | {"name": n, "pin": "Z", "related_pin": p, "timing_type": t, "timing_sense": s}
                     for n, p, t, s in kinds]
     var["arcs"] = [var["arcs"][0] | {"name": n} for n, _, _, _ in kinds]
-    rows = [{"arc": "TE_B_Z_disable", "case": f"TE_B_Z_disable_A{level}", "slew": 0.174, "first": 0.08,
-             "second": 0.09, "error_pct": 11.1, "limit_pct": 30.0, "pass": True} for level in (0, 1)]
+    rows = [{"arc": "TE_B_Z_disable", "case": f"TE_B_Z_disable_A{level}", "slew": 0.174, "resistance": 9744.0,
+             "capacitance": 0.0044, "times": [0.0653, 0.0794, 0.1058], "slope": 1.39e-6, "expected_slope": 4.61e-7,
+             "line_error_pct": 0.77, "line_limit_pct": 10.0, "slope_error_pct": 8.0, "slope_limit_pct": 10.0,
+             "resolved": True, "intercept": 0.08, "first": 0.08, "second": 0.09, "error_pct": 11.1,
+             "limit_pct": 30.0, "pass": True} for level in (0, 1)]
     char["three_state_checks"] = {
         "capacitance": {"pass": True, "worst": {"first": 0.005, "second": 0.00501, "error_pct": 0.2,
                                                 "limit_pct": 5.0, "state": {"A": 0}, "direction": "rise"}},
