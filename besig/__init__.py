@@ -28,6 +28,35 @@ def save_json(config, step, corner, cell, data):
     return path
 
 
+def record_path(config, step, corner, cell):
+    return config.build / step / corner / f"{cell}.run.json"
+
+
+def save_record(config, step, corner, cell, record):
+    """The run that made one step's output, written beside it.
+
+    Wall time, commit and worker count differ from one run to the next, so they stay out of the output, which the
+    next step hashes and which a resumed build must write again exactly.
+    """
+    path = record_path(config, step, corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1))
+    return path
+
+
+def load_record(config, step, corner, cell, maker):
+    path = record_path(config, step, corner, cell)
+    data = load_json(path, maker)
+    for key, test, kind in (("commit", lambda v: isinstance(v, str) and v, "a commit"),
+                            ("wall_s", lambda v: isinstance(v, (int, float)) and not isinstance(v, bool) and v >= 0,
+                             "a time"),
+                            ("workers", lambda v: isinstance(v, int) and not isinstance(v, bool) and v > 0,
+                             "a whole number")):
+        if not test(data.get(key)):
+            raise BesigError(f"{path}: {key} is {data.get(key)!r}, not {kind}")
+    return data
+
+
 def commit(root):
     """The checked-out commit, marked where tracked files differ from it."""
     try:

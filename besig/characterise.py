@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, commit, kit, save_json, slew_target as target_file, spice, three_state
+from besig import BesigError, arcs as arcs_step, commit, kit, save_json, save_record, slew_target as target_file, spice, three_state
 from besig.bench import DISABLE, END_FRACTION, Context, Point, bilinear, cases
 
 EDGES = ("rise", "fall")
@@ -401,8 +401,8 @@ def write(config, runner, cell_name, corner_name, **extra):
     start = time.monotonic()
     data = characterise(config, runner, cell_name, corner_name)
     after = runner.counted(cell_name, corner_name)
-    data["ngspice"] = {k: after[k] - before[k] for k in after} | {"wall_s": round(time.monotonic() - start, 1)}
-    data["commit"] = commit(config.root)
-    data["workers"] = runner.workers
+    data["ngspice"] = {k: after[k] - before[k] for k in after}
     data.update(extra)
+    save_record(config, "char", corner_name, cell_name, {"wall_s": round(time.monotonic() - start, 1),
+                                                          "commit": commit(config.root), "workers": runner.workers})
     return save_json(config, "char", corner_name, cell_name, data)

@@ -193,6 +193,7 @@ def validate_one(config, runner, corner):
         print(f"validate: {corner} is up to date", flush=True)
         return
     start = time.monotonic()
+    runner = runner.tagged("validate")
     groups = ["alpha"] + list(validate.listed(config))
     before = sum(runner.counted(group, corner)["runs"] for group in groups)
     path = validate.write(config, runner, corner, stamp=value)
@@ -227,6 +228,7 @@ def montecarlo_one(config, runner, corner, chosen, force=False):
         print(f"montecarlo: {corner} is up to date", flush=True)
         return
     start = time.monotonic()
+    runner = runner.tagged("montecarlo")
     before = sum(runner.counted(cell, corner)["runs"] for cell in chosen["cells"])
     path = montecarlo.write(config, runner, corner, chosen, force, **({} if force else {"stamp": value}))
     if force:
@@ -441,8 +443,8 @@ def step_report(config, args):
 def step_all(config, args):
     from besig import montecarlo
     start = time.monotonic()
-    step_kit(config, args)
     runner = runner_for(config, args)
+    step_kit(config, args)
     items = pairs(config, args)
 
     chosen = montecarlo.selection(config, args.library)

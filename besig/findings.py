@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from besig import BesigError, load_json
+from besig import BesigError, load_json, load_record
 from besig.rtn import Distribution
 
 DELAY_TABLES = {"cell_rise": "rise", "cell_fall": "fall"}
@@ -19,12 +19,13 @@ def load_pair(config, cell, corner):
                 raise BesigError(f"{config.build / folder / corner / f'{cell}.json'} is for {key} "
                                  f"{data.get(key)!r}, not {value!r}")
         files[folder] = data
+    files["made"] = load_record(config, "var", corner, cell, "sigma")["commit"]
     return files
 
 
 def made_at(files):
-    """The commit of the sigma file, or of the nominal run for files written before the sigma step kept one."""
-    return files["var"].get("commit") or files["char"].get("commit", "unknown")
+    """The commit of the run that wrote the sigma file."""
+    return files["made"]
 
 
 def index_of(axis, value, name):

@@ -2,7 +2,7 @@ import time
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, kit, load_json, save_json, spice
+from besig import BesigError, arcs as arcs_step, commit, kit, load_json, save_json, save_record, spice
 from besig.bench import DISABLE, Point, bilinear, cases
 from besig.characterise import EDGES, Estimator, check_held, context, parallel_with_progress
 
@@ -261,6 +261,8 @@ def write(config, runner, cell_name, corner_name, **extra):
     start = time.monotonic()
     data = sensitivities(config, runner, cell_name, corner_name)
     after = runner.counted(cell_name, corner_name)
-    data["ngspice"] = {k: after[k] - before[k] for k in after} | {"wall_s": round(time.monotonic() - start, 1)}
+    data["ngspice"] = {k: after[k] - before[k] for k in after}
     data.update(extra)
+    save_record(config, "sens", corner_name, cell_name, {"wall_s": round(time.monotonic() - start, 1),
+                                                          "commit": commit(config.root), "workers": runner.workers})
     return save_json(config, "sens", corner_name, cell_name, data)

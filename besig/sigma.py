@@ -1,6 +1,8 @@
+import time
+
 import numpy as np
 
-from besig import BesigError, commit, load_json, save_json
+from besig import BesigError, commit, load_json, save_json, save_record
 from besig.bench import bilinear
 from besig.rtn import Distribution
 from besig.sensitivity import load_char
@@ -88,5 +90,8 @@ def variation(config, cell, corner):
 
 
 def write(config, cell, corner, **extra):
-    return save_json(config, "var", corner, cell, variation(config, cell, corner) | {"commit": commit(config.root)}
-                     | extra)
+    start = time.monotonic()
+    data = variation(config, cell, corner) | extra
+    save_record(config, "var", corner, cell, {"wall_s": round(time.monotonic() - start, 1),
+                                              "commit": commit(config.root), "workers": 1})
+    return save_json(config, "var", corner, cell, data)

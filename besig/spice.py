@@ -120,6 +120,9 @@ class Runner:
         self.runs = 0
         self.by_group = {}
 
+    def tagged(self, tag):
+        return Tagged(self, tag)
+
     def counted(self, cell, corner):
         """ngspice sessions and transient runs so far for one cell and corner."""
         with self.lock:
@@ -157,3 +160,21 @@ class Runner:
         if not records:
             raise BesigError(f"ngspice printed no result for {name}, see {log_path}")
         return records
+
+
+class Tagged:
+    """A runner whose runs count apart from the cell and corner steps, so that a validation running beside a step
+    adds nothing to the runs that the step's output records."""
+
+    def __init__(self, runner, tag):
+        self.runner = runner
+        self.tag = tag
+
+    def __getattr__(self, name):
+        return getattr(self.runner, name)
+
+    def run(self, name, deck, transients):
+        return self.runner.run(f"{self.tag}:{name}", deck, transients)
+
+    def counted(self, cell, corner):
+        return self.runner.counted(f"{self.tag}:{cell}", corner)

@@ -4,8 +4,8 @@ Design review
 The rows below are the faults found in the architecture before any design work (R1 to R12), the
 cases of the second review of the plan (S1 to S3), the review of the cost change made after the
 first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3), of the first
-validation (V1), of the review of the linearity change that followed it (L1 to L3), and of the
-first Monte Carlo (M1 to M3). Each row
+validation (V1), of the review of the linearity and disable change that followed it (L1 to L5), and
+of the first Monte Carlo (M1 to M3). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row marked open names the issue that will build its cover.
 
@@ -27,7 +27,7 @@ covers it. A row marked open names the issue that will build its cover.
      - ``tests/test_three_state.py``: the disable testbench on ebufn_2 at nom and v0p6, driven high
        and low, against the kit's disable tables at nom, on a capacitor where Z never moves, and at
        the 10% current limit on a driver with a known current; the pull-resistor check of every
-       corner in reports/library_ebufn_2.md
+       corner in reports/library.md
    * - R2
      - OpenSTA's path sigma adds only each arc's own delay sigma and takes the next stage at the
        mean slew, so it cannot be held to a chain Monte Carlo by 10%.
@@ -195,26 +195,56 @@ covers it. A row marked open names the issue that will build its cover.
        ``besig direct`` in CI on the committed side files
    * - E2
      - The pull-resistor testbench of R1 times a move of Z that waits for Z's own capacitance to
-       charge through the resistor, about C·VDD/I0, which at nom is as long as the disable delay
-       of the edge that leaves 1 (28.5 ps). At 0.174 ns and nom the two benches differ by 22% on
-       the edge leaving 0 and by 55% on the edge leaving 1, past the 30% of the check.
+       charge through the resistor, about ln(10/9)·R·C after the driver lets go, which at nom is as
+       long as the disable delay of the edge that leaves 1 (28.5 ps). At 0.174 ns and nom the two
+       testbenches differ by 22% on the edge leaving 0 and by 55% on the edge leaving 1, past the
+       30% of the check.
      - medium
-     - None yet. The disable arc is left out of a corner's side file where its check misses and
-       stands in signoff/pending with the measured error.
-     - the disable check of every corner in reports/library_ebufn_2.md
+     - Run the resistor testbench at R, 2R and 4R, with R the resistor through which the driver
+       holds Z a tenth of the supply from its rail, and extrapolate to no resistance (L5). The
+       check stays unresolved at every corner of the library build: the slope is several times
+       ln(10/9)·C, so the disable arc stays out and stands in signoff/pending with its figures.
+     - ``tests/test_three_state.py``: the extrapolation by hand, each 10% check just inside and
+       just past, a switch with a known release on 5 fF recovered within 1%, and a driver that
+       cannot hold its rail; the check at four corners in reports/library.md
    * - E3
      - At v0p6 the disable transition of sg13g2_ebufn_2, the time the held source's current takes
        from 80% to 20% of its driven value, steps from 216.8 ps to 196.9 ps between input slews of
        0.915 ns and 0.920 ns while the delay stays smooth, so the nominal grid cannot converge on
-       it. The current rises briefly as it passes 20% of its driven value: at 0.915 ns it crosses
-       20% three times and the last crossing comes 23 ps after the first, at 0.920 ns once. At the
-       same corner the disable coefficients of the edge that leaves 1 differ by 10.99% between the
-       ±5 mV and ±10 mV steps, past the step check's 3%.
+       it. The current steps up by about 0.5% of its driven value where the input ramp ends, as
+       TE_B couples into Z. At 0.915 ns that step lifts the current back over 20% after its first
+       crossing, so it crosses three times and the last crossing comes 23 ps after the first; at
+       0.920 ns it crosses once. At the same corner the disable coefficients of the edge that
+       leaves 1 differed by 10.99% between the ±5 mV and ±10 mV steps, past the step check's 3%.
      - medium
-     - None yet. The disable arc is left out at every corner by E2, and a grid or step-check miss
-       on a left-out arc no longer leaves the cell out.
-     - ``tests/test_three_state.py`` (a grid miss and a step-check miss on a left-out arc keep the
-       cell)
+     - Take the time at which the current falls to a level as the time it spends above that
+       level, integrated exactly between time points. It equals the crossing time where the
+       current falls monotonically and moves continuously as the step passes a level. The limits
+       of the nominal grid and the step check are unchanged.
+     - ``tests/test_three_state.py``: the transition at v0p6 at 0.915, 0.9175 and 0.920 ns
+       (201.5, 199.2 and 196.5 ps), each half of the interval moving it by at most three quarters
+       of the whole; a linear fall to 9.5% and 9.99% timed at 10% and one that ends at 10.01%
+       refused. The grid and step check of the rebuild at v0p6 are in reports/library.md.
+   * - L4
+     - A disable arc that passes its definition check would be written with no 5% or 2 ps check
+       against direct runs, and E3's transition step would then leave all of sg13g2_ebufn_2 out
+       at v0p6.
+     - high
+     - ``besig direct`` times the written disable delay and transition on the holding testbench at
+       the reference point and at the centre of the grid cell above it, within 5% or 2 ps, and
+       names a disable arc that a side file leaves out. The arc at v0p6 stays out by its own
+       check until E3 converges there.
+     - ``tests/test_direct.py``: a disable delay written 6% over its run fails and one 4% over
+       passes where the 5% term governs, the worst row in both orders, and a disable arc without
+       its transition table named; ``besig direct`` in CI on the committed side files
+   * - L5
+     - Two resistor values always fit a line, so an extrapolation from two could not fail, and
+       E2's own numbers suggest an intercept 45% under the holding testbench.
+     - medium
+     - R, 2R and 4R; the time at 2R within 10% of the line through the other two and the slope
+       within 10% of ln(10/9) times Z's own capacitance, or the check is unresolved and the arc
+       stays out; a resolved intercept within 30% of the holding testbench.
+     - ``tests/test_three_state.py`` (as E2) and the check at four corners
    * - V1
      - With every device of sg13g2_xor2_1 shifted at once by ±0.7 times inv_1's one-device range,
        the linear sum misses 5% on A_X_nB and B_X_nA at every corner and on B_X_A at v0p6, worst

@@ -145,6 +145,17 @@ moves Z. A source at the driven rail carries no current, so the source holds Z a
 The disable bench does not depend on the load, so it runs once for each input slew and its value
 fills every load of the table, and its sensitivity runs likewise.
 
+The held current is not monotonic. TE_B couples into Z through the enable device's gate and the
+stack node above it, so the current steps up by about 0.5% of its driven value when the input ramp
+ends. Where that step lands near a level, a plain crossing measure jumps from one crossing to
+another: at v0p6 the transition stepped from 216.8 ps to 196.9 ps between input slews of 0.915 ns and
+0.920 ns (review E3). ``disable_measure.sp`` therefore takes the time at which the current falls to
+a level as the time the current spends above that level, integrated exactly on the linear
+interpolation between time points from the start of the run. This equals the crossing time where
+the current falls monotonically, and it moves continuously as the step passes a level. A run whose
+current has not fallen under 10% by its end is an error, since the time above a level is counted
+only up to the end.
+
 Z is indexed by the total capacitance of its net, as in the kit, whose Z axes start at its own Z
 rise and fall capacitance plus 1 fF. OpenSTA adds the driver pin's own ``rise_capacitance`` or
 ``fall_capacitance`` to the net before it looks a table up, which ``tests/test_three_state.py``
@@ -164,20 +175,42 @@ Figure              Second testbench                                         Lim
 Z capacitance       a current step into Z with the driver off, timed over    5%
                     the whole swing from the operating point, each state
                     and direction
-disable delay       a resistor pulls Z towards the other rail and the delay  30%
-                    ends when Z has moved a tenth of the supply, each edge
-                    at the reference slew
+disable delay       a resistor pulls Z towards the other rail at R, 2R and   10%, 10%,
+                    4R, the delay ends when Z has moved a tenth of the       30%
+                    supply, and the three times are extrapolated to no
+                    resistance, each edge at the reference slew
 =================== ======================================================== =========
 
-The resistor is 0.9·VDD / (0.1·I0), where I0 is the held source's current before the edge. It
-then carries the hold bench's end current when Z has moved its tenth, which makes the two events
-the same in the quasi-static limit. Z's own capacitance charges through the resistor, so the
-resistor bench is later by about C·VDD/I0, which at nom is as long as the fast disable edge. The
-30% bound serves to catch a factor of two or a swapped edge, not a small error. A cell whose
-capacitance check misses is left out. A disable arc whose check misses at a corner is left out of
-that corner's side file while the cell's other arcs are written, and the liberty step writes the
-measured error to ``CELL.left_out.json``. A miss of the nominal grid, the sensitivity grid or the step
-check on an arc that is left out is written with it and does not leave the cell out.
+The resistor testbench checks the holding testbench's definition of the disable delay. Its time
+waits for Z's own capacitance to charge through the resistor, about ln(10/9)·R·C after the driver
+lets go, so one resistor value cannot be held to the holding testbench (review E2). R is the
+resistor through which the driver holds Z a tenth of the supply from its rail: a holding run with
+``vhold`` at that level gives the driver's current I10, and R = 0.9·VDD / I10. The check runs the
+resistor testbench at R, 2R and 4R, and a resistor run at R whose Z starts more than a tenth of the
+supply from its rail is an error naming the corner. The time at 2R must lie within 10% of the line
+through the other two, and the line's slope within 10% of ln(10/9) times Z's own capacitance in the
+off state that the edge leaves, in the direction Z then moves. Otherwise the check is unresolved.
+A resolved check holds the line's intercept, the delay with no resistor, to the holding
+testbench's delay within 30%. The 30% serves to catch a factor of two or a swapped edge, not a
+small error.
+
+A cell whose capacitance check misses is left out. A disable arc whose check is unresolved or
+misses at a corner is left out of that corner's side file while the cell's other arcs are written,
+and the liberty step writes the measured figures to ``CELL.left_out.json``. A miss of the nominal
+grid, the sensitivity grid or the step check on an arc that is left out is written with it and does
+not leave the cell out.
+
+At every corner of the library build at commit COMMIT the check is unresolved on both edges. The
+slope is 2.0 to 3.4 times ln(10/9)·C, and the time at 2R lies 0.8% to 35% off the line (table
+"Three-state outputs" of reports/library.md). The resistor's time grows with R faster than Z's own
+capacitance explains, because the driver turns off over a time in which a larger resistor lets it
+hold Z longer. The disable arc of sg13g2_ebufn_2 therefore stays out of lib/ at every corner.
+
+The disable tables that a side file writes are held like every other table. ``besig direct`` runs
+the holding testbench at the reference point and at the centre of the grid cell above it and holds
+the written delay and transition within 5% or 2 ps. A disable arc that a side file leaves out is
+named in its output, and a disable arc written without one of its four tables is an error that
+names the arc.
 
 Sensitivity coefficients
 ------------------------
@@ -478,9 +511,18 @@ workers, and each pair goes through nominal, sensitivity, sigma and liberty befo
 Nominal points are sent to ngspice sixteen to a session, a number fixed so that a build splits its
 work the same way on any machine.
 
-``besig publish`` with ``--cells`` or ``--corners`` publishes part of a library build. Its report goes
-to the file that ``--report`` names, so that ``reports/library.md`` keeps the report of the whole
-build.
+``besig publish`` copies the side files of a library build to ``lib/`` and enters each pair it
+publishes in the ledger ``reports/library.json``. An entry holds the pair's grids, run counts, the
+commit its tables were made at, its three-state checks and what is left out, and it names the
+``besig all`` invocations of ``build/runs.json`` that made it. The publish then renders
+``reports/library.md`` from the whole ledger, so the report covers every pair of the library
+whichever pairs a publish takes. With ``--cells`` or ``--corners`` it publishes part of a build and
+keeps the entries of every other pair.
+
+``besig publish --fold`` reads earlier reports of ``besig publish`` into the ledger in the order
+given, a later report replacing the pairs of an earlier one, and needs no build folder. Their pairs
+name the report they came from. A report that does not parse is an error that names its file and
+line, and then nothing is written.
 
 The nominal, sensitivity and sigma outputs carry a stamp, the hash of
 

@@ -1,10 +1,11 @@
+import json
 import re
 from argparse import Namespace
 
 import pytest
 
-from besig import BesigError, cli, config, report
-from conftest import CONFIG
+from besig import BesigError, cli, config, ledger
+from conftest import CASES, CONFIG, ROOT
 
 SAMPLE = '[run.sample]\nsg13g2_nor3_1 = ["nom"]\nsg13g2_inv_1 = ["nom", "v1p0", "v0p8", "v0p6"]\n'
 INV, NOR3, NAND2, BUF8 = "sg13g2_inv_1", "sg13g2_nor3_1", "sg13g2_nand2_1", "sg13g2_buf_8"
@@ -22,9 +23,8 @@ def load(project):
     return config.load(project / "config" / "besig.toml", root=project)
 
 
-def given(cells=None, corners=None, library=False, unfinished=False, report=None):
-    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished, report=report,
-                     workers=1)
+def given(cells=None, corners=None, library=False, unfinished=False, fold=None):
+    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished, fold=fold, workers=1)
 
 
 @pytest.mark.parametrize("lines, expected", [
@@ -145,92 +145,271 @@ def test_place_follows_the_library(project, capsys):
     assert not side_file(setup.build, BUF8, "v0p6", None).exists()
 
 
-@pytest.fixture
-def written(monkeypatch):
-    calls = []
-
-    def write_library(config, items, path, unfinished=()):
-        calls.append((config, items, path, unfinished))
-        return path
-
-    monkeypatch.setattr(report, "write_library", write_library, raising=False)
-    return calls
+LIBRARY = [(INV, "nom"), (NAND2, "nom"), (INV, "v0p6"), (NAND2, "v0p6")]
+REPORTS = CASES / "library"
 
 
-@pytest.mark.parametrize("built, left_out, committed, result", [
-    ("built", None, "committed", "built"),
-    ("built", None, None, "built"),
-    ("built", "{}", "committed", "built"),
-    (None, "{}", "committed", None),
-    (None, "{}", None, None),
-])
-def test_publish(project, written, built, left_out, committed, result):
+def library(project, items=LIBRARY, ledger_text=None):
+    """A project whose library is the given pairs, with the committed slew targets of their corners."""
     setup = load(project)
-    setup.library_pairs = [(NAND2, "v0p6"), (INV, "nom")]
-    side_file(setup.build, INV, "nom", "inv built")
-    side_file(setup.build, NAND2, "v0p6", built)
-    side_file(setup.build, NAND2, "v0p6", left_out, ".left_out.json")
+    setup.library_pairs = list(items)
+    for corner in dict.fromkeys(k for _, k in items):
+        side_file(project, "slew_target", corner, (ROOT / "lib" / corner / "slew_target.json").read_text(), ".json")
+    if ledger_text is not None:
+        (project / "reports").mkdir(exist_ok=True)
+        ledger.path_of(setup).write_text(ledger_text)
+    return setup
+
+
+EMPTY_LEDGER = json.dumps({"generator": "besig publish", "invocations": [], "pairs": []})
+
+
+def build_pair(setup, cell, corner, built="built", left_out=None, made="ddd4444"):
+    for step, runs in (("char", 30), ("sens", 50)):
+        path = setup.build / step / corner / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"cell": cell, "index_1": [0.1, 0.2, 0.4], "index_2": [0.01, 0.02],
+                                    "ngspice": {"runs": runs}}))
+        path.with_suffix(".run.json").write_text(json.dumps({"commit": made, "workers": 2, "wall_s": 4.4}))
+    side_file(setup.build, cell, corner, built)
+    side_file(setup.build, cell, corner, left_out, ".left_out.json")
+
+
+def log_runs(setup, *made):
+    runs = [{"step": "all", "selection": "given", "finished": finished, "commit": commit, "cores": 4, "workers": 2,
+             "wall_s": 90, "sessions": 3, "runs": 160, "pairs": [list(p) for p in items]}
+            for finished, commit, items in made]
+    (setup.build / "runs.json").write_text(json.dumps(runs))
+
+
+def ledger_pairs(setup):
+    data = json.loads(ledger.path_of(setup).read_text())
+    assert data["generator"] == "besig publish"
+    return {(p["cell"], p["corner"]): p for p in data["pairs"]}, data["invocations"]
+
+
+def report_text(project):
+    return (project / "reports" / "library.md").read_text()
+
+
+ARCS_LEFT_OUT = json.dumps({"reasons": [], "arcs": {"B_Y": ["step check: 3.50%"]}})
+CELL_LEFT_OUT = json.dumps({"reasons": ["nominal grid: A_Y misses by 2.10%"]})
+
+
+@pytest.mark.parametrize("built, left_out, committed, result, written", [
+    ("built", None, "committed", "built", "yes"),
+    ("built", None, None, "built", "yes"),
+    ("built", ARCS_LEFT_OUT, "committed", "built", "without arcs"),
+    (None, CELL_LEFT_OUT, "committed", None, "left out"),
+    (None, CELL_LEFT_OUT, None, None, "left out"),
+])
+def test_publish(project, built, left_out, committed, result, written):
+    setup = library(project, [(NAND2, "v0p6"), (INV, "nom")], EMPTY_LEDGER)
+    build_pair(setup, INV, "nom", "inv built")
+    build_pair(setup, NAND2, "v0p6", built, left_out)
+    log_runs(setup, ("2026-01-03 08:00 UTC", "ddd4444", [(NAND2, "v0p6"), (INV, "nom")]))
     published = side_file(project, NAND2, "v0p6", committed)
     cli.step_publish(setup, given())
     assert (published.read_text() if published.is_file() else None) == result
     assert side_file(project, INV, "nom", None).read_text() == "inv built"
-    assert written == [(setup, setup.library_pairs, project / "reports" / "library.md", [])]
+    pairs, runs = ledger_pairs(setup)
+    assert pairs[(NAND2, "v0p6")]["written"] == written and pairs[(INV, "nom")]["written"] == "yes"
+    assert pairs[(INV, "nom")]["invocations"] == [1] and runs[0]["source"] == "build/runs.json"
+    assert f"| {INV} | nom | yes | 3 × 2 | 3 × 2 | 80 | 9 | ddd4444 | 1 |" in report_text(project)
 
 
-def test_publish_uses_the_library_pairs(project, written, capsys):
-    setup = load(project)
-    setup.library_pairs = [(INV, "nom")]
+def test_publish_uses_the_library_pairs(project, capsys):
+    setup = library(project, [(INV, "nom")], EMPTY_LEDGER)
     setup.sample = [(NOR3, "nom")]
-    side_file(setup.build, INV, "nom", "built")
+    build_pair(setup, INV, "nom")
+    log_runs(setup, ("2026-01-03 08:00 UTC", "ddd4444", [(INV, "nom")]))
     cli.step_publish(setup, given())
     assert capsys.readouterr().out.splitlines()[0] == f"publish: {project / 'lib' / 'nom' / f'{INV}.lib'}"
-    assert written[0][1] == [(INV, "nom")]
+    assert list(ledger_pairs(setup)[0]) == [(INV, "nom")]
 
 
 @pytest.mark.parametrize("order", [
     [(NAND2, "v0p6"), (INV, "nom")],
     [(INV, "nom"), (NAND2, "v0p6")],
 ])
-def test_publish_without_side_file_fails(project, written, order):
-    setup = load(project)
-    setup.library_pairs = order
-    side_file(setup.build, INV, "nom", "inv built")
+def test_publish_without_side_file_fails(project, order):
+    setup = library(project, order, EMPTY_LEDGER)
+    build_pair(setup, INV, "nom", "inv built")
     committed = side_file(project, INV, "nom", "inv committed")
     missing = side_file(setup.build, NAND2, "v0p6", None)
     with pytest.raises(BesigError, match=re.escape(f"{missing} does not exist")):
         cli.step_publish(setup, given())
     assert committed.read_text() == "inv committed"
-    assert written == []
+    assert ledger.path_of(setup).read_text() == EMPTY_LEDGER
+    assert not (project / "reports" / "library.md").exists()
 
 
 @pytest.mark.parametrize("order", [
     [(NAND2, "v0p6"), (INV, "nom")],
     [(INV, "nom"), (NAND2, "v0p6")],
 ])
-def test_publish_unfinished_lists_the_pair(project, written, order):
-    setup = load(project)
-    setup.library_pairs = order
-    side_file(setup.build, INV, "nom", "inv built")
-    side_file(setup.build, NAND2, "v0p6", None)
+def test_publish_unfinished_lists_the_pair(project, order):
+    setup = library(project, order, EMPTY_LEDGER)
+    build_pair(setup, INV, "nom", "inv built")
     stale = side_file(project, NAND2, "v0p6", "nand2 committed")
     cli.step_publish(setup, given(unfinished=True))
     assert side_file(project, INV, "nom", None).read_text() == "inv built"
     assert not stale.exists()
-    assert written[0][1] == [(INV, "nom")] and written[0][3] == [(NAND2, "v0p6")]
+    pairs, runs = ledger_pairs(setup)
+    assert list(pairs) == [(INV, "nom")]
+    assert runs[0]["finished"] is None and runs[0]["wall_s"] is None and runs[0]["commit"] == "ddd4444"
+    text = report_text(project)
+    assert "## Not built yet" in text and f"- {NAND2} at v0p6" in text
+    assert f"| {NAND2} | v0p6 | not built yet | | | | | | |" in text
+    assert "Run 1 was still running when its pairs were published" in text
 
 
-def test_partial_publish_needs_its_own_report(project, written):
-    setup = load(project)
-    setup.library_pairs = [(INV, "nom"), (NAND2, "nom")]
-    side_file(setup.build, NAND2, "nom", "nand2 built")
-    committed = side_file(project, INV, "nom", "inv committed")
-    with pytest.raises(BesigError, match="needs --report"):
-        cli.step_publish(setup, given(cells=[NAND2]))
-    assert written == [] and not side_file(project, NAND2, "nom", None).exists()
-    cli.step_publish(setup, given(cells=[NAND2], report="reports/library_nand2.md"))
-    assert side_file(project, NAND2, "nom", None).read_text() == "nand2 built"
-    assert committed.read_text() == "inv committed"
-    assert written[0][1:3] == ([(NAND2, "nom")], project / "reports" / "library_nand2.md")
+def test_publish_of_a_running_build_needs_unfinished(project):
+    setup = library(project, [(INV, "nom")], EMPTY_LEDGER)
+    build_pair(setup, INV, "nom")
+    log_runs(setup, ("2026-01-03 08:00 UTC", "ddd4444", [(NAND2, "nom")]))
+    with pytest.raises(BesigError, match=f"names no finished `besig all` that ran ngspice on {INV} at nom"):
+        cli.step_publish(setup, given())
+    assert not side_file(project, INV, "nom", None).exists()
+
+
+def written_sides(project, items):
+    for cell, corner in items:
+        side_file(project, cell, corner, f"{cell} {corner}")
+
+
+@pytest.mark.parametrize("order, nand2_nom", [
+    (["early.md", "late.md"], f"| {NAND2} | nom | yes | 6 × 4 | 6 × 4 | 250 | 30 | bbb2222 | 2, 3 |"),
+    (["late.md", "early.md"], f"| {NAND2} | nom | without B_Y | 5 × 4 | 4 × 4 | 200 | 21 | aaa1111 | 1 |"),
+])
+def test_fold_later_report_replaces_the_pairs_of_an_earlier(project, order, nand2_nom):
+    setup = library(project)
+    written_sides(project, [(INV, "nom"), (NAND2, "nom")])
+    cli.step_publish(setup, given(fold=[str(REPORTS / name) for name in order]))
+    pairs, runs = ledger_pairs(setup)
+    assert list(pairs) == [(INV, "nom"), (NAND2, "nom"), (NAND2, "v0p6")]
+    early = str(REPORTS / "early.md")
+    assert pairs[(INV, "nom")]["source"] == early and pairs[(INV, "nom")]["commits"] == ["aaa1111"]
+    assert pairs[(NAND2, "v0p6")]["reasons"] == ["nominal grid: A_Y cell_fall misses bilinear interpolation by 2.10%",
+                                                 "step check: A_Y fall differs by 3.10%"]
+    assert [(r["run"], r["finished"], r["commit"], r["wall_s"]) for r in runs] == [
+        (1, None, "aaa1111", None), (2, "2026-01-02 09:00 UTC", "bbb2222", 60),
+        (3, "2026-01-02 09:30 UTC", "ccc3333", 5)]
+    text = report_text(project)
+    assert nand2_nom in text
+    assert f"| {INV} | nom | yes | 4 × 3 | 3 × 3 | 100 | 10 | aaa1111 | 1 |" in text
+    assert f"| {INV} | v0p6 | not built yet | | | | | | |" in text and f"- {INV} at v0p6" in text
+    assert f"- {NAND2} at v0p6: nominal grid: A_Y cell_fall misses" in text
+    assert ("| 1 | besig all | still running when published on 2026-01-01 10:00 UTC | aaa1111 | 4 | 2 | not known "
+            f"| not known | {early} |") in text
+    assert ("without B_Y" in text) == (order[-1] == "early.md")
+
+
+def test_fold_over_the_ledger_keeps_the_pairs_of_a_build(project):
+    setup = library(project)
+    written_sides(project, [(INV, "nom"), (NAND2, "nom")])
+    cli.step_publish(setup, given(fold=[str(REPORTS / "early.md")]))
+    build_pair(setup, INV, "v0p6", made="eee5555")
+    log_runs(setup, ("2026-01-03 08:00 UTC", "eee5555", [(INV, "v0p6")]))
+    cli.step_publish(setup, given(cells=[INV], corners=["v0p6"]))
+    cli.step_publish(setup, given(fold=[str(REPORTS / "late.md")]))
+    pairs, runs = ledger_pairs(setup)
+    assert list(pairs) == [(INV, "nom"), (NAND2, "nom"), (INV, "v0p6"), (NAND2, "v0p6")]
+    assert pairs[(INV, "v0p6")]["source"] == "build" and runs[pairs[(INV, "v0p6")]["invocations"][0] - 1][
+        "source"] == "build/runs.json"
+
+
+def test_partial_publish_keeps_the_other_pairs(project):
+    setup = library(project)
+    written_sides(project, [(INV, "nom"), (NAND2, "nom")])
+    cli.step_publish(setup, given(fold=[str(REPORTS / "early.md"), str(REPORTS / "late.md")]))
+    before, kept = report_text(project), ledger_pairs(setup)[0]
+    build_pair(setup, INV, "v0p6", "inv v0p6 built", made="eee5555")
+    build_pair(setup, NAND2, "nom", "nand2 nom rebuilt but not published", made="eee5555")
+    log_runs(setup, ("2026-01-03 08:00 UTC", "eee5555", [(INV, "v0p6"), (NAND2, "nom")]))
+    cli.step_publish(setup, given(cells=[INV], corners=["v0p6"]))
+    assert side_file(project, INV, "v0p6", None).read_text() == "inv v0p6 built"
+    assert side_file(project, NAND2, "nom", None).read_text() == f"{NAND2} nom"
+    pairs, runs = ledger_pairs(setup)
+    assert {k: v for k, v in pairs.items() if k != (INV, "v0p6")} == kept
+    assert pairs[(INV, "v0p6")]["commits"] == ["eee5555"] and pairs[(INV, "v0p6")]["invocations"] == [4]
+    assert runs[3] == {"run": 4, "step": "all", "finished": "2026-01-03 08:00 UTC", "commit": "eee5555", "cores": 4,
+                       "workers": 2, "wall_s": 90, "runs": 160, "source": "build/runs.json"}
+    text = report_text(project)
+    assert f"| {INV} | v0p6 | yes | 3 × 2 | 3 × 2 | 80 | 9 | eee5555 | 4 |" in text
+    assert "## Not built yet" not in text
+    unchanged = [line for line in before.splitlines() if line.startswith(f"| {NAND2} |") or
+                 line.startswith(f"| {INV} | nom |")]
+    assert len(unchanged) == 3 and all(line in text.splitlines() for line in unchanged)
+
+
+def without_cells(text):
+    start = text.index("## Cells")
+    return text[:start] + text[text.index("## Not built yet"):]
+
+
+@pytest.mark.parametrize("garble, line, fault", [
+    (without_cells, None, "the report ends without a Cells section"),
+    (lambda text: text.replace("| 100 | 10 |", "| 100 |"), "| 100 |", "the row has 6 cells, the table 7"),
+    (lambda text: text.replace("| 100 | 10 |", "| 1o0 | 10 |"), "| 1o0 |", "ngspice runs '1o0' is not a whole number"),
+    (lambda text: text.replace("5 × 4", "5 x 4"), "5 x 4", "grid '5 x 4' does not read"),
+    (lambda text: text.replace("2026-01-01 10:00 UTC from", "yesterday from"), "yesterday",
+     "the Run section holds neither a table of invocations nor the sentence"),
+])
+def test_garbled_report_fails_and_writes_nothing(project, garble, line, fault):
+    setup = library(project)
+    written_sides(project, [(INV, "nom"), (NAND2, "nom")])
+    garbled = project / "garbled.md"
+    garbled.write_text(garble((REPORTS / "early.md").read_text()))
+    lines = garbled.read_text().splitlines()
+    number = len(lines) if line is None else next(n for n, text in enumerate(lines, 1) if line in text)
+    if line == "yesterday":
+        number = next(n for n, text in enumerate(lines, 1) if text == "## Run")
+    kept = side_file(project, "library", "reports", "the earlier report", ".md")
+    with pytest.raises(BesigError, match=re.escape(f"{garbled} line {number}: {fault}")):
+        cli.step_publish(setup, given(fold=[str(REPORTS / "late.md"), str(garbled)]))
+    assert not ledger.path_of(setup).exists()
+    assert kept.read_text() == "the earlier report"
+
+
+def test_fold_refuses_a_report_rendered_from_the_ledger(project):
+    setup = library(project)
+    written_sides(project, [(INV, "nom"), (NAND2, "nom")])
+    cli.step_publish(setup, given(fold=[str(REPORTS / "early.md")]))
+    rendered = project / "reports" / "library.md"
+    with pytest.raises(BesigError, match=re.escape(f"{rendered} line 3: rendered from the ledger")):
+        cli.step_publish(setup, given(fold=[str(rendered)]))
+
+
+def test_fold_needs_the_side_files_of_its_written_pairs(project):
+    setup = library(project)
+    side_file(project, INV, "nom", "inv")
+    missing = side_file(project, NAND2, "nom", None)
+    with pytest.raises(BesigError, match=re.escape(f"{missing} does not exist, but the ledger writes")):
+        cli.step_publish(setup, given(fold=[str(REPORTS / "early.md")]))
+    assert not ledger.path_of(setup).exists()
+
+
+def test_fold_takes_no_selection(project):
+    with pytest.raises(BesigError, match="takes no --cells"):
+        cli.step_publish(library(project), given(cells=[INV], fold=[str(REPORTS / "early.md")]))
+
+
+@pytest.mark.parametrize("text, fault", [
+    (None, "does not exist: fold the earlier reports"),
+    ("{", "cannot be read"),
+    (json.dumps({"generator": "someone", "invocations": [], "pairs": []}), "generator is 'someone'"),
+    (EMPTY_LEDGER.replace('"pairs": []', '"pairs": [{"cell": "sg13g2_inv_1", "corner": "nom"}]'),
+     f"{INV} at nom: has no written"),
+])
+def test_publish_needs_a_whole_ledger(project, text, fault):
+    setup = library(project, [(INV, "nom")], text)
+    build_pair(setup, INV, "nom")
+    log_runs(setup, ("2026-01-03 08:00 UTC", "ddd4444", [(INV, "nom")]))
+    with pytest.raises(BesigError, match=re.escape(f"{ledger.path_of(setup)}") + ".*" + re.escape(fault)):
+        cli.step_publish(setup, given())
+    assert not side_file(project, INV, "nom", None).exists()
+    assert not (project / "reports" / "library.md").exists()
 
 
 EBUFN = "sg13g2_ebufn_2"
@@ -247,7 +426,7 @@ def directed(monkeypatch):
         row = {"arc": "A_Z", "name": "cell_rise", "place": "grid", "slew": 0.174, "load": 0.08, "table": 0.3,
                "simulated": 0.3, "error_ps": 0.0, "allowed_ps": 15.0, "governed_by": "5%", "pass": True}
         missed = (cell, corner) == (EBUFN, "v0p6")
-        return {"pass": not missed, "rows": [row | {"pass": not missed}]}
+        return {"pass": not missed, "rows": [row | {"pass": not missed}], "absent": []}
 
     monkeypatch.setattr(direct, "write", write)
     monkeypatch.setattr(kit, "load", lambda config, cell: {"pins": {

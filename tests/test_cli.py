@@ -68,11 +68,12 @@ def test_workers_of_one_is_taken():
     assert cli.worker_count("12") == 12
 
 
+@pytest.mark.parametrize("step", ["nominal", "all"])
 @pytest.mark.parametrize("value", ["0", "-3", "two", "1.5", ""])
-def test_garbled_workers_variable_fails(project, capsys, monkeypatch, value):
+def test_garbled_workers_variable_fails(project, capsys, monkeypatch, value, step):
     monkeypatch.setenv("BESIG_WORKERS", value)
     path = project / "config" / "besig.toml"
-    assert cli.main(["--config", str(path), "nominal", "--cells", "sg13g2_inv_1"]) == 1
+    assert cli.main(["--config", str(path), step, "--cells", "sg13g2_inv_1"]) == 1
     assert f"BESIG_WORKERS takes a whole number of at least 1, got {value!r}" in capsys.readouterr().err
     assert not (project / "build").exists()
 

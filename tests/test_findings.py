@@ -40,7 +40,7 @@ def config_for(tmp_path, listed=(), montecarlo_corners=("nom",)):
 def write_pair(build, cell, corner, arcs, devices=DEVICES, reference=REFERENCE, commit="abc1234"):
     """arcs: name to (rise delay, fall delay, rise g, fall g) at the reference point, g one value a device."""
     char = {"cell": cell, "corner": corner, "vdd": VDD[corner], "temp": 25.0, "index_1": INDEX_1, "index_2": INDEX_2,
-            "commit": commit, "arcs": []}
+            "arcs": []}
     sens = {"cell": cell, "corner": corner, "index_1": INDEX_1, "index_2": INDEX_2, "reference": reference,
             "transistors": devices, "arcs": [],
             "refinement": {"pass": True, "rounds": [{"worst": None}], "misses": []}, "step_check": {"pass": True}}
@@ -56,9 +56,11 @@ def write_pair(build, cell, corner, arcs, devices=DEVICES, reference=REFERENCE, 
         (build / folder / corner).mkdir(parents=True, exist_ok=True)
         (build / folder / corner / f"{cell}.json").write_text(json.dumps(data))
     config = SimpleNamespace(build=build, distribution=DISTRIBUTION)
-    var = sigma.variation(config, cell, corner) | {"commit": commit}
+    var = sigma.variation(config, cell, corner)
     (build / "var" / corner).mkdir(parents=True, exist_ok=True)
     (build / "var" / corner / f"{cell}.json").write_text(json.dumps(var))
+    (build / "var" / corner / f"{cell}.run.json").write_text(json.dumps({"commit": commit, "workers": 1,
+                                                                          "wall_s": 0.5}))
     return findings.load_pair(SimpleNamespace(build=build), cell, corner)
 
 

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from besig import characterise, cli, config, save_json, sensitivity, sigma, stamp
+from besig import BesigError, characterise, cli, config, load_record, save_json, sensitivity, sigma, stamp
 
 PAIRS = [("sg13g2_inv_1", "nom"), ("sg13g2_nor3_1", "nom"), ("sg13g2_inv_1", "v0p6")]
 STEPS = [(step, cell, corner) for cell, corner in PAIRS for step in ("nominal", "sensitivity", "sigma")]
@@ -137,3 +137,61 @@ def test_restart_gives_the_files_of_an_uninterrupted_build(project, monkeypatch,
     again = run(setup, monkeypatch, Build())
     assert again.calls == []
     assert outputs(project) == reference
+
+
+class CountingRunner:
+    def __init__(self, workers, runs):
+        self.workers = workers
+        self.calls = 0
+        self.runs = runs
+
+    def counted(self, cell, corner):
+        self.calls += 1
+        return {"sessions": self.calls - 1, "runs": (self.calls - 1) * self.runs}
+
+
+@pytest.mark.parametrize("module, function, folder", [("characterise", "characterise", "char"),
+                                                      ("sensitivity", "sensitivities", "sens")])
+def test_real_writers_keep_the_run_apart(project, monkeypatch, module, function, folder):
+    """Two runs with other workers and times write the same output; only the record beside it differs."""
+    import importlib
+    target = importlib.import_module(f"besig.{module}")
+    setup = config.load(project / "config" / "besig.toml", root=project)
+    monkeypatch.setattr(target, function, lambda config, runner, cell, corner: {"cell": cell, "tables": [1, 2]})
+    outputs, records = [], []
+    for workers in (2, 7):
+        path = target.write(setup, CountingRunner(workers, 30), "sg13g2_inv_1", "nom", stamp="s1")
+        outputs.append(path.read_bytes())
+        records.append(load_record(setup, folder, "nom", "sg13g2_inv_1", "nominal"))
+    assert outputs[0] == outputs[1]
+    assert json.loads(outputs[0]) == {"cell": "sg13g2_inv_1", "tables": [1, 2], "ngspice": {"sessions": 1, "runs": 30},
+                                      "stamp": "s1"}
+    assert [r["workers"] for r in records] == [2, 7]
+
+
+def test_sigma_writer_keeps_the_run_apart(project, monkeypatch):
+    from besig import sigma
+    setup = config.load(project / "config" / "besig.toml", root=project)
+    monkeypatch.setattr(sigma, "variation", lambda config, cell, corner: {"cell": cell, "arcs": []})
+    first = sigma.write(setup, "sg13g2_inv_1", "nom", stamp="s2").read_bytes()
+    assert sigma.write(setup, "sg13g2_inv_1", "nom", stamp="s2").read_bytes() == first
+    assert "commit" not in json.loads(first)
+    assert load_record(setup, "var", "nom", "sg13g2_inv_1", "sigma")["workers"] == 1
+
+
+@pytest.mark.parametrize("record, words", [
+    (None, "does not exist: run `besig nominal` first"),
+    ("{", "cannot be read"),
+    ({"wall_s": 1.0, "workers": 2}, "commit is None, not a commit"),
+    ({"commit": "abc", "wall_s": -1.0, "workers": 2}, "wall_s is -1.0, not a time"),
+    ({"commit": "abc", "wall_s": 1.0, "workers": 0}, "workers is 0, not a whole number"),
+    ({"commit": "abc", "wall_s": True, "workers": 2}, "wall_s is True, not a time"),
+])
+def test_missing_or_garbled_run_record_fails(project, record, words):
+    setup = config.load(project / "config" / "besig.toml", root=project)
+    path = setup.build / "char" / "nom" / "sg13g2_inv_1.run.json"
+    path.parent.mkdir(parents=True)
+    if record is not None:
+        path.write_text(record if isinstance(record, str) else json.dumps(record))
+    with pytest.raises(BesigError, match=words):
+        load_record(setup, "char", "nom", "sg13g2_inv_1", "nominal")

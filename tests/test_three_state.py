@@ -469,3 +469,78 @@ def test_step_check_miss_on_a_dropped_arc_keeps_the_cell(tmp_path, arc, written)
     path, dropped = write_three_state(tmp_path, header, char, var)
     assert "three_state_disable" not in path.read_text()
     assert any("step check: TE_B_Z_disable_A1 fall" in text for text in dropped["TE_B_Z_disable"])
+
+
+def switch_driver(monkeypatch, release_ns, on_ohm, capacitance_f):
+    """Replace the cell with a switch that holds Z low through on_ohm until release_ns, on a capacitor."""
+    lines = [f"sdriver z 0 gate 0 driver", f".model driver sw vt=0.5 vh=0 ron={on_ohm:g} roff=1e12",
+             f"vgate gate 0 pwl(0 1 {release_ns:g}n 1 {release_ns + 0.001:g}n 0)", f"cz z 0 {capacitance_f:g}"]
+    monkeypatch.setattr(spice, "dut_netlist", lambda cell, shifts=None: "\n".join(lines))
+
+
+def test_extrapolation_recovers_a_known_release(ebufn, monkeypatch):
+    """A switch that lets go 1 ns after the enable pin's 50% point, pulled up through R, 2R and 4R on 5 fF."""
+    ctx = context(ebufn.setup, ebufn.cell, "nom")
+    ctx.reference = (0.174, 0.0824993)
+    ctx.load_offset = {"rise": 0.005, "fall": 0.005}
+    case = disable_cases(ebufn.cell)[0]
+    # the ramp crosses 50% at 50 ps + half of the 0-100% ramp of a 0.174 ns 20-80% slew
+    crossing = 0.05 + 0.5 * 0.174 / 0.6
+    switch_driver(monkeypatch, crossing + 1.0, 10e3, 5e-15)
+    current = three_state.hold_point(ebufn.runner, ctx, case, 0.174, (1.2, 0.1), 0.12)["driven"]
+    assert current == pytest.approx(-0.12 / 10e3, rel=1e-3)
+    resistance = three_state.pull_resistance(1.2, current)
+    assert resistance == pytest.approx(90e3, rel=1e-3)
+    times = []
+    for multiple in (1, 2, 4):
+        delay, away = three_state.pull_delay(ebufn.runner, ctx, case, 0.174, multiple * resistance, (1.5, 0.5))
+        assert away == pytest.approx(0.1 if multiple == 1 else 10e3 / (multiple * 90e3 + 10e3), rel=1e-3)
+        times.append(delay)
+    found = three_state.extrapolation(resistance, times, 0.005)
+    assert found["intercept"] == pytest.approx(1.0, rel=0.01)
+    assert found["slope"] == pytest.approx(math.log(10 / 9) * 5e-15 * 1e9, rel=0.02)
+    assert found["resolved"]
+
+
+def fake_benches(monkeypatch, near_current, away):
+    def hold(runner, ctx, case, slew, estimate, level=None):
+        driven = -280e-6 if case.state["A"] == 0 else 190e-6
+        return {"delay": 80e-12, "slew": 30e-12, "driven": driven if level is None else near_current * driven}
+
+    monkeypatch.setattr(three_state, "hold_point", hold)
+    monkeypatch.setattr(three_state, "pull_delay", lambda runner, ctx, case, slew, resistance, estimate: (
+        0.05 + resistance * 1e-7, away))
+
+
+@pytest.mark.parametrize("near_current, away, words", [
+    (0.4, 0.1001, None), (0.4, 0.1002, "holds its output 10% of the supply from its rail through"),
+    (-0.4, 0.05, "cannot hold its rail through a resistor"), (0.0, 0.05, "cannot hold its rail through a resistor"),
+])
+def test_driver_that_cannot_hold_its_rail_names_the_corner(ebufn, monkeypatch, near_current, away, words):
+    ctx = context(ebufn.setup, ebufn.cell, "v0p8")
+    ctx.reference = (0.174, 0.0824993)
+    off = {"off_states": [{"state": {"A": level, "TE_B": 1}, "rise_capacitance": 0.004, "fall_capacitance": 0.005}
+                          for level in (0, 1)]}
+    fake_benches(monkeypatch, near_current, away)
+    chosen = list(disable_cases(ebufn.cell).values())
+    if words is None:
+        found = three_state.disable_check(None, ctx, chosen, 0.174, lambda c, p: (0.1, 0.05), off)
+        assert [r["capacitance"] for r in found["rows"]] == [0.004, 0.005]
+        return
+    with pytest.raises(BesigError, match=f"at v0p8: .*{words}"):
+        three_state.disable_check(None, ctx, chosen, 0.174, lambda c, p: (0.1, 0.05), off)
+
+
+def test_disable_transition_is_continuous_where_the_ramp_ends(ebufn):
+    """E3: at v0p6 the input ramp ends near the 20% point between 0.915 ns and 0.920 ns, where a crossing measure
+    jumped by 20 ps; the time above each level moves by about half as much over each half of the interval."""
+    ctx = context(ebufn.setup, ebufn.cell, "v0p6")
+    case = disable_cases(ebufn.cell)[0]
+    slews = [0.915, 0.9175, 0.92]
+    points = [Point(f"p{k}", s, 0.05, "rise") for k, s in enumerate(slews)]
+    found = run_points(ebufn.runner, ctx, case, points, lambda c, p: (0.9, 0.2), "ramp_end")
+    transitions = [found[p.key][1] * 1e3 for p in points]
+    whole = abs(transitions[2] - transitions[0])
+    halves = [abs(transitions[1] - transitions[0]), abs(transitions[2] - transitions[1])]
+    assert max(halves) <= 0.75 * whole, transitions
+    assert whole < 10, transitions

@@ -26,13 +26,16 @@ The whole library, eight cells at four corners, is built by `make library`. It f
 slew target, characterises every cell and corner of `[library]`, runs the Monte Carlo on the whole
 validation list at every corner into [reports/montecarlo.md](reports/montecarlo.md), writes the
 findings of the library into [reports/findings.md](reports/findings.md), copies the
-side files to `lib/` and writes [reports/library.md](reports/library.md), which names the run. It takes hours on eight
+side files to `lib/`, enters them in the ledger [reports/library.json](reports/library.json) and writes
+[reports/library.md](reports/library.md), the report of the whole published library. It takes hours on eight
 cores; a build that is stopped resumes where it stopped.
 
 `besig` runs one step or all of them, on the CI sample, on the library (`--library`) or on
-`--cells` and `--corners`. `--workers N` sets the number of parallel ngspice runs; the default is
-the number of cores available. Two cell and corner pairs are worked on at a time, each spread over
-all workers.
+`--cells` and `--corners`. `--workers N` sets the number of parallel ngspice runs, at least 1; the
+default is the environment variable `BESIG_WORKERS` where it is set and otherwise the number of
+cores available. Two cell and corner pairs are worked on at a time, each spread over all workers.
+The nominal and sensitivity steps print one line when a refinement round starts, with its count of
+points, and one at each tenth of the round's points done, so a long step shows how far it has come.
 
 | Subcommand | Reads | Writes |
 |---|---|---|
@@ -46,9 +49,9 @@ all workers.
 | `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, `build/validate/` for listed cells | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
 | `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation and Monte Carlo at each corner that a listed cell reaches, then liberty for each pair |
 | `besig report` | `build/char/`, `build/sens/`, `build/var/`, `build/validate/`, `build/lib/` | `reports/characterisation.md` (or `--output`), and the findings in `reports/findings.md` (or `--findings`) with their error histograms in `build/report/`: arcs ranked by sigma over delay at the reference point, the dominant transistor of each, the departures of the linear sum and the 3-sigma tail of each cell and corner |
-| `besig publish` | `build/lib/`, `build/runs.json` | `lib/CORNER/CELL.lib` and `reports/library.md`, or with `--cells` or `--corners` the report that `--report` names |
+| `besig publish` | `build/lib/`, `build/char/`, `build/sens/`, `build/runs.json`, `reports/library.json` | `lib/CORNER/CELL.lib` and the ledger entries of the pairs it publishes, all of the library's pairs or those of `--cells` and `--corners`, and `reports/library.md` from the whole ledger. With `--fold REPORT ...` it reads earlier reports of `besig publish` into the ledger instead, in the order given, and needs no build folder |
 | `besig place` | `lib/` | the committed side files of library pairs outside the sample, in `build/lib/` |
-| `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells, in `build/direct/CORNER/CELL.json`, and an error on a miss |
+| `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells, the disable arc's on its holding testbench, in `build/direct/CORNER/CELL.json`, and an error on a miss |
 
 Each nominal, sensitivity, sigma, validation and Monte Carlo output carries a stamp: a hash of the step's source modules
 and deck templates, of every file the step read (the previous step's outputs, the kit's files, the
@@ -75,8 +78,9 @@ met or not built yet, with its reason. No release is cut while that list holds a
 sg13g2_ebufn_2 is in the command's cell list, but its side files are not among the files it reads.
 The command loads Z with the table's index value, whereas OpenSTA adds Z's own capacitance to the
 net before it looks a table up, so besig indexes Z by the total net capacitance as the kit does.
-`besig direct` runs the written A to Z and enable tables of ebufn_2 at the reference point and
-between grid points with that load, within 5% or 2 ps, and fails CI on a miss. The row of
+`besig direct` runs the written A to Z, enable and disable tables of ebufn_2 at the reference point
+and between grid points with that load, the disable arc on its holding testbench, within 5% or
+2 ps, and fails CI on a miss. It names a disable arc that a side file leaves out. The row of
 signoff/pending that holds ebufn_2 open begins with `tool:`.
 
 The three planted faults of the specification are patches under `tests/faults/`, each a
@@ -113,8 +117,8 @@ at the largest slew and load. It compares cost only and is not part of the tests
 |---|---|
 | `lib/CORNER/CELL.lib` | the committed library, one Liberty library per cell and corner, `besig_CELL_CORNER`, with the nominal, ocv_sigma and moment tables |
 | `lib/CORNER/slew_target.json` | the corner's slew index extension, generated by `besig target` |
-| `reports/library.md` | the run that built `lib/` at commit 5cc2cc5, with grids, run counts and any pair left out |
-| `reports/library_mux2_1_v0p6.md`, `reports/library_ebufn_2.md`, `reports/library_xor2_1.md` | the later runs that added sg13g2_mux2_1 at v0p6 and sg13g2_ebufn_2 at four corners, and rebuilt sg13g2_xor2_1 at four corners with every arc that passes the draw gate |
+| `reports/library.json` | the ledger of the published library, generated by `besig publish`, with one entry per cell and corner (grids, run counts, commit, three-state checks and what is left out) and the invocations that made them |
+| `reports/library.md` | the report of the whole published library from the ledger, with every invocation that made a published pair and each pair's commit and run |
 | `build/lib/CORNER/CELL.lib` | side files of the last `besig all` |
 | `build/var/CORNER/CELL.json` | mean shift, sigma and skewness tables, and the 99.865th percentile of the delay shift at the reference point |
 | `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the library build that the findings read |
