@@ -384,9 +384,9 @@ def disable_text(row, where):
     for key in ("case", "slew", "resistance", "times", "line_error_pct", "line_limit_pct", "slope", "expected_slope",
                 "slope_error_pct", "slope_limit_pct", "resolved", "first", "second", "error_pct", "limit_pct"):
         need(row, key, where)
-    head = (f"disable check: {row['case']} at slew {row['slew']:g} ns, pull-resistor testbench at "
-            f"{row['resistance'] / 1e3:.4g}, 2 and 4 times that kOhm gives "
-            + ", ".join(f"{t * 1e3:.1f}" for t in row["times"]) + " ps")
+    first, middle, last = (f"{t * 1e3:.1f}" for t in row["times"])
+    head = (f"disable check: {row['case']} at slew {row['slew']:g} ns, the pull-resistor testbench gives {first}, "
+            f"{middle} and {last} ps at R, 2R and 4R with R {row['resistance'] / 1e3:.4g} kOhm")
     if not row["resolved"]:
         return (f"{head}, unresolved: the middle time is {row['line_error_pct']:.1f}% off the line through the "
                 f"others (limit {row['line_limit_pct']:g}%) and the slope {row['slope'] * 1e6:.3g} ps/kOhm is "

@@ -201,9 +201,10 @@ covers it. A row marked open names the issue that will build its cover.
        30% of the check.
      - medium
      - Run the resistor testbench at R, 2R and 4R, with R the resistor through which the driver
-       holds Z a tenth of the supply from its rail, and extrapolate to no resistance (L5). The
-       check stays unresolved at every corner of the library build: the slope is several times
-       ln(10/9)·C, so the disable arc stays out and stands in signoff/pending with its figures.
+       holds Z a tenth of the supply from its rail, and extrapolate to no resistance (L5). In the
+       rebuild at commit a342eeb the check is unresolved on both edges at every corner, the slope
+       3.0 to 4.1 times ln(10/9)·C, so the disable arc stays out and stands in signoff/pending
+       with its figures.
      - ``tests/test_three_state.py``: the extrapolation by hand, each 10% check just inside and
        just past, a switch with a known release on 5 fF recovered within 1%, and a driver that
        cannot hold its rail; the check at four corners in reports/library.md

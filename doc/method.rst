@@ -200,11 +200,12 @@ and the liberty step writes the measured figures to ``CELL.left_out.json``. A mi
 grid, the sensitivity grid or the step check on an arc that is left out is written with it and does
 not leave the cell out.
 
-At every corner of the library build at commit COMMIT the check is unresolved on both edges. The
-slope is 2.0 to 3.4 times ln(10/9)·C, and the time at 2R lies 0.8% to 35% off the line (table
-"Three-state outputs" of reports/library.md). The resistor's time grows with R faster than Z's own
-capacitance explains, because the driver turns off over a time in which a larger resistor lets it
-hold Z longer. The disable arc of sg13g2_ebufn_2 therefore stays out of lib/ at every corner.
+In the sg13g2_ebufn_2 build at commit a342eeb the check is unresolved on both edges at every
+corner. The slope is 3.0 to 4.1 times ln(10/9)·C, and the time at 2R lies 0.7% to 34% off the line
+(table "Three-state outputs" of reports/library.md). The resistor's time grows with R faster than
+Z's own capacitance explains. A driver that turns off gradually holds a weaker pull for longer,
+which would give that excess, but no run has measured it apart. The disable arc of sg13g2_ebufn_2
+therefore stays out of lib/ at every corner.
 
 The disable tables that a side file writes are held like every other table. ``besig direct`` runs
 the holding testbench at the reference point and at the centre of the grid cell above it and holds

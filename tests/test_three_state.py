@@ -544,3 +544,48 @@ def test_disable_transition_is_continuous_where_the_ramp_ends(ebufn):
     halves = [abs(transitions[1] - transitions[0]), abs(transitions[2] - transitions[1])]
     assert max(halves) <= 0.75 * whole, transitions
     assert whole < 10, transitions
+
+
+def test_unresolved_disable_check_leaves_the_arc_out(tmp_path):
+    header, char, var = three_state_inputs()
+    row = char["three_state_checks"]["disable"]["rows"][1]
+    row |= {"slope_error_pct": 231.0, "resolved": False, "pass": False}
+    char["three_state_checks"]["disable"]["pass"] = False
+    path, dropped = write_three_state(tmp_path, header, char, var)
+    text = dropped["TE_B_Z_disable"][0]
+    assert "TE_B_Z_disable_A1" in text and "65.3, 79.4 and 105.8 ps at R, 2R and 4R with R 9.744 kOhm" in text
+    assert "unresolved" in text and "231% off ln(10/9)" in text
+    assert "three_state_disable" not in path.read_text()
+
+
+@pytest.mark.parametrize("change", [{"resolved": False}, {"error_pct": 30.1}, {"pass": False}])
+def test_disable_row_against_its_own_figures_fails(tmp_path, change):
+    header, char, var = three_state_inputs()
+    char["three_state_checks"]["disable"]["rows"][0] |= change
+    char["three_state_checks"]["disable"]["pass"] = all(
+        r["pass"] for r in char["three_state_checks"]["disable"]["rows"])
+    with pytest.raises(BesigError, match="TE_B_Z_disable_A0 is marked (passed|missed) against its own figures"):
+        write_three_state(tmp_path, header, char, var)
+
+
+def disable_step_check(ebufn, slew_guess):
+    """The step check of the disable edge that leaves 1 at v0p6 and the reference point, with the build's delay
+    guess and the slew guess given, which sets the time step."""
+    from besig.sensitivity import run_point, vector_error
+    ctx = context(ebufn.setup, ebufn.cell, "v0p6")
+    case = disable_cases(ebufn.cell)[1]
+    found = {mv: run_point(ebufn.runner, ctx, case, 0.174, 0.0824993, lambda c, p: (0.205, slew_guess), mv,
+                           f"check_{mv:g}_{slew_guess:g}")["fall"]["delay_g"] for mv in (5.0, 10.0)}
+    return 100 * vector_error(found[5.0], found[10.0])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss arc:sg13g2_ebufn_2/v0p6/TE_B_Z_disable: with the time step of "
+                                       "the build the step check misses its 3% by 11%")
+def test_disable_step_check_at_v0p6(ebufn):
+    assert disable_step_check(ebufn, 0.212) <= 3.0
+
+
+def test_disable_step_check_at_v0p6_with_an_eighth_of_the_step(ebufn):
+    """A slew guess of 25 ps against the build's 212 ps, about an eighth of its time step, brings the same point
+    within the step check's 3%."""
+    assert disable_step_check(ebufn, 0.025) <= 3.0
