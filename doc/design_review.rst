@@ -221,11 +221,16 @@ covers it. A row marked open names the issue that will build its cover.
      - Take the time at which the current falls to a level as the time it spends above that
        level, integrated exactly between time points. It equals the crossing time where the
        current falls monotonically and moves continuously as the step passes a level. The limits
-       of the nominal grid and the step check are unchanged.
+       of the nominal grid and the step check are unchanged. In the rebuild at commit a342eeb the
+       nominal grid at v0p6 converges in 7 rounds on 46 × 13 points. The step check of the edge
+       that leaves 1 still misses, by 11.00%, because its ±5 mV difference is near the time step's
+       own error there. An eighth of the time step brings that point to 1.62%, but the build keeps
+       its step, so the arc at v0p6 stays out by that row as well as by E2.
      - ``tests/test_three_state.py``: the transition at v0p6 at 0.915, 0.9175 and 0.920 ns
        (201.5, 199.2 and 196.5 ps), each half of the interval moving it by at most three quarters
        of the whole; a linear fall to 9.5% and 9.99% timed at 10% and one that ends at 10.01%
-       refused. The grid and step check of the rebuild at v0p6 are in reports/library.md.
+       refused; the step check at v0p6 with the build's time step as a listed miss and with an
+       eighth of it within 3%
    * - L4
      - A disable arc that passes its definition check would be written with no 5% or 2 ps check
        against direct runs, and E3's transition step would then leave all of sg13g2_ebufn_2 out
@@ -234,7 +239,7 @@ covers it. A row marked open names the issue that will build its cover.
      - ``besig direct`` times the written disable delay and transition on the holding testbench at
        the reference point and at the centre of the grid cell above it, within 5% or 2 ps, and
        names a disable arc that a side file leaves out. The arc at v0p6 stays out by its own
-       check until E3 converges there.
+       step check until E3 is closed there.
      - ``tests/test_direct.py``: a disable delay written 6% over its run fails and one 4% over
        passes where the 5% term governs, the worst row in both orders, and a disable arc without
        its transition table named; ``besig direct`` in CI on the committed side files

@@ -10,13 +10,11 @@ Each row is an invocation of `besig all` that made a published pair. A row recor
 |---|---|---|---|---|---|---|---|---|
 | 1 | besig all | still running when published on 2026-12-20 17:19 UTC | 5cc2cc5 | 8 | 7 | not known | not known | reports/library.md |
 | 2 | besig all | 2026-12-20 19:22 UTC | df99689 | 4 | 4 | 4965 | 70371 | reports/library_mux2_1_v0p6.md |
-| 3 | besig all | 2026-12-20 19:49 UTC | 6519a4b | 7 | 7 | 3346 | 158464 | reports/library_ebufn_2.md |
-| 4 | besig all | 2026-12-20 19:58 UTC | 2ab48ce | 4 | 4 | 1963 | 42956 | reports/library_ebufn_2.md |
-| 5 | besig all | 2026-12-20 20:08 UTC | cf7455b | 7 | 6 | 744 | 44876 | reports/library_ebufn_2.md |
-| 6 | besig all | 2026-12-21 00:20 UTC | 1416396 | 6 | 6 | 3841 | 183240 | reports/library_xor2_1.md |
-| 7 | besig all | 2026-12-21 00:26 UTC | 5fe6174 | 8 | 8 | 84 | 4676 | reports/library_xor2_1.md |
+| 3 | besig all | 2026-12-21 00:20 UTC | 1416396 | 6 | 6 | 3841 | 183240 | reports/library_xor2_1.md |
+| 4 | besig all | 2026-12-21 00:26 UTC | 5fe6174 | 8 | 8 | 84 | 4676 | reports/library_xor2_1.md |
+| 5 | besig all | 2026-12-21 11:21 UTC | a342eeb | 6 | 6 | 3651 | 161528 | build/runs.json |
 
-The 6 finished runs took 14943 s (4.15 h) of wall time and 504583 transient runs. Run 1 was still running when its pairs were published, so its wall time is not known. Its 23 pairs took 612461 transient runs and 16856 s of nominal and sensitivity steps.
+The 4 finished runs took 12541 s (3.48 h) of wall time and 419815 transient runs. Run 1 was still running when its pairs were published, so its wall time is not known. Its 23 pairs took 612461 transient runs and 16856 s of nominal and sensitivity steps.
 
 ## Slew targets
 
@@ -37,55 +35,53 @@ The table holds every pair of the library in the order of `[library]` in config/
 | sg13g2_nand2_1 | nom | yes | 23 × 14 | 20 × 14 | 14450 | 179 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | nom | yes | 23 × 14 | 21 × 14 | 49053 | 650 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | nom | yes | 22 × 15 | 22 × 15 | 30267 | 410 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | nom | yes | 21 × 13 | 19 × 13 | 50610 | 2062 | 1416396 | 6, 7 |
+| sg13g2_xor2_1 | nom | yes | 21 × 13 | 19 × 13 | 50610 | 2062 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | nom | yes | 20 × 10 | 10 × 10 | 46719 | 2334 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | nom | yes | 21 × 10 | 9 × 10 | 3429 | 115 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | nom | without TE_B_Z_disable | 29 × 28 | 15 × 18 | 36554 | 1811 | one of 2ab48ce, 6519a4b, cf7455b | 3, 4, 5 |
+| sg13g2_ebufn_2 | nom | without TE_B_Z_disable | 29 × 28 | 15 × 18 | 36560 | 1766 | a342eeb | 5 |
 | sg13g2_inv_1 | v1p0 | yes | 25 × 17 | 23 × 17 | 6207 | 184 | 5cc2cc5 | 1 |
 | sg13g2_nand2_1 | v1p0 | yes | 23 × 15 | 23 × 15 | 15542 | 298 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v1p0 | yes | 24 × 15 | 24 × 15 | 55069 | 899 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v1p0 | yes | 23 × 15 | 22 × 15 | 31551 | 442 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | v1p0 | yes | 19 × 13 | 18 × 13 | 45858 | 1981 | 1416396 | 6, 7 |
+| sg13g2_xor2_1 | v1p0 | yes | 19 × 13 | 18 × 13 | 45858 | 1981 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | v1p0 | yes | 23 × 11 | 11 × 11 | 58911 | 2825 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | v1p0 | yes | 20 × 10 | 8 × 9 | 2877 | 114 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v1p0 | without TE_B_Z_disable | 33 × 21 | 21 × 18 | 42956 | 1958 | one of 2ab48ce, 6519a4b, cf7455b | 3, 4, 5 |
+| sg13g2_ebufn_2 | v1p0 | without TE_B_Z_disable | 33 × 21 | 21 × 18 | 42962 | 2039 | a342eeb | 5 |
 | sg13g2_inv_1 | v0p8 | yes | 26 × 17 | 24 × 17 | 6451 | 115 | 5cc2cc5 | 1 |
 | sg13g2_nand2_1 | v0p8 | yes | 24 × 15 | 23 × 15 | 16194 | 352 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v0p8 | yes | 24 × 15 | 24 × 15 | 55229 | 1049 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v0p8 | yes | 23 × 15 | 23 × 15 | 31629 | 596 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | v0p8 | yes | 19 × 12 | 17 × 12 | 42298 | 1775 | 1416396 | 6, 7 |
+| sg13g2_xor2_1 | v0p8 | yes | 19 × 12 | 17 × 12 | 42298 | 1775 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | v0p8 | yes | 21 × 11 | 15 × 11 | 71427 | 3458 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | v0p8 | yes | 19 × 10 | 5 × 7 | 1821 | 60 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v0p8 | without TE_B_Z_disable | 35 × 13 | 31 × 13 | 37148 | 1417 | one of 2ab48ce, 6519a4b, cf7455b | 3, 4, 5 |
+| sg13g2_ebufn_2 | v0p8 | without TE_B_Z_disable | 35 × 13 | 31 × 13 | 37154 | 1630 | a342eeb | 5 |
 | sg13g2_inv_1 | v0p6 | yes | 24 × 17 | 22 × 17 | 5967 | 80 | 5cc2cc5 | 1 |
 | sg13g2_nand2_1 | v0p6 | yes | 25 × 14 | 23 × 14 | 15786 | 283 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v0p6 | yes | 23 × 16 | 21 × 16 | 56223 | 1312 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v0p6 | yes | 23 × 14 | 19 × 14 | 28311 | 860 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | v0p6 | yes | 20 × 11 | 20 × 11 | 41210 | 1731 | 1416396 | 6, 7 |
+| sg13g2_xor2_1 | v0p6 | yes | 20 × 11 | 20 × 11 | 41210 | 1731 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | v0p6 | yes | 19 × 12 | 14 × 12 | 70371 | 4959 | df99689 | 2 |
 | sg13g2_buf_8 | v0p6 | yes | 20 × 10 | 11 × 10 | 3897 | 172 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v0p6 | without TE_B_Z_disable | 52 × 13 | 35 × 13 | 44876 | 739 | one of 2ab48ce, 6519a4b, cf7455b | 3, 4, 5 |
+| sg13g2_ebufn_2 | v0p6 | without TE_B_Z_disable | 46 × 13 | 36 × 13 | 44852 | 1604 | a342eeb | 5 |
 
 ## Three-state outputs
 
-The rows below were folded from reports/library_ebufn_2.md, whose check held the disable delay to a pull-resistor testbench directly. They stand until their pairs are published again from a build.
+Z's capacitance with the driver off is held to a current-step testbench. The disable delay at the reference slew is run on a pull-resistor testbench at R, 2R and 4R, where R is the resistor through which the driver holds Z a tenth of the supply from its rail. The extrapolation to no resistance is resolved when the middle time lies on the line through the other two and the line's slope is ln(10/9) times Z's own capacitance. Its intercept is then held to the holding testbench, and a row passes when it is resolved and its intercept is within the limit (doc/method.rst, Three-state outputs).
 
-Z's capacitance with the driver off is held to a current-step testbench within 5%, and the disable delay at the reference slew to a pull-resistor testbench within 30%, a bound that catches a factor of two or a swapped edge (doc/method.rst, Three-state outputs).
-
-| Cell | Corner | Z rise, fall (fF) | Worst capacitance error | Disable edge | Holding testbench (ps) | Pull-resistor testbench (ps) | Error | Within 30% |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_ebufn_2 | nom | 5.049, 4.986 | 0.91% | rise (leaves 0) | 82.0 | 105.5 | 22% | yes |
-| sg13g2_ebufn_2 | nom | 5.049, 4.986 | 0.91% | fall (leaves 1) | 28.5 | 64.0 | 55% | no |
-| sg13g2_ebufn_2 | v1p0 | 4.927, 4.845 | 0.86% | rise (leaves 0) | 119.7 | 156.3 | 23% | yes |
-| sg13g2_ebufn_2 | v1p0 | 4.927, 4.845 | 0.86% | fall (leaves 1) | 23.8 | 86.7 | 73% | no |
-| sg13g2_ebufn_2 | v0p8 | 4.735, 4.626 | 1.05% | rise (leaves 0) | 184.8 | 284.2 | 35% | no |
-| sg13g2_ebufn_2 | v0p8 | 4.735, 4.626 | 1.05% | fall (leaves 1) | 37.3 | 195.3 | 81% | no |
-| sg13g2_ebufn_2 | v0p6 | 4.372, 4.261 | 1.60% | rise (leaves 0) | 441.4 | 911.1 | 52% | no |
-| sg13g2_ebufn_2 | v0p6 | 4.372, 4.261 | 1.60% | fall (leaves 1) | 205.4 | 725.7 | 72% | no |
+| Cell | Corner | Z rise, fall (fF) | Capacitance error | Disable edge | R (kΩ) | At R, 2R, 4R (ps) | Line error | Slope, ln(10/9) C (ps/kΩ) | Slope error | Resolved | Intercept, holding testbench (ps) | Intercept error | Passes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_ebufn_2 | nom | 5.049, 4.986 | 0.91% of 5% | rise (leaves 0) | 9.744 | 65.3, 79.4, 105.8 | 0.7% of 10% | 1.38, 0.461 | 199.8% of 10% | no | 51.9, 82.0 | 37% of 30% | no |
+| sg13g2_ebufn_2 | nom | 5.049, 4.986 | 0.91% of 5% | fall (leaves 1) | 16.75 | -8.5, 28.6, 81.1 | 33.6% of 10% | 1.78, 0.538 | 231.2% of 10% | no | -38.3, 28.5 | 234% of 30% | no |
+| sg13g2_ebufn_2 | v1p0 | 4.927, 4.845 | 0.86% of 5% | rise (leaves 0) | 14.02 | 91.8, 113.7, 150.7 | 2.0% of 10% | 1.4, 0.442 | 216.7% of 10% | no | 72.1, 119.7 | 40% of 30% | no |
+| sg13g2_ebufn_2 | v1p0 | 4.927, 4.845 | 0.86% of 5% | fall (leaves 1) | 22.04 | -18.5, 24.0, 98.6 | 17.0% of 10% | 1.77, 0.515 | 244.2% of 10% | no | -57.6, 23.8 | 342% of 30% | no |
+| sg13g2_ebufn_2 | v0p8 | 4.735, 4.626 | 1.05% of 5% | rise (leaves 0) | 26.44 | 143.4, 187.3, 252.7 | 4.1% of 10% | 1.38, 0.414 | 233.0% of 10% | no | 107.0, 184.8 | 42% of 30% | no |
+| sg13g2_ebufn_2 | v0p8 | 4.735, 4.626 | 1.05% of 5% | fall (leaves 1) | 35.45 | -21.2, 40.2, 177.8 | 10.9% of 10% | 1.87, 0.479 | 290.7% of 10% | no | -87.5, 37.3 | 335% of 30% | no |
+| sg13g2_ebufn_2 | v0p6 | 4.372, 4.261 | 1.60% of 5% | rise (leaves 0) | 95.79 | 304.9, 453.2, 693.2 | 4.3% of 10% | 1.35, 0.369 | 266.3% of 10% | no | 175.5, 441.4 | 60% of 30% | no |
+| sg13g2_ebufn_2 | v0p6 | 4.372, 4.261 | 1.60% of 5% | fall (leaves 1) | 94.21 | 47.5, 232.9, 535.0 | 10.9% of 10% | 1.72, 0.421 | 309.5% of 10% | no | -115.0, 205.4 | 156% of 30% | no |
 
 ## Left out
 
-- sg13g2_ebufn_2 at nom, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A1 at slew 0.174 ns, holding testbench 28.5 ps, pull-resistor testbench 64.0 ps, 55% against 30%
-- sg13g2_ebufn_2 at v1p0, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A1 at slew 0.174 ns, holding testbench 23.8 ps, pull-resistor testbench 86.7 ps, 73% against 30%
-- sg13g2_ebufn_2 at v0p8, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, holding testbench 184.8 ps, pull-resistor testbench 284.2 ps, 35% against 30%; disable check: TE_B_Z_disable_A1 at slew 0.174 ns, holding testbench 37.3 ps, pull-resistor testbench 195.3 ps, 81% against 30%
-- sg13g2_ebufn_2 at v0p6, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, holding testbench 441.4 ps, pull-resistor testbench 911.1 ps, 52% against 30%; disable check: TE_B_Z_disable_A1 at slew 0.174 ns, holding testbench 205.4 ps, pull-resistor testbench 725.7 ps, 72% against 30%; nominal grid: TE_B_Z_disable rise_transition misses bilinear interpolation at (0.9188 ns, 0.02267 pF) by 4.22% (9.07 ps) after 10 rounds; step check: TE_B_Z_disable_A1 fall dtau/dVT at +-10 mV differs from +-5 mV by 10.99%
+- sg13g2_ebufn_2 at nom, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 65.3, 79.4 and 105.8 ps at R, 2R and 4R with R 9.744 kOhm, unresolved: the middle time is 0.7% off the line through the others (limit 10%) and the slope 1.38 ps/kOhm is 200% off ln(10/9) times Z's capacitance, 0.461 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -8.5, 28.6 and 81.1 ps at R, 2R and 4R with R 16.75 kOhm, unresolved: the middle time is 33.6% off the line through the others (limit 10%) and the slope 1.78 ps/kOhm is 231% off ln(10/9) times Z's capacitance, 0.538 ps/kOhm (limit 10%)
+- sg13g2_ebufn_2 at v1p0, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 91.8, 113.7 and 150.7 ps at R, 2R and 4R with R 14.02 kOhm, unresolved: the middle time is 2.0% off the line through the others (limit 10%) and the slope 1.4 ps/kOhm is 217% off ln(10/9) times Z's capacitance, 0.442 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -18.5, 24.0 and 98.6 ps at R, 2R and 4R with R 22.04 kOhm, unresolved: the middle time is 17.0% off the line through the others (limit 10%) and the slope 1.77 ps/kOhm is 244% off ln(10/9) times Z's capacitance, 0.515 ps/kOhm (limit 10%)
+- sg13g2_ebufn_2 at v0p8, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 143.4, 187.3 and 252.7 ps at R, 2R and 4R with R 26.44 kOhm, unresolved: the middle time is 4.1% off the line through the others (limit 10%) and the slope 1.38 ps/kOhm is 233% off ln(10/9) times Z's capacitance, 0.414 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -21.2, 40.2 and 177.8 ps at R, 2R and 4R with R 35.45 kOhm, unresolved: the middle time is 10.9% off the line through the others (limit 10%) and the slope 1.87 ps/kOhm is 291% off ln(10/9) times Z's capacitance, 0.479 ps/kOhm (limit 10%)
+- sg13g2_ebufn_2 at v0p6, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 304.9, 453.2 and 693.2 ps at R, 2R and 4R with R 95.79 kOhm, unresolved: the middle time is 4.3% off the line through the others (limit 10%) and the slope 1.35 ps/kOhm is 266% off ln(10/9) times Z's capacitance, 0.369 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives 47.5, 232.9 and 535.0 ps at R, 2R and 4R with R 94.21 kOhm, unresolved: the middle time is 10.9% off the line through the others (limit 10%) and the slope 1.72 ps/kOhm is 309% off ln(10/9) times Z's capacitance, 0.421 ps/kOhm (limit 10%); step check: TE_B_Z_disable_A1 fall dtau/dVT at +-10 mV differs from +-5 mV by 11.00%
