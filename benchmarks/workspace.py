@@ -21,7 +21,7 @@ def measured(runner, task, *args):
 
 def prepare(name, cells):
     """Configuration, kit files and a one-worker runner in the benchmark's own build folder."""
-    setup = config.load(ROOT / "config" / "besig.toml")
+    setup = config.load(ROOT / "config" / "besig.toml", root=ROOT)
     setup.build = setup.build / "benchmarks" / name
     kit.build(setup, list(cells))
     return setup, spice.Runner(setup, 1)

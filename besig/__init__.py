@@ -1,9 +1,33 @@
 import json
+import os
 import subprocess
+import threading
 
 
 class BesigError(Exception):
     pass
+
+
+def write_text(path, text):
+    """Write a file whole: a temporary file in the same folder, renamed over the old one.
+
+    A stop part way leaves the old file as it was, and a reader never sees half of the new one.
+    """
+    return write_with(path, lambda partial: partial.write_text(text))
+
+
+def write_with(path, save):
+    """Let save(temporary path) write the file, then rename it into place; for writers that take a path."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    # private to this process and thread, and made with the usual permissions
+    partial = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}{path.suffix}")
+    try:
+        save(partial)
+        os.replace(partial, path)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        raise
+    return path
 
 
 def load_json(path, step):
@@ -21,11 +45,7 @@ def load_json(path, step):
 
 def save_json(config, step, corner, cell, data):
     """Write one step's output for a cell and corner under the build folder."""
-    out = config.build / step / corner
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{cell}.json"
-    path.write_text(json.dumps(data, indent=1))
-    return path
+    return write_text(config.build / step / corner / f"{cell}.json", json.dumps(data, indent=1))
 
 
 def record_path(config, step, corner, cell):
@@ -38,10 +58,7 @@ def save_record(config, step, corner, cell, record):
     Wall time, commit and worker count differ from one run to the next, so they stay out of the output, which the
     next step hashes and which a resumed build must write again exactly.
     """
-    path = record_path(config, step, corner, cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1))
-    return path
+    return write_text(record_path(config, step, corner, cell), json.dumps(record, indent=1))
 
 
 def load_record(config, step, corner, cell, maker):

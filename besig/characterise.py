@@ -1,5 +1,5 @@
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import as_completed
 
 import numpy as np
 
@@ -89,9 +89,13 @@ def check_held(case, record, where):
 
 
 def parallel(runner, tasks):
-    with ThreadPoolExecutor(max_workers=runner.workers) as pool:
+    pool = spice.pool(runner.workers)
+    try:
         futures = [pool.submit(*task) for task in tasks]
         return [f.result() for f in futures]
+    finally:
+        # a failed or stopped task drops the tasks not yet started
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 class Progress:
@@ -121,12 +125,17 @@ def parallel_with_progress(runner, tasks, heading, unit, sizes=None):
     """parallel() with a Progress of the tasks' sizes, counted in the caller's thread as each task finishes."""
     sizes = [1] * len(tasks) if sizes is None else sizes
     progress = Progress(heading, sum(sizes), unit)
-    with ThreadPoolExecutor(max_workers=runner.workers) as pool:
+    pool = spice.pool(runner.workers)
+    try:
         futures = {pool.submit(*task): size for task, size in zip(tasks, sizes)}
         for future in as_completed(futures):
             if future.exception() is None:
                 progress.add(futures[future])
+            elif isinstance(future.exception(), spice.Stopped):
+                raise future.exception()
         return [f.result() for f in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 class Estimator:

@@ -3,15 +3,32 @@ import dataclasses
 import json
 import os
 import shutil
+import signal
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 
-from besig import BesigError, commit, config as config_module, stamp
+from besig import BesigError, commit, config as config_module, spice, stamp, write_text, write_with
 
 # cell and corner steps that run at once, each spread over all workers
 CONCURRENT = 2
+STOPPED = 130
+
+
+class Finished:
+    """Cell and corner steps that finished or were up to date in this invocation, for the line that a stop prints."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.count = 0
+
+    def add(self):
+        with self.lock:
+            self.count += 1
+
+
+FINISHED = Finished()
 
 
 def unique(items):
@@ -23,22 +40,54 @@ def pairs(config, args):
     base = config.library_pairs if getattr(args, "library", False) else config.sample
     if not args.cells and not args.corners:
         return base
-    cells = args.cells or unique(c for c, _ in base)
-    corners = args.corners or unique(k for _, k in base)
+    known_cells(config, args.cells or [])
+    cells = unique(args.cells or (c for c, _ in base))
+    corners = unique(args.corners or (k for _, k in base))
     for corner in corners:
         config.corner(corner)
     return [(cell, corner) for corner in corners for cell in cells]
 
 
+def known_cells(config, cells):
+    """Refuse a cell that the kit's netlist does not hold, before any step starts."""
+    from besig import kit
+    if not cells:
+        return
+    netlist = config.kit_file("netlist")
+    found = kit.subcircuits(netlist)
+    for cell in cells:
+        if cell not in found:
+            raise BesigError(f"{cell} is not in the kit's netlist {netlist}")
+
+
+def library_selection(config, args):
+    """The library pairs of the given cells and corners; a name outside [library] is an error."""
+    cells = unique(c for c, _ in config.library_pairs)
+    corners = unique(k for _, k in config.library_pairs)
+    for name, given, held in (("cell", args.cells, cells), ("corner", args.corners, corners)):
+        for item in given or []:
+            if item not in held:
+                if name == "corner":
+                    config.corner(item)
+                raise BesigError(f"{item} is not a {name} of [library] in {config.path}, which holds "
+                                 f"{', '.join(held)}")
+    return [(c, k) for c, k in config.library_pairs
+            if (not args.cells or c in args.cells) and (not args.corners or k in args.corners)]
+
+
 def each(function, items, concurrent=CONCURRENT):
-    with ThreadPoolExecutor(max_workers=max(1, concurrent)) as pool:
+    """Run function on each item, a few at a time; on a stop the items not yet started are dropped."""
+    pool = spice.pool(concurrent)
+    failures = []
+    try:
         futures = [(item, pool.submit(function, *item)) for item in items]
-        failures = []
         for item, future in futures:
             try:
                 future.result()
             except BesigError as err:
                 failures.append(f"{item[0] or 'validation'} at {item[1]}: {err}")
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     if failures:
         raise BesigError("\n".join(failures))
 
@@ -91,27 +140,36 @@ def stamped(config, step, cell, corner, function):
     out = config.build / FOLDERS[step] / corner / f"{cell}.json"
     if stamp.current(out, value):
         print(f"{step}: {cell} at {corner} is up to date", flush=True)
+        FINISHED.add()
         return
     start = time.monotonic()
     function(stamp=value)
+    FINISHED.add()
     print(f"{step}: {cell} at {corner} done in {time.monotonic() - start:.0f} s", flush=True)
 
 
 def log_run(config, args, step, runner, wall, items):
-    """One line a finished invocation in build/runs.json, which reports/library.md sums."""
-    log = config.build / "runs.json"
-    try:
-        entries = json.loads(log.read_text()) if log.is_file() else []
-    except json.JSONDecodeError as err:
-        raise BesigError(f"{log}: cannot be read: {err}") from None
+    """One line a finished invocation in build/runs.jsonl, which reports/library.md sums.
+
+    The line is appended in one write and the log is never read here, so a garbled earlier line costs the step
+    nothing; `besig publish` names it.
+    """
+    from besig import ledger
     selection = "given" if args.cells or args.corners else ("library" if args.library else "sample")
-    entries.append({"step": step, "selection": selection,
-                    "finished": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-                    "commit": commit(config.root), "cores": len(os.sched_getaffinity(0)),
-                    "workers": runner.workers, "wall_s": round(wall), "sessions": runner.sessions,
-                    "runs": runner.runs, "pairs": [list(p) for p in items]})
+    entry = {"step": step, "selection": selection,
+             "finished": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+             "commit": commit(config.root), "cores": len(os.sched_getaffinity(0)),
+             "workers": runner.workers, "wall_s": round(wall), "sessions": runner.sessions,
+             "runs": runner.runs, "pairs": [list(p) for p in items]}
+    log = ledger.log_path(config)
     log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(json.dumps(entries, indent=1) + "\n")
+    with open(log, "ab+") as out:
+        # a stop during an earlier append can leave its line unfinished; end it, so that it alone is garbled
+        cut = False
+        if out.seek(0, os.SEEK_END) > 0:
+            out.seek(-1, os.SEEK_END)
+            cut = out.read(1) != b"\n"
+        out.write((("\n" if cut else "") + json.dumps(entry) + "\n").encode())
 
 
 def step_kit(config, args):
@@ -141,10 +199,10 @@ def runner_for(config, args):
 def step_target(config, args):
     from besig import target
     start = time.monotonic()
-    runner = runner_for(config, args)
-    corners = args.corners or unique(k for _, k in config.library_pairs)
+    corners = unique(args.corners or (k for _, k in config.library_pairs))
     for corner in corners:
         config.corner(corner)
+    runner = runner_for(config, args)
     for corner in corners:
         path, data = target.write(config, runner, corner)
         last = data["rounds"][-1]
@@ -171,32 +229,35 @@ def sigma_one(config, cell, corner):
     stamped(config, "sigma", cell, corner, lambda **extra: sigma.write(config, cell, corner, **extra))
 
 
-def validate_inputs(config, corner):
+def validate_inputs(config, corner, selection):
     """Files and settings that the validation reads at one corner."""
-    from besig import slew_target, validate
+    from besig import slew_target
     build = config.build
     files = [(build / "kit" / "header.json", "kit"), (slew_target.path_of(config, corner), "target")]
-    files += [(build / "kit" / f"{cell}.json", "kit") for cell in validate.listed(config)]
+    files += [(build / "kit" / f"{cell}.json", "kit") for cell in selection]
     files += [(path, None) for path in stamp.model_files(config)]
     sections = {"kit": config.data["kit"], "nominal": config.nominal, "sensitivity": config.sensitivity,
                 "linearity": config.linearity, "validate": config.validate, "distribution": config.distribution,
-                "corner": dataclasses.asdict(config.corner(corner))}
+                "corner": dataclasses.asdict(config.corner(corner)), "selection": selection}
     return files, sections
 
 
-def validate_one(config, runner, corner):
+def validate_one(config, runner, corner, selection=None):
     from besig import validate
-    files, sections = validate_inputs(config, corner)
+    selection = selection or validate.chosen(config)
+    files, sections = validate_inputs(config, corner, selection)
     require(config, files)
     value = stamp.stamp(config, "validate", [path for path, _ in files], sections)
     if stamp.current(validate.path_of(config, corner), value):
         print(f"validate: {corner} is up to date", flush=True)
+        FINISHED.add()
         return
     start = time.monotonic()
     runner = runner.tagged("validate")
-    groups = ["alpha"] + list(validate.listed(config))
+    groups = ["alpha"] + list(selection)
     before = sum(runner.counted(group, corner)["runs"] for group in groups)
-    path = validate.write(config, runner, corner, stamp=value)
+    path = validate.write(config, runner, corner, selection, stamp=value)
+    FINISHED.add()
     runs = sum(runner.counted(group, corner)["runs"] for group in groups) - before
     print(f"validate: {corner} done in {time.monotonic() - start:.0f} s, {runs} transient runs, {path}", flush=True)
 
@@ -226,6 +287,7 @@ def montecarlo_one(config, runner, corner, chosen, force=False):
     value = stamp.stamp(config, "montecarlo", [path for path, _ in files], sections)
     if not force and stamp.current(montecarlo.path_of(config, corner), value):
         print(f"montecarlo: {corner} is up to date", flush=True)
+        FINISHED.add()
         return
     start = time.monotonic()
     runner = runner.tagged("montecarlo")
@@ -235,7 +297,8 @@ def montecarlo_one(config, runner, corner, chosen, force=False):
         files, sections = montecarlo_inputs(config, corner, chosen)
         data = json.loads(path.read_text())
         data["stamp"] = stamp.stamp(config, "montecarlo", [file for file, _ in files], sections)
-        path.write_text(json.dumps(data, indent=1))
+        write_text(path, json.dumps(data, indent=1))
+    FINISHED.add()
     runs = sum(runner.counted(cell, corner)["runs"] for cell in chosen["cells"]) - before
     print(f"montecarlo: {corner} done in {time.monotonic() - start:.0f} s, {runs} transient runs, {path}", flush=True)
 
@@ -246,13 +309,14 @@ def liberty_one(config, cell, corner, library=False):
     try:
         path, dropped = liberty.write(config, cell, corner, library)
     except liberty.LeftOut as out:
-        left.parent.mkdir(parents=True, exist_ok=True)
-        left.write_text(json.dumps({"cell": cell, "corner": corner, "reasons": out.reasons}, indent=1) + "\n")
+        write_text(left, json.dumps({"cell": cell, "corner": corner, "reasons": out.reasons}, indent=1) + "\n")
+        FINISHED.add()
         print(f"liberty: {out}", flush=True)
         return
+    FINISHED.add()
     if dropped:
-        left.write_text(json.dumps({"cell": cell, "corner": corner, "reasons": [], "arcs": dropped}, indent=1)
-                        + "\n")
+        write_text(left, json.dumps({"cell": cell, "corner": corner, "reasons": [], "arcs": dropped}, indent=1)
+                   + "\n")
         for arc, reasons in dropped.items():
             print(f"liberty: {cell} at {corner} arc {arc} left out: " + "; ".join(reasons), flush=True)
     else:
@@ -261,15 +325,15 @@ def liberty_one(config, cell, corner, library=False):
 
 
 def step_nominal(config, args, runner=None):
-    runner = runner or runner_for(config, args)
     items = pairs(config, args)
+    runner = runner or runner_for(config, args)
     each(lambda cell, corner: nominal_one(config, runner, cell, corner), items)
     print(f"nominal: {len(items)} cell corners, {runner.sessions} ngspice sessions, {runner.runs} transient runs")
 
 
 def step_sensitivity(config, args, runner=None):
-    runner = runner or runner_for(config, args)
     items = pairs(config, args)
+    runner = runner or runner_for(config, args)
     each(lambda cell, corner: sensitivity_one(config, runner, cell, corner), items)
     print(f"sensitivity: {len(items)} cell corners, {runner.sessions} ngspice sessions, "
           f"{runner.runs} transient runs")
@@ -298,9 +362,15 @@ def step_validate(config, args):
     from besig import report, validate
     from besig.direct import worst_of
     start = time.monotonic()
+    selection = validate.chosen(config, args.cells)
+    corners = unique(args.corners or validate.corners(config))
+    for corner in corners:
+        if corner not in validate.corners(config):
+            config.corner(corner)
+            raise BesigError(f"{corner} is not a corner of the validation (validate.corners in {config.path}), which "
+                             f"runs {', '.join(validate.corners(config))}")
     runner = runner_for(config, args)
-    corners = args.corners or validate.corners(config)
-    each(lambda _, corner: validate_one(config, runner, corner), [("validate", c) for c in corners])
+    each(lambda _, corner: validate_one(config, runner, corner, selection), [("validate", c) for c in corners])
     results = [validate.load(config, corner) for corner in corners]
     log_run(config, args, "validate", runner, time.monotonic() - start, [("validation list", c) for c in corners])
     for result in results:
@@ -337,7 +407,7 @@ def step_validate(config, args):
     written = []
     for result in results:
         corner = result["corner"]
-        for cell, arcs in validate.listed(config).items():
+        for cell, arcs in selection.items():
             missed = validate.misses(result, cell, arcs, str(validate.path_of(config, corner)))
             for arc, reasons in missed.items():
                 print(f"validate: {cell} at {corner} arc {arc} misses: {reasons[0]}"
@@ -356,7 +426,6 @@ def step_montecarlo(config, args):
     back, and fail on a miss. An arc that misses must also be absent from build/lib."""
     from besig import kit, montecarlo, report, validate
     start = time.monotonic()
-    runner = runner_for(config, args)
     chosen = montecarlo.selection(config, args.library)
     for cell in args.cells or []:
         if cell not in chosen["cells"]:
@@ -364,11 +433,12 @@ def step_montecarlo(config, args):
                              f"holds {', '.join(chosen['cells'])}")
     if args.cells:
         chosen["cells"] = {cell: arcs for cell, arcs in chosen["cells"].items() if cell in args.cells}
-    corners = args.corners or chosen["corners"]
+    corners = unique(args.corners or chosen["corners"])
     for corner in corners:
         if corner not in chosen["corners"]:
             raise BesigError(f"the Monte Carlo {'library' if args.library else 'sample'} selection does not run "
                              f"{corner}; it runs {', '.join(chosen['corners'])}")
+    runner = runner_for(config, args)
     each(lambda _, corner: montecarlo_one(config, runner, corner, chosen, args.force),
          [("montecarlo", c) for c in corners])
     results = [montecarlo.load(config, corner) for corner in corners]
@@ -443,11 +513,10 @@ def step_report(config, args):
 def step_all(config, args):
     from besig import montecarlo
     start = time.monotonic()
+    items = pairs(config, args)
+    chosen = montecarlo.selection(config, args.library)
     runner = runner_for(config, args)
     step_kit(config, args)
-    items = pairs(config, args)
-
-    chosen = montecarlo.selection(config, args.library)
 
     def one(cell, corner):
         if cell is None:
@@ -469,7 +538,7 @@ def step_all(config, args):
 
 
 def step_publish(config, args):
-    from besig import ledger, report
+    from besig import ledger, merge, report
     args.library = True
     if args.fold:
         if args.cells or args.corners or args.unfinished:
@@ -480,7 +549,7 @@ def step_publish(config, args):
             print(f"publish: {path}" + (", started from the folded reports" if started and path.suffix == ".json"
                                         else ""))
         return
-    items = pairs(config, args)
+    items = library_selection(config, args)
     unfinished = []
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
@@ -495,13 +564,18 @@ def step_publish(config, args):
     entries = ledger.from_build(config, done, running=args.unfinished)
     after = {(c, k): (config.build / "lib" / k / f"{c}.lib").is_file() for c, k in items}
     published = report.publication(config, ledger.merged(ledger.read(config), entries, unfinished), after)
+    libraries = {}
+    for corner in unique(k for _, k in items):
+        replaced = {c: (config.build / "lib" / k / f"{c}.lib" if after[(c, k)] else None) for c, k in items
+                    if k == corner}
+        libraries[corner] = (merge.merged(config, corner, replaced) if merge.side_files(config, corner, replaced)
+                             else None)
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
         left = config.build / "lib" / corner / f"{cell}.left_out.json"
         committed = config.root / "lib" / corner / f"{cell}.lib"
         if built.is_file():
-            committed.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(built, committed)
+            write_with(committed, lambda partial: shutil.copyfile(built, partial))
             print(f"publish: {committed}")
         elif (cell, corner) in unfinished:
             committed.unlink(missing_ok=True)
@@ -509,6 +583,13 @@ def step_publish(config, args):
         else:
             committed.unlink(missing_ok=True)
             print(f"publish: {cell} at {corner} left out, see {left}")
+    for corner, text in libraries.items():
+        path = merge.path_of(config, corner)
+        if text is None:
+            path.unlink(missing_ok=True)
+            print(f"publish: {corner} has no side file, so no merged library")
+        else:
+            print(f"publish: {write_text(path, text)}")
     for path in report.write_library(config, published):
         print(f"publish: {path}")
 
@@ -516,14 +597,18 @@ def step_publish(config, args):
 def step_place(config, args):
     """Committed side files of the library pairs that the sample does not rebuild, beside the rebuilt ones."""
     rebuilt = set(config.sample)
-    for cell, corner in config.library_pairs:
+    for cell, corner in library_selection(config, args):
         built = config.build / "lib" / corner / f"{cell}.lib"
         committed = config.root / "lib" / corner / f"{cell}.lib"
         if (cell, corner) in rebuilt:
-            state = "rebuilt" if built.is_file() else "rebuilt and left out"
+            if built.is_file():
+                state = "rebuilt"
+            elif built.with_suffix(".left_out.json").is_file():
+                state = "rebuilt and left out"
+            else:
+                state = "in the sample but not built yet: run `besig all` first"
         elif committed.is_file():
-            built.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(committed, built)
+            write_with(built, lambda partial: shutil.copyfile(committed, partial))
             state = "placed as committed"
         else:
             built.unlink(missing_ok=True)
@@ -534,9 +619,9 @@ def step_place(config, args):
 def step_direct(config, args):
     """Direct runs of the written tables of three-state cells, which sign-off loads differently."""
     from besig import direct, kit
-    runner = runner_for(config, args)
     given = args.cells or args.corners
     items = pairs(config, argparse.Namespace(**vars(args) | {"library": True}))
+    runner = runner_for(config, args)
     if not given:
         items = [(c, k) for c, k in items
                  if any(e.get("three_state") is not None for e in kit.load(config, c)["pins"].values())]
@@ -570,22 +655,73 @@ STEPS = {
     "liberty": (step_liberty, "one Liberty side file per cell and corner"),
     "report": (step_report, "summary of grids, residuals and reference-point figures"),
     "all": (step_all, "every step in order"),
-    "publish": (step_publish, "copy the library's side files to lib/ and write reports/library.md"),
+    "publish": (step_publish, "copy the library's side files to lib/, write one merged library a corner as "
+                              "lib/CORNER/besig_CORNER.lib, and write reports/library.md"),
     "direct": (step_direct, "direct runs of the written tables of three-state cells, with their loads"),
     "place": (step_place, "put the committed side files that the sample does not rebuild into build/lib"),
 }
 
 
-def main(argv=None):
+SELECTION = {
+    "kit": ("cells", "library"),
+    "target": ("corners", "workers"),
+    "nominal": ("cells", "corners", "workers", "library"),
+    "sensitivity": ("cells", "corners", "workers", "library"),
+    "sigma": ("cells", "corners", "library"),
+    "validate": ("cells", "corners", "workers"),
+    "montecarlo": ("cells", "corners", "workers", "library"),
+    "liberty": ("cells", "corners", "library"),
+    "report": ("cells", "corners", "library"),
+    "all": ("cells", "corners", "workers", "library"),
+    "publish": ("cells", "corners"),
+    "direct": ("cells", "corners", "workers"),
+    "place": ("cells", "corners"),
+}
+
+FLAG_HELP = {
+    "cells": "cells to work on, each a subcircuit of the kit's netlist (default: those of the CI sample, or of "
+             "[library] with --library)",
+    "corners": "corners to work on, each a [[corner]] of the configuration (default: as for --cells)",
+    "workers": "parallel ngspice runs, at least 1 (default: BESIG_WORKERS where set, otherwise the number of "
+               "cores available)",
+    "library": "the cells and corners of [library], not those of the CI sample",
+}
+
+STEP_HELP = {
+    ("kit", "cells"): "cells to read besides those that the configuration names",
+    ("target", "corners"): "corners to find the slew target of (default: those of [library])",
+    ("validate", "cells"): "cells of the validation list (validate.arcs) to validate (default: the whole list)",
+    ("validate", "corners"): "corners of validate.corners to validate at (default: all of them)",
+    ("montecarlo", "cells"): "cells of the Monte Carlo selection to run (default: the whole selection)",
+    ("montecarlo", "corners"): "corners of the Monte Carlo selection to run at (default: all of them)",
+    ("publish", "cells"): "cells of [library] to publish (default: all of them)",
+    ("publish", "corners"): "corners of [library] to publish (default: all of them)",
+    ("place", "cells"): "cells of [library] to place (default: all of them)",
+    ("place", "corners"): "corners of [library] to place (default: all of them)",
+    ("direct", "cells"): "cells to time (default: the three-state cells of [library])",
+}
+
+
+def parser_of():
     parser = argparse.ArgumentParser(prog="besig")
-    parser.add_argument("--config", default="config/besig.toml")
+    parser.add_argument("--config", default="config/besig.toml",
+                        help="the configuration file (default config/besig.toml); the build folder, lib/ and "
+                             "reports/ are taken from the working directory either way")
     sub = parser.add_subparsers(dest="step", required=True)
     for name, (_, text) in STEPS.items():
-        p = sub.add_parser(name, help=text)
-        p.add_argument("--cells", nargs="+")
-        p.add_argument("--corners", nargs="+")
-        p.add_argument("--workers", type=worker_count, default=None)
-        p.add_argument("--library", action="store_true", help="the library's cells and corners, not the sample's")
+        p = sub.add_parser(name, help=text, description=text)
+        p.set_defaults(cells=None, corners=None, workers=None, library=False)
+        taken = SELECTION[name]
+        if "cells" in taken:
+            p.add_argument("--cells", nargs="+", metavar="CELL",
+                           help=STEP_HELP.get((name, "cells"), FLAG_HELP["cells"]))
+        if "corners" in taken:
+            p.add_argument("--corners", nargs="+", metavar="CORNER",
+                           help=STEP_HELP.get((name, "corners"), FLAG_HELP["corners"]))
+        if "workers" in taken:
+            p.add_argument("--workers", type=worker_count, metavar="N", help=FLAG_HELP["workers"])
+        if "library" in taken:
+            p.add_argument("--library", action="store_true", help=FLAG_HELP["library"])
         if name == "report":
             p.add_argument("--output", default=None, help="where the characterisation summary goes (default "
                                                           "reports/characterisation.md)")
@@ -607,14 +743,38 @@ def main(argv=None):
                            help="fold earlier reports of `besig publish` into reports/library.json in the order "
                                 "given, a later one replacing the pairs of an earlier one, and write "
                                 "reports/library.md; reads no build folder")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    spice.STOP.clear()
+    FINISHED.count = 0
+    args = parser_of().parse_args(argv)
+    handled = threading.current_thread() is threading.main_thread()
+    previous = signal.signal(signal.SIGINT, interrupted) if handled else None
     try:
         config = config_module.load(args.config)
         STEPS[args.step][0](config, args)
     except BesigError as err:
         print(f"besig: error: {err}", file=sys.stderr)
         return 1
+    except (KeyboardInterrupt, spice.Stopped):
+        spice.stop()
+        print(f"besig: stopped; {FINISHED.count} cell-corner {'step' if FINISHED.count == 1 else 'steps'} finished "
+              "and kept, and a rerun resumes from them", file=sys.stderr)
+        return STOPPED
+    finally:
+        if handled:
+            signal.signal(signal.SIGINT, previous)
     return 0
+
+
+def interrupted(number, frame):
+    """Ctrl-C: stop every run at once, then unwind; a second Ctrl-C while the workers wind down is ignored."""
+    if spice.STOP.is_set():
+        return
+    spice.stop()
+    raise KeyboardInterrupt
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, kit
+from besig import BesigError, arcs as arcs_step, kit, write_text
 from besig.bench import DISABLE, Point, bilinear, cases
 from besig.characterise import TABLES, context, reference_point, run_points
 
@@ -142,7 +142,5 @@ def check(config, runner, cell_name, corner):
 
 def write(config, runner, cell_name, corner):
     result = check(config, runner, cell_name, corner)
-    out = config.build / "direct" / corner / f"{cell_name}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(result, indent=1) + "\n")
+    write_text(config.build / "direct" / corner / f"{cell_name}.json", json.dumps(result, indent=1) + "\n")
     return result

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from besig import BesigError, load_json, load_record
+from besig import BesigError, load_json, load_record, write_text, write_with
 from besig.rtn import Distribution
 
 DELAY_TABLES = {"cell_rise": "rise", "cell_fall": "fall"}
@@ -252,7 +252,7 @@ def plot(samples, folder):
         axes.set_title(title, fontsize=9)
         figure.tight_layout()
         path = folder / f"findings_{name}.png"
-        figure.savefig(path, dpi=100)
+        write_with(path, lambda partial: figure.savefig(partial, dpi=100))
         pyplot.close(figure)
         written[name] = path
     return written
@@ -423,7 +423,4 @@ def write(config, pairs, path, library=False):
                          f"{err!r}") from None
     plots = plot(samples, config.build / "report")
     text = render(found, samples, plots)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path, found
+    return write_text(Path(path), text), found

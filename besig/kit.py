@@ -2,7 +2,7 @@ import json
 import re
 from pathlib import Path
 
-from besig import BesigError, load_json
+from besig import BesigError, load_json, write_text
 
 HEADER_KEYS = [
     "time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
@@ -186,11 +186,10 @@ def build(config, cells):
                              f"{sorted(data['pins'])} in {liberty}")
         merged[cell] = data
     out = config.build / "kit"
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "header.json").write_text(json.dumps(
+    write_text(out / "header.json", json.dumps(
         {"header": lib["header"], "library": lib["library"], "source": str(liberty)}, indent=1))
     for cell, data in merged.items():
-        (out / f"{cell}.json").write_text(json.dumps(data, indent=1))
+        write_text(out / f"{cell}.json", json.dumps(data, indent=1))
     return out
 
 

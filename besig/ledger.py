@@ -223,21 +223,54 @@ def side_files(config, pairs, after=None):
             raise BesigError(f"{path} does not exist, but the ledger writes {p['cell']} at {p['corner']}")
 
 
-def build_runs(config, running):
+def log_path(config):
+    return config.build / "runs.jsonl"
+
+
+def logged(log):
+    """The invocations of the run log, one JSON object a line; a garbled line is named by its number."""
+    try:
+        lines = log.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise BesigError(f"{log}: cannot be read: {err}") from None
+    runs = []
+    for number, line in enumerate(lines, 1):
+        try:
+            run = json.loads(line)
+        except json.JSONDecodeError as err:
+            raise BesigError(f"{log}, line {number}: garbled: {err}") from None
+        if not isinstance(run, dict):
+            raise BesigError(f"{log}, line {number}: not an invocation")
+        runs.append(run)
+    return runs
+
+
+def earlier_runs(config):
+    """Invocations of build/runs.json, the one JSON list that builds before the line log kept."""
     log = config.build / "runs.json"
     if not log.is_file():
-        if running:
-            return log, []
-        raise BesigError(f"{log} does not exist: run `make library` first")
+        return []
     try:
         runs = json.loads(log.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
         raise BesigError(f"{log}: cannot be read: {err}") from None
     if not isinstance(runs, list):
         raise BesigError(f"{log}: not a list of invocations")
+    return [(f"{log}, invocation {number}", run) for number, run in enumerate(runs, 1)]
+
+
+def build_runs(config, running):
+    log = log_path(config)
+    earlier = earlier_runs(config)
+    if not log.is_file() and not earlier:
+        if running:
+            return log, []
+        raise BesigError(f"{log} does not exist: run `make library` first")
+    runs = [(at, run, config.build / "runs.json") for at, run in earlier]
+    if log.is_file():
+        runs += [(f"{log}, line {number}", run, log) for number, run in enumerate(logged(log), 1)]
     found = []
-    for number, run in enumerate(runs, 1):
-        at = f"{log}, invocation {number}"
+    for at, run, source in runs:
         if need(run, "step", lambda v: isinstance(v, str), at, "a step") != "all":
             continue
         need(run, "finished", lambda v: bool(re.fullmatch(MINUTE, str(v))), at, "a time")
@@ -246,12 +279,12 @@ def build_runs(config, running):
             need(run, key, is_count, at, "a whole number")
         need(run, "pairs", lambda v: isinstance(v, list) and all(isinstance(p, list) and len(p) == 2 for p in v),
              at, "a list of cell and corner pairs")
-        found.append(run)
+        found.append(run | {"source": relative(config, source)})
     return log, found
 
 
 def from_build(config, items, running=False):
-    """Ledger entries of the given pairs from the build folder. A pair that no finished `besig all` in runs.json
+    """Ledger entries of the given pairs from the build folder. A pair that no finished `besig all` in the run log
     made is an error, unless its build is still running."""
     log, runs = build_runs(config, running)
     order = set(config.library_pairs)
@@ -285,8 +318,8 @@ def from_build(config, items, running=False):
         sens_run = load_record(config, "sens", corner, cell, "sensitivity")
         made_at = char_run["commit"]
         made = [r for r in runs if r["runs"] > 0 and [cell, corner] in r["pairs"]]
-        invocations = [{key: r.get(key) for key in INVOCATION_KEYS} | {"published": None, "source": relative(
-            config, log)} for r in made]
+        invocations = [{key: r.get(key) for key in INVOCATION_KEYS} | {"published": None, "source": r["source"]}
+                       for r in made]
         if not invocations:
             if not running:
                 raise BesigError(f"{log} names no finished `besig all` that ran ngspice on {cell} at {corner}: if "

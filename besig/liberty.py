@@ -1,7 +1,6 @@
 import math
-import os
 
-from besig import BesigError, load_json
+from besig import BesigError, load_json, write_text
 from besig.arcs import check_when
 
 NOMINAL = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
@@ -454,9 +453,4 @@ def write(config, cell, corner_name, library=False):
         raise LeftOut(cell, corner_name, reasons)
     text = render_from(data["header"], corner, without(data["char"], dropped), without(data["var"], dropped),
                        {key: str(path) for key, path in paths.items()})
-    out.parent.mkdir(parents=True, exist_ok=True)
-    # output
-    partial = out.with_name(out.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, out)
-    return out, dropped
+    return write_text(out, text), dropped

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from besig import BesigError, commit, load_json, validate
+from besig import BesigError, commit, load_json, validate, write_text
 from besig.bench import Point
 from besig.characterise import parallel, points_deck
 from besig.direct import within, worst_of
@@ -138,10 +138,9 @@ def direct_samples(config, runner, cell, places, normal, scale):
     for (key, _), found in zip(tasks, parallel(runner, [task for _, task in tasks])):
         cache[key] = {point: list(values) for point, values in found.items()}
     if tasks:
-        path.parent.mkdir(parents=True, exist_ok=True)
         kept = set(wanted.values())
-        path.write_text(json.dumps({"cell": cell.name, "corner": cell.ctx.corner.name,
-                                    "runs": {k: v for k, v in cache.items() if k in kept}}))
+        write_text(path, json.dumps({"cell": cell.name, "corner": cell.ctx.corner.name,
+                                     "runs": {k: v for k, v in cache.items() if k in kept}}))
     out = {}
     for (case_name, sample), key in wanted.items():
         found = cache[key]
@@ -297,10 +296,7 @@ def load(config, corner):
 
 def write(config, runner, corner, chosen, force=False, **extra):
     data = monte_carlo(config, runner, corner, chosen, force) | {"commit": commit(config.root)} | extra
-    path = path_of(config, corner)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1))
-    return path
+    return write_text(path_of(config, corner), json.dumps(data, indent=1))
 
 
 ROW_FIELDS = ("table", "simulated", "error_ps", "allowed_ps", "scale")

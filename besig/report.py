@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from besig import BesigError, load_json, load_record
+from besig import BesigError, load_json, load_record, write_text, write_with
 
 
 def worst_text(entry):
@@ -77,10 +77,7 @@ def render(config, pairs):
 
 def write(config, pairs, path):
     text = render(config, pairs)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return write_text(Path(path), text)
 
 
 def commit_text(commits):
@@ -440,7 +437,7 @@ def plot_linearity(results, folder):
             axes.set_title(f"{name} {sweep['arc']} {sweep['edge']}, {sweep['dominant']}, {r['corner']}")
             axes.legend()
             path = folder / f"linearity_{name}_{r['corner']}.png"
-            figure.savefig(path, dpi=100)
+            write_with(path, lambda partial: figure.savefig(partial, dpi=100))
             pyplot.close(figure)
             written.append(path)
     groups = {"draw_gate_errors": [x for r in results for c in r["cells"].values() for x in c["draws"]],
@@ -455,16 +452,14 @@ def plot_linearity(results, folder):
         axes.set_ylabel("rows")
         axes.set_title("draw gate" if stem == "draw_gate_errors" else "study of sign patterns")
         path = folder / f"{stem}.png"
-        figure.savefig(path, dpi=100)
+        write_with(path, lambda partial: figure.savefig(partial, dpi=100))
         pyplot.close(figure)
         written.append(path)
     return written
 
 
 def write_linearity(config, results, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render_linearity(results))
+    path = write_text(Path(path), render_linearity(results))
     plot_linearity(results, config.build / "report")
     return path
 
@@ -584,15 +579,13 @@ def plot_montecarlo(results, folder):
         figure.suptitle(f"Monte Carlo, {name}")
         figure.tight_layout()
         path = folder / f"montecarlo_{name.replace(' ', '_')}.png"
-        figure.savefig(path, dpi=100)
+        write_with(path, lambda partial: figure.savefig(partial, dpi=100))
         pyplot.close(figure)
         written.append(path)
     return written
 
 
 def write_montecarlo(config, results, read, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render_montecarlo(results, read))
+    path = write_text(Path(path), render_montecarlo(results, read))
     plot_montecarlo(results, config.build / "report")
     return path

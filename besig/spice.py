@@ -2,8 +2,10 @@ import os
 import queue
 import re
 import shutil
+import signal
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from importlib import resources
 
 from besig import BesigError
@@ -11,6 +13,31 @@ from besig import BesigError
 PLACEHOLDER = re.compile(r"<<(\w+)>>")
 RECORD = re.compile(r"^besig\s+(.*)$")
 ERROR = re.compile(r"^\s*(Error\b.*|.*\bfailed!.*|.*[Ff]atal.*)$")
+
+# a stop refuses every later run and kills those running; the lock is reentrant because the main thread may be
+# stopped while it holds it
+STOP = threading.Event()
+LIVE = set()
+LIVE_LOCK = threading.RLock()
+
+
+class Stopped(Exception):
+    """A run that the stop refused or cut short. It is no BesigError, so that no step takes it for a failed run."""
+
+
+def pool(count):
+    """A thread pool whose threads block SIGINT. The kernel may hand the signal to any thread that takes it, and
+    only the main thread runs Python's handler, so a worker taking Ctrl-C would leave the main thread asleep.
+    ngspice started from these threads inherits the block, and stop() kills it instead."""
+    return ThreadPoolExecutor(max_workers=max(1, count), initializer=signal.pthread_sigmask,
+                              initargs=(signal.SIG_BLOCK, {signal.SIGINT}))
+
+
+def stop():
+    STOP.set()
+    with LIVE_LOCK:
+        for process in list(LIVE):
+            process.kill()
 
 
 def template(name):
@@ -139,9 +166,22 @@ class Runner:
             deck_path.write_text(deck)
             env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.config.kit_root.parent),
                        OMP_NUM_THREADS="1")
-            result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                                    stdin=subprocess.DEVNULL, capture_output=True, text=True)
-            output = result.stdout + result.stderr
+            if STOP.is_set():
+                raise Stopped(name)
+            with subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                  stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) as process:
+                with LIVE_LOCK:
+                    LIVE.add(process)
+                    if STOP.is_set():
+                        process.kill()
+                try:
+                    stdout, stderr = process.communicate()
+                finally:
+                    with LIVE_LOCK:
+                        LIVE.discard(process)
+            if STOP.is_set():
+                raise Stopped(name)
+            output = stdout + stderr
             log_path.write_text(output)
         finally:
             self.folders.put(folder)
@@ -151,12 +191,12 @@ class Runner:
             group = ".".join(name.split(".")[:2])
             sessions, runs = self.by_group.get(group, (0, 0))
             self.by_group[group] = (sessions + 1, runs + transients)
-        if result.returncode != 0:
-            raise BesigError(f"ngspice failed on {name} (exit {result.returncode}), see {log_path}")
+        if process.returncode != 0:
+            raise BesigError(f"ngspice failed on {name} (exit {process.returncode}), see {log_path}")
         for line in output.splitlines():
             if ERROR.match(line):
                 raise BesigError(f"ngspice error on {name}: {line.strip()} (see {log_path})")
-        records = parse_records(result.stdout)
+        records = parse_records(stdout)
         if not records:
             raise BesigError(f"ngspice printed no result for {name}, see {log_path}")
         return records

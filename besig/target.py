@@ -1,8 +1,7 @@
 import json
 import math
-import os
 
-from besig import BesigError, arcs as arcs_step, characterise, kit, slew_target
+from besig import BesigError, arcs as arcs_step, characterise, kit, slew_target, write_text
 from besig.bench import Point, cases
 
 GENERATOR = "besig target"
@@ -96,10 +95,5 @@ def find(config, runner, corner):
 
 def write(config, runner, corner):
     data = find(config, runner, corner)
-    path = slew_target.path_of(config, corner)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(data, indent=1) + "\n")
-    os.replace(partial, path)
-    return path, data
+    return write_text(slew_target.path_of(config, corner), json.dumps(data, indent=1) + "\n"), data
 

@@ -4,7 +4,8 @@ from statistics import NormalDist
 
 import numpy as np
 
-from besig import BesigError, alpha, arcs as arcs_step, commit, kit, load_json, slew_target as target_file, three_state
+from besig import (BesigError, alpha, arcs as arcs_step, commit, kit, load_json, slew_target as target_file, three_state,
+                   write_text)
 from besig.bench import Point, cases
 from besig.characterise import Estimator, context, parallel, pilot, reference_point, run_points
 from besig.direct import within
@@ -493,13 +494,24 @@ def study(config, runner, cell, store, size):
     return rows
 
 
-def validate(config, runner, corner_name):
+def chosen(config, names=None):
+    """The listed cells of the given names with their arcs, or the whole list; a name off the list is an error."""
+    found = listed(config)
+    for name in names or []:
+        if name not in found:
+            raise BesigError(f"{name} is not on the validation list of {config.path} (validate.arcs), which holds "
+                             f"{', '.join(found)}")
+    return {name: arcs for name, arcs in found.items() if not names or name in names}
+
+
+def validate(config, runner, corner_name, selection=None):
     """At one corner: the alpha-power fit, each listed cell's device sweep and cell ranges, the validation scale,
-    the draw gate and the sign-pattern study."""
+    the draw gate and the sign-pattern study. A selection of listed cells takes the device range and the study
+    over those cells alone."""
     fits = alpha.device_fits(config, runner, corner_name)
     vdd = config.corner(corner_name).vdd
     cells, stores, sweeps, out = {}, {}, {}, {}
-    for name, arc_names in listed(config).items():
+    for name, arc_names in (selection or listed(config)).items():
         cell = Cell(config, runner, name, corner_name, arc_names)
         cells[name] = cell
         store = stores[name] = coefficients(config, runner, cell)
@@ -557,14 +569,12 @@ def coefficient_path(config, corner, cell):
 def write_coefficients(config, corner, cell, store):
     """The listed points' coefficients in the sensitivity file's arc, state and edge layout, one entry a point."""
     path = coefficient_path(config, corner, cell.name)
-    path.parent.mkdir(parents=True, exist_ok=True)
     data = {"cell": cell.name, "corner": corner, "vdd": cell.ctx.corner.vdd,
             "step_mv": float(config.sensitivity["step_mv"]),
             "transistors": [{k: t[k] for k in ("name", "type", "w", "l", "ng")} for t in cell.kit["transistors"]],
             "points": {k: list(v) for k, v in cell.points.items()},
             "arcs": coefficient_arcs(cell, store)}
-    path.write_text(json.dumps(data, indent=1))
-    return path
+    return write_text(path, json.dumps(data, indent=1))
 
 
 def load_coefficients(config, corner, cell):
@@ -586,12 +596,9 @@ def load(config, corner_name):
     return load_json(path_of(config, corner_name), "validate")
 
 
-def write(config, runner, corner_name, **extra):
-    data = validate(config, runner, corner_name) | {"commit": commit(config.root)} | extra
-    path = path_of(config, corner_name)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1))
-    return path
+def write(config, runner, corner_name, selection=None, **extra):
+    data = validate(config, runner, corner_name, selection) | {"commit": commit(config.root)} | extra
+    return write_text(path_of(config, corner_name), json.dumps(data, indent=1))
 
 
 DRAW_FIELDS = ("table", "simulated", "error_ps", "error_pct", "allowed_ps")

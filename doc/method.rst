@@ -515,10 +515,18 @@ work the same way on any machine.
 ``besig publish`` copies the side files of a library build to ``lib/`` and enters each pair it
 publishes in the ledger ``reports/library.json``. An entry holds the pair's grids, run counts, the
 commit its tables were made at, its three-state checks and what is left out, and it names the
-``besig all`` invocations of ``build/runs.json`` that made it. The publish then renders
+``besig all`` invocations of the run log ``build/runs.jsonl`` that made it. The publish then renders
 ``reports/library.md`` from the whole ledger, so the report covers every pair of the library
 whichever pairs a publish takes. With ``--cells`` or ``--corners`` it publishes part of a build and
 keeps the entries of every other pair.
+
+Yosys's ``abc -liberty`` reads one library, so ``besig publish`` also writes
+``lib/CORNER/besig_CORNER.lib`` for each corner it touches, one library of every side file that
+the corner holds once the publish is done. The side files share their header, which the merge
+requires, and each cell's templates take the cell's name as a prefix, because two cells can carry
+the same template name on different indices. The merge parses its result and fails unless it holds
+exactly the cells and timing groups of the side files. A corner left without a side file loses its
+merged library.
 
 ``besig publish --fold`` reads earlier reports of ``besig publish`` into the ledger in the order
 given, a later report replacing the pairs of an earlier one, and needs no build folder. Their pairs

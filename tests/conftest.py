@@ -13,10 +13,12 @@ CONFIG = ROOT / "config" / "besig.toml"
 SHIPPED_CELLS = ["sg13g2_inv_1", "sg13g2_nor3_1", "sg13g2_buf_8"]
 
 
+# besig takes the project root from the working directory, so each test runs in its own copy of the project
 @pytest.fixture
-def project(tmp_path):
+def project(tmp_path, monkeypatch):
     (tmp_path / "config").mkdir()
     shutil.copy(CONFIG, tmp_path / "config" / "besig.toml")
+    monkeypatch.chdir(tmp_path)
     return tmp_path
 
 

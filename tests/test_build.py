@@ -4,11 +4,17 @@ from argparse import Namespace
 
 import pytest
 
-from besig import BesigError, cli, config, ledger
+from besig import BesigError, cli, config, ledger, merge
 from conftest import CASES, CONFIG, ROOT
 
 SAMPLE = '[run.sample]\nsg13g2_nor3_1 = ["nom"]\nsg13g2_inv_1 = ["nom", "v1p0", "v0p8", "v0p6"]\n'
 INV, NOR3, NAND2, BUF8 = "sg13g2_inv_1", "sg13g2_nor3_1", "sg13g2_nand2_1", "sg13g2_buf_8"
+
+
+@pytest.fixture(autouse=True)
+def named_merge(monkeypatch):
+    """The merged library as the list of side files it was made from, since these side files are no Liberty."""
+    monkeypatch.setattr(merge, "merge", lambda corner, sides: f"{corner}: " + " ".join(name for name, _ in sides))
 
 
 def with_sample(project, lines):
@@ -115,7 +121,7 @@ def side_file(root, cell, corner, text, suffix=".lib"):
 
 @pytest.mark.parametrize("sampled, built, committed, result, state", [
     (True, "built", "committed", "built", "rebuilt"),
-    (True, None, "committed", None, "rebuilt and left out"),
+    (True, None, "committed", None, "in the sample but not built yet: run `besig all` first"),
     (False, None, "committed", "committed", "placed as committed"),
     (False, "stale", "committed", "committed", "placed as committed"),
     (False, "stale", None, None, "not in lib/, left out of the library"),
@@ -143,6 +149,44 @@ def test_place_follows_the_library(project, capsys):
     assert capsys.readouterr().out.splitlines() == [f"place: {NAND2} at nom: placed as committed",
                                                     f"place: {INV} at nom: rebuilt"]
     assert not side_file(setup.build, BUF8, "v0p6", None).exists()
+
+
+def test_place_names_a_rebuilt_pair_left_out(project, capsys):
+    setup = load(project)
+    setup.library_pairs = setup.sample = [(NAND2, "v0p6")]
+    side_file(setup.build, NAND2, "v0p6", CELL_LEFT_OUT, ".left_out.json")
+    side_file(project, NAND2, "v0p6", "committed")
+    cli.step_place(setup, given())
+    assert capsys.readouterr().out == f"place: {NAND2} at v0p6: rebuilt and left out\n"
+    assert not side_file(setup.build, NAND2, "v0p6", None).exists()
+
+
+@pytest.mark.parametrize("flags", [{"cells": [INV]}, {"corners": ["v0p6"]}, {"cells": [NAND2], "corners": ["nom"]}])
+def test_place_honours_the_selection(project, capsys, flags):
+    setup = load(project)
+    setup.library_pairs = [(NAND2, "nom"), (INV, "nom"), (NAND2, "v0p6"), (INV, "v0p6")]
+    setup.sample = []
+    for cell, corner in setup.library_pairs:
+        side_file(project, cell, corner, "committed")
+    cli.step_place(setup, given(**flags))
+    placed = [(c, k) for c, k in setup.library_pairs if side_file(setup.build, c, k, None).is_file()]
+    assert placed == [(c, k) for c, k in setup.library_pairs
+                      if c in flags.get("cells", [c]) and k in flags.get("corners", [k])]
+    assert len(capsys.readouterr().out.splitlines()) == len(placed)
+
+
+@pytest.mark.parametrize("flags, words", [
+    ({"cells": ["sg13g2_nokit_1"]}, "sg13g2_nokit_1 is not a cell of [library]"),
+    ({"corners": ["v1p0"]}, "v1p0 is not a corner of [library]"),
+    ({"corners": ["v0p5"]}, "unknown corner 'v0p5'"),
+])
+def test_place_outside_the_library_fails(project, flags, words):
+    setup = load(project)
+    setup.library_pairs = [(INV, "nom")]
+    side_file(project, INV, "nom", "committed")
+    with pytest.raises(BesigError, match=re.escape(words)):
+        cli.step_place(setup, given(**flags))
+    assert not (setup.build / "lib").exists()
 
 
 LIBRARY = [(INV, "nom"), (NAND2, "nom"), (INV, "v0p6"), (NAND2, "v0p6")]
@@ -179,7 +223,7 @@ def log_runs(setup, *made):
     runs = [{"step": "all", "selection": "given", "finished": finished, "commit": commit, "cores": 4, "workers": 2,
              "wall_s": 90, "sessions": 3, "runs": 160, "pairs": [list(p) for p in items]}
             for finished, commit, items in made]
-    (setup.build / "runs.json").write_text(json.dumps(runs))
+    (setup.build / "runs.jsonl").write_text("".join(json.dumps(run) + "\n" for run in runs))
 
 
 def ledger_pairs(setup):
@@ -214,7 +258,7 @@ def test_publish(project, built, left_out, committed, result, written):
     assert side_file(project, INV, "nom", None).read_text() == "inv built"
     pairs, runs = ledger_pairs(setup)
     assert pairs[(NAND2, "v0p6")]["written"] == written and pairs[(INV, "nom")]["written"] == "yes"
-    assert pairs[(INV, "nom")]["invocations"] == [1] and runs[0]["source"] == "build/runs.json"
+    assert pairs[(INV, "nom")]["invocations"] == [1] and runs[0]["source"] == "build/runs.jsonl"
     assert f"| {INV} | nom | yes | 3 × 2 | 3 × 2 | 80 | 9 | ddd4444 | 1 |" in report_text(project)
 
 
@@ -316,7 +360,7 @@ def test_fold_over_the_ledger_keeps_the_pairs_of_a_build(project):
     pairs, runs = ledger_pairs(setup)
     assert list(pairs) == [(INV, "nom"), (NAND2, "nom"), (INV, "v0p6"), (NAND2, "v0p6")]
     assert pairs[(INV, "v0p6")]["source"] == "build" and runs[pairs[(INV, "v0p6")]["invocations"][0] - 1][
-        "source"] == "build/runs.json"
+        "source"] == "build/runs.jsonl"
 
 
 def test_partial_publish_keeps_the_other_pairs(project):
@@ -334,7 +378,7 @@ def test_partial_publish_keeps_the_other_pairs(project):
     assert {k: v for k, v in pairs.items() if k != (INV, "v0p6")} == kept
     assert pairs[(INV, "v0p6")]["commits"] == ["eee5555"] and pairs[(INV, "v0p6")]["invocations"] == [4]
     assert runs[3] == {"run": 4, "step": "all", "finished": "2026-01-03 08:00 UTC", "commit": "eee5555", "cores": 4,
-                       "workers": 2, "wall_s": 90, "runs": 160, "source": "build/runs.json"}
+                       "workers": 2, "wall_s": 90, "runs": 160, "source": "build/runs.jsonl"}
     text = report_text(project)
     assert f"| {INV} | v0p6 | yes | 3 × 2 | 3 × 2 | 80 | 9 | eee5555 | 4 |" in text
     assert "## Not built yet" not in text
@@ -448,3 +492,67 @@ def test_direct_miss_fails_and_names_the_pair(project, directed):
     with pytest.raises(BesigError, match=f"miss the written tables of {EBUFN} at v0p6$"):
         cli.step_direct(setup, given())
     assert directed == [(EBUFN, "v0p6"), (EBUFN, "nom")]
+
+
+def test_run_log_is_appended_whole(project):
+    setup = load(project)
+    step = Namespace(cells=None, corners=None, library=False)
+    runner = Namespace(workers=2, sessions=3, runs=40)
+    cli.log_run(setup, step, "all", runner, 12.4, [(INV, "nom")])
+    ledger.log_path(setup).write_text(ledger.log_path(setup).read_text() + '{"step": "all", "fini')
+    cli.log_run(setup, step, "validate", runner, 3.0, [("validation list", "nom")])
+    cli.log_run(setup, step, "montecarlo", runner, 5.0, [("Monte Carlo", "nom")])
+    lines = ledger.log_path(setup).read_text().splitlines()
+    assert len(lines) == 4 and json.loads(lines[0])["pairs"] == [[INV, "nom"]]
+    assert json.loads(lines[0])["wall_s"] == 12 and json.loads(lines[0])["selection"] == "sample"
+    assert [json.loads(line)["step"] for line in lines[2:]] == ["validate", "montecarlo"]
+
+
+def test_garbled_run_log_names_its_line(project):
+    setup = library(project, [(INV, "nom")], EMPTY_LEDGER)
+    build_pair(setup, INV, "nom")
+    log_runs(setup, ("2026-01-03 08:00 UTC", "ddd4444", [(INV, "nom")]))
+    log = ledger.log_path(setup)
+    log.write_text(log.read_text() + '{"step": "all", "fini\n')
+    with pytest.raises(BesigError, match=re.escape(f"{log}, line 2: garbled")):
+        cli.step_publish(setup, given())
+    assert not (project / "lib" / "nom" / f"{INV}.lib").exists()
+
+
+def test_run_log_of_an_earlier_build_is_read_first(project):
+    setup = library(project, [(INV, "nom"), (NAND2, "v0p6")], EMPTY_LEDGER)
+    build_pair(setup, INV, "nom")
+    build_pair(setup, NAND2, "v0p6")
+    (setup.build / "runs.json").write_text(json.dumps([
+        {"step": "all", "selection": "given", "finished": "2026-01-02 08:00 UTC", "commit": "ccc3333", "cores": 4,
+         "workers": 2, "wall_s": 90, "sessions": 3, "runs": 160, "pairs": [[INV, "nom"]]}]))
+    log_runs(setup, ("2026-01-03 08:00 UTC", "ddd4444", [(NAND2, "v0p6")]))
+    cli.step_publish(setup, given())
+    pairs, runs = ledger_pairs(setup)
+    assert [r["source"] for r in runs] == ["build/runs.json", "build/runs.jsonl"]
+    assert [r["commit"] for r in runs] == ["ccc3333", "ddd4444"]
+
+
+def test_publish_merges_the_corner_as_it_will_be(project):
+    setup = library(project, [(INV, "nom"), (NAND2, "nom"), (BUF8, "nom"), (INV, "v0p6")], EMPTY_LEDGER)
+    for cell in (INV, NAND2, BUF8):
+        side_file(project, cell, "nom", "committed")
+    side_file(project, NOR3, "nom", "committed")
+    build_pair(setup, INV, "nom")
+    build_pair(setup, NAND2, "nom", None, CELL_LEFT_OUT)
+    log_runs(setup, ("2026-01-03 08:00 UTC", "ddd4444", [(INV, "nom"), (NAND2, "nom")]))
+    cli.step_publish(setup, given(cells=[INV, NAND2], corners=["nom"]))
+    assert merge.path_of(setup, "nom").read_text() == (
+        f"nom: lib/nom/{BUF8}.lib build/lib/nom/{INV}.lib lib/nom/{NOR3}.lib")
+    assert not merge.path_of(setup, "v0p6").exists()
+
+
+def test_publish_of_a_corner_left_out_whole_removes_its_merged_library(project, capsys):
+    setup = library(project, [(INV, "nom")], EMPTY_LEDGER)
+    side_file(project, INV, "nom", "committed")
+    merge.path_of(setup, "nom").write_text("old merged library")
+    build_pair(setup, INV, "nom", None, CELL_LEFT_OUT)
+    log_runs(setup, ("2026-01-03 08:00 UTC", "ddd4444", [(INV, "nom")]))
+    cli.step_publish(setup, given())
+    assert not merge.path_of(setup, "nom").exists()
+    assert "publish: nom has no side file, so no merged library" in capsys.readouterr().out

@@ -1,8 +1,17 @@
+import argparse
 import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
 
 import pytest
 
-from besig import BesigError, cli, config, spice
+import besig
+from besig import BesigError, cli, config, spice, validate
+from conftest import CONFIG as CONFIG_PATH, ROOT
 
 
 def test_wrong_kit_name_fails(project, capsys):
@@ -19,7 +28,8 @@ def test_wrong_kit_name_fails(project, capsys):
                                            ("report", "char/nom/sg13g2_inv_1.json")])
 def test_step_without_its_input_names_the_file(project, capsys, step, missing):
     path = project / "config" / "besig.toml"
-    assert cli.main(["--config", str(path), step, "--cells", "sg13g2_inv_1", "--workers", "1"]) == 1
+    workers = ["--workers", "1"] if "workers" in cli.SELECTION[step] else []
+    assert cli.main(["--config", str(path), step, "--cells", "sg13g2_inv_1"] + workers) == 1
     assert str(project / "build" / missing) in capsys.readouterr().err
     assert not (project / "build" / "lib").exists()
     assert not (project / "reports").exists()
@@ -53,7 +63,7 @@ def test_cell_outside_the_kit_after_a_kit_step_names_the_netlist(project, capsys
 
 
 @pytest.mark.parametrize("count", ["0", "-3", "two", "1.5", ""])
-@pytest.mark.parametrize("step", list(cli.STEPS))
+@pytest.mark.parametrize("step", [step for step, flags in cli.SELECTION.items() if "workers" in flags])
 def test_workers_below_one_or_garbled_fails(project, capsys, step, count):
     path = project / "config" / "besig.toml"
     with pytest.raises(SystemExit) as stop:
@@ -111,3 +121,117 @@ def test_monte_carlo_without_its_validation_names_the_file(project, capsys):
     path = project / "config" / "besig.toml"
     assert cli.main(["--config", str(path), "montecarlo", "--corners", "v0p6", "--workers", "1"]) == 1
     assert "kit/header.json does not exist: run `besig kit` first" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("step", [step for step, flags in cli.SELECTION.items()
+                                  if "cells" in flags and step not in ("validate", "montecarlo", "publish", "place")])
+def test_unknown_cell_fails_before_any_run(project, capsys, kit_files, step):
+    path = project / "config" / "besig.toml"
+    workers = ["--workers", "1"] if "workers" in cli.SELECTION[step] else []
+    assert cli.main(["--config", str(path), step, "--cells", "sg13g2_inv_1", "sg13g2_nokit_1"] + workers) == 1
+    assert capsys.readouterr().err == f"besig: error: sg13g2_nokit_1 is not in the kit's netlist {kit_files['netlist']}\n"
+    assert not (project / "build").exists()
+
+
+@pytest.mark.parametrize("flags, words", [
+    (["--cells", "sg13g2_nokit_1"], "sg13g2_nokit_1 is not on the validation list of"),
+    (["--cells", "sg13g2_nor3_1"], "sg13g2_nor3_1 is not on the validation list of"),
+    (["--corners", "v0p5"], "unknown corner 'v0p5'"),
+])
+def test_validation_outside_its_list_fails_before_any_run(project, capsys, flags, words):
+    path = project / "config" / "besig.toml"
+    assert cli.main(["--config", str(path), "validate", "--corners", "nom", "--workers", "1"] + flags) == 1
+    err = capsys.readouterr().err
+    assert words in err and len(err.splitlines()) == 1
+    assert not (project / "build").exists()
+
+
+def test_validation_corner_outside_its_list_fails(project, capsys):
+    path = project / "config" / "besig.toml"
+    path.write_text(path.read_text().replace('corners = ["nom", "v1p0", "v0p8", "v0p6"]\nsamples',
+                                             'corners = ["nom", "v0p6"]\nsamples'))
+    assert cli.main(["--config", str(path), "validate", "--corners", "v1p0", "--workers", "1"]) == 1
+    assert "v1p0 is not a corner of the validation (validate.corners in" in capsys.readouterr().err
+    assert not (project / "build").exists()
+
+
+def test_validation_selection_names_its_cells(settings):
+    setup = config.load(CONFIG_PATH)
+    assert list(validate.chosen(setup)) == ["sg13g2_inv_1", "sg13g2_xor2_1"]
+    assert validate.chosen(setup, ["sg13g2_xor2_1"]) == {"sg13g2_xor2_1": ["A_X_nB", "A_X_B", "B_X_nA", "B_X_A"]}
+
+
+@pytest.mark.parametrize("step, flag", [("target", "--cells"), ("sigma", "--workers"), ("kit", "--corners"),
+                                        ("publish", "--library"), ("place", "--workers")])
+def test_flag_that_a_step_does_not_take_is_refused(project, capsys, step, flag):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["--config", str(project / "config" / "besig.toml"), step, flag, "1"])
+    assert stop.value.code == 2
+    assert f"unrecognized arguments: {flag}" in capsys.readouterr().err
+    assert not (project / "build").exists()
+
+
+def test_every_flag_has_help():
+    parser = cli.parser_of()
+    steps = next(a for a in parser._actions if isinstance(a, argparse._SubParsersAction)).choices
+    assert set(steps) == set(cli.STEPS)
+    for owner, step in [(parser, None)] + [(steps[name], name) for name in steps]:
+        flags = [a for a in owner._actions if a.option_strings and a.dest != "help"]
+        assert flags or step is None
+        for action in flags:
+            assert action.help and len(action.help.split()) >= 3, (step, action.option_strings)
+
+
+def test_stopped_write_leaves_the_old_file(tmp_path, monkeypatch):
+    path = tmp_path / "out" / "table.json"
+    besig.write_text(path, "old")
+
+    def stopped(*_):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(os, "replace", stopped)
+    with pytest.raises(KeyboardInterrupt):
+        besig.write_text(path, "new and longer")
+    with pytest.raises(KeyboardInterrupt):
+        besig.write_with(path, lambda partial: partial.write_text("new"))
+    assert path.read_text() == "old"
+    assert [p.name for p in path.parent.iterdir()] == ["table.json"]
+
+
+FAKE_NGSPICE = """#!/bin/sh
+echo "$$ $*" >> "$BESIG_STOP_LOG"
+exec sleep 300
+"""
+
+
+def test_ctrl_c_stops_with_one_line(project, kit_files):
+    path = project / "config" / "besig.toml"
+    assert cli.main(["--config", str(path), "kit"]) == 0
+    for corner in ("nom", "v1p0", "v0p8"):
+        (project / "lib" / corner).mkdir(parents=True)
+        shutil.copy(ROOT / "lib" / corner / "slew_target.json", project / "lib" / corner)
+    fake = project / "fake"
+    fake.mkdir()
+    (fake / "ngspice").write_text(FAKE_NGSPICE)
+    (fake / "ngspice").chmod(0o755)
+    log = project / "ngspice.log"
+    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", BESIG_STOP_LOG=str(log))
+    process = subprocess.Popen([sys.executable, "-m", "besig", "--config", str(path), "nominal", "--cells",
+                                "sg13g2_nand2_1", "--corners", "nom", "v1p0", "v0p8", "--workers", "1"],
+                               cwd=project, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    for _ in range(2000):
+        if log.is_file() and log.read_text().endswith("\n"):
+            break
+        time.sleep(0.01)
+    else:
+        process.kill()
+        pytest.fail("the fake ngspice never started")
+    process.send_signal(signal.SIGINT)
+    out, err = process.communicate(timeout=120)
+    assert process.returncode == cli.STOPPED
+    assert err == "besig: stopped; 0 cell-corner steps finished and kept, and a rerun resumes from them\n"
+    assert "Traceback" not in out
+    runs = log.read_text().splitlines()
+    assert len(runs) == 1
+    with pytest.raises(ProcessLookupError):
+        os.kill(int(runs[0].split()[0]), 0)

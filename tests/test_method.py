@@ -7,14 +7,14 @@ from besig import BesigError, arcs, config, kit, spice
 from besig.bench import Point, cases
 from besig.characterise import EDGES, Estimator, context, pilot, run_points
 from besig.sensitivity import run_point
-from conftest import CASES, CONFIG
+from conftest import CASES, CONFIG, ROOT
 
 REFERENCE = (0.174, 0.039)
 
 
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    setup = config.load(CONFIG)
+    setup = config.load(CONFIG, root=ROOT)
     setup.build = tmp_path_factory.mktemp("method") / "build"
     kit.build(setup, ["sg13g2_inv_1"])
     cell = kit.load(setup, "sg13g2_inv_1")

@@ -211,7 +211,7 @@ def test_settings_and_selection_of_the_shipped_config(project):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("bootstrap_seed = 7\n", "", "montecarlo.bootstrap_seed must be a positive whole number, not None"),
+    ("bootstrap_seed = 7\n", "", "missing key 'montecarlo.bootstrap_seed'"),
     ("limit_ps = 1.0", 'limit_ps = "1.0"', "montecarlo.limit_ps must be a positive number, not '1.0'"),
     ("bootstrap = 1000", "bootstrap = 1000.5", "montecarlo.bootstrap must be a positive whole number"),
     ("limit_pct = 10.0", "limit_pct = true", "montecarlo.limit_pct must be a positive number, not True"),

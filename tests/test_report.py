@@ -72,7 +72,7 @@ def library_build(tmp_path, char_change=None, left_out=None, runs=RUNS):
         (setup.build / "lib" / "nom" / f"{CELL}.lib").write_text("library")
     if left_out is not None:
         (setup.build / "lib" / "nom" / f"{CELL}.left_out.json").write_text(json.dumps(left_out))
-    (setup.build / "runs.json").write_text(json.dumps(runs))
+    (setup.build / "runs.jsonl").write_text("".join(json.dumps(run) + "\n" for run in runs))
     return setup
 
 
@@ -90,7 +90,7 @@ def test_library_report_lists_unfinished_and_left_out(tmp_path):
     assert "## Not built yet" in text and "- sg13g2_mux2_1 at v0p6" in text
     assert "| sg13g2_mux2_1 | v0p6 | not built yet | | | | | | |" in text
     assert "| nom | 3.762 | sg13g2_nor3_1 C_Y_A0_B0 | 3.763 |" in text
-    assert "| 1 | besig all | 2026-01-01 00:00 UTC | abc1234 | 8 | 7 | 100 | 100 | build/runs.json |" in text
+    assert "| 1 | besig all | 2026-01-01 00:00 UTC | abc1234 | 8 | 7 | 100 | 100 | build/runs.jsonl |" in text
 
 
 def test_library_report_needs_a_run(tmp_path):

@@ -1,3 +1,5 @@
+import signal
+
 from besig import config, spice
 
 DECK = """* count test
@@ -23,3 +25,10 @@ def test_tagged_runs_count_apart(project):
     assert runner.counted("sg13g2_inv_1", "v0p6") == {"sessions": 0, "runs": 0}
     assert (runner.sessions, runner.runs) == (3, 15)
     assert validation.workers == 1
+
+
+def test_pool_threads_leave_ctrl_c_to_the_main_thread():
+    with spice.pool(2) as pool:
+        masks = [pool.submit(signal.pthread_sigmask, signal.SIG_BLOCK, []).result() for _ in range(4)]
+    assert all(signal.SIGINT in mask for mask in masks)
+    assert signal.SIGINT not in signal.pthread_sigmask(signal.SIG_BLOCK, [])

@@ -8,7 +8,7 @@ from besig import BesigError, config, kit, liberty, spice, validate
 from besig.bench import Point
 from besig.characterise import run_points
 from besig.direct import within
-from conftest import CONFIG
+from conftest import CONFIG, ROOT
 
 SHIFTS = [0.001, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16]
 
@@ -258,7 +258,7 @@ def test_listed_pair_without_validation_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    setup = config.load(CONFIG)
+    setup = config.load(CONFIG, root=ROOT)
     setup.build = tmp_path_factory.mktemp("validate") / "build"
     kit.build(setup, ["sg13g2_inv_1"])
     runner = spice.Runner(setup, 2)
@@ -312,7 +312,7 @@ def test_xor2_miss_at_nom_is_not_numerical(tmp_path):
     # B_X_nA falling at the largest point, every device 19.22 mV weaker (0.7 times the nom range of the
     # committed report): the same direct shift with 200 points a slew and reltol 1e-5, and a linear sum
     # that misses 5% of it
-    setup = config.load(CONFIG)
+    setup = config.load(CONFIG, root=ROOT)
     setup.build = tmp_path / "build"
     kit.build(setup, ["sg13g2_xor2_1"])
     runner = spice.Runner(setup, 2)

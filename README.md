@@ -12,15 +12,18 @@ The method is described in [doc/method.rst](doc/method.rst) and the review of it
 
 ## Set-up and use
 
-besig needs Python 3.11, ngspice with the kit's OSDI models, OpenSTA (`sta`), Yosys, the
+besig needs Python 3.11 or later, ngspice with the kit's OSDI models, OpenSTA (`sta`), Yosys, the
 `signoff` command and the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands do
-all the set-up on a fresh machine. Each makes a virtual environment in `build/venv` and installs
-besig with its Python packages into it.
+all the set-up on a fresh machine. Each makes a virtual environment in `build/venv` with the
+`python3` that PATH gives (Python 3.11.7 on the CI machine; `make PYTHON=python3.13 ...` takes
+another) and installs besig with its Python packages into it.
 
 | Command | Does |
 |---|---|
 | `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the validation list with `besig validate`, holds its sigma to the Monte Carlo with `besig montecarlo`, and writes the characterisation summary and the findings of the sample to `build/report/` with `besig report` |
 | `make test` | runs the test suite, `python -m pytest -q` |
+
+`make run` took MAKE_RUN_TIME on 2 cores in CI, with MAKE_RUN_RUNS transient runs.
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
 slew target, characterises every cell and corner of `[library]`, runs the Monte Carlo on the whole
@@ -31,11 +34,29 @@ side files to `lib/`, enters them in the ledger [reports/library.json](reports/l
 cores; a build that is stopped resumes where it stopped.
 
 `besig` runs one step or all of them, on the CI sample, on the library (`--library`) or on
-`--cells` and `--corners`. `--workers N` sets the number of parallel ngspice runs, at least 1; the
-default is the environment variable `BESIG_WORKERS` where it is set and otherwise the number of
-cores available. Two cell and corner pairs are worked on at a time, each spread over all workers.
-The nominal and sensitivity steps print one line when a refinement round starts, with its count of
-points, and one at each tenth of the round's points done, so a long step shows how far it has come.
+`--cells` and `--corners`. Two cell and corner pairs are worked on at a time, each spread over all
+workers. The nominal and sensitivity steps print one line when a refinement round starts, with its
+count of points, and one at each tenth of the round's points done, so a long step shows how far it
+has come. `besig STEP -h` lists the flags that a step takes, and a flag that it does not take is
+refused.
+
+| Flag | Takes |
+|---|---|
+| `--config FILE` | the configuration, by default `config/besig.toml`; the build folder (its `build` key), `lib/` and `reports/` are taken from the working directory, with or without the flag |
+| `--cells CELL ...` | the cells to work on, each a subcircuit of the kit's netlist; `validate` takes cells of the validation list, `montecarlo` cells of its selection, and `publish` and `place` cells of `[library]` |
+| `--corners CORNER ...` | the corners to work on, each a `[[corner]]` of the configuration, with the same limits as `--cells` |
+| `--library` | the cells and corners of `[library]` instead of the CI sample |
+| `--workers N` | the number of parallel ngspice runs, at least 1; the default is the environment variable `BESIG_WORKERS` where it is set and otherwise the number of cores available |
+
+A name that the step cannot take is an error before any run. The configuration is read and
+checked whole before any step starts: each key's kind, unit-free numbers and the corner list. An
+error names the file and the key path, the corner included, and nothing is written.
+
+Every output is written to a temporary file in its own folder and renamed into place, so a stop
+leaves each file whole, old or new. Ctrl-C stops every ngspice run at once and ends with one line
+that says how many cell and corner steps finished; their outputs are kept, and a rerun resumes from
+them. Each finished invocation appends one line to the run log `build/runs.jsonl`, which
+`besig publish` reads and whose garbled line it names by number.
 
 | Subcommand | Reads | Writes |
 |---|---|---|
@@ -46,10 +67,10 @@ points, and one at each tenth of the round's points done, so a long step shows h
 | `besig sigma` | `build/char/`, `build/sens/` | variation tables and tails in `build/var/CORNER/CELL.json` |
 | `besig validate` | `build/kit/`, `lib/CORNER/slew_target.json` | α and VT fits, device and cell ranges, the validation scale of each cell, the draw gate and the sign-pattern study of the validation list in `build/validate/CORNER.json`, the report `build/report/linearity.md` (or `--report`) with its plots, and an error when an arc that the validation leaves out is in `build/lib/` |
 | `besig montecarlo` | `build/validate/`, `build/kit/`, `build/lib/` | 200 fixed-seed sample decks a listed case against the linear sum of the same draws in `build/validate/montecarlo/CORNER.json`, the direct runs in `build/validate/samples/`, the written sigma tables read back, the report `build/report/montecarlo.md` (or `--report`) with its plots, and an error on a miss; `--library` runs the whole validation list at every corner and both points, `--force` runs the listed points' coefficients again |
-| `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, `build/validate/` for listed cells | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
+| `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, and for cells of the validation list `build/validate/CORNER.json` and, at the corners of the Monte Carlo selection, `build/validate/montecarlo/CORNER.json` | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
 | `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation and Monte Carlo at each corner that a listed cell reaches, then liberty for each pair |
 | `besig report` | `build/char/`, `build/sens/`, `build/var/`, `build/validate/`, `build/lib/` | `reports/characterisation.md` (or `--output`), and the findings in `reports/findings.md` (or `--findings`) with their error histograms in `build/report/`: arcs ranked by sigma over delay at the reference point, the dominant transistor of each, the departures of the linear sum and the 3-sigma tail of each cell and corner |
-| `besig publish` | `build/lib/`, `build/char/`, `build/sens/`, `build/runs.json`, `reports/library.json` | `lib/CORNER/CELL.lib` and the ledger entries of the pairs it publishes, all of the library's pairs or those of `--cells` and `--corners`, and `reports/library.md` from the whole ledger. With `--fold REPORT ...` it reads earlier reports of `besig publish` into the ledger instead, in the order given, and needs no build folder |
+| `besig publish` | `build/lib/`, `build/char/`, `build/sens/`, `build/runs.jsonl`, `reports/library.json` | `lib/CORNER/CELL.lib` and the ledger entries of the pairs it publishes, all of the library's pairs or those of `--cells` and `--corners`, the merged library `lib/CORNER/besig_CORNER.lib` of each corner it touches, and `reports/library.md` from the whole ledger. With `--fold REPORT ...` it reads earlier reports of `besig publish` into the ledger instead, in the order given, and needs no build folder |
 | `besig place` | `lib/` | the committed side files of library pairs outside the sample, in `build/lib/` |
 | `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells, the disable arc's on its holding testbench, in `build/direct/CORNER/CELL.json`, and an error on a miss |
 
@@ -116,6 +137,7 @@ at the largest slew and load. It compares cost only and is not part of the tests
 | Path | Contents |
 |---|---|
 | `lib/CORNER/CELL.lib` | the committed library, one Liberty library per cell and corner, `besig_CELL_CORNER`, with the nominal, ocv_sigma and moment tables |
+| `lib/CORNER/besig_CORNER.lib` | one library `besig_CORNER` of every side file of the corner, generated by `besig publish`, for tools that take one Liberty file, such as Yosys's `abc -liberty` |
 | `lib/CORNER/slew_target.json` | the corner's slew index extension, generated by `besig target` |
 | `reports/library.json` | the ledger of the published library, generated by `besig publish`, with one entry per cell and corner (grids, run counts, commit, three-state checks and what is left out) and the invocations that made them |
 | `reports/library.md` | the report of the whole published library from the ledger, with every invocation that made a published pair and each pair's commit and run |
