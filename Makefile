@@ -6,10 +6,15 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: run library test report signoff clean
 
-$(BIN)/besig: pyproject.toml
+# a plain install from a copy, since setuptools warns on every editable install and a build in place
+# would write its own build/lib beside the side files; a changed source installs again
+$(BIN)/besig: pyproject.toml $(wildcard besig/*.py besig/decks/*.sp)
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e ".[test]"
+	rm -rf $(VENV)/source
+	mkdir -p $(VENV)/source
+	cp -r pyproject.toml besig $(VENV)/source/
+	$(BIN)/pip install --quiet "./$(VENV)/source[test]"
 	touch $@
 
 run: $(BIN)/besig

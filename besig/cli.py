@@ -619,6 +619,7 @@ def step_place(config, args):
 def step_direct(config, args):
     """Direct runs of the written tables of three-state cells, which sign-off loads differently."""
     from besig import direct, kit
+    start = time.monotonic()
     given = args.cells or args.corners
     items = pairs(config, argparse.Namespace(**vars(args) | {"library": True}))
     runner = runner_for(config, args)
@@ -637,6 +638,7 @@ def step_direct(config, args):
             print(f"direct: {cell} at {corner} {arc} is not in the side file, which leaves it out")
         if not result["pass"]:
             misses.append(f"{cell} at {corner}")
+    log_run(config, args, "direct", runner, time.monotonic() - start, items)
     print(f"direct: {len(items)} cell corners, {runner.runs} transient runs")
     if misses:
         raise BesigError("direct runs miss the written tables of " + ", ".join(misses))
@@ -755,8 +757,14 @@ def main(argv=None):
     try:
         config = config_module.load(args.config)
         STEPS[args.step][0](config, args)
+        sys.stdout.flush()
     except BesigError as err:
         print(f"besig: error: {err}", file=sys.stderr)
+        return 1
+    except BrokenPipeError:
+        # the reader of the output has gone, as after `| head`; stop the runs and end without a traceback
+        spice.stop()
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
         return 1
     except (KeyboardInterrupt, spice.Stopped):
         spice.stop()

@@ -608,7 +608,7 @@ def checked_rows(result, cell, where):
     """The cell's ranges and draw rows, refused when a part is missing or a row is garbled."""
     entry = result.get("cells", {}).get(cell) if isinstance(result.get("cells"), dict) else None
     if not isinstance(entry, dict):
-        raise BesigError(f"{where}: no validation of {cell}")
+        raise BesigError(f"{where}: no validation of {cell}: run `besig validate` with it first")
     for key in ("arc_ranges", "draws", "transistors"):
         if key not in entry:
             raise BesigError(f"{where}: {cell} has no {key.replace('_', ' ')}")

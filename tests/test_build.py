@@ -475,7 +475,7 @@ def directed(monkeypatch):
     monkeypatch.setattr(direct, "write", write)
     monkeypatch.setattr(kit, "load", lambda config, cell: {"pins": {
         "Z": {"direction": "output", "three_state": three_state[cell]}}})
-    monkeypatch.setattr(spice, "Runner", lambda config, workers: Namespace(runs=0, workers=1))
+    monkeypatch.setattr(spice, "Runner", lambda config, workers: Namespace(runs=0, sessions=0, workers=1))
     return calls
 
 

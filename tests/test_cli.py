@@ -215,7 +215,7 @@ def test_ctrl_c_stops_with_one_line(project, kit_files):
     (fake / "ngspice").write_text(FAKE_NGSPICE)
     (fake / "ngspice").chmod(0o755)
     log = project / "ngspice.log"
-    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", BESIG_STOP_LOG=str(log))
+    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", BESIG_STOP_LOG=str(log), PYTHONPATH=str(ROOT))
     process = subprocess.Popen([sys.executable, "-m", "besig", "--config", str(path), "nominal", "--cells",
                                 "sg13g2_nand2_1", "--corners", "nom", "v1p0", "v0p8", "--workers", "1"],
                                cwd=project, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
@@ -235,3 +235,12 @@ def test_ctrl_c_stops_with_one_line(project, kit_files):
     assert len(runs) == 1
     with pytest.raises(ProcessLookupError):
         os.kill(int(runs[0].split()[0]), 0)
+
+
+def test_output_cut_short_ends_without_a_traceback(project):
+    process = subprocess.Popen([sys.executable, "-m", "besig", "place"], cwd=project, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    process.stdout.close()
+    err = process.stderr.read()
+    assert process.wait(timeout=120) == 1
+    assert err == ""

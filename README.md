@@ -15,8 +15,9 @@ The method is described in [doc/method.rst](doc/method.rst) and the review of it
 besig needs Python 3.11 or later, ngspice with the kit's OSDI models, OpenSTA (`sta`), Yosys, the
 `signoff` command and the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands do
 all the set-up on a fresh machine. Each makes a virtual environment in `build/venv` with the
-`python3` that PATH gives (Python 3.11.7 on the CI machine; `make PYTHON=python3.13 ...` takes
-another) and installs besig with its Python packages into it.
+`python3` that PATH gives, which is Python 3.11.7 on the CI machine, and installs besig with its
+Python packages into it, again whenever a file of the package changes. `make PYTHON=python3.13 run`
+takes another Python.
 
 | Command | Does |
 |---|---|
@@ -42,19 +43,19 @@ refused.
 
 | Flag | Takes |
 |---|---|
-| `--config FILE` | the configuration, by default `config/besig.toml`; the build folder (its `build` key), `lib/` and `reports/` are taken from the working directory, with or without the flag |
-| `--cells CELL ...` | the cells to work on, each a subcircuit of the kit's netlist; `validate` takes cells of the validation list, `montecarlo` cells of its selection, and `publish` and `place` cells of `[library]` |
+| `--config FILE` | the configuration, by default `config/besig.toml`. The build folder (its `build` key), `lib/` and `reports/` are taken from the working directory with or without the flag |
+| `--cells CELL ...` | the cells to work on, each a subcircuit of the kit's netlist. `validate` takes cells of the validation list, `montecarlo` cells of its selection, and `publish` and `place` cells of `[library]` |
 | `--corners CORNER ...` | the corners to work on, each a `[[corner]]` of the configuration, with the same limits as `--cells` |
 | `--library` | the cells and corners of `[library]` instead of the CI sample |
 | `--workers N` | the number of parallel ngspice runs, at least 1; the default is the environment variable `BESIG_WORKERS` where it is set and otherwise the number of cores available |
 
 A name that the step cannot take is an error before any run. The configuration is read and
-checked whole before any step starts: each key's kind, unit-free numbers and the corner list. An
-error names the file and the key path, the corner included, and nothing is written.
+checked whole before any step starts, for each key's kind, unit-free numbers and the corner list.
+An error names the file and the key path with the corner, and nothing is written.
 
 Every output is written to a temporary file in its own folder and renamed into place, so a stop
 leaves each file whole, old or new. Ctrl-C stops every ngspice run at once and ends with one line
-that says how many cell and corner steps finished; their outputs are kept, and a rerun resumes from
+that says how many cell and corner steps finished. Their outputs are kept, and a rerun resumes from
 them. Each finished invocation appends one line to the run log `build/runs.jsonl`, which
 `besig publish` reads and whose garbled line it names by number.
 
