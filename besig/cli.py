@@ -442,7 +442,6 @@ def step_montecarlo(config, args):
     each(lambda _, corner: montecarlo_one(config, runner, corner, chosen, args.force),
          [("montecarlo", c) for c in corners])
     results = [montecarlo.load(config, corner) for corner in corners]
-    log_run(config, args, "montecarlo", runner, time.monotonic() - start, [("Monte Carlo", c) for c in corners])
     missed, held, read = [], [], {}
     for result in results:
         corner = result["corner"]
@@ -484,6 +483,7 @@ def step_montecarlo(config, args):
             else:
                 print(f"montecarlo: {corner} {cell} has no side file in build/lib to read back")
     path = report.write_montecarlo(config, results, read, args.report or config.build / "report" / "montecarlo.md")
+    log_run(config, args, "montecarlo", runner, time.monotonic() - start, [("Monte Carlo", c) for c in corners])
     print(f"montecarlo: {len(corners)} corners, {runner.runs} transient runs, report {path}")
     parts = []
     if missed:

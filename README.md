@@ -24,7 +24,9 @@ takes another Python.
 | `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the validation list with `besig validate`, holds its sigma to the Monte Carlo with `besig montecarlo`, and writes the characterisation summary and the findings of the sample to `build/report/` with `besig report` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
-`make run` took MAKE_RUN_TIME on 2 cores in CI, with MAKE_RUN_RUNS transient runs.
+In the CI run of commit c20ae21 on 2 cores, `make run` took 2,420 s (40 minutes) and
+61,827 transient runs, of which `besig all` took 2,373 s and 61,607 runs. `.ci/run` prints both
+figures of its own run.
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
 slew target, characterises every cell and corner of `[library]`, runs the Monte Carlo on the whole
