@@ -29,6 +29,7 @@ library: $(BIN)/besig
 	$(BIN)/besig kit
 	$(BIN)/besig target
 	$(BIN)/besig all --library
+	$(BIN)/besig validate --library --report reports/linearity.md
 	$(BIN)/besig montecarlo --library --report reports/montecarlo.md
 	$(BIN)/besig report --library
 	$(BIN)/besig publish

@@ -1,6 +1,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import os
 import shutil
 import signal
@@ -242,9 +243,12 @@ def validate_inputs(config, corner, selection):
     return files, sections
 
 
-def validate_one(config, runner, corner, selection=None):
+def validate_one(config, runner, corner, selection):
     from besig import validate
-    selection = selection or validate.chosen(config)
+    if not selection:
+        print(f"validate: {corner} lists no arc", flush=True)
+        FINISHED.add()
+        return
     files, sections = validate_inputs(config, corner, selection)
     require(config, files)
     value = stamp.stamp(config, "validate", [path for path, _ in files], sections)
@@ -268,13 +272,13 @@ def montecarlo_inputs(config, corner, chosen):
     build = config.build
     files = [(build / "kit" / "header.json", "kit"), (slew_target.path_of(config, corner), "target"),
              (validate.path_of(config, corner), "validate")]
-    for cell in chosen["cells"]:
+    for cell in chosen["cells"][corner]:
         files += [(build / "kit" / f"{cell}.json", "kit"), (validate.coefficient_path(config, corner, cell), "validate")]
     files += [(path, None) for path in stamp.model_files(config)]
     sections = {"kit": config.data["kit"], "nominal": config.nominal, "sensitivity": config.sensitivity,
                 "validate": config.validate, "montecarlo": config.montecarlo,
                 "distribution": config.distribution, "corner": dataclasses.asdict(config.corner(corner)),
-                "selection": chosen}
+                "selection": {"cells": chosen["cells"][corner], "points": chosen["points"]}}
     return files, sections
 
 
@@ -291,7 +295,7 @@ def montecarlo_one(config, runner, corner, chosen, force=False):
         return
     start = time.monotonic()
     runner = runner.tagged("montecarlo")
-    before = sum(runner.counted(cell, corner)["runs"] for cell in chosen["cells"])
+    before = sum(runner.counted(cell, corner)["runs"] for cell in chosen["cells"][corner])
     path = montecarlo.write(config, runner, corner, chosen, force, **({} if force else {"stamp": value}))
     if force:
         files, sections = montecarlo_inputs(config, corner, chosen)
@@ -299,7 +303,7 @@ def montecarlo_one(config, runner, corner, chosen, force=False):
         data["stamp"] = stamp.stamp(config, "montecarlo", [file for file, _ in files], sections)
         write_text(path, json.dumps(data, indent=1))
     FINISHED.add()
-    runs = sum(runner.counted(cell, corner)["runs"] for cell in chosen["cells"]) - before
+    runs = sum(runner.counted(cell, corner)["runs"] for cell in chosen["cells"][corner]) - before
     print(f"montecarlo: {corner} done in {time.monotonic() - start:.0f} s, {runs} transient runs, {path}", flush=True)
 
 
@@ -350,27 +354,46 @@ def validation_corners(config, args, items):
     """Corners of the validation list that the step's pairs reach through a listed cell."""
     from besig import validate
     if args.cells or args.corners or not items:
-        reached = {corner for cell, corner in items if cell in validate.listed(config)}
+        reached = {corner for cell, corner in items if cell in validate.listed(config, corner, args.library)}
         return [c for c in validate.corners(config) if c in reached]
     return validate.corners(config)
 
 
+def gate_worst(rows):
+    """The row furthest past its allowance, a run with no result first; the first of equal rows."""
+    return max(rows, key=lambda r: math.inf if r["simulated"] is None else r["error_ps"] / r["allowed_ps"])
+
+
+def gate_line(corner, cell, arc, name, rows):
+    worst = gate_worst(rows)
+    where = f"{worst['kind']} {worst['edge']} at the {worst['point']} point"
+    text = ("no result" if worst["simulated"] is None else
+            f"linear sum {worst['table'] * 1e3:.2f} ps, direct {worst['simulated'] * 1e3:.2f} ps, off by "
+            f"{worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps ({worst['governed_by']})")
+    return (f"validate: {corner} {cell} {arc} {name}: {sum(r['pass'] for r in rows)} of {len(rows)} rows within; "
+            f"worst {where}, {text}")
+
+
 def step_validate(config, args):
-    """Run the validation where it is not up to date and print its ranges, scales and draw gate. An arc that the
-    validation leaves out must be absent from build/lib, where the liberty step leaves it out and `besig place`
-    puts the committed files."""
+    """Run the validation where it is not up to date and print its ranges, scales, draw gate and tail runs. A miss
+    fails the step, except with --library, where it is listed and its arc left out. An arc that the validation
+    leaves out must be absent from build/lib, where the liberty step leaves it out and `besig place` puts the
+    committed files."""
     from besig import report, validate
-    from besig.direct import worst_of
     start = time.monotonic()
-    selection = validate.chosen(config, args.cells)
+    selection = validate.chosen(config, args.cells, args.library)
     corners = unique(args.corners or validate.corners(config))
     for corner in corners:
         if corner not in validate.corners(config):
             config.corner(corner)
             raise BesigError(f"{corner} is not a corner of the validation (validate.corners in {config.path}), which "
                              f"runs {', '.join(validate.corners(config))}")
+    corners = [c for c in corners if selection[c]]
+    if not corners:
+        raise BesigError("the selected cells are not listed at the selected corners")
     runner = runner_for(config, args)
-    each(lambda _, corner: validate_one(config, runner, corner, selection), [("validate", c) for c in corners])
+    each(lambda _, corner: validate_one(config, runner, corner, selection[corner]),
+         [("validate", c) for c in corners])
     results = [validate.load(config, corner) for corner in corners]
     log_run(config, args, "validate", runner, time.monotonic() - start, [("validation list", c) for c in corners])
     for result in results:
@@ -380,20 +403,15 @@ def step_validate(config, args):
                 text = ("unresolved, " + found["reason"] if found["range"] is None else
                         f"{found['range']:.1f} times the median ({found['state']}), largest shift "
                         f"{found['largest_shift_v'] * 1e3:.2f} mV")
+                scale = entry["scales"][arc]
                 print(f"validate: {corner} {cell} {arc} cell range {text}; stated percentile "
-                      f"{found['percentile_v'] * 1e3:.2f} mV {'inside' if found['inside'] else 'outside'}")
-            scale = entry["scale"]
-            print(f"validate: {corner} {cell} scale {scale['scale']}, largest draw {scale['largest_draw']:.2f} times "
-                  f"the median" + (f"; {scale['floor']}" if scale["floor"] else ""))
+                      f"{found['percentile_v'] * 1e3:.2f} mV {'inside' if found['inside'] else 'outside'}; scale "
+                      f"{scale['scale']}" + (f", {scale['floor']}" if scale["floor"] else ""))
             for arc in entry["arc_ranges"]:
-                rows = [row for row in entry["draws"] if row["arc"] == arc]
-                if not rows:
-                    continue
-                worst = worst_of(rows)
-                print(f"validate: {corner} {cell} {arc} draw gate: {sum(r['pass'] for r in rows)} of {len(rows)} "
-                      f"rows within; worst draw {worst['sample']}, {worst['edge']} at the {worst['point']} point, "
-                      f"linear sum {worst['table'] * 1e3:.2f} ps, direct {worst['simulated'] * 1e3:.2f} ps, off by "
-                      f"{worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps ({worst['governed_by']})")
+                for name, part in (("draw gate", "draws"), ("tail runs", "tails")):
+                    rows = [row for row in entry[part] if row["arc"] == arc]
+                    if rows:
+                        print(gate_line(corner, cell, arc, name, rows))
             for row in validate.floors(result, cell):
                 print(f"validate: {corner} {cell} {row['case']} {row['edge']} at the largest point has sigma "
                       f"{row['sigma_ps']:.2f} ps at scale {row['scale']}; the 1 ps floor governs there")
@@ -404,21 +422,43 @@ def step_validate(config, args):
                       f"{row['simulated'] * 1e3:.2f} ps, {row['error_pct']:.2f}%")
     path = report.write_linearity(config, results, args.report or config.build / "report" / "linearity.md")
     print(f"validate: {len(corners)} corners, {runner.runs} transient runs, report {path}")
-    written = []
+    written, missed = [], []
+    rows = validate.pending_rows(config)
     for result in results:
         corner = result["corner"]
-        for cell, arcs in selection.items():
-            missed = validate.misses(result, cell, arcs, str(validate.path_of(config, corner)))
-            for arc, reasons in missed.items():
+        for cell, arcs in selection[corner].items():
+            found = validate.misses(result, cell, arcs, str(validate.path_of(config, corner)))
+            for arc, reasons in found.items():
                 print(f"validate: {cell} at {corner} arc {arc} misses: {reasons[0]}"
                       + (f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""))
-            held = validate.still_written(config, corner, cell, list(missed))
-            written += [f"{cell} {arc} in {config.build / 'lib' / corner / (cell + '.lib')}" for arc in held]
-            for arc in sorted(set(missed) - set(held)):
-                print(f"validate: {cell} at {corner} arc {arc} is left out of the written library")
+                if not args.library and not validate.recorded(config, corner, cell, arc, rows):
+                    missed.append(f"{cell} {arc} at {corner}: {reasons[0]}")
+            written += left_out(config, args, corner, cell, found, "validate")
+    parts = []
+    if missed:
+        parts.append("validation missed:\n" + "\n".join(missed))
     if written:
-        raise BesigError("arcs that the validation leaves out are still in the written library:\n"
-                         + "\n".join(written))
+        parts.append("arcs that the validation leaves out are still in the written library:\n" + "\n".join(written))
+    if parts:
+        raise BesigError("\n".join(parts))
+
+
+def left_out(config, args, corner, cell, found, check):
+    """Missed arcs of a cell still in its side file in build/lib: with --library they are left out of it there,
+    otherwise they are returned for the error."""
+    from besig import liberty, validate
+    path = config.build / "lib" / corner / f"{cell}.lib"
+    held = validate.still_written(config, corner, cell, list(found))
+    for arc in sorted(set(found) - set(held)):
+        print(f"{check}: {cell} at {corner} arc {arc} is left out of the written library")
+    if not held:
+        return []
+    if not args.library:
+        return [f"{cell} {arc} in {path}" for arc in held]
+    kept = liberty.drop_from_build(config, cell, corner, {arc: found[arc] for arc in held})
+    for arc in held:
+        print(f"{check}: {cell} at {corner} arc {arc} left out of {path}" + ("" if kept else ", which held no other arc"))
+    return []
 
 
 def step_montecarlo(config, args):
@@ -427,22 +467,28 @@ def step_montecarlo(config, args):
     from besig import kit, montecarlo, report, validate
     start = time.monotonic()
     chosen = montecarlo.selection(config, args.library)
+    named = {cell for cells in chosen["cells"].values() for cell in cells}
     for cell in args.cells or []:
-        if cell not in chosen["cells"]:
+        if cell not in named:
             raise BesigError(f"the Monte Carlo {'library' if args.library else 'sample'} selection has no {cell}; it "
-                             f"holds {', '.join(chosen['cells'])}")
+                             f"holds {', '.join(sorted(named))}")
     if args.cells:
-        chosen["cells"] = {cell: arcs for cell, arcs in chosen["cells"].items() if cell in args.cells}
+        chosen["cells"] = {corner: {cell: arcs for cell, arcs in cells.items() if cell in args.cells}
+                           for corner, cells in chosen["cells"].items()}
     corners = unique(args.corners or chosen["corners"])
     for corner in corners:
         if corner not in chosen["corners"]:
             raise BesigError(f"the Monte Carlo {'library' if args.library else 'sample'} selection does not run "
                              f"{corner}; it runs {', '.join(chosen['corners'])}")
+    corners = [c for c in corners if chosen["cells"][c]]
+    if not corners:
+        raise BesigError("the selected cells are not in the Monte Carlo selection at the selected corners")
     runner = runner_for(config, args)
     each(lambda _, corner: montecarlo_one(config, runner, corner, chosen, args.force),
          [("montecarlo", c) for c in corners])
     results = [montecarlo.load(config, corner) for corner in corners]
-    missed, held, read = [], [], {}
+    missed, held, read, formulas = [], [], {}, []
+    pending = validate.pending_rows(config)
     for result in results:
         corner = result["corner"]
         where = str(montecarlo.path_of(config, corner))
@@ -455,31 +501,48 @@ def step_montecarlo(config, args):
                       f"within; worst {worst['case']} at the {worst['point']} point, sigma {worst['table'] * 1e3:.2f} "
                       f"ps linear sum against {worst['simulated'] * 1e3:.2f} ps direct at scale {worst['scale']}, off "
                       f"by {worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps ({worst['governed_by']})")
-            for arc, reasons in montecarlo.misses(result, cell, where).items():
-                missed += [f"{cell} {arc}: {text}" for text in reasons]
-                if arc in validate.still_written(config, corner, cell, [arc]):
-                    held.append(f"{cell} {arc} in {config.build / 'lib' / corner / (cell + '.lib')}")
+            found = montecarlo.misses(result, cell, where)
+            for arc, reasons in found.items():
+                print(f"montecarlo: {cell} at {corner} arc {arc} misses: {reasons[0]}"
+                      + (f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""))
+                if not args.library and not validate.recorded(config, corner, cell, arc, pending):
+                    missed += [f"{cell} {arc}: {text}" for text in reasons]
+            held += left_out(config, args, corner, cell, found, "montecarlo")
             for figure in ("mean_shift", "sigma", "skewness"):
                 found = [r["analytic"][figure] for r in rows]
                 worst = max(found, key=lambda f: f["error_pct"])
-                print(f"montecarlo: {corner} {cell} {figure.replace('_', ' ')} formula against "
+                second = max(found, key=lambda f: f["quadrature_error_pct"])
+                print(f"montecarlo: {corner} {cell} {figure.replace('_', ' ')} formula against quadrature: "
+                      f"{sum(f['quadrature_pass'] for f in found)} of {len(found)} within "
+                      f"{rows[0]['analytic']['limit_pct']:g}%, worst {second['quadrature_error_pct']:.2g}%; against "
                       f"{rows[0]['analytic']['draws']:,} draws: {sum(f['pass'] for f in found)} of {len(found)} "
-                      f"within {rows[0]['analytic']['limit_pct']:g}%, worst {worst['error_pct']:.2f}% with a "
-                      f"standard error of {worst['standard_error_pct']:.2f}%")
+                      f"within, worst {worst['error_pct']:.2f}% with a standard error of "
+                      f"{worst['standard_error_pct']:.2f}%")
+                for row, f in zip(rows, found):
+                    if not f["quadrature_pass"]:
+                        formulas.append(f"{cell} {row['case']} {row['table_name']} at the {row['point']} point at "
+                                        f"{corner}: {figure.replace('_', ' ')} formula {f['formula']:.6g} against "
+                                        f"{f['quadrature']:.6g} by quadrature, {f['quadrature_error_pct']:.3g}%")
             side = config.build / "lib" / corner / f"{cell}.lib"
             if side.is_file():
                 tables = montecarlo.written_tables(side, cell, kit.load(config, cell))
                 read[(corner, cell)] = (montecarlo.read_back(rows, tables, str(side))
                                         + montecarlo.off_grid(config, runner, corner, cell, result["arcs"][cell],
-                                                              entry["scale"], side))
+                                                              entry["scales"], side))
+                unread = {}
                 for row in read[(corner, cell)]:
                     if not row["pass"]:
-                        missed.append(f"{cell} {row['arc']} at {corner}: written ocv_sigma_{row['table_name']} at the "
-                                      f"{row['point']} point gives {row['table'] * 1e3:.2f} ps at scale "
-                                      f"{row['scale']} against {row['simulated'] * 1e3:.2f} ps from the formula")
+                        unread.setdefault(row["arc"], []).append(
+                            f"written ocv_sigma_{row['table_name']} at {corner} at the {row['point']} point gives "
+                            f"{row['table'] * 1e3:.2f} ps at scale {row['scale']} against "
+                            f"{row['simulated'] * 1e3:.2f} ps from the formula")
                 print(f"montecarlo: {corner} {cell} written sigma tables: {sum(r['pass'] for r in read[(corner, cell)])}"
                       f" of {len(read[(corner, cell)])} within the bound of the formula on the validation's "
                       f"coefficients")
+                if args.library:
+                    left_out(config, args, corner, cell, unread, "montecarlo")
+                else:
+                    missed += [f"{cell} {arc} at {corner}: {text}" for arc, texts in unread.items() for text in texts]
             else:
                 print(f"montecarlo: {corner} {cell} has no side file in build/lib to read back")
     path = report.write_montecarlo(config, results, read, args.report or config.build / "report" / "montecarlo.md")
@@ -488,6 +551,8 @@ def step_montecarlo(config, args):
     parts = []
     if missed:
         parts.append("Monte Carlo gate missed:\n" + "\n".join(missed))
+    if formulas:
+        parts.append("formulas missed their second computation:\n" + "\n".join(formulas))
     if held:
         parts.append("arcs that the Monte Carlo leaves out are still in the written library:\n" + "\n".join(held))
     if parts:
@@ -511,17 +576,19 @@ def step_report(config, args):
 
 
 def step_all(config, args):
-    from besig import montecarlo
+    from besig import montecarlo, validate
     start = time.monotonic()
     items = pairs(config, args)
     chosen = montecarlo.selection(config, args.library)
     runner = runner_for(config, args)
     step_kit(config, args)
 
+    selection = validate.chosen(config, library=args.library)
+
     def one(cell, corner):
         if cell is None:
-            validate_one(config, runner, corner)
-            if corner in chosen["corners"]:
+            validate_one(config, runner, corner, selection[corner])
+            if corner in chosen["corners"] and chosen["cells"][corner]:
                 montecarlo_one(config, runner, corner, chosen)
             return
         nominal_one(config, runner, cell, corner)
@@ -670,7 +737,7 @@ SELECTION = {
     "nominal": ("cells", "corners", "workers", "library"),
     "sensitivity": ("cells", "corners", "workers", "library"),
     "sigma": ("cells", "corners", "library"),
-    "validate": ("cells", "corners", "workers"),
+    "validate": ("cells", "corners", "workers", "library"),
     "montecarlo": ("cells", "corners", "workers", "library"),
     "liberty": ("cells", "corners", "library"),
     "report": ("cells", "corners", "library"),
@@ -692,8 +759,13 @@ FLAG_HELP = {
 STEP_HELP = {
     ("kit", "cells"): "cells to read besides those that the configuration names",
     ("target", "corners"): "corners to find the slew target of (default: those of [library])",
-    ("validate", "cells"): "cells of the validation list (validate.arcs) to validate (default: the whole list)",
+    ("validate", "cells"): "cells of the validation list (validate.arcs, or validate.library_arcs with --library) "
+                           "to validate (default: the whole list)",
     ("validate", "corners"): "corners of validate.corners to validate at (default: all of them)",
+    ("validate", "library"): "the list of `make library`, validate.library_arcs, not the CI list; a miss is listed "
+                             "and its arc left out instead of failing the step",
+    ("montecarlo", "library"): "every arc of validate.library_arcs at both points, not the CI sample; a miss is "
+                               "listed and its arc left out instead of failing the step",
     ("montecarlo", "cells"): "cells of the Monte Carlo selection to run (default: the whole selection)",
     ("montecarlo", "corners"): "corners of the Monte Carlo selection to run at (default: all of them)",
     ("publish", "cells"): "cells of [library] to publish (default: all of them)",
@@ -723,7 +795,8 @@ def parser_of():
         if "workers" in taken:
             p.add_argument("--workers", type=worker_count, metavar="N", help=FLAG_HELP["workers"])
         if "library" in taken:
-            p.add_argument("--library", action="store_true", help=FLAG_HELP["library"])
+            p.add_argument("--library", action="store_true",
+                           help=STEP_HELP.get((name, "library"), FLAG_HELP["library"]))
         if name == "report":
             p.add_argument("--output", default=None, help="where the characterisation summary goes (default "
                                                           "reports/characterisation.md)")

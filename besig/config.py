@@ -59,10 +59,12 @@ TABLE = ("a table", lambda v: isinstance(v, dict))
 class Entries:
     keys: dict
     named_by: str | None = None
+    optional: frozenset = frozenset()
 
 
 PAIRS = {"cells": NAMES, "corners": NAMES, "sample": TABLE}
-ARC = {"cell": STRING, "arc": STRING}
+ARC = {"cell": STRING, "arc": STRING, "corners": SOME_NAMES}
+LISTED = Entries(ARC, optional=frozenset({"corners"}))
 DEVICE = {"width_um": POSITIVE, "length_um": POSITIVE}
 
 SPEC = {
@@ -82,10 +84,11 @@ SPEC = {
                   "limit_pct": POSITIVE, "sum_fraction": POSITIVE, "sum_limit_pct": POSITIVE,
                   "sum_limit_ps": POSITIVE, "sum_target_ps": POSITIVE},
     "validate": {"corners": SOME_NAMES, "samples": AT_LEAST_TWO, "seed": WHOLE, "cell_multiples": MULTIPLES,
-                 "draw_largest": WHOLE, "draw_share": SHARE, "sigma_target_ps": POSITIVE, "arcs": Entries(ARC)},
+                 "draw_largest": WHOLE, "draw_share": SHARE, "sigma_target_ps": POSITIVE, "arcs": LISTED,
+                 "library_arcs": LISTED},
     "montecarlo": {"limit_pct": POSITIVE, "limit_ps": POSITIVE, "bootstrap": COUNT, "bootstrap_seed": COUNT,
                    "analytic_draws": COUNT, "analytic_limit_pct": POSITIVE,
-                   "sample": {"corners": SOME_NAMES, "points": SOME_NAMES, "arcs": Entries(ARC)}},
+                   "sample": {"corners": SOME_NAMES, "points": SOME_NAMES, "arcs": LISTED}},
     "sensitivity": {"step_mv": POSITIVE, "check_step_mv": POSITIVE, "refine_pct": POSITIVE, "refine_rounds": COUNT,
                     "reference": INDICES},
 }
@@ -100,10 +103,11 @@ def shown(value):
     return repr(value)
 
 
-def check_table(found, spec, fault, prefix=""):
+def check_table(found, spec, fault, prefix="", optional=frozenset()):
     """The keys of a table, then each value in the order of the spec. A missing key is named with the unknown key
     beside it, which is most often the same key misspelt."""
-    missing = [f"missing key '{prefix}{key}'" for key in spec if key not in found and prefix + key not in OPTIONAL]
+    missing = [f"missing key '{prefix}{key}'" for key in spec
+               if key not in found and prefix + key not in OPTIONAL and key not in optional]
     unknown = [f"unknown key '{prefix}{key}'" for key in found if key not in spec]
     if missing or unknown:
         raise fault(" and ".join(missing[:1] + unknown[:1]))
@@ -123,7 +127,7 @@ def check_value(found, kind, fault, path):
         for position, entry in enumerate(found, 1):
             name = entry.get(kind.named_by)
             label = f"{path} {name!r}" if isinstance(name, str) else f"{path} entry {position}"
-            check_table(entry, kind.keys, lambda text, label=label: fault(f"{label}: {text}"))
+            check_table(entry, kind.keys, lambda text, label=label: fault(f"{label}: {text}"), optional=kind.optional)
     else:
         wanted, test = kind
         if not test(found):
@@ -174,14 +178,19 @@ class Config:
         settings = self.validate
         for corner in settings["corners"]:
             self.known(corner, "validate.corners")
-        seen = set()
-        for entry in settings["arcs"]:
-            cell, arc = entry["cell"], entry["arc"]
-            if cell not in self.library["cells"]:
-                raise self.fault(f"validate.arcs names {cell}, which library.cells does not list")
-            if (cell, arc) in seen:
-                raise self.fault(f"validate.arcs lists {cell} {arc} twice")
-            seen.add((cell, arc))
+        for key in ("arcs", "library_arcs"):
+            seen = set()
+            for entry in settings[key]:
+                cell, arc = entry["cell"], entry["arc"]
+                if cell not in self.library["cells"]:
+                    raise self.fault(f"validate.{key} names {cell}, which library.cells does not list")
+                if (cell, arc) in seen:
+                    raise self.fault(f"validate.{key} lists {cell} {arc} twice")
+                seen.add((cell, arc))
+                for corner in entry.get("corners", []):
+                    if corner not in settings["corners"]:
+                        raise self.fault(f"validate.{key} runs {cell} {arc} at {corner!r}, which validate.corners "
+                                         f"does not list")
         if settings["draw_largest"] > settings["samples"]:
             raise self.fault(f"validate.draw_largest must be at most validate.samples ({settings['samples']}), "
                              f"not {settings['draw_largest']!r}")

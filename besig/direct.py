@@ -115,18 +115,22 @@ def arc_rows(cell, arc, group, reference, simulate):
     return rows
 
 
+def load_three_state(ctx, cell, pins, path):
+    """A three-state output's load is the index value less its own off-state capacitance from the side file."""
+    for out, entry in cell["pins"].items():
+        if entry["direction"] == "output" and entry.get("three_state") is not None:
+            if set(pins.get(out, {})) != {"rise_capacitance", "fall_capacitance"}:
+                raise BesigError(f"{path}: three-state output {out} has no rise and fall capacitance")
+            ctx.load_offset = {"rise": pins[out]["rise_capacitance"], "fall": pins[out]["fall_capacitance"]}
+
+
 def check(config, runner, cell_name, corner):
     """Direct runs against the written delay and slew tables of every timed arc, with the side file's loads."""
     path = config.build / "lib" / corner / f"{cell_name}.lib"
     pins, timings = read_side_file(path, cell_name)
     cell = kit.load(config, cell_name)
     ctx = context(config, cell, corner)
-    outputs = [p for p, e in cell["pins"].items() if e["direction"] == "output"]
-    for out in outputs:
-        if cell["pins"][out].get("three_state") is not None:
-            if set(pins.get(out, {})) != {"rise_capacitance", "fall_capacitance"}:
-                raise BesigError(f"{path}: three-state output {out} has no rise and fall capacitance")
-            ctx.load_offset = {"rise": pins[out]["rise_capacitance"], "fall": pins[out]["fall_capacitance"]}
+    load_three_state(ctx, cell, pins, path)
     groups, absent = written_groups(path, cell, timings)
     reference = reference_point(cell, config)
 

@@ -168,6 +168,7 @@ def departure_rows(validation, montecarlo=None):
     """Arcs of one corner with a linear-sum row past half its bound, the worst row of each."""
     try:
         candidates = [("draw gate", r) for cell in validation["cells"].values() for r in cell["draws"]]
+        candidates += [("tail run", r) for cell in validation["cells"].values() for r in cell.get("tails", [])]
         candidates += [("sign-pattern study", r) for r in validation["study"]]
         if montecarlo is not None:
             candidates += [("Monte Carlo sigma", r) for cell in montecarlo["cells"].values() for r in cell["rows"]]
@@ -175,6 +176,9 @@ def departure_rows(validation, montecarlo=None):
         raise BesigError(f"validation at {validation.get('corner')}: its rows are garbled: {err!r}") from None
     worst = {}
     for check, row in candidates:
+        # a run with no result leaves its arc out through the validation's misses and has no share
+        if isinstance(row, dict) and row.get("simulated", 0) is None:
+            continue
         try:
             share = row["error_ps"] / row["allowed_ps"]
             key = (row["cell"], row["arc"])
@@ -210,8 +214,9 @@ def errors(validations, montecarlos):
     for v in validations:
         dominant_errors += sweep_errors(v)
         for cell in v["cells"].values():
-            for row in cell["draws"]:
-                departures.append(row["error_ps"] / row["allowed_ps"])
+            for row in cell["draws"] + cell.get("tails", []):
+                if row["simulated"] is not None:
+                    departures.append(row["error_ps"] / row["allowed_ps"])
         departures += [r["error_ps"] / r["allowed_ps"] for r in v["study"]]
     for m in montecarlos:
         for cell in m["cells"].values():

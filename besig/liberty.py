@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 from besig import BesigError, load_json, write_text
 from besig.arcs import check_when
@@ -399,17 +401,95 @@ def without(data, names):
     return data | {"arcs": [a for a in data["arcs"] if a.get("name") not in names]}
 
 
+def timing_key(lines):
+    """pin-free key of one written timing group: related pin, timing type and when."""
+    found = {}
+    for line in lines:
+        text = line.strip()
+        for name in ("related_pin", "timing_type", "when"):
+            if text.startswith(name + " :"):
+                found[name] = text.split(":", 1)[1].strip().rstrip(";").strip().strip('"')
+    return found.get("related_pin"), found.get("timing_type"), found.get("when")
+
+
+def leave_out(path, cell, arcs):
+    """The text of a side file that besig wrote, without the timing groups of the named arcs, each given as
+    (pin, related_pin, timing_type, when). The result is parsed and must hold exactly the other groups."""
+    from besig.direct import read_side_file
+    _, before = read_side_file(path, cell)
+    keys = {tuple(a) for a in arcs}
+    held = {(t["pin"], t["related_pin"], t["timing_type"], t["when"]) for t in before}
+    if not keys <= held:
+        raise BesigError(f"{path}: holds no timing group for {', '.join(map(str, sorted(keys - held, key=str)))}")
+    lines = Path(path).read_text().splitlines(keepends=True)
+    out, pin, k = [], None, 0
+    while k < len(lines):
+        text = lines[k].strip()
+        if text.startswith("pin (") and text.endswith("{"):
+            pin = text[len("pin ("):text.index(")")].strip().strip('"')
+        if text == "timing () {":
+            indent = lines[k][:len(lines[k]) - len(lines[k].lstrip())]
+            end = next((j for j in range(k + 1, len(lines)) if lines[j].rstrip("\n") == indent + "}"), None)
+            if end is None:
+                raise BesigError(f"{path}: line {k + 1}: timing group has no closing brace at its own indent")
+            if (pin, *timing_key(lines[k:end + 1])) in keys:
+                k = end + 1
+                continue
+        out.append(lines[k])
+        k += 1
+    text = "".join(out)
+    check = Path(path).with_name(f".{Path(path).name}.check")
+    try:
+        check.write_text(text)
+        _, after = read_side_file(check, cell)
+    finally:
+        check.unlink(missing_ok=True)
+    left = sorted((t["pin"], t["related_pin"], t["timing_type"], str(t["when"])) for t in after)
+    wanted = sorted((t["pin"], t["related_pin"], t["timing_type"], str(t["when"])) for t in before
+                    if (t["pin"], t["related_pin"], t["timing_type"], t["when"]) not in keys)
+    if left != wanted:
+        raise BesigError(f"{path}: leaving out {len(keys)} timing groups did not leave the others whole")
+    return text
+
+
+def drop_from_build(config, cell, corner, missed):
+    """Leave arcs that the validation missed out of the cell's side file in build/lib, with their reasons in its
+    left-out file; a cell with no arc left is left out whole."""
+    from besig import arcs as arcs_step, kit
+    from besig.direct import read_side_file
+    path = config.build / "lib" / corner / f"{cell}.lib"
+    left = path.with_suffix(".left_out.json")
+    known = {a["name"]: a for a in arcs_step.timing_arcs(kit.load(config, cell))}
+    keys = {name: (known[name]["pin"], known[name]["related_pin"], known[name]["timing_type"], known[name]["when"])
+            for name in missed}
+    _, timings = read_side_file(path, cell)
+    held = {(t["pin"], t["related_pin"], t["timing_type"], t["when"]) for t in timings}
+    entry = load_json(left, "liberty") if left.is_file() else {"cell": cell, "corner": corner, "reasons": []}
+    entry.setdefault("arcs", {}).update({name: list(texts) for name, texts in missed.items()})
+    if held <= set(keys.values()):
+        entry["reasons"] = [f"every arc is left out: {name}: {'; '.join(texts)}" for name, texts in missed.items()]
+        entry.pop("arcs")
+        write_text(left, json.dumps(entry, indent=1) + "\n")
+        path.unlink()
+        return None
+    text = leave_out(path, cell, [key for key in keys.values() if key in held])
+    write_text(left, json.dumps(entry, indent=1) + "\n")
+    return write_text(path, text)
+
+
 def validation_misses(config, cell, corner_name, library=False):
     """Listed arcs of the cell whose linear sum misses at this corner, or whose sigma misses the Monte Carlo where
     the selection runs it; nothing for a pair off the list."""
     from besig import montecarlo, validate
-    arcs = validate.listed(config).get(cell)
-    if not arcs or corner_name not in validate.corners(config):
+    if corner_name not in validate.corners(config):
+        return {}
+    arcs = validate.listed(config, corner_name, library).get(cell)
+    if not arcs:
         return {}
     where = str(validate.path_of(config, corner_name))
     found = validate.misses(validate.load(config, corner_name), cell, arcs, where)
     chosen = montecarlo.selection(config, library)
-    if corner_name in chosen["corners"] and cell in chosen["cells"]:
+    if cell in chosen["cells"].get(corner_name, {}):
         result = montecarlo.load(config, corner_name)
         for arc, texts in montecarlo.misses(result, cell, str(montecarlo.path_of(config, corner_name))).items():
             found.setdefault(arc, []).extend(texts)

@@ -38,12 +38,12 @@ def settings_of(config):
 
 
 def selection(config, library=False):
-    """Cells with their arcs, the corners and the points that the Monte Carlo runs: the whole validation list at
-    every validation corner and both points for the library, the [montecarlo] sample otherwise."""
-    listed = validate.listed(config)
+    """The corners and points that the Monte Carlo runs, and at each corner the cells with their arcs: the whole
+    library list at every validation corner and both points for the library, the [montecarlo] sample otherwise."""
     corners = validate.corners(config)
     if library:
-        return {"cells": listed, "corners": corners, "points": list(validate.POINTS)}
+        return {"corners": corners, "points": list(validate.POINTS),
+                "cells": {c: validate.listed(config, c, library=True) for c in corners}}
     sample = config.montecarlo.get("sample") if isinstance(config.montecarlo, dict) else None
     if not isinstance(sample, dict) or set(sample) != {"corners", "points", "arcs"}:
         raise BesigError(f"{config.path}: montecarlo.sample needs exactly corners, points and arcs")
@@ -61,18 +61,23 @@ def selection(config, library=False):
     for point in sample["points"]:
         if point not in validate.POINTS:
             raise BesigError(f"{where}.points names {point!r}; the points are {', '.join(validate.POINTS)}")
-    cells = {}
     if not isinstance(sample["arcs"], list) or not sample["arcs"]:
         raise BesigError(f"{where}.arcs must list at least one arc")
+    cells = {corner: {} for corner in sample["corners"]}
     for entry in sample["arcs"]:
-        if not isinstance(entry, dict) or set(entry) != {"cell", "arc"}:
-            raise BesigError(f"{where}.arcs entry {entry!r} needs exactly a cell and an arc")
-        if entry["arc"] not in listed.get(entry["cell"], []):
-            raise BesigError(f"{where}.arcs names {entry['cell']} {entry['arc']}, which validate.arcs does not list")
-        names = cells.setdefault(entry["cell"], [])
-        if entry["arc"] in names:
-            raise BesigError(f"{where}.arcs lists {entry['cell']} {entry['arc']} twice")
-        names.append(entry["arc"])
+        if not isinstance(entry, dict) or not {"cell", "arc"} <= set(entry) <= {"cell", "arc", "corners"}:
+            raise BesigError(f"{where}.arcs entry {entry!r} needs a cell and an arc")
+        for corner in entry.get("corners", sample["corners"]):
+            if corner not in cells:
+                raise BesigError(f"{where}.arcs runs {entry['cell']} {entry['arc']} at {corner!r}, which "
+                                 f"montecarlo.sample.corners does not list")
+            if entry["arc"] not in validate.listed(config, corner).get(entry["cell"], []):
+                raise BesigError(f"{where}.arcs names {entry['cell']} {entry['arc']} at {corner}, where "
+                                 f"validate.arcs does not list it")
+            names = cells[corner].setdefault(entry["cell"], [])
+            if entry["arc"] in names:
+                raise BesigError(f"{where}.arcs lists {entry['cell']} {entry['arc']} twice")
+            names.append(entry["arc"])
     return {"cells": cells, "corners": list(sample["corners"]), "points": list(sample["points"])}
 
 
@@ -118,7 +123,7 @@ def load_samples(path):
     return runs
 
 
-def direct_samples(config, runner, cell, places, normal, scale):
+def direct_samples(config, runner, cell, places, normal, scales):
     """Delay and slew of every sample, one deck a sample and case over the points, from the cache where the deck is
     unchanged; the cache is keyed by the deck's text, so the area law of besig.rtn never reaches it."""
     path = sample_path(config, cell.ctx.corner.name, cell.name)
@@ -128,7 +133,7 @@ def direct_samples(config, runner, cell, places, normal, scale):
     for case in cell.cases:
         points = [Point(f"{e}_{place}", *cell.points[place], e) for place in places for e in case.input_edges]
         for sample, row in enumerate(normal):
-            shifts = deck_shifts(transistors, row, config.distribution, scale)
+            shifts = deck_shifts(transistors, row, config.distribution, scales[case.arc["name"]])
             label = f"sample_{sample}"
             name, deck = points_deck(cell.ctx, case, points, cell.estimate, label, shifts)
             key = hashlib.sha256((name + "\n" + deck).encode()).hexdigest()
@@ -200,31 +205,41 @@ def moments_of(values):
 BATCHES = 100
 
 
-def analytic_row(g, moments, shifts, limit_pct):
-    """The mean shift, sigma and skewness formulas against the linear sum over many draws, each drawn figure with
-    its standard error from the spread of equal batches of the draws."""
-    mean, sigma, skew = (float(v) for v in figures(g, moments))
+def analytic_row(g, moments, quadrature, shifts, limit_pct):
+    """The mean shift, sigma and skewness formulas against a second computation, each lognormal's central moments
+    by quadrature summed with the same g, and against the linear sum over many draws, each drawn figure with its
+    standard error from the spread of equal batches of the draws."""
+    formulas = [float(v) for v in figures(g, moments)]
+    second = [float(v) for v in figures(g, quadrature)]
     values = shifts @ np.asarray(g, float)
     drawn = moments_of(values)
     batches = np.array([moments_of(part) for part in np.array_split(values, BATCHES)])
     errors = np.std(batches, axis=0, ddof=1) / math.sqrt(BATCHES)
     out = {"limit_pct": limit_pct, "draws": len(values)}
-    for k, (name, formula) in enumerate(zip(("mean_shift", "sigma", "skewness"), (mean, sigma, skew))):
+    for k, name in enumerate(("mean_shift", "sigma", "skewness")):
+        formula = formulas[k]
         error = 100 * abs(formula - drawn[k]) / abs(formula) if formula else math.inf
+        against = 100 * abs(formula - second[k]) / abs(formula) if formula else math.inf
         out[name] = {"formula": formula, "drawn": drawn[k], "error_pct": error, "pass": error <= limit_pct,
-                     "standard_error_pct": 100 * float(errors[k]) / abs(formula) if formula else math.inf}
+                     "standard_error_pct": 100 * float(errors[k]) / abs(formula) if formula else math.inf,
+                     "quadrature": second[k], "quadrature_error_pct": against,
+                     "quadrature_pass": against <= limit_pct}
     return out
 
 
-def compare(config, cell, places, coefficients, nominal, samples, shifts, scale, where):
-    """Gate rows, one a listed case, point, output edge and table, with the paired samples that make them."""
+def compare(config, cell, places, coefficients, nominal, samples, shifts, scales, where):
+    """Gate rows, one a listed case, point, output edge and table, with the paired samples that make them; each
+    arc's shifts and scale are its own."""
     settings = settings_of(config)
     dist = Distribution(config.distribution)
     devices = cell.kit["transistors"]
     moments = np.array([dist.moments(t["w"], t["l"]) for t in devices])
+    quadrature = np.array([dist.quadrature(t["w"], t["l"]) for t in devices])
     drawn = dist.draw(devices, settings["analytic_draws"], int(config.distribution["seed"]))
     rows = []
     for case in cell.cases:
+        scale = scales[case.arc["name"]]
+        vectors = shifts[case.arc["name"]]
         for place in places:
             for input_edge in case.input_edges:
                 edge = case.output_edge(input_edge)
@@ -233,8 +248,8 @@ def compare(config, cell, places, coefficients, nominal, samples, shifts, scale,
                 for position, kind in enumerate(("delay", "slew")):
                     g = coefficient(coefficients, case, place, edge, kind, where)
                     direct = np.array([sample_values(samples[(case.name, k)], key, f"{where} sample {k}")[position]
-                                       for k in range(len(shifts))]) - base[position]
-                    linear = shifts @ g
+                                       for k in range(len(vectors))]) - base[position]
+                    linear = vectors @ g
                     row = sigma_row(linear, direct, settings["limit_pct"], settings["limit_ps"])
                     slew, load = cell.points[place]
                     rows.append(row | {
@@ -244,7 +259,7 @@ def compare(config, cell, places, coefficients, nominal, samples, shifts, scale,
                         "bound": [settings["limit_pct"], settings["limit_ps"]],
                         "formula_sigma": scale * float(figures(g, moments)[1]),
                         "bootstrap": bootstrap(linear, direct, settings["bootstrap"], settings["bootstrap_seed"]),
-                        "analytic": analytic_row(g, moments, drawn, settings["analytic_limit_pct"]),
+                        "analytic": analytic_row(g, moments, quadrature, drawn, settings["analytic_limit_pct"]),
                         "linear": linear.tolist(), "direct": direct.tolist()})
     return rows
 
@@ -254,7 +269,8 @@ def arc_class(row):
 
 
 def monte_carlo(config, runner, corner, chosen, force=False):
-    """At one corner: the direct sample runs of the chosen arcs and points against the linear sum of each sample.
+    """At one corner: the direct sample runs of the chosen arcs and points against the linear sum of each sample,
+    each arc at its own validation scale.
 
     With force the coefficients of the listed points are run again and written before the comparison; the
     direct runs still come from the cache where their decks are unchanged.
@@ -262,11 +278,17 @@ def monte_carlo(config, runner, corner, chosen, force=False):
     result = validate.load(config, corner)
     places = chosen["points"]
     cells, runs = {}, 0
-    for name, arcs in chosen["cells"].items():
+    for name, arcs in chosen["cells"][corner].items():
         entry = result.get("cells", {}).get(name)
-        if not isinstance(entry, dict) or not isinstance(entry.get("scale"), dict):
-            raise BesigError(f"{validate.path_of(config, corner)}: no validation scale for {name}")
-        scale = entry["scale"]["scale"]
+        where = validate.path_of(config, corner)
+        if not isinstance(entry, dict) or not isinstance(entry.get("scales"), dict):
+            raise BesigError(f"{where}: no validation scales for {name}")
+        scales = {}
+        for arc in arcs:
+            found = entry["scales"].get(arc)
+            if not isinstance(found, dict) or not finite(found.get("scale")) or found["scale"] < 1:
+                raise BesigError(f"{where}: no validation scale for {name} {arc}")
+            scales[arc] = found["scale"]
         cell = validate.Cell(config, runner, name, corner, arcs)
         if force:
             validate.write_coefficients(config, corner, cell, validate.coefficients(config, runner, cell))
@@ -275,15 +297,16 @@ def monte_carlo(config, runner, corner, chosen, force=False):
         if [t["name"] for t in coefficients["transistors"]] != cell.devices:
             raise BesigError(f"{where}: its devices are not those of {name}")
         normal = cell.normal(config)
-        shifts = scale * cell.medians(config) * np.exp(float(config.distribution["s"]) * normal)
-        samples, count = direct_samples(config, runner, cell, places, normal, scale)
+        multiples = cell.medians(config) * np.exp(float(config.distribution["s"]) * normal)
+        shifts = {arc: scale * multiples for arc, scale in scales.items()}
+        samples, count = direct_samples(config, runner, cell, places, normal, scales)
         runs += count
-        rows = compare(config, cell, places, coefficients, cell.nominal, samples, shifts, scale, where)
-        cells[name] = {"scale": scale, "samples": len(normal), "seed": validate.settings_of(config)["seed"],
+        rows = compare(config, cell, places, coefficients, cell.nominal, samples, shifts, scales, where)
+        cells[name] = {"scales": scales, "samples": len(normal), "seed": validate.settings_of(config)["seed"],
                        "rows": rows}
     return {"corner": corner, "vdd": config.corner(corner).vdd, "points": places,
-            "arcs": {name: arcs for name, arcs in chosen["cells"].items()}, "cells": cells,
-            "sample_decks_run": runs, "settings": settings_of(config)}
+            "arcs": dict(chosen["cells"][corner]), "cells": cells, "sample_decks_run": runs,
+            "settings": settings_of(config)}
 
 
 def path_of(config, corner):
@@ -398,7 +421,7 @@ def read_back(rows, tables, where):
     return out
 
 
-def off_grid(config, runner, corner, cell, arcs, scale, side):
+def off_grid(config, runner, corner, cell, arcs, scales, side):
     """The written sigma of each selected arc at the centre of the last grid cell of its table, off the grid in
     both axes where the tables rest on interpolated coefficients and sigma is large, against the sigma formula on
     coefficients run there directly, at the scale and with the Monte Carlo bound; an arc that the file leaves out
@@ -406,15 +429,14 @@ def off_grid(config, runner, corner, cell, arcs, scale, side):
     from besig import arcs as arcs_step, kit
     from besig.bench import bilinear, cases
     from besig.characterise import TABLES, context
-    from besig.direct import read_side_file
+    from besig.direct import load_three_state, read_side_file
     from besig.sensitivity import run_point
     settings = settings_of(config)
     kit_cell = kit.load(config, cell)
-    if any(p.get("three_state") is not None for p in kit_cell["pins"].values()):
-        raise BesigError(f"{cell}: the read-back off the grid does not load a three-state output")
-    _, timings = read_side_file(side, cell)
+    pins, timings = read_side_file(side, cell)
     sigma_tables = written_tables(side, cell, kit_cell)
     ctx = context(config, kit_cell, corner)
+    load_three_state(ctx, kit_cell, pins, side)
     dist = Distribution(config.distribution)
     moments = np.array([dist.moments(t["w"], t["l"]) for t in kit_cell["transistors"]])
     rows = []
@@ -436,6 +458,7 @@ def off_grid(config, runner, corner, cell, arcs, scale, side):
                 for kind, names in KINDS.items():
                     sigma = float(figures(entry[f"{kind}_g"], moments)[1])
                     largest[names[edge]] = max(largest.get(names[edge], 0.0), sigma)
+        scale = scales[arc["name"]]
         for name, sigma in largest.items():
             table = sigma_tables[arc["name"]].get(name)
             if table is None:

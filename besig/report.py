@@ -261,37 +261,146 @@ def range_text(entry):
     return text if entry["state"] == "read" else f"beyond {text}"
 
 
-def gate_summary(rows):
-    """The worst row, the least and largest direct shift in ps, and the rows where the relative term governs."""
+def multiple_text(entry):
+    if entry["range"] is None:
+        return "unresolved"
+    return f"{'' if entry['state'] == 'read' else 'at least '}{entry['range']:.1f}"
+
+
+def validated(result, name):
+    """One cell of a validation result, refused when it lacks a part of the per-arc layout."""
+    cell = result["cells"][name]
+    for key in ("draw", "scales", "draws", "tails", "sigmas"):
+        if key not in cell:
+            raise BesigError(f"validation at {result['corner']}: {name} has no {key}; run `besig validate` again")
+    for arc in cell["arc_ranges"]:
+        if arc not in cell["scales"]:
+            raise BesigError(f"validation at {result['corner']}: {name} has no validation scale for {arc}")
+    return cell
+
+
+def worst_row(rows):
+    """A row without a result if there is one, else the row furthest past, or least within, its allowance."""
     from besig.direct import worst_of
-    shifts = [abs(x["simulated"]) * 1e3 for x in rows]
-    return worst_of(rows), min(shifts), max(shifts), sum(x["governed_by"].endswith("%") for x in rows)
+    return next((x for x in rows if x["simulated"] is None), None) or worst_of(rows)
+
+
+def gate_summary(rows):
+    """The worst row, the least and largest direct shift in ps, and the rows where the relative and the absolute
+    term govern; rows without a result count in neither."""
+    shifts = [abs(x["simulated"]) * 1e3 for x in rows if x["simulated"] is not None]
+    terms = [x["governed_by"] for x in rows if x["governed_by"] is not None]
+    relative = sum(term.endswith("%") for term in terms)
+    return worst_row(rows), min(shifts, default=None), max(shifts, default=None), relative, len(terms) - relative
+
+
+def shift_text(least, largest, digits=2):
+    return "none" if least is None else f"{least:.{digits}f} to {largest:.{digits}f}"
+
+
+def span_text(values):
+    if not values:
+        return "none"
+    least, largest = f"{min(values):.2f}", f"{max(values):.2f}"
+    return least if least == largest else f"{least} to {largest}"
+
+
+def row_text(row, label):
+    where = f"{label}, {row['kind']}, {row['edge']} at {row['point']}"
+    if row["simulated"] is None:
+        return f"{where}: no result"
+    return (f"{where}: {row['table'] * 1e3:.2f} ps against {row['simulated'] * 1e3:.2f} ps, "
+            f"{row['error_ps']:.2f} ps of {row['allowed_ps']:.2f} ps")
+
+
+def side_file_text(cell, arc):
+    """Left out when the arc's cell range is unresolved or any of its draw or tail rows misses."""
+    rows = [x for part in ("draws", "tails") for x in cell[part] if x["arc"] == arc]
+    resolved = cell["arc_ranges"][arc]["range"] is not None
+    return "written" if resolved and all(x["pass"] for x in rows) else "left out"
+
+
+def arc_rows(result, name, cell, arc, part):
+    rows = [x for x in cell[part] if x["arc"] == arc]
+    if not rows and cell["arc_ranges"][arc]["range"] is not None:
+        label = "draw row" if part == "draws" else "tail run"
+        raise BesigError(f"validation at {result['corner']} has no {label} for {name} {arc}")
+    return rows
 
 
 def draw_gate_lines(results):
     lines = ["", "## Draw gate", "",
              "Equation (7) against a direct run with every device shifted at once, on the draws with the largest "
-             "linear shift and a fixed share of the others, at the validation scale. Each row is held to 5% of the "
-             "direct shift or 2 ps, whichever is larger. An arc with a row past its bound is left out of that "
-             "corner's side file. The last columns count the rows where each term governs.", "",
+             "linear shift and a fixed share of the others, at the arc's validation scale. Each chosen draw gives a "
+             "delay row and a slew row, each held to 5% of the direct shift or 2 ps, whichever is larger. A row "
+             "whose direct run gave no delay or slew has no result and misses. An arc with a draw or tail row that "
+             "misses, or with an unresolved cell range, is left out of that corner's side file. The next to last "
+             "column counts the rows where each term governs.", "",
              "| Corner | Cell | Arc | Scale | Rows | Within | Direct shift (ps) | Worst row | 5% / 2 ps | Side file |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
-        for name, cell in r["cells"].items():
-            for arc, entry in cell["arc_ranges"].items():
-                rows = [x for x in cell["draws"] if x["arc"] == arc]
-                if entry["range"] is None:
+        for name in r["cells"]:
+            cell = validated(r, name)
+            for arc in cell["arc_ranges"]:
+                rows = arc_rows(r, name, cell, arc, "draws")
+                if not rows:
                     lines.append(f"| {r['corner']} | {name} | {arc} | | | | | cell range unresolved | | left out |")
                     continue
+                worst, least, largest, relative, absolute = gate_summary(rows)
+                lines.append(f"| {r['corner']} | {name} | {arc} | {cell['scales'][arc]['scale']} | {len(rows)} "
+                             f"| {sum(x['pass'] for x in rows)} | {shift_text(least, largest)} "
+                             f"| {row_text(worst, 'draw ' + str(worst['sample']))} | {relative} / {absolute} "
+                             f"| {side_file_text(cell, arc)} |")
+    return lines
+
+
+def tail_lines(results):
+    quantiles = {a["quantile"] for r in results for c in r["cells"].values() for a in c["arc_ranges"].values()}
+    multiples = {x["multiple"] for r in results for name in r["cells"] for x in validated(r, name)["tails"]
+                 if x["run"] == "dominant"}
+    quantile = ", ".join(f"{100 * q:g}th" for q in sorted(quantiles)) or "stated"
+    multiple = ", ".join(f"{m:.2f}" for m in sorted(multiples)) or "a fixed multiple of"
+    lines = ["", "## Tail runs", "",
+             f"Two fixed direct runs at each listed case, point and input edge, at the arc's validation scale. The "
+             f"dominant run shifts only the device with the largest share of the variance, to the stated "
+             f"{quantile} percentile, {multiple} times its median. The ray shifts every device by the same "
+             f"multiple of its median, chosen so that the linear delay shift equals the linear sum's {quantile} "
+             f"percentile. Each run gives a delay row and a slew row, held like the draw gate to 5% of the direct "
+             f"shift or 2 ps, whichever is larger.", "",
+             "| Corner | Cell | Arc | Rows | Within | Dominant device (× median) | Ray (× median) | Worst row "
+             "| Side file |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for name in r["cells"]:
+            cell = validated(r, name)
+            for arc in cell["arc_ranges"]:
+                rows = arc_rows(r, name, cell, arc, "tails")
                 if not rows:
-                    raise BesigError(f"validation at {r['corner']} has no draw row for {name} {arc}")
-                worst, least, largest, relative = gate_summary(rows)
-                passed = sum(x["pass"] for x in rows)
-                lines.append(f"| {r['corner']} | {name} | {arc} | {cell['scale']['scale']} | {len(rows)} | {passed} "
-                             f"| {least:.2f} to {largest:.2f} | draw {worst['sample']}, {worst['edge']} at "
-                             f"{worst['point']}: {worst['table'] * 1e3:.2f} ps against {worst['simulated'] * 1e3:.2f} ps, "
-                             f"{worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps | {relative} / "
-                             f"{len(rows) - relative} | {'written' if passed == len(rows) else 'left out'} |")
+                    lines.append(f"| {r['corner']} | {name} | {arc} | | | | | cell range unresolved | left out |")
+                    continue
+                dominant = worst_row([x for x in rows if x["run"] == "dominant"])
+                rays = [x["multiple"] for x in rows if x["run"] == "ray"]
+                worst = worst_row(rows)
+                ray = span_text(rays)
+                lines.append(f"| {r['corner']} | {name} | {arc} | {len(rows)} | {sum(x['pass'] for x in rows)} "
+                             f"| {dominant['device']} at {dominant['multiple']:.2f} ({dominant['edge']} at "
+                             f"{dominant['point']}) | {ray} | {row_text(worst, worst['run'])} "
+                             f"| {side_file_text(cell, arc)} |")
+    return lines
+
+
+def floor_lines(results):
+    lines = ["", "## Floor points", "",
+             "Largest points whose sigma at the arc's validation scale is under 10 ps. There the 1 ps floor of the "
+             "Monte Carlo bound governs, so the point meets the specification's bound by its absolute term. Such a "
+             "point is reported here and is not listed as pending.", ""]
+    rows = [(r["corner"], name, x) for r in results for name in r["cells"] for x in validated(r, name)["sigmas"]
+            if x["point"] == "largest" and x["floor"]]
+    if not rows:
+        return lines + ["No largest point has a sigma under 10 ps."]
+    lines += ["| Corner | Cell | Case | Edge | Scale | Sigma (ps) |", "|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | {name} | {x['case']} | {x['edge']} | {x['scale']} | {x['sigma_ps']:.2f} |"
+              for corner, name, x in rows]
     return lines
 
 
@@ -347,29 +456,38 @@ def render_linearity(results):
                              f"{entry['percentile_v'] * 1e3:.2f} | {'yes' if entry['inside'] else 'no'} "
                              f"| {entry['at']} |")
     lines += ["", "## Validation scale", "",
-              "The largest power of two, never below 1, by which the medians are multiplied so that the largest of "
-              "the fixed-seed draws stays inside the cell range of every listed arc of the cell. The draw gate and "
-              "the Monte Carlo run at this scale; the Liberty tables use the stated distribution.", "",
-              "| Corner | Cell | Draws | Seed | Largest draw (× median) | Scale | Note |", "|---|---|---|---|---|---|---|"]
+              "Each arc's scale is the largest power of two for which the largest of the fixed-seed draws stays "
+              "inside that arc's own cell range, never below 1. The medians are multiplied by it in the draw gate, "
+              "the tail runs and the Monte Carlo. The Liberty tables use the stated distribution. The note says why "
+              "an arc runs at 1.", "",
+              "| Corner | Cell | Arc | Draws | Seed | Largest draw (× median) | Cell range (× median) | Scale "
+              "| Note |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
-        for name, cell in r["cells"].items():
-            scale = cell["scale"]
-            lines.append(f"| {r['corner']} | {name} | {scale['samples']} | {scale['seed']} "
-                         f"| {scale['largest_draw']:.2f} | {scale['scale']} | {scale['floor'] or ''} |")
+        for name in r["cells"]:
+            cell = validated(r, name)
+            draw = cell["draw"]
+            for arc, entry in cell["arc_ranges"].items():
+                scale = cell["scales"][arc]
+                lines.append(f"| {r['corner']} | {name} | {arc} | {draw['samples']} | {draw['seed']} "
+                             f"| {draw['largest_draw']:.2f} | {multiple_text(entry)} | {scale['scale']} "
+                             f"| {scale['floor'] or ''} |")
     lines += draw_gate_lines(results)
+    lines += tail_lines(results)
     lines += ["", "## Sigma at the validation scale", "",
               "Sigma of the linear sum at each listed arc's largest slew and load, from the coefficients and the "
-              "distribution's variance at the validation scale. Under 10 ps the 1 ps floor of the Monte Carlo "
+              "distribution's variance at the arc's validation scale. Under 10 ps the 1 ps floor of the Monte Carlo "
               "bound governs that point.", "",
               "| Corner | Cell | Arc | Edge | Scale | Sigma (ps) | Mean shift (ps) | Governing term |",
               "|---|---|---|---|---|---|---|---|"]
     for r in results:
-        for name, cell in r["cells"].items():
-            for x in cell["sigmas"]:
+        for name in r["cells"]:
+            for x in validated(r, name)["sigmas"]:
                 if x["point"] != "largest":
                     continue
                 lines.append(f"| {r['corner']} | {name} | {x['arc']} | {x['edge']} | {x['scale']} "
                              f"| {x['sigma_ps']:.2f} | {x['mean_shift_ps']:.2f} | {'1 ps' if x['floor'] else '10%'} |")
+    lines += floor_lines(results)
     lines += ["", "## Study of sign patterns", "",
               "Equation (7) against one direct run with every device shifted at once by 0.7 times the corner's "
               "device range, in four fixed sign patterns, at the largest slew and load and at the reference point. "
@@ -389,12 +507,12 @@ def render_linearity(results):
             rows = [x for x in r["study"] if x["point"] == point]
             if not rows:
                 raise BesigError(f"validation at {r['corner']} has no study row at the {point} point")
-            worst, least, largest, relative = gate_summary(rows)
+            worst, least, largest, relative, absolute = gate_summary(rows)
             lines.append(f"| {r['corner']} | {r['study_size_v'] * 1e3:.2f} | {ratio} | {point} | {len(rows)} "
-                         f"| {sum(x['pass'] for x in rows)} | {least:.1f} to {largest:.1f} "
+                         f"| {sum(x['pass'] for x in rows)} | {shift_text(least, largest, 1)} "
                          f"| {worst['error_pct']:.2f}%, {worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps "
                          f"({worst['cell']} {worst['case']} {worst['edge']} {worst['pattern']}) "
-                         f"| {relative} / {len(rows) - relative} |")
+                         f"| {relative} / {absolute} |")
     lines += ["", "## Departures", "",
               "Listed arcs with a study row past its bound, with the worst row.", "",
               "| Corner | Cell | Arc | Rows past | Worst row |", "|---|---|---|---|---|"]
@@ -440,17 +558,23 @@ def plot_linearity(results, folder):
             write_with(path, lambda partial: figure.savefig(partial, dpi=100))
             pyplot.close(figure)
             written.append(path)
-    groups = {"draw_gate_errors": [x for r in results for c in r["cells"].values() for x in c["draws"]],
-              "study_errors": [x for r in results for x in r["study"]]}
-    for stem, rows in groups.items():
-        shares = [x["error_ps"] / x["allowed_ps"] for x in rows]
+    groups = {"draw_gate_errors": ("draw gate", [x for r in results for c in r["cells"].values()
+                                                 for x in c.get("draws", [])]),
+              "tail_run_errors": ("tail runs", [x for r in results for c in r["cells"].values()
+                                                for x in c.get("tails", [])]),
+              "study_errors": ("study of sign patterns", [x for r in results for x in r["study"]])}
+    for stem, (title, rows) in groups.items():
+        # leave out rows without a result
+        shares = [x["error_ps"] / x["allowed_ps"] for x in rows
+                  if x.get("error_ps") is not None and x.get("allowed_ps")]
         figure, axes = pyplot.subplots(figsize=(6, 4))
         top = max(2.0, min(max(shares, default=0.0), 10.0))
         axes.hist(np.minimum(shares, top), bins=np.linspace(0, top, 41))
         axes.axvline(1.0, color="r")
         axes.set_xlabel("linear-sum error over its bound (larger of 5% and 2 ps); the last bin holds the rest")
         axes.set_ylabel("rows")
-        axes.set_title("draw gate" if stem == "draw_gate_errors" else "study of sign patterns")
+        missing = len(rows) - len(shares)
+        axes.set_title(title + (f", {missing} without a result left out" if missing else ""))
         path = folder / f"{stem}.png"
         write_with(path, lambda partial: figure.savefig(partial, dpi=100))
         pyplot.close(figure)
@@ -464,53 +588,73 @@ def write_linearity(config, results, path):
     return path
 
 
+def montecarlo_cell(result, name):
+    """One cell of a Monte Carlo result, refused when it lacks the per-arc scales or a row of an arc."""
+    cell = result["cells"][name]
+    for key in ("scales", "rows"):
+        if key not in cell:
+            raise BesigError(f"Monte Carlo at {result['corner']}: {name} has no {key}; run `besig montecarlo` again")
+    for arc in cell["scales"]:
+        if not any(x["arc"] == arc for x in cell["rows"]):
+            raise BesigError(f"Monte Carlo at {result['corner']} has no row for {name} {arc}")
+    return cell
+
+
 def render_montecarlo(results, read):
+    from besig.direct import worst_of
     from besig.montecarlo import arc_class, worst_by_class
     if not results:
         raise BesigError("no Monte Carlo result to report")
     commits = sorted({r.get("commit", "unknown") for r in results})
     settings = results[0]["settings"]
-    samples = sorted({c["samples"] for r in results for c in r["cells"].values()})
+    cells = [(r, name, montecarlo_cell(r, name)) for r in results for name in r["cells"]]
+    samples = sorted({cell["samples"] for _, _, cell in cells})
     lines = ["# Monte Carlo", "",
              f"Generated by `besig montecarlo` at commit {', '.join(commits)} from build/validate. Do not edit by "
              "hand. The plots are written to build/report and are not committed.", "",
              f"Each sample is one deck with the ΔVT of every device of the cell, computed by ngspice in a brace "
-             f"expression on the device's source line from a standard normal draw, the distribution's parameters and the W and L of the "
-             f"device's netlist line, at the cell's validation scale. The deck loops over the listed points. The "
-             f"linear sum of each sample comes from besig's coefficients and area law on the same draw, so the two "
-             f"sigmas are paired. Each sigma is held to {settings['limit_pct']:g}% of the direct sigma or "
-             f"{settings['limit_ps']:g} ps, whichever is larger. A miss leaves the arc out of that corner's side "
-             f"file and fails the step.", "",
+             f"expression on the device's source line from a standard normal draw, the distribution's parameters and "
+             f"the W and L of the device's netlist line, at the arc's validation scale. The deck loops over the "
+             f"listed points. The linear sum of each sample comes from besig's coefficients and area law on the same "
+             f"draw, so the two sigmas are paired. Each sigma is held to {settings['limit_pct']:g}% of the direct "
+             f"sigma or {settings['limit_ps']:g} ps, whichever is larger. A miss leaves the arc out of that corner's "
+             f"side file and fails the step.", "",
              "## Selection", "",
-             "| Corner | Points | Cell | Arcs | Samples | Seed | Scale |", "|---|---|---|---|---|---|---|"]
-    for r in results:
-        for name, cell in r["cells"].items():
-            lines.append(f"| {r['corner']} | {', '.join(r['points'])} | {name} | {', '.join(r['arcs'][name])} "
-                         f"| {cell['samples']} | {cell['seed']} | {cell['scale']} |")
+             "| Corner | Points | Cell | Arcs and scales | Samples | Seed |", "|---|---|---|---|---|---|"]
+    for r, name, cell in cells:
+        arcs = ", ".join(f"{arc} {scale}" for arc, scale in cell["scales"].items())
+        lines.append(f"| {r['corner']} | {', '.join(r['points'])} | {name} | {arcs} | {cell['samples']} "
+                     f"| {cell['seed']} |")
     lines += ["", "## Sigma against direct runs", "",
-              "Sigma of the linear sum against sigma of the direct runs over the same samples. The standard errors "
-              "come from resampling the samples with replacement: that of the direct sigma alone, and that of the "
-              "paired difference, which is the one the bound meets.", "",
-              "| Corner | Cell | Case | Table | Point | Scale | Linear sum (ps) | Direct (ps) | Error (ps) "
-              "| Allowed (ps) | Governs | Standard error, direct (%) | Standard error, paired (%) | Result |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "Sigma of the linear sum against sigma of the direct runs over the same samples, one comparison a "
+              "case, point and table. Each line counts an arc's comparisons and gives its worst. The paired "
+              "standard error comes from resampling the samples with replacement, on the difference of the two "
+              "sigmas, which is what the bound meets.", "",
+              "| Corner | Cell | Arc | Scale | Rows | Within | Worst row | Linear sum, direct (ps) "
+              "| Error of allowed (ps) | Governs | Standard error, paired (%) | Result |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     rows = []
-    for r in results:
-        for name, cell in r["cells"].items():
-            for x in cell["rows"]:
-                rows.append(x | {"corner": r["corner"]})
-                lines.append(f"| {r['corner']} | {name} | {x['case']} | {x['table_name']} | {x['point']} "
-                             f"| {x['scale']} | {x['table'] * 1e3:.2f} | {x['simulated'] * 1e3:.2f} "
-                             f"| {x['error_ps']:.2f} | {x['allowed_ps']:.2f} | {x['governed_by']} "
-                             f"| {x['bootstrap']['sigma_pct']:.1f} | {x['bootstrap']['difference_pct']:.1f} "
-                             f"| {'within' if x['pass'] else 'past'} |")
+    for r, name, cell in cells:
+        rows += [x | {"corner": r["corner"]} for x in cell["rows"]]
+        for arc, scale in cell["scales"].items():
+            mine = [x for x in cell["rows"] if x["arc"] == arc]
+            worst = worst_of(mine)
+            passed = sum(x["pass"] for x in mine)
+            lines.append(f"| {r['corner']} | {name} | {arc} | {scale} | {len(mine)} | {passed} "
+                         f"| {worst['case']} {worst['table_name']} at {worst['point']} "
+                         f"| {worst['table'] * 1e3:.2f}, {worst['simulated'] * 1e3:.2f} "
+                         f"| {worst['error_ps']:.2f} of {worst['allowed_ps']:.2f} | {worst['governed_by']} "
+                         f"| {worst['bootstrap']['difference_pct']:.1f} "
+                         f"| {'within' if passed == len(mine) else 'past'} |")
     lines += ["", "## By arc class", "",
-              "| Arc class | Rows | Within | Worst row |", "|---|---|---|---|"]
-    for name, worst in worst_by_class(rows).items():
-        mine = [x for x in rows if arc_class(x) == name]
-        lines.append(f"| {name} | {len(mine)} | {sum(x['pass'] for x in mine)} | {worst['corner']} {worst['cell']} "
-                     f"{worst['case']} at the {worst['point']} point, {worst['error_ps']:.2f} ps of "
-                     f"{worst['allowed_ps']:.2f} ps ({worst['governed_by']}) |")
+              "| Corner | Arc class | Rows | Within | Worst row |", "|---|---|---|---|---|"]
+    for corner in dict.fromkeys(r["corner"] for r in results):
+        here = [x for x in rows if x["corner"] == corner]
+        for name, worst in worst_by_class(here).items():
+            mine = [x for x in here if arc_class(x) == name]
+            lines.append(f"| {corner} | {name} | {len(mine)} | {sum(x['pass'] for x in mine)} | {worst['cell']} "
+                         f"{worst['case']} at the {worst['point']} point, {worst['error_ps']:.2f} ps of "
+                         f"{worst['allowed_ps']:.2f} ps ({worst['governed_by']}) |")
     lines += ["", "## Written tables", "",
               "The ocv_sigma table of each arc read back from its side file in build/lib, times the scale, against "
               "the sigma formula at the same scale, with the bound above. At the listed points the formula takes "
@@ -530,26 +674,35 @@ def render_montecarlo(results, read):
                              f"| {x['written'] * 1e3:.3f} | {x['table'] * 1e3:.2f} | {x['simulated'] * 1e3:.2f} "
                              f"| {'within' if x['pass'] else 'past'} |")
     draws = sorted({x["analytic"]["draws"] for x in rows})
+    limit = settings["analytic_limit_pct"]
     lines += ["", "## Analytic figures", "",
-              f"The mean shift, sigma and skewness formulas against the linear sum over {', '.join(f'{d:,}' for d in draws)} "
-              f"fixed-seed draws of the stated distribution, each held to {settings['analytic_limit_pct']:g}%. The "
-              "standard error of each drawn figure comes from the spread of 100 equal batches of the draws.", "",
-              "| Corner | Cell | Case | Table | Point | Mean shift (%) | Sigma (%) | Skewness (%) | Skewness formula "
-              "| Skewness standard error (%) |", "|---|---|---|---|---|---|---|---|---|---|"]
-    for x in rows:
-        a = x["analytic"]
-
-        def cell_text(name):
-            entry = a[name]
-            return f"{entry['error_pct']:.2f}" + ("" if entry["pass"] else " past")
-        lines.append(f"| {x['corner']} | {x['cell']} | {x['case']} | {x['table_name']} | {x['point']} "
-                     f"| {cell_text('mean_shift')} | {cell_text('sigma')} | {cell_text('skewness')} "
-                     f"| {a['skewness']['formula']:.3f} | {a['skewness']['standard_error_pct']:.2f} |")
-    lines += ["", "## Standard error of a 200-sample sigma", "",
+              f"The mean shift, sigma and skewness formulas are each held to {limit:g}% against two computations. "
+              "The quadrature sums each lognormal's central moments, found by Gauss-Hermite quadrature, with the "
+              "same coefficients, and it is the check that holds the formulas. The draws give the linear sum over "
+              f"{', '.join(f'{d:,}' for d in draws)} fixed-seed draws of the stated distribution, with the standard "
+              "error of each drawn figure from the spread of 100 equal batches of the draws. The draw comparison of "
+              f"the skewness stays a listed miss while its standard error exceeds {limit:g}%. Each line gives the "
+              "worst row of one figure of a cell at a corner.", "",
+              "| Corner | Cell | Figure | Rows | Quadrature, worst (%) | Quadrature, within | Draws, worst (%) "
+              "| Draws, within | Its standard error (%) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for r, name, cell in cells:
+        for figure in ("mean_shift", "sigma", "skewness"):
+            found = [x["analytic"][figure] for x in cell["rows"]]
+            second = max(found, key=lambda f: f["quadrature_error_pct"])
+            worst = max(found, key=lambda f: f["error_pct"])
+            lines.append(f"| {r['corner']} | {name} | {figure.replace('_', ' ')} | {len(found)} "
+                         f"| {second['quadrature_error_pct']:.2g} | {sum(f['quadrature_pass'] for f in found)} "
+                         f"| {worst['error_pct']:.2f} | {sum(f['pass'] for f in found)} "
+                         f"| {worst['standard_error_pct']:.2f} |")
+    direct = [x["bootstrap"]["sigma_pct"] for x in rows]
+    paired = [x["bootstrap"]["difference_pct"] for x in rows]
+    lines += ["", f"## Standard error of a {samples[0]}-sample sigma", "",
               f"For a normal variable the relative standard error of a sigma from n samples is 1/√(2(n − 1)), "
-              f"{100 / math.sqrt(2 * (samples[0] - 1)):.1f}% for n = {samples[0]}. The direct column above gives "
-              "the same figure for the lognormal sums by resampling, and the paired column shows what the pairing "
-              "leaves of it."]
+              f"{100 / math.sqrt(2 * (samples[0] - 1)):.1f}% for n = {samples[0]}. Resampling gives "
+              f"{min(direct):.1f}% to {max(direct):.1f}% for the direct sigmas of the lognormal sums above, and the "
+              f"pairing leaves {min(paired):.1f}% to {max(paired):.1f}% of the direct sigma on the difference that "
+              "the bound meets."]
     return "\n".join(lines) + "\n"
 
 
@@ -566,11 +719,13 @@ def plot_montecarlo(results, folder):
     for name in dict.fromkeys(arc_class(x) for x in rows):
         mine = [x for x in rows if arc_class(x) == name]
         figure, (left, right) = pyplot.subplots(1, 2, figsize=(11, 4.5))
-        errors = np.concatenate([1e3 * (np.array(x["linear"]) - np.array(x["direct"])) for x in mine])
+        errors = [1e3 * (a - b) for x in mine for a, b in zip(x.get("linear") or [], x.get("direct") or [])
+                  if a is not None and b is not None]
         left.hist(errors, bins=40)
         left.set_xlabel("linear sum minus direct run,\nper sample (ps)")
         left.set_ylabel("samples")
-        shares = [(x["table"] - x["simulated"]) * 1e3 / x["allowed_ps"] for x in mine]
+        shares = [(x["table"] - x["simulated"]) * 1e3 / x["allowed_ps"] for x in mine
+                  if x["table"] is not None and x["simulated"] is not None and x["allowed_ps"]]
         right.hist(np.clip(shares, -1.5, 1.5), bins=np.linspace(-1.5, 1.5, 31))
         right.axvline(-1.0, color="r")
         right.axvline(1.0, color="r")

@@ -16,19 +16,24 @@ RANGE_LIMIT_PCT = 5.0
 POINTS = ("reference", "largest")
 
 
-def listed(config):
-    """The validation list: each cell with its listed arc names, in the order of the configuration."""
-    settings = config.validate
-    entries = settings.get("arcs")
+def listed(config, corner=None, library=False):
+    """The validation list at a corner, or over every corner: each cell with its listed arc names, in the order of
+    the configuration. The library's list is validate.library_arcs, CI's validate.arcs."""
+    key = "library_arcs" if library else "arcs"
+    entries = config.validate.get(key)
     if not isinstance(entries, list) or not entries:
-        raise BesigError(f"{config.path}: validate.arcs must list at least one arc")
+        raise BesigError(f"{config.path}: validate.{key} must list at least one arc")
     cells = {}
     for entry in entries:
-        if not isinstance(entry, dict) or set(entry) != {"cell", "arc"}:
-            raise BesigError(f"{config.path}: validate.arcs entry {entry!r} needs exactly a cell and an arc")
+        if not isinstance(entry, dict) or not {"cell", "arc"} <= set(entry) <= {"cell", "arc", "corners"}:
+            raise BesigError(f"{config.path}: validate.{key} entry {entry!r} needs a cell and an arc")
+        if corner is not None and corner not in entry.get("corners", [corner]):
+            continue
         names = cells.setdefault(entry["cell"], [])
         if entry["arc"] in names:
-            raise BesigError(f"{config.path}: validate.arcs lists {entry['cell']} {entry['arc']} twice")
+            if corner is None:
+                continue
+            raise BesigError(f"{config.path}: validate.{key} lists {entry['cell']} {entry['arc']} twice")
         names.append(entry["arc"])
     return cells
 
@@ -65,10 +70,6 @@ def corners(config):
     for corner in found:
         config.corner(corner)
     return list(found)
-
-
-def listed_pairs(config):
-    return [(cell, corner) for corner in corners(config) for cell in listed(config)]
 
 
 def measured(runner, ctx, case, points, estimate, label, shifts=None, attempts=8):
@@ -180,25 +181,58 @@ def cell_range(multiples, linear, direct, pct, ps):
     return {"range": float(multiples[-1]), "state": "beyond the sweep", "over": over, "reason": None}
 
 
-def validation_scale(ranges, largest_draw):
-    """The largest power of two, never below 1, that keeps the largest draw inside every resolved cell range.
+def validation_scale(cell_range, largest_draw):
+    """The largest power of two, never below 1, that keeps the largest draw inside one arc's cell range.
 
-    Ranges and the draw are multiples of each device's median. None in ranges is an unresolved arc, which is
-    left out alone and does not set the scale.
+    The range and the draw are multiples of each device's median; a range of None is unresolved and runs at 1.
     """
-    if not math.isfinite(largest_draw) or largest_draw <= 0:
+    if not isinstance(largest_draw, (int, float)) or not math.isfinite(largest_draw) or largest_draw <= 0:
         raise BesigError(f"largest draw {largest_draw!r} is not a positive number")
-    resolved = [r for r in ranges if r is not None]
-    if not resolved:
-        return 1, "no listed arc of the cell has a resolved cell range"
-    bound = min(resolved)
-    if largest_draw > bound:
+    if cell_range is None:
+        return 1, "the cell range is unresolved"
+    if largest_draw > cell_range:
         return 1, (f"the largest draw, {largest_draw:.2f} times the median, lies past the cell range of "
-                   f"{bound:.2f} times at the stated distribution")
+                   f"{cell_range:.2f} times at the stated distribution")
     scale = 1
-    while 2 * scale * largest_draw <= bound:
+    while 2 * scale * largest_draw <= cell_range:
         scale *= 2
     return scale, None
+
+
+def arc_scales(per_arc, largest_draw):
+    """Each arc's validation scale from its own cell range, with the reason where it runs at 1."""
+    out = {}
+    for arc, found in per_arc.items():
+        scale, floor = validation_scale(found["range"], largest_draw)
+        out[arc] = {"scale": scale, "floor": floor}
+    return out
+
+
+def percentile_multiple(config):
+    """The stated distribution's upper tail quantile as a multiple of the median, 14.97 at s = 0.902."""
+    return math.exp(float(config.distribution["s"]) * NormalDist().inv_cdf(float(config.distribution["tail_quantile"])))
+
+
+def ray_multiple(g, medians, upper, lower):
+    """The multiple of every device's median whose linear shift equals the linear sum's tail on the side the ray
+    moves it: the upper quantile where the ray lengthens the figure, the lower one where it shortens it."""
+    along = float(np.asarray(g, float) @ np.asarray(medians, float))
+    if not math.isfinite(along) or along == 0:
+        raise BesigError(f"the range's ray does not move the linear sum (sum of g times median {along!r})")
+    tail = upper if along > 0 else lower
+    multiple = tail / along
+    if not math.isfinite(multiple) or multiple <= 0:
+        raise BesigError(f"the linear sum's tail {tail!r} lies on the other side of zero from the ray "
+                         f"({along!r} a multiple)")
+    return multiple
+
+
+def dominant_share(g, variances):
+    """Index of the device with the largest share g_i^2 Var[dVT_i] of the variance; the first of equal ones."""
+    share = np.asarray(g, float) ** 2 * np.asarray(variances, float)
+    if share.ndim != 1 or not len(share) or not np.all(np.isfinite(share)):
+        raise BesigError("coefficients and variances do not pair up")
+    return int(np.argmax(share))
 
 
 def chosen_draws(linear, largest, share):
@@ -234,6 +268,7 @@ class Cell:
         target_path, slew_target = target_file.load(config, corner_name)
         index_1 = target_file.extended(grid["index_1"], slew_target, str(target_path))
         self.points = {"reference": reference_point(self.kit, config), "largest": (index_1[-1], grid["index_2"][-1])}
+        self.ctx.reference = self.points["reference"]
         if self.kit["pins"][outputs[0]].get("three_state") is not None:
             off = three_state.off_capacitance(runner, self.ctx, outputs[0])
             self.ctx.load_offset = {"rise": off["rise_capacitance"], "fall": off["fall_capacitance"]}
@@ -416,14 +451,15 @@ def arc_ranges(config, cell, rows, medians):
     return out
 
 
-def scaled_sigmas(config, cell, store, scale):
-    """Sigma and mean shift of the linear sum at the validation scale, each listed case, point and edge."""
+def scaled_sigmas(config, cell, store, scales):
+    """Sigma and mean shift of the linear sum at each arc's validation scale, each listed case, point and edge."""
     dist = Distribution(config.distribution)
     moments = np.array([dist.moments(t["w"], t["l"]) for t in cell.kit["transistors"]])
     target_ps = settings_of(config)["sigma_target_ps"]
     rows = []
     for case, place, input_edge in keys_of(cell):
         edge = case.output_edge(input_edge)
+        scale = scales[case.arc["name"]]["scale"]
         g = np.asarray(store[(case.name, place)][edge]["delay_g"], float)
         sigma = scale * math.sqrt(float((g ** 2) @ moments[:, 1]))
         rows.append({"arc": case.arc["name"], "case": case.name, "edge": edge, "point": place, "scale": scale,
@@ -432,16 +468,38 @@ def scaled_sigmas(config, cell, store, scale):
     return rows
 
 
-def draw_gate(config, runner, cell, store, shifts):
+def gated(row, linear, direct, pct, ps):
+    """Delay and slew rows of one direct run against the linear sums, or a missing run as a miss of both."""
+    out = []
+    for position, kind in enumerate(TABLE_KINDS):
+        if direct is None:
+            out.append(row | {"kind": kind, "table": linear[position], "simulated": None, "error_ps": None,
+                              "error_pct": None, "allowed_ps": None, "governed_by": None, "pass": False,
+                              "reason": "no delay or slew in any window"})
+        else:
+            out.append(row | within(linear[position], direct[position], pct, ps) | {"kind": kind})
+    return out
+
+
+def shifted(found, nominal, key):
+    """Delay and slew shift of one point from a direct run, or None where the run gave none."""
+    if found is None:
+        return None
+    return tuple(found[key][k] - nominal[key][k] for k in range(2))
+
+
+def draw_gate(config, runner, cell, store, shifts, scales):
     """Equation (7) against a direct run with every device shifted at once, on the chosen draws of each listed
-    case, point and edge."""
+    case, point and edge, for the delay and the output slew. The draws are chosen on the delay's linear shift and
+    each arc takes the draws at its own scale."""
     settings = settings_of(config)
     pct, ps = gate_bound(config)
     wanted = {}
     for case, place, input_edge in keys_of(cell):
         edge = case.output_edge(input_edge)
         g = store[(case.name, place)][edge]["delay_g"]
-        for sample, chosen_by in chosen_draws(shifts @ np.asarray(g, float), settings["draw_largest"],
+        vectors = shifts[case.arc["name"]]
+        for sample, chosen_by in chosen_draws(vectors @ np.asarray(g, float), settings["draw_largest"],
                                               settings["draw_share"]):
             wanted.setdefault((case.name, sample), []).append((place, input_edge, chosen_by))
     cases_by_name = {case.name: case for case in cell.cases}
@@ -450,21 +508,67 @@ def draw_gate(config, runner, cell, store, shifts):
         case = cases_by_name[name]
         points = [Point(f"{e}_{place}", *cell.points[place], e) for place, e, _ in entries]
         keys.append((case, sample))
-        tasks.append((measured, runner, cell.ctx, case, points, cell.estimate, f"draw_{sample}",
-                      dict(zip(cell.devices, shifts[sample].tolist()))))
+        vector = shifts[case.arc["name"]][sample]
+        tasks.append((attempt, runner, cell.ctx, case, points, cell.estimate, f"draw_{sample}",
+                      dict(zip(cell.devices, vector.tolist()))))
     rows = []
     for (case, sample), found in zip(keys, parallel(runner, tasks)):
+        vector = shifts[case.arc["name"]][sample]
         for place, input_edge, chosen_by in wanted[(case.name, sample)]:
             key = f"{input_edge}_{place}"
             edge = case.output_edge(input_edge)
-            direct = found[key][0] - cell.nominal[case.name][key][0]
-            linear = linear_sum(store[(case.name, place)][edge]["delay_g"], shifts[sample])
+            entry = store[(case.name, place)][edge]
+            linear = [linear_sum(entry[f"{kind}_g"], vector) for kind in TABLE_KINDS]
             slew, load = cell.points[place]
-            rows.append(within(linear, direct, pct, ps) | {
-                "cell": cell.name, "arc": case.arc["name"], "case": case.name, "edge": edge, "point": place,
-                "slew": slew, "load": load, "sample": sample, "chosen_by": chosen_by,
-                "shifts_v": shifts[sample].tolist()})
-    rows.sort(key=lambda r: (r["case"], r["point"], r["edge"], r["sample"]))
+            rows += gated({"cell": cell.name, "arc": case.arc["name"], "case": case.name, "edge": edge,
+                           "point": place, "slew": slew, "load": load, "sample": sample, "chosen_by": chosen_by,
+                           "scale": scales[case.arc["name"]]["scale"], "shifts_v": vector.tolist()},
+                          linear, shifted(found, cell.nominal[case.name], key), pct, ps)
+    rows.sort(key=lambda r: (r["case"], r["point"], r["edge"], r["sample"], r["kind"]))
+    return rows
+
+
+def tail_runs(config, runner, cell, store, medians, scales):
+    """Two fixed direct runs at each listed case, point and edge, at the arc's validation scale: the dominant
+    device alone at the stated tail quantile of its own distribution, and every device on the range's ray at the
+    multiple whose linear delay shift equals the linear sum's tail. Each is held on delay and slew."""
+    pct, ps = gate_bound(config)
+    dist = Distribution(config.distribution)
+    transistors = cell.kit["transistors"]
+    variances = np.array([dist.moments(t["w"], t["l"])[1] for t in transistors])
+    quantile = float(config.distribution["tail_quantile"])
+    drawn = dist.draw(transistors, int(config.distribution["tail_draws"]), int(config.distribution["seed"]))
+    percentile = percentile_multiple(config)
+    tasks, entries = [], []
+    for case, place, input_edge in keys_of(cell):
+        edge = case.output_edge(input_edge)
+        scale = scales[case.arc["name"]]["scale"]
+        g = np.asarray(store[(case.name, place)][edge]["delay_g"], float)
+        dominant = dominant_share(g, variances)
+        alone = np.zeros(len(medians))
+        alone[dominant] = scale * percentile * medians[dominant]
+        linear = drawn @ g
+        upper, lower = (float(np.quantile(linear, q)) for q in (quantile, 1 - quantile))
+        multiple = ray_multiple(g, medians, upper, lower)
+        runs = {"dominant": (alone, {"device": cell.devices[dominant], "multiple": percentile}),
+                "ray": (scale * multiple * medians, {"multiple": multiple,
+                                                     "tail_ps": 1e3 * scale * (upper if g @ medians > 0 else lower)})}
+        point = Point(f"{input_edge}_{place}", *cell.points[place], input_edge)
+        for name, (vector, detail) in runs.items():
+            entries.append((case, place, input_edge, name, vector, detail))
+            tasks.append((attempt, runner, cell.ctx, case, [point], cell.estimate, f"tail_{name}",
+                          dict(zip(cell.devices, vector.tolist()))))
+    rows = []
+    for (case, place, input_edge, name, vector, detail), found in zip(entries, parallel(runner, tasks)):
+        key = f"{input_edge}_{place}"
+        edge = case.output_edge(input_edge)
+        entry = store[(case.name, place)][edge]
+        linear = [linear_sum(entry[f"{kind}_g"], vector) for kind in TABLE_KINDS]
+        slew, load = cell.points[place]
+        rows += gated({"cell": cell.name, "arc": case.arc["name"], "case": case.name, "edge": edge, "point": place,
+                       "slew": slew, "load": load, "run": name, "scale": scales[case.arc["name"]]["scale"],
+                       "shifts_v": vector.tolist()} | detail,
+                      linear, shifted(found, cell.nominal[case.name], key), pct, ps)
     return rows
 
 
@@ -494,24 +598,30 @@ def study(config, runner, cell, store, size):
     return rows
 
 
-def chosen(config, names=None):
-    """The listed cells of the given names with their arcs, or the whole list; a name off the list is an error."""
-    found = listed(config)
+def chosen(config, names=None, library=False):
+    """Each validation corner with the listed cells of the given names and their arcs there, or the whole list;
+    a name off the list is an error."""
+    found = listed(config, library=library)
+    key = "library_arcs" if library else "arcs"
     for name in names or []:
         if name not in found:
-            raise BesigError(f"{name} is not on the validation list of {config.path} (validate.arcs), which holds "
+            raise BesigError(f"{name} is not on the validation list of {config.path} (validate.{key}), which holds "
                              f"{', '.join(found)}")
-    return {name: arcs for name, arcs in found.items() if not names or name in names}
+    out = {}
+    for corner in corners(config):
+        out[corner] = {name: arcs for name, arcs in listed(config, corner, library).items()
+                       if not names or name in names}
+    return out
 
 
-def validate(config, runner, corner_name, selection=None):
-    """At one corner: the alpha-power fit, each listed cell's device sweep and cell ranges, the validation scale,
-    the draw gate and the sign-pattern study. A selection of listed cells takes the device range and the study
-    over those cells alone."""
+def validate(config, runner, corner_name, selection):
+    """At one corner: the alpha-power fit, each listed cell's device sweep and cell ranges, the validation scale of
+    each arc, the draw gate, the tail runs and the sign-pattern study. The device range and the study are taken
+    over the selected cells alone."""
     fits = alpha.device_fits(config, runner, corner_name)
     vdd = config.corner(corner_name).vdd
     cells, stores, sweeps, out = {}, {}, {}, {}
-    for name, arc_names in (selection or listed(config)).items():
+    for name, arc_names in selection.items():
         cell = Cell(config, runner, name, corner_name, arc_names)
         cells[name] = cell
         store = stores[name] = coefficients(config, runner, cell)
@@ -527,16 +637,17 @@ def validate(config, runner, corner_name, selection=None):
         per_arc = arc_ranges(config, cell, ranges, medians)
         multiples = np.exp(float(config.distribution["s"]) * cell.normal(config))
         largest_draw = float(multiples.max())
-        scale, floor = validation_scale([a["range"] for a in per_arc.values()], largest_draw)
-        shifts = scale * medians * multiples
+        scales = arc_scales(per_arc, largest_draw)
+        shifts = {arc: entry["scale"] * medians * multiples for arc, entry in scales.items()}
         out[name] = {
             "transistors": [{k: t[k] for k in ("name", "type", "w", "l", "ng")} for t in cell.kit["transistors"]],
             "medians_v": medians.tolist(), "points": {k: list(v) for k, v in cell.points.items()},
             "sweep": sweep, "arcs": coefficient_arcs(cell, store), "cell_ranges": ranges, "arc_ranges": per_arc,
-            "scale": {"scale": scale, "largest_draw": largest_draw, "floor": floor,
-                      "samples": len(multiples), "seed": settings_of(config)["seed"]},
-            "sigmas": scaled_sigmas(config, cell, store, scale),
-            "draws": draw_gate(config, runner, cell, store, shifts)}
+            "draw": {"largest_draw": largest_draw, "samples": len(multiples), "seed": settings_of(config)["seed"]},
+            "scales": scales,
+            "sigmas": scaled_sigmas(config, cell, store, scales),
+            "draws": draw_gate(config, runner, cell, store, shifts, scales),
+            "tails": tail_runs(config, runner, cell, store, medians, scales)}
     ranges = {f"{name} {sign}": s["ranges"][sign] for name, s in sweeps.items() for sign in ("positive", "negative")}
     smallest, reason = corner_range(ranges)
     size = float(config.linearity["sum_fraction"]) * smallest if smallest is not None else None
@@ -596,38 +707,56 @@ def load(config, corner_name):
     return load_json(path_of(config, corner_name), "validate")
 
 
-def write(config, runner, corner_name, selection=None, **extra):
+def write(config, runner, corner_name, selection, **extra):
     data = validate(config, runner, corner_name, selection) | {"commit": commit(config.root)} | extra
     return write_text(path_of(config, corner_name), json.dumps(data, indent=1))
 
 
-DRAW_FIELDS = ("table", "simulated", "error_ps", "error_pct", "allowed_ps")
+GATE_FIELDS = ("table", "simulated", "error_ps", "allowed_ps")
 
 
 def checked_rows(result, cell, where):
-    """The cell's ranges and draw rows, refused when a part is missing or a row is garbled."""
+    """The cell's ranges, scales, draw rows and tail rows, refused when a part is missing or a row is garbled."""
     entry = result.get("cells", {}).get(cell) if isinstance(result.get("cells"), dict) else None
     if not isinstance(entry, dict):
         raise BesigError(f"{where}: no validation of {cell}: run `besig validate` with it first")
-    for key in ("arc_ranges", "draws", "transistors"):
+    for key in ("arc_ranges", "scales", "draws", "transistors"):
         if key not in entry:
             raise BesigError(f"{where}: {cell} has no {key.replace('_', ' ')}")
     count = len(entry["transistors"])
-    for k, row in enumerate(entry["draws"]):
-        good = isinstance(row, dict) and isinstance(row.get("pass"), bool) and isinstance(row.get("arc"), str)
-        good = good and all(isinstance(row.get(f), (int, float)) and not isinstance(row.get(f), bool)
-                            and math.isfinite(row[f]) for f in DRAW_FIELDS if f != "error_pct")
-        shifts = row.get("shifts_v") if isinstance(row, dict) else None
-        good = good and isinstance(shifts, list) and len(shifts) == count and all(
-            isinstance(v, (int, float)) and math.isfinite(v) for v in shifts)
-        if not good:
-            raise BesigError(f"{where}: draw row {k} of {cell} is garbled")
+    for part, label in (("draws", "draw"), ("tails", "tail")):
+        if part not in entry:
+            continue
+        if not isinstance(entry[part], list):
+            raise BesigError(f"{where}: the {label} rows of {cell} are garbled")
+        for k, row in enumerate(entry[part]):
+            good = isinstance(row, dict) and isinstance(row.get("pass"), bool) and isinstance(row.get("arc"), str)
+            good = good and row.get("kind") in TABLE_KINDS
+            good = good and all(row.get(f) is None and not row["pass"] or finite(row.get(f))
+                                for f in GATE_FIELDS if f != "table") and finite(row.get("table"))
+            shifts = row.get("shifts_v") if isinstance(row, dict) else None
+            good = good and isinstance(shifts, list) and len(shifts) == count and all(finite(v) for v in shifts)
+            if not good:
+                arc = row.get("arc") if isinstance(row, dict) and isinstance(row.get("arc"), str) else None
+                raise BesigError(f"{where}: {label} row {k} of {cell}{' ' + arc if arc else ''} is garbled")
     return entry
 
 
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def gate_text(row):
+    """One draw or tail row that misses, with what it compared."""
+    if row["simulated"] is None:
+        return f"no {row['kind']} from the direct run ({row['reason']})"
+    return (f"{row['kind']} {row['table'] * 1e3:.2f} ps against {row['simulated'] * 1e3:.2f} ps direct, off by "
+            f"{row['error_ps']:.2f} ps of {row['allowed_ps']:.2f} ps ({row['governed_by']} governs)")
+
+
 def misses(result, cell, arc_names, where):
-    """Listed arcs of a cell left out by the validation, each with its reasons: an unresolved cell range or a
-    draw whose linear sum misses."""
+    """Listed arcs of a cell left out by the validation, each with its reasons: an unresolved cell range, or a
+    draw or tail run whose linear sum misses on delay or slew."""
     entry = checked_rows(result, cell, where)
     out = {}
     for arc in arc_names:
@@ -637,15 +766,27 @@ def misses(result, cell, arc_names, where):
         if found["range"] is None:
             out.setdefault(arc, []).append(f"cell range unresolved at {result['corner']}: {found['reason']}")
             continue
-        rows = [r for r in entry["draws"] if r["arc"] == arc]
-        if not rows:
+        scale = entry["scales"].get(arc)
+        if not isinstance(scale, dict) or not finite(scale.get("scale")):
+            raise BesigError(f"{where}: no validation scale for {cell} {arc}")
+        draws = [r for r in entry["draws"] if r["arc"] == arc]
+        tails = [r for r in entry.get("tails", []) if r["arc"] == arc]
+        if not draws:
             raise BesigError(f"{where}: no draw row for {cell} {arc}")
-        for row in rows:
+        if not tails:
+            raise BesigError(f"{where}: no tail run for {cell} {arc}")
+        for row in draws:
             if not row["pass"]:
                 out.setdefault(arc, []).append(
-                    f"draw gate: {row['case']} {row['edge']} at the {row['point']} point, draw {row['sample']} at "
-                    f"scale {entry['scale']['scale']}, gives {row['table'] * 1e3:.2f} ps against "
-                    f"{row['simulated'] * 1e3:.2f} ps direct, {row['error_pct']:.2f}% ({row['governed_by']} governs)")
+                    f"draw gate at {result['corner']}: {row['case']} {row['edge']} at the {row['point']} point, draw "
+                    f"{row['sample']} at scale {scale['scale']}: " + gate_text(row))
+        for row in tails:
+            if not row["pass"]:
+                what = (f"{row['device']} alone at {row['multiple']:.2f} times its median" if row["run"] == "dominant"
+                        else f"every device at {row['multiple']:.2f} times its median")
+                out.setdefault(arc, []).append(
+                    f"tail run at {result['corner']}: {row['case']} {row['edge']} at the {row['point']} point, {what} "
+                    f"at scale {scale['scale']}: " + gate_text(row))
     return out
 
 
@@ -667,10 +808,27 @@ def floors(result, cell):
     return [r for r in result["cells"][cell]["sigmas"] if r["floor"]]
 
 
-def still_written(config, corner_name, cell, arc_names):
+def pending_rows(config):
+    """Names of the rows of signoff/pending; none where the file is absent."""
+    path = config.root / "signoff" / "pending"
+    if not path.is_file():
+        return set()
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+
+
+def recorded(config, corner_name, cell, arc, rows=None):
+    """A miss already on record: the committed side file leaves the arc out and signoff/pending lists it by name."""
+    rows = pending_rows(config) if rows is None else rows
+    if f"arc:{cell}/{corner_name}/{arc}" not in rows:
+        return False
+    committed = config.root / "lib" / corner_name / f"{cell}.lib"
+    return not committed.is_file() or not still_written(config, corner_name, cell, [arc], committed)
+
+
+def still_written(config, corner_name, cell, arc_names, path=None):
     """Arcs among those named that the cell's side file in build/lib still holds."""
     from besig.direct import read_side_file
-    path = config.build / "lib" / corner_name / f"{cell}.lib"
+    path = path or config.build / "lib" / corner_name / f"{cell}.lib"
     if not path.is_file():
         return []
     _, timings = read_side_file(path, cell)

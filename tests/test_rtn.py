@@ -5,6 +5,7 @@ import pytest
 
 from besig import BesigError
 from besig.rtn import Distribution
+from besig.sigma import figures
 
 DRAWS = 10 ** 6
 REFERENCE = {"w": 0.140e-6, "l": 0.065e-6}
@@ -58,6 +59,31 @@ def linear_sum(distribution, settings):
 def test_moments_by_hand(distribution, settings):
     for device in [REFERENCE] + DEVICES:
         assert distribution.moments(device["w"], device["l"]) == pytest.approx(lognormal(settings, device), rel=1e-12)
+
+
+def test_quadrature_single(distribution, settings):
+    got = distribution.quadrature(REFERENCE["w"], REFERENCE["l"])
+    mean, variance, third = lognormal(settings, REFERENCE)
+    assert settings["distribution"]["s"] == 0.902
+    assert got == pytest.approx((mean, variance, third), rel=1e-6)
+    assert round(third / variance ** 1.5, 2) == 4.77
+    assert got[2] / got[1] ** 1.5 == pytest.approx(third / variance ** 1.5, rel=1e-6)
+
+
+def test_quadrature_signed_sum(distribution, settings):
+    devices = [DEVICES[3], DEVICES[0]]
+    g = np.array([2.0, -0.5])
+    moments = np.array([distribution.quadrature(d["w"], d["l"]) for d in devices])
+    expected = expected_figures(settings, devices, g)
+    # the smaller device carries the negative coefficient so that its third moment outweighs a dropped sign
+    assert expected[2] < 0.5 * expected_figures(settings, devices, np.abs(g))[2]
+    assert figures(g, moments) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("nodes", [1, 2.5])
+def test_quadrature_bad_nodes(distribution, nodes):
+    with pytest.raises(BesigError, match="nodes"):
+        distribution.quadrature(REFERENCE["w"], REFERENCE["l"], nodes)
 
 
 def test_draw_shape(distribution, settings):
