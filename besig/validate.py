@@ -229,9 +229,12 @@ def ray_multiple(g, medians, upper, lower):
 
 def dominant_share(g, variances):
     """Index of the device with the largest share g_i^2 Var[dVT_i] of the variance; the first of equal ones."""
-    share = np.asarray(g, float) ** 2 * np.asarray(variances, float)
-    if share.ndim != 1 or not len(share) or not np.all(np.isfinite(share)):
-        raise BesigError("coefficients and variances do not pair up")
+    g, variances = np.asarray(g, float), np.asarray(variances, float)
+    if g.ndim != 1 or g.shape != variances.shape or not len(g):
+        raise BesigError(f"{g.size} coefficients and {variances.size} variances do not pair up")
+    share = g ** 2 * variances
+    if not np.all(np.isfinite(share)):
+        raise BesigError("a coefficient or variance is not a finite number")
     return int(np.argmax(share))
 
 
@@ -731,9 +734,15 @@ def checked_rows(result, cell, where):
             raise BesigError(f"{where}: the {label} rows of {cell} are garbled")
         for k, row in enumerate(entry[part]):
             good = isinstance(row, dict) and isinstance(row.get("pass"), bool) and isinstance(row.get("arc"), str)
-            good = good and row.get("kind") in TABLE_KINDS
-            good = good and all(row.get(f) is None and not row["pass"] or finite(row.get(f))
-                                for f in GATE_FIELDS if f != "table") and finite(row.get("table"))
+            good = good and row.get("kind") in TABLE_KINDS and finite(row.get("table"))
+            if good and row.get("simulated") is None:
+                good = (not row["pass"] and isinstance(row.get("reason"), str)
+                        and all(row.get(f) is None for f in ("error_ps", "allowed_ps", "governed_by")))
+            elif good:
+                good = all(finite(row.get(f)) for f in GATE_FIELDS) and isinstance(row.get("governed_by"), str)
+            if good and part == "tails":
+                good = row.get("run") in ("dominant", "ray") and finite(row.get("multiple"))
+                good = good and (row["run"] == "ray" or isinstance(row.get("device"), str))
             shifts = row.get("shifts_v") if isinstance(row, dict) else None
             good = good and isinstance(shifts, list) and len(shifts) == count and all(finite(v) for v in shifts)
             if not good:

@@ -21,10 +21,18 @@ target       kit files                                    ``lib/CORNER/slew_targ
 nominal      kit files, slew target                       ``char/CORNER/CELL.json``
 sensitivity  kit files, nominal tables                    ``sens/CORNER/CELL.json``
 sigma        nominal tables, sensitivities                ``var/CORNER/CELL.json``
-validate     kit files, slew target                       ``validate/CORNER.json``,
-                                                          ``validate/sens/CORNER/CELL.json``
-montecarlo   validation, its coefficients, kit files      ``validate/montecarlo/CORNER.json``,
-                                                          ``validate/samples/CORNER/CELL.json``
+validate     kit files, slew target, written side files,  ``validate/CORNER.json``,
+             and without ``--library`` the committed      ``validate/sens/CORNER/CELL.json``,
+             side files and ``signoff/pending``           and with ``--library``
+                                                          ``lib/CORNER/CELL.lib`` without its
+                                                          missed arcs and
+                                                          ``lib/CORNER/CELL.left_out.json``
+montecarlo   validation, its coefficients, kit files,     ``validate/montecarlo/CORNER.json``,
+             written side files, and without              ``validate/samples/CORNER/CELL.json``,
+             ``--library`` the committed side files and   and with ``--library``
+             ``signoff/pending``                          ``lib/CORNER/CELL.lib`` without its
+                                                          missed arcs and
+                                                          ``lib/CORNER/CELL.left_out.json``
 liberty      header, nominal tables, variation tables,    ``lib/CORNER/CELL.lib``
              validation and Monte Carlo of listed cells
 report       nominal, sensitivity and sigma files,        ``report/findings_NAME.png``, and
@@ -295,16 +303,46 @@ the plain skewness value; ``tests/test_liberty.py`` fixes that unit on a side fi
 Validation
 ----------
 
-The validation checks the linear model against direct runs on a fixed list of arcs, the
-``[validate]`` section of ``config/besig.toml``. The list holds sg13g2_inv_1 A to Y and the four
-arcs of sg13g2_xor2_1 at every corner. Each listed arc is checked at its table's largest slew and
-load and at the cell's reference point. The validation does not read the nominal or sensitivity
-steps. It runs a pilot and a first measure of both points, which becomes the fixed guess of every
-later run's time step and stop. It then measures the nominal on that guess, so that a run with every
-source at zero reproduces it to the last printed digit (review M2), and simulates the coefficients
-there itself with the library's ±5 mV step, so that CI can check sg13g2_xor2_1 without building
-its tables. ``besig all`` runs it for every corner that a rebuilt listed cell reaches, and
-``besig validate`` runs it where its stamp no longer holds.
+The validation checks the linear model against direct runs on fixed lists of arcs in the
+``[validate]`` section of ``config/besig.toml``. An entry runs at every validation corner unless it
+names its own ``corners``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 48 20
+
+   * - List
+     - Key
+     - Arcs
+     - Run by
+   * - CI
+     - ``arcs``
+     - sg13g2_inv_1 A to Y and the four arcs of sg13g2_xor2_1 at every corner, and sg13g2_nand2_1
+       A to Y and B to Y at nom
+     - ``make run``, ``besig validate``
+   * - library
+     - ``library_arcs``
+     - every arc that the side files keep, 20 arcs of the eight cells at every corner
+     - ``make library``, ``besig validate --library``
+
+The CI list holds every arc of every pair that CI rebuilds, and the four arcs of sg13g2_xor2_1. The
+library list holds sg13g2_ebufn_2's A to Z and enable arcs but not its disable arc, which the
+definition check leaves out of every side file.
+
+Each listed arc is checked at its table's largest slew and load and at the cell's reference point.
+The validation does not read the nominal or sensitivity steps. It runs a pilot and a first measure
+of both points, which becomes the fixed guess of every later run's time step and stop. It then
+measures the nominal on that guess, so that a run with every source at zero reproduces it to the
+last printed digit (review M2), and simulates the coefficients there itself with the library's
+±5 mV step, so that CI can check sg13g2_xor2_1 without building its tables. It writes them to
+``build/validate/sens/CORNER/CELL.json``, in the arc, state and edge layout of the sensitivity file
+with one entry a point, and the Monte Carlo and the planted faults run on them without a build of
+the cell. A three-state output is loaded with the index value less Z's off-state capacitance of the
+output edge, which the validation measures itself.
+
+``besig all`` runs the validation at every validation corner, on the library list with
+``--library``. With ``--cells`` or ``--corners`` it runs only at the corners where one of its pairs
+is listed. ``besig validate`` runs it where its stamp no longer holds.
 
 Alpha-power fit
 ~~~~~~~~~~~~~~~
@@ -348,39 +386,55 @@ multiples around it.
 
 An arc's cell range is the least over its points, edges and the two tables. It is reported as a
 multiple and as the shift of the device with the largest median, beside the stated 99.865th
-percentile, which is exp(3.0 s) = 14.97 times the median. A sweep past the bound at its first multiple is unresolved,
-and so is one whose first run gives no delay. An unresolved arc is left out of the side file on its
-own and stops no other arc. A run without a delay later in the sweep ends the range at the multiple
-before it. Because the 2 ps term is part of the bound, a direct shift that passes through zero
-where coefficients of both signs cancel does not end the range (review L3).
+percentile, which is exp(3.0 s) = 14.97 times the median. A sweep past the bound at its first
+multiple is unresolved, and so is one whose first run gives no delay. An unresolved arc is a miss of
+that arc alone and stops no other arc. A run without a delay later in the sweep ends the range at
+the multiple before it. Because the 2 ps term is part of the bound, a direct shift that passes
+through zero where coefficients of both signs cancel does not end the range (review L3).
 
 Validation scale
 ~~~~~~~~~~~~~~~~
 
 The draw gate and the Monte Carlo use 200 draws of a standard normal value for each device, from
 the fixed seed of ``[validate]``. A draw's shift is the scale times the device's median times
-exp(s z). The validation scale of a cell is the largest power of two for which the largest of these
-draws, as a multiple of its median, stays inside the cell range of every resolved listed arc of the
-cell. It is never below 1. Where even the stated distribution leaves a cell range, the checks run
-at 1 and a miss leaves the arc out (review L2).
+exp(s z). Each arc's validation scale is the largest power of two, never below 1, for which the
+largest of these draws, as a multiple of its median, stays inside that arc's own cell range. The
+draw gate, the tail runs and the Monte Carlo run each arc at its own scale, and the Liberty tables
+use the stated distribution. An arc whose cell range the stated distribution already leaves runs
+at 1, and a miss there is handled like any other (review L2).
 
 The sigma of the linear sum at the scale is computed at each listed arc's largest slew and load
 from the coefficients and the distribution's variance. Where it stays under 10 ps
-(``sigma_target_ps``), the 1 ps floor of the Monte Carlo bound governs that point. The report names
-such a point, and it stands in ``signoff/pending`` as a ``floor:`` row.
+(``sigma_target_ps``), the 1 ps floor of the Monte Carlo bound governs that point. ``besig
+validate`` prints such a floor point and the report names it. A floor point is not a row of
+``signoff/pending``, because it meets the specification's bound by its absolute term.
 
 Draw gate
 ~~~~~~~~~
 
-For each listed case, point and input edge, the linear shift of every draw at the validation scale
-is computed with equation (7). The two draws with the largest shift in size (``draw_largest``) and
-3% of the others (``draw_share``), spread evenly in draw order, are run directly with every device
-shifted at once. Each is held to 5% of the direct shift or 2 ps, whichever is larger. These vectors
-are unseen: the coefficients come from one-device steps of ±5 mV, the range from one ray, and no
-draw lies on that ray. A listed arc with a row past its bound at a corner is left out of that
-corner's side file, and the liberty step writes its rows to ``CELL.left_out.json``. A validation
-file without an arc's cell range, or with a draw row that is missing a value or holds one that is
-not a finite number, stops the liberty step of a listed cell.
+For each listed case, point and input edge, the linear delay shift of every draw at the arc's
+validation scale is computed with equation (7). The two draws with the largest shift in size
+(``draw_largest``) and 3% of the others (``draw_share``), spread evenly in draw order, are run
+directly with every device shifted at once. These vectors are unseen. The coefficients come from
+one-device steps of ±5 mV, the range from one ray, and no draw lies on that ray. Each chosen draw
+gives a delay row and a slew row, and each row is held to 5% of the direct shift or 2 ps, whichever
+is larger. A run with no result is a miss of both its rows.
+
+A validation file without an arc's cell range, scale, draw rows or tail runs, or with a row that is
+missing a value or holds one that is not a finite number where its run gave a result, stops the
+liberty step of a listed cell.
+
+Tail runs
+~~~~~~~~~
+
+At every listed case, point and input edge, two fixed direct runs are made at the arc's validation
+scale. The dominant run shifts only the device with the largest share g_i² Var[ΔVT_i] of the delay
+variance there, to the stated 99.865th percentile of its own distribution, 14.97 times its median.
+The ray run shifts every device by the same multiple of its own median, as the cell range does. The
+multiple is the one whose linear delay shift equals the 99.865th percentile of the linear sum over
+the 10⁶ fixed-seed draws of the 3-sigma tail, or its 0.135th percentile where the ray shortens the
+delay. Both shifts are multiplied by the scale. Each run gives a delay row and a slew row, held like
+the draw gate to 5% of the direct shift or 2 ps, and a run with no result is a miss of both.
 
 Study of sign patterns
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -389,27 +443,37 @@ The gate of the first validation stays in every run as a study beyond the stated
 Every device is shifted at once by 0.7 times the corner's device range in four fixed patterns: all
 weaker, all stronger, alternating from the first device, and its mirror. These vectors hold mixed
 signs that RTN does not produce, and the report gives their size as multiples of each device's
-99.865th percentile. One
-direct run a pattern, point and input edge is held to the same bound. A row past it is a departure.
-It stands in ``signoff/pending`` as a ``departure:`` row with its error and leaves the arc written,
-because the arc's tables are gated on the draws.
+99.865th percentile. One direct run a pattern, point and input edge is held to the same bound. A
+row past it is a departure. It stands in ``signoff/pending`` as a ``departure:`` row with its error
+and leaves the arc written, because the arc's tables are gated on the draws.
 
-``besig validate`` prints the ranges, scales, draw gate of each arc, floor points and departures, writes the
-report, and fails when an arc that the validation leaves out is still in ``build/lib``, which holds
-the rebuilt side files and the placed committed ones.
+Misses
+~~~~~~
 
-The validation also writes the coefficients of its listed points to
-``build/validate/sens/CORNER/CELL.json``, in the arc, state and edge layout of the sensitivity file
-with one entry a point. The Monte Carlo and the planted faults run on them without a build of the
-cell.
+An arc misses at a corner when its cell range is unresolved or one of its draw or tail rows misses
+its bound. The liberty step leaves a missed arc out of the side file that it writes and gives the
+reasons in ``CELL.left_out.json``. ``besig validate`` prints the ranges, the scale, draw gate and
+tail runs of each arc, the floor points, the departures and the misses, and writes the report. What
+a miss does then depends on the mode.
+
+* With ``--library``, as ``make library`` runs it, a miss is printed and listed in the report, and
+  the step goes on. A missed arc that is still in its side file in ``build/lib`` is left out there.
+  The file is rewritten without the arc's timing group and the reason is recorded in
+  ``CELL.left_out.json``. A cell with no arc left is left out whole.
+* Without ``--library``, in CI and in the planted faults, a miss fails the step unless it is on
+  record. A miss is on record when no committed side file in ``lib/`` holds the arc and
+  ``signoff/pending`` lists it as ``arc:CELL/CORNER/ARC``.
+
+In both modes an arc that misses must be absent from ``build/lib``, which holds the rebuilt side
+files and the placed committed ones. Without ``--library`` a missed arc still there fails the step.
 
 Monte Carlo
 ~~~~~~~~~~~
 
 The Monte Carlo holds the sigma of the linear sum to the sigma of direct runs over the same 200
-draws at the cell's validation scale. Each sample is one deck a case, with every device of the
-cell shifted by its own source. The deck computes each shift in a brace expression on the source
-line,
+draws, each arc's samples at its own validation scale. Each sample is one deck a case, with every
+device of the cell shifted by its own source. The deck computes each shift in a brace expression on
+the source line,
 
 .. code-block:: text
 
@@ -421,19 +485,26 @@ from the device's standard normal draw z, the parameters of ``[distribution]`` a
 The linear sum of the same sample uses besig's coefficients and ``besig/rtn.py`` on the same draw.
 The two sigmas are paired, so their difference is model error and not sampling error.
 
+A three-state output is loaded in the sample decks and in the off-grid read-back below as ``besig
+direct`` loads it, with the index value less Z's off-state capacitance of the output edge. The
+sample decks take that capacitance from the validation's measurement and the read-back from the
+side file.
+
 Each case, point, output edge and table (the delay and the transition) gives one row. The sigma of
 the linear sum must lie within 10% of the direct sigma or 1 ps, whichever is larger
 (``limit_pct``, ``limit_ps``). The rows are reported by arc class, the timing type and the Liberty
-table. A row past its bound leaves its arc out of that corner's side file, and ``besig montecarlo``
-fails. The report gives for each row the standard error of the direct sigma and of the paired
-difference, both by resampling the samples with replacement (``bootstrap``, ``bootstrap_seed``).
+table. A row past its bound is a miss of its arc, which ``besig montecarlo`` handles as ``besig
+validate`` does. The report gives for each row the standard error of the direct sigma and of the
+paired difference, both by resampling the samples with replacement (``bootstrap``,
+``bootstrap_seed``).
 
 ========== ================================= ==============================================
 Selection  Corners and points                Arcs
 ========== ================================= ==============================================
 sample     nom and v0p6, largest slew and    sg13g2_inv_1 A to Y, sg13g2_xor2_1 A to X with
-           load (``[montecarlo]`` sample)    B low and with B high
-library    every validation corner, both     the whole validation list
+           load (``[montecarlo]`` sample)    B low and with B high, and sg13g2_nand2_1
+                                             A to Y and B to Y at nom only
+library    every validation corner, both     the library list, ``library_arcs``
            points (``--library``)
 ========== ================================= ==============================================
 
@@ -442,17 +513,22 @@ deck's text. A rerun runs only decks whose text changed, so a change to besig's 
 coefficients reuses every direct run. A missing or truncated sample result is an error and never a
 zero.
 
-The step makes two more checks on the same arcs.
+The step makes three more checks on the same arcs.
 
 * The written ``ocv_sigma_*`` table of each selected arc is read back from its side file in
-  ``build/lib``, multiplied by the scale, and held with the same bound to the sigma formula, the
-  largest among the arc's states. At the listed points the formula takes the validation's
+  ``build/lib``, multiplied by the arc's scale, and held with the same bound to the sigma formula,
+  the largest among the arc's states. At the listed points the formula takes the validation's
   coefficients. At the centre of the table's last grid cell, off the grid in both axes, where the
   tables rest on interpolated coefficients and sigma is large, it takes coefficients that the step
-  runs there with the library's ±5 mV step.
-* The mean shift, sigma and skewness formulas are compared with the linear sum over 10⁶ draws of
-  the stated distribution (``analytic_draws``), each to 1%. The report gives the standard error of
-  each drawn figure from 100 equal batches of the draws.
+  runs there with the library's ±5 mV step. A row past its bound is a miss of its arc. With
+  ``--library`` the arc is left out of ``build/lib``, and without it the row fails the step.
+* The mean shift, sigma and skewness formulas are held to 1% (``analytic_limit_pct``) against a
+  second computation, in which each lognormal's central moments come from Gauss-Hermite quadrature
+  with 80 nodes and are summed with the same g_i. A miss there fails the step in both modes.
+* The same formulas are compared with the linear sum over 10⁶ draws of the stated distribution
+  (``analytic_draws``), each to 1%. This comparison fails no step. The report gives the standard
+  error of each drawn figure, from 100 equal batches of the draws, beside its error. The skewness
+  comparison stands in ``signoff/pending`` as a listed miss.
 
 The relative standard error of a 200-sample sigma, 1/√(2·199) = 5.0% for a normal variable, is
 recomputed in ``tests/test_montecarlo.py``, and for the lognormal sums by resampling the committed

@@ -7,7 +7,7 @@ import pytest
 from besig import BesigError, cli, config, ledger, merge
 from conftest import CASES, CONFIG, ROOT
 
-SAMPLE = '[run.sample]\nsg13g2_nor3_1 = ["nom"]\nsg13g2_inv_1 = ["nom", "v1p0", "v0p8", "v0p6"]\n'
+SAMPLE = '[run.sample]\nsg13g2_nand2_1 = ["nom"]\nsg13g2_inv_1 = ["nom", "v1p0", "v0p8", "v0p6"]\n'
 INV, NOR3, NAND2, BUF8 = "sg13g2_inv_1", "sg13g2_nor3_1", "sg13g2_nand2_1", "sg13g2_buf_8"
 
 

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import shutil
@@ -107,7 +108,8 @@ def test_workers_argument_overrides_the_variable(project, monkeypatch):
 
 
 @pytest.mark.parametrize("flags, words", [
-    (["--cells", "sg13g2_nor3_1"], "selection has no sg13g2_nor3_1; it holds sg13g2_inv_1, sg13g2_xor2_1"),
+    (["--cells", "sg13g2_nor3_1"],
+     "selection has no sg13g2_nor3_1; it holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1"),
     (["--corners", "v1p0"], "sample selection does not run v1p0; it runs nom, v0p6"),
 ])
 def test_monte_carlo_outside_its_selection_fails(project, capsys, flags, words):
@@ -157,8 +159,55 @@ def test_validation_corner_outside_its_list_fails(project, capsys):
 
 def test_validation_selection_names_its_cells(settings):
     setup = config.load(CONFIG_PATH)
-    assert list(validate.chosen(setup)) == ["sg13g2_inv_1", "sg13g2_xor2_1"]
-    assert validate.chosen(setup, ["sg13g2_xor2_1"]) == {"sg13g2_xor2_1": ["A_X_nB", "A_X_B", "B_X_nA", "B_X_A"]}
+    found = validate.chosen(setup)
+    assert list(found) == ["nom", "v1p0", "v0p8", "v0p6"]
+    assert list(found["nom"]) == ["sg13g2_inv_1", "sg13g2_xor2_1", "sg13g2_nand2_1"]
+    assert list(found["v0p6"]) == ["sg13g2_inv_1", "sg13g2_xor2_1"]
+    xor2 = {"sg13g2_xor2_1": ["A_X_nB", "A_X_B", "B_X_nA", "B_X_A"]}
+    assert validate.chosen(setup, ["sg13g2_xor2_1"]) == dict.fromkeys(found, xor2)
+    assert validate.chosen(setup, ["sg13g2_nand2_1"])["v0p6"] == {}
+    assert "sg13g2_buf_8" in validate.chosen(setup, library=True)["v0p6"]
+
+
+def missed_validation(project):
+    """A validation at nom whose one draw row of sg13g2_inv_1 A_Y has no result."""
+    from besig.direct import within
+    base = {"cell": "sg13g2_inv_1", "arc": "A_Y", "case": "A_Y", "edge": "fall", "point": "largest",
+            "slew": 3.763, "load": 0.3, "scale": 4, "shifts_v": [0.01, 0.02]}
+    missing = base | {"kind": "delay", "sample": 12, "chosen_by": "largest", "table": 0.02, "simulated": None,
+                      "error_ps": None, "error_pct": None, "allowed_ps": None, "governed_by": None, "pass": False,
+                      "reason": "no delay or slew in any window"}
+    tails = [base | within(0.02, 0.0201, 5.0, 2.0) | {"kind": kind, "run": "ray", "multiple": 15.0, "tail_ps": 20.0}
+             for kind in ("delay", "slew")]
+    arc_range = {"range": 60.0, "state": "read", "reason": None, "largest_shift_v": 0.006, "percentile": 14.97,
+                 "percentile_v": 0.0015, "inside": True}
+    cell = {"transistors": [{"name": "XN0"}, {"name": "XP0"}], "arc_ranges": {"A_Y": arc_range},
+            "scales": {"A_Y": {"scale": 4, "floor": None}}, "draw": {"largest_draw": 12.0, "samples": 200, "seed": 1},
+            "draws": [missing], "tails": tails, "sigmas": []}
+    path = project / "build" / "validate" / "nom.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"corner": "nom", "cells": {"sg13g2_inv_1": cell}, "study": []}))
+
+
+@pytest.mark.parametrize("library", [True, False])
+def test_library_validation_lists_a_miss_and_ci_fails_on_it(project, capsys, monkeypatch, library):
+    # the validation and its report are stubbed, so no ngspice runs and the step reads the file above
+    from besig import report
+    missed_validation(project)
+    monkeypatch.setattr(cli, "validate_one", lambda *_: None)
+    monkeypatch.setattr(report, "write_linearity", lambda config, results, path: path)
+    path = project / "config" / "besig.toml"
+    args = cli.parser_of().parse_args(["--config", str(path), "validate", "--cells", "sg13g2_inv_1", "--corners",
+                                       "nom", "--workers", "1"] + (["--library"] if library else []))
+    setup = config.load(path)
+    line = ("validate: sg13g2_inv_1 at nom arc A_Y misses: draw gate at nom: A_Y fall at the largest point, draw 12 "
+            "at scale 4: no delay from the direct run (no delay or slew in any window)")
+    if library:
+        cli.step_validate(setup, args)
+    else:
+        with pytest.raises(BesigError, match="^validation missed:\nsg13g2_inv_1 A_Y at nom: draw gate at nom"):
+            cli.step_validate(setup, args)
+    assert line in capsys.readouterr().out.splitlines()
 
 
 @pytest.mark.parametrize("step, flag", [("target", "--cells"), ("sigma", "--workers"), ("kit", "--corners"),

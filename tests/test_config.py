@@ -83,3 +83,22 @@ def test_committed_configuration_loads(tmp_path, monkeypatch):
     setup = config.load(CONFIG)
     assert setup.root == tmp_path and setup.build == tmp_path / "build"
     assert setup.corner("nom").vdd == 1.2
+
+
+def narrowed(old, new):
+    corners = replaced('corners = ["nom", "v1p0", "v0p8", "v0p6"]\nsamples', 'corners = ["nom", "v0p6"]\nsamples')
+    return lambda text: replaced(old, new)(corners(text))
+
+
+@pytest.mark.parametrize("edit, words", [
+    (narrowed('arc = "A_Y", corners = ["nom"]}', 'arc = "A_Y", corners = ["v1p0"]}'),
+     "validate.arcs runs sg13g2_nand2_1 A_Y at 'v1p0', which validate.corners does not list"),
+    (narrowed('arc = "A_X"}', 'arc = "A_X", corners = ["v0p6", "v0p8"]}'),
+     "validate.library_arcs runs sg13g2_buf_8 A_X at 'v0p8', which validate.corners does not list"),
+    (replaced('arc = "A_Y", corners = ["nom"]}', 'arc = "A_Y", corners = []}'),
+     "validate.arcs entry 6: corners must be a list of at least one string, not []"),
+])
+def test_arc_corner_outside_the_validation_fails(project, edit, words):
+    path = edited(project, edit)
+    with pytest.raises(BesigError, match=re.escape(f"{path}: {words}")):
+        config.load(path)

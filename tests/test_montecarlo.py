@@ -204,10 +204,26 @@ def test_settings_and_selection_of_the_shipped_config(project):
     assert montecarlo.settings_of(setup) == {"limit_pct": 10.0, "limit_ps": 1.0, "bootstrap": 1000,
                                              "bootstrap_seed": 7, "analytic_draws": 1000000,
                                              "analytic_limit_pct": 1.0}
-    assert montecarlo.selection(setup) == {"cells": {CELL: ["A_Y"], "sg13g2_xor2_1": ["A_X_nB", "A_X_B"]},
-                                           "corners": ["nom", "v0p6"], "points": ["largest"]}
+    sample = {CELL: ["A_Y"], "sg13g2_xor2_1": ["A_X_nB", "A_X_B"]}
+    assert montecarlo.selection(setup) == {
+        "cells": {"nom": sample | {"sg13g2_nand2_1": ["A_Y", "B_Y"]}, "v0p6": sample},
+        "corners": ["nom", "v0p6"], "points": ["largest"]}
     whole = montecarlo.selection(setup, library=True)
-    assert whole["cells"] == validate.listed(setup) and whole["points"] == ["reference", "largest"]
+    assert whole["corners"] == validate.corners(setup) and whole["points"] == ["reference", "largest"]
+    assert whole["cells"] == {c: validate.listed(setup, c, library=True) for c in whole["corners"]}
+    assert all(whole["cells"][c]["sg13g2_ebufn_2"] == ["A_Z", "TE_B_Z_enable"] for c in whole["corners"])
+
+
+@pytest.mark.parametrize("corner, other", [("nom", "v0p6"), ("v0p6", "nom")])
+def test_corners_of_an_arc_restrict_it(project, corner, other):
+    path = project / "config" / "besig.toml"
+    path.write_text(path.read_text().replace('corners = ["nom"]}', f'corners = ["{corner}"]}}'))
+    setup = config.load(path, root=project)
+    assert validate.listed(setup, corner)["sg13g2_nand2_1"] == ["A_Y", "B_Y"]
+    assert "sg13g2_nand2_1" not in validate.listed(setup, other)
+    assert validate.listed(setup)["sg13g2_nand2_1"] == ["A_Y", "B_Y"]
+    cells = montecarlo.selection(setup)["cells"]
+    assert cells[corner]["sg13g2_nand2_1"] == ["A_Y", "B_Y"] and "sg13g2_nand2_1" not in cells[other]
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -227,9 +243,13 @@ def test_missing_or_garbled_montecarlo_settings_fail(project, old, new, words):
      "corners names 'v0p4', which the validation does not run"),
     ('points = ["largest"]', 'points = ["middle"]', "points names 'middle'; the points are reference, largest"),
     ('{cell = "sg13g2_inv_1", arc = "A_Y"}', '{cell = "sg13g2_inv_1", arc = "B_Y"}',
-     "arcs names sg13g2_inv_1 B_Y, which validate.arcs does not list"),
+     "arcs names sg13g2_inv_1 B_Y at nom, where validate.arcs does not list it"),
     ('{cell = "sg13g2_inv_1", arc = "A_Y"}', '{cell = "sg13g2_nor3_1", arc = "A_Y"}',
-     "arcs names sg13g2_nor3_1 A_Y, which validate.arcs does not list"),
+     "arcs names sg13g2_nor3_1 A_Y at nom, where validate.arcs does not list it"),
+    ('{cell = "sg13g2_xor2_1", arc = "A_X_B"}', '{cell = "sg13g2_xor2_1", arc = "A_X_B", corners = ["v1p0"]}',
+     "arcs runs sg13g2_xor2_1 A_X_B at 'v1p0', which montecarlo.sample.corners does not list"),
+    ('{cell = "sg13g2_xor2_1", arc = "A_X_B"}', '{cell = "sg13g2_xor2_1", arc = "A_X_B", corner = "nom"}',
+     "montecarlo.sample.arcs entry 3: unknown key 'corner'"),
     ('corners = ["nom", "v0p6"]', 'corners = ["v0p6", "v0p6"]', "corners lists an entry twice"),
     ('points = ["largest"]', 'points = ["largest", "largest"]', "points lists an entry twice"),
 ])
@@ -315,8 +335,9 @@ def by_hand(settings, w, l):
 def analytic(settings, devices, g):
     distribution = Distribution(settings["distribution"])
     moments = np.array([distribution.moments(d["w"], d["l"]) for d in devices])
+    quadrature = np.array([distribution.quadrature(d["w"], d["l"]) for d in devices])
     shifts = distribution.draw(devices, settings["montecarlo"]["analytic_draws"], settings["distribution"]["seed"])
-    return montecarlo.analytic_row(g, moments, shifts, settings["montecarlo"]["analytic_limit_pct"])
+    return montecarlo.analytic_row(g, moments, quadrature, shifts, settings["montecarlo"]["analytic_limit_pct"])
 
 
 def test_analytic_formulas_of_one_device_by_hand(settings):
@@ -326,6 +347,9 @@ def test_analytic_formulas_of_one_device_by_hand(settings):
     formulas = [row[name]["formula"] for name in ("mean_shift", "sigma", "skewness")]
     assert formulas == pytest.approx(by_hand(settings, 0.74e-6, 0.13e-6), rel=1e-9)
     assert row["draws"] == 10 ** 6 and row["mean_shift"]["pass"] and row["sigma"]["pass"]
+    assert [row[name]["quadrature"] for name in ("mean_shift", "sigma", "skewness")] == pytest.approx(formulas,
+                                                                                                    rel=1e-9)
+    assert all(row[name]["quadrature_pass"] for name in ("mean_shift", "sigma", "skewness"))
 
 
 def test_analytic_mean_and_sigma_of_a_four_device_sum(settings):
@@ -460,7 +484,7 @@ def test_off_grid_read_back_of_the_inverter(built, tmp_path):
     from besig.bench import bilinear
     from besig.spice import Runner
     runner = Runner(built, 2)
-    rows = montecarlo.off_grid(built, runner, "v0p6", CELL, ["A_Y"], 1, SIDE_FILE)
+    rows = montecarlo.off_grid(built, runner, "v0p6", CELL, ["A_Y"], {"A_Y": 1}, SIDE_FILE)
     assert sorted(r["table_name"] for r in rows) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
     assert all(r["pass"] for r in rows)
     assert (rows[0]["slew"], rows[0]["load"]) == pytest.approx((0.5 * (24.185 + 31.6), 0.5 * (0.24 + 0.3)))
@@ -469,5 +493,30 @@ def test_off_grid_read_back_of_the_inverter(built, tmp_path):
     assert fall["written"] == pytest.approx(float(bilinear(fall["slew"], fall["load"], *tables["A_Y"]["cell_fall"])))
     assert fall["table"] > 10e-3 and fall["governed_by"] == "10%"
     scaled = scaled_side_file(tmp_path / f"{CELL}.lib", "cell_fall", 1.12)
-    rows = montecarlo.off_grid(built, runner, "v0p6", CELL, ["A_Y"], 1, scaled)
+    rows = montecarlo.off_grid(built, runner, "v0p6", CELL, ["A_Y"], {"A_Y": 1}, scaled)
     assert [r["table_name"] for r in rows if not r["pass"]] == ["cell_fall"]
+
+
+def test_three_state_sample_deck_loads_the_index_less_the_off_state(tmp_path):
+    # the committed nom side file gives Z 0.00504933 pF rising and 0.0049857 pF falling, most of the least index
+    from besig import arcs, direct
+    from besig.bench import Point, cases
+    from besig.characterise import context, points_deck
+    setup = config.load(ROOT / "config" / "besig.toml")
+    setup.build = tmp_path / "build"
+    kit.build(setup, ["sg13g2_ebufn_2"])
+    cell = kit.load(setup, "sg13g2_ebufn_2")
+    side = ROOT / "lib" / "nom" / "sg13g2_ebufn_2.lib"
+    pins, _ = direct.read_side_file(side, "sg13g2_ebufn_2")
+    ctx = context(setup, cell, "nom")
+    direct.load_three_state(ctx, cell, pins, side)
+    assert ctx.load_offset == {"rise": 0.00504933, "fall": 0.0049857}
+    case = next(c for c in cases(cell, arcs.timing_arcs(cell)) if c.arc["name"] == "A_Z")
+    slew, load = cell["grids"]["Z"]["index_1"][-1], cell["grids"]["Z"]["index_2"][0]
+    points = [Point(f"{e}_largest", slew, load, e) for e in case.input_edges]
+    shifts = montecarlo.deck_shifts(cell["transistors"], [0.4] * len(cell["transistors"]), setup.distribution, 4)
+    _, deck = points_deck(ctx, case, points, lambda c, p: (0.05, 0.03), "sample_0", shifts)
+    edges = [case.output_edge(e) for e in case.input_edges]
+    loads = [float(v) for v in re.findall(r"^alter cload = (\S+)$", deck, re.MULTILINE)]
+    assert sorted(edges) == ["fall", "rise"] and len(loads) == 2
+    assert loads == pytest.approx([(load - ctx.load_offset[edge]) * 1e-12 for edge in edges], rel=1e-5)

@@ -1,4 +1,5 @@
 import json
+import math
 from types import SimpleNamespace
 
 import numpy as np
@@ -88,10 +89,19 @@ def test_linear_sum_gate(linear, direct, passed, governed):
     assert row["pass"] is passed and row["governed_by"] == governed
 
 
-def draw(arc, passed, error=1.0, point="largest", sample=7):
-    return {"cell": "sg13g2_inv_1", "arc": arc, "case": f"{arc}_case", "edge": "fall", "point": point,
-            "sample": sample, "chosen_by": "largest", "table": 0.1, "simulated": 0.105, "error_ps": 5.0,
-            "error_pct": error, "allowed_ps": 5.25, "governed_by": "5%", "pass": passed, "shifts_v": [0.001, 0.002]}
+def gate(arc, passed, error_ps=1.0, kind="delay", point="largest"):
+    return {"cell": "sg13g2_inv_1", "arc": arc, "case": f"{arc}_case", "edge": "fall", "point": point, "kind": kind,
+            "scale": 8, "table": 0.1, "simulated": 0.105, "error_ps": error_ps, "error_pct": error_ps / 1.05,
+            "allowed_ps": 5.25, "governed_by": "5%", "pass": passed, "shifts_v": [0.001, 0.002]}
+
+
+def draw(arc, passed, error_ps=1.0, point="largest", sample=7, kind="delay"):
+    return gate(arc, passed, error_ps, kind, point) | {"sample": sample, "chosen_by": "largest"}
+
+
+def tail(arc, passed, run="ray", error_ps=1.0, kind="delay"):
+    detail = {"device": "XN0", "multiple": 14.97} if run == "dominant" else {"multiple": 15.4, "tail_ps": 12.0}
+    return gate(arc, passed, error_ps, kind) | {"run": run} | detail
 
 
 def study_row(arc, passed, error=1.0):
@@ -106,11 +116,14 @@ def arc_range(value=80.0):
             "percentile": 14.97, "percentile_v": 1.5e-3, "inside": bool(value)}
 
 
-def result(draws, ranges=None, study=()):
+def result(draws, ranges=None, study=(), tails=None):
     ranges = ranges or {arc: arc_range() for arc in dict.fromkeys(d["arc"] for d in draws)}
+    if tails is None:
+        tails = [tail(arc, True, run) for arc in ranges for run in ("dominant", "ray")]
     return {"corner": "nom", "study": list(study),
             "cells": {"sg13g2_inv_1": {"transistors": [{"name": "XN0"}, {"name": "XP0"}], "arc_ranges": ranges,
-                                       "scale": {"scale": 8}, "draws": draws}}}
+                                       "scales": {arc: {"scale": 8, "floor": None} for arc in ranges},
+                                       "draws": draws, "tails": tails}}}
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -118,8 +131,39 @@ def test_draw_gate_miss_names_its_arc(order):
     rows = [draw("A_Y", True), draw("B_Y", False, 6.2, "reference", 31), draw("B_Y", False, 5.4)]
     found = validate.misses(result(rows if order == 0 else rows[::-1]), "sg13g2_inv_1", ["A_Y", "B_Y"], "file")
     assert list(found) == ["B_Y"] and len(found["B_Y"]) == 2
-    assert any("draw 31 at scale 8" in text and "6.20%" in text and "reference point" in text
+    assert any("draw 31 at scale 8" in text and "off by 6.20 ps of 5.25 ps" in text and "reference point" in text
                for text in found["B_Y"])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_draw_slew_miss_leaves_the_arc_out(order):
+    rows = [draw("A_Y", True, kind="delay"), draw("A_Y", False, 5.6, kind="slew")]
+    found = validate.misses(result(rows if order == 0 else rows[::-1]), "sg13g2_inv_1", ["A_Y"], "file")
+    assert list(found) == ["A_Y"] and len(found["A_Y"]) == 1
+    assert ": slew 100.00 ps against 105.00 ps direct, off by 5.60 ps" in found["A_Y"][0]
+
+
+@pytest.mark.parametrize("run, words", [("dominant", "XN0 alone at 14.97 times its median"),
+                                        ("ray", "every device at 15.40 times its median")])
+@pytest.mark.parametrize("kind", ["delay", "slew"])
+def test_tail_miss_leaves_only_its_arc_out(run, words, kind):
+    tails = [tail(arc, True, r) for arc in ("A_Y", "B_Y") for r in ("dominant", "ray")]
+    tails.append(tail("B_Y", False, run, 5.3, kind))
+    found = validate.misses(result([draw("A_Y", True), draw("B_Y", True)], tails=tails), "sg13g2_inv_1",
+                            ["A_Y", "B_Y"], "file")
+    assert list(found) == ["B_Y"] and len(found["B_Y"]) == 1
+    assert found["B_Y"][0].startswith("tail run at nom: B_Y_case fall at the largest point, " + words)
+    assert f"at scale 8: {kind} 100.00 ps" in found["B_Y"][0]
+
+
+@pytest.mark.parametrize("table, passed", [(0.10499, True), (0.10501, False), (0.01199, True), (0.01201, False)])
+def test_tail_row_at_its_bound(table, passed):
+    # 5% of a 100 ps direct shift is 5 ps; 5% of 10 ps is below the 2 ps floor, which governs
+    direct = 0.1 if table > 0.1 else 0.01
+    row = tail("A_Y", True) | within(table, direct, 5.0, 2.0)
+    found = validate.misses(result([draw("A_Y", True)], tails=[tail("A_Y", True, "dominant"), row]), "sg13g2_inv_1",
+                            ["A_Y"], "file")
+    assert row["pass"] is passed and (found == {}) is passed
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -140,24 +184,36 @@ def test_unresolved_cell_range_leaves_out_only_its_arc(order):
     assert list(found) == ["A_Y"] and "cell range unresolved at nom" in found["A_Y"][0]
 
 
-def test_listed_arc_without_a_range_or_a_draw_fails():
+def test_listed_arc_without_a_range_a_draw_or_a_tail_fails():
     with pytest.raises(BesigError, match="file: no draw row for sg13g2_inv_1 B_Y"):
         validate.misses(result([draw("A_Y", True)], {"A_Y": arc_range(), "B_Y": arc_range()}), "sg13g2_inv_1",
                         ["A_Y", "B_Y"], "file")
     with pytest.raises(BesigError, match="file: no cell range for sg13g2_inv_1 B_Y"):
         validate.misses(result([draw("A_Y", True), draw("B_Y", True)], {"A_Y": arc_range()}), "sg13g2_inv_1",
                         ["A_Y", "B_Y"], "file")
+    with pytest.raises(BesigError, match="file: no tail run for sg13g2_inv_1 B_Y"):
+        validate.misses(result([draw("A_Y", True), draw("B_Y", True)], tails=[tail("A_Y", True)]), "sg13g2_inv_1",
+                        ["A_Y", "B_Y"], "file")
 
 
 @pytest.mark.parametrize("change, words", [
     (lambda r: r["cells"]["sg13g2_inv_1"].pop("arc_ranges"), "sg13g2_inv_1 has no arc ranges"),
+    (lambda r: r["cells"]["sg13g2_inv_1"].pop("scales"), "sg13g2_inv_1 has no scales"),
     (lambda r: r["cells"]["sg13g2_inv_1"].pop("draws"), "sg13g2_inv_1 has no draws"),
     (lambda r: r["cells"].clear(), "no validation of sg13g2_inv_1"),
-    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].pop("simulated"), "draw row 0 of sg13g2_inv_1 is garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["scales"].pop("A_Y"), "no validation scale for sg13g2_inv_1 A_Y"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].pop("simulated"),
+     "draw row 0 of sg13g2_inv_1 A_Y is garbled"),
     (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(table="0.1"), "draw row 0 .* garbled"),
     (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(pass_=1, **{"pass": 1}), "draw row 0 .* garbled"),
     (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(shifts_v=[0.001]), "draw row 0 .* garbled"),
     (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(allowed_ps=float("nan")), "draw row 0 .* garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(kind="rise"), "draw row 0 .* garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update({"pass": False, "error_ps": None}),
+     "draw row 0 of sg13g2_inv_1 A_Y is garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["tails"][1].update(table=None),
+     "tail row 1 of sg13g2_inv_1 A_Y is garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"].update(tails={}), "the tail rows of sg13g2_inv_1 are garbled"),
 ])
 def test_garbled_validation_fails(change, words):
     found = result([draw("A_Y", True)])
@@ -174,13 +230,14 @@ def test_missing_validation_file_fails(tmp_path):
 
 @pytest.mark.parametrize("entries, words", [
     ([], "must list at least one arc"),
-    ([{"cell": "sg13g2_inv_1"}], "needs exactly a cell and an arc"),
+    ([{"cell": "sg13g2_inv_1"}], "needs a cell and an arc"),
+    ([{"cell": "sg13g2_inv_1", "arc": "A_Y", "corner": "nom"}], "needs a cell and an arc"),
     ([{"cell": "sg13g2_inv_1", "arc": "A_Y"}] * 2, "lists sg13g2_inv_1 A_Y twice"),
 ])
 def test_garbled_validation_list_fails(entries, words):
     setup = SimpleNamespace(path="besig.toml", validate={"arcs": entries, "corners": ["nom"]})
     with pytest.raises(BesigError, match=words):
-        validate.listed(setup)
+        validate.listed(setup, "nom")
 
 
 def sigma_row(arc, passed, error_ps=0.2):
@@ -200,7 +257,7 @@ def listed_setup(tmp_path, found, sampled=None):
     sampled = [sigma_row("A_Y", True)] if sampled is None else sampled
     if sampled:
         (setup.build / "validate" / "montecarlo" / "nom.json").write_text(
-            json.dumps({"corner": "nom", "cells": {CELL: {"rows": sampled}}}))
+            json.dumps({"corner": "nom", "cells": {CELL: {"scales": {"A_Y": 8}, "rows": sampled}}}))
     return setup, CELL
 
 
@@ -226,8 +283,8 @@ def test_garbled_monte_carlo_row_fails_liberty(tmp_path):
 
 
 def test_draw_gate_miss_leaves_the_arc_out(tmp_path):
-    setup, cell = listed_setup(tmp_path, result([draw("A_Y", True), draw("A_Y", False, 5.01)]))
-    with pytest.raises(liberty.LeftOut, match="every arc is left out: A_Y: draw gate: .* 5.01%"):
+    setup, cell = listed_setup(tmp_path, result([draw("A_Y", True), draw("A_Y", False, 5.26)]))
+    with pytest.raises(liberty.LeftOut, match="every arc is left out: A_Y: draw gate at nom: .* off by 5.26 ps"):
         liberty.write(setup, cell, "nom")
 
 
@@ -237,9 +294,20 @@ def test_passed_draw_gate_keeps_the_arc_with_a_departure(tmp_path):
     assert path.is_file() and dropped == {}
 
 
+def failed_tail_without_its_run(found):
+    row = found["cells"]["sg13g2_inv_1"]["tails"][1]
+    row.update({"pass": False, "error_ps": 6.0})
+    row.pop("run")
+
+
 @pytest.mark.parametrize("change, words", [
     (lambda r: r["cells"]["sg13g2_inv_1"].pop("arc_ranges"), "has no arc ranges"),
-    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(error_ps=None), "draw row 0 of sg13g2_inv_1 is garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["draws"][0].update(error_ps=None),
+     "draw row 0 of sg13g2_inv_1 A_Y is garbled"),
+    (lambda r: r["cells"]["sg13g2_inv_1"].pop("tails"), "no tail run for sg13g2_inv_1 A_Y"),
+    (lambda r: r["cells"]["sg13g2_inv_1"]["tails"][1].update(simulated="0.105"),
+     "tail row 1 of sg13g2_inv_1 A_Y is garbled"),
+    (failed_tail_without_its_run, "tail row 1 of sg13g2_inv_1 A_Y is garbled"),
 ])
 def test_listed_pair_with_a_garbled_validation_fails_liberty(tmp_path, change, words):
     found = result([draw("A_Y", True)])
@@ -399,24 +467,105 @@ def test_cell_range_refuses_garbled_input():
         validate.cell_range(MULTIPLES[:2], [float("nan"), 0.2], direct, 5.0, 2.0)
 
 
-@pytest.mark.parametrize("largest, scale", [(25.0, 4), (25.001, 2), (100.0, 1), (12.5, 8)])
-def test_validation_scale_just_inside_and_just_past(largest, scale):
-    assert validate.validation_scale([100.0], largest) == (scale, None)
+@pytest.mark.parametrize("cell_range, largest, scale", [
+    (100.0, 25.0, 4), (100.0, 25.001, 2), (99.999, 25.0, 2), (100.0, 100.0, 1), (100.0, 12.5, 8), (100.001, 12.5, 8),
+])
+def test_validation_scale_just_inside_and_just_past(cell_range, largest, scale):
+    assert validate.validation_scale(cell_range, largest) == (scale, None)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_validation_scale_takes_the_least_range(order):
-    ranges = [100.0, 60.0, None]
-    found = validate.validation_scale(ranges if order == 0 else ranges[::-1], 12.0)
-    assert found == (4, None)
+def test_each_arc_keeps_its_own_scale(order):
+    # 8 x 12 = 96 fits in 100 and 16 x 12 does not; 2 x 12 = 24 fits in 30 and 4 x 12 does not
+    per_arc = {"A_Y": {"range": 100.0}, "B_Y": {"range": 30.0}}
+    if order:
+        per_arc = dict(reversed(list(per_arc.items())))
+    found = validate.arc_scales(per_arc, 12.0)
+    assert list(found) == list(per_arc)
+    assert found == {"A_Y": {"scale": 8, "floor": None}, "B_Y": {"scale": 2, "floor": None}}
 
 
 def test_validation_scale_never_below_one():
-    scale, reason = validate.validation_scale([10.0], 12.0)
+    scale, reason = validate.validation_scale(10.0, 12.0)
     assert scale == 1 and "lies past the cell range" in reason
-    assert validate.validation_scale([None], 12.0) == (1, "no listed arc of the cell has a resolved cell range")
+    assert validate.validation_scale(None, 12.0) == (1, "the cell range is unresolved")
+    found = validate.arc_scales({"A_Y": {"range": None}, "B_Y": {"range": 60.0}}, 12.0)
+    assert found == {"A_Y": {"scale": 1, "floor": "the cell range is unresolved"}, "B_Y": {"scale": 4, "floor": None}}
     with pytest.raises(BesigError, match="not a positive number"):
-        validate.validation_scale([10.0], float("nan"))
+        validate.validation_scale(10.0, float("nan"))
+
+
+def test_percentile_multiple_at_the_shipped_distribution():
+    # the 0.99865 quantile of the standard normal is 2.999977, so exp(0.902 x 2.999977) = 14.97
+    found = validate.percentile_multiple(config.load(CONFIG))
+    assert found == pytest.approx(math.exp(0.902 * 2.999977), rel=1e-6) and round(found, 2) == 14.97
+
+
+MEDIANS = [1e-3, 2e-3]
+
+
+def test_ray_multiple_by_hand():
+    # g . medians = 2.0 x 1 mV - 0.5 x 2 mV = 1 ps, so a 15.4 ps upper tail is 15.4 times every median
+    assert validate.ray_multiple([2.0, -0.5], MEDIANS, 15.4e-3, -3e-3) == pytest.approx(15.4)
+    # the ray shortens the figure, -2.0 x 1 mV + 0.5 x 2 mV = -1 ps, so the -12 ps lower tail sets 12 times
+    assert validate.ray_multiple([-2.0, 0.5], MEDIANS, 3e-3, -12e-3) == pytest.approx(12.0)
+    # 2.0 x 1 mV - 1.0 x 2 mV = 0: the ray does not move the sum
+    with pytest.raises(BesigError, match="does not move the linear sum"):
+        validate.ray_multiple([2.0, -1.0], MEDIANS, 15.4e-3, -3e-3)
+    with pytest.raises(BesigError, match="other side of zero"):
+        validate.ray_multiple([2.0, -0.5], MEDIANS, -1e-3, -3e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_dominant_share_in_both_orders(order):
+    # shares g^2 Var: 4 x 1 = 4 against 0.25 x 9 = 2.25
+    g, variances = [2.0, -0.5], [1.0, 9.0]
+    if order:
+        g, variances = g[::-1], variances[::-1]
+    assert validate.dominant_share(g, variances) == order
+
+
+@pytest.mark.parametrize("variances", [[1.0], [1.0, 9.0, 4.0]])
+def test_dominant_share_refuses_unpaired_input(variances):
+    with pytest.raises(BesigError, match="do not pair up"):
+        validate.dominant_share([2.0, -0.5], variances)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_runs_of_a_two_device_arc(monkeypatch, sign):
+    # the direct run answers with the linear sum, so each row holds the linear sum it was given
+    from besig.rtn import Distribution
+    case = SimpleNamespace(name="A_Y", arc={"name": "A_Y"}, input_edges=["rise"], output_edge=lambda e: "fall")
+    transistors = [{"name": "XN0", "type": "nmos", "w": 0.74e-6, "l": 0.13e-6, "ng": 1},
+                   {"name": "XP0", "type": "pmos", "w": 1.12e-6, "l": 0.13e-6, "ng": 1}]
+    g = {"delay_g": [sign * 2.0, sign * -0.5], "slew_g": [1.0, 0.4]}
+    cell = SimpleNamespace(name="sg13g2_inv_1", kit={"transistors": transistors}, devices=["XN0", "XP0"],
+                           cases=[case], points={"largest": (2.5, 0.3)}, ctx=None, estimate=None,
+                           nominal={"A_Y": {"rise_largest": (1.0, 0.5)}})
+
+    def direct(runner, ctx, case, points, estimate, label, shifts):
+        vector = np.array([shifts["XN0"], shifts["XP0"]])
+        return {"rise_largest": (1.0 + np.dot(g["delay_g"], vector), 0.5 + np.dot(g["slew_g"], vector))}
+
+    monkeypatch.setattr(validate, "attempt", direct)
+    monkeypatch.setattr(validate, "parallel", lambda runner, tasks: [t[0](*t[1:]) for t in tasks])
+    setup = config.load(CONFIG)
+    setup.distribution = dict(setup.distribution, tail_draws=20000)
+    rows = validate.tail_runs(setup, None, cell, {("A_Y", "largest"): {"fall": g}}, np.array(MEDIANS),
+                              {"A_Y": {"scale": 4, "floor": None}})
+    assert [(r["run"], r["kind"]) for r in rows] == [("dominant", "delay"), ("dominant", "slew"), ("ray", "delay"),
+                                                     ("ray", "slew")]
+    assert all(r["pass"] and r["scale"] == 4 for r in rows)
+    # XN0's share 4 Var(XN0) is above XP0's 0.25 Var(XP0), and a narrower device has the larger variance
+    dominant, ray = rows[0], rows[2]
+    assert dominant["device"] == "XN0" and dominant["shifts_v"] == pytest.approx([4 * 14.97 * 1e-3, 0], rel=1e-3)
+    # g . medians is +-1 ps, so the multiple is the tail in ps; its side follows the sign
+    tail_ps = ray["tail_ps"] / 4
+    assert sign * tail_ps > 0 and ray["multiple"] == pytest.approx(tail_ps / (sign * 1.0), rel=1e-12)
+    assert ray["shifts_v"] == pytest.approx([4 * ray["multiple"] * 1e-3, 4 * ray["multiple"] * 2e-3], rel=1e-12)
+    assert ray["table"] == pytest.approx(4 * tail_ps * 1e-3, rel=1e-12)
+    drawn = Distribution(setup.distribution).draw(transistors, 20000, setup.distribution["seed"]) @ g["delay_g"]
+    assert tail_ps * 1e-3 == pytest.approx(np.quantile(drawn, 0.99865 if sign > 0 else 1 - 0.99865), rel=1e-12)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -450,7 +599,7 @@ def test_floor_named_under_ten_picoseconds(sigma_ps, floor):
     variance = Distribution(setup.distribution).moments(0.74e-6, 0.13e-6)[1]
     g = sigma_ps * 1e-3 / (4 * variance ** 0.5)
     setup, cell, store = sigma_cell(g)
-    rows = validate.scaled_sigmas(setup, cell, store, 4)
+    rows = validate.scaled_sigmas(setup, cell, store, {"A_Y": {"scale": 4, "floor": None}})
     assert rows[0]["sigma_ps"] == pytest.approx(sigma_ps, rel=1e-9) and rows[0]["floor"] is floor
     found = validate.floors({"cells": {"inv": {"sigmas": rows}}}, "inv")
     assert len(found) == (1 if floor else 0)
@@ -464,21 +613,25 @@ def test_draw_row_of_the_inverter_by_hand(inverter):
     medians = cell.medians(setup)
     normal = cell.normal(setup)
     shifts = 8 * medians * np.exp(0.902 * normal)
-    rows = validate.draw_gate(setup, runner, cell, store, shifts)
+    scales = {"A_Y": {"scale": 8, "floor": None}}
+    rows = validate.draw_gate(setup, runner, cell, store, {"A_Y": shifts}, scales)
     worst = max(rows, key=lambda r: r["error_ps"] / r["allowed_ps"])
     k = worst["sample"]
     by_hand = [8 * 1e-3 * math.exp(-0.15 + math.log(0.140 * 0.065 / (0.74 * 0.13)) + 0.902 * normal[k][0]),
                8 * 1e-3 * math.exp(-0.15 + math.log(0.140 * 0.065 / (1.12 * 0.13)) + 0.902 * normal[k][1])]
     assert cell.devices == ["XN0", "XP0"] and worst["shifts_v"] == pytest.approx(by_hand, rel=1e-12)
-    g = store[(worst["case"], worst["point"])][worst["edge"]]["delay_g"]
+    g = store[(worst["case"], worst["point"])][worst["edge"]][f"{worst['kind']}_g"]
     linear = g[0] * by_hand[0] + g[1] * by_hand[1]
-    assert worst["table"] == pytest.approx(linear, rel=1e-12)
+    assert worst["table"] == pytest.approx(linear, rel=1e-12) and worst["scale"] == 8
     found = {"corner": "nom", "cells": {cell.name: {"arc_ranges": {"A_Y": {"range": 100.0}}, "draws": rows,
-                                                    "scale": {"scale": 8}}}}
+                                                    "tails": [], "sigmas": [], "scales": scales,
+                                                    "draw": {"largest_draw": 12.0, "samples": 200, "seed": 1}}}}
     assert f"{linear * 1e3:.2f} ps against {worst['simulated'] * 1e3:.2f} ps" in "\n".join(
         report.draw_gate_lines([found]))
-    assert len(rows) == 4 * (int(setup.validate["draw_largest"])
-                             + round(float(setup.validate["draw_share"]) * (int(setup.validate["samples"]) - 2)))
+    # each chosen draw gives a delay row and a slew row
+    assert sorted({r["kind"] for r in rows}) == ["delay", "slew"]
+    assert len(rows) == 2 * 4 * (int(setup.validate["draw_largest"])
+                                 + round(float(setup.validate["draw_share"]) * (int(setup.validate["samples"]) - 2)))
 
 
 def pending_rows():

@@ -21,7 +21,7 @@ takes another Python.
 
 | Command | Does |
 |---|---|
-| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nor3_1 at nom) into `build/lib/`, places the committed side files of the other library cells beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the validation list with `besig validate`, holds its sigma to the Monte Carlo with `besig montecarlo`, and writes the characterisation summary and the findings of the sample to `build/report/` with `besig report` |
+| `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nand2_1 at nom) into `build/lib/`, places the committed side files of the other library pairs beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the CI validation list with `besig validate`, holds its sigma to the Monte Carlo with `besig montecarlo`, and writes the characterisation summary and the findings of the sample to `build/report/` with `besig report` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
 In the CI run of commit c20ae21 on 2 cores, `make run` took 2,420 s (40 minutes) and
@@ -29,12 +29,15 @@ In the CI run of commit c20ae21 on 2 cores, `make run` took 2,420 s (40 minutes)
 figures of its own run.
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
-slew target, characterises every cell and corner of `[library]`, runs the Monte Carlo on the whole
-validation list at every corner into [reports/montecarlo.md](reports/montecarlo.md), writes the
-findings of the library into [reports/findings.md](reports/findings.md), copies the
-side files to `lib/`, enters them in the ledger [reports/library.json](reports/library.json) and writes
-[reports/library.md](reports/library.md), the report of the whole published library. It takes hours on eight
-cores; a build that is stopped resumes where it stopped.
+slew target, characterises every cell and corner of `[library]`, validates the library's list of
+arcs with `besig validate --library` into [reports/linearity.md](reports/linearity.md), runs the
+Monte Carlo on that list at every corner into [reports/montecarlo.md](reports/montecarlo.md),
+writes the findings of the library into [reports/findings.md](reports/findings.md), copies the side
+files to `lib/`, enters them in the ledger [reports/library.json](reports/library.json) and writes
+[reports/library.md](reports/library.md), the report of the whole published library. An arc that
+misses the validation or the Monte Carlo is listed in its report and left out of its side file, and
+the build goes on. It takes hours on eight cores, and a build that is stopped resumes where it
+stopped.
 
 `besig` runs one step or all of them, on the CI sample, on the library (`--library`) or on
 `--cells` and `--corners`. Two cell and corner pairs are worked on at a time, each spread over all
@@ -46,9 +49,9 @@ refused.
 | Flag | Takes |
 |---|---|
 | `--config FILE` | the configuration, by default `config/besig.toml`. The build folder (its `build` key), `lib/` and `reports/` are taken from the working directory with or without the flag |
-| `--cells CELL ...` | the cells to work on, each a subcircuit of the kit's netlist. `validate` takes cells of the validation list, `montecarlo` cells of its selection, and `publish` and `place` cells of `[library]` |
+| `--cells CELL ...` | the cells to work on, each a subcircuit of the kit's netlist. `validate` takes cells of the validation list in use, `montecarlo` cells of its selection, and `publish` and `place` cells of `[library]` |
 | `--corners CORNER ...` | the corners to work on, each a `[[corner]]` of the configuration, with the same limits as `--cells` |
-| `--library` | the cells and corners of `[library]` instead of the CI sample |
+| `--library` | the cells and corners of `[library]` instead of the CI sample. `all`, `validate` and `montecarlo` take the library's list of arcs (`library_arcs` of `[validate]`) instead of the CI list, and `validate` and `montecarlo` list a miss and leave its arc out of `build/lib/` instead of failing |
 | `--workers N` | the number of parallel ngspice runs, at least 1; the default is the environment variable `BESIG_WORKERS` where it is set and otherwise the number of cores available |
 
 A name that the step cannot take is an error before any run. The configuration is read and
@@ -68,9 +71,9 @@ them. Each finished invocation appends one line to the run log `build/runs.jsonl
 | `besig nominal` | `build/kit/`, `lib/CORNER/slew_target.json` | delay, slew and pin capacitance in `build/char/CORNER/CELL.json` |
 | `besig sensitivity` | `build/kit/`, `build/char/` | dτ/dVT and dslew/dVT in `build/sens/CORNER/CELL.json` |
 | `besig sigma` | `build/char/`, `build/sens/` | variation tables and tails in `build/var/CORNER/CELL.json` |
-| `besig validate` | `build/kit/`, `lib/CORNER/slew_target.json` | α and VT fits, device and cell ranges, the validation scale of each cell, the draw gate and the sign-pattern study of the validation list in `build/validate/CORNER.json`, the report `build/report/linearity.md` (or `--report`) with its plots, and an error when an arc that the validation leaves out is in `build/lib/` |
-| `besig montecarlo` | `build/validate/`, `build/kit/`, `build/lib/` | 200 fixed-seed sample decks a listed case against the linear sum of the same draws in `build/validate/montecarlo/CORNER.json`, the direct runs in `build/validate/samples/`, the written sigma tables read back, the report `build/report/montecarlo.md` (or `--report`) with its plots, and an error on a miss; `--library` runs the whole validation list at every corner and both points, `--force` runs the listed points' coefficients again |
-| `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, and for cells of the validation list `build/validate/CORNER.json` and, at the corners of the Monte Carlo selection, `build/validate/montecarlo/CORNER.json` | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
+| `besig validate` | `build/kit/`, `lib/CORNER/slew_target.json`, `build/lib/`, and for misses on record the committed side files in `lib/` and `signoff/pending` | α and VT fits, device and cell ranges, the validation scale of each arc, the draw gate, the tail runs and the sign-pattern study of the CI list (`arcs` of `[validate]`) in `build/validate/CORNER.json`, the listed points' coefficients in `build/validate/sens/`, the report `build/report/linearity.md` (or `--report`) with its plots, and an error on a miss that is not on record or on an arc that misses and is still in `build/lib/`. `--library` runs the library's list (`library_arcs`), lists each miss, leaves its arc out of the side file in `build/lib/` with the reason in `CELL.left_out.json`, and does not fail on a miss |
+| `besig montecarlo` | `build/validate/`, `build/kit/`, `build/lib/`, and for misses on record the committed side files in `lib/` and `signoff/pending` | the sigma of 200 fixed-seed sample decks a listed case, each arc at its own validation scale, against the linear sum of the same draws in `build/validate/montecarlo/CORNER.json`, the direct runs in `build/validate/samples/`, the written sigma tables read back, the moment formulas against quadrature and 10⁶ draws, the report `build/report/montecarlo.md` (or `--report`) with its plots, and an error on a miss that is not on record or on a formula that misses its quadrature. `--library` runs the library's list at every corner and both points and leaves an arc that misses out of `build/lib/` instead of failing, and `--force` runs the listed points' coefficients again |
+| `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, and for cells of the validation list in use `build/validate/CORNER.json` and, at the corners of the Monte Carlo selection, `build/validate/montecarlo/CORNER.json` | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
 | `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation and Monte Carlo at each corner that a listed cell reaches, then liberty for each pair |
 | `besig report` | `build/char/`, `build/sens/`, `build/var/`, `build/validate/`, `build/lib/` | `reports/characterisation.md` (or `--output`), and the findings in `reports/findings.md` (or `--findings`) with their error histograms in `build/report/`: arcs ranked by sigma over delay at the reference point, the dominant transistor of each, the departures of the linear sum and the 3-sigma tail of each cell and corner |
 | `besig publish` | `build/lib/`, `build/char/`, `build/sens/`, `build/runs.jsonl`, `reports/library.json` | `lib/CORNER/CELL.lib` and the ledger entries of the pairs it publishes, all of the library's pairs or those of `--cells` and `--corners`, the merged library `lib/CORNER/besig_CORNER.lib` of each corner it touches, and `reports/library.md` from the whole ledger. With `--fold REPORT ...` it reads earlier reports of `besig publish` into the ledger instead, in the order given, and needs no build folder |
@@ -116,17 +119,21 @@ build and runs `besig montecarlo --force --corners v0p6` there, which must print
 
 `.ci/run` runs `make test`, `make run` (with `besig direct`) and `signoff run signoff/besig.toml`,
 and prints `signoff/pending`. It passes with an empty `HOME`. CI characterises sg13g2_inv_1 at nom, v1p0,
-v0p8 and v0p6 and sg13g2_nor3_1 at nom afresh on every landing, on the committed slew targets.
-The side files of the other six cells at every corner, and of sg13g2_nor3_1 at the three lower
-corners, are placed as committed, and sign-off judges them all but sg13g2_ebufn_2's, which
-`besig direct` times. `besig place` prints one line a pair that says which it is, and the
-`[[rebuilt]]` entries of signoff/besig.toml hold the committed sample files to the rebuilt ones.
-The validation list, sg13g2_inv_1 A to Y and the four arcs of sg13g2_xor2_1, runs at all four
-corners in CI as in `make library`, and `besig validate` fails CI when an arc that the draw gate
-leaves out is in a written side file. The Monte Carlo runs in CI at nom and v0p6 on sg13g2_inv_1
-A to Y and the two A arcs of sg13g2_xor2_1 at their largest slew and load, and `besig montecarlo`
-fails CI on a miss. `besig report` then writes the findings of the sample to
-`build/report/findings.md`.
+v0p8 and v0p6 and sg13g2_nand2_1 at nom afresh on every landing, on the committed slew targets.
+The side files of the other six cells at every corner, sg13g2_nor3_1 among them, and of
+sg13g2_nand2_1 at the three lower corners, are placed as committed, and sign-off judges them all
+but sg13g2_ebufn_2's, which `besig direct` times. `besig place` prints one line a pair that says
+which it is, and the `[[rebuilt]]` entries of signoff/besig.toml hold the committed sample files to
+the rebuilt ones.
+
+The CI validation list, `arcs` of `[validate]`, holds sg13g2_inv_1 A to Y and the four arcs of
+sg13g2_xor2_1 at all four corners and sg13g2_nand2_1 A to Y and B to Y at nom, so CI validates
+every arc of every pair that it rebuilds. The Monte Carlo runs in CI on sg13g2_inv_1 A to Y and the
+two A arcs of sg13g2_xor2_1 at nom and v0p6, and on sg13g2_nand2_1 A to Y and B to Y at nom, each
+at its largest slew and load (`sample` of `[montecarlo]`). A miss of either fails CI unless it is on
+record, which it is when the committed side file in `lib/` already leaves the arc out and
+signoff/pending lists it as `arc:CELL/CORNER/ARC`. An arc that misses must be absent from
+`build/lib/`. `besig report` then writes the findings of the sample to `build/report/findings.md`.
 
 ## Benchmark
 
@@ -148,6 +155,6 @@ at the largest slew and load. It compares cost only and is not part of the tests
 | `build/var/CORNER/CELL.json` | mean shift, sigma and skewness tables, and the 99.865th percentile of the delay shift at the reference point |
 | `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the library build that the findings read |
 | `reports/findings.md` | the ranking, dominant transistors, departures and 3-sigma tails of seven library cells at four corners, from `besig report --library` with the runs it names; sg13g2_mux2_1 is not in it yet and stands in signoff/pending |
-| `reports/linearity.md` | α and VT, the device range of each corner and sign, the cell range of each listed arc beside the stated 99.865th percentile, the validation scale of each cell, the draw gate, the sigma at each listed largest point and the study of sign patterns with its departures, from `besig validate --report reports/linearity.md` at the commit it names |
-| `reports/montecarlo.md` | the Monte Carlo of the whole validation list at four corners and both points, with the written tables read back, the analytic figures and the standard errors, from `besig montecarlo --library` at the commit it names |
-| `build/report/` | the plots of the three curves per cell and corner, the histograms of the draw gate's and the study's errors over their bound, one histogram of the Monte Carlo's errors per arc class, and one error histogram per finding |
+| `reports/linearity.md` | α and VT, the device range of each corner and sign, the cell range of each listed arc beside the stated 99.865th percentile, the validation scale of each arc, the draw gate, the tail runs, the sigma at each listed largest point with the floor points, and the study of sign patterns with its departures, from `besig validate --library --report reports/linearity.md` at the commit it names |
+| `reports/montecarlo.md` | the Monte Carlo of the library's list of arcs at four corners and both points, with the written tables read back, the analytic figures against quadrature and 10⁶ draws, and the standard errors, from `besig montecarlo --library` at the commit it names |
+| `build/report/` | the plots of the three curves per cell and corner, the histograms of the draw gate's, the tail runs' and the study's errors over their bound, one histogram of the Monte Carlo's errors per arc class, and one error histogram per finding |
