@@ -10,7 +10,7 @@ import threading
 import time
 from datetime import datetime, timezone
 
-from besig import BesigError, commit, config as config_module, spice, stamp, write_text, write_with
+from besig import BesigError, commit, config as config_module, load_json, spice, stamp, write_text, write_with
 
 # cell and corner steps that run at once, each spread over all workers
 CONCURRENT = 2
@@ -608,8 +608,9 @@ def step_publish(config, args):
     from besig import ledger, merge, report
     args.library = True
     if args.fold:
-        if args.cells or args.corners or args.unfinished:
-            raise BesigError("--fold reads earlier reports only and takes no --cells, --corners or --unfinished")
+        if args.cells or args.corners or args.unfinished or getattr(args, "validated", False):
+            raise BesigError("--fold reads earlier reports only and takes no --cells, --corners, --unfinished or "
+                             "--validated")
         started = not ledger.path_of(config).is_file()
         published = report.publication(config, ledger.fold(config, args.fold))
         for path in report.write_library(config, published):
@@ -617,6 +618,8 @@ def step_publish(config, args):
                                         else ""))
         return
     items = library_selection(config, args)
+    if getattr(args, "validated", False):
+        return publish_validated(config, items)
     unfinished = []
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
@@ -637,6 +640,73 @@ def step_publish(config, args):
                     if k == corner}
         libraries[corner] = (merge.merged(config, corner, replaced) if merge.side_files(config, corner, replaced)
                              else None)
+    copy_out(config, items, unfinished, libraries, published)
+
+
+def validated_entry(config, entry, cell, corner):
+    """A published pair with the arcs that the validation left out of build/lib, or None where it left none out.
+    The side file in build/lib must be the committed one without those arcs' timing groups, byte for byte."""
+    from besig import arcs as arcs_step, kit, liberty
+    built = config.build / "lib" / corner / f"{cell}.lib"
+    left = built.with_suffix(".left_out.json")
+    committed = config.root / "lib" / corner / f"{cell}.lib"
+    if not left.is_file() or not committed.is_file():
+        return None
+    found = load_json(left, "validate")
+    if found.get("validation") is not True:
+        return None
+    arcs, reasons = found.get("arcs", {}), found.get("reasons", [])
+    if not isinstance(arcs, dict) or not isinstance(reasons, list):
+        raise BesigError(f"{left}: arcs is not a table of arcs and reasons")
+    named = {a["name"]: a for a in arcs_step.timing_arcs(kit.load(config, cell))}
+    dropped = {name: texts for name, texts in arcs.items() if name not in entry["arcs"]}
+    if reasons:
+        if built.is_file():
+            raise BesigError(f"{left} leaves {cell} at {corner} out, but {built} exists")
+        return entry | {"written": "left out", "reasons": reasons}
+    if not dropped:
+        return None
+    unknown = [name for name in dropped if name not in named]
+    if unknown:
+        raise BesigError(f"{left}: {cell} has no arc {unknown[0]}")
+    keys = [(named[n]["pin"], named[n]["related_pin"], named[n]["timing_type"], named[n]["when"]) for n in dropped]
+    if not built.is_file() or built.read_text() != liberty.leave_out(committed, cell, keys):
+        raise BesigError(f"{built} is not {committed} without the timing groups of {', '.join(dropped)}")
+    arcs = entry["arcs"] | dropped
+    return entry | {"arcs": arcs, "written": "without arcs"}
+
+
+def publish_validated(config, items):
+    """Republish the pairs whose committed side file the library validation has cut down in build/lib, with the
+    tables of the run that made them; the ledger keeps that run and adds the arcs left out and their reasons."""
+    from besig import ledger, merge, report
+    kept = ledger.read(config)
+    by_pair = {(p["cell"], p["corner"]): p for p in kept}
+    entries = []
+    for cell, corner in items:
+        if (cell, corner) not in by_pair:
+            raise BesigError(f"reports/library.json holds no {cell} at {corner} to republish")
+        found = validated_entry(config, by_pair[(cell, corner)], cell, corner)
+        if found is not None:
+            entries.append(found)
+    if not entries:
+        print("publish: the validation left no arc of the selected pairs out")
+        return
+    chosen = [(e["cell"], e["corner"]) for e in entries]
+    after = {pair: (config.build / "lib" / pair[1] / f"{pair[0]}.lib").is_file() for pair in chosen}
+    published = report.publication(config, ledger.merged(kept, entries), after)
+    libraries = {}
+    for corner in unique(k for _, k in chosen):
+        replaced = {c: (config.build / "lib" / k / f"{c}.lib" if after[(c, k)] else None) for c, k in chosen
+                    if k == corner}
+        libraries[corner] = (merge.merged(config, corner, replaced) if merge.side_files(config, corner, replaced)
+                             else None)
+    copy_out(config, chosen, [], libraries, published)
+
+
+def copy_out(config, items, unfinished, libraries, published):
+    """Copy the built side files to lib/, remove those left out, and write the merged libraries and the ledger."""
+    from besig import merge, report
     for cell, corner in items:
         built = config.build / "lib" / corner / f"{cell}.lib"
         left = config.build / "lib" / corner / f"{cell}.left_out.json"
@@ -812,6 +882,10 @@ def parser_of():
                            help="run the coefficients of the listed points again before the comparison; the direct "
                                 "sample runs still come from their cache")
         if name == "publish":
+            p.add_argument("--validated", action="store_true",
+                           help="republish the pairs whose committed side file `besig validate --library` or "
+                                "`besig montecarlo --library` cut down in build/lib, with the tables of the run "
+                                "that made them")
             p.add_argument("--unfinished", action="store_true",
                            help="publish what is built and list the pairs whose build has not finished")
             p.add_argument("--fold", nargs="+", metavar="REPORT", default=None,

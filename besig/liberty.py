@@ -454,21 +454,26 @@ def leave_out(path, cell, arcs):
 
 def drop_from_build(config, cell, corner, missed):
     """Leave arcs that the validation missed out of the cell's side file in build/lib, with their reasons in its
-    left-out file; a cell with no arc left is left out whole."""
+    left-out file, which says that the validation wrote it; a cell with no arc left is left out whole, with the
+    reasons of every arc left out."""
     from besig import arcs as arcs_step, kit
     from besig.direct import read_side_file
     path = config.build / "lib" / corner / f"{cell}.lib"
     left = path.with_suffix(".left_out.json")
     known = {a["name"]: a for a in arcs_step.timing_arcs(kit.load(config, cell))}
+    unknown = [name for name in missed if name not in known]
+    if unknown:
+        raise BesigError(f"{cell} has no arc {unknown[0]}")
     keys = {name: (known[name]["pin"], known[name]["related_pin"], known[name]["timing_type"], known[name]["when"])
             for name in missed}
     _, timings = read_side_file(path, cell)
     held = {(t["pin"], t["related_pin"], t["timing_type"], t["when"]) for t in timings}
     entry = load_json(left, "liberty") if left.is_file() else {"cell": cell, "corner": corner, "reasons": []}
     entry.setdefault("arcs", {}).update({name: list(texts) for name, texts in missed.items()})
+    entry["validation"] = True
     if held <= set(keys.values()):
-        entry["reasons"] = [f"every arc is left out: {name}: {'; '.join(texts)}" for name, texts in missed.items()]
-        entry.pop("arcs")
+        entry["reasons"] = [f"every arc is left out: {name}: {'; '.join(texts)}"
+                            for name, texts in entry.pop("arcs").items()]
         write_text(left, json.dumps(entry, indent=1) + "\n")
         path.unlink()
         return None

@@ -4,8 +4,8 @@ Design review
 The rows below are the faults found in the architecture before any design work (R1 to R12), the
 cases of the second review of the plan (S1 to S3), the review of the cost change made after the
 first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3), of the first
-validation (V1), of the review of the linearity and disable change that followed it (L1 to L5), and
-of the first Monte Carlo (M1 to M3). Each row
+validation (V1), of the review of the linearity and disable change that followed it (L1 to L5),
+of the first Monte Carlo (M1 to M3), and of the plan to validate every written arc (W1 to W7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row marked open names the issue that will build its cover.
 
@@ -325,6 +325,69 @@ covers it. A row marked open names the issue that will build its cover.
        report gives the standard error of every drawn figure.
      - the Analytic figures section of reports/montecarlo.md and its test against signoff/pending
        in ``tests/test_montecarlo.py``
+   * - W1
+     - Taking departures off signoff/pending would drop failing study rows from every list
+       (sg13g2_xor2_1 A_X_nB at v0p6: 14.27 ps against 28.80 ps direct), while at 0.6 V the
+       study's shifts are only 3 to 6 times each device's 99.865th percentile.
+     - high
+     - Departures stay in signoff/pending as listed misses. Floor points leave it, because they
+       meet the bound by its absolute term, and reports/linearity.md names them.
+     - the departure rows of signoff/pending against reports/linearity.md
+   * - W2
+     - With every arc listed, sg13g2_ebufn_2 stopped the library Monte Carlo, since the off-grid
+       read-back refused a three-state output and any miss raised.
+     - high
+     - Each corner lists the arcs its side file keeps. Z is loaded in the sample decks and the
+       read-back at the index value less its off-state capacitance, as ``besig direct`` loads it.
+       With ``--library`` a miss leaves its arc out of build/lib and the step goes on. The disable
+       arc is not listed, because its definition check leaves it out at every corner.
+     - ``tests/test_montecarlo.py``: the A_Z sample deck's load on both edges against the side
+       file's capacitances; the library run of reports/linearity.md and reports/montecarlo.md with
+       sg13g2_ebufn_2 at four corners
+   * - W3
+     - sg13g2_inv_1 A_Y at v0p6 has a cell range of 12.1 times the median on its rise slew, under
+       the stated 99.865th percentile of 14.97 times, and none of the 200 draws reached it.
+     - high
+     - Two fixed tail runs at every listed point and edge at the arc's scale, the dominant device
+       alone at 14.97 times its median and every device on the range's ray at the multiple whose
+       linear delay shift equals the linear sum's 99.865th percentile, each held to 5% or 2 ps on
+       delay and slew. A miss leaves the arc out at that corner.
+     - ``tests/test_validate.py``: the ray multiple of a two-device arc by hand on both sides of
+       zero, a miss on either run leaving only its arc out, and a run just inside its bound; the
+       Tail runs section of reports/linearity.md
+   * - W4
+     - CI rebuilt sg13g2_nor3_1 at nom but validated none of its arcs, so an arc that the library
+       leaves out would come back in the CI-built file.
+     - high
+     - CI validates every arc of every pair it rebuilds. The rebuilt multi-input pair is
+       sg13g2_nand2_1 at nom, because CI was already past 40 minutes with nor3_1 before its
+       validation was added.
+     - the ``[[rebuilt]]`` entry on nand2_1 at nom and its two arcs in the CI list
+   * - W5
+     - Running the CI Monte Carlo on every arc of the CI list would take about 15 minutes more on
+       2 cores.
+     - medium
+     - The CI Monte Carlo arcs are named in ``[montecarlo] sample``: inv_1 A_Y and xor2_1 A_X_nB
+       and A_X_B at nom and v0p6, and nand2_1 A_Y and B_Y at nom.
+     - ``tests/test_montecarlo.py``: the shipped selection by corner
+   * - W6
+     - A scale per cell was set by the cell's narrowest arc, so an arc with a wide range ran where
+       the 1 ps term governs.
+     - medium
+     - A validation scale per arc and corner from that arc's own cell range. Each sample deck
+       holds one arc, so it costs no runs.
+     - ``tests/test_validate.py``: a range just inside and just past a power of two, and two arcs
+       with unequal ranges in both orders, each keeping its own scale
+   * - W7
+     - The skewness formula was held only to 10⁶ draws, whose skewness has a standard error of
+       1.2% to 38%, so its 1% could not be met whatever the formula.
+     - medium
+     - The mean shift, sigma and skewness formulas are held to 1% against Gauss-Hermite quadrature
+       of each lognormal's central moments, summed with the same coefficients, and a miss fails the
+       step. The draw comparison keeps its bound and stays a listed miss with its standard error.
+     - ``tests/test_rtn.py``: one lognormal at s = 0.902 against its closed forms, skewness 4.77,
+       and a two-device sum with coefficients of both signs by hand; the Analytic figures section of
+       reports/montecarlo.md
 
 Planted faults
 --------------

@@ -1,11 +1,14 @@
 import json
 import re
+import shutil
 from argparse import Namespace
+from pathlib import Path
 
 import pytest
 
-from besig import BesigError, cli, config, ledger, merge
+from besig import BesigError, cli, config, ledger, liberty, merge
 from conftest import CASES, CONFIG, ROOT
+from test_liberty import XOR2, XOR2_ARCS, described
 
 SAMPLE = '[run.sample]\nsg13g2_nand2_1 = ["nom"]\nsg13g2_inv_1 = ["nom", "v1p0", "v0p8", "v0p6"]\n'
 INV, NOR3, NAND2, BUF8 = "sg13g2_inv_1", "sg13g2_nor3_1", "sg13g2_nand2_1", "sg13g2_buf_8"
@@ -29,8 +32,9 @@ def load(project):
     return config.load(project / "config" / "besig.toml", root=project)
 
 
-def given(cells=None, corners=None, library=False, unfinished=False, fold=None):
-    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished, fold=fold, workers=1)
+def given(cells=None, corners=None, library=False, unfinished=False, fold=None, validated=False):
+    return Namespace(cells=cells, corners=corners, library=library, unfinished=unfinished, fold=fold,
+                     validated=validated, workers=1)
 
 
 @pytest.mark.parametrize("lines, expected", [
@@ -556,3 +560,76 @@ def test_publish_of_a_corner_left_out_whole_removes_its_merged_library(project, 
     cli.step_publish(setup, given())
     assert not merge.path_of(setup, "nom").exists()
     assert "publish: nom has no side file, so no merged library" in capsys.readouterr().out
+
+
+MISSED = {"B_X_nA": ["draw gate at nom: B_X_nA misses"]}
+
+
+def one_value_changed(text):
+    changed = re.sub(r'(values \( \\\n\s*")([^,"]+)', lambda m: m[1] + f"{float(m[2]) * 1.01:.6g}", text, count=1)
+    assert changed != text
+    return changed
+
+
+def validated(project, described, left_out=MISSED, change=lambda text: text):
+    """The real ledger and library, with the committed xor2_1 at nom and its copy in build/lib without B_X_nA."""
+    setup = library(project, load(project).library_pairs, (ROOT / "reports" / "library.json").read_text())
+    written_sides(project, [pair for pair in setup.library_pairs if pair != (XOR2, "nom")])
+    kept = side_file(project, XOR2, "nom", (ROOT / "lib" / "nom" / f"{XOR2}.lib").read_text())
+    shutil.copytree(described, setup.build / "kit")
+    text = liberty.leave_out(kept, XOR2, [XOR2_ARCS[name] for name in MISSED])
+    side_file(setup.build, XOR2, "nom", change(text))
+    if left_out is not None:
+        side_file(setup.build, XOR2, "nom", json.dumps({"cell": XOR2, "corner": "nom", "reasons": [],
+                                                        "arcs": left_out, "validation": True}), ".left_out.json")
+    return setup
+
+
+def published(project):
+    return {path.relative_to(project): path.read_bytes() for folder in ("lib", "reports")
+            for path in sorted((project / folder).rglob("*")) if path.is_file()}
+
+
+def test_publish_validated_republishes_the_cut_down_side_file(project, described):
+    setup = validated(project, described)
+    before, runs = ledger_pairs(setup)
+    kept = published(project)
+    cli.step_publish(setup, given(validated=True))
+    assert side_file(project, XOR2, "nom", None).read_text() == side_file(setup.build, XOR2, "nom", None).read_text()
+    pairs, after = ledger_pairs(setup)
+    assert pairs.pop((XOR2, "nom")) == before.pop((XOR2, "nom")) | {"written": "without arcs", "arcs": MISSED}
+    assert pairs == before and after == runs
+    changed = {path for path, data in published(project).items() if kept.get(path) != data}
+    assert changed == {Path("lib/nom") / f"{XOR2}.lib", Path("lib/nom/besig_nom.lib"),
+                       Path("reports/library.json"), Path("reports/library.md")}
+    assert f"build/lib/nom/{XOR2}.lib" in merge.path_of(setup, "nom").read_text().split()
+    assert f"- {XOR2} at nom, arc B_X_nA: draw gate at nom: B_X_nA misses" in report_text(project)
+
+
+def test_publish_validated_refuses_a_changed_value(project, described):
+    setup = validated(project, described, change=one_value_changed)
+    kept = published(project)
+    built, committed = side_file(setup.build, XOR2, "nom", None), side_file(project, XOR2, "nom", None)
+    with pytest.raises(BesigError, match=re.escape(f"{built} is not {committed} without the timing groups of B_X_nA")):
+        cli.step_publish(setup, given(validated=True))
+    assert published(project) == kept
+
+
+def test_publish_validated_passes_over_a_pair_without_left_out_file(project, described, capsys):
+    setup = validated(project, described, left_out=None)
+    kept = published(project)
+    cli.step_publish(setup, given(validated=True))
+    assert published(project) == kept
+    assert capsys.readouterr().out == "publish: the validation left no arc of the selected pairs out\n"
+
+
+def test_publish_validated_passes_over_a_left_out_file_of_the_liberty_step(project, described, capsys):
+    setup = validated(project, described)
+    left = side_file(setup.build, XOR2, "nom", None).with_suffix(".left_out.json")
+    entry = json.loads(left.read_text())
+    del entry["validation"]
+    left.write_text(json.dumps(entry))
+    kept = published(project)
+    cli.step_publish(setup, given(validated=True))
+    assert published(project) == kept
+    assert capsys.readouterr().out == "publish: the validation left no arc of the selected pairs out\n"

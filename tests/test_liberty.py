@@ -6,11 +6,13 @@ import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from besig import BesigError, liberty
+from besig import BesigError, config as config_module, direct, kit, liberty
+from besig.arcs import timing_arcs
 from besig.config import Corner
-from conftest import OFF_LIST
+from conftest import CONFIG, OFF_LIST, ROOT
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CELL = "sg13g2_inv_1"
@@ -257,3 +259,118 @@ def test_missing_check_record_fails(inputs, tmp_path):
     with pytest.raises(BesigError, match="checks"):
         liberty.write(config, CELL, "nom")
     assert not (config.build / "lib").exists()
+
+
+XOR2 = "sg13g2_xor2_1"
+XOR2_ARCS = {"A_X_nB": ("X", "A", "combinational", "!B"), "A_X_B": ("X", "A", "combinational", "B"),
+             "B_X_nA": ("X", "B", "combinational", "!A"), "B_X_A": ("X", "B", "combinational", "A")}
+GROUP = "      timing () {\n"
+
+
+@pytest.fixture(scope="module")
+def described(tmp_path_factory):
+    """build/kit of the installed kit for the cells whose committed side files these tests cut down."""
+    setup = config_module.load(CONFIG, root=ROOT)
+    setup.build = tmp_path_factory.mktemp("described") / "build"
+    return kit.build(setup, [XOR2, CELL])
+
+
+def committed(folder, cell=XOR2):
+    path = folder / f"{cell}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "lib" / "nom" / f"{cell}.lib", path)
+    return path
+
+
+def groups(path, cell=XOR2):
+    return {(t["pin"], t["related_pin"], t["timing_type"], t["when"]): t["tables"]
+            for t in direct.read_side_file(path, cell)[1]}
+
+
+def test_leave_out_drops_one_group_and_keeps_the_others(tmp_path):
+    path = committed(tmp_path)
+    before = groups(path)
+    text = liberty.leave_out(path, XOR2, [XOR2_ARCS["B_X_nA"]])
+    assert list(tmp_path.iterdir()) == [path]
+    cut = committed(tmp_path / "cut")
+    cut.write_text(text)
+    after = groups(cut)
+    assert list(after) == [key for key in before if key != XOR2_ARCS["B_X_nA"]]
+    for key, tables in after.items():
+        assert tables.keys() == before[key].keys() and tables
+        for kind, arrays in tables.items():
+            assert all(np.array_equal(a, b) for a, b in zip(arrays, before[key][kind]))
+    # the groups of X follow each other, so the third piece is the whole group of B_X_nA
+    pieces = path.read_text().split(GROUP)
+    assert len(pieces) == 5 and 'when : "!A";' in pieces[3]
+    assert text == GROUP.join(pieces[:3] + pieces[4:])
+
+
+def test_leave_out_takes_the_arcs_in_any_order(tmp_path):
+    path = committed(tmp_path)
+    arcs = [XOR2_ARCS["A_X_B"], XOR2_ARCS["B_X_A"]]
+    text = liberty.leave_out(path, XOR2, arcs)
+    assert liberty.leave_out(path, XOR2, arcs[::-1]) == text
+    cut = committed(tmp_path / "cut")
+    cut.write_text(text)
+    assert list(groups(cut)) == [XOR2_ARCS["A_X_nB"], XOR2_ARCS["B_X_nA"]]
+
+
+@pytest.mark.parametrize("arc", [("X", "A", "combinational", "A"), ("X", "A", "combinational", None),
+                                 ("Y", "A", "combinational", "!B")])
+def test_leave_out_of_an_arc_not_held_fails(tmp_path, arc):
+    path = committed(tmp_path)
+    with pytest.raises(BesigError, match=re.escape(f"{path}: holds no timing group for {arc}")):
+        liberty.leave_out(path, XOR2, [XOR2_ARCS["B_X_nA"], arc])
+
+
+# a closing brace at the wrong indent still parses, but the group then seems to end with the next one
+@pytest.mark.parametrize("brace, fault", [("", "cannot be parsed"),
+                                          ("        }\n", "did not leave the others whole")])
+def test_leave_out_of_a_group_without_its_closing_brace_fails(tmp_path, brace, fault):
+    path = committed(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    end = lines.index("      }\n", lines.index(GROUP))
+    lines[end] = brace
+    path.write_text("".join(lines))
+    with pytest.raises(BesigError, match=re.escape(fault)):
+        liberty.leave_out(path, XOR2, [XOR2_ARCS["A_X_nB"]])
+
+
+def built(tmp_path, described, cell):
+    setup = SimpleNamespace(build=tmp_path / "build")
+    shutil.copytree(described, setup.build / "kit")
+    path = committed(setup.build / "lib" / "nom", cell)
+    return setup, path, path.with_suffix(".left_out.json")
+
+
+def test_drop_from_build_leaves_the_arc_out(tmp_path, described):
+    setup, path, left = built(tmp_path, described, XOR2)
+    assert {a["name"]: (a["pin"], a["related_pin"], a["timing_type"], a["when"])
+            for a in timing_arcs(kit.load(setup, XOR2))} == XOR2_ARCS
+    before = groups(path)
+    reason = "draw gate at nom: B_X_nA misses"
+    assert liberty.drop_from_build(setup, XOR2, "nom", {"B_X_nA": [reason]}) == path
+    assert list(groups(path)) == [key for key in before if key != XOR2_ARCS["B_X_nA"]]
+    assert json.loads(left.read_text()) == {"cell": XOR2, "corner": "nom", "reasons": [],
+                                            "arcs": {"B_X_nA": [reason]}, "validation": True}
+
+
+def test_drop_from_build_of_the_only_arc_leaves_the_cell_out(tmp_path, described):
+    setup, path, left = built(tmp_path, described, CELL)
+    reason = "draw gate at nom: A_Y misses"
+    assert liberty.drop_from_build(setup, CELL, "nom", {"A_Y": [reason]}) is None
+    assert not path.exists()
+    assert json.loads(left.read_text()) == {"cell": CELL, "corner": "nom",
+                                            "reasons": [f"every arc is left out: A_Y: {reason}"], "validation": True}
+
+
+def test_drop_from_build_of_the_last_arcs_keeps_the_reasons_of_the_earlier(tmp_path, described):
+    setup, path, left = built(tmp_path, described, XOR2)
+    first, last = list(XOR2_ARCS)[:2], list(XOR2_ARCS)[2:]
+    liberty.drop_from_build(setup, XOR2, "nom", {name: [f"draw gate at nom: {name} misses"] for name in first})
+    assert liberty.drop_from_build(setup, XOR2, "nom",
+                                   {name: [f"tail run at nom: {name} misses"] for name in last}) is None
+    assert not path.exists()
+    reasons = json.loads(left.read_text())["reasons"]
+    assert [name for name in XOR2_ARCS if not any(name in reason for reason in reasons)] == []
