@@ -75,13 +75,14 @@ def load_record(config, step, corner, cell, maker):
 
 
 def commit(root):
-    """The checked-out commit, marked where tracked files differ from it."""
+    """The checked-out commit, marked where tracked files differ from it. The reports are left out, because a run
+    writes them before its later steps ask."""
     try:
         result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
         return "unknown"
     if result.returncode != 0:
         return "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"],
+                           cwd=root, capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")

@@ -378,8 +378,8 @@ def render(found, samples, plots):
         lines.append("No arc of this report is built at both corners.")
     lines += ["", "## Departures", "",
               "Arcs whose linear sum misses a direct run by more than half its bound, with the worst row. The rows "
-              "are those of the validation's draw gate and sign-pattern study and of the Monte Carlo sigma, so "
-              "only the arcs on the validation list are checked.", ""]
+              "are those of the validation's draw gate, tail runs and sign-pattern study and of the Monte Carlo "
+              "sigma, so only the arcs on the validation list are checked.", ""]
     if found["departures"]:
         lines += ["| Corner | Cell | Arc | Check | Error (ps) | Bound (ps) | Share of the bound | Row |",
                   "|---|---|---|---|---|---|---|---|"]
@@ -389,7 +389,9 @@ def render(found, samples, plots):
             if "pattern" in row:
                 where += f", {row['pattern']}"
             elif "sample" in row:
-                where += f", draw {row['sample']}"
+                where += f", {row['kind']}, draw {row['sample']}"
+            elif "run" in row:
+                where += f", {row['kind']}, {row['run']} tail run"
             else:
                 where += f", {row['table_name']}"
             lines.append(f"| {d['corner']} | {d['cell']} | {d['arc']} | {d['check']} | {row['error_ps']:.2f} "

@@ -562,7 +562,7 @@ def test_publish_of_a_corner_left_out_whole_removes_its_merged_library(project, 
     assert "publish: nom has no side file, so no merged library" in capsys.readouterr().out
 
 
-MISSED = {"B_X_nA": ["draw gate at nom: B_X_nA misses"]}
+MISSED = {"B_X_nA": ["draw gate at v1p0: B_X_nA misses"]}
 
 
 def one_value_changed(text):
@@ -572,15 +572,17 @@ def one_value_changed(text):
 
 
 def validated(project, described, left_out=MISSED, change=lambda text: text):
-    """The real ledger and library, with the committed xor2_1 at nom and its copy in build/lib without B_X_nA."""
+    """The real ledger and library, with the committed xor2_1 at v1p0 and its copy in build/lib without B_X_nA."""
     setup = library(project, load(project).library_pairs, (ROOT / "reports" / "library.json").read_text())
-    written_sides(project, [pair for pair in setup.library_pairs if pair != (XOR2, "nom")])
-    kept = side_file(project, XOR2, "nom", (ROOT / "lib" / "nom" / f"{XOR2}.lib").read_text())
+    left = {(p["cell"], p["corner"]) for p in json.loads(ledger.path_of(setup).read_text())["pairs"]
+            if p["written"] == "left out"}
+    written_sides(project, [pair for pair in setup.library_pairs if pair != (XOR2, "v1p0") and pair not in left])
+    kept = side_file(project, XOR2, "v1p0", (ROOT / "lib" / "v1p0" / f"{XOR2}.lib").read_text())
     shutil.copytree(described, setup.build / "kit")
     text = liberty.leave_out(kept, XOR2, [XOR2_ARCS[name] for name in MISSED])
-    side_file(setup.build, XOR2, "nom", change(text))
+    side_file(setup.build, XOR2, "v1p0", change(text))
     if left_out is not None:
-        side_file(setup.build, XOR2, "nom", json.dumps({"cell": XOR2, "corner": "nom", "reasons": [],
+        side_file(setup.build, XOR2, "v1p0", json.dumps({"cell": XOR2, "corner": "v1p0", "reasons": [],
                                                         "arcs": left_out, "validation": True}), ".left_out.json")
     return setup
 
@@ -595,21 +597,21 @@ def test_publish_validated_republishes_the_cut_down_side_file(project, described
     before, runs = ledger_pairs(setup)
     kept = published(project)
     cli.step_publish(setup, given(validated=True))
-    assert side_file(project, XOR2, "nom", None).read_text() == side_file(setup.build, XOR2, "nom", None).read_text()
+    assert side_file(project, XOR2, "v1p0", None).read_text() == side_file(setup.build, XOR2, "v1p0", None).read_text()
     pairs, after = ledger_pairs(setup)
-    assert pairs.pop((XOR2, "nom")) == before.pop((XOR2, "nom")) | {"written": "without arcs", "arcs": MISSED}
+    assert pairs.pop((XOR2, "v1p0")) == before.pop((XOR2, "v1p0")) | {"written": "without arcs", "arcs": MISSED}
     assert pairs == before and after == runs
     changed = {path for path, data in published(project).items() if kept.get(path) != data}
-    assert changed == {Path("lib/nom") / f"{XOR2}.lib", Path("lib/nom/besig_nom.lib"),
+    assert changed == {Path("lib/v1p0") / f"{XOR2}.lib", Path("lib/v1p0/besig_v1p0.lib"),
                        Path("reports/library.json"), Path("reports/library.md")}
-    assert f"build/lib/nom/{XOR2}.lib" in merge.path_of(setup, "nom").read_text().split()
-    assert f"- {XOR2} at nom, arc B_X_nA: draw gate at nom: B_X_nA misses" in report_text(project)
+    assert f"build/lib/v1p0/{XOR2}.lib" in merge.path_of(setup, "v1p0").read_text().split()
+    assert f"- {XOR2} at v1p0, arc B_X_nA: draw gate at v1p0: B_X_nA misses" in report_text(project)
 
 
 def test_publish_validated_refuses_a_changed_value(project, described):
     setup = validated(project, described, change=one_value_changed)
     kept = published(project)
-    built, committed = side_file(setup.build, XOR2, "nom", None), side_file(project, XOR2, "nom", None)
+    built, committed = side_file(setup.build, XOR2, "v1p0", None), side_file(project, XOR2, "v1p0", None)
     with pytest.raises(BesigError, match=re.escape(f"{built} is not {committed} without the timing groups of B_X_nA")):
         cli.step_publish(setup, given(validated=True))
     assert published(project) == kept
@@ -625,7 +627,7 @@ def test_publish_validated_passes_over_a_pair_without_left_out_file(project, des
 
 def test_publish_validated_passes_over_a_left_out_file_of_the_liberty_step(project, described, capsys):
     setup = validated(project, described)
-    left = side_file(setup.build, XOR2, "nom", None).with_suffix(".left_out.json")
+    left = side_file(setup.build, XOR2, "v1p0", None).with_suffix(".left_out.json")
     entry = json.loads(left.read_text())
     del entry["validation"]
     left.write_text(json.dumps(entry))

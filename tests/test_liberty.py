@@ -278,7 +278,7 @@ def described(tmp_path_factory):
 def committed(folder, cell=XOR2):
     path = folder / f"{cell}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "lib" / "nom" / f"{cell}.lib", path)
+    shutil.copy(ROOT / "lib" / "v1p0" / f"{cell}.lib", path)
     return path
 
 

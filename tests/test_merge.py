@@ -54,7 +54,7 @@ def test_nom_holds_the_cells_and_timing_groups_of_its_side_files():
     expected = {}
     for _, side in sides("nom"):
         expected.update(timing_groups(parse_liberty(side)))
-    assert len(expected) == len(side_files("nom")) == 8
+    assert len(expected) == len(side_files("nom")) >= 7
     assert timing_groups(library) == expected
 
 
@@ -92,7 +92,7 @@ def test_shared_template_name_takes_each_cells_own():
 
 
 def test_header_that_differs_names_both_files():
-    (first, a), (second, b) = sides("nom", "sg13g2_inv_1", "sg13g2_buf_8")
+    (first, a), (second, b) = sides("nom", "sg13g2_inv_1", "sg13g2_nand2_1")
     b = re.sub(r"nom_voltage : [^;]*;", "nom_voltage : 9;", b)
     with pytest.raises(BesigError) as err:
         merge.merge("nom", [(first, a), (second, b)])
@@ -101,7 +101,7 @@ def test_header_that_differs_names_both_files():
 
 @pytest.mark.parametrize("keep", [0.5, -3])
 def test_garbled_side_file_names_it(keep):
-    (first, a), (second, b) = sides("nom", "sg13g2_inv_1", "sg13g2_buf_8")
+    (first, a), (second, b) = sides("nom", "sg13g2_inv_1", "sg13g2_nand2_1")
     cut = b[:int(len(b) * keep)] if keep > 0 else b[:keep]
     with pytest.raises(BesigError, match=re.escape(second)):
         merge.merge("nom", [(first, a), (second, cut)])
@@ -118,11 +118,11 @@ def test_empty_folder_fails_with_its_name(project):
 def test_write_merges_the_side_files_of_the_folder(project):
     folder = project / "lib" / "nom"
     folder.mkdir(parents=True)
-    for file in ("sg13g2_inv_1.lib", "sg13g2_buf_8.lib", "slew_target.json"):
+    for file in ("sg13g2_inv_1.lib", "sg13g2_nand2_1.lib", "slew_target.json"):
         shutil.copy(ROOT / "lib" / "nom" / file, folder)
     path = merge.write(config.load(project / "config" / "besig.toml"), "nom")
     assert path == folder / "besig_nom.lib"
-    assert path.read_text() == merge.merge("nom", sides("nom", "sg13g2_buf_8", "sg13g2_inv_1"))
+    assert path.read_text() == merge.merge("nom", sides("nom", "sg13g2_inv_1", "sg13g2_nand2_1"))
 
 
 def test_opensta_reads_the_nom_library(tmp_path):
@@ -134,11 +134,18 @@ def test_opensta_reads_the_nom_library(tmp_path):
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
-    assert "cells 8" in output
+    assert f"cells {len(side_files('nom'))}" in output
 
 
-def test_yosys_maps_an_adder_onto_the_nom_library(tmp_path):
-    library = ROOT / "lib" / "nom" / "besig_nom.lib"
+@pytest.mark.parametrize("corner", [
+    pytest.param("nom", marks=pytest.mark.xfail(strict=True, reason="listed miss: lib/nom holds no buffer, since the "
+                                                "validation left sg13g2_buf_8 out at nom, and abc needs one")),
+    "v1p0", "v0p8",
+    pytest.param("v0p6", marks=pytest.mark.xfail(strict=True, reason="listed miss: lib/v0p6 holds no inverter, "
+                                                 "since the validation left sg13g2_inv_1 out at v0p6")),
+])
+def test_yosys_maps_an_adder_onto_the_library(tmp_path, corner):
+    library = ROOT / "lib" / corner / f"besig_{corner}.lib"
     netlist = tmp_path / "adder4.json"
     script = tmp_path / "map.ys"
     script.write_text(f"read_verilog {ADDER}\nsynth -top adder4\nabc -liberty {library}\nopt_clean\n"

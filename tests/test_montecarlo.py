@@ -14,7 +14,8 @@ from conftest import ROOT
 
 CASES = Path(__file__).parent / "cases" / "montecarlo"
 CELL = "sg13g2_inv_1"
-SIDE_FILE = ROOT / "lib" / "v0p6" / f"{CELL}.lib"
+# the side file of the library build at 5cc2cc5, which the validation at a740993 left out of lib/v0p6
+SIDE_FILE = ROOT / "tests" / "cases" / "liberty" / f"{CELL}.v0p6.lib"
 SAMPLES = 200
 NORMAL_PCT = 100 / math.sqrt(2 * (SAMPLES - 1))
 SUFFIX = {"n": 1e-9, "u": 1e-6}
@@ -445,19 +446,24 @@ def test_read_back_of_a_table_the_arc_lacks_fails(inverter, tmp_path):
 def test_report_misses_stand_in_pending():
     text = (ROOT / "reports" / "montecarlo.md").read_text()
     rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
-    for title, column in (("Sigma against direct runs", -1), ("Written tables", -1)):
+    for title in ("Sigma against direct runs", "Written tables"):
         block = text.split(f"## {title}\n", 1)[1].split("\n## ", 1)[0]
         for line in block.splitlines():
             if line.startswith("| ") and not line.startswith("| Corner"):
                 cells = [c.strip() for c in line.strip("|").split("|")]
-                assert cells[column] == "within", f"a Monte Carlo miss in reports/montecarlo.md: {line}"
+                if cells[-1] == "no side file in build/lib":
+                    assert f"besig:liberty:{cells[1]}/{cells[0]}/present" in rows, line
+                elif cells[-1] != "within":
+                    assert f"arc:{cells[1]}/{cells[0]}/{cells[2]}" in rows, f"a Monte Carlo miss: {line}"
     block = text.split("## Analytic figures\n", 1)[1].split("\n## ", 1)[0]
     table = [[c.strip() for c in line.strip("|").split("|")] for line in block.splitlines()
              if line.startswith("| ") and not line.startswith("| Corner")]
     assert table
-    for position, figure in ((5, "mean_shift"), (6, "sigma"), (7, "skewness")):
-        missed = any(row[position].endswith("past") for row in table)
-        assert (f"analytic:{figure}" in rows) is missed
+    names = {"mean shift": "mean_shift", "sigma": "sigma", "skewness": "skewness"}
+    for figure in names.values():
+        found = [row for row in table if names[row[2]] == figure]
+        assert found and all(row[5] == row[3] for row in found), "a formula misses its quadrature"
+        assert (f"analytic:{figure}" in rows) is any(row[7] != row[3] for row in found)
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,7 @@
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -292,3 +293,17 @@ def test_stamped_reruns_a_garbled_output(project):
     out.write_text('{"stamp": ')
     cli.stamped(setup, "sigma", CELL, "nom", lambda **extra: calls.append(extra))
     assert len(calls) == 1
+
+
+@pytest.mark.parametrize("changed, marked", [("reports/linearity.md", False), ("besig.txt", True)])
+def test_commit_leaves_the_reports_out(tmp_path, changed, marked):
+    from besig import commit
+    (tmp_path / "reports").mkdir()
+    for name in ("reports/linearity.md", "besig.txt"):
+        (tmp_path / name).write_text("first\n")
+    for command in (["init", "-q"], ["add", "."], ["-c", "user.name=besig", "-c", "user.email=besig@localhost",
+                                                   "commit", "-qm", "first"]):
+        subprocess.run(["git", *command], cwd=tmp_path, check=True)
+    assert not commit(tmp_path).endswith("with uncommitted changes")
+    (tmp_path / changed).write_text("second\n")
+    assert commit(tmp_path).endswith("with uncommitted changes") is marked

@@ -650,13 +650,13 @@ def report_table(title):
 
 def test_report_misses_stand_in_pending():
     rows = pending_rows()
-    for corner, cell, arc, *rest in report_table("Sigma at the validation scale"):
-        if rest[-1] == "1 ps":
-            assert f"floor:{cell}/{corner}/{arc}" in rows
+    assert report_table("Floor points")
+    assert not [row for row in rows if row.startswith("floor:")]
     for corner, cell, arc, *rest in report_table("Departures"):
         assert f"departure:{cell}/{corner}/{arc}" in rows
-    for corner, cell, arc, *rest in report_table("Draw gate"):
-        assert (f"arc:{cell}/{corner}/{arc}" in rows) is (rest[-1] == "left out")
+    for title in ("Draw gate", "Tail runs"):
+        for corner, cell, arc, *rest in report_table(title):
+            assert (f"arc:{cell}/{corner}/{arc}" in rows) is (rest[-1] == "left out")
 
 
 @pytest.mark.parametrize("key, value, words", [

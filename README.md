@@ -39,6 +39,15 @@ misses the validation or the Monte Carlo is listed in its report and left out of
 the build goes on. It takes hours on eight cores, and a build that is stopped resumes where it
 stopped.
 
+The committed side files were validated together at commit a740993, on the committed library placed
+in `build/lib/`, by `besig validate --library` and `besig montecarlo --library` with 6 workers. The
+run checked 20 arcs, 25 arc states a corner, at four corners and took 2,686 s and 101,375
+transient runs (19,271 for the validation and 82,104 for the Monte Carlo). It left ten arcs out,
+two of them the only arc of their cell, so lib/ holds no sg13g2_buf_8 at nom and no sg13g2_inv_1
+at v0p6. `besig publish --validated` republished the cut side files from the tables of the runs
+that made them. reports/montecarlo.md of that run names the commit with uncommitted changes,
+which were reports/linearity.md, written by the run's own validation step.
+
 `besig` runs one step or all of them, on the CI sample, on the library (`--library`) or on
 `--cells` and `--corners`. Two cell and corner pairs are worked on at a time, each spread over all
 workers. The nominal and sensitivity steps print one line when a refinement round starts, with its
@@ -76,7 +85,7 @@ them. Each finished invocation appends one line to the run log `build/runs.jsonl
 | `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, and for cells of the validation list in use `build/validate/CORNER.json` and, at the corners of the Monte Carlo selection, `build/validate/montecarlo/CORNER.json` | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
 | `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation and Monte Carlo at each corner that a listed cell reaches, then liberty for each pair |
 | `besig report` | `build/char/`, `build/sens/`, `build/var/`, `build/validate/`, `build/lib/` | `reports/characterisation.md` (or `--output`), and the findings in `reports/findings.md` (or `--findings`) with their error histograms in `build/report/`: arcs ranked by sigma over delay at the reference point, the dominant transistor of each, the departures of the linear sum and the 3-sigma tail of each cell and corner |
-| `besig publish` | `build/lib/`, `build/char/`, `build/sens/`, `build/runs.jsonl`, `reports/library.json` | `lib/CORNER/CELL.lib` and the ledger entries of the pairs it publishes, all of the library's pairs or those of `--cells` and `--corners`, the merged library `lib/CORNER/besig_CORNER.lib` of each corner it touches, and `reports/library.md` from the whole ledger. With `--fold REPORT ...` it reads earlier reports of `besig publish` into the ledger instead, in the order given, and needs no build folder |
+| `besig publish` | `build/lib/`, `build/char/`, `build/sens/`, `build/runs.jsonl`, `reports/library.json` | `lib/CORNER/CELL.lib` and the ledger entries of the pairs it publishes, all of the library's pairs or those of `--cells` and `--corners`, the merged library `lib/CORNER/besig_CORNER.lib` of each corner it touches, and `reports/library.md` from the whole ledger. With `--fold REPORT ...` it reads earlier reports of `besig publish` into the ledger instead, in the order given, and needs no build folder. With `--validated` it republishes only the pairs whose committed side file `besig validate --library` or `besig montecarlo --library` cut down in `build/lib/`, after checking that each is the committed file without the missed arcs' timing groups; the ledger keeps the run that made the tables and adds the arcs left out with their reasons |
 | `besig place` | `lib/` | the committed side files of library pairs outside the sample, in `build/lib/` |
 | `besig direct` | `build/lib/`, `build/kit/` | direct runs of the written tables of three-state cells, the disable arc's on its holding testbench, in `build/direct/CORNER/CELL.json`, and an error on a miss |
 

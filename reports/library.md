@@ -35,34 +35,34 @@ The table holds every pair of the library in the order of `[library]` in config/
 | sg13g2_nand2_1 | nom | yes | 23 × 14 | 20 × 14 | 14450 | 179 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | nom | yes | 23 × 14 | 21 × 14 | 49053 | 650 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | nom | yes | 22 × 15 | 22 × 15 | 30267 | 410 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | nom | yes | 21 × 13 | 19 × 13 | 50610 | 2062 | 1416396 | 3, 4 |
+| sg13g2_xor2_1 | nom | without B_X_nA | 21 × 13 | 19 × 13 | 50610 | 2062 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | nom | yes | 20 × 10 | 10 × 10 | 46719 | 2334 | 5cc2cc5 | 1 |
-| sg13g2_buf_8 | nom | yes | 21 × 10 | 9 × 10 | 3429 | 115 | 5cc2cc5 | 1 |
+| sg13g2_buf_8 | nom | left out | 21 × 10 | 9 × 10 | 3429 | 115 | 5cc2cc5 | 1 |
 | sg13g2_ebufn_2 | nom | without TE_B_Z_disable | 29 × 28 | 15 × 18 | 36560 | 1766 | a342eeb | 5 |
 | sg13g2_inv_1 | v1p0 | yes | 25 × 17 | 23 × 17 | 6207 | 184 | 5cc2cc5 | 1 |
 | sg13g2_nand2_1 | v1p0 | yes | 23 × 15 | 23 × 15 | 15542 | 298 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v1p0 | yes | 24 × 15 | 24 × 15 | 55069 | 899 | 5cc2cc5 | 1 |
-| sg13g2_nor3_1 | v1p0 | yes | 23 × 15 | 22 × 15 | 31551 | 442 | 5cc2cc5 | 1 |
+| sg13g2_nor3_1 | v1p0 | without B_Y | 23 × 15 | 22 × 15 | 31551 | 442 | 5cc2cc5 | 1 |
 | sg13g2_xor2_1 | v1p0 | yes | 19 × 13 | 18 × 13 | 45858 | 1981 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | v1p0 | yes | 23 × 11 | 11 × 11 | 58911 | 2825 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | v1p0 | yes | 20 × 10 | 8 × 9 | 2877 | 114 | 5cc2cc5 | 1 |
 | sg13g2_ebufn_2 | v1p0 | without TE_B_Z_disable | 33 × 21 | 21 × 18 | 42962 | 2039 | a342eeb | 5 |
 | sg13g2_inv_1 | v0p8 | yes | 26 × 17 | 24 × 17 | 6451 | 115 | 5cc2cc5 | 1 |
-| sg13g2_nand2_1 | v0p8 | yes | 24 × 15 | 23 × 15 | 16194 | 352 | 5cc2cc5 | 1 |
-| sg13g2_a21oi_1 | v0p8 | yes | 24 × 15 | 24 × 15 | 55229 | 1049 | 5cc2cc5 | 1 |
+| sg13g2_nand2_1 | v0p8 | without A_Y | 24 × 15 | 23 × 15 | 16194 | 352 | 5cc2cc5 | 1 |
+| sg13g2_a21oi_1 | v0p8 | without A2_Y | 24 × 15 | 24 × 15 | 55229 | 1049 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v0p8 | yes | 23 × 15 | 23 × 15 | 31629 | 596 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | v0p8 | yes | 19 × 12 | 17 × 12 | 42298 | 1775 | 1416396 | 3, 4 |
+| sg13g2_xor2_1 | v0p8 | without A_X_B | 19 × 12 | 17 × 12 | 42298 | 1775 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | v0p8 | yes | 21 × 11 | 15 × 11 | 71427 | 3458 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | v0p8 | yes | 19 × 10 | 5 × 7 | 1821 | 60 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v0p8 | without TE_B_Z_disable | 35 × 13 | 31 × 13 | 37154 | 1630 | a342eeb | 5 |
-| sg13g2_inv_1 | v0p6 | yes | 24 × 17 | 22 × 17 | 5967 | 80 | 5cc2cc5 | 1 |
+| sg13g2_ebufn_2 | v0p8 | without TE_B_Z_disable, TE_B_Z_enable | 35 × 13 | 31 × 13 | 37154 | 1630 | a342eeb | 5 |
+| sg13g2_inv_1 | v0p6 | left out | 24 × 17 | 22 × 17 | 5967 | 80 | 5cc2cc5 | 1 |
 | sg13g2_nand2_1 | v0p6 | yes | 25 × 14 | 23 × 14 | 15786 | 283 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v0p6 | yes | 23 × 16 | 21 × 16 | 56223 | 1312 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v0p6 | yes | 23 × 14 | 19 × 14 | 28311 | 860 | 5cc2cc5 | 1 |
 | sg13g2_xor2_1 | v0p6 | yes | 20 × 11 | 20 × 11 | 41210 | 1731 | 1416396 | 3, 4 |
-| sg13g2_mux2_1 | v0p6 | yes | 19 × 12 | 14 × 12 | 70371 | 4959 | df99689 | 2 |
+| sg13g2_mux2_1 | v0p6 | without S_X_A0_nA1 | 19 × 12 | 14 × 12 | 70371 | 4959 | df99689 | 2 |
 | sg13g2_buf_8 | v0p6 | yes | 20 × 10 | 11 × 10 | 3897 | 172 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v0p6 | without TE_B_Z_disable | 46 × 13 | 36 × 13 | 44852 | 1604 | a342eeb | 5 |
+| sg13g2_ebufn_2 | v0p6 | without TE_B_Z_disable, A_Z | 46 × 13 | 36 × 13 | 44852 | 1604 | a342eeb | 5 |
 
 ## Three-state outputs
 
@@ -81,7 +81,17 @@ Z's capacitance with the driver off is held to a current-step testbench. The dis
 
 ## Left out
 
+- sg13g2_xor2_1 at nom, arc B_X_nA: tail run at nom: B_X_nA_A0 fall at the largest point, every device at 49.37 times its median at scale 4: delay 11.44 ps against 14.77 ps direct, off by 3.33 ps of 2.00 ps (2 ps governs)
+- sg13g2_buf_8 at nom: every arc is left out: A_X: tail run at nom: A_X fall at the largest point, every device at 46.92 times its median at scale 16: delay 12.78 ps against 15.35 ps direct, off by 2.57 ps of 2.00 ps (2 ps governs)
 - sg13g2_ebufn_2 at nom, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 65.3, 79.4 and 105.8 ps at R, 2R and 4R with R 9.744 kOhm, unresolved: the middle time is 0.7% off the line through the others (limit 10%) and the slope 1.38 ps/kOhm is 200% off ln(10/9) times Z's capacitance, 0.461 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -8.5, 28.6 and 81.1 ps at R, 2R and 4R with R 16.75 kOhm, unresolved: the middle time is 33.6% off the line through the others (limit 10%) and the slope 1.78 ps/kOhm is 231% off ln(10/9) times Z's capacitance, 0.538 ps/kOhm (limit 10%)
+- sg13g2_nor3_1 at v1p0, arc B_Y: draw gate at v1p0: B_Y_A0_C0 rise at the largest point, draw 132 at scale 8: slew 40.89 ps against 43.96 ps direct, off by 3.07 ps of 2.20 ps (5% governs)
 - sg13g2_ebufn_2 at v1p0, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 91.8, 113.7 and 150.7 ps at R, 2R and 4R with R 14.02 kOhm, unresolved: the middle time is 2.0% off the line through the others (limit 10%) and the slope 1.4 ps/kOhm is 217% off ln(10/9) times Z's capacitance, 0.442 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -18.5, 24.0 and 98.6 ps at R, 2R and 4R with R 22.04 kOhm, unresolved: the middle time is 17.0% off the line through the others (limit 10%) and the slope 1.77 ps/kOhm is 244% off ln(10/9) times Z's capacitance, 0.515 ps/kOhm (limit 10%)
+- sg13g2_nand2_1 at v0p8, arc A_Y: tail run at v0p8: A_Y_B1 fall at the largest point, XN0 alone at 14.97 times its median at scale 2: slew 33.09 ps against 35.35 ps direct, off by 2.26 ps of 2.00 ps (2 ps governs)
+- sg13g2_a21oi_1 at v0p8, arc A2_Y: draw gate at v0p8: A2_Y_A11_B10 fall at the largest point, draw 132 at scale 2: slew 38.09 ps against 40.95 ps direct, off by 2.86 ps of 2.05 ps (5% governs)
+- sg13g2_xor2_1 at v0p8, arc A_X_B: draw gate at v0p8: A_X_B_B1 fall at the largest point, draw 79 at scale 2: slew 42.95 ps against 45.87 ps direct, off by 2.92 ps of 2.29 ps (5% governs)
 - sg13g2_ebufn_2 at v0p8, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 143.4, 187.3 and 252.7 ps at R, 2R and 4R with R 26.44 kOhm, unresolved: the middle time is 4.1% off the line through the others (limit 10%) and the slope 1.38 ps/kOhm is 233% off ln(10/9) times Z's capacitance, 0.414 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -21.2, 40.2 and 177.8 ps at R, 2R and 4R with R 35.45 kOhm, unresolved: the middle time is 10.9% off the line through the others (limit 10%) and the slope 1.87 ps/kOhm is 291% off ln(10/9) times Z's capacitance, 0.479 ps/kOhm (limit 10%)
+- sg13g2_ebufn_2 at v0p8, arc TE_B_Z_enable: draw gate at v0p8: TE_B_Z_enable_A1 rise at the largest point, draw 86 at scale 8: slew 33.43 ps against 35.58 ps direct, off by 2.15 ps of 2.00 ps (2 ps governs)
+- sg13g2_inv_1 at v0p6: every arc is left out: A_Y: draw gate at v0p6: A_Y rise at the largest point, draw 67 at scale 1: slew 30.84 ps against 28.20 ps direct, off by 2.64 ps of 2.00 ps (2 ps governs); draw gate at v0p6: A_Y rise at the largest point, draw 173 at scale 1: slew 28.80 ps against 26.30 ps direct, off by 2.50 ps of 2.00 ps (2 ps governs); tail run at v0p6: A_Y rise at the largest point, XP0 alone at 14.97 times its median at scale 1: slew 40.00 ps against 37.70 ps direct, off by 2.30 ps of 2.00 ps (2 ps governs); tail run at v0p6: A_Y rise at the largest point, every device at 14.95 times its median at scale 1: slew 39.88 ps against 37.60 ps direct, off by 2.28 ps of 2.00 ps (2 ps governs)
+- sg13g2_mux2_1 at v0p6, arc S_X_A0_nA1: tail run at v0p6: S_X_A0_nA1_A01_A10 fall at the largest point, XN0 alone at 14.97 times its median at scale 2: slew -0.03 ps against 2.10 ps direct, off by 2.13 ps of 2.00 ps (2 ps governs)
 - sg13g2_ebufn_2 at v0p6, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 304.9, 453.2 and 693.2 ps at R, 2R and 4R with R 95.79 kOhm, unresolved: the middle time is 4.3% off the line through the others (limit 10%) and the slope 1.35 ps/kOhm is 266% off ln(10/9) times Z's capacitance, 0.369 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives 47.5, 232.9 and 535.0 ps at R, 2R and 4R with R 94.21 kOhm, unresolved: the middle time is 10.9% off the line through the others (limit 10%) and the slope 1.72 ps/kOhm is 309% off ln(10/9) times Z's capacitance, 0.421 ps/kOhm (limit 10%); step check: TE_B_Z_disable_A1 fall dtau/dVT at +-10 mV differs from +-5 mV by 11.00%
+- sg13g2_ebufn_2 at v0p6, arc A_Z: tail run at v0p6: A_Z_TE_B0 fall at the largest point, XP0 alone at 14.97 times its median at scale 4: slew 0.32 ps against 3.10 ps direct, off by 2.78 ps of 2.00 ps (2 ps governs)
