@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import threading
+from pathlib import Path
 
 
 class BesigError(Exception):
@@ -86,3 +87,11 @@ def commit(root):
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"],
                            cwd=root, capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def pending_rows(root):
+    """Names of the rows of signoff/pending; none where the file is absent."""
+    path = Path(root) / "signoff" / "pending"
+    if not path.is_file():
+        return set()
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}

@@ -10,7 +10,8 @@ import threading
 import time
 from datetime import datetime, timezone
 
-from besig import BesigError, commit, config as config_module, load_json, spice, stamp, write_text, write_with
+from besig import (BesigError, commit, config as config_module, load_json, pending_rows, spice, stamp, write_text,
+                   write_with)
 
 # cell and corner steps that run at once, each spread over all workers
 CONCURRENT = 2
@@ -423,7 +424,7 @@ def step_validate(config, args):
     path = report.write_linearity(config, results, args.report or config.build / "report" / "linearity.md")
     print(f"validate: {len(corners)} corners, {runner.runs} transient runs, report {path}")
     written, missed = [], []
-    rows = validate.pending_rows(config)
+    rows = pending_rows(config.root)
     for result in results:
         corner = result["corner"]
         for cell, arcs in selection[corner].items():
@@ -488,7 +489,7 @@ def step_montecarlo(config, args):
          [("montecarlo", c) for c in corners])
     results = [montecarlo.load(config, corner) for corner in corners]
     missed, held, read, formulas = [], [], {}, []
-    pending = validate.pending_rows(config)
+    pending = pending_rows(config.root)
     for result in results:
         corner = result["corner"]
         where = str(montecarlo.path_of(config, corner))
@@ -605,7 +606,7 @@ def step_all(config, args):
 
 
 def step_publish(config, args):
-    from besig import ledger, merge, report
+    from besig import ledger, report
     args.library = True
     if args.fold:
         if args.cells or args.corners or args.unfinished or getattr(args, "validated", False):
@@ -634,13 +635,20 @@ def step_publish(config, args):
     entries = ledger.from_build(config, done, running=args.unfinished)
     after = {(c, k): (config.build / "lib" / k / f"{c}.lib").is_file() for c, k in items}
     published = report.publication(config, ledger.merged(ledger.read(config), entries, unfinished), after)
+    copy_out(config, items, unfinished, merged_libraries(config, items, after), published)
+
+
+def merged_libraries(config, items, after):
+    """The merged library of each corner that the pairs touch, as it will be once they are copied or removed; None
+    for a corner left with no side file."""
+    from besig import merge
     libraries = {}
     for corner in unique(k for _, k in items):
         replaced = {c: (config.build / "lib" / k / f"{c}.lib" if after[(c, k)] else None) for c, k in items
                     if k == corner}
         libraries[corner] = (merge.merged(config, corner, replaced) if merge.side_files(config, corner, replaced)
                              else None)
-    copy_out(config, items, unfinished, libraries, published)
+    return libraries
 
 
 def validated_entry(config, entry, cell, corner):
@@ -679,7 +687,7 @@ def validated_entry(config, entry, cell, corner):
 def publish_validated(config, items):
     """Republish the pairs whose committed side file the library validation has cut down in build/lib, with the
     tables of the run that made them; the ledger keeps that run and adds the arcs left out and their reasons."""
-    from besig import ledger, merge, report
+    from besig import ledger, report
     kept = ledger.read(config)
     by_pair = {(p["cell"], p["corner"]): p for p in kept}
     entries = []
@@ -695,13 +703,7 @@ def publish_validated(config, items):
     chosen = [(e["cell"], e["corner"]) for e in entries]
     after = {pair: (config.build / "lib" / pair[1] / f"{pair[0]}.lib").is_file() for pair in chosen}
     published = report.publication(config, ledger.merged(kept, entries), after)
-    libraries = {}
-    for corner in unique(k for _, k in chosen):
-        replaced = {c: (config.build / "lib" / k / f"{c}.lib" if after[(c, k)] else None) for c, k in chosen
-                    if k == corner}
-        libraries[corner] = (merge.merged(config, corner, replaced) if merge.side_files(config, corner, replaced)
-                             else None)
-    copy_out(config, chosen, [], libraries, published)
+    copy_out(config, chosen, [], merged_libraries(config, chosen, after), published)
 
 
 def copy_out(config, items, unfinished, libraries, published):

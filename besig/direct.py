@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, kit, write_text
+from besig import BesigError, arcs as arcs_step, kit, pending_rows, write_text
 from besig.bench import DISABLE, Point, bilinear, cases
 from besig.characterise import TABLES, context, reference_point, run_points
 
@@ -73,15 +73,16 @@ def points_of(index_1, index_2, reference):
             "between": (0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]))}
 
 
-def written_groups(path, cell, timings):
-    """Each timing arc of the cell with its written timing group, every table present; a disable arc may be absent,
-    as it stays out of a side file until its definition check passes."""
+def written_groups(path, cell, timings, recorded=()):
+    """Each timing arc of the cell with its written timing group, every table present. A disable arc may be absent,
+    as it stays out of a side file until its definition check passes, and so may an arc in recorded, whose miss
+    is on record."""
     found, absent = [], []
     for arc in arcs_step.timing_arcs(cell):
         group = next((t for t in timings if (t["pin"], t["related_pin"], t["timing_type"], t["when"])
                       == (arc["pin"], arc["related_pin"], arc["timing_type"], arc["when"])), None)
         if group is None:
-            if arc["timing_type"] == DISABLE:
+            if arc["timing_type"] == DISABLE or arc["name"] in recorded:
                 absent.append(arc["name"])
                 continue
             raise BesigError(f"{path}: no {arc['timing_type']} timing of {arc['pin']} from {arc['related_pin']}")
@@ -131,7 +132,9 @@ def check(config, runner, cell_name, corner):
     cell = kit.load(config, cell_name)
     ctx = context(config, cell, corner)
     load_three_state(ctx, cell, pins, path)
-    groups, absent = written_groups(path, cell, timings)
+    rows = pending_rows(config.root)
+    recorded = [a["name"] for a in arcs_step.timing_arcs(cell) if f"arc:{cell_name}/{corner}/{a['name']}" in rows]
+    groups, absent = written_groups(path, cell, timings, recorded)
     reference = reference_point(cell, config)
 
     def simulate(case, point, expected, label):

@@ -328,6 +328,17 @@ def arc_rows(result, name, cell, arc, part):
     return rows
 
 
+def gate_entries(results, part, empty):
+    """Each corner, cell and arc with its rows of one part, and the line of an arc without rows."""
+    for r in results:
+        for name in r["cells"]:
+            cell = validated(r, name)
+            for arc in cell["arc_ranges"]:
+                rows = arc_rows(r, name, cell, arc, part)
+                unresolved = f"| {r['corner']} | {name} | {arc} | {empty}"
+                yield r, name, cell, arc, rows, unresolved
+
+
 def draw_gate_lines(results):
     lines = ["", "## Draw gate", "",
              "Equation (7) against a direct run with every device shifted at once, on the draws with the largest "
@@ -338,19 +349,16 @@ def draw_gate_lines(results):
              "column counts the rows where each term governs.", "",
              "| Corner | Cell | Arc | Scale | Rows | Within | Direct shift (ps) | Worst row | 5% / 2 ps | Side file |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for r in results:
-        for name in r["cells"]:
-            cell = validated(r, name)
-            for arc in cell["arc_ranges"]:
-                rows = arc_rows(r, name, cell, arc, "draws")
-                if not rows:
-                    lines.append(f"| {r['corner']} | {name} | {arc} | | | | | cell range unresolved | | left out |")
-                    continue
-                worst, least, largest, relative, absolute = gate_summary(rows)
-                lines.append(f"| {r['corner']} | {name} | {arc} | {cell['scales'][arc]['scale']} | {len(rows)} "
-                             f"| {sum(x['pass'] for x in rows)} | {shift_text(least, largest)} "
-                             f"| {row_text(worst, 'draw ' + str(worst['sample']))} | {relative} / {absolute} "
-                             f"| {side_file_text(cell, arc)} |")
+    empty = "| | | | cell range unresolved | | left out |"
+    for r, name, cell, arc, rows, unresolved in gate_entries(results, "draws", empty):
+        if not rows:
+            lines.append(unresolved)
+            continue
+        worst, least, largest, relative, absolute = gate_summary(rows)
+        lines.append(f"| {r['corner']} | {name} | {arc} | {cell['scales'][arc]['scale']} | {len(rows)} "
+                     f"| {sum(x['pass'] for x in rows)} | {shift_text(least, largest)} "
+                     f"| {row_text(worst, 'draw ' + str(worst['sample']))} | {relative} / {absolute} "
+                     f"| {side_file_text(cell, arc)} |")
     return lines
 
 
@@ -370,22 +378,18 @@ def tail_lines(results):
              "| Corner | Cell | Arc | Rows | Within | Dominant device (× median) | Ray (× median) | Worst row "
              "| Side file |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for r in results:
-        for name in r["cells"]:
-            cell = validated(r, name)
-            for arc in cell["arc_ranges"]:
-                rows = arc_rows(r, name, cell, arc, "tails")
-                if not rows:
-                    lines.append(f"| {r['corner']} | {name} | {arc} | | | | | cell range unresolved | left out |")
-                    continue
-                dominant = worst_row([x for x in rows if x["run"] == "dominant"])
-                rays = [x["multiple"] for x in rows if x["run"] == "ray"]
-                worst = worst_row(rows)
-                ray = span_text(rays)
-                lines.append(f"| {r['corner']} | {name} | {arc} | {len(rows)} | {sum(x['pass'] for x in rows)} "
-                             f"| {dominant['device']} at {dominant['multiple']:.2f} ({dominant['edge']} at "
-                             f"{dominant['point']}) | {ray} | {row_text(worst, worst['run'])} "
-                             f"| {side_file_text(cell, arc)} |")
+    empty = "| | | | cell range unresolved | left out |"
+    for r, name, cell, arc, rows, unresolved in gate_entries(results, "tails", empty):
+        if not rows:
+            lines.append(unresolved)
+            continue
+        dominant = worst_row([x for x in rows if x["run"] == "dominant"])
+        worst = worst_row(rows)
+        ray = span_text([x["multiple"] for x in rows if x["run"] == "ray"])
+        lines.append(f"| {r['corner']} | {name} | {arc} | {len(rows)} | {sum(x['pass'] for x in rows)} "
+                     f"| {dominant['device']} at {dominant['multiple']:.2f} ({dominant['edge']} at "
+                     f"{dominant['point']}) | {ray} | {row_text(worst, worst['run'])} "
+                     f"| {side_file_text(cell, arc)} |")
     return lines
 
 

@@ -4,8 +4,8 @@ from statistics import NormalDist
 
 import numpy as np
 
-from besig import (BesigError, alpha, arcs as arcs_step, commit, kit, load_json, slew_target as target_file, three_state,
-                   write_text)
+from besig import (BesigError, alpha, arcs as arcs_step, commit, kit, load_json, pending_rows,
+                   slew_target as target_file, three_state, write_text)
 from besig.bench import Point, cases
 from besig.characterise import Estimator, context, parallel, pilot, reference_point, run_points
 from besig.direct import within
@@ -817,17 +817,9 @@ def floors(result, cell):
     return [r for r in result["cells"][cell]["sigmas"] if r["floor"]]
 
 
-def pending_rows(config):
-    """Names of the rows of signoff/pending; none where the file is absent."""
-    path = config.root / "signoff" / "pending"
-    if not path.is_file():
-        return set()
-    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
-
-
 def recorded(config, corner_name, cell, arc, rows=None):
     """A miss already on record: the committed side file leaves the arc out and signoff/pending lists it by name."""
-    rows = pending_rows(config) if rows is None else rows
+    rows = pending_rows(config.root) if rows is None else rows
     if f"arc:{cell}/{corner_name}/{arc}" not in rows:
         return False
     committed = config.root / "lib" / corner_name / f"{cell}.lib"

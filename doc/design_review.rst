@@ -395,8 +395,11 @@ Planted faults
 Each fault is a patch under tests/faults and a [[fault]] entry of signoff/besig.toml whose command,
 ``besig montecarlo --force --corners v0p6``, runs the coefficients of the listed points again on
 the patched copy and compares them with the cached direct runs. The figures below are that command's
-on copies of commit 0e21f9e with the validation build of the same commit. Every row named lies at
-the largest slew and load of v0p6 (31.6 ns, 0.3 pF), where the 10% term governs.
+on copies of commit 70fda75 with the build folder of a CI run of commit 246e0de, whose validation
+and Monte Carlo at v0p6 hold the arcs of the present CI list. Every row named lies at the largest
+slew and load of v0p6 (31.6 ns, 0.3 pF), where the 10% term governs. sg13g2_inv_1 is left out at
+v0p6 and its miss is on record, so its rows, which miss under area_sqrt and wrong_corner, do not
+count and every fault is caught on sg13g2_xor2_1.
 
 .. list-table::
    :header-rows: 1
@@ -410,9 +413,9 @@ the largest slew and load of v0p6 (31.6 ns, 0.3 pF), where the 10% term governs.
      - 39.29 ps from the linear sum against 22.96 ps direct, +71%. Seven of the eight xor2_1 rows
        miss, the least A to X with B low, cell_rise, by +10.1%. sg13g2_inv_1 passes.
    * - area_sqrt
-     - sg13g2_inv_1 A to Y, cell_fall, scale 1
-     - 37.90 ps against 11.63 ps, +226%. Every row misses, xor2_1's by +217% to +299%.
+     - sg13g2_xor2_1 A to X with B high, cell_fall, scale 2
+     - 173.11 ps against 54.00 ps, +221%. Every xor2_1 row misses, by +217% to +299%.
    * - wrong_corner
-     - sg13g2_inv_1 A to Y, cell_fall, scale 1
-     - 2.25 ps against 11.63 ps, −81%. Every row misses, by −77% to −94%, because the
+     - sg13g2_xor2_1 A to X with B high, cell_fall, scale 2
+     - 8.11 ps against 54.00 ps, −85%. Every xor2_1 row misses, by −80% to −91%, because the
        coefficients are those of v0p8 at its own largest slew of 9.79 ns.

@@ -557,8 +557,8 @@ largest in table    the greatest sigma over delay over both delay tables where t
 growth              the ratio at the lowest supply over that at the highest, per arc
 dominant transistor the device with the largest share g_i² Var[ΔVT_i] of the sigma, in the
                     state whose sigma is written at the reference point
-departures          arcs with a draw gate, sign-pattern study or Monte Carlo row past half
-                    its bound, with the worst row
+departures          arcs with a draw gate, tail run, sign-pattern study or Monte Carlo row
+                    past half its bound, with the worst row
 3-sigma tail        per cell and corner, the largest 99.865th percentile of the delay shift
                     over its arcs and states at the reference point, with mean + 3 sigma
 =================== ==================================================================
@@ -575,7 +575,7 @@ Histogram    Errors
 ranking      Monte Carlo sigma of the linear sum against the direct sigma, delay tables, in %
 dominant     k·ΔVT of the validation's swept device alone against its run, at the sweep points
              within the coefficient's ±5 mV step, in %
-departures   every draw gate, study and Monte Carlo row's error over its bound
+departures   every draw gate, tail run, study and Monte Carlo row's error over its bound
 tails        each Monte Carlo draw's linear sum against its direct run, in direct sigmas
 ============ ===================================================================================
 
@@ -626,6 +626,5 @@ Planned checks
 
 The checks below are part of the design and are not built yet. Each stands in ``signoff/pending``.
 
-* The validation list holds a rise and a fall arc of every arc class of every written cell, the
-  enable and disable arcs of sg13g2_ebufn_2 included, and the build fails for a written class that
-  has none.
+* The Monte Carlo samples of a three_state_disable arc run on the holding testbench. No side file
+  keeps sg13g2_ebufn_2's disable arc yet, so the validation lists none.

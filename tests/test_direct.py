@@ -70,20 +70,25 @@ def test_side_file_without_a_table_fails(tmp_path):
         direct.written_groups(path, EBUFN, timings)
 
 
-@pytest.mark.parametrize("timing_type, absent", [("three_state_disable", ["TE_B_Z_disable"]),
-                                                 ("combinational", None)])
-def test_side_file_without_a_timing_group(tmp_path, timing_type, absent):
+@pytest.mark.parametrize("timing_type, recorded, absent", [
+    ("three_state_disable", [], ["TE_B_Z_disable"]),
+    ("combinational", [], None),
+    ("combinational", ["A_Z"], ["A_Z"]),
+    ("three_state_enable", ["A_Z"], None),
+    ("three_state_enable", ["TE_B_Z_enable"], ["TE_B_Z_enable"]),
+])
+def test_side_file_without_a_timing_group(tmp_path, timing_type, recorded, absent):
     from test_three_state import EBUFN, three_state_inputs, write_three_state
     path, _ = write_three_state(tmp_path, *three_state_inputs())
     _, timings = direct.read_side_file(path, "sg13g2_ebufn_2")
     timings = [t for t in timings if t["timing_type"] != timing_type]
     if absent is None:
-        with pytest.raises(BesigError, match="no combinational timing of Z from A"):
-            direct.written_groups(path, EBUFN, timings)
+        with pytest.raises(BesigError, match=f"no {timing_type} timing of Z from"):
+            direct.written_groups(path, EBUFN, timings, recorded)
         return
-    groups, found = direct.written_groups(path, EBUFN, timings)
+    groups, found = direct.written_groups(path, EBUFN, timings, recorded)
     assert found == absent
-    assert "TE_B_Z_disable" not in [arc["name"] for arc, _ in groups]
+    assert absent[0] not in [arc["name"] for arc, _ in groups]
 
 
 SLEWS = [0.0186, 0.174, 0.5, 1.0]
