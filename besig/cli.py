@@ -432,7 +432,12 @@ def step_validate(config, args):
             for arc, reasons in found.items():
                 print(f"validate: {cell} at {corner} arc {arc} misses: {reasons[0]}"
                       + (f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""))
-                if not args.library and not validate.recorded(config, corner, cell, arc, rows):
+                if args.library:
+                    continue
+                if validate.recorded(config, corner, cell, arc, rows):
+                    print(f"validate: {cell} at {corner} arc {arc}: the miss is on record as "
+                          f"arc:{cell}/{corner}/{arc} in signoff/pending")
+                else:
                     missed.append(f"{cell} {arc} at {corner}: {reasons[0]}")
             written += left_out(config, args, corner, cell, found, "validate")
     parts = []
@@ -506,7 +511,12 @@ def step_montecarlo(config, args):
             for arc, reasons in found.items():
                 print(f"montecarlo: {cell} at {corner} arc {arc} misses: {reasons[0]}"
                       + (f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""))
-                if not args.library and not validate.recorded(config, corner, cell, arc, pending):
+                if args.library:
+                    continue
+                if validate.recorded(config, corner, cell, arc, pending):
+                    print(f"montecarlo: {cell} at {corner} arc {arc}: the miss is on record as "
+                          f"arc:{cell}/{corner}/{arc} in signoff/pending")
+                else:
                     missed += [f"{cell} {arc}: {text}" for text in reasons]
             held += left_out(config, args, corner, cell, found, "montecarlo")
             for figure in ("mean_shift", "sigma", "skewness"):

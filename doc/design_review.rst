@@ -360,8 +360,9 @@ covers it. A row marked open names the issue that will build its cover.
        leaves out would come back in the CI-built file.
      - high
      - CI validates every arc of every pair it rebuilds. The rebuilt multi-input pair is
-       sg13g2_nand2_1 at nom, because CI was already past 40 minutes with nor3_1 before its
-       validation was added.
+       sg13g2_nand2_1 at nom. With sg13g2_nor3_1 at nom and its three arcs in the validation and the
+       Monte Carlo, a CI run on 2 cores at commit 246e0de took 2,632 s, past 40 minutes; with
+       nand2_1, the CI run of commit 4756057 took 2,138 s.
      - the ``[[rebuilt]]`` entry on nand2_1 at nom and its two arcs in the CI list
    * - W5
      - Running the CI Monte Carlo on every arc of the CI list would take about 15 minutes more on

@@ -293,3 +293,29 @@ def test_output_cut_short_ends_without_a_traceback(project):
     err = process.stderr.read()
     assert process.wait(timeout=120) == 1
     assert err == ""
+
+
+@pytest.mark.parametrize("committed, raised", [(False, False), (True, True)])
+def test_ci_validation_passes_over_a_miss_on_record(project, capsys, monkeypatch, committed, raised):
+    # on record means listed in signoff/pending and left out of the committed side file
+    from besig import kit, report
+    missed_validation(project)
+    monkeypatch.setattr(cli, "validate_one", lambda *_: None)
+    monkeypatch.setattr(report, "write_linearity", lambda config, results, path: path)
+    (project / "signoff").mkdir()
+    (project / "signoff" / "pending").write_text("arc:sg13g2_inv_1/nom/A_Y  left out of lib/nom\n")
+    path = project / "config" / "besig.toml"
+    setup = config.load(path)
+    if committed:
+        kit.build(setup, ["sg13g2_inv_1"])
+        (project / "lib" / "nom").mkdir(parents=True)
+        shutil.copy(ROOT / "lib" / "nom" / "sg13g2_inv_1.lib", project / "lib" / "nom")
+    args = cli.parser_of().parse_args(["--config", str(path), "validate", "--cells", "sg13g2_inv_1", "--corners",
+                                       "nom", "--workers", "1"])
+    if raised:
+        with pytest.raises(BesigError, match="^validation missed:\nsg13g2_inv_1 A_Y at nom"):
+            cli.step_validate(setup, args)
+    else:
+        cli.step_validate(setup, args)
+        assert ("validate: sg13g2_inv_1 at nom arc A_Y: the miss is on record as arc:sg13g2_inv_1/nom/A_Y in "
+                "signoff/pending") in capsys.readouterr().out.splitlines()

@@ -24,9 +24,9 @@ takes another Python.
 | `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nand2_1 at nom) into `build/lib/`, places the committed side files of the other library pairs beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the CI validation list with `besig validate`, holds its sigma to the Monte Carlo with `besig montecarlo`, and writes the characterisation summary and the findings of the sample to `build/report/` with `besig report` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
-In the CI run of commit c20ae21 on 2 cores, `make run` took 2,420 s (40 minutes) and
-61,827 transient runs, of which `besig all` took 2,373 s and 61,607 runs. `.ci/run` prints both
-figures of its own run.
+In the CI run of commit 4756057 on 2 cores, `make run` took 1,618 s (27 minutes) and 47,350
+transient runs, of which `besig all` took 1,570 s and 47,112 runs, and the whole of `.ci/run`
+took 2,138 s. `.ci/run` prints these figures of its own run.
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
 slew target, characterises every cell and corner of `[library]`, validates the library's list of
