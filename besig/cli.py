@@ -429,16 +429,8 @@ def step_validate(config, args):
         corner = result["corner"]
         for cell, arcs in selection[corner].items():
             found = validate.misses(result, cell, arcs, str(validate.path_of(config, corner)))
-            for arc, reasons in found.items():
-                print(f"validate: {cell} at {corner} arc {arc} misses: {reasons[0]}"
-                      + (f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""))
-                if args.library:
-                    continue
-                if validate.recorded(config, corner, cell, arc, rows):
-                    print(f"validate: {cell} at {corner} arc {arc}: the miss is on record as "
-                          f"arc:{cell}/{corner}/{arc} in signoff/pending")
-                else:
-                    missed.append(f"{cell} {arc} at {corner}: {reasons[0]}")
+            for arc, reasons in failing(config, args, "validate", corner, cell, found, rows):
+                missed.append(f"{cell} {arc} at {corner}: {reasons[0]}")
             written += left_out(config, args, corner, cell, found, "validate")
     parts = []
     if missed:
@@ -447,6 +439,24 @@ def step_validate(config, args):
         parts.append("arcs that the validation leaves out are still in the written library:\n" + "\n".join(written))
     if parts:
         raise BesigError("\n".join(parts))
+
+
+def failing(config, args, step, corner, cell, found, rows):
+    """Print each missed arc of a cell and give those that fail the step: none with --library, where a miss is
+    listed and left out, and otherwise all but those on record in signoff/pending."""
+    from besig import validate
+    out = []
+    for arc, reasons in found.items():
+        print(f"{step}: {cell} at {corner} arc {arc} misses: {reasons[0]}"
+              + (f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""))
+        if args.library:
+            continue
+        if validate.recorded(config, corner, cell, arc, rows):
+            print(f"{step}: {cell} at {corner} arc {arc}: the miss is on record as arc:{cell}/{corner}/{arc} in "
+                  "signoff/pending")
+        else:
+            out.append((arc, reasons))
+    return out
 
 
 def left_out(config, args, corner, cell, found, check):
@@ -508,16 +518,8 @@ def step_montecarlo(config, args):
                       f"ps linear sum against {worst['simulated'] * 1e3:.2f} ps direct at scale {worst['scale']}, off "
                       f"by {worst['error_ps']:.2f} ps of {worst['allowed_ps']:.2f} ps ({worst['governed_by']})")
             found = montecarlo.misses(result, cell, where)
-            for arc, reasons in found.items():
-                print(f"montecarlo: {cell} at {corner} arc {arc} misses: {reasons[0]}"
-                      + (f" and {len(reasons) - 1} more" if len(reasons) > 1 else ""))
-                if args.library:
-                    continue
-                if validate.recorded(config, corner, cell, arc, pending):
-                    print(f"montecarlo: {cell} at {corner} arc {arc}: the miss is on record as "
-                          f"arc:{cell}/{corner}/{arc} in signoff/pending")
-                else:
-                    missed += [f"{cell} {arc}: {text}" for text in reasons]
+            for arc, reasons in failing(config, args, "montecarlo", corner, cell, found, pending):
+                missed += [f"{cell} {arc}: {text}" for text in reasons]
             held += left_out(config, args, corner, cell, found, "montecarlo")
             for figure in ("mean_shift", "sigma", "skewness"):
                 found = [r["analytic"][figure] for r in rows]
