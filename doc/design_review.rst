@@ -340,10 +340,12 @@ covers it. A row marked open names the issue that will build its cover.
      - Each corner lists the arcs its side file keeps. Z is loaded in the sample decks and the
        read-back at the index value less its off-state capacitance, as ``besig direct`` loads it.
        With ``--library`` a miss leaves its arc out of build/lib and the step goes on. The disable
-       arc is not listed, because its definition check leaves it out at every corner.
+       arc is not listed, because its definition check leaves it out at every corner. Its decks run
+       on its own holding testbench, and with the arc listed at nom in a copy of commit 1116e64 the
+       draw gate passed 64 of 64 rows, the tail runs 16 of 16 and the Monte Carlo 8 of 8.
      - ``tests/test_montecarlo.py``: the A_Z sample deck's load on both edges against the side
-       file's capacitances; the library run of reports/linearity.md and reports/montecarlo.md with
-       sg13g2_ebufn_2 at four corners
+       file's capacitances, and the disable sample decks on the holding testbench; the library run
+       of reports/linearity.md and reports/montecarlo.md with sg13g2_ebufn_2 at four corners
    * - W3
      - sg13g2_inv_1 A_Y at v0p6 has a cell range of 12.1 times the median on its rise slew, under
        the stated 99.865th percentile of 14.97 times, and none of the 200 draws reached it.

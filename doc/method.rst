@@ -327,7 +327,9 @@ names its own ``corners``.
 
 The CI list holds every arc of every pair that CI rebuilds, and the four arcs of sg13g2_xor2_1. The
 library list holds sg13g2_ebufn_2's A to Z and enable arcs but not its disable arc, which the
-definition check leaves out of every side file.
+definition check leaves out of every side file. A listed disable arc would run every validation deck
+and sample deck on its own holding testbench, where Z is held at half the supply and the delay ends
+on the holding current.
 
 Each listed arc is checked at its table's largest slew and load and at the cell's reference point.
 The validation does not read the nominal or sensitivity steps. It runs a pilot and a first measure
@@ -620,11 +622,3 @@ The nominal, sensitivity and sigma outputs carry a stamp, the hash of
 A rerun skips a pair whose stamp holds and redoes every other, so a stopped build resumes where it
 stopped and a change of code or input never leaves a stale table. The source is hashed once a
 process, so an edit made while a build runs cannot stamp a step with code that did not run.
-
-Planned checks
---------------
-
-The checks below are part of the design and are not built yet. Each stands in ``signoff/pending``.
-
-* The Monte Carlo samples of a three_state_disable arc run on the holding testbench. No side file
-  keeps sg13g2_ebufn_2's disable arc yet, so the validation lists none.

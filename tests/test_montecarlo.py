@@ -526,3 +526,24 @@ def test_three_state_sample_deck_loads_the_index_less_the_off_state(tmp_path):
     loads = [float(v) for v in re.findall(r"^alter cload = (\S+)$", deck, re.MULTILINE)]
     assert sorted(edges) == ["fall", "rise"] and len(loads) == 2
     assert loads == pytest.approx([(load - ctx.load_offset[edge]) * 1e-12 for edge in edges], rel=1e-5)
+
+
+def test_disable_sample_deck_runs_on_the_holding_testbench(tmp_path):
+    # Z is held at half the supply by vhold and the delay ends on its current, so no load capacitor is placed
+    from besig import arcs
+    from besig.bench import Point, cases
+    from besig.characterise import context, points_deck
+    setup = config.load(ROOT / "config" / "besig.toml")
+    setup.build = tmp_path / "build"
+    kit.build(setup, ["sg13g2_ebufn_2"])
+    cell = kit.load(setup, "sg13g2_ebufn_2")
+    ctx = context(setup, cell, "nom")
+    ctx.reference = (0.174, 0.0825)
+    found = [c for c in cases(cell, arcs.timing_arcs(cell)) if c.arc["name"] == "TE_B_Z_disable"]
+    assert len(found) == 2
+    for case in found:
+        points = [Point(f"{e}_largest", 3.763, 0.3, e) for e in case.input_edges]
+        shifts = montecarlo.deck_shifts(cell["transistors"], [0.4] * len(cell["transistors"]), setup.distribution, 8)
+        _, deck = points_deck(ctx, case, points, lambda c, p: (0.05, 0.03), "sample_0", shifts)
+        assert re.search(r"^vhold z 0 dc 0\.6$", deck, re.MULTILINE), deck[:2000]
+        assert "cload" not in deck and "i(vhold)" in deck
