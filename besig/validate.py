@@ -11,6 +11,7 @@ from besig.characterise import Estimator, context, parallel, pilot, reference_po
 from besig.direct import within
 from besig.rtn import Distribution
 from besig.sensitivity import run_point
+from besig.sigma import tail
 
 RANGE_LIMIT_PCT = 5.0
 POINTS = ("reference", "largest")
@@ -550,8 +551,7 @@ def tail_runs(config, runner, cell, store, medians, scales):
         dominant = dominant_share(g, variances)
         alone = np.zeros(len(medians))
         alone[dominant] = scale * percentile * medians[dominant]
-        linear = drawn @ g
-        upper, lower = (float(np.quantile(linear, q)) for q in (quantile, 1 - quantile))
+        upper, lower = tail(g, drawn, quantile), tail(g, drawn, 1 - quantile)
         multiple = ray_multiple(g, medians, upper, lower)
         runs = {"dominant": (alone, {"device": cell.devices[dominant], "multiple": percentile}),
                 "ray": (scale * multiple * medians, {"multiple": multiple,
