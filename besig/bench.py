@@ -158,6 +158,15 @@ class Context:
             values["shifted_measure"] = spice.render("disable_measure.sp", source="$source", shift="$shift", **values)
         return values
 
+    def capped(self, points_per_slew):
+        """A copy whose time step is capped at the expected output slew over points_per_slew."""
+        other = Context(self.cell, self.corner, self.header, self.models,
+                        dict(self.nominal, points_per_slew=points_per_slew))
+        other.load_offset = dict(self.load_offset)
+        if hasattr(self, "reference"):
+            other.reference = self.reference
+        return other
+
     def deck(self, case, title, blocks, shifts=None, options=None):
         stimulus = case.stimulus().replace("<<level_0>>", "0").replace("<<level_1>>", spice.number(self.corner.vdd))
         return spice.render(

@@ -259,7 +259,7 @@ def validate_one(config, runner, corner, selection):
         return
     start = time.monotonic()
     runner = runner.tagged("validate")
-    groups = ["alpha"] + list(selection)
+    groups = ["alpha"] + list(selection) + [f"step:{cell}" for cell in selection]
     before = sum(runner.counted(group, corner)["runs"] for group in groups)
     path = validate.write(config, runner, corner, selection, stamp=value)
     FINISHED.add()
@@ -409,6 +409,14 @@ def step_validate(config, args):
                       f"{found['percentile_v'] * 1e3:.2f} mV {'inside' if found['inside'] else 'outside'}; scale "
                       f"{scale['scale']}" + (f", {scale['floor']}" if scale["floor"] else ""))
             for arc in entry["arc_ranges"]:
+                step = validate.checked_step(entry, cell, arc, str(validate.path_of(config, corner)))
+                rounds = ", ".join(f"scale {x['scale']} gives {x['cap'] or 'none'}" for x in step["rounds"])
+                passed = sum(x["pass"] for x in step["coefficients"])
+                print(f"validate: {corner} {cell} {arc} step study: "
+                      + (f"cap at the slew over {step['points_per_slew']}" if step["settled"] else
+                         f"miss, {step['reason']}; runs at the slew over {step['points_per_slew']}")
+                      + f" ({rounds}); coefficients {passed} of {len(step['coefficients'])} within a tenth of the "
+                      f"bound; Monte Carlo samples at the slew over {step['montecarlo']['points_per_slew']}")
                 for name, part in (("draw gate", "draws"), ("tail runs", "tails")):
                     rows = [row for row in entry[part] if row["arc"] == arc]
                     if rows:

@@ -123,23 +123,25 @@ def load_samples(path):
     return runs
 
 
-def direct_samples(config, runner, cell, places, normal, scales):
-    """Delay and slew of every sample, one deck a sample and case over the points, from the cache where the deck is
-    unchanged; the cache is keyed by the deck's text, so the area law of besig.rtn never reaches it."""
+def direct_samples(config, runner, cell, places, normal, scales, caps):
+    """Delay and slew of every sample, one deck a sample and case over the points with the time step at the arc's
+    sample cap, from the cache where the deck is unchanged; the cache is keyed by the deck's text, so the area law
+    of besig.rtn never reaches it."""
     path = sample_path(config, cell.ctx.corner.name, cell.name)
     cache = load_samples(path)
     transistors = cell.kit["transistors"]
     wanted, tasks = {}, []
     for case in cell.cases:
         points = [Point(f"{e}_{place}", *cell.points[place], e) for place in places for e in case.input_edges]
+        ctx = cell.context_at(caps[case.arc["name"]])
         for sample, row in enumerate(normal):
             shifts = deck_shifts(transistors, row, config.distribution, scales[case.arc["name"]])
             label = f"sample_{sample}"
-            name, deck = points_deck(cell.ctx, case, points, cell.estimate, label, shifts)
+            name, deck = points_deck(ctx, case, points, cell.estimate, label, shifts)
             key = hashlib.sha256((name + "\n" + deck).encode()).hexdigest()
             wanted[(case.name, sample)] = key
             if key not in cache:
-                tasks.append((key, (validate.measured, runner, cell.ctx, case, points, cell.estimate, label, shifts)))
+                tasks.append((key, (validate.measured, runner, ctx, case, points, cell.estimate, label, shifts)))
     for (key, _), found in zip(tasks, parallel(runner, [task for _, task in tasks])):
         cache[key] = {point: list(values) for point, values in found.items()}
     if tasks:
@@ -227,7 +229,7 @@ def analytic_row(g, moments, quadrature, shifts, limit_pct):
     return out
 
 
-def compare(config, cell, places, coefficients, nominal, samples, shifts, scales, where):
+def compare(config, cell, places, coefficients, nominal, samples, shifts, scales, where, caps=None):
     """Gate rows, one a listed case, point, output edge and table, with the paired samples that make them; each
     arc's shifts and scale are its own."""
     settings = settings_of(config)
@@ -256,6 +258,7 @@ def compare(config, cell, places, coefficients, nominal, samples, shifts, scales
                         "cell": cell.name, "arc": case.arc["name"], "case": case.name, "timing_type": case.kind,
                         "table_name": KINDS[kind][edge], "edge": edge, "point": place, "slew": slew, "load": load,
                         "scale": scale, "nominal": base[position],
+                        "points_per_slew": (caps or {}).get(case.arc["name"]),
                         "bound": [settings["limit_pct"], settings["limit_ps"]],
                         "formula_sigma": scale * float(figures(g, moments)[1]),
                         "bootstrap": bootstrap(linear, direct, settings["bootstrap"], settings["bootstrap_seed"]),
@@ -283,12 +286,13 @@ def monte_carlo(config, runner, corner, chosen, force=False):
         where = validate.path_of(config, corner)
         if not isinstance(entry, dict) or not isinstance(entry.get("scales"), dict):
             raise BesigError(f"{where}: no validation scales for {name}")
-        scales = {}
+        scales, caps = {}, {}
         for arc in arcs:
             found = entry["scales"].get(arc)
             if not isinstance(found, dict) or not finite(found.get("scale")) or found["scale"] < 1:
                 raise BesigError(f"{where}: no validation scale for {name} {arc}")
             scales[arc] = found["scale"]
+            caps[arc] = validate.checked_step(entry, name, arc, str(where))["montecarlo"]["points_per_slew"]
         cell = validate.Cell(config, runner, name, corner, arcs)
         if force:
             validate.write_coefficients(config, corner, cell, validate.coefficients(config, runner, cell))
@@ -299,11 +303,12 @@ def monte_carlo(config, runner, corner, chosen, force=False):
         normal = cell.normal(config)
         multiples = cell.medians(config) * np.exp(float(config.distribution["s"]) * normal)
         shifts = {arc: scale * multiples for arc, scale in scales.items()}
-        samples, count = direct_samples(config, runner, cell, places, normal, scales)
+        samples, count = direct_samples(config, runner, cell, places, normal, scales, caps)
         runs += count
-        rows = compare(config, cell, places, coefficients, cell.nominal, samples, shifts, scales, where)
-        cells[name] = {"scales": scales, "samples": len(normal), "seed": validate.settings_of(config)["seed"],
-                       "rows": rows}
+        nominal = {case.name: cell.nominal_at(case, caps[case.arc["name"]]) for case in cell.cases}
+        rows = compare(config, cell, places, coefficients, nominal, samples, shifts, scales, where, caps)
+        cells[name] = {"scales": scales, "caps": caps, "samples": len(normal),
+                       "seed": validate.settings_of(config)["seed"], "rows": rows}
     return {"corner": corner, "vdd": config.corner(corner).vdd, "points": places,
             "arcs": dict(chosen["cells"][corner]), "cells": cells, "sample_decks_run": runs,
             "settings": settings_of(config)}

@@ -270,7 +270,7 @@ def multiple_text(entry):
 def validated(result, name):
     """One cell of a validation result, refused when it lacks a part of the per-arc layout."""
     cell = result["cells"][name]
-    for key in ("draw", "scales", "draws", "tails", "sigmas"):
+    for key in ("draw", "scales", "steps", "draws", "tails", "sigmas"):
         if key not in cell:
             raise BesigError(f"validation at {result['corner']}: {name} has no {key}; run `besig validate` again")
     for arc in cell["arc_ranges"]:
@@ -366,17 +366,20 @@ def tail_lines(results):
     quantiles = {a["quantile"] for r in results for c in r["cells"].values() for a in c["arc_ranges"].values()}
     multiples = {x["multiple"] for r in results for name in r["cells"] for x in validated(r, name)["tails"]
                  if x["run"] == "dominant"}
+    draws = {x["draws"] for r in results for name in r["cells"] for x in validated(r, name)["tails"]
+             if x["run"] != "dominant"}
     quantile = ", ".join(f"{100 * q:g}th" for q in sorted(quantiles)) or "stated"
     multiple = ", ".join(f"{m:.2f}" for m in sorted(multiples)) or "a fixed multiple of"
+    count = ", ".join(f"{d:,}" for d in sorted(draws)) or "the"
     lines = ["", "## Tail runs", "",
-             f"Two fixed direct runs at each listed case, point and input edge, at the arc's validation scale. The "
+             f"Three fixed direct runs at each listed case, point and input edge, at the arc's validation scale. The "
              f"dominant run shifts only the device with the largest share of the variance, to the stated "
-             f"{quantile} percentile, {multiple} times its median. The ray shifts every device by the same "
-             f"multiple of its median, chosen so that the linear delay shift equals the linear sum's {quantile} "
-             f"percentile. Each run gives a delay row and a slew row, held like the draw gate to 5% of the direct "
-             f"shift or 2 ps, whichever is larger.", "",
-             "| Corner | Cell | Arc | Rows | Within | Dominant device (× median) | Ray (× median) | Worst row "
-             "| Side file |",
+             f"{quantile} percentile, {multiple} times its median. The two percentile draws are those of the {count} "
+             f"fixed-seed tail draws whose linear delay sums are of nearest rank to the upper and the lower tail "
+             f"quantile, with every device at its own drawn shift. Each run gives a delay row and a slew row, held "
+             f"like the draw gate to 5% of the direct shift or 2 ps, whichever is larger.", "",
+             "| Corner | Cell | Arc | Rows | Within | Dominant device (× median) | Percentile draws (linear "
+             "delay shift, ps) | Worst row | Side file |",
              "|---|---|---|---|---|---|---|---|---|"]
     empty = "| | | | cell range unresolved | left out |"
     for r, name, cell, arc, rows, unresolved in gate_entries(results, "tails", empty):
@@ -385,11 +388,63 @@ def tail_lines(results):
             continue
         dominant = worst_row([x for x in rows if x["run"] == "dominant"])
         worst = worst_row(rows)
-        ray = span_text([x["multiple"] for x in rows if x["run"] == "ray"])
+        upper = span_text([x["tail_ps"] for x in rows if x["run"] == "upper" and x["kind"] == "delay"])
+        lower = span_text([x["tail_ps"] for x in rows if x["run"] == "lower" and x["kind"] == "delay"])
         lines.append(f"| {r['corner']} | {name} | {arc} | {len(rows)} | {sum(x['pass'] for x in rows)} "
                      f"| {dominant['device']} at {dominant['multiple']:.2f} ({dominant['edge']} at "
-                     f"{dominant['point']}) | {ray} | {row_text(worst, worst['run'])} "
+                     f"{dominant['point']}) | upper {upper}, lower {lower} | {row_text(worst, worst['run'])} "
                      f"| {side_file_text(cell, arc)} |")
+    return lines
+
+
+def step_lines(results):
+    lines = ["", "## Step study", "",
+             "Every run that is differenced against a nominal outside the coefficient step runs with its nominal at "
+             "the arc's cap. At the largest point of each case and edge, the largest of the draws by linear delay "
+             "shift runs at the cap of the output slew over 25 and at half of it, and the change of its delay shift "
+             "and of its slew shift is the noise of one shift. The cap is halved until that noise is within a tenth "
+             "of the row's bound (0.2 ps, or 0.5% of the shift where that is larger) on both, at most four times, "
+             "and the arc takes the finest cap of its cases and edges. The study runs first at scale 1, the "
+             "cell-range sweeps run at the cap found and set the scale, and the study runs again at that scale "
+             "until the cap and the scale repeat, at most four rounds. At the cap found the arc's coefficients are "
+             "run again, and the linear sums of the study's draws from both sets must agree within a tenth of the "
+             "bound. The Monte Carlo samples keep the cap of the slew over 25 where the noise there, added in "
+             "quadrature to the sigma, moves the sigma by at most a tenth of the Monte Carlo bound.", "",
+             "| Corner | Cell | Arc | Rounds (scale: cap) | Cap (slew over) | Worst noise at the cap (ps of ps) "
+             "| Coefficients (worst, ps of ps) | Monte Carlo cap | Result |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        for name in r["cells"]:
+            cell = validated(r, name)
+            for arc in cell["arc_ranges"]:
+                step = cell["steps"][arc]
+                rounds = ", ".join(f"{x['scale']}: {x['cap'] or 'none'}" for x in step["rounds"])
+                last = [c for u in step["rounds"][-1]["units"] for c in u["comparisons"] if c["pass"]]
+                noise = max(((n, t) for c in last for n, t in zip(c["noise_ps"], c["tenth_ps"])),
+                            key=lambda pair: pair[0] / pair[1], default=None)
+                noise_text = "none" if noise is None else f"{noise[0]:.3f} of {noise[1]:.3f}"
+                rows = step["coefficients"]
+                if not rows:
+                    coefficient = "not run"
+                elif all(x["same_runs"] for x in rows):
+                    coefficient = "the library's own cap"
+                else:
+                    worst = max(rows, key=lambda x: x["difference_ps"] / x["tenth_ps"])
+                    coefficient = (f"{sum(x['pass'] for x in rows)} of {len(rows)}, {worst['difference_ps']:.3f} "
+                                   f"of {worst['tenth_ps']:.3f}")
+                if not step["settled"]:
+                    result = "miss, " + step["reason"]
+                elif all(x["pass"] for x in rows):
+                    result = "settled"
+                else:
+                    result = "settled; coefficients not resolved, arc left out"
+                lines.append(f"| {r['corner']} | {name} | {arc} | {rounds} | {step['points_per_slew']} "
+                             f"| {noise_text} | {coefficient} | {step['montecarlo']['points_per_slew']} "
+                             f"| {result} |")
+    lines += ["", "Transient runs of the study, its nominals at each cap and its coefficient runs, by cell:", "",
+              "| Corner | Cell | Runs |", "|---|---|---|"]
+    lines += [f"| {r['corner']} | {name} | {r['cells'][name].get('step_runs', 'not counted')} |"
+              for r in results for name in r["cells"]]
     return lines
 
 
@@ -476,6 +531,7 @@ def render_linearity(results):
                 lines.append(f"| {r['corner']} | {name} | {arc} | {draw['samples']} | {draw['seed']} "
                              f"| {draw['largest_draw']:.2f} | {multiple_text(entry)} | {scale['scale']} "
                              f"| {scale['floor'] or ''} |")
+    lines += step_lines(results)
     lines += draw_gate_lines(results)
     lines += tail_lines(results)
     lines += ["", "## Sigma at the validation scale", "",
@@ -624,9 +680,13 @@ def render_montecarlo(results, read):
              f"sigma or {settings['limit_ps']:g} ps, whichever is larger. A miss leaves the arc out of that corner's "
              f"side file and fails the step.", "",
              "## Selection", "",
-             "| Corner | Points | Cell | Arcs and scales | Samples | Seed |", "|---|---|---|---|---|---|"]
+             "The step cap of each arc's samples is the output slew over the number given, set by the step study "
+             "of reports/linearity.md.", "",
+             "| Corner | Points | Cell | Arcs, scales and step caps | Samples | Seed |", "|---|---|---|---|---|---|"]
     for r, name, cell in cells:
-        arcs = ", ".join(f"{arc} {scale}" for arc, scale in cell["scales"].items())
+        caps = cell.get("caps", {})
+        arcs = ", ".join(f"{arc} {scale} at the slew over {caps[arc]}" if arc in caps else f"{arc} {scale}, cap "
+                         "not recorded" for arc, scale in cell["scales"].items())
         lines.append(f"| {r['corner']} | {', '.join(r['points'])} | {name} | {arcs} | {cell['samples']} "
                      f"| {cell['seed']} |")
     lines += ["", "## Sigma against direct runs", "",

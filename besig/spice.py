@@ -216,5 +216,8 @@ class Tagged:
     def run(self, name, deck, transients):
         return self.runner.run(f"{self.tag}:{name}", deck, transients)
 
+    def tagged(self, tag):
+        return Tagged(self, tag)
+
     def counted(self, cell, corner):
         return self.runner.counted(f"{self.tag}:{cell}", corner)

@@ -1,5 +1,6 @@
 import json
 import math
+import threading
 from statistics import NormalDist
 
 import numpy as np
@@ -40,7 +41,7 @@ def listed(config, corner=None, library=False):
 
 
 SETTINGS = {"samples": int, "seed": int, "cell_multiples": list, "draw_largest": int, "draw_share": float,
-            "sigma_target_ps": float}
+            "sigma_target_ps": float, "step_halvings": int, "step_rounds": int}
 
 
 def settings_of(config):
@@ -61,6 +62,9 @@ def settings_of(config):
         out[key] = [float(v) for v in value] if kind is list else kind(value)
     if out["samples"] < 2:
         raise BesigError(f"{config.path}: validate.samples must be at least 2")
+    for key in ("step_halvings", "step_rounds"):
+        if out[key] < 1:
+            raise BesigError(f"{config.path}: validate.{key} must be at least 1")
     return out
 
 
@@ -214,20 +218,6 @@ def percentile_multiple(config):
     return math.exp(float(config.distribution["s"]) * NormalDist().inv_cdf(float(config.distribution["tail_quantile"])))
 
 
-def ray_multiple(g, medians, upper, lower):
-    """The multiple of every device's median whose linear shift equals the linear sum's tail on the side the ray
-    moves it: the upper quantile where the ray lengthens the figure, the lower one where it shortens it."""
-    along = float(np.asarray(g, float) @ np.asarray(medians, float))
-    if not math.isfinite(along) or along == 0:
-        raise BesigError(f"the range's ray does not move the linear sum (sum of g times median {along!r})")
-    tail = upper if along > 0 else lower
-    multiple = tail / along
-    if not math.isfinite(multiple) or multiple <= 0:
-        raise BesigError(f"the linear sum's tail {tail!r} lies on the other side of zero from the ray "
-                         f"({along!r} a multiple)")
-    return multiple
-
-
 def dominant_share(g, variances):
     """Index of the device with the largest share g_i^2 Var[dVT_i] of the variance; the first of equal ones."""
     g, variances = np.asarray(g, float), np.asarray(variances, float)
@@ -258,8 +248,12 @@ class Cell:
 
     def __init__(self, config, runner, name, corner_name, arc_names):
         self.name = name
+        self.runner = runner
         self.kit = kit.load(config, name)
         self.ctx = context(config, self.kit, corner_name)
+        self.base = int(config.nominal["points_per_slew"])
+        self.lock = threading.Lock()
+        self.contexts, self.nominals, self.gates = {}, {}, {}
         found = arcs_step.timing_arcs(self.kit)
         known = [a["name"] for a in found]
         for arc in arc_names:
@@ -289,6 +283,28 @@ class Cell:
     def point_list(self, case):
         return [Point(f"{e}_{name}", slew, load, e) for name, (slew, load) in self.points.items()
                 for e in case.input_edges]
+
+    def context_at(self, points_per_slew):
+        """The context with the time step capped at the expected output slew over points_per_slew."""
+        if points_per_slew == self.base:
+            return self.ctx
+        with self.lock:
+            if points_per_slew not in self.contexts:
+                self.contexts[points_per_slew] = self.ctx.capped(points_per_slew)
+            return self.contexts[points_per_slew]
+
+    def nominal_at(self, case, points_per_slew, runner=None):
+        """The case's nominal at both points with the time step at a cap, measured once a cap."""
+        if points_per_slew == self.base:
+            return self.nominal[case.name]
+        key = (case.name, points_per_slew)
+        with self.lock:
+            gate = self.gates.setdefault(key, threading.Lock())
+        with gate:
+            if key not in self.nominals:
+                self.nominals[key] = measured(runner or self.runner, self.context_at(points_per_slew), case,
+                                              self.point_list(case), self.estimate, f"nominal_{points_per_slew}")
+            return self.nominals[key]
 
     def estimate(self, case, point):
         return self.guess[case.name][f"{point.input_edge}_{self.place(point)}"]
@@ -380,13 +396,15 @@ def attempt(*task):
 TABLE_KINDS = ("delay", "slew")
 
 
-def cell_ranges(config, runner, cell, store, medians):
+def cell_ranges(config, runner, cell, store, medians, arc=None, cap=None):
     """Every device at the same multiple of its own median, multiple by multiple, until each sweep leaves its
     bound; one sweep a listed case, point and input edge, read on the delay and on the output slew, since the
-    Monte Carlo holds the sigma of both."""
+    Monte Carlo holds the sigma of both. With an arc, only its sweeps, with the time step at its cap."""
     pct, ps = gate_bound(config)
     multiples = settings_of(config)["cell_multiples"]
-    keys = keys_of(cell)
+    cap = cap or cell.base
+    keys = [k for k in keys_of(cell) if arc is None or k[0].arc["name"] == arc]
+    ctx = cell.context_at(cap)
     sweeps = [{kind: {"multiples": [], "linear": [], "direct": []} for kind in TABLE_KINDS} for _ in keys]
     open_keys = list(range(len(keys)))
     for m in multiples:
@@ -396,12 +414,13 @@ def cell_ranges(config, runner, cell, store, medians):
         for k in open_keys:
             case, place, input_edge = keys[k]
             point = Point(f"{input_edge}_{place}", *cell.points[place], input_edge)
-            tasks.append((attempt, runner, cell.ctx, case, [point], cell.estimate, f"cell_{m:g}", shifts))
+            tasks.append((attempt, runner, ctx, case, [point], cell.estimate, f"cell_{m:g}", shifts))
         still = []
         for k, found in zip(open_keys, parallel(runner, tasks)):
             case, place, input_edge = keys[k]
             edge = case.output_edge(input_edge)
             key = f"{input_edge}_{place}"
+            nominal = cell.nominal_at(case, cap, runner)
             inside = True
             for position, kind in enumerate(TABLE_KINDS):
                 entry = sweeps[k][kind]
@@ -411,7 +430,7 @@ def cell_ranges(config, runner, cell, store, medians):
                     entry["direct"].append(None)
                     inside = False
                     continue
-                entry["direct"].append(found[key][position] - cell.nominal[case.name][key][position])
+                entry["direct"].append(found[key][position] - nominal[key][position])
                 inside = inside and over_bound(entry["linear"][-1], entry["direct"][-1], pct, ps) <= 1
             if inside:
                 still.append(k)
@@ -426,7 +445,7 @@ def cell_ranges(config, runner, cell, store, medians):
             slew, load = cell.points[place]
             rows.append(entry | found | {
                 "arc": case.arc["name"], "case": case.name, "edge": case.output_edge(input_edge), "point": place,
-                "kind": kind, "slew": slew, "load": load,
+                "kind": kind, "slew": slew, "load": load, "points_per_slew": cap,
                 "largest_shift_v": None if found["range"] is None else found["range"] * largest})
     return rows
 
@@ -492,7 +511,201 @@ def shifted(found, nominal, key):
     return tuple(found[key][k] - nominal[key][k] for k in range(2))
 
 
-def draw_gate(config, runner, cell, store, shifts, scales):
+def tenth_of_bound(shift, pct, ps):
+    """A tenth of a row's bound in ns: pct of the shift or ps, whichever is larger."""
+    return max(pct / 100 * abs(shift), ps * 1e-3) / 10
+
+
+def step_study(run, pct, ps, halvings, base):
+    """The coarsest cap at which the shift of one draw moves by no more than a tenth of its bound, on delay and on
+    slew, when the cap is halved.
+
+    run(points_per_slew) gives the delay and slew shift in ns with the time step capped at the expected output slew
+    over points_per_slew, or None. The cap starts at the slew over base and is halved at most halvings times; a run
+    without a result or a shift that still moves at the last halving is a miss.
+    """
+    caps = [base * 2 ** level for level in range(halvings + 1)]
+    shifts = [run(caps[0])]
+    comparisons = []
+
+    def out(cap, reason):
+        return {"cap": cap, "reason": reason, "comparisons": comparisons,
+                "shifts": [{"points_per_slew": c, "delay": None if v is None else v[0],
+                            "slew": None if v is None else v[1]} for c, v in zip(caps, shifts)]}
+
+    if shifts[0] is None:
+        return out(None, f"no result at the slew over {caps[0]}")
+    for level in range(halvings):
+        shifts.append(run(caps[level + 1]))
+        coarse, fine = shifts[level], shifts[level + 1]
+        if fine is None:
+            return out(None, f"no result at the slew over {caps[level + 1]}")
+        noise = [abs(f - c) for f, c in zip(fine, coarse)]
+        tenth = [tenth_of_bound(f, pct, ps) for f in fine]
+        settled = all(n <= t for n, t in zip(noise, tenth))
+        comparisons.append({"from": caps[level], "to": caps[level + 1], "noise_ps": [1e3 * n for n in noise],
+                            "tenth_ps": [1e3 * t for t in tenth], "pass": settled})
+        if settled:
+            return out(caps[level], None)
+    last = comparisons[-1]
+    kind = max(range(2), key=lambda k: last["noise_ps"][k] / last["tenth_ps"][k])
+    return out(None, f"the {TABLE_KINDS[kind]} shift still moves by {last['noise_ps'][kind]:.3f} ps of "
+                     f"{last['tenth_ps'][kind]:.3f} ps from the slew over {last['from']} to the slew over {last['to']}")
+
+
+def settle_rounds(study, sweep, rounds):
+    """The cap and the scale of one arc, each set by the other: the study runs at scale 1, the cell-range sweeps
+    at the cap it finds set the scale, and the study runs again at that scale, until the cap and the scale repeat.
+
+    study(scale) gives a cap, or None where the study does not settle, with its detail; sweep(cap) gives the scale
+    with its detail. The sweeps and the study are deterministic, so a repeated cap needs no new sweep and a repeated
+    scale no new study.
+    """
+    scale, swept, history = 1, None, []
+    for number in range(1, rounds + 1):
+        cap, detail = study(scale)
+        entry = {"round": number, "scale": scale, "cap": cap, "study": detail, "swept": False}
+        history.append(entry)
+        if cap is None:
+            return {"settled": False, "cap": None, "scale": scale, "rounds": history,
+                    "reason": f"the step study does not settle in round {number} at scale {scale}"}
+        if cap == swept:
+            return {"settled": True, "cap": cap, "scale": scale, "rounds": history, "reason": None}
+        found, detail = sweep(cap)
+        entry |= {"swept": True, "new_scale": found, "sweep": detail}
+        swept = cap
+        if found == scale:
+            return {"settled": True, "cap": cap, "scale": scale, "rounds": history, "reason": None}
+        scale = found
+    return {"settled": False, "cap": swept, "scale": scale, "rounds": history,
+            "reason": f"the cap and the scale do not repeat in {rounds} rounds"}
+
+
+def largest_sample(vectors, g):
+    """The draw with the largest linear shift in size; the first of equal ones."""
+    linear = np.asarray(vectors, float) @ np.asarray(g, float)
+    return int(np.argmax(np.abs(linear)))
+
+
+def study_unit(config, runner, cell, store, multiples, medians, case, input_edge, scale):
+    """The step study of one case and input edge at the largest point, on the largest of the draws at a scale."""
+    pct, ps = gate_bound(config)
+    settings = settings_of(config)
+    edge = case.output_edge(input_edge)
+    sample = largest_sample(multiples * medians, store[(case.name, "largest")][edge]["delay_g"])
+    vector = scale * medians * multiples[sample]
+    key = f"{input_edge}_largest"
+    point = Point(key, *cell.points["largest"], input_edge)
+    shifts = dict(zip(cell.devices, vector.tolist()))
+
+    def run(cap):
+        try:
+            nominal = cell.nominal_at(case, cap, runner)
+        except BesigError:
+            return None
+        found = attempt(runner, cell.context_at(cap), case, [point], cell.estimate, f"step_{cap}_{sample}", shifts)
+        return shifted(found, nominal, key)
+
+    found = step_study(run, pct, ps, settings["step_halvings"], cell.base)
+    return found | {"case": case.name, "edge": edge, "input_edge": input_edge, "sample": sample, "scale": scale,
+                    "shifts_v": vector.tolist()}
+
+
+def arc_cases(cell, arc):
+    return [case for case in cell.cases if case.arc["name"] == arc]
+
+
+def study_arc(config, runner, cell, store, multiples, medians, arc, scale):
+    """The step study of every case and edge of one arc; the arc's cap is the finest that they find."""
+    tasks = [(study_unit, config, runner, cell, store, multiples, medians, case, input_edge, scale)
+             for case in arc_cases(cell, arc) for input_edge in case.input_edges]
+    units = parallel(runner, tasks)
+    if any(u["cap"] is None for u in units):
+        return None, units
+    return max(u["cap"] for u in units), units
+
+
+def coefficient_rows(library, studied, vector, direct, pct, ps):
+    """The linear sums of one draw from the library's coefficients and from those at the studied cap, held to a
+    tenth of the bound of the direct shift at that cap; each argument pairs delay and slew."""
+    rows = []
+    for position, kind in enumerate(TABLE_KINDS):
+        first = linear_sum(library[position], vector)
+        second = linear_sum(studied[position], vector)
+        tenth = tenth_of_bound(direct[position], pct, ps)
+        rows.append({"kind": kind, "library": first, "studied": second, "difference_ps": 1e3 * abs(first - second),
+                     "tenth_ps": 1e3 * tenth, "pass": abs(first - second) <= tenth})
+    return rows
+
+
+def coefficient_check(config, runner, cell, store, arc, cap, units):
+    """At the largest point, the arc's coefficients at the studied cap against the library's on the study's draws;
+    at the library's own cap the two are the same runs."""
+    pct, ps = gate_bound(config)
+    slew, load = cell.points["largest"]
+    studied = {}
+    if cap != cell.base:
+        cases = arc_cases(cell, arc)
+        tasks = [(run_point, runner, cell.context_at(cap), case, slew, load, cell.estimate,
+                  float(config.sensitivity["step_mv"]), f"validate_cap_{cap}") for case in cases]
+        studied = {case.name: found for case, found in zip(cases, parallel(runner, tasks))}
+    rows = []
+    for unit in units:
+        library = store[(unit["case"], "largest")][unit["edge"]]
+        other = studied[unit["case"]][unit["edge"]] if studied else library
+        level = next(x for x in unit["shifts"] if x["points_per_slew"] == cap)
+        for row in coefficient_rows([library["delay_g"], library["slew_g"]], [other["delay_g"], other["slew_g"]],
+                                    unit["shifts_v"], [level["delay"], level["slew"]], pct, ps):
+            rows.append(row | {"case": unit["case"], "edge": unit["edge"], "sample": unit["sample"],
+                               "points_per_slew": cap, "same_runs": not studied})
+    return rows
+
+
+def sample_cap(rows, base, cap, pct, ps):
+    """The cap of the Monte Carlo samples: the library's own where the noise of one shift at it, added in quadrature
+    to the sigma, moves the sigma by no more than a tenth of the Monte Carlo bound, and the studied cap otherwise."""
+    for row in rows:
+        sigma, noise = row["sigma_ps"], row["noise_ps"]
+        moved = math.hypot(sigma, noise) - sigma
+        limit = max(pct / 100 * sigma, ps) / 10
+        row |= {"moved_ps": moved, "limit_ps": limit, "pass": moved <= limit}
+    return base if all(row["pass"] for row in rows) else cap
+
+
+def noise_rows(config, cell, store, units, scale):
+    """The noise of one shift at the library's cap beside the arc's sigma at its scale, each unit and table."""
+    dist = Distribution(config.distribution)
+    variances = np.array([dist.moments(t["w"], t["l"])[1] for t in cell.kit["transistors"]])
+    rows = []
+    for unit in units:
+        if not unit["comparisons"]:
+            continue
+        entry = store[(unit["case"], "largest")][unit["edge"]]
+        for position, kind in enumerate(TABLE_KINDS):
+            g = np.asarray(entry[f"{kind}_g"], float)
+            rows.append({"case": unit["case"], "edge": unit["edge"], "kind": kind,
+                         "noise_ps": unit["comparisons"][0]["noise_ps"][position],
+                         "sigma_ps": 1e3 * scale * math.sqrt(float((g ** 2) @ variances))})
+    return rows
+
+
+def percentile_draws(sums, quantiles):
+    """The draw of nearest rank for each quantile: the ceil(q N)-th of the sums in order, ties broken by draw
+    index, with its rank."""
+    sums = np.asarray(sums, float)
+    if sums.ndim != 1 or not len(sums) or not np.all(np.isfinite(sums)):
+        raise BesigError("percentile draws need a list of finite linear sums")
+    order = np.argsort(sums, kind="stable")
+    out = []
+    for q in quantiles:
+        if not 0 < q < 1:
+            raise BesigError(f"quantile {q!r} is not between 0 and 1")
+        rank = max(1, math.ceil(q * len(sums) - 1e-9))
+        out.append((int(order[rank - 1]), rank))
+    return out
+
+
+def draw_gate(config, runner, cell, store, shifts, scales, caps):
     """Equation (7) against a direct run with every device shifted at once, on the chosen draws of each listed
     case, point and edge, for the delay and the output slew. The draws are chosen on the delay's linear shift and
     each arc takes the draws at its own scale."""
@@ -513,11 +726,13 @@ def draw_gate(config, runner, cell, store, shifts, scales):
         points = [Point(f"{e}_{place}", *cell.points[place], e) for place, e, _ in entries]
         keys.append((case, sample))
         vector = shifts[case.arc["name"]][sample]
-        tasks.append((attempt, runner, cell.ctx, case, points, cell.estimate, f"draw_{sample}",
-                      dict(zip(cell.devices, vector.tolist()))))
+        tasks.append((attempt, runner, cell.context_at(caps[case.arc["name"]]), case, points, cell.estimate,
+                      f"draw_{sample}", dict(zip(cell.devices, vector.tolist()))))
     rows = []
     for (case, sample), found in zip(keys, parallel(runner, tasks)):
         vector = shifts[case.arc["name"]][sample]
+        cap = caps[case.arc["name"]]
+        nominal = cell.nominal_at(case, cap, runner)
         for place, input_edge, chosen_by in wanted[(case.name, sample)]:
             key = f"{input_edge}_{place}"
             edge = case.output_edge(input_edge)
@@ -526,16 +741,18 @@ def draw_gate(config, runner, cell, store, shifts, scales):
             slew, load = cell.points[place]
             rows += gated({"cell": cell.name, "arc": case.arc["name"], "case": case.name, "edge": edge,
                            "point": place, "slew": slew, "load": load, "sample": sample, "chosen_by": chosen_by,
-                           "scale": scales[case.arc["name"]]["scale"], "shifts_v": vector.tolist()},
-                          linear, shifted(found, cell.nominal[case.name], key), pct, ps)
+                           "scale": scales[case.arc["name"]]["scale"], "points_per_slew": cap,
+                           "shifts_v": vector.tolist()},
+                          linear, shifted(found, nominal, key), pct, ps)
     rows.sort(key=lambda r: (r["case"], r["point"], r["edge"], r["sample"], r["kind"]))
     return rows
 
 
-def tail_runs(config, runner, cell, store, medians, scales):
-    """Two fixed direct runs at each listed case, point and edge, at the arc's validation scale: the dominant
-    device alone at the stated tail quantile of its own distribution, and every device on the range's ray at the
-    multiple whose linear delay shift equals the linear sum's tail. Each is held on delay and slew."""
+def tail_runs(config, runner, cell, store, medians, scales, caps):
+    """Three fixed direct runs at each listed case, point and edge, at the arc's validation scale: the dominant
+    device alone at the stated tail quantile of its own distribution, and the two percentile draws, those of the
+    fixed-seed tail draws whose linear delay sums are of nearest rank to the upper and the lower tail quantile,
+    each device at its drawn shift. Each is held on delay and slew."""
     pct, ps = gate_bound(config)
     dist = Distribution(config.distribution)
     transistors = cell.kit["transistors"]
@@ -551,16 +768,17 @@ def tail_runs(config, runner, cell, store, medians, scales):
         dominant = dominant_share(g, variances)
         alone = np.zeros(len(medians))
         alone[dominant] = scale * percentile * medians[dominant]
-        upper, lower = tail(g, drawn, quantile), tail(g, drawn, 1 - quantile)
-        multiple = ray_multiple(g, medians, upper, lower)
-        runs = {"dominant": (alone, {"device": cell.devices[dominant], "multiple": percentile}),
-                "ray": (scale * multiple * medians, {"multiple": multiple,
-                                                     "tail_ps": 1e3 * scale * (upper if g @ medians > 0 else lower)})}
+        sums = drawn @ g
+        runs = {"dominant": (alone, {"device": cell.devices[dominant], "multiple": percentile})}
+        for name, q, (index, rank) in zip(("upper", "lower"), (quantile, 1 - quantile),
+                                          percentile_draws(sums, (quantile, 1 - quantile))):
+            runs[name] = (scale * drawn[index], {"draw": index, "rank": rank, "quantile": q, "draws": len(sums),
+                                                 "tail_ps": 1e3 * scale * float(sums[index])})
         point = Point(f"{input_edge}_{place}", *cell.points[place], input_edge)
         for name, (vector, detail) in runs.items():
             entries.append((case, place, input_edge, name, vector, detail))
-            tasks.append((attempt, runner, cell.ctx, case, [point], cell.estimate, f"tail_{name}",
-                          dict(zip(cell.devices, vector.tolist()))))
+            tasks.append((attempt, runner, cell.context_at(caps[case.arc["name"]]), case, [point], cell.estimate,
+                          f"tail_{name}", dict(zip(cell.devices, vector.tolist()))))
     rows = []
     for (case, place, input_edge, name, vector, detail), found in zip(entries, parallel(runner, tasks)):
         key = f"{input_edge}_{place}"
@@ -568,14 +786,15 @@ def tail_runs(config, runner, cell, store, medians, scales):
         entry = store[(case.name, place)][edge]
         linear = [linear_sum(entry[f"{kind}_g"], vector) for kind in TABLE_KINDS]
         slew, load = cell.points[place]
+        cap = caps[case.arc["name"]]
         rows += gated({"cell": cell.name, "arc": case.arc["name"], "case": case.name, "edge": edge, "point": place,
                        "slew": slew, "load": load, "run": name, "scale": scales[case.arc["name"]]["scale"],
-                       "shifts_v": vector.tolist()} | detail,
-                      linear, shifted(found, cell.nominal[case.name], key), pct, ps)
+                       "points_per_slew": cap, "shifts_v": vector.tolist()} | detail,
+                      linear, shifted(found, cell.nominal_at(case, cap, runner), key), pct, ps)
     return rows
 
 
-def study(config, runner, cell, store, size):
+def study(config, runner, cell, store, size, caps):
     """The four sign patterns at a fraction of the device range, against one direct run each, at both points
     of every listed case and edge; past its bound a row is a departure and leaves no arc out."""
     pct, ps = gate_bound(config)
@@ -584,19 +803,21 @@ def study(config, runner, cell, store, size):
     for case in cell.cases:
         for pattern, vector in vectors.items():
             keys.append((case, pattern))
-            tasks.append((measured, runner, cell.ctx, case, cell.point_list(case), cell.estimate,
-                          f"sum_{pattern}", dict(zip(cell.devices, vector.tolist()))))
+            tasks.append((measured, runner, cell.context_at(caps[case.arc["name"]]), case, cell.point_list(case),
+                          cell.estimate, f"sum_{pattern}", dict(zip(cell.devices, vector.tolist()))))
     rows = []
     for (case, pattern), found in zip(keys, parallel(runner, tasks)):
+        nominal = cell.nominal_at(case, caps[case.arc["name"]], runner)
         for key, (delay, _) in found.items():
             input_edge, place = key.split("_", 1)
             edge = case.output_edge(input_edge)
-            direct = delay - cell.nominal[case.name][key][0]
+            direct = delay - nominal[key][0]
             g = store[(case.name, place)][edge]["delay_g"]
             row = within(linear_sum(g, vectors[pattern]), direct, pct, ps)
             slew, load = cell.points[place]
             rows.append(row | {"cell": cell.name, "arc": case.arc["name"], "case": case.name, "edge": edge,
                                "point": place, "slew": slew, "load": load, "pattern": pattern, "size_v": size,
+                               "points_per_slew": caps[case.arc["name"]],
                                "above_target": abs(direct) * 1e3 >= float(config.linearity["sum_target_ps"])})
     return rows
 
@@ -617,13 +838,68 @@ def chosen(config, names=None, library=False):
     return out
 
 
+def settle_arcs(config, runner, cell, store, medians, multiples):
+    """Each listed arc's time step cap and validation scale, settled together, with the cell-range rows of the
+    last sweep; an arc whose study does not settle takes the finest cap tried for the rest of its runs."""
+    settings = settings_of(config)
+    largest_draw = float(multiples.max())
+    finest = cell.base * 2 ** settings["step_halvings"]
+    sweeps = {}
+
+    def sweep(arc, cap):
+        rows = cell_ranges(config, runner, cell, store, medians, arc, cap)
+        sweeps[arc] = (cap, rows)
+        found = arc_ranges(config, cell, rows, medians)[arc]
+        return validation_scale(found["range"], largest_draw)[0], {"range": found["range"], "state": found["state"]}
+
+    def one(arc):
+        found = settle_rounds(lambda scale: study_arc(config, runner, cell, store, multiples, medians, arc, scale),
+                              lambda cap: sweep(arc, cap), settings["step_rounds"])
+        if found["cap"] is None:
+            found["cap"] = finest
+        if arc not in sweeps or sweeps[arc][0] != found["cap"]:
+            sweep(arc, found["cap"])
+        return found
+
+    arcs = list(dict.fromkeys(case.arc["name"] for case in cell.cases))
+    steps = dict(zip(arcs, parallel(runner, [(one, arc) for arc in arcs])))
+    rows = [row for arc in arcs for row in sweeps[arc][1]]
+    return steps, rows
+
+
+def step_figures(config, runner, cell, store, steps, scales):
+    """The coefficient comparison and the Monte Carlo cap of each arc, from the units of its last study."""
+    mc_pct, mc_ps = float(config.montecarlo["limit_pct"]), float(config.montecarlo["limit_ps"])
+    out = {}
+    for arc, found in steps.items():
+        units = found["rounds"][-1]["study"]
+        scale = scales[arc]["scale"]
+        entry = {"points_per_slew": found["cap"], "base": cell.base, "settled": found["settled"],
+                 "reason": found["reason"], "scale": scale,
+                 "rounds": [{k: v for k, v in r.items() if k != "study"} | {"units": r["study"]}
+                            for r in found["rounds"]]}
+        if found["settled"]:
+            if units and units[0]["scale"] != scale:
+                raise BesigError(f"{cell.name} {arc}: the last study ran at scale {units[0]['scale']}, not at the "
+                                 f"arc's scale {scale}")
+            entry["coefficients"] = coefficient_check(config, runner, cell, store, arc, found["cap"], units)
+            rows = noise_rows(config, cell, store, units, scale)
+            entry["montecarlo"] = {"rows": rows,
+                                   "points_per_slew": sample_cap(rows, cell.base, found["cap"], mc_pct, mc_ps)}
+        else:
+            entry["coefficients"] = []
+            entry["montecarlo"] = {"rows": [], "points_per_slew": found["cap"]}
+        out[arc] = entry
+    return out
+
+
 def validate(config, runner, corner_name, selection):
-    """At one corner: the alpha-power fit, each listed cell's device sweep and cell ranges, the validation scale of
-    each arc, the draw gate, the tail runs and the sign-pattern study. The device range and the study are taken
-    over the selected cells alone."""
+    """At one corner: the alpha-power fit, each listed cell's device sweep, the step study with the cell ranges
+    and the validation scale of each arc, the draw gate, the tail runs and the sign-pattern study. The device range
+    and the study are taken over the selected cells alone."""
     fits = alpha.device_fits(config, runner, corner_name)
     vdd = config.corner(corner_name).vdd
-    cells, stores, sweeps, out = {}, {}, {}, {}
+    cells, stores, sweeps, out, caps = {}, {}, {}, {}, {}
     for name, arc_names in selection.items():
         cell = Cell(config, runner, name, corner_name, arc_names)
         cells[name] = cell
@@ -636,28 +912,32 @@ def validate(config, runner, corner_name, selection):
                                    if fitted["applicable"] else None)
         sweeps[name] = sweep
         medians = cell.medians(config)
-        ranges = cell_ranges(config, runner, cell, store, medians)
-        per_arc = arc_ranges(config, cell, ranges, medians)
         multiples = np.exp(float(config.distribution["s"]) * cell.normal(config))
         largest_draw = float(multiples.max())
+        stepped = runner.tagged("step")
+        settled, ranges = settle_arcs(config, stepped, cell, store, medians, multiples)
+        per_arc = arc_ranges(config, cell, ranges, medians)
         scales = arc_scales(per_arc, largest_draw)
+        caps[name] = {arc: found["cap"] for arc, found in settled.items()}
+        steps = step_figures(config, stepped, cell, store, settled, scales)
         shifts = {arc: entry["scale"] * medians * multiples for arc, entry in scales.items()}
         out[name] = {
             "transistors": [{k: t[k] for k in ("name", "type", "w", "l", "ng")} for t in cell.kit["transistors"]],
             "medians_v": medians.tolist(), "points": {k: list(v) for k, v in cell.points.items()},
             "sweep": sweep, "arcs": coefficient_arcs(cell, store), "cell_ranges": ranges, "arc_ranges": per_arc,
             "draw": {"largest_draw": largest_draw, "samples": len(multiples), "seed": settings_of(config)["seed"]},
-            "scales": scales,
+            "scales": scales, "steps": steps,
+            "step_runs": stepped.counted(name, corner_name)["runs"],
             "sigmas": scaled_sigmas(config, cell, store, scales),
-            "draws": draw_gate(config, runner, cell, store, shifts, scales),
-            "tails": tail_runs(config, runner, cell, store, medians, scales)}
+            "draws": draw_gate(config, runner, cell, store, shifts, scales, caps[name]),
+            "tails": tail_runs(config, runner, cell, store, medians, scales, caps[name])}
     ranges = {f"{name} {sign}": s["ranges"][sign] for name, s in sweeps.items() for sign in ("positive", "negative")}
     smallest, reason = corner_range(ranges)
     size = float(config.linearity["sum_fraction"]) * smallest if smallest is not None else None
     rows = []
     if size is not None:
         for name, cell in cells.items():
-            rows += study(config, runner, cell, stores[name], size)
+            rows += study(config, runner, cell, stores[name], size, caps[name])
     return {"corner": corner_name, "vdd": vdd, "fits": fits, "device_range_v": smallest, "study_size_v": size,
             "study_reason": reason, "step_mv": float(config.sensitivity["step_mv"]), "cells": out, "study": rows}
 
@@ -741,8 +1021,11 @@ def checked_rows(result, cell, where):
             elif good:
                 good = all(finite(row.get(f)) for f in GATE_FIELDS) and isinstance(row.get("governed_by"), str)
             if good and part == "tails":
-                good = row.get("run") in ("dominant", "ray") and finite(row.get("multiple"))
-                good = good and (row["run"] == "ray" or isinstance(row.get("device"), str))
+                if row.get("run") == "dominant":
+                    good = finite(row.get("multiple")) and isinstance(row.get("device"), str)
+                else:
+                    good = row.get("run") in ("upper", "lower") and finite(row.get("tail_ps"))
+                    good = good and all(whole(row.get(f)) for f in ("draw", "rank"))
             shifts = row.get("shifts_v") if isinstance(row, dict) else None
             good = good and isinstance(shifts, list) and len(shifts) == count and all(finite(v) for v in shifts)
             if not good:
@@ -755,6 +1038,61 @@ def finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def whole(value):
+    return finite(value) and value == int(value) and value >= 0
+
+
+def checked_step(entry, cell, arc, where):
+    """One arc's step study, refused with the arc named when it is missing or garbled."""
+    steps = entry.get("steps")
+    found = steps.get(arc) if isinstance(steps, dict) else None
+    if found is None:
+        raise BesigError(f"{where}: no step study for {cell} {arc}; run `besig validate` again")
+    good = isinstance(found, dict) and whole(found.get("points_per_slew")) and found["points_per_slew"] >= 1
+    good = good and isinstance(found.get("settled"), bool) and isinstance(found.get("rounds"), list)
+    good = good and bool(found["rounds"]) and (found["settled"] or isinstance(found.get("reason"), str))
+    for number in found.get("rounds", []) if good else []:
+        good = good and isinstance(number, dict) and isinstance(number.get("units"), list) and bool(number["units"])
+        good = good and (number.get("cap") is None or whole(number.get("cap"))) and finite(number.get("scale"))
+        for unit in number.get("units", []) if good else []:
+            good = good and isinstance(unit, dict) and isinstance(unit.get("comparisons"), list)
+            good = good and (unit.get("cap") is None or whole(unit.get("cap")))
+            good = good and isinstance(unit.get("shifts"), list) and all(
+                isinstance(x, dict) and whole(x.get("points_per_slew")) for x in unit["shifts"])
+    rows = found.get("coefficients") if isinstance(found, dict) else None
+    good = good and isinstance(rows, list) and (bool(rows) or not found["settled"])
+    for row in rows if good else []:
+        good = good and isinstance(row, dict) and isinstance(row.get("pass"), bool) and row.get("kind") in TABLE_KINDS
+        good = good and all(finite(row.get(f)) for f in ("library", "studied", "difference_ps", "tenth_ps"))
+    sample = found.get("montecarlo") if isinstance(found, dict) else None
+    good = good and isinstance(sample, dict) and whole(sample.get("points_per_slew"))
+    good = good and sample["points_per_slew"] >= 1 and isinstance(sample.get("rows"), list)
+    if not good:
+        raise BesigError(f"{where}: the step study of {cell} {arc} is garbled")
+    return found
+
+
+def step_text(found, corner):
+    """Why an arc's step study misses, with the caps and shifts that each unsettled case and edge tried."""
+    parts = [f"step study at {corner}: {found['reason']}"]
+    for unit in found["rounds"][-1]["units"]:
+        if unit.get("cap") is not None:
+            continue
+        tried = ", ".join(f"{x['delay'] * 1e3:.3f} and {x['slew'] * 1e3:.3f} ps at the slew over {x['points_per_slew']}"
+                          for x in unit["shifts"] if x.get("delay") is not None and x.get("slew") is not None)
+        parts.append(f"{unit['case']} {unit['edge']}, draw {unit['sample']} at scale {unit['scale']}: "
+                     f"{unit['reason']}; delay and slew shifts {tried or 'none'}")
+    return "; ".join(parts)
+
+
+def coefficient_text(row, corner):
+    return (f"coefficients at {corner}: {row['case']} {row['edge']} at the largest point, draw {row['sample']}: "
+            f"{row['kind']} linear sum {row['library'] * 1e3:.3f} ps from the library's coefficients against "
+            f"{row['studied'] * 1e3:.3f} ps from those at the slew over {row['points_per_slew']}, "
+            f"{row['difference_ps']:.3f} ps apart of {row['tenth_ps']:.3f} ps allowed; the pair waits for a rebuild "
+            f"at a finer coefficient cap")
+
+
 def gate_text(row):
     """One draw or tail row that misses, with what it compared."""
     if row["simulated"] is None:
@@ -764,11 +1102,18 @@ def gate_text(row):
 
 
 def misses(result, cell, arc_names, where):
-    """Listed arcs of a cell left out by the validation, each with its reasons: an unresolved cell range, or a
-    draw or tail run whose linear sum misses on delay or slew."""
+    """Listed arcs of a cell left out by the validation, each with its reasons: a step study that does not settle,
+    coefficients not resolved at the library's cap, an unresolved cell range, or a draw or tail run whose linear sum
+    misses on delay or slew."""
     entry = checked_rows(result, cell, where)
     out = {}
     for arc in arc_names:
+        step = checked_step(entry, cell, arc, where)
+        if not step["settled"]:
+            out.setdefault(arc, []).append(step_text(step, result["corner"]))
+        for row in step["coefficients"]:
+            if not row["pass"]:
+                out.setdefault(arc, []).append(coefficient_text(row, result["corner"]))
         found = entry["arc_ranges"].get(arc)
         if not isinstance(found, dict) or "range" not in found:
             raise BesigError(f"{where}: no cell range for {cell} {arc}")
@@ -792,7 +1137,7 @@ def misses(result, cell, arc_names, where):
         for row in tails:
             if not row["pass"]:
                 what = (f"{row['device']} alone at {row['multiple']:.2f} times its median" if row["run"] == "dominant"
-                        else f"every device at {row['multiple']:.2f} times its median")
+                        else f"the {row['run']} percentile draw, draw {row['draw']} of rank {row['rank']}")
                 out.setdefault(arc, []).append(
                     f"tail run at {result['corner']}: {row['case']} {row['edge']} at the {row['point']} point, {what} "
                     f"at scale {scale['scale']}: " + gate_text(row))

@@ -50,3 +50,20 @@ def shipped(kit_files):
 
 # a validation list without the cells that the liberty tests write, which then need no validation file
 OFF_LIST = {"corners": ["nom"], "arcs": [{"cell": "sg13g2_buf_8", "arc": "A_X"}]}
+
+
+def settled_step(cap=25, scale=4, settled=True, passed=True):
+    """A step study of one arc as `besig validate` writes it: settled at a cap, or not, with one coefficient row."""
+    unit = {"case": "A_Y", "edge": "fall", "input_edge": "rise", "sample": 3, "scale": scale,
+            "cap": cap if settled else None, "reason": None if settled else "no result at the slew over 50",
+            "shifts": [{"points_per_slew": 25, "delay": 0.02, "slew": 0.01},
+                       {"points_per_slew": 50, "delay": None, "slew": None}],
+            "comparisons": [], "shifts_v": [0.01, 0.02]}
+    coefficients = [{"kind": "slew", "library": 0.0100, "studied": 0.0103 if not passed else 0.0101,
+                     "difference_ps": 0.3 if not passed else 0.1, "tenth_ps": 0.2, "pass": passed, "case": "A_Y",
+                     "edge": "fall", "sample": 3, "points_per_slew": cap, "same_runs": False}]
+    return {"points_per_slew": cap, "base": 25, "settled": settled, "scale": scale,
+            "reason": None if settled else "the step study does not settle in round 1 at scale 1",
+            "rounds": [{"round": 1, "scale": 1, "cap": cap if settled else None, "swept": settled, "units": [unit]}],
+            "coefficients": coefficients if settled else [],
+            "montecarlo": {"points_per_slew": cap, "rows": []}}

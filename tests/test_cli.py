@@ -12,7 +12,7 @@ import pytest
 
 import besig
 from besig import BesigError, cli, config, spice, validate
-from conftest import CONFIG as CONFIG_PATH, ROOT
+from conftest import CONFIG as CONFIG_PATH, ROOT, settled_step
 
 
 def test_wrong_kit_name_fails(project, capsys):
@@ -169,7 +169,7 @@ def test_validation_selection_names_its_cells(settings):
     assert "sg13g2_buf_8" in validate.chosen(setup, library=True)["v0p6"]
 
 
-def missed_validation(project):
+def missed_validation(project, step=None):
     """A validation at nom whose one draw row of sg13g2_inv_1 A_Y has no result."""
     from besig.direct import within
     base = {"cell": "sg13g2_inv_1", "arc": "A_Y", "case": "A_Y", "edge": "fall", "point": "largest",
@@ -177,13 +177,14 @@ def missed_validation(project):
     missing = base | {"kind": "delay", "sample": 12, "chosen_by": "largest", "table": 0.02, "simulated": None,
                       "error_ps": None, "error_pct": None, "allowed_ps": None, "governed_by": None, "pass": False,
                       "reason": "no delay or slew in any window"}
-    tails = [base | within(0.02, 0.0201, 5.0, 2.0) | {"kind": kind, "run": "ray", "multiple": 15.0, "tail_ps": 20.0}
+    tails = [base | within(0.02, 0.0201, 5.0, 2.0) | {"kind": kind, "run": "upper", "draw": 17, "rank": 998650,
+                                                       "quantile": 0.99865, "draws": 1000000, "tail_ps": 20.0}
              for kind in ("delay", "slew")]
     arc_range = {"range": 60.0, "state": "read", "reason": None, "largest_shift_v": 0.006, "percentile": 14.97,
                  "percentile_v": 0.0015, "inside": True}
     cell = {"transistors": [{"name": "XN0"}, {"name": "XP0"}], "arc_ranges": {"A_Y": arc_range},
             "scales": {"A_Y": {"scale": 4, "floor": None}}, "draw": {"largest_draw": 12.0, "samples": 200, "seed": 1},
-            "draws": [missing], "tails": tails, "sigmas": []}
+            "draws": [missing], "tails": tails, "sigmas": [], "steps": {"A_Y": step or settled_step()}}
     path = project / "build" / "validate" / "nom.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"corner": "nom", "cells": {"sg13g2_inv_1": cell}, "study": []}))
@@ -208,6 +209,31 @@ def test_library_validation_lists_a_miss_and_ci_fails_on_it(project, capsys, mon
         with pytest.raises(BesigError, match="^validation missed:\nsg13g2_inv_1 A_Y at nom: draw gate at nom"):
             cli.step_validate(setup, args)
     assert line in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("recorded", [True, False])
+def test_step_study_miss_fails_ci_unless_on_record(project, capsys, monkeypatch, recorded):
+    from besig import report
+    missed_validation(project, settled_step(settled=False))
+    if recorded:
+        (project / "signoff").mkdir()
+        (project / "signoff" / "pending").write_text("arc:sg13g2_inv_1/nom/A_Y  step study misses\n")
+    monkeypatch.setattr(cli, "validate_one", lambda *_: None)
+    monkeypatch.setattr(report, "write_linearity", lambda config, results, path: path)
+    path = project / "config" / "besig.toml"
+    args = cli.parser_of().parse_args(["--config", str(path), "validate", "--cells", "sg13g2_inv_1", "--corners",
+                                       "nom", "--workers", "1"])
+    setup = config.load(path)
+    if recorded:
+        cli.step_validate(setup, args)
+        assert ("validate: sg13g2_inv_1 at nom arc A_Y: the miss is on record as arc:sg13g2_inv_1/nom/A_Y in "
+                "signoff/pending") in capsys.readouterr().out.splitlines()
+    else:
+        with pytest.raises(BesigError, match="^validation missed:\nsg13g2_inv_1 A_Y at nom: step study at nom: the "
+                                             "step study does not settle in round 1 at scale 1; A_Y fall, draw 3 at "
+                                             "scale 4: no result at the slew over 50; delay and slew shifts 20.000 "
+                                             "and 10.000 ps at the slew over 25"):
+            cli.step_validate(setup, args)
 
 
 @pytest.mark.parametrize("step, flag", [("target", "--cells"), ("sigma", "--workers"), ("kit", "--corners"),

@@ -359,13 +359,13 @@ def test_report_refuses_a_garbled_monte_carlo_row(tmp_path):
 @pytest.mark.parametrize("order", [0, 1])
 def test_departure_of_a_tail_run_takes_the_worst_in_both_orders(order):
     rows = [gate_row("sg13g2_buf_8", "A_X", 1.2, kind="slew", run="dominant", simulated=0.01),
-            gate_row("sg13g2_buf_8", "A_X", 2.6, kind="delay", run="ray", simulated=0.015)]
+            gate_row("sg13g2_buf_8", "A_X", 2.6, kind="delay", run="upper", simulated=0.015)]
     cell = {"draws": [], "tails": rows if order else rows[::-1]}
     found = findings.departure_rows({"corner": "nom", "cells": {"sg13g2_buf_8": cell}, "study": []})
-    assert [(d["arc"], d["check"], d["row"]["run"]) for d in found] == [("A_X", "tail run", "ray")]
+    assert [(d["arc"], d["check"], d["row"]["run"]) for d in found] == [("A_X", "tail run", "upper")]
     assert found[0]["share"] == pytest.approx(1.3)
 
 
 def test_tail_run_without_a_result_is_no_departure():
-    cell = {"draws": [], "tails": [gate_row("sg13g2_buf_8", "A_X", None, None, kind="delay", run="ray", simulated=None)]}
+    cell = {"draws": [], "tails": [gate_row("sg13g2_buf_8", "A_X", None, None, kind="delay", run="upper", simulated=None)]}
     assert findings.departure_rows({"corner": "nom", "cells": {"sg13g2_buf_8": cell}, "study": []}) == []

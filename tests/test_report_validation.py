@@ -1,6 +1,7 @@
 import pytest
 
 from besig import BesigError, report
+from conftest import settled_step
 
 CELL = "sg13g2_xor2_1"
 
@@ -23,8 +24,9 @@ def result():
                "pass": False, "reason": "no delay or slew in any window"}
     draws = [gate("A_X_B", kind, sample=3, scale=4) for kind in ("delay", "slew")]
     draws += [gate("A_X_nB", "delay", sample=5, scale=1), gate("A_X_nB", "slew", sample=5, scale=1) | missing]
-    tails = [gate(arc, kind, run=run, scale=scale, device="XN0", multiple=14.97 if run == "dominant" else 9.5)
-             for arc, scale in (("A_X_B", 4), ("A_X_nB", 1)) for run in ("dominant", "ray")
+    tails = [gate(arc, kind, run=run, scale=scale, device="XN0", multiple=14.97, draw=11, rank=998650,
+                  draws=1000000, tail_ps=9.5 if run == "upper" else 0.2)
+             for arc, scale in (("A_X_B", 4), ("A_X_nB", 1)) for run in ("dominant", "upper", "lower")
              for kind in ("delay", "slew")]
     sigmas = [{"arc": "A_X_B", "case": "A_X_B_B0", "edge": "fall", "point": "largest", "scale": 4, "sigma_ps": 12.0,
                "mean_shift_ps": 9.0, "floor": False},
@@ -38,7 +40,8 @@ def result():
             "arc_ranges": {"A_X_B": arc_range(120.0), "A_X_nB": arc_range(30.0)},
             "draw": {"largest_draw": 24.73, "samples": 200, "seed": 4242},
             "scales": {"A_X_B": {"scale": 4, "floor": None}, "A_X_nB": {"scale": 1, "floor": None}},
-            "draws": draws, "tails": tails, "sigmas": sigmas}
+            "draws": draws, "tails": tails, "sigmas": sigmas,
+            "steps": {"A_X_B": settled_step(50), "A_X_nB": settled_step()}, "step_runs": 120}
     return {"corner": "nom", "commit": "abc1234", "fits": {}, "study_reason": "no device range", "study": [],
             "cells": {CELL: cell}}
 
@@ -84,9 +87,10 @@ def sigma_row(arc, scale, passed):
 def test_monte_carlo_by_arc(tmp_path):
     found = {"corner": "nom", "points": ["largest"], "arcs": {CELL: ["A_X_B", "A_X_nB"]},
              "settings": {"limit_pct": 10.0, "limit_ps": 1.0, "analytic_limit_pct": 1.0},
-             "cells": {CELL: {"scales": {"A_X_B": 4, "A_X_nB": 1}, "samples": 200, "seed": 4242,
+             "cells": {CELL: {"scales": {"A_X_B": 4, "A_X_nB": 1}, "caps": {"A_X_B": 50, "A_X_nB": 25},
+                              "samples": 200, "seed": 4242,
                               "rows": [sigma_row("A_X_B", 4, True), sigma_row("A_X_nB", 1, False)]}}}
     text = report.render_montecarlo([found], {})
-    assert table(text, "Selection")[0][3] == "A_X_B 4, A_X_nB 1"
+    assert table(text, "Selection")[0][3] == "A_X_B 4 at the slew over 50, A_X_nB 1 at the slew over 25"
     assert [row[3] + " " + row[-1] for row in table(text, "Sigma against direct runs")] == ["4 within", "1 past"]
     assert len(report.plot_montecarlo([found], tmp_path)) == 1

@@ -9,7 +9,7 @@ from besig import BesigError, config, kit, liberty, spice, validate
 from besig.bench import Point
 from besig.characterise import run_points
 from besig.direct import within
-from conftest import CONFIG, ROOT
+from conftest import CONFIG, ROOT, settled_step
 
 SHIFTS = [0.001, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16]
 
@@ -99,8 +99,9 @@ def draw(arc, passed, error_ps=1.0, point="largest", sample=7, kind="delay"):
     return gate(arc, passed, error_ps, kind, point) | {"sample": sample, "chosen_by": "largest"}
 
 
-def tail(arc, passed, run="ray", error_ps=1.0, kind="delay"):
-    detail = {"device": "XN0", "multiple": 14.97} if run == "dominant" else {"multiple": 15.4, "tail_ps": 12.0}
+def tail(arc, passed, run="upper", error_ps=1.0, kind="delay"):
+    detail = ({"device": "XN0", "multiple": 14.97} if run == "dominant" else
+              {"draw": 4211, "rank": 998650, "quantile": 0.99865, "draws": 1000000, "tail_ps": 12.0})
     return gate(arc, passed, error_ps, kind) | {"run": run} | detail
 
 
@@ -116,13 +117,14 @@ def arc_range(value=80.0):
             "percentile": 14.97, "percentile_v": 1.5e-3, "inside": bool(value)}
 
 
-def result(draws, ranges=None, study=(), tails=None):
+def result(draws, ranges=None, study=(), tails=None, steps=None):
     ranges = ranges or {arc: arc_range() for arc in dict.fromkeys(d["arc"] for d in draws)}
     if tails is None:
-        tails = [tail(arc, True, run) for arc in ranges for run in ("dominant", "ray")]
+        tails = [tail(arc, True, run) for arc in ranges for run in ("dominant", "upper", "lower")]
     return {"corner": "nom", "study": list(study),
             "cells": {"sg13g2_inv_1": {"transistors": [{"name": "XN0"}, {"name": "XP0"}], "arc_ranges": ranges,
                                        "scales": {arc: {"scale": 8, "floor": None} for arc in ranges},
+                                       "steps": steps or {arc: settled_step() for arc in ranges},
                                        "draws": draws, "tails": tails}}}
 
 
@@ -144,10 +146,11 @@ def test_draw_slew_miss_leaves_the_arc_out(order):
 
 
 @pytest.mark.parametrize("run, words", [("dominant", "XN0 alone at 14.97 times its median"),
-                                        ("ray", "every device at 15.40 times its median")])
+                                        ("upper", "the upper percentile draw, draw 4211 of rank 998650"),
+                                        ("lower", "the lower percentile draw, draw 4211 of rank 998650")])
 @pytest.mark.parametrize("kind", ["delay", "slew"])
 def test_tail_miss_leaves_only_its_arc_out(run, words, kind):
-    tails = [tail(arc, True, r) for arc in ("A_Y", "B_Y") for r in ("dominant", "ray")]
+    tails = [tail(arc, True, r) for arc in ("A_Y", "B_Y") for r in ("dominant", "upper", "lower")]
     tails.append(tail("B_Y", False, run, 5.3, kind))
     found = validate.misses(result([draw("A_Y", True), draw("B_Y", True)], tails=tails), "sg13g2_inv_1",
                             ["A_Y", "B_Y"], "file")
@@ -189,11 +192,46 @@ def test_listed_arc_without_a_range_a_draw_or_a_tail_fails():
         validate.misses(result([draw("A_Y", True)], {"A_Y": arc_range(), "B_Y": arc_range()}), "sg13g2_inv_1",
                         ["A_Y", "B_Y"], "file")
     with pytest.raises(BesigError, match="file: no cell range for sg13g2_inv_1 B_Y"):
-        validate.misses(result([draw("A_Y", True), draw("B_Y", True)], {"A_Y": arc_range()}), "sg13g2_inv_1",
+        validate.misses(result([draw("A_Y", True), draw("B_Y", True)], {"A_Y": arc_range()},
+                               steps={"A_Y": settled_step(), "B_Y": settled_step()}), "sg13g2_inv_1",
                         ["A_Y", "B_Y"], "file")
     with pytest.raises(BesigError, match="file: no tail run for sg13g2_inv_1 B_Y"):
         validate.misses(result([draw("A_Y", True), draw("B_Y", True)], tails=[tail("A_Y", True)]), "sg13g2_inv_1",
                         ["A_Y", "B_Y"], "file")
+
+
+def test_listed_arc_without_a_step_study_fails_with_the_arc_named():
+    found = result([draw("A_Y", True), draw("B_Y", True)], steps={"A_Y": settled_step()})
+    with pytest.raises(BesigError, match="^file: no step study for sg13g2_inv_1 B_Y"):
+        validate.misses(found, "sg13g2_inv_1", ["A_Y", "B_Y"], "file")
+
+
+@pytest.mark.parametrize("change", [
+    lambda s: s.pop("settled"), lambda s: s.update(points_per_slew="25"), lambda s: s.update(rounds=[]),
+    lambda s: s["rounds"][0].update(units=None), lambda s: s["rounds"][0]["units"][0].update(cap=-1),
+    lambda s: s["coefficients"][0].update(difference_ps=float("nan")), lambda s: s.update(coefficients=[]),
+    lambda s: s.pop("montecarlo"), lambda s: s["montecarlo"].update(points_per_slew=0),
+    lambda s: s.update(settled=False, reason=None)])
+def test_garbled_step_study_fails_with_the_arc_named(change):
+    step = settled_step()
+    change(step)
+    found = result([draw("A_Y", True), draw("B_Y", True)], steps={"A_Y": settled_step(), "B_Y": step})
+    with pytest.raises(BesigError, match="^file: the step study of sg13g2_inv_1 B_Y is garbled$"):
+        validate.misses(found, "sg13g2_inv_1", ["A_Y", "B_Y"], "file")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_step_study_and_coefficient_misses_leave_only_their_arc_out(order):
+    steps = {"A_Y": settled_step(settled=False), "B_Y": settled_step(passed=False), "C_Y": settled_step()}
+    if order:
+        steps = dict(reversed(list(steps.items())))
+    found = validate.misses(result([draw(arc, True) for arc in ("A_Y", "B_Y", "C_Y")], steps=steps),
+                            "sg13g2_inv_1", ["A_Y", "B_Y", "C_Y"], "file")
+    assert sorted(found) == ["A_Y", "B_Y"]
+    assert found["A_Y"][0].startswith("step study at nom: the step study does not settle in round 1 at scale 1")
+    assert found["B_Y"] == ["coefficients at nom: A_Y fall at the largest point, draw 3: slew linear sum 10.000 ps "
+                            "from the library's coefficients against 10.300 ps from those at the slew over 25, 0.300 "
+                            "ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap"]
 
 
 @pytest.mark.parametrize("change, words", [
@@ -350,7 +388,7 @@ def test_study_against_a_second_run_at_nom(inverter):
     # every device 10 mV weaker: the falling output slows, mostly through XN0, and the rising one through XP0
     setup, runner, cell, store = inverter
     size = 0.010
-    rows = validate.study(setup, runner, cell, store, size)
+    rows = validate.study(setup, runner, cell, store, size, {"A_Y": 50})
     case = cell.cases[0]
     for edge, input_edge, device in (("fall", "rise", "XN0"), ("rise", "fall", "XP0")):
         found = next(r for r in rows if r["edge"] == edge and r["point"] == "reference" and r["pattern"] == "all_up")
@@ -358,8 +396,10 @@ def test_study_against_a_second_run_at_nom(inverter):
         assert found["table"] == pytest.approx(size * sum(g), rel=1e-12)
         assert g[cell.devices.index(device)] > 0 and found["simulated"] > 0
         point = Point(f"{input_edge}_reference", *cell.points["reference"], input_edge)
-        nominal = run_points(runner, cell.ctx, case, [point], cell.estimate, "second")[point.key][0]
-        shifted = run_points(runner, cell.ctx, case, [point], cell.estimate, "second_shifted",
+        ctx = cell.context_at(50)
+        assert ctx.nominal["points_per_slew"] == 50 and found["points_per_slew"] == 50
+        nominal = run_points(runner, ctx, case, [point], cell.estimate, "second")[point.key][0]
+        shifted = run_points(runner, ctx, case, [point], cell.estimate, "second_shifted",
                              {"XN0": size, "XP0": size})[point.key][0]
         assert found["simulated"] == pytest.approx(shifted - nominal, rel=0.02)
         assert found["pass"]
@@ -504,18 +544,6 @@ def test_percentile_multiple_at_the_shipped_distribution():
 MEDIANS = [1e-3, 2e-3]
 
 
-def test_ray_multiple_by_hand():
-    # g . medians = 2.0 x 1 mV - 0.5 x 2 mV = 1 ps, so a 15.4 ps upper tail is 15.4 times every median
-    assert validate.ray_multiple([2.0, -0.5], MEDIANS, 15.4e-3, -3e-3) == pytest.approx(15.4)
-    # the ray shortens the figure, -2.0 x 1 mV + 0.5 x 2 mV = -1 ps, so the -12 ps lower tail sets 12 times
-    assert validate.ray_multiple([-2.0, 0.5], MEDIANS, 3e-3, -12e-3) == pytest.approx(12.0)
-    # 2.0 x 1 mV - 1.0 x 2 mV = 0: the ray does not move the sum
-    with pytest.raises(BesigError, match="does not move the linear sum"):
-        validate.ray_multiple([2.0, -1.0], MEDIANS, 15.4e-3, -3e-3)
-    with pytest.raises(BesigError, match="other side of zero"):
-        validate.ray_multiple([2.0, -0.5], MEDIANS, -1e-3, -3e-3)
-
-
 @pytest.mark.parametrize("order", [0, 1])
 def test_dominant_share_in_both_orders(order):
     # shares g^2 Var: 4 x 1 = 4 against 0.25 x 9 = 2.25
@@ -535,13 +563,10 @@ def test_dominant_share_refuses_unpaired_input(variances):
 def test_tail_runs_of_a_two_device_arc(monkeypatch, sign):
     # the direct run answers with the linear sum, so each row holds the linear sum it was given
     from besig.rtn import Distribution
+    from test_step_study import Recorder
     case = SimpleNamespace(name="A_Y", arc={"name": "A_Y"}, input_edges=["rise"], output_edge=lambda e: "fall")
-    transistors = [{"name": "XN0", "type": "nmos", "w": 0.74e-6, "l": 0.13e-6, "ng": 1},
-                   {"name": "XP0", "type": "pmos", "w": 1.12e-6, "l": 0.13e-6, "ng": 1}]
     g = {"delay_g": [sign * 2.0, sign * -0.5], "slew_g": [1.0, 0.4]}
-    cell = SimpleNamespace(name="sg13g2_inv_1", kit={"transistors": transistors}, devices=["XN0", "XP0"],
-                           cases=[case], points={"largest": (2.5, 0.3)}, ctx=None, estimate=None,
-                           nominal={"A_Y": {"rise_largest": (1.0, 0.5)}})
+    cell = Recorder([case], {"largest": (2.5, 0.3)})
 
     def direct(runner, ctx, case, points, estimate, label, shifts):
         vector = np.array([shifts["XN0"], shifts["XP0"]])
@@ -552,20 +577,25 @@ def test_tail_runs_of_a_two_device_arc(monkeypatch, sign):
     setup = config.load(CONFIG)
     setup.distribution = dict(setup.distribution, tail_draws=20000)
     rows = validate.tail_runs(setup, None, cell, {("A_Y", "largest"): {"fall": g}}, np.array(MEDIANS),
-                              {"A_Y": {"scale": 4, "floor": None}})
-    assert [(r["run"], r["kind"]) for r in rows] == [("dominant", "delay"), ("dominant", "slew"), ("ray", "delay"),
-                                                     ("ray", "slew")]
+                              {"A_Y": {"scale": 4, "floor": None}}, {"A_Y": 25})
+    assert [(r["run"], r["kind"]) for r in rows] == [(run, kind) for run in ("dominant", "upper", "lower")
+                                                     for kind in ("delay", "slew")]
     assert all(r["pass"] and r["scale"] == 4 for r in rows)
     # XN0's share 4 Var(XN0) is above XP0's 0.25 Var(XP0), and a narrower device has the larger variance
-    dominant, ray = rows[0], rows[2]
+    dominant, upper, lower = rows[0], rows[2], rows[4]
     assert dominant["device"] == "XN0" and dominant["shifts_v"] == pytest.approx([4 * 14.97 * 1e-3, 0], rel=1e-3)
-    # g . medians is +-1 ps, so the multiple is the tail in ps; its side follows the sign
-    tail_ps = ray["tail_ps"] / 4
-    assert sign * tail_ps > 0 and ray["multiple"] == pytest.approx(tail_ps / (sign * 1.0), rel=1e-12)
-    assert ray["shifts_v"] == pytest.approx([4 * ray["multiple"] * 1e-3, 4 * ray["multiple"] * 2e-3], rel=1e-12)
-    assert ray["table"] == pytest.approx(4 * tail_ps * 1e-3, rel=1e-12)
-    drawn = Distribution(setup.distribution).draw(transistors, 20000, setup.distribution["seed"]) @ g["delay_g"]
-    assert tail_ps * 1e-3 == pytest.approx(np.quantile(drawn, 0.99865 if sign > 0 else 1 - 0.99865), rel=1e-12)
+    transistors = cell.kit["transistors"]
+    drawn = Distribution(setup.distribution).draw(transistors, 20000, setup.distribution["seed"])
+    sums = drawn @ g["delay_g"]
+    ordered = np.sort(sums)
+    # nearest rank: the ceil(0.99865 x 20000) = 19973rd and ceil(0.00135 x 20000) = 27th sums in order
+    for row, rank in ((upper, 19973), (lower, 27)):
+        assert row["rank"] == rank
+        assert row["shifts_v"] == pytest.approx((4 * drawn[row["draw"]]).tolist(), rel=1e-12)
+        assert sums[row["draw"]] == pytest.approx(ordered[rank - 1], rel=1e-9)
+        assert row["tail_ps"] == pytest.approx(4e3 * ordered[rank - 1], rel=1e-9)
+        assert row["table"] == pytest.approx(4 * ordered[rank - 1], rel=1e-9)
+    assert upper["tail_ps"] > lower["tail_ps"]
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -614,7 +644,7 @@ def test_draw_row_of_the_inverter_by_hand(inverter):
     normal = cell.normal(setup)
     shifts = 8 * medians * np.exp(0.902 * normal)
     scales = {"A_Y": {"scale": 8, "floor": None}}
-    rows = validate.draw_gate(setup, runner, cell, store, {"A_Y": shifts}, scales)
+    rows = validate.draw_gate(setup, runner, cell, store, {"A_Y": shifts}, scales, {"A_Y": 25})
     worst = max(rows, key=lambda r: r["error_ps"] / r["allowed_ps"])
     k = worst["sample"]
     by_hand = [8 * 1e-3 * math.exp(-0.15 + math.log(0.140 * 0.065 / (0.74 * 0.13)) + 0.902 * normal[k][0]),
@@ -624,7 +654,7 @@ def test_draw_row_of_the_inverter_by_hand(inverter):
     linear = g[0] * by_hand[0] + g[1] * by_hand[1]
     assert worst["table"] == pytest.approx(linear, rel=1e-12) and worst["scale"] == 8
     found = {"corner": "nom", "cells": {cell.name: {"arc_ranges": {"A_Y": {"range": 100.0}}, "draws": rows,
-                                                    "tails": [], "sigmas": [], "scales": scales,
+                                                    "tails": [], "sigmas": [], "scales": scales, "steps": {},
                                                     "draw": {"largest_draw": 12.0, "samples": 200, "seed": 1}}}}
     assert f"{linear * 1e3:.2f} ps against {worst['simulated'] * 1e3:.2f} ps" in "\n".join(
         report.draw_gate_lines([found]))
@@ -685,7 +715,8 @@ def test_cell_range_is_read_on_delay_and_slew(monkeypatch, bent):
     medians = np.array([1e-4, 2e-4])
     g = {"delay_g": [2.0, 1.0], "slew_g": [1.5, 3.0]}
     cell = SimpleNamespace(devices=["XN0", "XP0"], cases=[case], points={"largest": (2.5, 0.3)}, ctx=None,
-                           estimate=None, nominal={"A_Y": {"rise_largest": (1.0, 0.5)}})
+                           estimate=None, base=25, context_at=lambda cap: None,
+                           nominal_at=lambda case, cap, runner=None: {"rise_largest": (1.0, 0.5)})
     store = {("A_Y", "largest"): {"fall": g}}
 
     def fake(runner, ctx, case, points, estimate, label, shifts):
@@ -702,7 +733,8 @@ def test_cell_range_is_read_on_delay_and_slew(monkeypatch, bent):
     monkeypatch.setattr(validate, "parallel", lambda runner, tasks: [t[0](*t[1:]) for t in tasks])
     setup = SimpleNamespace(path="besig.toml", linearity={"sum_limit_pct": 5.0, "sum_limit_ps": 0.0001},
                             validate={"samples": 200, "seed": 1, "cell_multiples": [1, 2, 4, 8, 16], "draw_largest": 2,
-                                      "draw_share": 0.03, "sigma_target_ps": 10.0},
+                                      "draw_share": 0.03, "sigma_target_ps": 10.0, "step_halvings": 4,
+                                      "step_rounds": 4},
                             distribution={"tail_quantile": 0.99865, "s": 0.902})
     rows = validate.cell_ranges(setup, None, cell, store, medians)
     assert [(r["kind"], r["state"]) for r in rows] == [
