@@ -653,7 +653,9 @@ def coefficient_check(config, runner, cell, store, arc, cap, units):
     for unit in units:
         library = store[(unit["case"], "largest")][unit["edge"]]
         other = studied[unit["case"]][unit["edge"]] if studied else library
-        level = next(x for x in unit["shifts"] if x["points_per_slew"] == cap)
+        # a unit that settled at a coarser cap than its arc's has no run at the arc's cap; its finest run stands
+        level = max((x for x in unit["shifts"] if x["delay"] is not None and x["points_per_slew"] <= cap),
+                    key=lambda x: x["points_per_slew"])
         for row in coefficient_rows([library["delay_g"], library["slew_g"]], [other["delay_g"], other["slew_g"]],
                                     unit["shifts_v"], [level["delay"], level["slew"]], pct, ps):
             rows.append(row | {"case": unit["case"], "edge": unit["edge"], "sample": unit["sample"],

@@ -281,3 +281,26 @@ def test_shift_at_two_caps_against_a_hand_reading_of_the_waveforms(slow_inverter
         shifts[cap] = measured
     # the two caps agree with each other far better than a factor of 2
     assert shifts[50] == pytest.approx(shifts[25], rel=0.05)
+
+
+def test_coefficient_check_takes_each_unit_at_its_finest_run_within_the_arc_cap(monkeypatch):
+    # the fall settled at the slew over 25 and the rise at 100, so the arc runs at 100
+    case = inverter_case()
+    cell = Recorder([case], {"largest": (2.5, 0.3)})
+    cell.coefficient_cap = 25
+    library = {"delay_g": [1.0, 1.0], "slew_g": [1.0, 1.0]}
+    studied = {"delay_g": [1.0, 1.0], "slew_g": [1.015, 1.0]}
+    store = {("A_Y", "largest"): {"fall": library, "rise": library}}
+    monkeypatch.setattr(validate, "run_point", lambda *args: {"fall": studied, "rise": studied})
+    monkeypatch.setattr(validate, "parallel", lambda runner, tasks: [t[0](*t[1:]) for t in tasks])
+    units = [{"case": "A_Y", "edge": "fall", "sample": 1, "shifts_v": [0.01, 0.0],
+              "shifts": [{"points_per_slew": 25, "delay": 0.030, "slew": 0.020},
+                         {"points_per_slew": 50, "delay": 0.030, "slew": 0.020}]},
+             {"case": "A_Y", "edge": "rise", "sample": 2, "shifts_v": [0.01, 0.0],
+              "shifts": [{"points_per_slew": p, "delay": 0.050, "slew": 0.100} for p in (25, 50, 100, 200)]}]
+    rows = validate.coefficient_check(config.load(CONFIG), None, cell, store, "A_Y", 100, units)
+    # slew sums 10 ps and 10.15 ps: 0.15 ps apart, against a tenth of 2 ps on the fall and of 5 ps on the rise
+    assert [(r["edge"], r["kind"], r["pass"]) for r in rows] == [
+        ("fall", "delay", True), ("fall", "slew", True), ("rise", "delay", True), ("rise", "slew", True)]
+    assert [r["tenth_ps"] for r in rows] == pytest.approx([0.2, 0.2, 0.25, 0.5])
+    assert not any(r["same_runs"] for r in rows)
