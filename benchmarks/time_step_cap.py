@@ -44,7 +44,8 @@ def errors(tight, other):
 
 
 def printed_floor(value_ns, step_mv, scale):
-    """Bound in percent of the error that ngspice's six printed digits leave in a coefficient of two runs."""
+    """The most, in percent of scale, that rounding to the six digits ngspice prints moves the difference of one
+    coefficient between two runs: half a unit in the last digit at each shift of each run."""
     unit = 10 ** (np.floor(np.log10(value_ns * 1e-9)) - 5) * 1e9
     return float(100 * unit / (step_mv * 1e-3) / scale)
 
@@ -123,8 +124,10 @@ def table(rows):
              + " ".join(f"{f'ms {n}':>7}" for n in (*SETTINGS, "tight"))]
     for r in rows:
         errors_pct = " ".join(" ".join(f"{r['error_pct'][str(n)][kind]:7.3f}" for n in SETTINGS) for kind in KINDS)
+        floors = f"{r['floor_pct']['delay']:6.3f} {r['floor_pct']['slew']:6.3f}"
         lines.append(f"{r['cell']:14} {r['corner']:6} {r['point']:10} {r['input_edge']:4} {r['output_edge']:4} "
-                     f"{errors_pct} {r['floor_pct']['delay']:6.3f} {r['floor_pct']['slew']:6.3f} " + " ".join(f"{r['ms_per_run'][str(n)]:7.1f}" for n in (*SETTINGS, "tight")))
+                     f"{errors_pct} {floors} "
+                     + " ".join(f"{r['ms_per_run'][str(n)]:7.1f}" for n in (*SETTINGS, "tight")))
     return "\n".join(lines)
 
 

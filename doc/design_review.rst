@@ -5,7 +5,8 @@ The rows below are the faults found in the architecture before any design work (
 cases of the second review of the plan (S1 to S3), the review of the cost change made after the
 first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3), of the first
 validation (V1), of the review of the linearity and disable change that followed it (L1 to L5),
-of the first Monte Carlo (M1 to M3), and of the plan to validate every written arc (W1 to W7). Each row
+of the first Monte Carlo (M1 to M3), of the plan to validate every written arc (W1 to W7), and of
+the shift-precision and tail-draw change (P1, W8, T1, T2, T4 and T5). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row marked open names the issue that will build its cover.
 
@@ -391,6 +392,68 @@ covers it. A row marked open names the issue that will build its cover.
      - ``tests/test_rtn.py``: one lognormal at s = 0.902 against its closed forms, skewness 4.77,
        and a two-device sum with coefficients of both signs by hand; the Analytic figures section of
        reports/montecarlo.md
+   * - P1
+     - The step cap of the output slew over 25 leaves 1 to 3 ps of noise in a shift. At
+       sg13g2_inv_1's largest point at 0.6 V a 0.3 mV increase on XP0 moves the 11.3 ns slew by
+       −14.0 ps at the slew over 28 against −14.8 ps at the slew over 450, and the slew misses of the
+       library validation at a740993 were 2.1 to 3.1 ps of 2.0 to 2.3 ps allowed.
+     - high
+     - A step study per listed arc and corner halves the cap until the largest draw's shift moves by
+       at most a tenth of its bound, at most four times, and every run of the arc that is
+       differenced against a nominal outside the coefficient step runs with that nominal at the cap
+       found, at both points.
+     - ``tests/test_step_study.py``: a study that settles at the second halving, one just past a
+       tenth at the fourth, one without a result, the cap found used at the reference point, and the
+       shift of one testbench point at two caps against a hand reading of its waveforms; the Step
+       study section of reports/linearity.md
+   * - W8
+     - The tail run on the range's ray set every device to one multiple of its median; where the
+       coefficients cancel along the ray the multiple reached 49.37 (sg13g2_xor2_1 B_X_nA, nom) and
+       46.92 (sg13g2_buf_8 A_X, nom), past both cell ranges, so both arcs missed by construction.
+     - high
+     - Two percentile draws of the 10⁶ fixed-seed tail draws, of nearest rank to the 99.865th and
+       the 0.135th percentile of the linear delay sum, ties broken by draw index, each device at its
+       drawn shift; the dominant-device run stays.
+     - ``tests/test_step_study.py``: the draws of nearest rank on unequal sums in both orders, ties
+       and garbled sums; ``tests/test_validate.py``: each draw's linear sum equal to the order
+       statistic of its rank to 1e-9 on both tails
+   * - T1
+     - The study settles the shift at the arc's scale, but the scale comes from a cell range whose
+       sweeps run at the studied cap; sg13g2_inv_1 A_Y at v0p6 read its range of 12.1 times at P1's
+       own noisy point.
+     - high
+     - The study runs at scale 1, the sweeps run at the cap found and set the scale, and the study
+       runs again at that scale, until the cap or the scale repeats, at most four rounds, each in the
+       report. A round limit reached is a miss.
+     - ``tests/test_step_study.py``: a second round that halves again redoes the range and the
+       scale, rounds that end at once at scale 1, and rounds that do not repeat
+   * - T2
+     - Only the direct side was converged: at sg13g2_nor3_1's largest point at 1.0 V the slew
+       coefficients at the slew over 25 are off by up to 5.8% from a run at the slew over 800.
+     - high
+     - At the largest point the arc's coefficients are run again at the studied cap, and the linear
+       sums of the study's draws from both sets must agree within a tenth of the bound on delay and
+       slew, or the arc is left out until its pair is rebuilt at a finer coefficient cap.
+     - ``tests/test_step_study.py``: two coefficient sets a tenth of the bound apart, just over and
+       just under, on delay and slew in both orders
+   * - T4
+     - A study that does not settle would stop a whole corner in ``make library`` and fail CI on arcs
+       already on record.
+     - high
+     - A study that does not settle is a miss of that arc and corner like any other: left out and
+       listed with ``--library``, failing CI unless it is on record.
+     - ``tests/test_cli.py``: a study miss on record passes and one not on record fails;
+       ``tests/test_validate.py``: study and coefficient misses leave only their arc out, and a
+       missing or garbled study stops the liberty step with the arc named
+   * - T5
+     - Where the cap ends at the slew over 100 or 200, those runs cost four to eight times as much,
+       and the Monte Carlo samples are most of the validation's runs.
+     - high
+     - The samples keep the slew over 25 where the noise there, added in quadrature, moves the sigma
+       by at most a tenth of the Monte Carlo bound, and run at the studied cap otherwise. The study's
+       runs are counted for each cell and corner and the budgets are measured.
+     - ``tests/test_step_study.py``: a noise just past and just inside a tenth of the bound, and the
+       1 ps floor; the study's runs in reports/linearity.md and the README
 
 Planted faults
 --------------

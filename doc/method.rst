@@ -394,6 +394,46 @@ that arc alone and stops no other arc. A run without a delay later in the sweep 
 the multiple before it. Because the 2 ps term is part of the bound, a direct shift that passes
 through zero where coefficients of both signs cancel does not end the range (review L3).
 
+Step study
+~~~~~~~~~~
+
+A shift is the difference of two runs, so the time step must resolve the shift and not only the
+delay. At sg13g2_inv_1's largest point at 0.6 V a 0.3 mV increase on XP0 moves the 11.3 ns output
+slew by −14.0 ps with the step capped at the slew over 28 and by −14.8 ps at the slew over 450
+(review P1). Every run of the validation that is differenced against a nominal outside the
+coefficient step therefore runs, with that nominal, at a cap set for its arc and corner: the
+cell-range sweeps, the draw gate, the tail runs and the study of sign patterns, at both points.
+
+At the largest point of each case and input edge, the draw of the 200 with the largest linear delay
+shift in size runs at the cap of the expected output slew over 25 and at half of it. The change of
+its delay shift and of its slew shift is the noise of one shift. The cap is halved until that noise
+is within a tenth of the row's bound on both, 0.2 ps or 0.5% of the shift where that is larger, at
+most four times (``step_halvings``). The cap found is the coarser of the pair that settles, so an arc
+that settles at the first halving runs as before. The arc takes the finest cap of its cases and
+edges. A run without a result, or a shift that still moves at the fourth halving, is a miss of the
+arc with the caps and shifts tried.
+
+The scale and the cap depend on each other, since the scale comes from the cell range and the range
+from sweeps at the cap. The study runs first at scale 1, the sweeps run at the cap it finds and set
+the scale, and the study runs again at that scale. The rounds end when the cap or the scale repeats,
+because the runs are deterministic and a repeated cap gives the same sweeps and a repeated scale the
+same study, and after four rounds (``step_rounds``) at most. Rounds that do not repeat are a miss.
+An arc that misses runs the rest of its checks at the finest cap tried, the slew over 400.
+
+The coefficients must be as precise as the direct runs they are compared with. Where the cap found
+is finer than the slew over 25, the arc's coefficients at the largest point are run again at that
+cap, and the linear sums of the study's draws from the library's coefficients and from these must
+agree within a tenth of the bound of the direct shift, on delay and on slew. Where they do not, the
+coefficients of the pair are not resolved at the library's cap and the arc is left out until its
+pair is rebuilt at a finer coefficient cap (review T2). At the slew over 25 the two sets are the
+same runs.
+
+The Monte Carlo samples run at the slew over 25 where the noise found there, added in quadrature to
+the arc's sigma at its scale, moves the sigma by at most a tenth of the Monte Carlo bound, 1% or
+0.1 ps, and at the arc's cap otherwise. The validation file records the study of each arc, with its
+rounds, the shifts at each cap, the coefficient rows and the cap of the samples. A file without the
+study of a listed arc, or with a garbled one, stops the liberty step with the arc named.
+
 Validation scale
 ~~~~~~~~~~~~~~~~
 
@@ -429,14 +469,21 @@ liberty step of a listed cell.
 Tail runs
 ~~~~~~~~~
 
-At every listed case, point and input edge, two fixed direct runs are made at the arc's validation
-scale. The dominant run shifts only the device with the largest share g_i² Var[ΔVT_i] of the delay
-variance there, to the stated 99.865th percentile of its own distribution, 14.97 times its median.
-The ray run shifts every device by the same multiple of its own median, as the cell range does. The
-multiple is the one whose linear delay shift equals the 99.865th percentile of the linear sum over
-the 10⁶ fixed-seed draws of the 3-sigma tail, or its 0.135th percentile where the ray shortens the
-delay. Both shifts are multiplied by the scale. Each run gives a delay row and a slew row, held like
-the draw gate to 5% of the direct shift or 2 ps, and a run with no result is a miss of both.
+At every listed case, point and input edge, three fixed direct runs are made at the arc's
+validation scale. The dominant run shifts only the device with the largest share g_i² Var[ΔVT_i]
+of the delay variance there, to the stated 99.865th percentile of its own distribution, 14.97 times
+its median. The two percentile draws are draws of the 10⁶ fixed-seed tail draws behind the 3-sigma
+tail, each device at its own drawn shift. They are the draws whose linear delay sums are of nearest
+rank to the 99.865th and the 0.135th percentile, the ⌈0.99865·N⌉-th and ⌈0.00135·N⌉-th of the sums
+in order, with ties broken by draw index. Both tails are run, because an arc whose coefficients have
+both signs has an early tail that the dominant device does not reach. The shifts are multiplied by
+the scale. Each run gives a delay row and a slew row, held like the draw gate to 5% of the direct
+shift or 2 ps, and a run with no result is a miss of both.
+
+A ray with every device at one multiple of its median, set so that its linear shift equals the
+percentile, was used before and dropped. Where the coefficients cancel along it the multiple reached
+46.9 and 49.4 (sg13g2_buf_8 A_X and sg13g2_xor2_1 B_X_nA at nom), past each arc's own cell range,
+where the linear sum misses by construction (review W8).
 
 Study of sign patterns
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -452,10 +499,11 @@ and leaves the arc written, because the arc's tables are gated on the draws.
 Misses
 ~~~~~~
 
-An arc misses at a corner when its cell range is unresolved or one of its draw or tail rows misses
-its bound. The liberty step leaves a missed arc out of the side file that it writes and gives the
-reasons in ``CELL.left_out.json``. ``besig validate`` prints the ranges, the scale, draw gate and
-tail runs of each arc, the floor points, the departures and the misses, and writes the report. What
+An arc misses at a corner when its step study does not settle, when its coefficients are not
+resolved at the library's cap, when its cell range is unresolved, or when one of its draw or tail
+rows misses its bound. The liberty step leaves a missed arc out of the side file that it writes and gives the
+reasons in ``CELL.left_out.json``. ``besig validate`` prints the ranges, the scale, the step study, draw
+gate and tail runs of each arc, the floor points, the departures and the misses, and writes the report. What
 a miss does then depends on the mode.
 
 * With ``--library``, as ``make library`` runs it, a miss is printed and listed in the report, and
