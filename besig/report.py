@@ -314,9 +314,12 @@ def row_text(row, label):
 
 
 def side_file_text(cell, arc):
-    """Left out when the arc's cell range is unresolved or any of its draw or tail rows misses."""
+    """Left out when the arc's step study misses, its coefficients are not resolved, its cell range is unresolved
+    or any of its draw or tail rows misses."""
     rows = [x for part in ("draws", "tails") for x in cell[part] if x["arc"] == arc]
-    resolved = cell["arc_ranges"][arc]["range"] is not None
+    step = cell["steps"][arc]
+    resolved = cell["arc_ranges"][arc]["range"] is not None and step["settled"]
+    rows += step["coefficients"]
     return "written" if resolved and all(x["pass"] for x in rows) else "left out"
 
 
@@ -345,7 +348,8 @@ def draw_gate_lines(results):
              "linear shift and a fixed share of the others, at the arc's validation scale. Each chosen draw gives a "
              "delay row and a slew row, each held to 5% of the direct shift or 2 ps, whichever is larger. A row "
              "whose direct run gave no delay or slew has no result and misses. An arc with a draw or tail row that "
-             "misses, or with an unresolved cell range, is left out of that corner's side file. The next to last "
+             "misses, with an unresolved cell range, or with a step study or coefficients that miss, is left out of "
+             "that corner's side file. The next to last "
              "column counts the rows where each term governs.", "",
              "| Corner | Cell | Arc | Scale | Rows | Within | Direct shift (ps) | Worst row | 5% / 2 ps | Side file |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -406,9 +410,10 @@ def step_lines(results):
              "of the row's bound (0.2 ps, or 0.5% of the shift where that is larger) on both, at most four times, "
              "and the arc takes the finest cap of its cases and edges. The study runs first at scale 1, the "
              "cell-range sweeps run at the cap found and set the scale, and the study runs again at that scale "
-             "until the cap and the scale repeat, at most four rounds. At the cap found the arc's coefficients are "
-             "run again, and the linear sums of the study's draws from both sets must agree within a tenth of the "
-             "bound. The Monte Carlo samples keep the cap of the slew over 25 where the noise there, added in "
+             "until the cap and the scale repeat, at most four rounds. Where the cap found is finer than that of "
+             "the library's coefficient runs, the arc's coefficients are run again at it, and the linear sums of the "
+             "study's draws from both sets must agree within a tenth of the bound, or the arc is left out. The "
+             "Monte Carlo samples keep the cap of the slew over 25 where the noise there, added in "
              "quadrature to the sigma, moves the sigma by at most a tenth of the Monte Carlo bound.", "",
              "| Corner | Cell | Arc | Rounds (scale: cap) | Cap (slew over) | Worst noise at the cap (ps of ps) "
              "| Coefficients (worst, ps of ps) | Monte Carlo cap | Result |",
@@ -427,7 +432,7 @@ def step_lines(results):
                 if not rows:
                     coefficient = "not run"
                 elif all(x["same_runs"] for x in rows):
-                    coefficient = "the library's own cap"
+                    coefficient = "the library's own runs"
                 else:
                     worst = max(rows, key=lambda x: x["difference_ps"] / x["tenth_ps"])
                     coefficient = (f"{sum(x['pass'] for x in rows)} of {len(rows)}, {worst['difference_ps']:.3f} "

@@ -63,6 +63,18 @@ def test_arcs_at_their_own_scales():
     assert table(text, "Floor points") == [["nom", CELL, "A_X_nB_B0", "fall", "1", "3.00"]]
 
 
+@pytest.mark.parametrize("step, result_text", [
+    (settled_step(50, passed=False), "settled; coefficients not resolved, arc left out"),
+    (settled_step(settled=False), "miss, the step study does not settle in round 1 at scale 1")])
+def test_step_study_miss_leaves_the_arc_out_in_every_table(step, result_text):
+    found = result()
+    found["cells"][CELL]["steps"]["A_X_B"] = step
+    text = report.render_linearity([found])
+    assert {row[2]: row[-1] for row in table(text, "Step study")}["A_X_B"] == result_text
+    assert {row[2]: row[-1] for row in table(text, "Draw gate")}["A_X_B"] == "left out"
+    assert {row[2]: row[-1] for row in table(text, "Tail runs")}["A_X_B"] == "left out"
+
+
 def test_plots_leave_out_rows_without_a_result(tmp_path):
     assert len(report.plot_linearity([result()], tmp_path)) == 4
 
