@@ -599,7 +599,8 @@ def test_publish_validated_republishes_the_cut_down_side_file(project, described
     cli.step_publish(setup, given(validated=True))
     assert side_file(project, XOR2, "v1p0", None).read_text() == side_file(setup.build, XOR2, "v1p0", None).read_text()
     pairs, after = ledger_pairs(setup)
-    assert pairs.pop((XOR2, "v1p0")) == before.pop((XOR2, "v1p0")) | {"written": "without arcs", "arcs": MISSED}
+    entry = before.pop((XOR2, "v1p0"))
+    assert pairs.pop((XOR2, "v1p0")) == entry | {"written": "without arcs", "arcs": entry.get("arcs", {}) | MISSED}
     assert pairs == before and after == runs
     changed = {path for path, data in published(project).items() if kept.get(path) != data}
     assert changed == {Path("lib/v1p0") / f"{XOR2}.lib", Path("lib/v1p0/besig_v1p0.lib"),

@@ -276,9 +276,14 @@ def described(tmp_path_factory):
 
 
 def committed(folder, cell=XOR2):
+    # xor2_1 from a case file with all four arcs, since the committed one may leave arcs out
     path = folder / f"{cell}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "lib" / "v1p0" / f"{cell}.lib", path)
+    if cell == XOR2:
+        source = ROOT / "tests" / "cases" / "liberty" / f"{cell}.v1p0.lib"
+    else:
+        source = ROOT / "lib" / "v1p0" / f"{cell}.lib"
+    shutil.copy(source, path)
     return path
 
 

@@ -2,6 +2,7 @@ import json
 import re
 import shutil
 import subprocess
+import tomllib
 from functools import cache
 from pathlib import Path
 
@@ -54,8 +55,14 @@ def test_nom_holds_the_cells_and_timing_groups_of_its_side_files():
     expected = {}
     for _, side in sides("nom"):
         expected.update(timing_groups(parse_liberty(side)))
-    assert len(expected) == len(side_files("nom")) >= 7
+    assert len(expected) == len(side_files("nom"))
     assert timing_groups(library) == expected
+    # every library cell is in the merged library or stands in signoff/pending as left out at nom
+    pending = (ROOT / "signoff" / "pending").read_text()
+    cells = set(tomllib.loads((ROOT / "config" / "besig.toml").read_text())["library"]["cells"])
+    found = {name(cell.args[0]) for cell in library.get_groups("cell")}
+    assert found <= cells
+    assert [cell for cell in sorted(cells - found) if f"besig:liberty:{cell}/nom/present" not in pending] == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -70,13 +77,13 @@ def test_committed_library_is_current(corner):
 def test_shared_template_name_takes_each_cells_own():
     # give both cells one template name whatever grids the committed side files hold
     shared = []
-    for file, text in sides("nom", "sg13g2_a21oi_1", "sg13g2_nand2_1"):
+    for file, text in sides("nom", "sg13g2_inv_1", "sg13g2_nand2_1"):
         own = re.search(r"lu_table_template \((\w+)\)", text)[1]
         shared.append((file, re.sub(rf"\b{own}\b", "delay_template_shared", text)))
     library = parse_liberty(merge.merge("nom", shared))
     for kind in ("lu_table_template", "ocv_table_template"):
         names = [name(group.args[0]) for group in library.get_groups(kind)]
-        assert names == ["sg13g2_a21oi_1_delay_template_shared", "sg13g2_nand2_1_delay_template_shared"]
+        assert names == ["sg13g2_inv_1_delay_template_shared", "sg13g2_nand2_1_delay_template_shared"]
     index = {name(group.args[0]): group.get_array("index_1").tolist()
              for group in library.get_groups("lu_table_template")}
     tables = 0
@@ -138,11 +145,12 @@ def test_opensta_reads_the_nom_library(tmp_path):
 
 
 @pytest.mark.parametrize("corner", [
-    pytest.param("nom", marks=pytest.mark.xfail(strict=True, reason="listed miss: lib/nom holds no buffer, since the "
-                                                "validation left sg13g2_buf_8 out at nom, and abc needs one")),
-    "v1p0", "v0p8",
-    pytest.param("v0p6", marks=pytest.mark.xfail(strict=True, reason="listed miss: lib/v0p6 holds no inverter, "
-                                                 "since the validation left sg13g2_inv_1 out at v0p6")),
+    "nom", "v1p0",
+    pytest.param("v0p8", marks=pytest.mark.xfail(strict=True, reason="listed miss: lib/v0p8 holds no buffer, since "
+                                                 "the validation left sg13g2_buf_8 out at v0p8, and abc needs one")),
+    pytest.param("v0p6", marks=pytest.mark.xfail(strict=True, reason="listed miss: lib/v0p6 holds no inverter and no "
+                                                 "buffer, since the validation left sg13g2_inv_1 and sg13g2_buf_8 out "
+                                                 "at v0p6")),
 ])
 def test_yosys_maps_an_adder_onto_the_library(tmp_path, corner):
     library = ROOT / "lib" / corner / f"besig_{corner}.lib"

@@ -654,7 +654,8 @@ def test_draw_row_of_the_inverter_by_hand(inverter):
     linear = g[0] * by_hand[0] + g[1] * by_hand[1]
     assert worst["table"] == pytest.approx(linear, rel=1e-12) and worst["scale"] == 8
     found = {"corner": "nom", "cells": {cell.name: {"arc_ranges": {"A_Y": {"range": 100.0}}, "draws": rows,
-                                                    "tails": [], "sigmas": [], "scales": scales, "steps": {},
+                                                    "tails": [], "sigmas": [], "scales": scales,
+                                                    "steps": {"A_Y": settled_step()},
                                                     "draw": {"largest_draw": 12.0, "samples": 200, "seed": 1}}}}
     assert f"{linear * 1e3:.2f} ps against {worst['simulated'] * 1e3:.2f} ps" in "\n".join(
         report.draw_gate_lines([found]))
@@ -679,14 +680,27 @@ def report_table(title):
 
 
 def test_report_misses_stand_in_pending():
+    # an arc that passes but whose committed side file still leaves it out waits for its pair's rebuild
+    from conftest import ROOT
     rows = pending_rows()
+    texts = dict(line.split(None, 1) for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line)
     assert report_table("Floor points")
     assert not [row for row in rows if row.startswith("floor:")]
     for corner, cell, arc, *rest in report_table("Departures"):
         assert f"departure:{cell}/{corner}/{arc}" in rows
-    for title in ("Draw gate", "Tail runs"):
-        for corner, cell, arc, *rest in report_table(title):
-            assert (f"arc:{cell}/{corner}/{arc}" in rows) is (rest[-1] == "left out")
+    left = {}
+    for title in ("Draw gate", "Tail runs", "Step study"):
+        # the runs table of the step study has three columns
+        for corner, cell, arc, *rest in (row for row in report_table(title) if len(row) > 3):
+            key = f"arc:{cell}/{corner}/{arc}"
+            left[key] = left.get(key, False) or rest[-1] == "left out" or rest[-1].startswith(
+                ("miss", "settled; coefficients"))
+    assert left
+    for key, missed in left.items():
+        if missed:
+            assert key in rows, key
+        else:
+            assert key not in rows or "waits for its pair's rebuild" in texts[key], key
 
 
 @pytest.mark.parametrize("key, value, words", [
