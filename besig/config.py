@@ -53,6 +53,8 @@ SHIFTS = ("a list of rising positive numbers",
 INDICES = ("a list of two whole numbers of at least 0",
            lambda v: isinstance(v, list) and len(v) == 2 and all(whole(i) and i >= 0 for i in v))
 TABLE = ("a table", lambda v: isinstance(v, dict))
+CAPS = ("a table of corners, each a positive whole number",
+        lambda v: isinstance(v, dict) and bool(v) and all(whole(x) and x >= 1 for x in v.values()))
 
 
 @dataclass(frozen=True)
@@ -91,7 +93,7 @@ SPEC = {
                    "analytic_draws": COUNT, "analytic_limit_pct": POSITIVE,
                    "sample": {"corners": SOME_NAMES, "points": SOME_NAMES, "arcs": LISTED}},
     "sensitivity": {"step_mv": POSITIVE, "check_step_mv": POSITIVE, "refine_pct": POSITIVE, "refine_rounds": COUNT,
-                    "reference": INDICES},
+                    "reference": INDICES, "points_per_slew": CAPS},
 }
 OPTIONAL = {"build", "run.cells", "run.corners", "run.sample", "library.corners", "library.sample"}
 
@@ -160,6 +162,12 @@ class Config:
         self.sample = self.pairs_of(self.run, "run")
         self.library_pairs = self.pairs_of(self.library, "library")
         self.check_validation()
+        caps = self.sensitivity["points_per_slew"]
+        for corner in caps:
+            self.known(corner, "sensitivity.points_per_slew")
+        for corner in self.corners:
+            if corner not in caps:
+                raise self.fault(f"sensitivity.points_per_slew has no cap for corner '{corner}'")
         if self.kit_name != KIT_NAME:
             raise self.fault(f"kit '{self.kit_name}' is not supported, only {KIT_NAME}")
         pdk_root = os.environ.get("PDK_ROOT")
@@ -227,6 +235,11 @@ class Config:
     def known(self, corner, key):
         if not isinstance(corner, str) or corner not in self.corners:
             raise self.fault(f"{key} names unknown corner {corner!r}")
+
+    def coefficient_cap(self, corner):
+        """The step cap of the coefficient runs at a corner, as the expected output slew over this number."""
+        self.corner(corner)
+        return int(self.sensitivity["points_per_slew"][corner])
 
     def corner(self, name):
         if name not in self.corners:

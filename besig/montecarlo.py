@@ -440,7 +440,7 @@ def off_grid(config, runner, corner, cell, arcs, scales, side):
     kit_cell = kit.load(config, cell)
     pins, timings = read_side_file(side, cell)
     sigma_tables = written_tables(side, cell, kit_cell)
-    ctx = context(config, kit_cell, corner)
+    ctx = context(config, kit_cell, corner).capped(config.coefficient_cap(corner))
     load_three_state(ctx, kit_cell, pins, side)
     dist = Distribution(config.distribution)
     moments = np.array([dist.moments(t["w"], t["l"]) for t in kit_cell["transistors"]])

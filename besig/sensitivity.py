@@ -160,7 +160,7 @@ def centre_errors(all_cases, store, index_1, index_2, centres, pct):
 def sensitivities(config, runner, cell_name, corner_name):
     cell = kit.load(config, cell_name)
     char = load_char(config, cell_name, corner_name)
-    ctx = context(config, cell, corner_name)
+    ctx = context(config, cell, corner_name).capped(config.coefficient_cap(corner_name))
     settings = config.sensitivity
     step_mv = float(settings["step_mv"])
     pct = float(settings["refine_pct"])

@@ -252,6 +252,7 @@ class Cell:
         self.kit = kit.load(config, name)
         self.ctx = context(config, self.kit, corner_name)
         self.base = int(config.nominal["points_per_slew"])
+        self.coefficient_cap = config.coefficient_cap(corner_name)
         self.lock = threading.Lock()
         self.contexts, self.nominals, self.gates = {}, {}, {}
         found = arcs_step.timing_arcs(self.kit)
@@ -329,13 +330,14 @@ class Cell:
 
 
 def coefficients(config, runner, cell):
-    """dtau/dVT and dslew/dVT of every listed case at both points, with the library's step."""
+    """dtau/dVT and dslew/dVT of every listed case at both points, with the library's step and step cap."""
     step_mv = float(config.sensitivity["step_mv"])
+    ctx = cell.context_at(cell.coefficient_cap)
     tasks, keys = [], []
     for case in cell.cases:
         for name, (slew, load) in cell.points.items():
             keys.append((case.name, name))
-            tasks.append((run_point, runner, cell.ctx, case, slew, load, cell.estimate, step_mv, f"validate_{name}"))
+            tasks.append((run_point, runner, ctx, case, slew, load, cell.estimate, step_mv, f"validate_{name}"))
     return dict(zip(keys, parallel(runner, tasks)))
 
 
@@ -640,11 +642,11 @@ def coefficient_rows(library, studied, vector, direct, pct, ps):
 
 def coefficient_check(config, runner, cell, store, arc, cap, units):
     """At the largest point, the arc's coefficients at the studied cap against the library's on the study's draws;
-    at the library's own cap the two are the same runs."""
+    where the library's coefficient cap is as fine as the studied one, the two are the same runs."""
     pct, ps = gate_bound(config)
     slew, load = cell.points["largest"]
     studied = {}
-    if cap != cell.base:
+    if cap > cell.coefficient_cap:
         cases = arc_cases(cell, arc)
         tasks = [(run_point, runner, cell.context_at(cap), case, slew, load, cell.estimate,
                   float(config.sensitivity["step_mv"]), f"validate_cap_{cap}") for case in cases]

@@ -52,6 +52,14 @@ def test_fault_stops_before_any_run(project, capsys, edit, step, words):
     ('corners = ["nom", "v1p0", "v0p8", "v0p6"]\nsamples', 'corners = "nom"\nsamples',
      "validate.corners must be a list of at least one string, not 'nom'"),
     ("nmos = {width_um = 0.74, length_um = 0.13}", "nmos = 0.74", "linearity.nmos must be a table, not 0.74"),
+    ("points_per_slew = {nom = 50,", "points_per_slew = {nom = 50.5,",
+     "sensitivity.points_per_slew must be a table of corners, each a positive whole number, not a table"),
+    ("points_per_slew = {nom = 50,", "points_per_slew = {nom = 0,",
+     "sensitivity.points_per_slew must be a table of corners, each a positive whole number, not a table"),
+    ("points_per_slew = {nom = 50,", "points_per_slew = {",
+     "sensitivity.points_per_slew has no cap for corner 'nom'"),
+    ("points_per_slew = {nom = 50,", "points_per_slew = {nom = 50, v0p4 = 25,",
+     "sensitivity.points_per_slew names unknown corner 'v0p4'"),
 ])
 def test_value_of_the_wrong_kind_fails(project, old, new, words):
     path = edited(project, replaced(old, new))
@@ -102,3 +110,10 @@ def test_arc_corner_outside_the_validation_fails(project, edit, words):
     path = edited(project, edit)
     with pytest.raises(BesigError, match=re.escape(f"{path}: {words}")):
         config.load(path)
+
+
+def test_coefficient_cap_of_each_corner():
+    setup = config.load(CONFIG)
+    assert [setup.coefficient_cap(c) for c in ("nom", "v1p0", "v0p8", "v0p6")] == [50, 50, 25, 25]
+    with pytest.raises(BesigError, match="unknown corner 'v0p4'"):
+        setup.coefficient_cap("v0p4")

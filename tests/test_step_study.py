@@ -177,6 +177,7 @@ class Recorder:
         self.cases = cases
         self.points = points
         self.base = base
+        self.coefficient_cap = base
         self.devices = ["XN0", "XP0"]
         self.estimate = None
         self.asked = []
@@ -304,3 +305,33 @@ def test_coefficient_check_takes_each_unit_at_its_finest_run_within_the_arc_cap(
         ("fall", "delay", True), ("fall", "slew", True), ("rise", "delay", True), ("rise", "slew", True)]
     assert [r["tenth_ps"] for r in rows] == pytest.approx([0.2, 0.2, 0.25, 0.5])
     assert not any(r["same_runs"] for r in rows)
+
+
+@pytest.mark.parametrize("corner, cap", [("nom", 50), ("v0p6", 25)])
+def test_coefficients_of_the_listed_points_run_at_the_corner_coefficient_cap(monkeypatch, corner, cap):
+    setup = config.load(CONFIG)
+    case = inverter_case()
+    cell = Recorder([case], {"reference": (0.174, 0.039), "largest": (2.5, 0.3)})
+    cell.coefficient_cap = setup.coefficient_cap(corner)
+    seen = []
+    monkeypatch.setattr(validate, "run_point", lambda runner, ctx, *rest: seen.append(ctx.cap) or {})
+    monkeypatch.setattr(validate, "parallel", lambda runner, tasks: [t[0](*t[1:]) for t in tasks])
+    validate.coefficients(setup, None, cell)
+    assert seen == [cap, cap]
+
+
+@pytest.mark.parametrize("studied, runs", [(25, False), (50, False), (100, True)])
+def test_coefficient_check_runs_only_where_the_studied_cap_is_finer(monkeypatch, studied, runs):
+    case = inverter_case()
+    cell = Recorder([case], {"largest": (2.5, 0.3)})
+    cell.coefficient_cap = 50
+    library = {"delay_g": [1.0, 1.0], "slew_g": [1.0, 1.0]}
+    store = {("A_Y", "largest"): {"fall": library, "rise": library}}
+    seen = []
+    monkeypatch.setattr(validate, "run_point", lambda runner, ctx, *rest: seen.append(ctx.cap) or
+                        {"fall": library, "rise": library})
+    monkeypatch.setattr(validate, "parallel", lambda runner, tasks: [t[0](*t[1:]) for t in tasks])
+    units = [{"case": "A_Y", "edge": "fall", "sample": 1, "shifts_v": [0.01, 0.0],
+              "shifts": [{"points_per_slew": p, "delay": 0.03, "slew": 0.02} for p in (25, 50, 100, 200)]}]
+    rows = validate.coefficient_check(config.load(CONFIG), None, cell, store, "A_Y", studied, units)
+    assert seen == ([studied] if runs else []) and all(r["same_runs"] is not runs for r in rows)
