@@ -51,9 +51,41 @@ def printed_floor(value_ns, step_mv, scale):
 
 
 def selection(setup):
-    return {"settings": list(SETTINGS), "tight": {"options": TIGHT_OPTIONS, "points_per_slew": TIGHT_POINTS_PER_SLEW},
+    return {"arcs": "the first state of every combinational arc", "settings": list(SETTINGS), "tight": {"options": TIGHT_OPTIONS, "points_per_slew": TIGHT_POINTS_PER_SLEW},
             "step_mv": float(setup.sensitivity["step_mv"]), "points": {c: list(POINTS.get(c, OTHER_POINTS))
                                                                        for c in CORNERS}}
+
+
+def point_rows(runner, base, case, contexts, label, slew, load, estimator, step_mv, expected, name, corner):
+    """Rows of one arc at one point, both input edges, at each setting and the tight run."""
+    rows = []
+    tag = f"{case.name}_{label.replace(' ', '_')}"
+    expect = expectations(runner, base, case, slew, load, estimator, tag)
+    results, ms_per_run = {}, {}
+    for setting, ctx in contexts.items():
+        options = TIGHT_OPTIONS if setting == "tight" else None
+        results[setting], runs, seconds = measured(runner, run_point, ctx, case, slew, load, expect,
+                                                   step_mv, f"{tag}_{setting}", options)
+        if runs != expected:
+            raise BesigError(f"{name} at {corner}, {label}, setting {setting}: {runs} transients, "
+                             f"expected {expected}")
+        ms_per_run[str(setting)] = 1e3 * seconds / runs
+    for edge in EDGES:
+        out = case.output_edge(edge)
+        tight = results["tight"][out]
+        delay, slew_out = expect(case, Point(edge, slew, load, edge))
+        rows.append({
+            "cell": name, "arc": case.name, "corner": corner, "point": label, "slew_ns": slew,
+            "load_pf": load, "input_edge": edge, "output_edge": out,
+            "expected_delay_ns": delay, "expected_slew_ns": slew_out, "runs_per_session": expected,
+            "tight_delay_ns": tight["delay"], "tight_slew_ns": tight["slew"],
+            "delay_g_tight": tight["delay_g"], "slew_g_tight": tight["slew_g"],
+            "coefficients": {str(n): results[n][out] for n in SETTINGS},
+            "error_pct": {str(n): errors(tight, results[n][out]) for n in SETTINGS},
+            "floor_pct": {"delay": printed_floor(tight["delay"], step_mv, np.max(np.abs(tight["delay_g"]))),
+                          "slew": printed_floor(tight["slew"], step_mv, np.max(np.abs(tight["slew_g"])))},
+            "ms_per_run": ms_per_run})
+    return rows
 
 
 def pair(setup, name, corner):
@@ -72,47 +104,25 @@ def pair(setup, name, corner):
     runner = spice.Runner(own, 1)
     step_mv = float(setup.sensitivity["step_mv"])
     cell = kit.load(setup, name)
-    case = cases(cell, arcs.combinational(cell))[0]
+    first = {}
+    for case in cases(cell, arcs.combinational(cell)):
+        first.setdefault(case.arc["name"], case)
     expected = len(EDGES) * (1 + 2 * len(cell["transistors"]))
-    grid = cell["grids"][case.arc["pin"]]
     base = context(setup, cell, corner)
     contexts = {n: capped(setup, base, n) for n in SETTINGS}
     contexts["tight"] = capped(setup, base, TIGHT_POINTS_PER_SLEW)
-    estimator = Estimator()
     start = time.monotonic()
-    # shared set-up, outside the measurement
-    pilot(runner, base, case, grid["index_1"][0], [grid["index_2"][0], grid["index_2"][-1]], estimator)
     every = points(setup, cell, corner)
     rows = []
-    for label in POINTS.get(corner, OTHER_POINTS):
-        slew, load = every[label]
-        tag = label.replace(" ", "_")
-        expect = expectations(runner, base, case, slew, load, estimator, tag)
-        results, ms_per_run = {}, {}
-        for setting, ctx in contexts.items():
-            options = TIGHT_OPTIONS if setting == "tight" else None
-            results[setting], runs, seconds = measured(runner, run_point, ctx, case, slew, load, expect,
-                                                       step_mv, f"{tag}_{setting}", options)
-            if runs != expected:
-                raise BesigError(f"{name} at {corner}, {label}, setting {setting}: {runs} transients, "
-                                 f"expected {expected}")
-            ms_per_run[str(setting)] = 1e3 * seconds / runs
-        for edge in EDGES:
-            out = case.output_edge(edge)
-            tight = results["tight"][out]
-            delay, slew_out = expect(case, Point(edge, slew, load, edge))
-            rows.append({
-                "cell": name, "arc": case.name, "corner": corner, "point": label, "slew_ns": slew,
-                "load_pf": load, "input_edge": edge, "output_edge": out,
-                "expected_delay_ns": delay, "expected_slew_ns": slew_out, "runs_per_session": expected,
-                "tight_delay_ns": tight["delay"], "tight_slew_ns": tight["slew"],
-                "delay_g_tight": tight["delay_g"], "slew_g_tight": tight["slew_g"],
-                "coefficients": {str(n): results[n][out] for n in SETTINGS},
-                "error_pct": {str(n): errors(tight, results[n][out]) for n in SETTINGS},
-                "floor_pct": {"delay": printed_floor(tight["delay"], step_mv, np.max(np.abs(tight["delay_g"]))),
-                              "slew": printed_floor(tight["slew"], step_mv, np.max(np.abs(tight["slew_g"])))},
-                "ms_per_run": ms_per_run})
-        print(f"{name} {corner} {label}: done after {time.monotonic() - start:.0f} s", flush=True)
+    for case in first.values():
+        grid = cell["grids"][case.arc["pin"]]
+        estimator = Estimator()
+        # shared set-up, outside the measurement
+        pilot(runner, base, case, grid["index_1"][0], [grid["index_2"][0], grid["index_2"][-1]], estimator)
+        for label in POINTS.get(corner, OTHER_POINTS):
+            rows += point_rows(runner, base, case, contexts, label, *every[label], estimator, step_mv, expected,
+                               name, corner)
+            print(f"{name} {case.name} {corner} {label}: done after {time.monotonic() - start:.0f} s", flush=True)
     write_text(path, json.dumps({"selection": selection(setup), "wall_s": time.monotonic() - start, "rows": rows},
                                indent=1))
     return rows
@@ -120,12 +130,13 @@ def pair(setup, name, corner):
 
 def table(rows):
     groups = " ".join(" ".join(f"{f'{k[0]}{n}':>7}" for n in SETTINGS) for k in ("d", "s", "S"))
-    lines = [f"{'cell':14} {'corner':6} {'point':10} {'in':4} {'out':4} {groups} {'d flr':>6} {'s flr':>6} "
+    lines = [f"{'cell':14} {'arc':10} {'corner':6} {'point':10} {'in':4} {'out':4} {groups} {'d flr':>6} {'s flr':>6} "
              + " ".join(f"{f'ms {n}':>7}" for n in (*SETTINGS, "tight"))]
     for r in rows:
         errors_pct = " ".join(" ".join(f"{r['error_pct'][str(n)][kind]:7.3f}" for n in SETTINGS) for kind in KINDS)
         floors = f"{r['floor_pct']['delay']:6.3f} {r['floor_pct']['slew']:6.3f}"
-        lines.append(f"{r['cell']:14} {r['corner']:6} {r['point']:10} {r['input_edge']:4} {r['output_edge']:4} "
+        lines.append(f"{r['cell']:14} {r['arc']:10} {r['corner']:6} {r['point']:10} {r['input_edge']:4} "
+                     f"{r['output_edge']:4} "
                      f"{errors_pct} {floors} "
                      + " ".join(f"{r['ms_per_run'][str(n)]:7.1f}" for n in (*SETTINGS, "tight")))
     return "\n".join(lines)
@@ -133,7 +144,8 @@ def table(rows):
 
 def worst(rows, setting, kind):
     row = max(rows, key=lambda r: r["error_pct"][str(setting)][kind])
-    return {"error_pct": row["error_pct"][str(setting)][kind], "cell": row["cell"], "point": row["point"],
+    return {"error_pct": row["error_pct"][str(setting)][kind], "cell": row["cell"], "arc": row["arc"],
+            "point": row["point"],
             "input_edge": row["input_edge"], "output_edge": row["output_edge"]}
 
 
@@ -164,7 +176,7 @@ def report(rows, summaries):
         for n in SETTINGS:
             w = entry["worst"][str(n)]
             print(f"  {n:3d}: " + ", ".join(
-                f"{kind} {w[kind]['error_pct']:.3f}% ({w[kind]['cell']} {w[kind]['point']} "
+                f"{kind} {w[kind]['error_pct']:.3f}% ({w[kind]['cell']} {w[kind]['arc']} {w[kind]['point']} "
                 f"{w[kind]['input_edge']}>{w[kind]['output_edge']})" for kind in KINDS))
         coarsest = entry["coarsest"]
         if coarsest is None:

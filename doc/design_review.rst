@@ -6,9 +6,9 @@ cases of the second review of the plan (S1 to S3), the review of the cost change
 first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3), of the first
 validation (V1), of the review of the linearity and disable change that followed it (L1 to L5),
 of the first Monte Carlo (M1 to M3), of the plan to validate every written arc (W1 to W7), and of
-the shift-precision and tail-draw change (P1, W8, T1, T2, T4 and T5). Each row
-gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. A row marked open names the issue that will build its cover.
+the shift-precision and tail-draw change (P1, W8, T1, T2, T4 and T5). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. A row
+marked open names the issue that will build its cover.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +435,9 @@ covers it. A row marked open names the issue that will build its cover.
        sums of the study's draws from both sets must agree within a tenth of the bound on delay and
        slew, or the arc is left out until its pair is rebuilt at a finer coefficient cap.
      - ``tests/test_step_study.py``: two coefficient sets a tenth of the bound apart, just over and
-       just under, on delay and slew in both orders
+       just under, on delay and slew in both orders; ``benchmarks/time_step_cap.py`` at each
+       corner's largest point, which set the coefficient cap of nom, v1p0 and v0p8 to the slew
+       over 50 (README, Benchmarks)
    * - T4
      - A study that does not settle would stop a whole corner in ``make library`` and fail CI on arcs
        already on record.

@@ -66,27 +66,17 @@ session per arc state alters the load and the ramp and loops over its points, on
 ``delay_point.sp`` per point and input edge.
 
 Runs use ngspice's default tolerances. The ramp's corners are breakpoints of the pulse source. The
-time step is capped at the expected output slew divided by 25 (``points_per_slew``), and the stop
-time leaves three expected delays and four expected slews after the ramp.
+time step of a nominal run is capped at the expected output slew divided by 25 (``points_per_slew``
+of ``[nominal]``), and the stop time leaves three expected delays and four expected slews after the
+ramp. The coefficient runs take a cap for each corner (``points_per_slew`` of ``[sensitivity]``): the
+slew over 50 at nom, v1p0 and v0p8 and over 25 at v0p6. ``benchmarks/time_step_cap.py`` sets it,
+against runs with ``reltol=1e-6`` and the slew over 800, on the delay and on the slew coefficients at
+each corner's largest point and reference point. The README gives its figures. The validation's step
+study holds the direct runs and the coefficients at each listed arc as well (see Step study).
 
-The cap of 25 points a slew is the loosest of 10, 15 and 25 that keeps every k within 1% of a run
-with ``reltol=1e-6`` and 100 points a slew. ``benchmarks/time_step_cap.py`` measured it on
-sg13g2_inv_1 and sg13g2_nor3_1 at nom and v0p6, at the four corners of the slew-extended table
-grid and the reference point, both input edges, on the code of commit a64fbbb.
-
-======== ===================== ========================================
-Cap      Worst error of k      Where
-======== ===================== ========================================
-10       2.97%                 nor3_1 at nom, 0.0186 ns, 0.001 pF, fall
-15       1.40%                 nor3_1 at v0p6, reference point, fall
-25       0.83%                 nor3_1 at v0p6, reference point, fall
-======== ===================== ========================================
-
-The error does not fall steadily with the step, because at the reference point the ±5 mV delay
-changes of a few picoseconds are close to the step itself. Before the first table,
-a pilot at the smallest input slew and the smallest and largest load gives those expectations, with
-a window that doubles (eight times at most) until every measure succeeds. Later runs take them
-from the tables already simulated.
+Before the first table, a pilot at the smallest input slew and the smallest and largest load gives
+the expected delay and slew, with a window that doubles (eight times at most) until every measure
+succeeds. Later runs take them from the tables already simulated.
 
 ngspice is built with OpenMP here and starts two threads per run even with
 ``OMP_NUM_THREADS=1``. The run folders' ``.spiceinit`` therefore ends with
@@ -421,12 +411,12 @@ same study, and after four rounds (``step_rounds``) at most. Rounds that do not 
 An arc that misses runs the rest of its checks at the finest cap tried, the slew over 400.
 
 The coefficients must be as precise as the direct runs they are compared with. Where the cap found
-is finer than the slew over 25, the arc's coefficients at the largest point are run again at that
-cap, and the linear sums of the study's draws from the library's coefficients and from these must
+is finer than the corner's coefficient cap, the arc's coefficients at the largest point are run again
+at that cap, and the linear sums of the study's draws from the library's coefficients and from these must
 agree within a tenth of the bound of the direct shift, on delay and on slew. Where they do not, the
 coefficients of the pair are not resolved at the library's cap and the arc is left out until its
-pair is rebuilt at a finer coefficient cap (review T2). At the slew over 25 the two sets are the
-same runs.
+pair is rebuilt at a finer coefficient cap (review T2). Where the coefficient cap is as fine as the
+cap found, the two sets are the same runs.
 
 The Monte Carlo samples run at the slew over 25 where the noise found there, added in quadrature to
 the arc's sigma at its scale, moves the sigma by at most a tenth of the Monte Carlo bound, 1% or

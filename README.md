@@ -80,8 +80,8 @@ them. Each finished invocation appends one line to the run log `build/runs.jsonl
 | `besig nominal` | `build/kit/`, `lib/CORNER/slew_target.json` | delay, slew and pin capacitance in `build/char/CORNER/CELL.json` |
 | `besig sensitivity` | `build/kit/`, `build/char/` | dτ/dVT and dslew/dVT in `build/sens/CORNER/CELL.json` |
 | `besig sigma` | `build/char/`, `build/sens/` | variation tables and tails in `build/var/CORNER/CELL.json` |
-| `besig validate` | `build/kit/`, `lib/CORNER/slew_target.json`, `build/lib/`, and for misses on record the committed side files in `lib/` and `signoff/pending` | α and VT fits, device and cell ranges, the validation scale of each arc, the draw gate, the tail runs and the sign-pattern study of the CI list (`arcs` of `[validate]`) in `build/validate/CORNER.json`, the listed points' coefficients in `build/validate/sens/`, the report `build/report/linearity.md` (or `--report`) with its plots, and an error on a miss that is not on record or on an arc that misses and is still in `build/lib/`. `--library` runs the library's list (`library_arcs`), lists each miss, leaves its arc out of the side file in `build/lib/` with the reason in `CELL.left_out.json`, and does not fail on a miss |
-| `besig montecarlo` | `build/validate/`, `build/kit/`, `build/lib/`, and for misses on record the committed side files in `lib/` and `signoff/pending` | the sigma of 200 fixed-seed sample decks a listed case, each arc at its own validation scale, against the linear sum of the same draws in `build/validate/montecarlo/CORNER.json`, the direct runs in `build/validate/samples/`, the written sigma tables read back, the moment formulas against quadrature and 10⁶ draws, the report `build/report/montecarlo.md` (or `--report`) with its plots, and an error on a miss that is not on record or on a formula that misses its quadrature. `--library` runs the library's list at every corner and both points and leaves an arc that misses out of `build/lib/` instead of failing, and `--force` runs the listed points' coefficients again |
+| `besig validate` | `build/kit/`, `lib/CORNER/slew_target.json`, `build/lib/`, and for misses on record the committed side files in `lib/` and `signoff/pending` | α and VT fits, device and cell ranges, the step study with the time step cap of each arc, the validation scale of each arc, the draw gate, the tail runs and the sign-pattern study of the CI list (`arcs` of `[validate]`) in `build/validate/CORNER.json`, the listed points' coefficients in `build/validate/sens/`, the report `build/report/linearity.md` (or `--report`) with its plots, and an error on a miss that is not on record or on an arc that misses and is still in `build/lib/`. `--library` runs the library's list (`library_arcs`), lists each miss, leaves its arc out of the side file in `build/lib/` with the reason in `CELL.left_out.json`, and does not fail on a miss |
+| `besig montecarlo` | `build/validate/`, `build/kit/`, `build/lib/`, and for misses on record the committed side files in `lib/` and `signoff/pending` | the sigma of 200 fixed-seed sample decks a listed case, each arc at its own validation scale and sample cap, against the linear sum of the same draws in `build/validate/montecarlo/CORNER.json`, the direct runs in `build/validate/samples/`, the written sigma tables read back, the moment formulas against quadrature and 10⁶ draws, the report `build/report/montecarlo.md` (or `--report`) with its plots, and an error on a miss that is not on record or on a formula that misses its quadrature. `--library` runs the library's list at every corner and both points and leaves an arc that misses out of `build/lib/` instead of failing, and `--force` runs the listed points' coefficients again |
 | `besig liberty` | `build/kit/`, `build/char/`, `build/var/`, and for cells of the validation list in use `build/validate/CORNER.json` and, at the corners of the Monte Carlo selection, `build/validate/montecarlo/CORNER.json` | `build/lib/CORNER/CELL.lib`, or `CELL.left_out.json` with the reasons |
 | `besig all` | | kit, then nominal, sensitivity and sigma for each pair and the validation and Monte Carlo at each corner that a listed cell reaches, then liberty for each pair |
 | `besig report` | `build/char/`, `build/sens/`, `build/var/`, `build/validate/`, `build/lib/` | `reports/characterisation.md` (or `--output`), and the findings in `reports/findings.md` (or `--findings`) with their error histograms in `build/report/`: arcs ranked by sigma over delay at the reference point, the dominant transistor of each, the departures of the linear sum and the 3-sigma tail of each cell and corner |
@@ -144,12 +144,37 @@ record, which it is when the committed side file in `lib/` already leaves the ar
 signoff/pending lists it as `arc:CELL/CORNER/ARC`. An arc that misses must be absent from
 `build/lib/`. `besig report` then writes the findings of the sample to `build/report/findings.md`.
 
-## Benchmark
+## Benchmarks
 
-`python benchmarks/sensitivity_cost.py`, run in the virtual environment, prints the ngspice runs
-and core-seconds that one LVF table point costs with the sensitivity method and with a 200-sample
-Monte Carlo of the same point, on sg13g2_xor2_1 A to X at nom and v0p6, at the reference point and
-at the largest slew and load. It compares cost only and is not part of the tests.
+The benchmarks run in the virtual environment from the `benchmarks/` folder and are not part of the
+tests.
+
+| Command | Prints |
+|---|---|
+| `python sensitivity_cost.py` | the ngspice runs and core-seconds that one LVF table point costs with the sensitivity method and with a 200-sample Monte Carlo of the same point, on sg13g2_xor2_1 A to X at nom and v0p6, at the reference point and at the largest slew and load |
+| `python time_step_cap.py` | the error of the delay and slew coefficients at the step caps of the output slew over 25, 50, 100 and 200 against a run at `reltol=1e-6` and the slew over 800, for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1 at each corner's largest point and reference point and at all five points of nom, and the coarsest cap that holds every coefficient within 1% at each corner; `--cells` and `--corners` choose what runs |
+
+The coefficient runs cap their time step at the expected output slew over `points_per_slew` of
+`[sensitivity]`, a number for each corner. The benchmark measured every combinational arc of
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1 in its first side state. The delay coefficients were
+within 0.87% of the tight run at the slew over 25 at every corner. The slew coefficients are compared
+in two ways, on the scale of the larger of the delay and slew vectors as the sensitivity grid's check
+does, and on the slew vector alone, which is near zero where the input ramp sets the output slew.
+
+| Corner | Slew error at 25, scaled | at 50, scaled | at 25, slew vector alone | at 50, slew vector alone | Cap |
+|---|---|---|---|---|---|
+| nom | 2.83% | 0.69% | 87.6% | 13.7% | 50 |
+| v1p0 | 1.74% | 0.38% | 61.5% | 19.2% | 50 |
+| v0p8 | 0.98% | 0.23% | 2.42% | 0.42% | 50 |
+| v0p6 | 0.85% | 0.16% | 0.97% | 0.18% | 25 |
+
+nom and v1p0 take the slew over 50, where the scaled error is within 1%. The errors of the slew vector
+alone that stay large there lie at slow light points of vectors near zero, where ngspice's six printed
+digits alone move a coefficient by up to 2.6% of its vector. v0p8 takes 50 as well, because the slew
+vector alone misses 1% at 25 and the validation's coefficient check of sg13g2_inv_1 A_Y at v0p8 missed
+at 25 (0.243 ps apart of 0.200 ps allowed) and met it at 50. The side files of the library pairs at
+nom, v1p0 and v0p8 that CI does not rebuild were built at the slew over 25 and stand in
+signoff/pending until the library is rebuilt.
 
 ## Outputs
 
@@ -164,6 +189,6 @@ at the largest slew and load. It compares cost only and is not part of the tests
 | `build/var/CORNER/CELL.json` | mean shift, sigma and skewness tables, and the 99.865th percentile of the delay shift at the reference point |
 | `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the library build that the findings read |
 | `reports/findings.md` | the ranking, dominant transistors, departures and 3-sigma tails of seven library cells at four corners, from `besig report --library` with the runs it names; sg13g2_mux2_1 is not in it yet and stands in signoff/pending |
-| `reports/linearity.md` | α and VT, the device range of each corner and sign, the cell range of each listed arc beside the stated 99.865th percentile, the validation scale of each arc, the draw gate, the tail runs, the sigma at each listed largest point with the floor points, and the study of sign patterns with its departures, from `besig validate --library --report reports/linearity.md` at the commit it names |
+| `reports/linearity.md` | α and VT, the device range of each corner and sign, the cell range of each listed arc beside the stated 99.865th percentile, the step study with the cap found for each arc, the validation scale of each arc, the draw gate, the tail runs, the sigma at each listed largest point with the floor points, and the study of sign patterns with its departures, from `besig validate --library --report reports/linearity.md` at the commit it names |
 | `reports/montecarlo.md` | the Monte Carlo of the library's list of arcs at four corners and both points, with the written tables read back, the analytic figures against quadrature and 10⁶ draws, and the standard errors, from `besig montecarlo --library` at the commit it names |
 | `build/report/` | the plots of the three curves per cell and corner, the histograms of the draw gate's, the tail runs' and the study's errors over their bound, one histogram of the Monte Carlo's errors per arc class, and one error histogram per finding |
