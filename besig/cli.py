@@ -786,7 +786,12 @@ def step_direct(config, args):
         items = [(c, k) for c, k in items
                  if any(e.get("three_state") is not None for e in kit.load(config, c)["pins"].values())]
     misses = []
-    for cell, corner in items:
+    for cell, corner in list(items):
+        if direct.left_out_on_record(config, cell, corner):
+            print(f"direct: {cell} at {corner} is left out of the library, and every arc of it is on record in "
+                  "signoff/pending")
+            items.remove((cell, corner))
+            continue
         result = direct.write(config, runner, cell, corner)
         for row in result["rows"]:
             print(f"direct: {cell} at {corner} {row['arc']} {row['name']} {row['place']} "

@@ -147,6 +147,18 @@ def check(config, runner, cell_name, corner):
             "worst": worst_of(rows), "rows": rows, "absent": absent, "limit_pct": LIMIT_PCT, "limit_ps": LIMIT_PS}
 
 
+def left_out_on_record(config, cell_name, corner):
+    """A pair left out whole: no side file in build/lib or in lib/, and every arc of the cell listed by name in
+    signoff/pending."""
+    built = config.build / "lib" / corner / f"{cell_name}.lib"
+    committed = config.root / "lib" / corner / f"{cell_name}.lib"
+    if built.is_file() or committed.is_file():
+        return False
+    rows = pending_rows(config.root)
+    arcs = arcs_step.timing_arcs(kit.load(config, cell_name))
+    return all(f"arc:{cell_name}/{corner}/{a['name']}" in rows for a in arcs)
+
+
 def write(config, runner, cell_name, corner):
     result = check(config, runner, cell_name, corner)
     write_text(config.build / "direct" / corner / f"{cell_name}.json", json.dumps(result, indent=1) + "\n")

@@ -136,3 +136,26 @@ def test_worst_disable_row_in_both_orders(order):
                                                                  expected[1]))
     worst = direct.worst_of(rows[::order])
     assert worst["pass"] is False and worst["place"] == "grid" and worst["error_pct"] == pytest.approx(8)
+
+
+@pytest.mark.parametrize("listed, committed, skipped", [
+    (["A_Z", "TE_B_Z_enable", "TE_B_Z_disable"], False, True),
+    (["A_Z", "TE_B_Z_enable"], False, False),
+    (["A_Z", "TE_B_Z_enable", "TE_B_Z_disable"], True, False),
+])
+def test_pair_left_out_whole_is_passed_over_only_when_on_record(project, listed, committed, skipped):
+    import shutil
+    from besig import config, kit
+    from conftest import ROOT
+    setup = config.load(project / "config" / "besig.toml")
+    kit.build(setup, ["sg13g2_ebufn_2"])
+    (project / "signoff").mkdir()
+    (project / "signoff" / "pending").write_text(
+        "".join(f"arc:sg13g2_ebufn_2/v1p0/{arc}  left out of lib/v1p0\n" for arc in listed))
+    if committed:
+        (project / "lib" / "v1p0").mkdir(parents=True)
+        shutil.copy(ROOT / "lib" / "nom" / "sg13g2_ebufn_2.lib", project / "lib" / "v1p0" / "sg13g2_ebufn_2.lib")
+    assert direct.left_out_on_record(setup, "sg13g2_ebufn_2", "v1p0") is skipped
+    if not skipped and not committed:
+        with pytest.raises(BesigError, match="sg13g2_ebufn_2.lib does not exist"):
+            direct.check(setup, None, "sg13g2_ebufn_2", "v1p0")
