@@ -14,8 +14,10 @@ Each row is an invocation of `besig all` that made a published pair. A row recor
 | 4 | besig all | 2026-12-21 00:26 UTC | 5fe6174 | 8 | 8 | 84 | 4676 | reports/library_xor2_1.md |
 | 5 | besig all | 2026-12-21 11:21 UTC | a342eeb | 6 | 6 | 3651 | 161528 | build/runs.json |
 | 6 | besig all | 2026-12-21 22:04 UTC | 0c5211b | 8 | 7 | 687 | 71323 | build/runs.jsonl |
+| 7 | besig all | 2026-12-21 22:29 UTC | 027c512 | 8 | 8 | 256 | 44757 | build/runs.jsonl |
+| 8 | besig all | 2026-12-21 22:36 UTC | 0aa75c8 | 8 | 8 | 114 | 6649 | build/runs.jsonl |
 
-The 5 finished runs took 13228 s (3.67 h) of wall time and 491138 transient runs. Run 1 was still running when its pairs were published, so its wall time is not known. Its 19 pairs took 593717 transient runs and 16420 s of nominal and sensitivity steps.
+The 7 finished runs took 13598 s (3.78 h) of wall time and 542544 transient runs. Run 1 was still running when its pairs were published, so its wall time is not known. Its 16 pairs took 566609 transient runs and 15942 s of nominal and sensitivity steps.
 
 ## Slew targets
 
@@ -32,15 +34,15 @@ The table holds every pair of the library in the order of `[library]` in config/
 
 | Cell | Corner | Written | Table grid | Sensitivity grid | ngspice runs | Step time (s) | Commit | Run |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | nom | yes | 22 × 17 | 21 × 17 | 5451 | 31 | 0c5211b | 6 |
-| sg13g2_nand2_1 | nom | yes | 23 × 14 | 20 × 14 | 14450 | 179 | 5cc2cc5 | 1 |
+| sg13g2_inv_1 | nom | yes | 22 × 17 | 21 × 17 | 5451 | 36 | 0c5211b | 6, 7, 8 |
+| sg13g2_nand2_1 | nom | yes | 23 × 14 | 20 × 14 | 14450 | 91 | 027c512 | 7, 8 |
 | sg13g2_a21oi_1 | nom | left out | 23 × 14 | 21 × 14 | 49053 | 650 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | nom | left out | 22 × 15 | 22 × 15 | 30267 | 410 | 5cc2cc5 | 1 |
 | sg13g2_xor2_1 | nom | without B_X_nA, A_X_B, B_X_A | 21 × 13 | 19 × 13 | 50610 | 2062 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | nom | yes | 20 × 10 | 10 × 10 | 46719 | 2334 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | nom | yes | 21 × 10 | 9 × 10 | 3429 | 36 | 0c5211b | 6 |
 | sg13g2_ebufn_2 | nom | without TE_B_Z_disable, A_Z | 29 × 28 | 15 × 18 | 36560 | 1766 | a342eeb | 5 |
-| sg13g2_inv_1 | v1p0 | yes | 25 × 17 | 23 × 17 | 6207 | 184 | 5cc2cc5 | 1 |
+| sg13g2_inv_1 | v1p0 | yes | 25 × 17 | 23 × 17 | 6207 | 40 | 027c512 | 7, 8 |
 | sg13g2_nand2_1 | v1p0 | yes | 23 × 15 | 23 × 15 | 15542 | 298 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v1p0 | without A2_Y | 24 × 15 | 24 × 15 | 55069 | 899 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v1p0 | without B_Y | 23 × 15 | 22 × 15 | 31551 | 442 | 5cc2cc5 | 1 |
@@ -48,7 +50,7 @@ The table holds every pair of the library in the order of `[library]` in config/
 | sg13g2_mux2_1 | v1p0 | yes | 23 × 11 | 11 × 11 | 58911 | 2825 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | v1p0 | yes | 20 × 10 | 8 × 9 | 2877 | 114 | 5cc2cc5 | 1 |
 | sg13g2_ebufn_2 | v1p0 | left out | 33 × 21 | 21 × 18 | 42962 | 2039 | a342eeb | 5 |
-| sg13g2_inv_1 | v0p8 | left out | 26 × 17 | 24 × 17 | 6451 | 115 | 5cc2cc5 | 1 |
+| sg13g2_inv_1 | v0p8 | yes | 26 × 17 | 23 × 17 | 6441 | 42 | 027c512 | 7, 8 |
 | sg13g2_nand2_1 | v0p8 | without A_Y | 24 × 15 | 23 × 15 | 16194 | 352 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v0p8 | without A2_Y, A1_Y | 24 × 15 | 24 × 15 | 55229 | 1049 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v0p8 | without A_Y, B_Y | 23 × 15 | 23 × 15 | 31629 | 596 | 5cc2cc5 | 1 |
@@ -94,7 +96,6 @@ Z's capacitance with the driver off is held to a current-step testbench. The dis
 - sg13g2_xor2_1 at v1p0, arc A_X_B: coefficients at v1p0: A_X_B_B1 fall at the largest point, draw 79: slew linear sum 15.343 ps from the library's coefficients against 15.555 ps from those at the slew over 100, 0.212 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_ebufn_2 at v1p0: every arc is left out: A_Z: coefficients at v1p0: A_Z_TE_B0 rise at the largest point, draw 43: slew linear sum 1.227 ps from the library's coefficients against 1.560 ps from those at the slew over 50, 0.333 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: TE_B_Z_enable: coefficients at v1p0: TE_B_Z_enable_A1 rise at the largest point, draw 86: slew linear sum 4.414 ps from the library's coefficients against 4.192 ps from those at the slew over 50, 0.222 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_ebufn_2 at v1p0, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 91.8, 113.7 and 150.7 ps at R, 2R and 4R with R 14.02 kOhm, unresolved: the middle time is 2.0% off the line through the others (limit 10%) and the slope 1.4 ps/kOhm is 217% off ln(10/9) times Z's capacitance, 0.442 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -18.5, 24.0 and 98.6 ps at R, 2R and 4R with R 22.04 kOhm, unresolved: the middle time is 17.0% off the line through the others (limit 10%) and the slope 1.77 ps/kOhm is 244% off ln(10/9) times Z's capacitance, 0.515 ps/kOhm (limit 10%)
-- sg13g2_inv_1 at v0p8: every arc is left out: A_Y: coefficients at v0p8: A_Y fall at the largest point, draw 186: slew linear sum 15.317 ps from the library's coefficients against 15.096 ps from those at the slew over 100, 0.221 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; coefficients at v0p8: A_Y rise at the largest point, draw 67: slew linear sum 11.507 ps from the library's coefficients against 11.750 ps from those at the slew over 100, 0.243 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_nand2_1 at v0p8, arc A_Y: tail run at v0p8: A_Y_B1 fall at the largest point, XN0 alone at 14.97 times its median at scale 2: slew 33.09 ps against 35.35 ps direct, off by 2.26 ps of 2.00 ps (2 ps governs)
 - sg13g2_a21oi_1 at v0p8, arc A2_Y: draw gate at v0p8: A2_Y_A11_B10 fall at the largest point, draw 132 at scale 2: slew 38.09 ps against 40.95 ps direct, off by 2.86 ps of 2.05 ps (5% governs)
 - sg13g2_a21oi_1 at v0p8, arc A1_Y: coefficients at v0p8: A1_Y_A21_B10 fall at the largest point, draw 115: slew linear sum 36.338 ps from the library's coefficients against 36.651 ps from those at the slew over 100, 0.314 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
