@@ -39,14 +39,28 @@ misses the validation or the Monte Carlo is listed in its report and left out of
 the build goes on. It takes hours on eight cores, and a build that is stopped resumes where it
 stopped.
 
-The committed side files were validated together at commit a740993, on the committed library placed
-in `build/lib/`, by `besig validate --library` and `besig montecarlo --library` with 6 workers. The
-run checked 20 arcs, 25 arc states a corner, at four corners and took 2,686 s and 101,375
-transient runs (19,271 for the validation and 82,104 for the Monte Carlo). It left ten arcs out,
-two of them the only arc of their cell, so lib/ holds no sg13g2_buf_8 at nom and no sg13g2_inv_1
-at v0p6. `besig publish --validated` republished the cut side files from the tables of the runs
-that made them. reports/montecarlo.md of that run names the commit with uncommitted changes,
-which were reports/linearity.md, written by the run's own validation step.
+The committed side files were validated together at commit 0c5211b, on the committed library placed
+in `build/lib/`, with sg13g2_inv_1 and sg13g2_buf_8 at nom and v0p6 rebuilt in the same run, by
+`besig all --library` for those pairs followed by `besig validate --library` and `besig montecarlo
+--library`, all with 7 workers on 8 cores. The run checked 20 arcs, 25 arc states a corner, at four
+corners. The validation took 25,988 transient runs, of which the step study took 9,899 (2,432 at
+nom, 2,588 at v1p0, 2,489 at v0p8 and 2,390 at v0p6), and the Monte Carlo 79,308 sample runs and
+2,134 read-back runs. The whole list took about 1,390 s of wall time, and the four pairs 47 s more
+(1,442 s from start to end). The step study settled every arc at every corner, at the slew over 25
+for 18 arcs, 50 for 42, 100 for 19 and 200 for one, in two rounds for 75 arcs, one for three and
+three for two, with 602 comparisons of a cap with its half, and no study needed more than four
+halvings. The Monte Carlo samples ran at the slew over 25 for 54 arcs and finer for 26.
+
+That run left 28 listed arcs out. The coefficient check left 27 of them out, because the library's
+coefficients at the slew over 25 and those at the studied cap gave linear sums of the study's draws
+more than a tenth of the bound apart. sg13g2_nor3_1 B_Y at v1p0 missed on a draw as well, and
+sg13g2_inv_1 A_Y at v0p6 missed its tail runs at scale 4. Seven pairs are left out whole, so lib/
+holds no sg13g2_a21oi_1 and sg13g2_nor3_1 at nom, no sg13g2_buf_8 and sg13g2_xor2_1 at v0p8, no
+sg13g2_inv_1 and sg13g2_buf_8 at v0p6, and no sg13g2_ebufn_2 at v1p0. sg13g2_buf_8 at nom passes and
+is back in lib/. `besig publish --validated` republished the cut side files from the tables of the
+runs that made them. Each arc left out stands in signoff/pending with its error. CI then rebuilt its
+own pairs at the coefficient caps below, and sg13g2_inv_1 at nom, v1p0 and v0p8 and sg13g2_nand2_1
+at nom were published from that build.
 
 `besig` runs one step or all of them, on the CI sample, on the library (`--library`) or on
 `--cells` and `--corners`. Two cell and corner pairs are worked on at a time, each spread over all
