@@ -152,9 +152,9 @@ def left_out_on_record(config, cell_name, corner):
     signoff/pending."""
     built = config.build / "lib" / corner / f"{cell_name}.lib"
     committed = config.root / "lib" / corner / f"{cell_name}.lib"
-    if built.is_file() or committed.is_file():
-        return False
     rows = pending_rows(config.root)
+    if built.is_file() or committed.is_file() or not any(r.startswith(f"arc:{cell_name}/{corner}/") for r in rows):
+        return False
     arcs = arcs_step.timing_arcs(kit.load(config, cell_name))
     return all(f"arc:{cell_name}/{corner}/{a['name']}" in rows for a in arcs)
 

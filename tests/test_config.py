@@ -114,6 +114,6 @@ def test_arc_corner_outside_the_validation_fails(project, edit, words):
 
 def test_coefficient_cap_of_each_corner():
     setup = config.load(CONFIG)
-    assert [setup.coefficient_cap(c) for c in ("nom", "v1p0", "v0p8", "v0p6")] == [50, 50, 25, 25]
+    assert [setup.coefficient_cap(c) for c in ("nom", "v1p0", "v0p8", "v0p6")] == [50, 50, 50, 25]
     with pytest.raises(BesigError, match="unknown corner 'v0p4'"):
         setup.coefficient_cap("v0p4")

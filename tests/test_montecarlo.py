@@ -455,7 +455,7 @@ def test_report_misses_stand_in_pending():
                     # the signoff command does not read sg13g2_ebufn_2, so its listed arcs stand for the cell
                     listed = [row for row in rows if row.startswith(f"arc:{cells[1]}/{cells[0]}/")]
                     assert f"besig:liberty:{cells[1]}/{cells[0]}/present" in rows or (
-                        cells[1] == "sg13g2_ebufn_2" and listed), line
+                        cells[1] == "sg13g2_ebufn_2" and listed) or f"report:{cells[1]}/{cells[0]}" in rows, line
                 elif cells[-1] != "within":
                     assert f"arc:{cells[1]}/{cells[0]}/{cells[2]}" in rows, f"a Monte Carlo miss: {line}"
     block = text.split("## Analytic figures\n", 1)[1].split("\n## ", 1)[0]

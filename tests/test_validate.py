@@ -697,8 +697,10 @@ def test_report_misses_stand_in_pending():
                 ("miss", "settled; coefficients"))
     assert left
     for key, missed in left.items():
+        # a pair republished after the run stands as a report row until the next library validation
+        cell, corner = key.split(":", 1)[1].split("/")[:2]
         if missed:
-            assert key in rows, key
+            assert key in rows or f"report:{cell}/{corner}" in rows, key
         else:
             assert key not in rows or "waits for its pair's rebuild" in texts[key], key
 
