@@ -773,3 +773,25 @@ def test_nominal_is_the_zero_point_of_every_shifted_run(inverter):
             found = validate.measured(runner, cell.ctx, case, [point], cell.estimate, "zero",
                                       dict.fromkeys(cell.devices, 0.0))
             assert found[key] == cell.nominal[case.name][key]
+
+
+@pytest.mark.parametrize("step, words", [(None, "no step study for sg13g2_inv_1 A_Y"),
+                                         ({"settled": "yes"}, "the step study of sg13g2_inv_1 A_Y is garbled")])
+def test_missing_or_garbled_step_study_fails_liberty(tmp_path, step, words):
+    found = result([draw("A_Y", True)])
+    steps = found["cells"]["sg13g2_inv_1"]["steps"]
+    if step is None:
+        steps.pop("A_Y")
+    else:
+        steps["A_Y"] = settled_step() | step
+    setup, cell = listed_setup(tmp_path, found)
+    with pytest.raises(BesigError, match=f"validate/nom.json: {words}"):
+        liberty.write(setup, cell, "nom")
+
+
+def test_step_study_miss_leaves_the_arc_out_of_the_side_file(tmp_path):
+    found = result([draw("A_Y", True)], steps={"A_Y": settled_step(settled=False)})
+    setup, cell = listed_setup(tmp_path, found)
+    with pytest.raises(liberty.LeftOut, match="every arc is left out: A_Y: step study at nom: the step study does "
+                                              "not settle in round 1 at scale 1"):
+        liberty.write(setup, cell, "nom")

@@ -129,8 +129,9 @@ sg13g2_ebufn_2 is in the command's cell list, but its side files are not among t
 The command loads Z with the table's index value, whereas OpenSTA adds Z's own capacitance to the
 net before it looks a table up, so besig indexes Z by the total net capacitance as the kit does.
 `besig direct` runs the written A to Z, enable and disable tables of ebufn_2 at the reference point
-and between grid points with that load, the disable arc on its holding testbench, within 5% or
-2 ps, and fails CI on a miss. It names a disable arc that a side file leaves out. The row of
+and between grid points with that load, the disable arc on its holding testbench, within 5% or 2 ps,
+and fails CI on a miss. It names a disable arc that a side file leaves out, and passes over a corner
+whose ebufn_2 side file is left out whole when every arc of it stands in signoff/pending. The row of
 signoff/pending that holds ebufn_2 open begins with `tool:`.
 
 The three planted faults of the specification are patches under `tests/faults/`, each a
