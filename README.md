@@ -24,9 +24,10 @@ takes another Python.
 | `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nand2_1 at nom) into `build/lib/`, places the committed side files of the other library pairs beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the CI validation list with `besig validate`, holds its sigma to the Monte Carlo with `besig montecarlo`, and writes the characterisation summary and the findings of the sample to `build/report/` with `besig report` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
-In the CI run of commit 4756057 on 2 cores, `make run` took 1,618 s (27 minutes) and 47,350
-transient runs, of which `besig all` took 1,570 s and 47,112 runs, and the whole of `.ci/run`
-took 2,138 s. `.ci/run` prints these figures of its own run.
+In a CI run of commit 1f1aaab on a fresh clone with an empty `HOME`, held to 2 cores of this
+machine, the tests took 115 s, `make run` took 981 s (16 minutes) and 48,549 transient runs, of
+which `besig all` took 961 s and 48,365 runs, and the whole of `.ci/run` took 1,198 s. `.ci/run`
+prints these figures of its own run.
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
 slew target, characterises every cell and corner of `[library]`, validates the library's list of
@@ -171,7 +172,8 @@ tests.
 
 The coefficient runs cap their time step at the expected output slew over `points_per_slew` of
 `[sensitivity]`, a number for each corner. The benchmark measured every combinational arc of
-sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1 in its first side state. The delay coefficients were
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1 in its first side state, in a run at commit 1f1aaab
+that took 738 s in three processes, one a cell. The delay coefficients were
 within 0.87% of the tight run at the slew over 25 at every corner. The slew coefficients are compared
 in two ways, on the scale of the larger of the delay and slew vectors as the sensitivity grid's check
 does, and on the slew vector alone, which is near zero where the input ramp sets the output slew.
