@@ -67,3 +67,19 @@ def settled_step(cap=25, scale=4, settled=True, passed=True):
             "rounds": [{"round": 1, "scale": 1, "cap": cap if settled else None, "swept": settled, "units": [unit]}],
             "coefficients": coefficients if settled else [],
             "montecarlo": {"points_per_slew": cap, "rows": []}}
+
+
+def inverter_bench(tmp_path_factory, folder):
+    """sg13g2_inv_1 at nom in a build folder of its own: configuration, kit cell, two-worker runner, context and
+    its A to Y case."""
+    from types import SimpleNamespace
+    from besig import arcs, config, spice
+    from besig.bench import cases
+    from besig.characterise import context
+    setup = config.load(CONFIG, root=ROOT)
+    setup.build = tmp_path_factory.mktemp(folder) / "build"
+    kit.build(setup, ["sg13g2_inv_1"])
+    cell = kit.load(setup, "sg13g2_inv_1")
+    ctx = context(setup, cell, "nom")
+    return SimpleNamespace(setup=setup, cell=cell, runner=spice.Runner(setup, 2), ctx=ctx,
+                           case=cases(cell, arcs.combinational(cell))[0])

@@ -1,29 +1,21 @@
-from types import SimpleNamespace
-
 import numpy as np
 import pytest
 
-from besig import BesigError, arcs, config, kit, spice
-from besig.bench import Point, cases
-from besig.characterise import EDGES, Estimator, context, pilot, run_points
+from besig import BesigError
+from besig.bench import Point
+from besig.characterise import EDGES, Estimator, pilot, run_points
 from besig.sensitivity import run_point
-from conftest import CASES, CONFIG, ROOT
+from conftest import CASES, inverter_bench
 
 REFERENCE = (0.174, 0.039)
 
 
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    setup = config.load(CONFIG, root=ROOT)
-    setup.build = tmp_path_factory.mktemp("method") / "build"
-    kit.build(setup, ["sg13g2_inv_1"])
-    cell = kit.load(setup, "sg13g2_inv_1")
-    runner = spice.Runner(setup, 2)
-    ctx = context(setup, cell, "nom")
-    case = cases(cell, arcs.combinational(cell))[0]
-    estimator = Estimator()
-    pilot(runner, ctx, case, 0.0186, [0.001, 0.3], estimator)
-    return SimpleNamespace(setup=setup, cell=cell, runner=runner, ctx=ctx, case=case, estimator=estimator)
+    bench = inverter_bench(tmp_path_factory, "method")
+    bench.estimator = Estimator()
+    pilot(bench.runner, bench.ctx, bench.case, 0.0186, [0.001, 0.3], bench.estimator)
+    return bench
 
 
 def at_reference(inv, shifts=None, options=None, label="reference"):

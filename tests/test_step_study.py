@@ -227,21 +227,15 @@ def test_cap_found_is_used_by_the_draw_gate_and_tails_at_the_reference_point(mon
 
 @pytest.fixture(scope="module")
 def slow_inverter(tmp_path_factory):
-    from besig import arcs, kit, spice
-    from besig.bench import Point, cases
-    from besig.characterise import context, run_points
-    from conftest import ROOT
-    setup = config.load(CONFIG, root=ROOT)
-    setup.build = tmp_path_factory.mktemp("step") / "build"
-    kit.build(setup, ["sg13g2_inv_1"])
-    cell = kit.load(setup, "sg13g2_inv_1")
-    runner = spice.Runner(setup, 2)
-    ctx = context(setup, cell, "nom")
-    case = cases(cell, arcs.combinational(cell))[0]
-    point = Point("fall", 2.5074, 0.3, "fall")
-    guess = run_points(runner, ctx, case, [point], lambda c, p: (1.5, 1.5), "guess")[point.key]
-    return SimpleNamespace(setup=setup, runner=runner, ctx=ctx, case=case, point=point, guess=guess,
-                           folder=setup.build)
+    from besig.bench import Point
+    from besig.characterise import run_points
+    from conftest import inverter_bench
+    bench = inverter_bench(tmp_path_factory, "step")
+    bench.point = Point("fall", 2.5074, 0.3, "fall")
+    bench.guess = run_points(bench.runner, bench.ctx, bench.case, [bench.point], lambda c, p: (1.5, 1.5),
+                             "guess")[bench.point.key]
+    bench.folder = bench.setup.build
+    return bench
 
 
 def crossing(time, values, level, rising):
