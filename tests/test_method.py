@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from besig import BesigError
+from besig import BesigError, spice
 from besig.bench import Point
 from besig.characterise import EDGES, Estimator, pilot, run_points
 from besig.sensitivity import run_point
