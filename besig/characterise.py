@@ -381,8 +381,6 @@ def characterise(config, runner, cell_name, corner_name):
             for out_edge, (delay, slew, e) in case_tables(case, results, index_1, index_2).items():
                 estimator.tables[(case.name, e)] = (index_1, index_2, delay, slew)
         checks["capacitance"] = three_state.capacitance_check(runner, ctx, outputs[0], off_state)
-        checks["disable"] = three_state.disable_check(
-            runner, ctx, [c for c in all_cases if c.kind == DISABLE], ctx.reference[0], estimator, off_state)
     for name, entry in cell["pins"].items():
         if entry["direction"] == "output":
             pins[name] = {"direction": "output", "function": entry["function"],

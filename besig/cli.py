@@ -800,12 +800,32 @@ def step_direct(config, args):
                   f"{'within' if row['pass'] else 'past'} {row['allowed_ps']:.2f} ps ({row['governed_by']})")
         for arc in result["absent"]:
             print(f"direct: {cell} at {corner} {arc} is not in the side file, which leaves it out")
-        if not result["pass"]:
+        if not result["pass"] or not definition_of(config, cell, corner):
             misses.append(f"{cell} at {corner}")
     log_run(config, args, "direct", runner, time.monotonic() - start, items)
     print(f"direct: {len(items)} cell corners, {runner.runs} transient runs")
     if misses:
         raise BesigError("direct runs miss the written tables of " + ", ".join(misses))
+
+
+def definition_of(config, cell, corner):
+    """The definition check of a side file at the kit's corner that holds a disable arc; true elsewhere."""
+    from besig import three_state
+    from besig.direct import read_side_file, side_file_definition
+    path = config.build / "lib" / corner / f"{cell}.lib"
+    if corner != three_state.kit_corner(config):
+        return True
+    _, timings = read_side_file(path, cell)
+    if not any(t["timing_type"] == "three_state_disable" for t in timings):
+        return True
+    found = side_file_definition(config, cell, path)
+    for row in found["rows"]:
+        for name, edge in row["edges"].items():
+            print(f"direct: {cell} at {corner} {row['arc']} {name} against the kit: median {edge['median_pct']:.2f}% "
+                  f"over {edge['points']} points, worst {edge['worst_pct']:.2f}%"
+                  + (f", {'within' if edge['pass'] else 'past'} {row['limit_pct']:g}%" if row["gated"]
+                     else ", reported"))
+    return all(row["pass"] for row in found["rows"] if row["gated"])
 
 
 STEPS = {

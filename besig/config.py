@@ -93,7 +93,7 @@ SPEC = {
                    "analytic_draws": COUNT, "analytic_limit_pct": POSITIVE,
                    "sample": {"corners": SOME_NAMES, "points": SOME_NAMES, "arcs": LISTED}},
     "sensitivity": {"step_mv": POSITIVE, "check_step_mv": POSITIVE, "refine_pct": POSITIVE, "refine_rounds": COUNT,
-                    "reference": INDICES, "points_per_slew": CAPS},
+                    "reference": INDICES, "points_per_slew": CAPS, "disable_halvings": COUNT},
 }
 OPTIONAL = {"build", "run.cells", "run.corners", "run.sample", "library.corners", "library.sample"}
 

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from besig import BesigError, arcs as arcs_step, kit, pending_rows, write_text
+from besig import BesigError, arcs as arcs_step, kit, pending_rows, three_state, write_text
 from besig.bench import DISABLE, Point, bilinear, cases
 from besig.characterise import TABLES, context, reference_point, run_points
 
@@ -58,6 +58,25 @@ def read_side_file(path, cell):
                             "timing_type": str(timing["timing_type"]).strip('"'),
                             "when": str(when).strip('"') if when is not None else None, "tables": tables})
     return pins, timings
+
+
+def side_file_definition(config, cell, path):
+    """The disable definition check of three_state on a side file at the kit's corner."""
+    kit_cell = kit.load(config, cell) | {"cell": cell}
+    names = {(a["pin"], a["related_pin"], a["timing_type"], a["when"]): a["name"]
+             for a in arcs_step.timing_arcs(kit_cell)}
+    _, timings = read_side_file(path, cell)
+    written = []
+    for timing in timings:
+        key = (timing["pin"], timing["related_pin"], timing["timing_type"], timing["when"])
+        if key not in names:
+            raise BesigError(f"{path}: {cell} has a timing group {key} that is none of its arcs")
+        tables = {name: {"index_1": list(t[0]), "index_2": list(t[1]), "values": t[2].tolist()}
+                  for name, t in timing["tables"].items() if name in three_state.DELAYS}
+        written.append({"name": names[key], "pin": key[0], "related_pin": key[1], "timing_type": key[2],
+                        "when": key[3], "tables": tables})
+    return {"corner": three_state.kit_corner(config), "source": str(path),
+            "rows": three_state.definition_rows(kit_cell, written, str(path))}
 
 
 def points_of(index_1, index_2, reference):

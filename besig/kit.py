@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -152,6 +153,7 @@ def read_cell(path, group):
                     raise BesigError(f"{path}: {cell} pin {name} has tables on different grids")
                 grids[name] = grid
     outputs = [p for p, e in pins.items() if e["direction"] == "output"]
+    three_state = [p for p in outputs if "three_state" in pins[p]]
     if not outputs:
         raise BesigError(f"{path}: {cell} has no output pin")
     for name in outputs:
@@ -161,11 +163,51 @@ def read_cell(path, group):
             raise BesigError(f"{path}: {cell} output {name} has no delay table to take a grid from")
         if "max_capacitance" not in pins[name]:
             raise BesigError(f"{path}: {cell} output {name} has no max_capacitance")
-    return {
+    out = {
         "area": float(group["area"]),
         "pins": pins,
         "grids": {p: {"index_1": g[0], "index_2": g[1]} for p, g in grids.items()},
     }
+    if three_state:
+        out["kit_tables"] = {p: timing_tables(path, cell, group, p) for p in three_state}
+    return out
+
+
+def timing_tables(path, cell, group, name):
+    """The delay tables of each timing group of one output, which the disable definition check reads."""
+    found = []
+    pin = next(p for p in group.get_groups("pin") if unquote(p.args[0]) == name)
+    for timing in pin.get_groups("timing"):
+        where = f"{path}: {cell} pin {name}"
+        if timing.get("related_pin") is None or timing.get("timing_type") is None:
+            raise BesigError(f"{where}: a timing group has no related_pin or timing_type")
+        entry = {"related_pin": unquote(timing["related_pin"]), "timing_type": unquote(timing["timing_type"]),
+                 "when": unquote(timing["when"]) if timing.get("when") is not None else None, "tables": {}}
+        where = f"{where}, {entry['timing_type']} from {entry['related_pin']}"
+        for kind in ("cell_rise", "cell_fall"):
+            tables = timing.get_groups(kind)
+            if tables:
+                entry["tables"][kind] = table_of(tables[0], f"{where}, {kind}")
+        found.append(entry)
+    return found
+
+
+def table_of(table, where):
+    """index_1, index_2 and values of one table, each axis rising and the values filling the grid."""
+    try:
+        index_1 = [float(x) for x in table.get_array("index_1")[0]]
+        index_2 = [float(x) for x in table.get_array("index_2")[0]]
+        values = [[float(x) for x in row] for row in table.get_array("values")]
+    except Exception as err:
+        raise BesigError(f"{where}: the table cannot be read: {err}") from None
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+            raise BesigError(f"{where}: {name} {index} does not rise over at least two points")
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise BesigError(f"{where}: the values do not fill the {len(index_1)} x {len(index_2)} grid")
+    if not all(math.isfinite(x) for row in values for x in row):
+        raise BesigError(f"{where}: a value is not a finite number")
+    return {"index_1": index_1, "index_2": index_2, "values": values}
 
 
 def build(config, cells):

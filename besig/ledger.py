@@ -108,7 +108,63 @@ def three_state_of(entry, where):
     capacitance = need(entry, "capacitance", lambda v: isinstance(v, dict), where, "a table")
     for key in ("rise_pf", "fall_pf", "error_pct", "limit_pct"):
         need(capacitance, key, is_number, f"{where}, capacitance", "a number")
-    disable_rows(need(entry, "disable", lambda v: isinstance(v, list), where, "a list"), where)
+    # ledgers written before the definition check hold the pull-resistor rows instead
+    if "disable" in entry:
+        disable_rows(need(entry, "disable", lambda v: isinstance(v, list), where, "a list"), where)
+        return
+    step_rows(need(entry, "disable_step", lambda v: isinstance(v, list) and v, where, "a list of cases"), where)
+    if "definition" in entry:
+        definition_of(entry["definition"], where)
+
+
+def step_rows(rows, where):
+    """The disable step's cases that the ledger keeps, each with its cap and its tries."""
+    kept = []
+    for number, row in enumerate(rows, 1):
+        at = f"{where}, disable step case {number}"
+        need(row, "case", lambda v: isinstance(v, str), at, "a name")
+        need(row, "points_per_slew", lambda v: is_count(v) and v > 0, at, "a whole number")
+        need(row, "settled", lambda v: isinstance(v, bool), at, "true or false")
+        need(row, "limit_pct", is_number, at, "a number")
+        tries = need(row, "tries", lambda v: isinstance(v, list) and v, at, "a list of tries")
+        for value in tries:
+            need(value, "points_per_slew", lambda v: is_count(v) and v > 0, at, "a whole number")
+            need(value, "delay_g_pct", is_number, at, "a number")
+        kept.append({key: row[key] for key in ("case", "points_per_slew", "settled", "limit_pct")}
+                    | {"tries": [{k: t[k] for k in ("points_per_slew", "delay_g_pct")} for t in tries]})
+    return kept
+
+
+def definition_of(found, where):
+    """The definition check that the ledger keeps: each arc's medians, worst and error at each kit slew."""
+    at = f"{where}, definition check"
+    limit = need(found, "limit_pct", is_number, at, "a number")
+    rows = []
+    for row in need(found, "rows", lambda v: isinstance(v, list) and v, at, "a list of arcs"):
+        need(row, "arc", lambda v: isinstance(v, str), at, "a name")
+        need(row, "timing_type", lambda v: isinstance(v, str), at, "a name")
+        need(row, "gated", lambda v: isinstance(v, bool), at, "true or false")
+        need(row, "pass", lambda v: isinstance(v, bool), at, "true or false")
+        edges = need(row, "edges", lambda v: isinstance(v, dict) and set(v) == {"cell_rise", "cell_fall"}, at,
+                     "cell_rise and cell_fall")
+        kept = {}
+        for name, edge in edges.items():
+            for key in ("median_pct", "worst_pct"):
+                need(edge, key, is_number, f"{at}, {row['arc']} {name}", "a number")
+            need(edge, "points", lambda v: is_count(v) and v > 0, f"{at}, {row['arc']} {name}", "a whole number")
+            slews = need(edge, "slews", lambda v: isinstance(v, list) and v, f"{at}, {row['arc']} {name}",
+                         "a list of slews")
+            for value in slews:
+                for key in ("slew", "error_pct"):
+                    need(value, key, is_number, f"{at}, {row['arc']} {name}", "a number")
+            kept[name] = {key: edge[key] for key in ("median_pct", "worst_pct", "points")} | {
+                "slews": [{"slew": v["slew"], "error_pct": v["error_pct"]} for v in slews]}
+        if row["pass"] != all(e["median_pct"] <= limit for e in kept.values()):
+            raise BesigError(f"{at}: {row['arc']} is marked {'passed' if row['pass'] else 'missed'} against its "
+                             "own medians")
+        rows.append({key: row[key] for key in ("arc", "timing_type", "gated", "pass")} | {"edges": kept})
+    return {"corner": need(found, "corner", lambda v: isinstance(v, str), at, "a corner"), "limit_pct": limit,
+            "rows": rows}
 
 
 def checked(config, data, where):
@@ -339,12 +395,15 @@ def from_build(config, items, running=False):
                  "step_s": round(char_run["wall_s"] + sens_run["wall_s"]),
                  "commits": [made_at], "source": relative(config, config.build), "invocations": invocations}
         if char.get("three_state_checks"):
-            entry["three_state"] = three_state_from(char, str(char_path))
+            entry["three_state"] = three_state_from(config, cell, corner, char, sens, str(char_path))
         entries.append(entry)
     return entries
 
 
-def three_state_from(char, where):
+def three_state_from(config, cell, corner, char, sens, where):
+    """Z's capacitance check and the disable step of a three-state pair, with the definition check at the kit's
+    corner."""
+    from besig import three_state
     checks = need(char, "three_state_checks", lambda v: isinstance(v, dict), where, "a table")
     pins = [e for e in need(char, "pins", lambda v: isinstance(v, dict), where, "a table").values()
             if isinstance(e, dict) and e.get("three_state") is not None]
@@ -352,13 +411,16 @@ def three_state_from(char, where):
         raise BesigError(f"{where}: the three-state checks need one three-state output, found {len(pins)}")
     capacitance = need(checks, "capacitance", lambda v: isinstance(v, dict), where, "a table")
     worst = need(capacitance, "worst", lambda v: isinstance(v, dict), f"{where}, capacitance check", "a row")
-    disable = need(checks, "disable", lambda v: isinstance(v, dict), where, "a table")
     entry = {"capacitance": {
         "rise_pf": need(pins[0], "rise_capacitance", is_number, f"{where}, three-state output", "a number"),
         "fall_pf": need(pins[0], "fall_capacitance", is_number, f"{where}, three-state output", "a number"),
         "error_pct": need(worst, "error_pct", is_number, f"{where}, capacitance check", "a number"),
         "limit_pct": need(capacitance, "limit_pct", is_number, f"{where}, capacitance check", "a number")},
-        "disable": disable_rows(disable.get("rows"), f"{where}, disable check")}
+        "disable_step": step_rows(need(sens, "disable_step", lambda v: isinstance(v, list) and v, where,
+                                       "a list of cases"), f"{where}, disable step")}
+    if corner == three_state.kit_corner(config):
+        found = three_state.definition_check(config, cell)
+        entry["definition"] = definition_of(found | {"limit_pct": three_state.DEFINITION_LIMIT_PCT}, where)
     return entry
 
 

@@ -349,52 +349,63 @@ def misses(char, var, where, dropped=()):
     return reasons
 
 
-def three_state_misses(char, where):
-    """A failed capacitance check leaves the cell out; a failed disable check leaves its disable arcs out."""
+def three_state_misses(config, cell, char, var, where):
+    """A failed capacitance check leaves the cell out. A disable arc whose definition check misses at the kit's
+    corner, or whose step check does not settle, is left out."""
+    from besig import three_state
+    from besig.bench import DISABLE
     checks = char.get("three_state_checks") or {}
     if not isinstance(checks, dict):
         raise BesigError(f"{where}: three_state_checks is not a table")
-    three_state = [p for p, e in need(char, "pins", where).items() if e.get("three_state") is not None]
-    if three_state and not ("capacitance" in checks and "disable" in checks):
-        raise BesigError(f"{where}: three-state output {three_state[0]} has no capacitance or disable check")
+    three_state_pins = [p for p, e in need(char, "pins", where).items() if e.get("three_state") is not None]
+    if three_state_pins and "capacitance" not in checks:
+        raise BesigError(f"{where}: three-state output {three_state_pins[0]} has no capacitance check")
     reasons, arcs = [], {}
     if "capacitance" in checks and not need(checks["capacitance"], "pass", where):
         worst = checks["capacitance"]["worst"]
         reasons.append(f"output capacitance: the ramp testbench gives {worst['first'] * 1e3:.3f} fF and the current "
                        f"step {worst['second'] * 1e3:.3f} fF ({worst['direction']}, {worst['state']}), "
                        f"{worst['error_pct']:.1f}% against {worst['limit_pct']:g}%")
-    if "disable" in checks:
-        names = {a.get("name") for a in need(char, "arcs", where)}
-        rows = need(checks["disable"], "rows", where)
-        if need(checks["disable"], "pass", where) != all(need(r, "pass", where) for r in rows):
-            raise BesigError(f"{where}: the disable check's verdict disagrees with its rows")
-        for row in rows:
-            if need(row, "arc", where) not in names:
-                raise BesigError(f"{where}: the disable check names arc {row['arc']!r}, which the cell lacks")
-            text = disable_text(row, where)
-            if row["pass"] != (row["resolved"] and row["error_pct"] <= row["limit_pct"]):
-                raise BesigError(f"{where}: the disable check's row of {row['case']} is marked "
-                                 f"{'passed' if row['pass'] else 'missed'} against its own figures")
-            if not row["pass"]:
-                arcs.setdefault(row["arc"], []).append(text)
+    disable = [a["name"] for a in need(char, "arcs", where) if a.get("timing_type") == DISABLE]
+    if not disable:
+        return reasons, arcs
+    found = three_state.definition_check(config, cell)
+    for row in found["rows"]:
+        if row["gated"] and not row["pass"]:
+            arcs.setdefault(row["arc"], []).append(three_state.definition_text(row, found["corner"]))
+    step = need(need(var, "checks", where), "disable_step", where)
+    for entry in disable_step_rows(step, disable, where):
+        if not entry["settled"]:
+            arcs.setdefault(entry["arc"], []).append(disable_step_text(entry))
     return reasons, arcs
 
 
-def disable_text(row, where):
-    """Why a disable case misses the definition check: an unresolved extrapolation, or an intercept past its bound."""
-    for key in ("case", "slew", "resistance", "times", "line_error_pct", "line_limit_pct", "slope", "expected_slope",
-                "slope_error_pct", "slope_limit_pct", "resolved", "first", "second", "error_pct", "limit_pct"):
-        need(row, key, where)
-    first, middle, last = (f"{t * 1e3:.1f}" for t in row["times"])
-    head = (f"disable check: {row['case']} at slew {row['slew']:g} ns, the pull-resistor testbench gives {first}, "
-            f"{middle} and {last} ps at R, 2R and 4R with R {row['resistance'] / 1e3:.4g} kOhm")
-    if not row["resolved"]:
-        return (f"{head}, unresolved: the middle time is {row['line_error_pct']:.1f}% off the line through the "
-                f"others (limit {row['line_limit_pct']:g}%) and the slope {row['slope'] * 1e6:.3g} ps/kOhm is "
-                f"{row['slope_error_pct']:.0f}% off ln(10/9) times Z's capacitance, {row['expected_slope'] * 1e6:.3g} "
-                f"ps/kOhm (limit {row['slope_limit_pct']:g}%)")
-    return (f"{head}, extrapolated to {row['first'] * 1e3:.1f} ps against {row['second'] * 1e3:.1f} ps on the "
-            f"holding testbench, {row['error_pct']:.0f}% against {row['limit_pct']:g}%")
+def disable_step_rows(step, disable, where):
+    """The disable step's cases, each whole and of a disable arc of the cell, every disable arc with one."""
+    if not isinstance(step, list):
+        raise BesigError(f"{where}: disable_step is not a list")
+    for entry in step:
+        if not isinstance(entry, dict) or entry.get("arc") not in disable or not isinstance(entry.get("settled"), bool):
+            raise BesigError(f"{where}: disable_step holds a garbled case {entry!r}")
+        tries = entry.get("tries")
+        if not isinstance(tries, list) or not tries or not all(
+                isinstance(t, dict) and isinstance(t.get("points_per_slew"), int)
+                and isinstance(t.get("delay_g_pct"), (int, float)) for t in tries):
+            raise BesigError(f"{where}: disable_step case {entry.get('case')!r} has garbled tries")
+        if entry["settled"] != (tries[-1]["delay_g_pct"] <= entry["limit_pct"]):
+            raise BesigError(f"{where}: disable_step case {entry['case']} is marked "
+                             f"{'settled' if entry['settled'] else 'unsettled'} against its own figures")
+    missing = sorted(set(disable) - {e["arc"] for e in step})
+    if missing:
+        raise BesigError(f"{where}: disable_step has no case of {missing[0]}")
+    return step
+
+
+def disable_step_text(entry):
+    tries = ", ".join(f"{t['delay_g_pct']:.2f}% at the slew over {t['points_per_slew']}" for t in entry["tries"])
+    return (f"disable step: {entry['case']} dtau/dVT at +-{entry['check_step_mv']:g} mV differs from "
+            f"+-{entry['step_mv']:g} mV by {tries}, against {entry['limit_pct']:g}%, in {len(entry['tries']) - 1} "
+            "halvings")
 
 
 def without(data, names):
@@ -515,7 +526,13 @@ def write(config, cell, corner_name, library=False):
             raise BesigError(f"{paths[key]}: holds cell {data[key].get('cell')!r}, not {cell}")
     out = config.build / "lib" / corner_name / f"{cell}.lib"
     where = f"{paths['char']} and {paths['var']}"
-    cell_reasons, dropped = three_state_misses(data["char"], where)
+    cell_reasons, dropped = three_state_misses(config, cell, data["char"], data["var"], where)
+    if not library:
+        from besig import validate
+        unrecorded = [arc for arc in dropped if not validate.recorded(config, corner_name, cell, arc)]
+        if unrecorded:
+            raise BesigError(f"{cell} at {corner_name}: {unrecorded[0]} misses and is not on record in "
+                             f"signoff/pending: {'; '.join(dropped[unrecorded[0]])}")
     for arc, texts in validation_misses(config, cell, corner_name, library).items():
         dropped.setdefault(arc, []).extend(texts)
     reasons = misses(data["char"], data["var"], where, dropped) + cell_reasons

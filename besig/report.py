@@ -115,15 +115,64 @@ def run_lines(runs, pairs):
     return lines + ["", " ".join(sentences)]
 
 
+def leaves(name):
+    return "leaving 0" if name == "cell_rise" else "leaving 1"
+
+
+def definition_lines(pair):
+    """The definition check at the kit's corner: each edge's median, worst and error at each of the kit's slews."""
+    found = pair["three_state"]["definition"]
+    slews = found["rows"][0]["edges"]["cell_rise"]["slews"]
+    lines = ["", f"At {found['corner']} the disable delay of the holding testbench is held to the kit's own "
+             "three_state_disable tables. The written delay of each edge is read at every point of the kit's grid "
+             "and its error taken against the kit's value there, and the median of those errors must lie within "
+             f"{found['limit_pct']:g}%, each edge apart. The kit's disable tables do not depend on load, so each slew "
+             "column gives the largest error over the loads at that slew. The A to Z and enable arcs are compared "
+             "the same way and reported beside them, not gated.", "",
+             "| Cell | Arc | Edge | Median | Worst | " + " | ".join(f"{s['slew']:g} ns" for s in slews)
+             + " | Gated | Passes |", "|---|---|---|---|---|" + "---|" * len(slews) + "---|---|"]
+    for row in found["rows"]:
+        for name, edge in row["edges"].items():
+            lines.append(f"| {pair['cell']} | {row['arc']} | {name} ({leaves(name)}) | {edge['median_pct']:.2f}% "
+                         f"| {edge['worst_pct']:.2f}% | "
+                         + " | ".join(f"{s['error_pct']:.2f}%" for s in edge["slews"])
+                         + f" | {'yes' if row['gated'] else 'no'} | "
+                         + (("yes" if edge["median_pct"] <= found["limit_pct"] else "no") if row["gated"] else "-")
+                         + " |")
+    return lines
+
+
 def three_state_lines(pairs):
-    """Z's off-state capacitance and the disable check at R, 2R and 4R of every three-state pair, then the rows
-    that earlier reports gave in their own form."""
+    """Z's off-state capacitance, the disable step and the definition check of every three-state pair, then the
+    rows that earlier ledgers and reports gave in their own form."""
+    stepped = [p for p in pairs if "disable_step" in p.get("three_state", {})]
     checked = [p for p in pairs if "disable" in p.get("three_state", {})]
     folded = [p for p in pairs if "text" in p.get("three_state", {})]
-    if not checked and not folded:
+    if not stepped and not checked and not folded:
         return []
     lines = ["", "## Three-state outputs", ""]
+    if stepped:
+        lines += ["Z's capacitance with the driver off is held to a current-step testbench. The disable runs halve "
+                  "the time step cap from the corner's coefficient cap until the step check of dτ/dVT at ±10 mV "
+                  "against ±5 mV meets its limit at the reference point, and the cap found is the one that the "
+                  "disable arc's coefficients use (doc/method.rst, Three-state outputs).", "",
+                  "| Cell | Corner | Z rise, fall (fF) | Capacitance error | Disable case | Step check at each cap "
+                  "| Cap | Settled |", "|---|---|---|---|---|---|---|---|"]
+        for p in stepped:
+            c = p["three_state"]["capacitance"]
+            capacitance = f"{c['rise_pf'] * 1e3:.3f}, {c['fall_pf'] * 1e3:.3f}"
+            error = f"{c['error_pct']:.2f}% of {c['limit_pct']:g}%"
+            for row in p["three_state"]["disable_step"]:
+                tries = ", ".join(f"{t['delay_g_pct']:.2f}% at {t['points_per_slew']}" for t in row["tries"])
+                lines.append(f"| {p['cell']} | {p['corner']} | {capacitance} | {error} | {row['case']} | {tries} "
+                             f"of {row['limit_pct']:g}% | the slew over {row['points_per_slew']} "
+                             f"| {'yes' if row['settled'] else 'no'} |")
+        for p in stepped:
+            if "definition" in p["three_state"]:
+                lines += definition_lines(p)
     if checked:
+        if lines[-1]:
+            lines.append("")
         lines += ["Z's capacitance with the driver off is held to a current-step testbench. The disable delay at "
                   "the reference slew is run on a pull-resistor testbench at R, 2R and 4R, where R is the resistor "
                   "through which the driver holds Z a tenth of the supply from its rail. The extrapolation to no "

@@ -4,7 +4,7 @@ import numpy as np
 
 from besig import BesigError, arcs as arcs_step, commit, kit, load_json, save_json, save_record, spice
 from besig.bench import DISABLE, Point, bilinear, cases
-from besig.characterise import EDGES, Estimator, check_held, context, parallel_with_progress
+from besig.characterise import EDGES, Estimator, check_held, context, parallel, parallel_with_progress
 
 
 def load_char(config, cell, corner):
@@ -81,12 +81,14 @@ def nearest_inside(index, low, high):
     return min(inside, key=lambda x: abs(x - middle))
 
 
-def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store, stage):
-    """Coefficients of every case at the points not yet in the store.
+def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store, stage, contexts=None):
+    """Coefficients of every case at the points not yet in the store, each case with its own context where
+    contexts names one.
 
     A disable case runs once for each slew, because its held output makes every load alike. Progress counts
     ngspice sessions, each one case at one point.
     """
+    contexts = contexts or {}
     tasks, keys, followers = [], [], {}
     for case in all_cases:
         for s, c in points:
@@ -103,7 +105,8 @@ def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store, sta
                     continue
                 followers[key[:2]] = []
             keys.append(key)
-            tasks.append((run_point, runner, ctx, case, s, c, estimator, step_mv, f"{label}_{s:.6g}_{c:.6g}"))
+            tasks.append((run_point, runner, contexts.get(case.name, ctx), case, s, c, estimator, step_mv,
+                          f"{label}_{s:.6g}_{c:.6g}"))
     heading = f"sensitivity: {ctx.cell['cell']} at {ctx.corner.name} {stage}"
     for key, result in zip(keys, parallel_with_progress(runner, tasks, heading, "ngspice sessions")):
         store[key] = result
@@ -187,14 +190,17 @@ def sensitivities(config, runner, cell_name, corner_name):
                                                      np.array(arc["tables"][slew_name]))
     index_1 = sorted({table_1[0], ref[0], table_1[-1]})
     index_2 = sorted({table_2[0], ref[1], table_2[-1]})
-    store = {}
+    store, checked = {}, {}
+    disable_step = [disable_cap(config, runner, ctx, case, ref, estimator, store, checked)
+                    for case in all_cases if case.kind == DISABLE]
+    contexts = {entry["case"]: ctx.capped(entry["points_per_slew"]) for entry in disable_step}
     history = []
     for round_number in range(rounds + 1):
         gather(runner, ctx, all_cases, [(s, c) for s in index_1 for c in index_2], estimator, step_mv,
-               f"grid{round_number}", store, f"round {round_number} grid")
+               f"grid{round_number}", store, f"round {round_number} grid", contexts)
         centres = check_points(table_1, table_2, index_1, index_2)
         gather(runner, ctx, all_cases, [(s, c) for s, c, _, _ in centres], estimator, step_mv,
-               f"centres{round_number}", store, f"round {round_number} centres")
+               f"centres{round_number}", store, f"round {round_number} centres", contexts)
         misses, slew_errors = centre_errors(all_cases, store, index_1, index_2, centres, pct)
         worst = max(misses, key=lambda m: m["error_pct"], default=None)
         history.append({"round": round_number, "points": [len(index_1), len(index_2)], "misses": len(misses),
@@ -210,7 +216,7 @@ def sensitivities(config, runner, cell_name, corner_name):
     slew_worst = max(slew_errors, key=lambda m: m["error_pct"], default=None)
     refinement = {"pass": not misses, "limit_pct": pct, "rounds": history, "misses": misses,
                   "slew_worst": slew_worst}
-    step_check = check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv)
+    step_check = check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv, checked, contexts)
     arc_out = []
     for arc in arcs:
         states = []
@@ -224,20 +230,20 @@ def sensitivities(config, runner, cell_name, corner_name):
     transistors = [{k: t[k] for k in ("name", "type", "w", "l", "ng")} for t in cell["transistors"]]
     return {"cell": cell_name, "corner": corner_name, "vdd": ctx.corner.vdd, "step_mv": step_mv,
             "index_1": index_1, "index_2": index_2, "reference": list(ref), "transistors": transistors,
-            "arcs": arc_out, "refinement": refinement, "step_check": step_check,
+            "arcs": arc_out, "refinement": refinement, "step_check": step_check, "disable_step": disable_step,
             "units": {"delay": "ns", "slew": "ns", "delay_g": "ns/V", "slew_g": "ns/V"}}
 
 
-def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
-    """The coefficients at the reference point again with the check step.
+def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv, other=None, contexts=None):
+    """The coefficients at the reference point again with the check step, over those already in other.
 
     dtau/dVT must agree within the refinement limit; the slew coefficients' change is reported on the scale
     of the larger of the delay and slew vectors, as at the check points.
     """
     check_mv = float(config.sensitivity["check_step_mv"])
     pct = float(config.sensitivity["refine_pct"])
-    other = {}
-    gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other, "step check")
+    other = dict(other or {})
+    gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other, "step check", contexts)
     worst = {"delay_g": None, "slew_g": None}
     rows = []
     for case in all_cases:
@@ -254,6 +260,39 @@ def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv):
     return {"step_mv": step_mv, "check_step_mv": check_mv, "limit_pct": pct,
             "pass": worst["delay_g"]["error_pct"] <= pct, "delay_g": worst["delay_g"], "slew_g": worst["slew_g"],
             "rows": rows}
+
+
+def step_error(first, second, case):
+    """The step check's dtau/dVT error in percent, the larger over the case's output edges."""
+    return max(100 * vector_error(first[edge]["delay_g"], second[edge]["delay_g"]) for edge in case.output_edges)
+
+
+def disable_cap(config, runner, ctx, case, point, estimator, store, checked):
+    """The step cap of a disable case, halved from the context's cap until the step check at the point meets its
+    limit, at most disable_halvings times.
+
+    The disable runs time a current that falls to a tenth of its value, and at 0.6 V the step of the other arcs
+    leaves that crossing too coarse for the step check. The runs at the cap found go into store and checked.
+    """
+    settings = config.sensitivity
+    step_mv, check_mv = float(settings["step_mv"]), float(settings["check_step_mv"])
+    pct, halvings = float(settings["refine_pct"]), int(settings["disable_halvings"])
+    base = int(ctx.nominal["points_per_slew"])
+    tries = []
+    for halving in range(halvings + 1):
+        cap = base * 2 ** halving
+        capped = ctx.capped(cap)
+        first, second = parallel(runner, [
+            (run_point, runner, capped, case, point[0], point[1], estimator, mv, f"disable_step_{mv:g}_{cap}")
+            for mv in (step_mv, check_mv)])
+        tries.append({"points_per_slew": cap, "delay_g_pct": step_error(first, second, case)})
+        if tries[-1]["delay_g_pct"] <= pct:
+            break
+    store[(case.name,) + tuple(point)] = first
+    checked[(case.name,) + tuple(point)] = second
+    return {"arc": case.arc["name"], "case": case.name, "points_per_slew": tries[-1]["points_per_slew"],
+            "settled": tries[-1]["delay_g_pct"] <= pct, "limit_pct": pct, "step_mv": step_mv,
+            "check_step_mv": check_mv, "tries": tries}
 
 
 def write(config, runner, cell_name, corner_name, **extra):

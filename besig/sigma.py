@@ -86,7 +86,7 @@ def variation(config, cell, corner):
             "checks": {"sensitivity_grid": {"pass": sens["refinement"]["pass"],
                                             "worst": sens["refinement"]["rounds"][-1]["worst"],
                                             "misses": sens["refinement"]["misses"]},
-                       "step": sens["step_check"]}}
+                       "step": sens["step_check"], "disable_step": sens.get("disable_step", [])}}
 
 
 def write(config, cell, corner, **extra):

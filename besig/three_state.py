@@ -1,13 +1,16 @@
 import itertools
 import math
 
+import numpy as np
+
 from besig import BesigError, spice
 from besig.arcs import parse_function
-from besig.bench import DISABLE, Point
+from besig.bench import Point, bilinear
 
-# limits of the second testbenches
 CAPACITANCE_LIMIT_PCT = 5.0
-DISABLE_LIMIT_PCT = 30.0
+# the specification's bound for nominal delays against the kit
+DEFINITION_LIMIT_PCT = 25.0
+DELAYS = ("cell_rise", "cell_fall")
 
 
 def held(ctx, levels):
@@ -125,143 +128,124 @@ def capacitance_check(runner, ctx, out, measured):
             "limit_pct": CAPACITANCE_LIMIT_PCT}
 
 
-def pull_delay(runner, ctx, case, slew, resistance, estimate):
-    """A resistor to the opposite rail, with the delay timed to a move of the output by a tenth of the supply.
-
-    Returns the delay in ns and the output's level before the edge, as a share of the supply away from its rail.
-    """
-    if case.kind != DISABLE:
-        raise BesigError(f"{case.name} is not a disable arc")
-    vdd = ctx.corner.vdd
-    (input_edge,) = case.input_edges
-    out_edge = case.output_edge(input_edge)
-    # a disable arc's rise leaves 0, so the resistor pulls up; its fall leaves 1 and pulls down
-    rail, move = ("vdd", 0.1 * vdd) if out_edge == "rise" else ("vss", -0.1 * vdd)
-    values = ctx.point_values(case, Point("pull", slew, ctx.load_offset[out_edge] + 1.0, input_edge), estimate)
-    values["move"] = spice.number(move)
-    out = case.arc["pin"].lower()
-    stimulus = case.stimulus().replace("<<level_0>>", "0").replace("<<level_1>>", spice.number(vdd))
-    deck = spice.render(
-        "delay.sp", title=f"{ctx.cell['cell']} {case.name} {ctx.corner.name} pull check", models=ctx.models,
-        section=ctx.corner.section, temp=spice.number(ctx.corner.temp), vdd=spice.number(vdd),
-        stimulus=stimulus, dut=spice.dut_netlist(ctx.cell), options="* default tolerances",
-        output_load=f"rpull {out} {rail} {spice.number(resistance)}", initial="* no initial condition",
-        points=spice.render("pull_point.sp", **values))
-    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.pull_{resistance:.6g}", deck, 1)
-    where = f"{ctx.cell['cell']} {case.name} pull-resistor testbench at {ctx.corner.name}"
-    level = spice.float_of(records[0], "driven", where)
-    away = level / vdd if out_edge == "rise" else 1 - level / vdd
-    return spice.float_of(records[0], "delay", where) * 1e9, away
-
-
-def hold_point(runner, ctx, case, slew, estimate, level=None):
-    """Disable delay, transition and driven current at one input slew, from the holding testbench, with the output
-    held at half the supply or at the level given."""
+def hold_point(runner, ctx, case, slew, estimate):
+    """Disable delay, transition and driven current at one input slew, from the holding testbench."""
     (input_edge,) = case.input_edges
     values = ctx.point_values(case, Point("hold", slew, ctx.load_offset[case.output_edge(input_edge)] + 1.0,
                                           input_edge), estimate)
     deck = ctx.deck(case, f"{ctx.cell['cell']} {case.name} {ctx.corner.name} hold check",
                     [spice.render(case.template("point"), **values)])
-    if level is not None:
-        held = case.output_load(ctx.corner.vdd)
-        deck = deck.replace(held, f"{held.rsplit(' ', 1)[0]} {spice.number(level)}")
-    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.hold"
-                         + (f"_{level:.6g}" if level is not None else ""), deck, 1)
+    records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.hold", deck, 1)
     where = f"{ctx.cell['cell']} {case.name} holding testbench at {ctx.corner.name}"
     return {key: spice.float_of(records[0], key, where) for key in ("delay", "slew", "driven")}
 
 
-# the pull-resistor testbench's output starts within this share of the supply from its rail
-HOLD_SHARE = 0.1
-# the driver's hold at R, as the resistor run sees it, against the holding run that set R
-HOLD_TOLERANCE = 1e-3
-LINE_LIMIT_PCT = 10.0
-SLOPE_LIMIT_PCT = 10.0
 
 
-def pull_resistance(vdd, current):
-    """The resistor through which a driver that carries current with its output a tenth of the supply from its rail
-    holds the output there."""
-    if not current:
-        raise BesigError("the driver carries no current with its output a tenth of the supply from its rail")
-    return (1 - HOLD_SHARE) * vdd / abs(current)
+def kit_corner(config):
+    """The corner at the kit library's own supply and temperature, the one corner where the kit ships tables."""
+    from besig import kit
+    header = kit.load_header(config)["header"]
+    found = [name for name, corner in config.corners.items()
+             if math.isclose(corner.vdd, float(header["nom_voltage"]))
+             and math.isclose(corner.temp, float(header["nom_temperature"]))]
+    if len(found) != 1:
+        raise BesigError(f"{len(found)} corners are at the kit's {header['nom_voltage']} V and "
+                         f"{header['nom_temperature']} C, not one")
+    return found[0]
 
 
-def extrapolation(resistance, times, capacitance):
-    """The resistor testbench's delays at R, 2R and 4R against the line through the first and last.
+def kit_group(kit_cell, out, arc):
+    """The kit's delay tables of the timing group that matches a written arc."""
+    groups = [g for g in kit_cell.get("kit_tables", {}).get(out, [])
+              if (g["related_pin"], g["timing_type"]) == (arc["related_pin"], arc["timing_type"])
+              and g["when"] == arc.get("when")]
+    where = f"{kit_cell.get('cell', 'the cell')}: the kit's library"
+    if len(groups) != 1:
+        raise BesigError(f"{where} has {len(groups)} {arc['timing_type']} timing groups from {arc['related_pin']} to "
+                         f"{out}, not one")
+    missing = [k for k in DELAYS if k not in groups[0]["tables"]]
+    if missing:
+        raise BesigError(f"{where} has no {missing[0]} in its {arc['timing_type']} timing group from "
+                         f"{arc['related_pin']} to {out}")
+    return groups[0]["tables"]
 
-    Times in ns, resistance in ohm and capacitance in pF; the slope is in ns per ohm, and the expected slope is that
-    of a tenth of the supply reached through R on the capacitance, ln(10/9) R C.
+
+def definition(written, shipped, limit_pct=DEFINITION_LIMIT_PCT):
+    """The written delay of each edge read at every point of the kit's grid against the kit's value there.
+
+    written and shipped map cell_rise and cell_fall to index_1, index_2 and values. An edge passes when the median
+    of its pointwise errors is within the limit; each slew's row gives its largest error.
     """
-    if not resistance > 0:
-        raise BesigError(f"resistance {resistance!r} is not positive")
-    if not capacitance > 0:
-        raise BesigError(f"capacitance {capacitance!r} pF is not positive")
-    if len(times) != 3:
-        raise BesigError(f"the extrapolation needs the times at R, 2R and 4R, got {len(times)}")
-    for value in times:
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise BesigError(f"time {value!r} is not a finite number")
-    first, middle, last = times
-    slope = (last - first) / (3 * resistance)
-    line = first + slope * resistance
-    expected = math.log(10 / 9) * capacitance * 1e-12 * 1e9
-    line_error = 100 * abs(middle - line) / abs(line) if line else math.inf
-    slope_error = 100 * abs(slope - expected) / expected
-    return {"times": list(times), "slope": slope, "expected_slope": expected, "intercept": first - slope * resistance,
-            "line_error_pct": line_error, "slope_error_pct": slope_error,
-            "resolved": line_error <= LINE_LIMIT_PCT and slope_error <= SLOPE_LIMIT_PCT}
+    edges = {}
+    for name in DELAYS:
+        for source, tables in (("written", written), ("kit", shipped)):
+            if name not in tables:
+                raise BesigError(f"the {source} tables have no {name}")
+        ours, theirs = written[name], shipped[name]
+        errors, slews = [], []
+        for i, slew in enumerate(theirs["index_1"]):
+            row = []
+            for j, load in enumerate(theirs["index_2"]):
+                value = float(bilinear(slew, load, ours["index_1"], ours["index_2"], ours["values"]))
+                reference = theirs["values"][i][j]
+                if not (math.isfinite(value) and math.isfinite(reference) and reference > 0):
+                    raise BesigError(f"{name} at ({slew:g} ns, {load:g} pF): written {value!r} against the kit's "
+                                     f"{reference!r} is not a pair of finite delays")
+                row.append((100 * abs(value - reference) / reference, value, reference, load))
+            errors += [r[0] for r in row]
+            top = max(row, key=lambda r: r[0])
+            slews.append({"slew": slew, "load": top[3], "written": top[1], "kit": top[2], "error_pct": top[0]})
+        median = float(np.median(errors))
+        edges[name] = {"median_pct": median, "worst_pct": max(errors), "slews": slews, "points": len(errors),
+                       "pass": median <= limit_pct}
+    return {"limit_pct": limit_pct, "edges": edges, "pass": all(e["pass"] for e in edges.values())}
 
 
-def capacitance_of(off_state, side, edge):
-    """The output's own capacitance in the off state that a disable edge leaves, found by the case's side pins, in
-    the direction that the output then moves."""
-    for entry in off_state["off_states"]:
-        if all(entry["state"].get(pin) == level for pin, level in side.items()):
-            return entry[f"{edge}_capacitance"]
-    raise BesigError(f"no off state has the side pins {state_text(side)}")
+def char_tables(char, arc):
+    return {name: {"index_1": char["index_1"], "index_2": char["index_2"], "values": arc["tables"][name]}
+            for name in DELAYS if name in arc["tables"]}
 
 
-def disable_check(runner, ctx, disable_cases, slew, estimator, off_state):
-    """Each disable case at one slew: the resistor testbench at R, 2R and 4R extrapolated to no resistance against
-    the holding testbench.
+def definition_rows(kit_cell, written, where):
+    """Each written arc of one output against the kit's tables; the disable arcs are the gated rows.
 
-    R is the resistor through which the driver holds the output a tenth of the supply from its rail, from a holding
-    run at that level. The check is unresolved where the middle time leaves the line or the slope leaves ln(10/9)
-    times the output's own capacitance.
+    written holds one entry an arc with its pin, related_pin, timing_type, when and delay tables.
     """
-    vdd = ctx.corner.vdd
     rows = []
-    for case in disable_cases:
-        (input_edge,) = case.input_edges
-        out_edge = case.output_edge(input_edge)
-        where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name}"
-        estimate = estimator(case, Point("", slew, ctx.reference[1], input_edge))
-        hold = hold_point(runner, ctx, case, slew, estimate)
-        near = HOLD_SHARE * vdd if out_edge == "rise" else (1 - HOLD_SHARE) * vdd
-        current = hold_point(runner, ctx, case, slew, estimate, near)["driven"]
-        if not current * hold["driven"] > 0:
-            raise BesigError(f"{where}: the driver carries {current * 1e6:.4g} uA with its output a tenth of the "
-                             f"supply from its rail, against {hold['driven'] * 1e6:.4g} uA at half the supply, so "
-                             f"it cannot hold its rail through a resistor")
-        resistance = pull_resistance(vdd, current)
-        capacitance = capacitance_of(off_state, case.state, out_edge)
-        times = []
-        for multiple in (1, 2, 4):
-            lag = multiple * resistance * capacitance * 1e-3
-            delay, away = pull_delay(runner, ctx, case, slew, multiple * resistance,
-                                     (estimate[0] + lag, estimate[1] + lag))
-            if multiple == 1 and away > HOLD_SHARE * (1 + HOLD_TOLERANCE):
-                raise BesigError(f"{where}: the driver holds its output {100 * away:.3g}% of the supply from its "
-                                 f"rail through {resistance:.4g} ohm, past {100 * HOLD_SHARE:g}%")
-            times.append(delay)
-        line = extrapolation(resistance, times, capacitance)
-        agreed = agreement(line["intercept"], hold["delay"] * 1e9, DISABLE_LIMIT_PCT,
-                           f"{where}: extrapolated disable delay")
-        rows.append(line | agreed | {
-            "arc": case.arc["name"], "case": case.name, "output_edge": out_edge, "slew": slew,
-            "driven_current": hold["driven"], "hold_current": current, "resistance": resistance,
-            "capacitance": capacitance, "line_limit_pct": LINE_LIMIT_PCT, "slope_limit_pct": SLOPE_LIMIT_PCT,
-            "pass": line["resolved"] and agreed["pass"]})
-    return {"pass": all(r["pass"] for r in rows), "worst": worst_of(rows), "rows": rows,
-            "limit_pct": DISABLE_LIMIT_PCT, "line_limit_pct": LINE_LIMIT_PCT, "slope_limit_pct": SLOPE_LIMIT_PCT}
+    for arc in written:
+        found = definition(arc["tables"], kit_group(kit_cell, arc["pin"], arc))
+        rows.append(found | {"arc": arc["name"], "timing_type": arc["timing_type"],
+                             "gated": arc["timing_type"] == "three_state_disable"})
+    if not any(r["gated"] for r in rows):
+        raise BesigError(f"{where}: {kit_cell['cell']} has no three_state_disable arc to check")
+    return rows
+
+
+def definition_check(config, cell):
+    """The disable arcs of a cell against the kit's tables at the kit's corner, with its other arcs beside them,
+    from the nominal tables that besig built at that corner."""
+    from besig import kit, load_json
+    corner = kit_corner(config)
+    path = config.build / "char" / corner / f"{cell}.json"
+    if not path.is_file():
+        raise BesigError(f"{path} does not exist: the disable definition check of {cell} reads its nominal tables "
+                         f"at {corner}, the kit's corner, so run `besig nominal --cells {cell} --corners {corner}`")
+    char = load_json(path, "nominal")
+    written = [{key: arc.get(key) for key in ("name", "pin", "related_pin", "timing_type", "when")}
+               | {"tables": char_tables(char, arc)} for arc in char["arcs"]]
+    return {"corner": corner, "source": str(path),
+            "rows": definition_rows(kit.load(config, cell) | {"cell": cell}, written, str(path))}
+
+
+def definition_text(row, corner):
+    """Why a disable arc misses its definition check."""
+    parts = []
+    for name in DELAYS:
+        edge = row["edges"][name]
+        top = max(edge["slews"], key=lambda r: r["error_pct"])
+        parts.append(f"{name} median {edge['median_pct']:.1f}% over the kit's {edge['points']} points, worst "
+                     f"{edge['worst_pct']:.1f}% ({top['written'] * 1e3:.2f} ps against {top['kit'] * 1e3:.2f} ps at "
+                     f"{top['slew']:g} ns)")
+    return (f"definition check at {corner}: the holding testbench's delays against the kit's "
+            f"{row['timing_type']} tables, " + ", ".join(parts) + f", against {row['limit_pct']:g}%")

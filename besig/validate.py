@@ -7,11 +7,11 @@ import numpy as np
 
 from besig import (BesigError, alpha, arcs as arcs_step, commit, kit, load_json, pending_rows,
                    slew_target as target_file, three_state, write_text)
-from besig.bench import Point, cases
+from besig.bench import DISABLE, Point, cases
 from besig.characterise import Estimator, context, parallel, pilot, reference_point, run_points
 from besig.direct import within
 from besig.rtn import Distribution
-from besig.sensitivity import run_point
+from besig.sensitivity import disable_cap, run_point
 from besig.sigma import tail
 
 RANGE_LIMIT_PCT = 5.0
@@ -333,11 +333,15 @@ def coefficients(config, runner, cell):
     """dtau/dVT and dslew/dVT of every listed case at both points, with the library's step and step cap."""
     step_mv = float(config.sensitivity["step_mv"])
     ctx = cell.context_at(cell.coefficient_cap)
+    # a disable case takes its cap as the sensitivity step finds it, at the reference point
+    caps = {case.name: disable_cap(config, runner, ctx, case, cell.points["reference"], cell.estimate, {}, {})
+            for case in cell.cases if case.kind == DISABLE}
     tasks, keys = [], []
     for case in cell.cases:
+        capped = cell.context_at(caps[case.name]["points_per_slew"]) if case.name in caps else ctx
         for name, (slew, load) in cell.points.items():
             keys.append((case.name, name))
-            tasks.append((run_point, runner, ctx, case, slew, load, cell.estimate, step_mv, f"validate_{name}"))
+            tasks.append((run_point, runner, capped, case, slew, load, cell.estimate, step_mv, f"validate_{name}"))
     return dict(zip(keys, parallel(runner, tasks)))
 
 

@@ -1,6 +1,7 @@
 import json
 import re
 import shutil
+import sys
 from argparse import Namespace
 from pathlib import Path
 
@@ -463,6 +464,9 @@ def test_publish_needs_a_whole_ledger(project, text, fault):
 EBUFN = "sg13g2_ebufn_2"
 
 
+DEFINITION_MISSES = set()
+
+
 @pytest.fixture
 def directed(monkeypatch):
     from besig import direct, kit, spice
@@ -477,6 +481,8 @@ def directed(monkeypatch):
         return {"pass": not missed, "rows": [row | {"pass": not missed}], "absent": []}
 
     monkeypatch.setattr(direct, "write", write)
+    # the definition check of a side file has its own tests in tests/test_three_state.py
+    monkeypatch.setattr(cli, "definition_of", lambda config, cell, corner: (cell, corner) not in DEFINITION_MISSES)
     monkeypatch.setattr(kit, "load", lambda config, cell: {"pins": {
         "Z": {"direction": "output", "three_state": three_state[cell]}}})
     monkeypatch.setattr(spice, "Runner", lambda config, workers: Namespace(runs=0, sessions=0, workers=1))
@@ -496,6 +502,14 @@ def test_direct_miss_fails_and_names_the_pair(project, directed):
     with pytest.raises(BesigError, match=f"miss the written tables of {EBUFN} at v0p6$"):
         cli.step_direct(setup, given())
     assert directed == [(EBUFN, "v0p6"), (EBUFN, "nom")]
+
+
+def test_direct_definition_miss_fails_and_names_the_pair(project, directed, monkeypatch):
+    setup = load(project)
+    setup.library_pairs = [(EBUFN, "nom")]
+    monkeypatch.setattr(sys.modules[__name__], "DEFINITION_MISSES", {(EBUFN, "nom")})
+    with pytest.raises(BesigError, match=f"miss the written tables of {EBUFN} at nom$"):
+        cli.step_direct(setup, given())
 
 
 def test_run_log_is_appended_whole(project):

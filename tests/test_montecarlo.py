@@ -212,7 +212,8 @@ def test_settings_and_selection_of_the_shipped_config(project):
     whole = montecarlo.selection(setup, library=True)
     assert whole["corners"] == validate.corners(setup) and whole["points"] == ["reference", "largest"]
     assert whole["cells"] == {c: validate.listed(setup, c, library=True) for c in whole["corners"]}
-    assert all(whole["cells"][c]["sg13g2_ebufn_2"] == ["A_Z", "TE_B_Z_enable"] for c in whole["corners"])
+    assert all(whole["cells"][c]["sg13g2_ebufn_2"] == ["A_Z", "TE_B_Z_enable", "TE_B_Z_disable"]
+               for c in whole["corners"])
 
 
 @pytest.mark.parametrize("corner, other", [("nom", "v0p6"), ("v0p6", "nom")])

@@ -57,14 +57,14 @@ RUNS = [{"step": "all", "finished": "2026-01-01 00:00 UTC", "commit": "abc1234",
          "wall_s": 100, "runs": 100, "pairs": [[CELL, "nom"]]}]
 
 
-def library_build(tmp_path, char_change=None, left_out=None, runs=RUNS):
+def library_build(tmp_path, char_change=None, left_out=None, runs=RUNS, sens_change=None):
     setup = write_build(tmp_path, 0.01)
     setup.library_pairs, setup.path = [(CELL, "nom"), ("sg13g2_mux2_1", "v0p6")], "config/besig.toml"
     path = setup.build / "char" / "nom" / f"{CELL}.json"
     char = json.loads(path.read_text())
     path.with_suffix(".run.json").write_text(json.dumps({"commit": "abc1234", "workers": 7, "wall_s": 12.0}))
     sens_path = setup.build / "sens" / "nom" / f"{CELL}.json"
-    sens_path.write_text(json.dumps(json.loads(sens_path.read_text()) | {"ngspice": {"runs": 60}}))
+    sens_path.write_text(json.dumps(json.loads(sens_path.read_text()) | {"ngspice": {"runs": 60}} | (sens_change or {})))
     sens_path.with_suffix(".run.json").write_text(json.dumps({"commit": "abc1234", "workers": 7, "wall_s": 3.4}))
     path.write_text(json.dumps(char | (char_change or {})))
     (setup.build / "lib" / "nom").mkdir(parents=True)
@@ -76,9 +76,9 @@ def library_build(tmp_path, char_change=None, left_out=None, runs=RUNS):
     return setup
 
 
-def published(tmp_path, char_change=None, left_out=None):
+def published(tmp_path, char_change=None, left_out=None, sens_change=None):
     """The library report of one pair built under tmp_path, through the ledger."""
-    setup = library_build(tmp_path, char_change, left_out)
+    setup = library_build(tmp_path, char_change, left_out, sens_change=sens_change)
     entries = ledger.from_build(setup, [(CELL, "nom")])
     return report.render_library(setup, ledger.numbered(setup, entries), [("nom", TARGET)])
 
@@ -99,39 +99,78 @@ def test_library_report_needs_a_run(tmp_path):
         ledger.from_build(setup, [(CELL, "nom")])
 
 
-DISABLE_ROWS = [
-    {"arc": "TE_B_Z_disable", "case": "TE_B_Z_disable_A0", "output_edge": "rise", "slew": 0.174,
-     "resistance": 42100.0, "capacitance": 0.00505, "times": [0.0901, 0.0982, 0.1145], "slope": 1.93e-7,
-     "expected_slope": 5.26e-7, "line_error_pct": 2.04, "line_limit_pct": 10.0, "slope_error_pct": 63.3,
-     "slope_limit_pct": 10.0, "resolved": False, "intercept": 0.0820, "first": 0.0820, "second": 0.1055,
-     "error_pct": 22.3, "limit_pct": 30.0, "pass": False, "driven_current": 2.5e-5, "hold_current": 2.6e-5},
-    {"arc": "TE_B_Z_disable", "case": "TE_B_Z_disable_A1", "output_edge": "fall", "slew": 0.174,
-     "resistance": 8950.0, "capacitance": 0.00499, "times": [0.0312, 0.0359, 0.0451], "slope": 5.18e-7,
-     "expected_slope": 5.20e-7, "line_error_pct": 0.61, "line_limit_pct": 10.0, "slope_error_pct": 0.4,
-     "slope_limit_pct": 10.0, "resolved": True, "intercept": 0.0266, "first": 0.0266, "second": 0.0285,
-     "error_pct": 6.7, "limit_pct": 30.0, "pass": True, "driven_current": 1.1e-4, "hold_current": 1.2e-4}]
+def definition_found(rise_median=8.1):
+    """A definition check as three_state.definition_check gives it, over two of the kit's slews."""
+    def edge(median, worst):
+        return {"median_pct": median, "worst_pct": worst, "points": 14, "pass": median <= 25.0,
+                "slews": [{"slew": 0.0186, "load": 0.0055, "written": 0.05, "kit": 0.046, "error_pct": worst},
+                          {"slew": 0.174, "load": 0.0055, "written": 0.082, "kit": 0.0888, "error_pct": median}]}
+    rows = [{"arc": "TE_B_Z_disable", "timing_type": "three_state_disable", "gated": True, "limit_pct": 25.0,
+             "edges": {"cell_rise": edge(rise_median, 9.6), "cell_fall": edge(2.7, 4.0)},
+             "pass": rise_median <= 25.0},
+            {"arc": "A_Z", "timing_type": "combinational", "gated": False, "limit_pct": 25.0,
+             "edges": {"cell_rise": edge(31.0, 40.0), "cell_fall": edge(12.0, 14.0)}, "pass": False}]
+    return {"corner": "nom", "source": "build/char/nom/sg13g2_ebufn_2.json", "rows": rows}
 
 
-def three_state(rows):
+def three_state(monkeypatch, tmp_path, found, step=None):
+    """A three-state pair: Z's capacitance check in the nominal data and the disable step in the sensitivity data."""
+    from besig import three_state as module
+    monkeypatch.setattr(module, "definition_check", lambda config, cell: found)
+    monkeypatch.setattr(module, "kit_corner", lambda config: "nom")
+    step = step or [{"arc": "TE_B_Z_disable", "case": f"TE_B_Z_disable_A{k}", "points_per_slew": [25, 100][k],
+                     "settled": True, "limit_pct": 3.0, "step_mv": 5.0, "check_step_mv": 10.0,
+                     "tries": [{"points_per_slew": 25 * 2 ** j, "delay_g_pct": [11.03, 6.66, 0.48][j] if k else 2.54}
+                               for j in range(k * 2 + 1)]} for k in (0, 1)]
     return {"pins": {"Z": {"three_state": "TE_B", "rise_capacitance": 0.00505, "fall_capacitance": 0.00499}},
-            "three_state_checks": {"capacitance": {"worst": {"error_pct": 0.91}, "limit_pct": 5.0, "pass": True},
-                                   "disable": {"rows": rows, "limit_pct": 30.0, "pass": False}}}
+            "three_state_checks": {"capacitance": {"worst": {"error_pct": 0.91}, "limit_pct": 5.0, "pass": True}}}, step
 
 
-def test_library_report_lists_three_state_checks_and_left_out_arcs(tmp_path):
-    text = published(tmp_path, three_state(DISABLE_ROWS),
-                     {"reasons": [], "arcs": {"TE_B_Z_disable": ["disable check: unresolved"]}})
+def test_library_report_lists_three_state_checks_and_left_out_arcs(tmp_path, monkeypatch):
+    char, step = three_state(monkeypatch, tmp_path, definition_found(26.4))
+    text = published(tmp_path, char, {"reasons": [], "arcs": {"TE_B_Z_disable": ["definition check at nom: missed"]}},
+                     sens_change={"disable_step": step})
     assert f"| {CELL} | nom | without TE_B_Z_disable | 2 × 2 | 2 × 2 | 100 | 15 | abc1234 | 1 |" in text
-    assert f"- {CELL} at nom, arc TE_B_Z_disable: disable check: unresolved" in text
-    assert (f"| {CELL} | nom | 5.050, 4.990 | 0.91% of 5% | rise (leaves 0) | 42.1 | 90.1, 98.2, 114.5 "
-            "| 2.0% of 10% | 0.193, 0.526 | 63.3% of 10% | no | 82.0, 105.5 | 22% of 30% | no |") in text
-    assert (f"| {CELL} | nom | 5.050, 4.990 | 0.91% of 5% | fall (leaves 1) | 8.95 | 31.2, 35.9, 45.1 "
-            "| 0.6% of 10% | 0.518, 0.52 | 0.4% of 10% | yes | 26.6, 28.5 | 7% of 30% | yes |") in text
+    assert f"- {CELL} at nom, arc TE_B_Z_disable: definition check at nom: missed" in text
+    assert (f"| {CELL} | nom | 5.050, 4.990 | 0.91% of 5% | TE_B_Z_disable_A0 | 2.54% at 25 of 3% "
+            "| the slew over 25 | yes |") in text
+    assert (f"| {CELL} | nom | 5.050, 4.990 | 0.91% of 5% | TE_B_Z_disable_A1 | 11.03% at 25, 6.66% at 50, 0.48% at "
+            "100 of 3% | the slew over 100 | yes |") in text
+    assert f"| {CELL} | TE_B_Z_disable | cell_rise (leaving 0) | 26.40% | 9.60% | 9.60% | 26.40% | yes | no |" in text
+    assert f"| {CELL} | TE_B_Z_disable | cell_fall (leaving 1) | 2.70% | 4.00% | 4.00% | 2.70% | yes | yes |" in text
+    assert f"| {CELL} | A_Z | cell_rise (leaving 0) | 31.00% | 40.00% | 40.00% | 31.00% | no | - |" in text
+
+
+@pytest.mark.parametrize("spoil, fault", [
+    (lambda found: found["rows"][0].update({"pass": True}), "TE_B_Z_disable is marked passed against its own medians"),
+    (lambda found: found["rows"][0]["edges"].pop("cell_fall"), "edges .* is not cell_rise and cell_fall"),
+    (lambda found: found["rows"][1]["edges"]["cell_rise"].pop("slews"), "has no slews"),
+])
+def test_garbled_definition_check_fails(tmp_path, monkeypatch, spoil, fault):
+    found = definition_found(26.4)
+    spoil(found)
+    char, step = three_state(monkeypatch, tmp_path, found)
+    with pytest.raises(BesigError, match=fault):
+        published(tmp_path, char, sens_change={"disable_step": step})
+
+
+def test_three_state_pair_without_its_disable_step_fails(tmp_path, monkeypatch):
+    char, _ = three_state(monkeypatch, tmp_path, definition_found())
+    with pytest.raises(BesigError, match="has no disable_step"):
+        published(tmp_path, char)
 
 
 @pytest.mark.parametrize("drop, fault", [("times", "has no times"), ("intercept", "has no intercept"),
                                          ("resolved", "has no resolved")])
-def test_disable_row_of_the_earlier_check_fails(tmp_path, drop, fault):
-    rows = [{k: v for k, v in row.items() if k != drop} for row in DISABLE_ROWS]
-    with pytest.raises(BesigError, match=f"{CELL}.json, disable check, disable row 1: {fault}"):
-        published(tmp_path, three_state(rows))
+def test_disable_row_of_an_earlier_ledger_fails(drop, fault):
+    row = {"arc": "TE_B_Z_disable", "case": "TE_B_Z_disable_A0", "output_edge": "rise", "slew": 0.174,
+           "resistance": 42100.0, "capacitance": 0.00505, "times": [0.0901, 0.0982, 0.1145], "slope": 1.93e-7,
+           "expected_slope": 5.26e-7, "line_error_pct": 2.04, "line_limit_pct": 10.0, "slope_error_pct": 63.3,
+           "slope_limit_pct": 10.0, "resolved": False, "intercept": 0.0820, "first": 0.0820, "second": 0.1055,
+           "error_pct": 22.3, "limit_pct": 30.0, "pass": False}
+    entry = {"capacitance": {"rise_pf": 0.00505, "fall_pf": 0.00499, "error_pct": 0.91, "limit_pct": 5.0},
+             "disable": [row]}
+    ledger.three_state_of(entry, "ledger")
+    entry["disable"] = [{k: v for k, v in row.items() if k != drop}]
+    with pytest.raises(BesigError, match=f"ledger, disable row 1: {fault}"):
+        ledger.three_state_of(entry, "ledger")

@@ -193,7 +193,7 @@ class Recorder:
 
 
 def inverter_case():
-    return SimpleNamespace(name="A_Y", arc={"name": "A_Y"}, input_edges=["rise", "fall"],
+    return SimpleNamespace(name="A_Y", arc={"name": "A_Y"}, kind="combinational", input_edges=["rise", "fall"],
                            output_edge=lambda e: {"rise": "fall", "fall": "rise"}[e])
 
 
@@ -312,6 +312,24 @@ def test_coefficients_of_the_listed_points_run_at_the_corner_coefficient_cap(mon
     monkeypatch.setattr(validate, "parallel", lambda runner, tasks: [t[0](*t[1:]) for t in tasks])
     validate.coefficients(setup, None, cell)
     assert seen == [cap, cap]
+
+
+def test_disable_coefficients_run_at_their_own_cap(monkeypatch):
+    """A disable case takes the cap that the sensitivity step's halving finds, the other cases the corner's."""
+    setup = config.load(CONFIG)
+    cases = [inverter_case(), SimpleNamespace(name="TE_B_Z_disable_A1", arc={"name": "TE_B_Z_disable"},
+                                              kind="three_state_disable", input_edges=["rise"],
+                                              output_edge=lambda e: "fall")]
+    cell = Recorder(cases, {"reference": (0.174, 0.039), "largest": (2.5, 0.3)})
+    cell.coefficient_cap = setup.coefficient_cap("v0p6")
+    seen, halved = [], []
+    monkeypatch.setattr(validate, "disable_cap", lambda config, runner, ctx, case, point, *rest: halved.append(
+        (case.name, ctx.cap, point)) or {"points_per_slew": 100})
+    monkeypatch.setattr(validate, "run_point", lambda runner, ctx, case, *rest: seen.append((case.name, ctx.cap)) or {})
+    monkeypatch.setattr(validate, "parallel", lambda runner, tasks: [t[0](*t[1:]) for t in tasks])
+    validate.coefficients(setup, None, cell)
+    assert halved == [("TE_B_Z_disable_A1", 25, (0.174, 0.039))]
+    assert seen == [("A_Y", 25), ("A_Y", 25), ("TE_B_Z_disable_A1", 100), ("TE_B_Z_disable_A1", 100)]
 
 
 @pytest.mark.parametrize("studied, runs", [(25, False), (50, False), (100, True)])

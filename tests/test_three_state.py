@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from besig import BesigError, arcs, config, kit, liberty, spice, three_state
@@ -104,54 +105,6 @@ def test_worst_row_in_both_orders(order):
     assert three_state.worst_of(rows)["case"] == "high"
 
 
-def test_pull_resistance_by_hand():
-    # 0.9 x 1.2 V over the 111 uA that the driver carries a tenth of the supply from its rail
-    assert math.isclose(three_state.pull_resistance(1.2, -111e-6), 9729.73, rel_tol=1e-6)
-    assert math.isclose(three_state.pull_resistance(1.2, 111e-6), 9729.73, rel_tol=1e-6)
-    with pytest.raises(BesigError, match="no current"):
-        three_state.pull_resistance(1.2, 0.0)
-
-
-def line_times(release, resistance, capacitance, middle=0.0, slope=1.0):
-    """Times at R, 2R and 4R of a driver that lets go at release, in ns, with the middle one moved off the line
-    by a share and the slope scaled."""
-    step = slope * math.log(10 / 9) * resistance * capacitance * 1e-3
-    times = [release + k * step for k in (1, 2, 4)]
-    times[1] += middle * times[1]
-    return times
-
-
-def test_extrapolation_by_hand():
-    # 20 kOhm and 5 fF give ln(10/9) x 100 ps = 10.54 ps a step of R
-    found = three_state.extrapolation(20e3, line_times(0.03, 20e3, 0.005), 0.005)
-    assert found["slope"] * 20e3 == pytest.approx(0.010536, rel=1e-4)
-    assert found["intercept"] == pytest.approx(0.03, rel=1e-9)
-    assert found["resolved"] and found["line_error_pct"] == pytest.approx(0, abs=1e-9)
-
-
-@pytest.mark.parametrize("middle, slope, resolved", [
-    (0.099, 1.0, True), (0.101, 1.0, False), (-0.099, 1.0, True), (-0.101, 1.0, False),
-    (0.0, 1.099, True), (0.0, 1.101, False), (0.0, 0.901, True), (0.0, 0.899, False),
-])
-def test_extrapolation_limits(middle, slope, resolved):
-    found = three_state.extrapolation(20e3, line_times(0.03, 20e3, 0.005, middle, slope), 0.005)
-    assert found["resolved"] is resolved
-    # the middle time moves the line check only, and the slope comes from the outer two
-    assert found["slope_error_pct"] == pytest.approx(100 * abs(slope - 1), abs=1e-6)
-
-
-@pytest.mark.parametrize("resistance, times, capacitance, words", [
-    (0.0, [0.1, 0.2, 0.4], 0.005, "resistance 0.0 is not positive"),
-    (1e4, [0.1, 0.2, 0.4], -0.005, "capacitance -0.005 pF is not positive"),
-    (1e4, [0.1, 0.2], 0.005, "needs the times at R, 2R and 4R"),
-    (1e4, [0.1, float("nan"), 0.4], 0.005, "time nan is not a finite number"),
-    (1e4, [0.1, None, 0.4], 0.005, "time None is not a finite number"),
-])
-def test_extrapolation_refuses_garbled_input(resistance, times, capacitance, words):
-    with pytest.raises(BesigError, match=words):
-        three_state.extrapolation(resistance, times, capacitance)
-
-
 def test_off_states_of_the_enable_pin():
     assert three_state.off_states(EBUFN, "Z") == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
     never = {"cell": "x", "pins": EBUFN["pins"] | {"Z": EBUFN["pins"]["Z"] | {"three_state": "TE_B & !TE_B"}}}
@@ -212,6 +165,15 @@ def test_disable_bench_against_the_kit_at_nom(ebufn):
     assert abs(found[1]["delay"] * 1e9 / shipped["cell_fall"] - 1) < 0.10
 
 
+# a move of Z by a tenth of the supply from where it was driven before the edge
+MOVE = """meas tran driven find v(z) at=40p
+let moved = driven - 0.12
+meas tran delay trig v(te_b) val=0.6 rise=1 targ v(z) val=$&moved cross=1
+echo "besig point=cap source=none shift=0 delay=$&delay driven=$&driven"
+destroy all
+"""
+
+
 def test_held_output_never_moves_on_a_capacitor(ebufn):
     """The failing case of R1: with both output devices off nothing moves Z, so a 10% move never comes."""
     ctx = context(ebufn.setup, ebufn.cell, "nom")
@@ -221,7 +183,7 @@ def test_held_output_never_moves_on_a_capacitor(ebufn):
                         temp=25, vdd=1.2, options="* default tolerances",
                         stimulus=case.stimulus().replace("<<level_0>>", "0").replace("<<level_1>>", "1.2"),
                         dut=spice.dut_netlist(ebufn.cell), output_load="cload z 0 39f", initial="* none",
-                        points=spice.render("pull_point.sp", **values | {"move": "-0.12"}))
+                        points=spice.render("delay_point.sp", **values).split("meas tran")[0] + MOVE)
     with pytest.raises(BesigError, match="failed"):
         ebufn.runner.run("capacitor_only", deck, 1)
 
@@ -270,26 +232,43 @@ def three_state_inputs():
     char["arcs"] = [template | {"name": n, "pin": "Z", "related_pin": p, "timing_type": t, "timing_sense": s}
                     for n, p, t, s in kinds]
     var["arcs"] = [var["arcs"][0] | {"name": n} for n, _, _, _ in kinds]
-    rows = [{"arc": "TE_B_Z_disable", "case": f"TE_B_Z_disable_A{level}", "slew": 0.174, "resistance": 9744.0,
-             "capacitance": 0.0044, "times": [0.0653, 0.0794, 0.1058], "slope": 1.39e-6, "expected_slope": 4.61e-7,
-             "line_error_pct": 0.77, "line_limit_pct": 10.0, "slope_error_pct": 8.0, "slope_limit_pct": 10.0,
-             "resolved": True, "intercept": 0.08, "first": 0.08, "second": 0.09, "error_pct": 11.1,
-             "limit_pct": 30.0, "pass": True} for level in (0, 1)]
     char["three_state_checks"] = {
         "capacitance": {"pass": True, "worst": {"first": 0.005, "second": 0.00501, "error_pct": 0.2,
-                                                "limit_pct": 5.0, "state": {"A": 0}, "direction": "rise"}},
-        "disable": {"pass": True, "rows": rows}}
+                                                "limit_pct": 5.0, "state": {"A": 0}, "direction": "rise"}}}
+    var["checks"]["disable_step"] = [disable_step_entry(level, [2.5]) for level in (0, 1)]
     return header, char, var
 
 
-def write_three_state(tmp_path, header, char, var):
+def disable_step_entry(level, errors):
+    """A disable step case as the sensitivity step records it, from the step check's error at each cap tried."""
+    tries = [{"points_per_slew": 25 * 2 ** k, "delay_g_pct": e} for k, e in enumerate(errors)]
+    return {"arc": "TE_B_Z_disable", "case": f"TE_B_Z_disable_A{level}", "points_per_slew": tries[-1]["points_per_slew"],
+            "settled": errors[-1] <= 3.0, "limit_pct": 3.0, "step_mv": 5.0, "check_step_mv": 10.0, "tries": tries}
+
+
+def kit_cell_of(char, scale=None):
+    """The kit's view of the cell, with each arc's delay tables those of the char data times a factor an edge."""
+    scale = scale or {}
+    groups = []
+    for arc in char["arcs"]:
+        tables = {name: {"index_1": char["index_1"], "index_2": char["index_2"],
+                         "values": (np.array(arc["tables"][name]) * scale.get((arc["timing_type"], name), 1.0)).tolist()}
+                  for name in three_state.DELAYS}
+        groups.append({"related_pin": arc["related_pin"], "timing_type": arc["timing_type"], "when": None,
+                       "tables": tables})
+    return {"pins": char["pins"], "kit_tables": {"Z": groups}}
+
+
+def write_three_state(tmp_path, header, char, var, kit_cell=None, library=False):
     from test_liberty import NOM
     build = tmp_path / "build"
-    for folder, name, data in (("kit", "header.json", header), ("char/nom", "sg13g2_ebufn_2.json", char),
-                               ("var/nom", "sg13g2_ebufn_2.json", var)):
+    for folder, name, data in (("kit", "header.json", header), ("kit", "sg13g2_ebufn_2.json", kit_cell or kit_cell_of(char)),
+                               ("char/nom", "sg13g2_ebufn_2.json", char), ("var/nom", "sg13g2_ebufn_2.json", var)):
         (build / folder).mkdir(parents=True, exist_ok=True)
         (build / folder / name).write_text(json.dumps(data))
-    return liberty.write(SimpleNamespace(build=build, corner={"nom": NOM}.__getitem__, validate=OFF_LIST), "sg13g2_ebufn_2", "nom")
+    setup = SimpleNamespace(build=build, root=tmp_path, corner={"nom": NOM}.__getitem__, corners={"nom": NOM},
+                            validate=OFF_LIST | {"library_arcs": OFF_LIST["arcs"]})
+    return liberty.write(setup, "sg13g2_ebufn_2", "nom", library)
 
 
 def read_by_opensta(folder, path):
@@ -315,18 +294,24 @@ def test_three_state_side_file(tmp_path):
     read_by_opensta(tmp_path, path)
 
 
-@pytest.mark.parametrize("level", [0, 1])
-def test_missed_disable_check_leaves_the_arc_out(tmp_path, level):
+@pytest.mark.parametrize("edge", ["cell_rise", "cell_fall"])
+def test_missed_definition_leaves_the_arc_out(tmp_path, edge):
     header, char, var = three_state_inputs()
-    row = char["three_state_checks"]["disable"]["rows"][level]
-    row |= {"second": 0.1144, "error_pct": 30.07, "pass": False}
-    char["three_state_checks"]["disable"]["pass"] = False
-    path, dropped = write_three_state(tmp_path, header, char, var)
+    kit_cell = kit_cell_of(char, {("three_state_disable", edge): 1 / 1.26})
+    path, dropped = write_three_state(tmp_path, header, char, var, kit_cell, library=True)
     assert list(dropped) == ["TE_B_Z_disable"]
-    assert f"TE_B_Z_disable_A{level}" in dropped["TE_B_Z_disable"][0] and "30%" in dropped["TE_B_Z_disable"][0]
+    assert "definition check at nom" in dropped["TE_B_Z_disable"][0]
+    assert f"{edge} median 26.0%" in dropped["TE_B_Z_disable"][0]
     text = path.read_text()
     assert "three_state_disable" not in text and "three_state_enable" in text
     read_by_opensta(tmp_path, path)
+
+
+def test_missed_definition_fails_ci_unless_on_record(tmp_path):
+    header, char, var = three_state_inputs()
+    kit_cell = kit_cell_of(char, {("three_state_disable", "cell_rise"): 1 / 1.26})
+    with pytest.raises(BesigError, match="TE_B_Z_disable misses and is not on record"):
+        write_three_state(tmp_path, header, char, var, kit_cell)
 
 
 def test_missed_capacitance_check_leaves_the_cell_out(tmp_path):
@@ -340,8 +325,8 @@ def test_missed_capacitance_check_leaves_the_cell_out(tmp_path):
 
 def test_three_state_output_without_checks_fails(tmp_path):
     header, char, var = three_state_inputs()
-    del char["three_state_checks"]["disable"]
-    with pytest.raises(BesigError, match="no capacitance or disable check"):
+    del char["three_state_checks"]["capacitance"]
+    with pytest.raises(BesigError, match="has no capacitance check"):
         write_three_state(tmp_path, header, char, var)
 
 
@@ -403,12 +388,15 @@ def test_off_capacitance_by_second_simulation(ebufn, corner):
 
 
 @pytest.mark.parametrize("spoil, words", [
-    (lambda checks: checks["disable"].update({"pass": False}), "verdict disagrees with its rows"),
-    (lambda checks: checks["disable"]["rows"][0].update({"arc": "TE_B_Z_off"}), "names arc 'TE_B_Z_off'"),
+    (lambda step: step.pop(), "disable_step has no case of TE_B_Z_disable"),
+    (lambda step: step[0].update({"arc": "TE_B_Z_off"}), "garbled case"),
+    (lambda step: step[0].update({"tries": []}), "garbled tries"),
+    (lambda step: step[0].update({"settled": False}), "marked unsettled against its own figures"),
 ])
-def test_garbled_disable_check_fails(tmp_path, spoil, words):
+def test_garbled_disable_step_fails(tmp_path, spoil, words):
     header, char, var = three_state_inputs()
-    spoil(char["three_state_checks"])
+    var["checks"]["disable_step"] = [disable_step_entry(0, [2.5])]
+    spoil(var["checks"]["disable_step"])
     with pytest.raises(BesigError, match=words):
         write_three_state(tmp_path, header, char, var)
 
@@ -437,17 +425,16 @@ def test_three_state_output_without_capacitance_fails(tmp_path):
 @pytest.mark.parametrize("arc, written", [("TE_B_Z_disable", True), ("TE_B_Z_enable", False)])
 def test_grid_miss_on_a_dropped_arc_keeps_the_cell(tmp_path, arc, written):
     header, char, var = three_state_inputs()
-    char["three_state_checks"]["disable"]["rows"][0] |= {"second": 0.2, "error_pct": 60.0, "pass": False}
-    char["three_state_checks"]["disable"]["pass"] = False
+    var["checks"]["disable_step"][0] = disable_step_entry(0, [11.0, 6.7, 5.0, 4.0, 3.5])
     miss = {"arc": arc, "table": "rise_transition", "slew": 0.9179, "load": 0.00693, "error_pct": 4.53,
             "error_ps": 9.79}
     char["refinement"] |= {"pass": False, "misses": [miss]}
     char["refinement"]["rounds"].append({"round": 6, "points": [47, 13], "misses": 1, "worst": miss})
     if not written:
         with pytest.raises(liberty.LeftOut, match="nominal grid: TE_B_Z_enable rise_transition"):
-            write_three_state(tmp_path, header, char, var)
+            write_three_state(tmp_path, header, char, var, library=True)
         return
-    path, dropped = write_three_state(tmp_path, header, char, var)
+    path, dropped = write_three_state(tmp_path, header, char, var, library=True)
     assert "three_state_disable" not in path.read_text()
     assert "nominal grid: TE_B_Z_disable rise_transition" in dropped["TE_B_Z_disable"][-1]
 
@@ -455,8 +442,7 @@ def test_grid_miss_on_a_dropped_arc_keeps_the_cell(tmp_path, arc, written):
 @pytest.mark.parametrize("arc, written", [("TE_B_Z_disable", True), ("TE_B_Z_enable", False)])
 def test_step_check_miss_on_a_dropped_arc_keeps_the_cell(tmp_path, arc, written):
     header, char, var = three_state_inputs()
-    char["three_state_checks"]["disable"]["rows"][1] |= {"second": 0.2, "error_pct": 60.0, "pass": False}
-    char["three_state_checks"]["disable"]["pass"] = False
+    var["checks"]["disable_step"][1] = disable_step_entry(1, [11.0, 6.7, 5.0, 4.0, 3.5])
     step = var["checks"]["step"]
     row = {"arc": arc, "case": f"{arc}_A1", "edge": "fall", "delay_g_pct": 10.99, "slew_g_pct": 1.0}
     step |= {"pass": False, "limit_pct": 3.0, "delay_g": {"case": row["case"], "edge": "fall", "error_pct": 10.99},
@@ -464,71 +450,11 @@ def test_step_check_miss_on_a_dropped_arc_keeps_the_cell(tmp_path, arc, written)
                             "slew_g_pct": 1.0}]}
     if not written:
         with pytest.raises(liberty.LeftOut, match="step check: TE_B_Z_enable_A1 fall .* by 10.99%"):
-            write_three_state(tmp_path, header, char, var)
+            write_three_state(tmp_path, header, char, var, library=True)
         return
-    path, dropped = write_three_state(tmp_path, header, char, var)
+    path, dropped = write_three_state(tmp_path, header, char, var, library=True)
     assert "three_state_disable" not in path.read_text()
     assert any("step check: TE_B_Z_disable_A1 fall" in text for text in dropped["TE_B_Z_disable"])
-
-
-def switch_driver(monkeypatch, release_ns, on_ohm, capacitance_f):
-    """Replace the cell with a switch that holds Z low through on_ohm until release_ns, on a capacitor."""
-    lines = [f"sdriver z 0 gate 0 driver", f".model driver sw vt=0.5 vh=0 ron={on_ohm:g} roff=1e12",
-             f"vgate gate 0 pwl(0 1 {release_ns:g}n 1 {release_ns + 0.001:g}n 0)", f"cz z 0 {capacitance_f:g}"]
-    monkeypatch.setattr(spice, "dut_netlist", lambda cell, shifts=None: "\n".join(lines))
-
-
-def test_extrapolation_recovers_a_known_release(ebufn, monkeypatch):
-    """A switch that lets go 1 ns after the enable pin's 50% point, pulled up through R, 2R and 4R on 5 fF."""
-    ctx = context(ebufn.setup, ebufn.cell, "nom")
-    ctx.reference = (0.174, 0.0824993)
-    ctx.load_offset = {"rise": 0.005, "fall": 0.005}
-    case = disable_cases(ebufn.cell)[0]
-    # the ramp crosses 50% at 50 ps + half of the 0-100% ramp of a 0.174 ns 20-80% slew
-    crossing = 0.05 + 0.5 * 0.174 / 0.6
-    switch_driver(monkeypatch, crossing + 1.0, 10e3, 5e-15)
-    current = three_state.hold_point(ebufn.runner, ctx, case, 0.174, (1.2, 0.1), 0.12)["driven"]
-    assert current == pytest.approx(-0.12 / 10e3, rel=1e-3)
-    resistance = three_state.pull_resistance(1.2, current)
-    assert resistance == pytest.approx(90e3, rel=1e-3)
-    times = []
-    for multiple in (1, 2, 4):
-        delay, away = three_state.pull_delay(ebufn.runner, ctx, case, 0.174, multiple * resistance, (1.5, 0.5))
-        assert away == pytest.approx(0.1 if multiple == 1 else 10e3 / (multiple * 90e3 + 10e3), rel=1e-3)
-        times.append(delay)
-    found = three_state.extrapolation(resistance, times, 0.005)
-    assert found["intercept"] == pytest.approx(1.0, rel=0.01)
-    assert found["slope"] == pytest.approx(math.log(10 / 9) * 5e-15 * 1e9, rel=0.02)
-    assert found["resolved"]
-
-
-def fake_benches(monkeypatch, near_current, away):
-    def hold(runner, ctx, case, slew, estimate, level=None):
-        driven = -280e-6 if case.state["A"] == 0 else 190e-6
-        return {"delay": 80e-12, "slew": 30e-12, "driven": driven if level is None else near_current * driven}
-
-    monkeypatch.setattr(three_state, "hold_point", hold)
-    monkeypatch.setattr(three_state, "pull_delay", lambda runner, ctx, case, slew, resistance, estimate: (
-        0.05 + resistance * 1e-7, away))
-
-
-@pytest.mark.parametrize("near_current, away, words", [
-    (0.4, 0.1001, None), (0.4, 0.1002, "holds its output 10% of the supply from its rail through"),
-    (-0.4, 0.05, "cannot hold its rail through a resistor"), (0.0, 0.05, "cannot hold its rail through a resistor"),
-])
-def test_driver_that_cannot_hold_its_rail_names_the_corner(ebufn, monkeypatch, near_current, away, words):
-    ctx = context(ebufn.setup, ebufn.cell, "v0p8")
-    ctx.reference = (0.174, 0.0824993)
-    off = {"off_states": [{"state": {"A": level, "TE_B": 1}, "rise_capacitance": 0.004, "fall_capacitance": 0.005}
-                          for level in (0, 1)]}
-    fake_benches(monkeypatch, near_current, away)
-    chosen = list(disable_cases(ebufn.cell).values())
-    if words is None:
-        found = three_state.disable_check(None, ctx, chosen, 0.174, lambda c, p: (0.1, 0.05), off)
-        assert [r["capacitance"] for r in found["rows"]] == [0.004, 0.005]
-        return
-    with pytest.raises(BesigError, match=f"at v0p8: .*{words}"):
-        three_state.disable_check(None, ctx, chosen, 0.174, lambda c, p: (0.1, 0.05), off)
 
 
 def test_disable_transition_is_continuous_where_the_ramp_ends(ebufn):
@@ -546,46 +472,164 @@ def test_disable_transition_is_continuous_where_the_ramp_ends(ebufn):
     assert whole < 10, transitions
 
 
-def test_unresolved_disable_check_leaves_the_arc_out(tmp_path):
-    header, char, var = three_state_inputs()
-    row = char["three_state_checks"]["disable"]["rows"][1]
-    row |= {"slope_error_pct": 231.0, "resolved": False, "pass": False}
-    char["three_state_checks"]["disable"]["pass"] = False
-    path, dropped = write_three_state(tmp_path, header, char, var)
-    text = dropped["TE_B_Z_disable"][0]
-    assert "TE_B_Z_disable_A1" in text and "65.3, 79.4 and 105.8 ps at R, 2R and 4R with R 9.744 kOhm" in text
-    assert "unresolved" in text and "231% off ln(10/9)" in text
-    assert "three_state_disable" not in path.read_text()
+def edge_tables(rise, fall, index_1=(0.0186, 0.174, 2.5074), index_2=(0.0055, 0.0825, 0.6045)):
+    """Disable tables flat in load, one delay a slew and edge."""
+    return {name: {"index_1": list(index_1), "index_2": list(index_2), "values": [[v] * len(index_2) for v in values]}
+            for name, values in (("cell_rise", rise), ("cell_fall", fall))}
 
 
-@pytest.mark.parametrize("change", [{"resolved": False}, {"error_pct": 30.1}, {"pass": False}])
-def test_disable_row_against_its_own_figures_fails(tmp_path, change):
-    header, char, var = three_state_inputs()
-    char["three_state_checks"]["disable"]["rows"][0] |= change
-    char["three_state_checks"]["disable"]["pass"] = all(
-        r["pass"] for r in char["three_state_checks"]["disable"]["rows"])
-    with pytest.raises(BesigError, match="TE_B_Z_disable_A0 is marked (passed|missed) against its own figures"):
-        write_three_state(tmp_path, header, char, var)
+KIT_RISE, KIT_FALL = [0.046, 0.0887, 0.237], [0.0276, 0.0277, 0.0956]
 
 
-def disable_step_check(ebufn, slew_guess):
-    """The step check of the disable edge that leaves 1 at v0p6 and the reference point, with the build's delay
-    guess and the slew guess given, which sets the time step."""
-    from besig.sensitivity import run_point, vector_error
-    ctx = context(ebufn.setup, ebufn.cell, "v0p6")
+@pytest.mark.parametrize("rise_off, fall_off, passed", [
+    (1.2499, 1.10, True), (1.2501, 1.10, False), (1.10, 1.2499, True), (1.10, 1.2501, False),
+    (0.7501, 0.80, True), (0.7499, 0.80, False),
+])
+def test_definition_median_limit(rise_off, fall_off, passed):
+    found = three_state.definition(edge_tables([v * rise_off for v in KIT_RISE], [v * fall_off for v in KIT_FALL]),
+                                   edge_tables(KIT_RISE, KIT_FALL))
+    assert found["pass"] is passed
+    assert found["edges"]["cell_rise"]["median_pct"] == pytest.approx(100 * abs(rise_off - 1), abs=1e-6)
+    assert found["edges"]["cell_fall"]["median_pct"] == pytest.approx(100 * abs(fall_off - 1), abs=1e-6)
+    assert found["edges"]["cell_rise"]["points"] == 9
+
+
+def test_definition_matching_only_the_middle_slew_fails():
+    """Review T3: a testbench that matches the kit at one slew and misses the others by 30% fails."""
+    slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    kit_rise = [0.046, 0.074, 0.0888, 0.1097, 0.139, 0.181, 0.2369]
+    kit_fall = [0.0276, 0.0276, 0.0277, 0.0319, 0.041, 0.059, 0.0956]
+    written = [[v * (1.0 if k == 3 else 1.3) for k, v in enumerate(values)] for values in (kit_rise, kit_fall)]
+    found = three_state.definition(edge_tables(*written, index_1=slews), edge_tables(kit_rise, kit_fall, slews))
+    assert not found["pass"]
+    for edge in found["edges"].values():
+        assert edge["median_pct"] == pytest.approx(30.0)
+        assert [round(s["error_pct"], 6) for s in edge["slews"]] == [30.0, 30.0, 30.0, 0.0, 30.0, 30.0, 30.0]
+
+
+def test_definition_reads_between_and_past_the_written_grid():
+    """The written table read at kit points off its grid on both axes, in its last interval and past its last load,
+    on a table whose corners all differ; it is linear in both axes, so bilinear reading is exact."""
+    index_1, index_2 = [0.1, 0.2, 0.4], [0.01, 0.02, 0.05]
+    plane = [[1 + 2 * s + 30 * c for c in index_2] for s in index_1]
+    written = {name: {"index_1": index_1, "index_2": index_2, "values": plane} for name in three_state.DELAYS}
+    kit_1, kit_2 = [0.15, 0.3], [0.015, 0.035, 0.06]
+    kit_values = [[1 + 2 * s + 30 * c for c in kit_2] for s in kit_1]
+    kit_values[1][2] *= 1 / 1.1
+    shipped = {name: {"index_1": kit_1, "index_2": kit_2, "values": kit_values} for name in three_state.DELAYS}
+    found = three_state.definition(written, shipped)
+    edge = found["edges"]["cell_rise"]
+    assert edge["worst_pct"] == pytest.approx(10.0)
+    assert edge["slews"][0]["error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert edge["slews"][1] | {"error_pct": round(edge["slews"][1]["error_pct"], 9)} == {
+        "slew": 0.3, "load": 0.06, "written": pytest.approx(1 + 0.6 + 1.8), "kit": pytest.approx(3.4 / 1.1),
+        "error_pct": 10.0}
+
+
+@pytest.mark.parametrize("spoil, words", [
+    (lambda t: t.pop("cell_fall"), "the kit tables have no cell_fall"),
+    (lambda t: t["cell_rise"]["values"][1].__setitem__(0, float("nan")), "is not a pair of finite delays"),
+    (lambda t: t["cell_rise"]["values"][1].__setitem__(0, 0.0), "is not a pair of finite delays"),
+])
+def test_definition_refuses_a_garbled_table(spoil, words):
+    shipped = edge_tables(KIT_RISE, KIT_FALL)
+    spoil(shipped)
+    with pytest.raises(BesigError, match=words):
+        three_state.definition(edge_tables(KIT_RISE, KIT_FALL), shipped)
+
+
+def test_kit_without_the_disable_group_names_the_cell():
+    kit_cell = {"cell": "sg13g2_ebufn_2", "kit_tables": {"Z": [
+        {"related_pin": "A", "timing_type": "combinational", "when": None, "tables": edge_tables(KIT_RISE, KIT_FALL)}]}}
+    arc = {"related_pin": "TE_B", "timing_type": "three_state_disable", "when": None}
+    with pytest.raises(BesigError, match="sg13g2_ebufn_2: the kit's library has 0 three_state_disable timing groups "
+                                         "from TE_B to Z"):
+        three_state.kit_group(kit_cell, "Z", arc)
+
+
+def kit_cell_text(kit_files):
+    """The shipped library's header and its sg13g2_ebufn_2 group, as one small library."""
+    text = kit_files["liberty"].read_text()
+    start = text.index("cell (sg13g2_ebufn_2)")
+    depth, end = 0, start
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    head = text[:text.index("cell (", 0)]
+    return head + text[start:end + 1] + "\n}\n"
+
+
+def test_garbled_kit_disable_table_fails(kit_files, tmp_path):
+    text = kit_cell_text(kit_files)
+    whole = tmp_path / "whole.lib"
+    whole.write_text(text)
+    groups = kit.read_liberty(whole, ["sg13g2_ebufn_2"])["cells"]["sg13g2_ebufn_2"]["kit_tables"]["Z"]
+    assert [g["timing_type"] for g in groups] == ["combinational", "three_state_disable", "three_state_enable"]
+    # the first row of the disable group's cell_fall loses five of its seven values
+    at = text.index('"0.0275658, 0.0275668', text.index("three_state_disable"))
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text[:at] + '"0.0275658, 0.0275668' + text[text.index('"', at + 1):])
+    with pytest.raises(BesigError, match="three_state_disable from TE_B, cell_fall: the table cannot be read"):
+        kit.read_liberty(garbled, ["sg13g2_ebufn_2"])
+
+
+def test_disable_step_settles_at_the_second_halving(ebufn):
+    """At v0p6 the edge leaving 1 misses the step check at the slew over 25 and meets it at the slew over 100."""
+    from besig.sensitivity import disable_cap
+    ctx = context(ebufn.setup, ebufn.cell, "v0p6").capped(25)
+    found = disable_cap(ebufn.setup, ebufn.runner, ctx, disable_cases(ebufn.cell)[1], (0.174, 0.0824993),
+                        lambda c, p: (0.205, 0.212), {}, {})
+    assert [t["points_per_slew"] for t in found["tries"]] == [25, 50, 100]
+    assert found["tries"][0]["delay_g_pct"] > 3.0 >= found["tries"][-1]["delay_g_pct"]
+    assert found["settled"] and found["points_per_slew"] == 100
+
+
+def fake_step(monkeypatch, errors):
+    """run_point replaced by one whose check step moves dtau/dVT by the given percent at each cap in turn."""
+    from besig import sensitivity
+    caps = []
+
+    def run_point(runner, ctx, case, slew, load, estimator, step_mv, label, options=None):
+        cap = int(ctx.nominal["points_per_slew"])
+        if step_mv == 5.0:
+            caps.append(cap)
+        error = errors[len(caps) - 1] if step_mv == 10.0 else 0.0
+        return {"fall": {"delay": 0.03, "slew": 0.02, "delay_g": [1.0, -0.5 * (1 + error / 50)], "slew_g": [0.0, 0.0]}}
+
+    monkeypatch.setattr(sensitivity, "run_point", run_point)
+    monkeypatch.setattr(sensitivity, "parallel", lambda runner, tasks: [task[0](*task[1:]) for task in tasks])
+    return caps
+
+
+def test_disable_step_that_does_not_settle_in_four_halvings(ebufn, monkeypatch):
+    from besig.sensitivity import disable_cap
+    caps = fake_step(monkeypatch, [11.0, 6.7, 5.0, 4.0, 3.01, 1.0])
     case = disable_cases(ebufn.cell)[1]
-    found = {mv: run_point(ebufn.runner, ctx, case, 0.174, 0.0824993, lambda c, p: (0.205, slew_guess), mv,
-                           f"check_{mv:g}_{slew_guess:g}")["fall"]["delay_g"] for mv in (5.0, 10.0)}
-    return 100 * vector_error(found[5.0], found[10.0])
+    found = disable_cap(ebufn.setup, None, context(ebufn.setup, ebufn.cell, "v0p6").capped(25), case,
+                        (0.174, 0.0824993), None, {}, {})
+    assert caps == [25, 50, 100, 200, 400]
+    assert not found["settled"] and found["points_per_slew"] == 400
+    assert found["tries"][-1]["delay_g_pct"] == pytest.approx(3.01)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss arc:sg13g2_ebufn_2/v0p6/TE_B_Z_disable: with the time step of "
-                                       "the build the step check misses its 3% by 11%")
-def test_disable_step_check_at_v0p6(ebufn):
-    assert disable_step_check(ebufn, 0.212) <= 3.0
+def test_disable_step_at_its_limit_settles(ebufn, monkeypatch):
+    from besig.sensitivity import disable_cap
+    caps = fake_step(monkeypatch, [3.2, 2.99])
+    found = disable_cap(ebufn.setup, None, context(ebufn.setup, ebufn.cell, "v0p6").capped(25),
+                        disable_cases(ebufn.cell)[1], (0.174, 0.0824993), None, {}, {})
+    assert caps == [25, 50] and found["settled"] and found["points_per_slew"] == 50
 
 
-def test_disable_step_check_at_v0p6_with_an_eighth_of_the_step(ebufn):
-    """A slew guess of 25 ps against the build's 212 ps, about an eighth of its time step, brings the same point
-    within the step check's 3%."""
-    assert disable_step_check(ebufn, 0.025) <= 3.0
+def test_unsettled_disable_step_leaves_the_arc_out(tmp_path):
+    header, char, var = three_state_inputs()
+    var["checks"]["disable_step"][1] = disable_step_entry(1, [11.0, 6.7, 5.0, 4.0, 3.01])
+    path, dropped = write_three_state(tmp_path, header, char, var, library=True)
+    assert list(dropped) == ["TE_B_Z_disable"]
+    assert dropped["TE_B_Z_disable"] == [
+        "disable step: TE_B_Z_disable_A1 dtau/dVT at +-10 mV differs from +-5 mV by 11.00% at the slew over 25, "
+        "6.70% at the slew over 50, 5.00% at the slew over 100, 4.00% at the slew over 200, 3.01% at the slew over "
+        "400, against 3%, in 4 halvings"]
+    assert "three_state_disable" not in path.read_text()
+    with pytest.raises(BesigError, match="TE_B_Z_disable misses and is not on record"):
+        write_three_state(tmp_path, header, char, var)
