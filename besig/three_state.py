@@ -140,8 +140,6 @@ def hold_point(runner, ctx, case, slew, estimate):
     return {key: spice.float_of(records[0], key, where) for key in ("delay", "slew", "driven")}
 
 
-
-
 def kit_corner(config):
     """The corner at the kit library's own supply and temperature, the one corner where the kit ships tables."""
     from besig import kit

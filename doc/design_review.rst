@@ -3,10 +3,10 @@ Design review
 
 The rows below are the faults found in the architecture before any design work (R1 to R12), the
 cases of the second review of the plan (S1 to S3), the review of the cost change made after the
-first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E3), of the first
+first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E4), of the first
 validation (V1), of the review of the linearity and disable change that followed it (L1 to L5),
 of the first Monte Carlo (M1 to M3), of the plan to validate every written arc (W1 to W7), and of
-the shift-precision and tail-draw change (P1, W8, T1, T2, T4 and T5). Each row gives the failing
+the shift-precision and tail-draw change and of the disable definition (P1, W8, T1 to T5). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A row
 marked open names the issue that will build its cover.
 
@@ -24,11 +24,11 @@ marked open names the issue that will build its cover.
        once both output devices are off.
      - high
      - Hold Z at half the supply with a source and end the delay when its current falls to 10% of
-       the driven value; compare one point at each corner with a pull-resistor testbench.
+       the driven value; hold that definition to the kit's disable tables at nom (E4).
      - ``tests/test_three_state.py``: the disable testbench on ebufn_2 at nom and v0p6, driven high
-       and low, against the kit's disable tables at nom, on a capacitor where Z never moves, and at
-       the 10% current limit on a driver with a known current; the pull-resistor check of every
-       corner in reports/library.md
+       and low, against the kit's disable tables at nom, on a capacitor where Z never moves, at the
+       10% current limit on a driver with a known current, and against a reading of its own current
+       waveform; the definition check of E4
    * - R2
      - OpenSTA's path sigma adds only each arc's own delay sigma and takes the next stage at the
        mean slew, so it cannot be held to a chain Monte Carlo by 10%.
@@ -201,14 +201,11 @@ marked open names the issue that will build its cover.
        testbenches differ by 22% on the edge leaving 0 and by 55% on the edge leaving 1, past the
        30% of the check.
      - medium
-     - Run the resistor testbench at R, 2R and 4R, with R the resistor through which the driver
-       holds Z a tenth of the supply from its rail, and extrapolate to no resistance (L5). In the
-       rebuild at commit a342eeb the check is unresolved on both edges at every corner, the slope
-       3.0 to 4.1 times ln(10/9)·C, so the disable arc stays out and stands in signoff/pending
-       with its figures.
-     - ``tests/test_three_state.py``: the extrapolation by hand, each 10% check just inside and
-       just past, a switch with a known release on 5 fF recovered within 1%, and a driver that
-       cannot hold its rail; the check at four corners in reports/library.md
+     - Replaced by E4. The resistor testbench was run at R, 2R and 4R and extrapolated to no
+       resistance (L5). In the rebuild at commit a342eeb that check was unresolved on both edges at
+       every corner, the slope 3.0 to 4.1 times ln(10/9)·C, so it was dropped with its deck and
+       tests.
+     - replaced by E4
    * - E3
      - At v0p6 the disable transition of sg13g2_ebufn_2, the time the held source's current takes
        from 80% to 20% of its driven value, steps from 216.8 ps to 196.9 ps between input slews of
@@ -226,12 +223,24 @@ marked open names the issue that will build its cover.
        nominal grid at v0p6 converges in 7 rounds on 46 × 13 points. The step check of the edge
        that leaves 1 still misses, by 11.00%, because its ±5 mV difference is near the time step's
        own error there. An eighth of the time step brings that point to 1.62%, but the build keeps
-       its step, so the arc at v0p6 stays out by that row as well as by E2.
+       its step. The disable runs now halve their cap until the step check meets 3% (T4).
      - ``tests/test_three_state.py``: the transition at v0p6 at 0.915, 0.9175 and 0.920 ns
        (201.5, 199.2 and 196.5 ps), each half of the interval moving it by at most three quarters
        of the whole; a linear fall to 9.5% and 9.99% timed at 10% and one that ends at 10.01%
-       refused; the step check at v0p6 with the build's time step as a listed miss and with an
-       eighth of it within 3%
+       refused; the step check at v0p6 missing at the slew over 25 and met at the slew over 100
+   * - E4
+     - The disable definition check by R, 2R and 4R cannot resolve on this driver: the slope is
+       3.00 to 4.09 times ln(10/9) times Z's off-state capacitance at every corner and the
+       intercept is negative leaving 1, while the holding testbench gives 82.0 ps and 28.5 ps at
+       nom and 0.174 ns against the kit's 88.75 ps and 27.73 ps.
+     - high
+     - The holding testbench's disable delay is held to the kit's three_state_disable tables at
+       nom, each edge's median error over the kit's grid within 25%, and the resistor testbench is
+       dropped. A miss leaves the arc out at every corner.
+     - ``tests/test_three_state.py``: medians just past and just inside 25% with unequal edges in
+       both orders, a kit grid read between, in the last interval of and past the written grid,
+       a kit file without the disable group and a garbled kit table; the check at nom in CI by
+       ``besig direct`` on the committed side file, and in reports/library.md
    * - L4
      - A disable arc that passes its definition check would be written with no 5% or 2 ps check
        against direct runs, and E3's transition step would then leave all of sg13g2_ebufn_2 out
@@ -239,8 +248,7 @@ marked open names the issue that will build its cover.
      - high
      - ``besig direct`` times the written disable delay and transition on the holding testbench at
        the reference point and at the centre of the grid cell above it, within 5% or 2 ps, and
-       names a disable arc that a side file leaves out. The arc at v0p6 stays out by its own
-       step check until E3 is closed there.
+       names a disable arc that a side file leaves out.
      - ``tests/test_direct.py``: a disable delay written 6% over its run fails and one 4% over
        passes where the 5% term governs, the worst row in both orders, and a disable arc without
        its transition table named; ``besig direct`` in CI on the committed side files
@@ -248,10 +256,10 @@ marked open names the issue that will build its cover.
      - Two resistor values always fit a line, so an extrapolation from two could not fail, and
        E2's own numbers suggest an intercept 45% under the holding testbench.
      - medium
-     - R, 2R and 4R; the time at 2R within 10% of the line through the other two and the slope
-       within 10% of ln(10/9) times Z's own capacitance, or the check is unresolved and the arc
-       stays out; a resolved intercept within 30% of the holding testbench.
-     - ``tests/test_three_state.py`` (as E2) and the check at four corners
+     - Replaced by E4. The check took R, 2R and 4R and held the time at 2R within 10% of the line
+       through the other two and the slope within 10% of ln(10/9) times Z's own capacitance; it
+       never resolved on this driver.
+     - replaced by E4
    * - V1
      - With every device of sg13g2_xor2_1 shifted at once by ±0.7 times inv_1's one-device range,
        the linear sum misses 5% on A_X_nB and B_X_nA at every corner and on B_X_A at v0p6, worst
@@ -438,15 +446,30 @@ marked open names the issue that will build its cover.
        just under, on delay and slew in both orders; ``benchmarks/time_step_cap.py`` at each
        corner's largest point, which set the coefficient cap of nom, v1p0 and v0p8 to the slew
        over 50 (README, Benchmarks)
+   * - T3
+     - The kit's disable tables are flat in load, so a median over its grid is one slew row's
+       error: a testbench that matches at 0.3294 ns and misses the other six slews by 30% would
+       pass a median of values.
+     - medium
+     - The median of the pointwise errors over the kit's grid, each edge apart, with the error at
+       each of the seven slews and the worst in the report.
+     - ``tests/test_three_state.py``: a table that matches the kit only at the middle slew and
+       misses the other six by 30% fails with each slew's error; the per-slew table of
+       reports/library.md
    * - T4
      - A study that does not settle would stop a whole corner in ``make library`` and fail CI on arcs
        already on record.
      - high
      - A study that does not settle is a miss of that arc and corner like any other: left out and
-       listed with ``--library``, failing CI unless it is on record.
+       listed with ``--library``, failing CI unless it is on record. The disable runs halve their
+       cap from the corner's coefficient cap until the step check meets 3%, at most four times, and
+       a check that does not settle is a miss of the disable arc by the same rule.
      - ``tests/test_cli.py``: a study miss on record passes and one not on record fails;
        ``tests/test_validate.py``: study and coefficient misses leave only their arc out, and a
-       missing or garbled study stops the liberty step with the arc named
+       missing or garbled study stops the liberty step with the arc named;
+       ``tests/test_three_state.py``: a disable step that settles at the second halving, one at
+       its limit, one that does not settle in four halvings and leaves the arc out, and a garbled
+       disable step
    * - T5
      - Where the cap ends at the slew over 100 or 200, those runs cost four to eight times as much,
        and the Monte Carlo samples are most of the validation's runs.

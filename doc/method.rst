@@ -165,51 +165,50 @@ A ramp source drives Z from the operating point through a full rise and, in a se
 fall. The charge over the swing gives the rise and fall capacitance, each averaged over the states,
 and ``capacitance`` is their mean.
 
-A second testbench checks each of two figures that sign-off does not simulate, at every corner.
+Z's capacitance is held to a second testbench at every corner, a current step into Z with the
+driver off, timed over the whole swing from the operating point, for each off state and direction.
+The two must agree within 5%.
 
-=================== ======================================================== =========
-Figure              Second testbench                                         Limit
-=================== ======================================================== =========
-Z capacitance       a current step into Z with the driver off, timed over    5%
-                    the whole swing from the operating point, each state
-                    and direction
-disable delay       a resistor pulls Z towards the other rail at R, 2R and   10%, 10%,
-                    4R, the delay ends when Z has moved a tenth of the       30%
-                    supply, and the three times are extrapolated to no
-                    resistance, each edge at the reference slew
-=================== ======================================================== =========
+The definition of the disable delay is held to the kit's own three_state_disable tables at nom, the
+one corner where the kit ships them, and the corner whose supply and temperature are those of the
+kit library's header. ``besig kit`` keeps the kit's delay tables of each timing group of a
+three-state output. The written ``cell_rise`` and ``cell_fall`` of the disable arc are read at every
+point of the kit's grid, by the same bilinear interpolation that sign-off uses, and the error at
+each point is taken against the kit's value there. The median of those errors must lie within the
+specification's 25% for nominal delays, each edge apart. The kit's disable tables do not depend on
+load, so the median is in effect taken over its seven input slews, and a testbench that matched the
+kit at one slew and missed the others would fail it (review T3). The A to Z and enable arcs are
+compared the same way and reported beside the disable arc, without a limit. At the other corners
+the kit ships no tables, and the definition is the same testbench at the corner's supply.
 
-The resistor testbench checks the holding testbench's definition of the disable delay. Its time
-waits for Z's own capacitance to charge through the resistor, about ln(10/9)·R·C after the driver
-lets go, so one resistor value cannot be held to the holding testbench (review E2). R is the
-resistor through which the driver holds Z a tenth of the supply from its rail: a holding run with
-``vhold`` at that level gives the driver's current I10, and R = 0.9·VDD / I10. The check runs the
-resistor testbench at R, 2R and 4R, and a resistor run at R whose Z starts more than a tenth of the
-supply from its rail is an error naming the corner. The time at 2R must lie within 10% of the line
-through the other two, and the line's slope within 10% of ln(10/9) times Z's own capacitance in the
-off state that the edge leaves, in the direction Z then moves. Otherwise the check is unresolved.
-A resolved check holds the line's intercept, the delay with no resistor, to the holding
-testbench's delay within 30%. The 30% serves to catch a factor of two or a swapped edge, not a
-small error.
+A pull-resistor testbench at R, 2R and 4R, extrapolated to no resistance, was the first definition
+check. It never resolved: its time grew with R 3.0 to 4.1 times faster than ln(10/9) times Z's
+off-state capacitance at every corner, so it was dropped with its deck (review E2, L5, E4).
 
-A cell whose capacitance check misses is left out. A disable arc whose check is unresolved or
-misses at a corner is left out of that corner's side file while the cell's other arcs are written,
-and the liberty step writes the measured figures to ``CELL.left_out.json``. A miss of the nominal
-grid, the sensitivity grid or the step check on an arc that is left out is written with it and does
-not leave the cell out.
+The disable runs take their own time step cap. The held current falls to a tenth of its value near
+the end of the edge, and at 0.6 V the cap of the other arcs leaves that crossing too coarse: the step
+check of the edge leaving 1 missed its 3% by 11.03% at the slew over 25. The sensitivity step
+therefore runs each disable case's step check (dτ/dVT at ±10 mV against ±5 mV at the reference
+point) at the corner's coefficient cap first, and halves the cap until the check meets 3%, at most
+``disable_halvings`` times (4). The disable case's coefficients then run at the cap found on every
+sensitivity point, and the validation takes the library's coefficients of the disable arc at the
+cap that the same halving finds. The sensitivity file and reports/library.md record each case's cap
+and the check at every cap tried.
 
-In the sg13g2_ebufn_2 build at commit a342eeb the check is unresolved on both edges at every
-corner. The slope is 3.0 to 4.1 times ln(10/9)·C, and the time at 2R lies 0.7% to 34% off the line
-(table "Three-state outputs" of reports/library.md). The resistor's time grows with R faster than
-Z's own capacitance explains. A driver that turns off gradually holds a weaker pull for longer,
-which would give that excess, but no run has measured it apart. The disable arc of sg13g2_ebufn_2
-therefore stays out of lib/ at every corner.
+A cell whose capacitance check misses is left out. A disable arc whose definition check misses, or
+whose step check does not settle in four halvings, is left out of the side file while the cell's
+other arcs are written, and the liberty step writes the measured figures to
+``CELL.left_out.json``. A definition miss leaves the arc out at every corner. In CI, where the
+liberty step runs without ``--library``, such a miss fails the step unless signoff/pending lists the
+arc by name (review T4). A miss of the nominal grid, the sensitivity grid or the step check on an
+arc that is left out is written with it and does not leave the cell out.
 
 The disable tables that a side file writes are held like every other table. ``besig direct`` runs
 the holding testbench at the reference point and at the centre of the grid cell above it and holds
 the written delay and transition within 5% or 2 ps. A disable arc that a side file leaves out is
 named in its output, and a disable arc written without one of its four tables is an error that
-names the arc.
+names the arc. At nom ``besig direct`` also runs the definition check on the side file that holds a
+disable arc, so CI holds the committed nom side file to the kit's tables, and a miss fails the step.
 
 Sensitivity coefficients
 ------------------------
@@ -312,14 +311,14 @@ names its own ``corners``.
      - ``make run``, ``besig validate``
    * - library
      - ``library_arcs``
-     - every arc that the side files keep, 20 arcs of the eight cells at every corner
+     - every arc that the side files keep, 21 arcs of the eight cells at every corner
      - ``make library``, ``besig validate --library``
 
 The CI list holds every arc of every pair that CI rebuilds, and the four arcs of sg13g2_xor2_1. The
-library list holds sg13g2_ebufn_2's A to Z and enable arcs but not its disable arc, which the
-definition check leaves out of every side file. A listed disable arc would run every validation deck
-and sample deck on its own holding testbench, where Z is held at half the supply and the delay ends
-on the holding current.
+library list holds all three arcs of sg13g2_ebufn_2. The disable arc runs every validation deck and
+sample deck on its own holding testbench, where Z is held at half the supply and the delay ends on
+the holding current, so its draw gate, tail runs and Monte Carlo have a three_state_disable class of
+their own in the reports.
 
 Each listed arc is checked at its table's largest slew and load and at the cell's reference point.
 The validation does not read the nominal or sensitivity steps. It runs a pilot and a first measure

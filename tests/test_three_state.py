@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -163,6 +164,57 @@ def test_disable_bench_against_the_kit_at_nom(ebufn):
     # a disable arc's cell_rise leaves 0
     assert abs(found[0]["delay"] * 1e9 / shipped["cell_rise"] - 1) < 0.10
     assert abs(found[1]["delay"] * 1e9 / shipped["cell_fall"] - 1) < 0.10
+
+
+WAVEFORM = """set wr_singlescale
+set wr_vecnames
+wrdata waveform.txt i(vhold) v(te_b)"""
+
+
+def hold_waveform(ebufn, ctx, case, slew, folder):
+    """The deck of hold_point run with its measure swapped for a dump of time, i(vhold) and v(te_b)."""
+    (input_edge,) = case.input_edges
+    values = ctx.point_values(case, Point("hold", slew, ctx.load_offset[case.output_edge(input_edge)] + 1.0,
+                                          input_edge), (0.2, 0.2))
+    deck = ctx.deck(case, f"{ctx.cell['cell']} {case.name} {ctx.corner.name} hold waveform",
+                    [spice.render(case.template("point"), **(values | {"measure": WAVEFORM}))])
+    folder.mkdir()
+    (folder / "hold.sp").write_text(deck)
+    # ngspice built with OpenMP starts two threads unless the spiceinit says otherwise, as in spice.Runner
+    (folder / ".spiceinit").write_text(ebufn.runner.spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(ebufn.setup.kit_root.parent), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert not any(spice.ERROR.match(line) for line in log.splitlines()), log
+    time, current, te_b = np.loadtxt(folder / "waveform.txt", skiprows=1, unpack=True)
+    return float(values["before"]), time, current, te_b
+
+
+def crossing(time, wave, level, start=-math.inf):
+    """The first time after start that a sampled wave passes a level, interpolated linearly between samples."""
+    side = wave > level
+    found = np.flatnonzero((time[1:] > start) & (side[:-1] != side[1:]))
+    assert found.size, f"the wave never passes {level:g} after {start:g} s"
+    k = found[0]
+    return time[k] + (level - wave[k]) / (wave[k + 1] - wave[k]) * (time[k + 1] - time[k])
+
+
+def test_hold_delay_against_a_hand_reading_of_the_current(ebufn, tmp_path):
+    """The holding testbench's disable delay of each edge at one point against its waveform read by hand."""
+    ctx = context(ebufn.setup, ebufn.cell, "nom")
+    measured = hold(ebufn, "nom", 0.174)
+    hand = {}
+    for level, case in disable_cases(ebufn.cell).items():
+        before, time, current, te_b = hold_waveform(ebufn, ctx, case, 0.174, tmp_path / case.name)
+        driven = float(np.interp(before, time, current))
+        edge = crossing(time, te_b, 0.5 * ctx.corner.vdd)
+        hand[level] = crossing(time, current / driven, 0.1, edge) - edge
+        assert driven == pytest.approx(measured[level]["driven"], rel=1e-3)
+        assert hand[level] == pytest.approx(measured[level]["delay"], rel=0.01)
+    # leaving 0 takes about 82 ps and leaving 1 about 28.5 ps, so a swapped edge misses by far more than 1%
+    assert hand[0] > 2 * hand[1]
 
 
 # a move of Z by a tenth of the supply from where it was driven before the edge

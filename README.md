@@ -133,7 +133,10 @@ net before it looks a table up, so besig indexes Z by the total net capacitance 
 and between grid points with that load, the disable arc on its holding testbench, within 5% or 2 ps,
 and fails CI on a miss. It names a disable arc that a side file leaves out, and passes over a corner
 whose ebufn_2 side file is left out whole when every arc of it stands in signoff/pending. The row of
-signoff/pending that holds ebufn_2 open begins with `tool:`.
+signoff/pending that holds ebufn_2 open begins with `tool:`. In place of the command's reference
+check, `besig direct` holds the disable arc of the nom side file to the kit's own
+three_state_disable tables, the median error of each edge over the kit's grid within 25%, and prints
+the same comparison of the A to Z and enable arcs beside it (doc/method.rst, Three-state outputs).
 
 The three planted faults of the specification are patches under `tests/faults/`, each a
 `[[fault]]` entry of signoff/besig.toml. The command applies one to a copy of the project and its

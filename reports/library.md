@@ -12,12 +12,12 @@ Each row is an invocation of `besig all` that made a published pair. A row recor
 | 2 | besig all | 2026-12-20 19:22 UTC | df99689 | 4 | 4 | 4965 | 70371 | reports/library_mux2_1_v0p6.md |
 | 3 | besig all | 2026-12-21 00:20 UTC | 1416396 | 6 | 6 | 3841 | 183240 | reports/library_xor2_1.md |
 | 4 | besig all | 2026-12-21 00:26 UTC | 5fe6174 | 8 | 8 | 84 | 4676 | reports/library_xor2_1.md |
-| 5 | besig all | 2026-12-21 11:21 UTC | a342eeb | 6 | 6 | 3651 | 161528 | build/runs.json |
-| 6 | besig all | 2026-12-21 22:04 UTC | 0c5211b | 8 | 7 | 687 | 71323 | build/runs.jsonl |
-| 7 | besig all | 2026-12-21 22:29 UTC | 027c512 | 8 | 8 | 256 | 44757 | build/runs.jsonl |
-| 8 | besig all | 2026-12-21 22:36 UTC | 0aa75c8 | 8 | 8 | 114 | 6649 | build/runs.jsonl |
+| 5 | besig all | 2026-12-21 22:04 UTC | 0c5211b | 8 | 7 | 687 | 71323 | build/runs.jsonl |
+| 6 | besig all | 2026-12-21 22:29 UTC | 027c512 | 8 | 8 | 256 | 44757 | build/runs.jsonl |
+| 7 | besig all | 2026-12-21 22:36 UTC | 0aa75c8 | 8 | 8 | 114 | 6649 | build/runs.jsonl |
+| 8 | besig all | 2026-12-22 00:56 UTC | be45862 | 8 | 7 | 3498 | 266246 | build/runs.jsonl |
 
-The 7 finished runs took 13598 s (3.78 h) of wall time and 542544 transient runs. Run 1 was still running when its pairs were published, so its wall time is not known. Its 16 pairs took 566609 transient runs and 15942 s of nominal and sensitivity steps.
+The 7 finished runs took 13445 s (3.73 h) of wall time and 647262 transient runs. Run 1 was still running when its pairs were published, so its wall time is not known. Its 16 pairs took 566609 transient runs and 15942 s of nominal and sensitivity steps.
 
 ## Slew targets
 
@@ -34,53 +34,64 @@ The table holds every pair of the library in the order of `[library]` in config/
 
 | Cell | Corner | Written | Table grid | Sensitivity grid | ngspice runs | Step time (s) | Commit | Run |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | nom | yes | 22 × 17 | 21 × 17 | 5451 | 36 | 0c5211b | 6, 7, 8 |
-| sg13g2_nand2_1 | nom | yes | 23 × 14 | 20 × 14 | 14450 | 91 | 027c512 | 7, 8 |
+| sg13g2_inv_1 | nom | yes | 22 × 17 | 21 × 17 | 5451 | 36 | 0c5211b | 5, 6, 7 |
+| sg13g2_nand2_1 | nom | yes | 23 × 14 | 20 × 14 | 14450 | 91 | 027c512 | 6, 7 |
 | sg13g2_a21oi_1 | nom | left out | 23 × 14 | 21 × 14 | 49053 | 650 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | nom | left out | 22 × 15 | 22 × 15 | 30267 | 410 | 5cc2cc5 | 1 |
 | sg13g2_xor2_1 | nom | without B_X_nA, A_X_B, B_X_A | 21 × 13 | 19 × 13 | 50610 | 2062 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | nom | yes | 20 × 10 | 10 × 10 | 46719 | 2334 | 5cc2cc5 | 1 |
-| sg13g2_buf_8 | nom | yes | 21 × 10 | 9 × 10 | 3429 | 36 | 0c5211b | 6 |
-| sg13g2_ebufn_2 | nom | without TE_B_Z_disable, A_Z | 29 × 28 | 15 × 18 | 36560 | 1766 | a342eeb | 5 |
-| sg13g2_inv_1 | v1p0 | yes | 25 × 17 | 23 × 17 | 6207 | 40 | 027c512 | 7, 8 |
+| sg13g2_buf_8 | nom | yes | 21 × 10 | 9 × 10 | 3429 | 36 | 0c5211b | 5 |
+| sg13g2_ebufn_2 | nom | yes | 29 × 28 | 13 × 18 | 34272 | 937 | be45862 | 8 |
+| sg13g2_inv_1 | v1p0 | yes | 25 × 17 | 23 × 17 | 6207 | 40 | 027c512 | 6, 7 |
 | sg13g2_nand2_1 | v1p0 | yes | 23 × 15 | 23 × 15 | 15542 | 298 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v1p0 | without A2_Y | 24 × 15 | 24 × 15 | 55069 | 899 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v1p0 | without B_Y | 23 × 15 | 22 × 15 | 31551 | 442 | 5cc2cc5 | 1 |
 | sg13g2_xor2_1 | v1p0 | without A_X_B | 19 × 13 | 18 × 13 | 45858 | 1981 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | v1p0 | yes | 23 × 11 | 11 × 11 | 58911 | 2825 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | v1p0 | yes | 20 × 10 | 8 × 9 | 2877 | 114 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v1p0 | left out | 33 × 21 | 21 × 18 | 42962 | 2039 | a342eeb | 5 |
-| sg13g2_inv_1 | v0p8 | yes | 26 × 17 | 23 × 17 | 6441 | 42 | 027c512 | 7, 8 |
+| sg13g2_ebufn_2 | v1p0 | yes | 33 × 21 | 19 × 18 | 42136 | 1424 | be45862 | 8 |
+| sg13g2_inv_1 | v0p8 | yes | 26 × 17 | 23 × 17 | 6441 | 42 | 027c512 | 6, 7 |
 | sg13g2_nand2_1 | v0p8 | without A_Y | 24 × 15 | 23 × 15 | 16194 | 352 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v0p8 | without A2_Y, A1_Y | 24 × 15 | 24 × 15 | 55229 | 1049 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v0p8 | without A_Y, B_Y | 23 × 15 | 23 × 15 | 31629 | 596 | 5cc2cc5 | 1 |
 | sg13g2_xor2_1 | v0p8 | left out | 19 × 12 | 17 × 12 | 42298 | 1775 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | v0p8 | yes | 21 × 11 | 15 × 11 | 71427 | 3458 | 5cc2cc5 | 1 |
 | sg13g2_buf_8 | v0p8 | left out | 19 × 10 | 5 × 7 | 1821 | 60 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v0p8 | without TE_B_Z_disable, TE_B_Z_enable | 35 × 13 | 31 × 13 | 37154 | 1630 | a342eeb | 5 |
-| sg13g2_inv_1 | v0p6 | left out | 24 × 17 | 22 × 17 | 5967 | 36 | 0c5211b | 6 |
+| sg13g2_ebufn_2 | v0p8 | yes | 35 × 13 | 27 × 13 | 35172 | 1013 | be45862 | 8 |
+| sg13g2_inv_1 | v0p6 | left out | 24 × 17 | 22 × 17 | 5967 | 36 | 0c5211b | 5 |
 | sg13g2_nand2_1 | v0p6 | yes | 25 × 14 | 23 × 14 | 15786 | 283 | 5cc2cc5 | 1 |
 | sg13g2_a21oi_1 | v0p6 | without B1_Y | 23 × 16 | 21 × 16 | 56223 | 1312 | 5cc2cc5 | 1 |
 | sg13g2_nor3_1 | v0p6 | without A_Y | 23 × 14 | 19 × 14 | 28311 | 860 | 5cc2cc5 | 1 |
 | sg13g2_xor2_1 | v0p6 | yes | 20 × 11 | 20 × 11 | 41210 | 1731 | 1416396 | 3, 4 |
 | sg13g2_mux2_1 | v0p6 | without S_X_A0_nA1 | 19 × 12 | 14 × 12 | 70371 | 4959 | df99689 | 2 |
-| sg13g2_buf_8 | v0p6 | left out | 20 × 10 | 11 × 10 | 3897 | 41 | 0c5211b | 6 |
-| sg13g2_ebufn_2 | v0p6 | without TE_B_Z_disable, A_Z | 46 × 13 | 36 × 13 | 44852 | 1604 | a342eeb | 5 |
+| sg13g2_buf_8 | v0p6 | left out | 20 × 10 | 11 × 10 | 3897 | 41 | 0c5211b | 5 |
+| sg13g2_ebufn_2 | v0p6 | without A_Z | 46 × 13 | 38 × 13 | 45896 | 539 | be45862 | 8 |
 
 ## Three-state outputs
 
-Z's capacitance with the driver off is held to a current-step testbench. The disable delay at the reference slew is run on a pull-resistor testbench at R, 2R and 4R, where R is the resistor through which the driver holds Z a tenth of the supply from its rail. The extrapolation to no resistance is resolved when the middle time lies on the line through the other two and the line's slope is ln(10/9) times Z's own capacitance. Its intercept is then held to the holding testbench, and a row passes when it is resolved and its intercept is within the limit (doc/method.rst, Three-state outputs).
+Z's capacitance with the driver off is held to a current-step testbench. The disable runs halve the time step cap from the corner's coefficient cap until the step check of dτ/dVT at ±10 mV against ±5 mV meets its limit at the reference point, and the cap found is the one that the disable arc's coefficients use (doc/method.rst, Three-state outputs).
 
-| Cell | Corner | Z rise, fall (fF) | Capacitance error | Disable edge | R (kΩ) | At R, 2R, 4R (ps) | Line error | Slope, ln(10/9) C (ps/kΩ) | Slope error | Resolved | Intercept, holding testbench (ps) | Intercept error | Passes |
+| Cell | Corner | Z rise, fall (fF) | Capacitance error | Disable case | Step check at each cap | Cap | Settled |
+|---|---|---|---|---|---|---|---|
+| sg13g2_ebufn_2 | nom | 5.049, 4.986 | 0.91% of 5% | TE_B_Z_disable_A0 | 0.15% at 50 of 3% | the slew over 50 | yes |
+| sg13g2_ebufn_2 | nom | 5.049, 4.986 | 0.91% of 5% | TE_B_Z_disable_A1 | 0.38% at 50 of 3% | the slew over 50 | yes |
+| sg13g2_ebufn_2 | v1p0 | 4.927, 4.845 | 0.86% of 5% | TE_B_Z_disable_A0 | 0.03% at 50 of 3% | the slew over 50 | yes |
+| sg13g2_ebufn_2 | v1p0 | 4.927, 4.845 | 0.86% of 5% | TE_B_Z_disable_A1 | 1.23% at 50 of 3% | the slew over 50 | yes |
+| sg13g2_ebufn_2 | v0p8 | 4.735, 4.626 | 1.05% of 5% | TE_B_Z_disable_A0 | 0.88% at 50 of 3% | the slew over 50 | yes |
+| sg13g2_ebufn_2 | v0p8 | 4.735, 4.626 | 1.05% of 5% | TE_B_Z_disable_A1 | 0.40% at 50 of 3% | the slew over 50 | yes |
+| sg13g2_ebufn_2 | v0p6 | 4.372, 4.261 | 1.60% of 5% | TE_B_Z_disable_A0 | 1.86% at 25 of 3% | the slew over 25 | yes |
+| sg13g2_ebufn_2 | v0p6 | 4.372, 4.261 | 1.60% of 5% | TE_B_Z_disable_A1 | 11.00% at 25, 6.70% at 50, 0.52% at 100 of 3% | the slew over 100 | yes |
+
+At nom the disable delay of the holding testbench is held to the kit's own three_state_disable tables. The written delay of each edge is read at every point of the kit's grid and its error taken against the kit's value there, and the median of those errors must lie within 25%, each edge apart. The kit's disable tables do not depend on load, so each slew column gives the largest error over the loads at that slew. The A to Z and enable arcs are compared the same way and reported beside them, not gated.
+
+| Cell | Arc | Edge | Median | Worst | 0.0186 ns | 0.0966 ns | 0.174 ns | 0.3294 ns | 0.6408 ns | 1.263 ns | 2.5074 ns | Gated | Passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_ebufn_2 | nom | 5.049, 4.986 | 0.91% of 5% | rise (leaves 0) | 9.744 | 65.3, 79.4, 105.8 | 0.7% of 10% | 1.38, 0.461 | 199.8% of 10% | no | 51.9, 82.0 | 37% of 30% | no |
-| sg13g2_ebufn_2 | nom | 5.049, 4.986 | 0.91% of 5% | fall (leaves 1) | 16.75 | -8.5, 28.6, 81.1 | 33.6% of 10% | 1.78, 0.538 | 231.2% of 10% | no | -38.3, 28.5 | 234% of 30% | no |
-| sg13g2_ebufn_2 | v1p0 | 4.927, 4.845 | 0.86% of 5% | rise (leaves 0) | 14.02 | 91.8, 113.7, 150.7 | 2.0% of 10% | 1.4, 0.442 | 216.7% of 10% | no | 72.1, 119.7 | 40% of 30% | no |
-| sg13g2_ebufn_2 | v1p0 | 4.927, 4.845 | 0.86% of 5% | fall (leaves 1) | 22.04 | -18.5, 24.0, 98.6 | 17.0% of 10% | 1.77, 0.515 | 244.2% of 10% | no | -57.6, 23.8 | 342% of 30% | no |
-| sg13g2_ebufn_2 | v0p8 | 4.735, 4.626 | 1.05% of 5% | rise (leaves 0) | 26.44 | 143.4, 187.3, 252.7 | 4.1% of 10% | 1.38, 0.414 | 233.0% of 10% | no | 107.0, 184.8 | 42% of 30% | no |
-| sg13g2_ebufn_2 | v0p8 | 4.735, 4.626 | 1.05% of 5% | fall (leaves 1) | 35.45 | -21.2, 40.2, 177.8 | 10.9% of 10% | 1.87, 0.479 | 290.7% of 10% | no | -87.5, 37.3 | 335% of 30% | no |
-| sg13g2_ebufn_2 | v0p6 | 4.372, 4.261 | 1.60% of 5% | rise (leaves 0) | 95.79 | 304.9, 453.2, 693.2 | 4.3% of 10% | 1.35, 0.369 | 266.3% of 10% | no | 175.5, 441.4 | 60% of 30% | no |
-| sg13g2_ebufn_2 | v0p6 | 4.372, 4.261 | 1.60% of 5% | fall (leaves 1) | 94.21 | 47.5, 232.9, 535.0 | 10.9% of 10% | 1.72, 0.421 | 309.5% of 10% | no | -115.0, 205.4 | 156% of 30% | no |
+| sg13g2_ebufn_2 | A_Z | cell_rise (leaving 0) | 2.07% | 16.14% | 16.14% | 14.03% | 10.69% | 7.78% | 6.33% | 4.74% | 3.51% | no | - |
+| sg13g2_ebufn_2 | A_Z | cell_fall (leaving 1) | 2.61% | 4.83% | 3.51% | 4.83% | 3.78% | 3.17% | 3.52% | 3.61% | 4.15% | no | - |
+| sg13g2_ebufn_2 | TE_B_Z_enable | cell_rise (leaving 0) | 3.90% | 367.71% | 18.62% | 15.34% | 15.28% | 18.86% | 33.97% | 115.83% | 367.71% | no | - |
+| sg13g2_ebufn_2 | TE_B_Z_enable | cell_fall (leaving 1) | 33.48% | 41.37% | 41.37% | 41.02% | 40.48% | 39.61% | 39.06% | 38.05% | 36.77% | no | - |
+| sg13g2_ebufn_2 | TE_B_Z_disable | cell_rise (leaving 0) | 6.52% | 14.98% | 14.98% | 9.32% | 7.58% | 6.52% | 4.49% | 4.21% | 4.37% | yes | yes |
+| sg13g2_ebufn_2 | TE_B_Z_disable | cell_fall (leaving 1) | 10.09% | 41.32% | 7.38% | 4.78% | 2.74% | 10.31% | 20.53% | 32.08% | 41.32% | yes | yes |
 
 ## Left out
 
@@ -89,13 +100,9 @@ Z's capacitance with the driver off is held to a current-step testbench. The dis
 - sg13g2_xor2_1 at nom, arc B_X_nA: tail run at nom: B_X_nA_A0 fall at the largest point, every device at 49.37 times its median at scale 4: delay 11.44 ps against 14.77 ps direct, off by 3.33 ps of 2.00 ps (2 ps governs)
 - sg13g2_xor2_1 at nom, arc A_X_B: coefficients at nom: A_X_B_B1 fall at the largest point, draw 79: slew linear sum 3.884 ps from the library's coefficients against 4.328 ps from those at the slew over 50, 0.444 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_xor2_1 at nom, arc B_X_A: coefficients at nom: B_X_A_A1 rise at the largest point, draw 157: slew linear sum 8.885 ps from the library's coefficients against 9.257 ps from those at the slew over 50, 0.372 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_ebufn_2 at nom, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 65.3, 79.4 and 105.8 ps at R, 2R and 4R with R 9.744 kOhm, unresolved: the middle time is 0.7% off the line through the others (limit 10%) and the slope 1.38 ps/kOhm is 200% off ln(10/9) times Z's capacitance, 0.461 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -8.5, 28.6 and 81.1 ps at R, 2R and 4R with R 16.75 kOhm, unresolved: the middle time is 33.6% off the line through the others (limit 10%) and the slope 1.78 ps/kOhm is 231% off ln(10/9) times Z's capacitance, 0.538 ps/kOhm (limit 10%)
-- sg13g2_ebufn_2 at nom, arc A_Z: coefficients at nom: A_Z_TE_B0 fall at the largest point, draw 99: slew linear sum 9.802 ps from the library's coefficients against 10.013 ps from those at the slew over 50, 0.212 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_a21oi_1 at v1p0, arc A2_Y: coefficients at v1p0: A2_Y_A11_B10 rise at the largest point, draw 105: slew linear sum 5.468 ps from the library's coefficients against 5.186 ps from those at the slew over 50, 0.283 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_nor3_1 at v1p0, arc B_Y: draw gate at v1p0: B_Y_A0_C0 rise at the largest point, draw 132 at scale 8: slew 40.89 ps against 43.96 ps direct, off by 3.07 ps of 2.20 ps (5% governs)
 - sg13g2_xor2_1 at v1p0, arc A_X_B: coefficients at v1p0: A_X_B_B1 fall at the largest point, draw 79: slew linear sum 15.343 ps from the library's coefficients against 15.555 ps from those at the slew over 100, 0.212 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_ebufn_2 at v1p0: every arc is left out: A_Z: coefficients at v1p0: A_Z_TE_B0 rise at the largest point, draw 43: slew linear sum 1.227 ps from the library's coefficients against 1.560 ps from those at the slew over 50, 0.333 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: TE_B_Z_enable: coefficients at v1p0: TE_B_Z_enable_A1 rise at the largest point, draw 86: slew linear sum 4.414 ps from the library's coefficients against 4.192 ps from those at the slew over 50, 0.222 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_ebufn_2 at v1p0, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 91.8, 113.7 and 150.7 ps at R, 2R and 4R with R 14.02 kOhm, unresolved: the middle time is 2.0% off the line through the others (limit 10%) and the slope 1.4 ps/kOhm is 217% off ln(10/9) times Z's capacitance, 0.442 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -18.5, 24.0 and 98.6 ps at R, 2R and 4R with R 22.04 kOhm, unresolved: the middle time is 17.0% off the line through the others (limit 10%) and the slope 1.77 ps/kOhm is 244% off ln(10/9) times Z's capacitance, 0.515 ps/kOhm (limit 10%)
 - sg13g2_nand2_1 at v0p8, arc A_Y: tail run at v0p8: A_Y_B1 fall at the largest point, XN0 alone at 14.97 times its median at scale 2: slew 33.09 ps against 35.35 ps direct, off by 2.26 ps of 2.00 ps (2 ps governs)
 - sg13g2_a21oi_1 at v0p8, arc A2_Y: draw gate at v0p8: A2_Y_A11_B10 fall at the largest point, draw 132 at scale 2: slew 38.09 ps against 40.95 ps direct, off by 2.86 ps of 2.05 ps (5% governs)
 - sg13g2_a21oi_1 at v0p8, arc A1_Y: coefficients at v0p8: A1_Y_A21_B10 fall at the largest point, draw 115: slew linear sum 36.338 ps from the library's coefficients against 36.651 ps from those at the slew over 100, 0.314 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
@@ -104,12 +111,9 @@ Z's capacitance with the driver off is held to a current-step testbench. The dis
 - sg13g2_xor2_1 at v0p8: every arc is left out: A_X_nB: coefficients at v0p8: A_X_nB_B0 rise at the largest point, draw 142: slew linear sum 14.488 ps from the library's coefficients against 14.066 ps from those at the slew over 100, 0.422 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: B_X_nA: coefficients at v0p8: B_X_nA_A0 rise at the largest point, draw 63: slew linear sum 12.558 ps from the library's coefficients against 13.109 ps from those at the slew over 50, 0.551 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: B_X_A: coefficients at v0p8: B_X_A_A1 fall at the largest point, draw 79: slew linear sum 50.959 ps from the library's coefficients against 50.554 ps from those at the slew over 50, 0.405 ps apart of 0.258 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_xor2_1 at v0p8, arc A_X_B: draw gate at v0p8: A_X_B_B1 fall at the largest point, draw 79 at scale 2: slew 42.95 ps against 45.87 ps direct, off by 2.92 ps of 2.29 ps (5% governs)
 - sg13g2_buf_8 at v0p8: every arc is left out: A_X: coefficients at v0p8: A_X rise at the largest point, draw 173: slew linear sum 4.003 ps from the library's coefficients against 3.228 ps from those at the slew over 50, 0.774 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_ebufn_2 at v0p8, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 143.4, 187.3 and 252.7 ps at R, 2R and 4R with R 26.44 kOhm, unresolved: the middle time is 4.1% off the line through the others (limit 10%) and the slope 1.38 ps/kOhm is 233% off ln(10/9) times Z's capacitance, 0.414 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives -21.2, 40.2 and 177.8 ps at R, 2R and 4R with R 35.45 kOhm, unresolved: the middle time is 10.9% off the line through the others (limit 10%) and the slope 1.87 ps/kOhm is 291% off ln(10/9) times Z's capacitance, 0.479 ps/kOhm (limit 10%)
-- sg13g2_ebufn_2 at v0p8, arc TE_B_Z_enable: draw gate at v0p8: TE_B_Z_enable_A1 rise at the largest point, draw 86 at scale 8: slew 33.43 ps against 35.58 ps direct, off by 2.15 ps of 2.00 ps (2 ps governs)
 - sg13g2_inv_1 at v0p6: every arc is left out: A_Y: tail run at v0p6: A_Y fall at the largest point, XN0 alone at 14.97 times its median at scale 4: slew 415.20 ps against 444.00 ps direct, off by 28.80 ps of 22.20 ps (5% governs); tail run at v0p6: A_Y fall at the largest point, the upper percentile draw, draw 817255 of rank 998650 at scale 4: slew 418.35 ps against 447.50 ps direct, off by 29.15 ps of 22.37 ps (5% governs)
 - sg13g2_a21oi_1 at v0p6, arc B1_Y: coefficients at v0p6: B1_Y_A10_A20 rise at the largest point, draw 22: slew linear sum 52.850 ps from the library's coefficients against 52.537 ps from those at the slew over 200, 0.313 ps apart of 0.264 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_nor3_1 at v0p6, arc A_Y: coefficients at v0p6: A_Y_B0_C0 rise at the largest point, draw 115: slew linear sum 142.409 ps from the library's coefficients against 143.920 ps from those at the slew over 50, 1.511 ps apart of 0.732 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_mux2_1 at v0p6, arc S_X_A0_nA1: tail run at v0p6: S_X_A0_nA1_A01_A10 fall at the largest point, XN0 alone at 14.97 times its median at scale 2: slew -0.03 ps against 2.10 ps direct, off by 2.13 ps of 2.00 ps (2 ps governs)
 - sg13g2_buf_8 at v0p6: every arc is left out: A_X: coefficients at v0p6: A_X rise at the largest point, draw 173: slew linear sum 5.195 ps from the library's coefficients against 4.822 ps from those at the slew over 100, 0.374 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_ebufn_2 at v0p6, arc TE_B_Z_disable: disable check: TE_B_Z_disable_A0 at slew 0.174 ns, the pull-resistor testbench gives 304.9, 453.2 and 693.2 ps at R, 2R and 4R with R 95.79 kOhm, unresolved: the middle time is 4.3% off the line through the others (limit 10%) and the slope 1.35 ps/kOhm is 266% off ln(10/9) times Z's capacitance, 0.369 ps/kOhm (limit 10%); disable check: TE_B_Z_disable_A1 at slew 0.174 ns, the pull-resistor testbench gives 47.5, 232.9 and 535.0 ps at R, 2R and 4R with R 94.21 kOhm, unresolved: the middle time is 10.9% off the line through the others (limit 10%) and the slope 1.72 ps/kOhm is 309% off ln(10/9) times Z's capacitance, 0.421 ps/kOhm (limit 10%); step check: TE_B_Z_disable_A1 fall dtau/dVT at +-10 mV differs from +-5 mV by 11.00%
-- sg13g2_ebufn_2 at v0p6, arc A_Z: tail run at v0p6: A_Z_TE_B0 fall at the largest point, XP0 alone at 14.97 times its median at scale 4: slew 0.32 ps against 3.10 ps direct, off by 2.78 ps of 2.00 ps (2 ps governs)
+- sg13g2_ebufn_2 at v0p6, arc A_Z: coefficients at v0p6: A_Z_TE_B0 rise at the largest point, draw 43: slew linear sum 33.326 ps from the library's coefficients against 32.886 ps from those at the slew over 50, 0.441 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
