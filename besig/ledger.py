@@ -10,11 +10,6 @@ from besig import BesigError, load_json, load_record
 GENERATOR = "besig publish"
 WRITTEN = ("yes", "without arcs", "left out")
 INVOCATION_KEYS = ("step", "finished", "published", "commit", "cores", "workers", "wall_s", "runs")
-DISABLE_KEYS = {
-    "arc": str, "case": str, "output_edge": str, "slew": float, "resistance": float, "capacitance": float,
-    "times": list, "slope": float, "expected_slope": float, "line_error_pct": float, "line_limit_pct": float,
-    "slope_error_pct": float, "slope_limit_pct": float, "resolved": bool, "intercept": float, "first": float,
-    "second": float, "error_pct": float, "limit_pct": float, "pass": bool}
 RUN_HEADER = ["Invocation", "Finished", "Commit", "Cores", "Workers", "Wall time (s)", "ngspice runs"]
 CELLS_HEADER = ["Cell", "Corner", "Written", "Table grid", "Sensitivity grid", "ngspice runs", "Step time (s)"]
 SECTIONS = ("Run", "Slew targets", "Cells", "Three-state outputs", "Not built yet", "Left out")
@@ -50,12 +45,6 @@ def is_count(value):
     return isinstance(value, int) and not isinstance(value, bool) and value >= 0
 
 
-KINDS = {str: (lambda v: isinstance(v, str), "a name"), bool: (lambda v: isinstance(v, bool), "true or false"),
-         float: (is_number, "a number"),
-         list: (lambda v: isinstance(v, list) and len(v) == 3 and all(is_number(t) for t in v),
-                "the three times at R, 2R and 4R")}
-
-
 def need(entry, key, test, where, what):
     if not isinstance(entry, dict) or key not in entry:
         raise BesigError(f"{where}: has no {key}")
@@ -76,22 +65,6 @@ def identity(invocation):
     return tuple(invocation.get(key) for key in INVOCATION_KEYS)
 
 
-def disable_rows(rows, where):
-    """The disable check rows that the ledger keeps, each with every key that the report renders."""
-    if not isinstance(rows, list) or not rows:
-        raise BesigError(f"{where}: the disable check has no rows")
-    kept = []
-    for number, row in enumerate(rows, 1):
-        at = f"{where}, disable row {number}"
-        for key, kind in DISABLE_KEYS.items():
-            test, what = KINDS[kind]
-            need(row, key, test, at, what)
-        if row["output_edge"] not in ("rise", "fall"):
-            raise BesigError(f"{at}: output_edge {row['output_edge']!r} is not rise or fall")
-        kept.append({key: row[key] for key in DISABLE_KEYS})
-    return kept
-
-
 def three_state_of(entry, where):
     if not isinstance(entry, dict):
         raise BesigError(f"{where}: three_state is not a table")
@@ -108,10 +81,6 @@ def three_state_of(entry, where):
     capacitance = need(entry, "capacitance", lambda v: isinstance(v, dict), where, "a table")
     for key in ("rise_pf", "fall_pf", "error_pct", "limit_pct"):
         need(capacitance, key, is_number, f"{where}, capacitance", "a number")
-    # ledgers written before the definition check hold the pull-resistor rows instead
-    if "disable" in entry:
-        disable_rows(need(entry, "disable", lambda v: isinstance(v, list), where, "a list"), where)
-        return
     step_rows(need(entry, "disable_step", lambda v: isinstance(v, list) and v, where, "a list of cases"), where)
     if "definition" in entry:
         definition_of(entry["definition"], where)

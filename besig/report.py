@@ -144,11 +144,10 @@ def definition_lines(pair):
 
 def three_state_lines(pairs):
     """Z's off-state capacitance, the disable step and the definition check of every three-state pair, then the
-    rows that earlier ledgers and reports gave in their own form."""
+    rows that earlier reports gave in their own form."""
     stepped = [p for p in pairs if "disable_step" in p.get("three_state", {})]
-    checked = [p for p in pairs if "disable" in p.get("three_state", {})]
     folded = [p for p in pairs if "text" in p.get("three_state", {})]
-    if not stepped and not checked and not folded:
+    if not stepped and not folded:
         return []
     lines = ["", "## Three-state outputs", ""]
     if stepped:
@@ -170,35 +169,6 @@ def three_state_lines(pairs):
         for p in stepped:
             if "definition" in p["three_state"]:
                 lines += definition_lines(p)
-    if checked:
-        if lines[-1]:
-            lines.append("")
-        lines += ["Z's capacitance with the driver off is held to a current-step testbench. The disable delay at "
-                  "the reference slew is run on a pull-resistor testbench at R, 2R and 4R, where R is the resistor "
-                  "through which the driver holds Z a tenth of the supply from its rail. The extrapolation to no "
-                  "resistance is resolved when the middle time lies on the line through the other two and the "
-                  "line's slope is ln(10/9) times Z's own capacitance. Its intercept is then held to the holding "
-                  "testbench, and a row passes when it is resolved and its intercept is within the limit "
-                  "(doc/method.rst, Three-state outputs).", "",
-                  "| Cell | Corner | Z rise, fall (fF) | Capacitance error | Disable edge | R (kΩ) "
-                  "| At R, 2R, 4R (ps) | Line error | Slope, ln(10/9) C (ps/kΩ) | Slope error | Resolved "
-                  "| Intercept, holding testbench (ps) | Intercept error | Passes |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-        for p in checked:
-            c = p["three_state"]["capacitance"]
-            capacitance = f"{c['rise_pf'] * 1e3:.3f}, {c['fall_pf'] * 1e3:.3f}"
-            error = f"{c['error_pct']:.2f}% of {c['limit_pct']:g}%"
-            for row in p["three_state"]["disable"]:
-                leaves = "0" if row["output_edge"] == "rise" else "1"
-                times = ", ".join(f"{t * 1e3:.1f}" for t in row["times"])
-                lines.append(
-                    f"| {p['cell']} | {p['corner']} | {capacitance} | {error} | {row['output_edge']} (leaves {leaves}) "
-                    f"| {row['resistance'] / 1e3:.4g} | {times} "
-                    f"| {row['line_error_pct']:.1f}% of {row['line_limit_pct']:g}% "
-                    f"| {row['slope'] * 1e6:.3g}, {row['expected_slope'] * 1e6:.3g} "
-                    f"| {row['slope_error_pct']:.1f}% of {row['slope_limit_pct']:g}% "
-                    f"| {'yes' if row['resolved'] else 'no'} | {row['intercept'] * 1e3:.1f}, {row['second'] * 1e3:.1f} "
-                    f"| {row['error_pct']:.0f}% of {row['limit_pct']:g}% | {'yes' if row['pass'] else 'no'} |")
     groups = {}
     for p in folded:
         text = p["three_state"]["text"]

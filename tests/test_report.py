@@ -158,19 +158,3 @@ def test_three_state_pair_without_its_disable_step_fails(tmp_path, monkeypatch):
     char, _ = three_state(monkeypatch, tmp_path, definition_found())
     with pytest.raises(BesigError, match="has no disable_step"):
         published(tmp_path, char)
-
-
-@pytest.mark.parametrize("drop, fault", [("times", "has no times"), ("intercept", "has no intercept"),
-                                         ("resolved", "has no resolved")])
-def test_disable_row_of_an_earlier_ledger_fails(drop, fault):
-    row = {"arc": "TE_B_Z_disable", "case": "TE_B_Z_disable_A0", "output_edge": "rise", "slew": 0.174,
-           "resistance": 42100.0, "capacitance": 0.00505, "times": [0.0901, 0.0982, 0.1145], "slope": 1.93e-7,
-           "expected_slope": 5.26e-7, "line_error_pct": 2.04, "line_limit_pct": 10.0, "slope_error_pct": 63.3,
-           "slope_limit_pct": 10.0, "resolved": False, "intercept": 0.0820, "first": 0.0820, "second": 0.1055,
-           "error_pct": 22.3, "limit_pct": 30.0, "pass": False}
-    entry = {"capacitance": {"rise_pf": 0.00505, "fall_pf": 0.00499, "error_pct": 0.91, "limit_pct": 5.0},
-             "disable": [row]}
-    ledger.three_state_of(entry, "ledger")
-    entry["disable"] = [{k: v for k, v in row.items() if k != drop}]
-    with pytest.raises(BesigError, match=f"ledger, disable row 1: {fault}"):
-        ledger.three_state_of(entry, "ledger")

@@ -40,28 +40,32 @@ misses the validation or the Monte Carlo is listed in its report and left out of
 the build goes on. It takes hours on eight cores, and a build that is stopped resumes where it
 stopped.
 
-The committed side files were validated together at commit 0c5211b, on the committed library placed
-in `build/lib/`, with sg13g2_inv_1 and sg13g2_buf_8 at nom and v0p6 rebuilt in the same run, by
-`besig all --library` for those pairs followed by `besig validate --library` and `besig montecarlo
---library`, all with 7 workers on 8 cores. The run checked 20 arcs, 25 arc states a corner, at four
-corners. The validation took 25,988 transient runs, of which the step study took 9,899 (2,432 at
-nom, 2,588 at v1p0, 2,489 at v0p8 and 2,390 at v0p6), and the Monte Carlo 79,308 sample runs and
-2,134 read-back runs. The whole list took about 1,390 s of wall time, and the four pairs 47 s more
-(1,442 s from start to end). The step study settled every arc at every corner, at the slew over 25
-for 18 arcs, 50 for 42, 100 for 19 and 200 for one, in two rounds for 75 arcs, one for three and
-three for two, with 602 comparisons of a cap with its half, and no study needed more than four
-halvings. The Monte Carlo samples ran at the slew over 25 for 54 arcs and finer for 26.
+The committed side files were validated together at commit be45862, on the committed library placed
+in `build/lib/`, with sg13g2_ebufn_2 rebuilt at all four corners in the same run, by `besig all
+--library` for those pairs followed by `besig validate --library` and `besig montecarlo --library`,
+all with 7 workers on 8 cores. The run checked 21 arcs, 27 arc states a corner, at four corners. The
+validation took 26,218 transient runs, of which the step study took 9,237 (2,170 at nom, 2,395 at
+v1p0, 2,196 at v0p8 and 2,476 at v0p6), and the Monte Carlo 82,552 sample runs and 2,416 read-back
+runs. `besig all` took 3,498 s of wall time, with the validation and Monte Carlo of the whole list
+running beside the four ebufn_2 pairs, whose steps took 157,476 transient runs, and the read-back
+198 s more (3,704 s from start to end). The step study settled every arc at every corner, at the
+slew over 25 for 18 arcs, 50 for 40, 100 for 25 and 200 for one, in two rounds for 79 arcs, one for
+three and three for two, with 640 comparisons of a cap with its half. The Monte Carlo samples ran at
+the slew over 25 for 57 arcs and finer for 27.
 
-That run left 28 listed arcs out. The coefficient check left 27 of them out, because the library's
-coefficients at the slew over 25 and those at the studied cap gave linear sums of the study's draws
-more than a tenth of the bound apart. sg13g2_nor3_1 B_Y at v1p0 missed on a draw as well, and
-sg13g2_inv_1 A_Y at v0p6 missed its tail runs at scale 4. Seven pairs are left out whole, so lib/
-holds no sg13g2_a21oi_1 and sg13g2_nor3_1 at nom, no sg13g2_buf_8 and sg13g2_xor2_1 at v0p8, no
-sg13g2_inv_1 and sg13g2_buf_8 at v0p6, and no sg13g2_ebufn_2 at v1p0. sg13g2_buf_8 at nom passes and
-is back in lib/. `besig publish --validated` republished the cut side files from the tables of the
-runs that made them. Each arc left out stands in signoff/pending with its error. CI then rebuilt its
-own pairs at the coefficient caps below, and sg13g2_inv_1 at nom, v1p0 and v0p8 and sg13g2_nand2_1
-at nom were published from that build.
+The validation ran every arc with the coefficients at the corner's present cap, the slew over 50 at
+nom, v1p0 and v0p8 and 25 at v0p6. Six listed arcs miss. The coefficient check leaves out
+sg13g2_a21oi_1 B1_Y, sg13g2_nor3_1 A_Y, sg13g2_buf_8 A_X and sg13g2_ebufn_2 A_Z at v0p6, where the
+library's coefficients at the slew over 25 and those at the studied cap give linear sums of the
+study's draws more than a tenth of the bound apart. sg13g2_a21oi_1 A2_Y at v0p8 misses a draw, and
+sg13g2_inv_1 A_Y at v0p6 misses its tail runs at scale 4. Twenty-two arcs pass but are not in lib/,
+since the earlier runs that left them out did not keep their tables, and they wait for their pairs'
+rebuild. All but one of them were left out with coefficients at the slew over 25 at a corner whose
+cap is now 50. lib/ therefore holds no sg13g2_a21oi_1 and
+sg13g2_nor3_1 at nom, no sg13g2_buf_8 and sg13g2_xor2_1 at v0p8, and no sg13g2_inv_1 and
+sg13g2_buf_8 at v0p6. sg13g2_ebufn_2 is in lib/ at every corner with its disable arc, and without
+A_Z at v0p6. Each arc left out stands in signoff/pending with its error or with the run that it
+waits for.
 
 `besig` runs one step or all of them, on the CI sample, on the library (`--library`) or on
 `--cells` and `--corners`. Two cell and corner pairs are worked on at a time, each spread over all
