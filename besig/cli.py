@@ -811,14 +811,12 @@ def step_direct(config, args):
 def definition_of(config, cell, corner):
     """The definition check of a side file at the kit's corner that holds a disable arc; true elsewhere."""
     from besig import three_state
-    from besig.direct import read_side_file, side_file_definition
-    path = config.build / "lib" / corner / f"{cell}.lib"
+    from besig.direct import side_file_definition
     if corner != three_state.kit_corner(config):
         return True
-    _, timings = read_side_file(path, cell)
-    if not any(t["timing_type"] == "three_state_disable" for t in timings):
+    found = side_file_definition(config, cell, config.build / "lib" / corner / f"{cell}.lib")
+    if found is None:
         return True
-    found = side_file_definition(config, cell, path)
     for row in found["rows"]:
         for name, edge in row["edges"].items():
             print(f"direct: {cell} at {corner} {row['arc']} {name} against the kit: median {edge['median_pct']:.2f}% "

@@ -61,11 +61,14 @@ def read_side_file(path, cell):
 
 
 def side_file_definition(config, cell, path):
-    """The disable definition check of three_state on a side file at the kit's corner."""
+    """The disable definition check of three_state on a side file at the kit's corner; None for a side file that
+    holds no disable arc."""
+    _, timings = read_side_file(path, cell)
+    if not any(t["timing_type"] == "three_state_disable" for t in timings):
+        return None
     kit_cell = kit.load(config, cell) | {"cell": cell}
     names = {(a["pin"], a["related_pin"], a["timing_type"], a["when"]): a["name"]
              for a in arcs_step.timing_arcs(kit_cell)}
-    _, timings = read_side_file(path, cell)
     written = []
     for timing in timings:
         key = (timing["pin"], timing["related_pin"], timing["timing_type"], timing["when"])

@@ -385,7 +385,9 @@ def disable_step_rows(step, disable, where):
     if not isinstance(step, list):
         raise BesigError(f"{where}: disable_step is not a list")
     for entry in step:
-        if not isinstance(entry, dict) or entry.get("arc") not in disable or not isinstance(entry.get("settled"), bool):
+        if (not isinstance(entry, dict) or entry.get("arc") not in disable or not isinstance(entry.get("settled"), bool)
+                or not all(isinstance(entry.get(k), (int, float)) and not isinstance(entry.get(k), bool)
+                           for k in ("limit_pct", "step_mv", "check_step_mv"))):
             raise BesigError(f"{where}: disable_step holds a garbled case {entry!r}")
         tries = entry.get("tries")
         if not isinstance(tries, list) or not tries or not all(

@@ -442,6 +442,8 @@ def test_off_capacitance_by_second_simulation(ebufn, corner):
 @pytest.mark.parametrize("spoil, words", [
     (lambda step: step.pop(), "disable_step has no case of TE_B_Z_disable"),
     (lambda step: step[0].update({"arc": "TE_B_Z_off"}), "garbled case"),
+    (lambda step: step[0].pop("limit_pct"), "garbled case"),
+    (lambda step: step[0].update({"check_step_mv": "10"}), "garbled case"),
     (lambda step: step[0].update({"tries": []}), "garbled tries"),
     (lambda step: step[0].update({"settled": False}), "marked unsettled against its own figures"),
 ])
@@ -685,3 +687,23 @@ def test_unsettled_disable_step_leaves_the_arc_out(tmp_path):
     assert "three_state_disable" not in path.read_text()
     with pytest.raises(BesigError, match="TE_B_Z_disable misses and is not on record"):
         write_three_state(tmp_path, header, char, var)
+
+
+def test_definition_read_from_a_side_file(tmp_path):
+    """`besig direct` reads the written disable tables back from the side file; one without them is passed over."""
+    from besig.direct import side_file_definition
+    from test_liberty import NOM
+    header, char, var = three_state_inputs()
+    kit_cell = kit_cell_of(char, {("three_state_disable", "cell_fall"): 1 / 1.26})
+    path, dropped = write_three_state(tmp_path, header, char, var, kit_cell, library=True)
+    assert "three_state_disable" not in path.read_text()
+    setup = SimpleNamespace(build=tmp_path / "build", corners={"nom": NOM})
+    assert side_file_definition(setup, "sg13g2_ebufn_2", path) is None
+    path, dropped = write_three_state(tmp_path, header, char, var, kit_cell_of(char, {
+        ("three_state_disable", "cell_fall"): 1 / 1.2}), library=True)
+    found = side_file_definition(setup, "sg13g2_ebufn_2", path)
+    gated = [r for r in found["rows"] if r["gated"]]
+    assert found["corner"] == "nom" and [r["arc"] for r in gated] == ["TE_B_Z_disable"]
+    assert gated[0]["edges"]["cell_fall"]["median_pct"] == pytest.approx(20.0)
+    assert gated[0]["edges"]["cell_rise"]["median_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert gated[0]["pass"]
