@@ -8,7 +8,7 @@ while sample < <<count>>
     let shift = draw[sample]
     alter v_dvt_$device dc = $&shift
   end
-  tran <<step>> <<stop>>
+  tran <<step>> <<stop>> 0 <<largest_step>>
   meas tran delay trig v(<<input>>) val=<<input_level>> <<input_edge>>=1 targ v(<<output>>) val=<<output_level>> <<output_edge>>=1
   meas tran slew trig v(<<output>>) val=<<slew_first>> <<output_edge>>=1 targ v(<<output>>) val=<<slew_second>> <<output_edge>>=1
   echo "besig point=<<key>> sample=$&sample delay=$&delay slew=$&slew"

@@ -19,12 +19,12 @@ def measured(runner, task, *args):
     return result, runner.runs - runs, children_seconds() - seconds
 
 
-def prepare(name, cells):
-    """Configuration, kit files and a one-worker runner in the benchmark's own build folder."""
+def prepare(name, cells, workers=1):
+    """Configuration, kit files and a runner, one worker unless told, in the benchmark's own build folder."""
     setup = config.load(ROOT / "config" / "besig.toml", root=ROOT)
     setup.build = setup.build / "benchmarks" / name
     kit.build(setup, list(cells))
-    return setup, spice.Runner(setup, 1)
+    return setup, spice.Runner(setup, workers)
 
 
 def save(setup, name, data):

@@ -122,8 +122,38 @@ class Context:
         t = self.thresholds[edge]
         return slew / (t["upper"] - t["lower"])
 
-    def point_values(self, case, point, estimate):
-        """Deck values for one point; times in seconds, estimate gives (delay, slew) in ns."""
+    def stops(self, case, point, estimate):
+        """The short and full stop times of one point in ns.
+
+        The short stop lies stop_margin of the estimated delay and slew past the last threshold that the
+        measurements need, the slew's second threshold; the full stop is the longer window that a run falls back to
+        when the short one ends before a crossing. The short stop is kept past a hundred steps, because ngspice
+        starts at a tenth of the smaller of the step and a hundredth of the stop, and a different first step moves
+        every later time point.
+        """
+        out_edge = case.output_edge(point.input_edge)
+        t_in = self.thresholds[point.input_edge]
+        t_out = self.thresholds[out_edge]
+        ramp = self.ramp(point.slew, point.input_edge)
+        delay_guess, slew_guess = estimate
+        start = float(self.nominal["start_ns"])
+        full = start + ramp + 3 * abs(delay_guess) + 4 * slew_guess + 0.05
+        second = t_out["upper"] if out_edge == "rise" else t_out["lower"]
+        beyond = max(abs(second - t_out["output"]), 0.0)
+        last = start + ramp * t_in["input"] + abs(delay_guess) + slew_guess * beyond / (t_out["upper"] - t_out["lower"])
+        short = last + float(self.nominal["stop_margin"]) * (abs(delay_guess) + slew_guess) + 0.05
+        return min(max(short, 101 * self.step(estimate)), full), full
+
+    def step(self, estimate):
+        """The time step cap in ns: the expected output slew over points_per_slew."""
+        return max(float(self.nominal["minimum_step_ps"]) * 1e-3, estimate[1] / float(self.nominal["points_per_slew"]))
+
+    def point_values(self, case, point, estimate, full=False):
+        """Deck values for one point; times in seconds, estimate gives (delay, slew) in ns.
+
+        The time step cap goes to ngspice as its largest step as well, since ngspice otherwise takes the smaller of
+        the step and a fiftieth of the stop, and a shorter stop would then change the step.
+        """
         vdd = self.corner.vdd
         out_edge = case.output_edge(point.input_edge)
         t_in = self.thresholds[point.input_edge]
@@ -131,9 +161,9 @@ class Context:
         ramp = self.ramp(point.slew, point.input_edge)
         delay_guess, slew_guess = estimate
         start = float(self.nominal["start_ns"])
-        stop = start + ramp + 3 * abs(delay_guess) + 4 * slew_guess + 0.05
-        step = max(float(self.nominal["minimum_step_ps"]) * 1e-3,
-                   slew_guess / float(self.nominal["points_per_slew"]))
+        short, longest = self.stops(case, point, estimate)
+        stop = longest if full else short
+        step = self.step(estimate)
         first, second = (t_out["lower"], t_out["upper"]) if out_edge == "rise" else (t_out["upper"], t_out["lower"])
         v0, v1 = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
         load = point.load - self.load_offset[out_edge]
@@ -143,9 +173,9 @@ class Context:
         values = dict(
             key=point.key, load=spice.number(load * 1e-12),
             v0=spice.number(v0), v1=spice.number(v1), start=spice.number(start * 1e-9),
-            ramp=spice.number(ramp * 1e-9), width=spice.number(10 * stop * 1e-9),
-            period=spice.number(30 * stop * 1e-9),
-            step=spice.number(step * 1e-9), stop=spice.number(stop * 1e-9),
+            ramp=spice.number(ramp * 1e-9), width=spice.number(10 * longest * 1e-9),
+            period=spice.number(30 * longest * 1e-9),
+            step=spice.number(step * 1e-9), stop=spice.number(stop * 1e-9), largest_step=spice.number(step * 1e-9),
             input=case.arc["related_pin"].lower(), output=case.arc["pin"].lower(),
             input_level=spice.number(t_in["input"] * vdd), output_level=spice.number(t_out["output"] * vdd),
             input_edge=point.input_edge, output_edge=out_edge,

@@ -17,6 +17,11 @@ def context(config, cell, corner_name):
     return Context(cell, config.corner(corner_name), header, str(config.kit_file("models")), config.nominal)
 
 
+def run_key(case, point):
+    """The name of the run that serves a point: a disable arc's runs are named by edge and slew alone."""
+    return f"{point.input_edge}_{point.slew:.6g}" if case.kind == DISABLE else point.key
+
+
 def point_runs(case, points):
     """The runs that serve the points: a disable arc runs once a slew, since its held output ignores the load."""
     if case.kind != DISABLE:
@@ -27,40 +32,76 @@ def point_runs(case, points):
     return [Point(f"{e}_{s:.6g}", s, p.load, e) for (e, s), p in first.items()]
 
 
-def points_deck(ctx, case, points, estimate, label, shifts=None, options=None):
+def points_deck(ctx, case, points, estimate, label, shifts=None, options=None, full=False):
     """The deck of one case over its points, with its run name."""
-    blocks = [spice.render(case.template("point"), **ctx.point_values(case, p, estimate(case, p)))
+    blocks = [spice.render(case.template("point"), **ctx.point_values(case, p, estimate(case, p), full))
               for p in point_runs(case, points)]
     title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} {label}"
     return f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.{label}", ctx.deck(case, title, blocks, shifts, options)
 
 
-def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=None):
-    """Delay and slew at each point for one case, in one ngspice session."""
-    if not points:
-        return {}
-    runs = point_runs(case, points)
-    name, deck = points_deck(ctx, case, points, estimate, label, shifts, options)
-    records = runner.run(name, deck, len(runs))
-    where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label})"
+def short_of(case, record, where):
+    """Why a record's run ended before a crossing that its measurements need, or None when it reached them all. An
+    empty value is a measure that found no crossing, and a disable run whose held current has not fallen under the
+    end level stopped too soon, since the time above a level is counted only up to the end of the run."""
+    if case.kind == DISABLE:
+        check_driven(case, spice.float_of(record, "driven", where), where)
+        final = spice.float_of(record, "final", where)
+        if not final < END_FRACTION:
+            return (f"the held current is still {100 * final:.3g}% of its driven value at the end of the run; it "
+                    f"must fall under {100 * END_FRACTION:g}%")
+        return None
+    empty = [key for key in ("delay", "slew") if record.get(key) == ""]
+    return f"no crossing for its {' and '.join(empty)}" if empty else None
+
+
+def point_records(case, records, where):
+    """Delay and slew in ns of each run in a session, or for a run that ended before a crossing the reason as text."""
     found = {}
     for record in records:
         key = record.get("point")
         if key in found:
             raise BesigError(f"{where}: point {key} reported twice")
+        reason = short_of(case, record, f"{where}: point {key}")
+        if reason is not None:
+            found[key] = reason
+            continue
         delay = spice.float_of(record, "delay", where) * 1e9
         slew = spice.float_of(record, "slew", where) * 1e9
         if slew <= 0:
             raise BesigError(f"{where}: point {key} has slew {slew} ns")
-        if case.kind == DISABLE:
-            check_held(case, record, f"{where}: point {key}")
         found[key] = (delay, slew)
-    missing = [p.key for p in runs if p.key not in found]
+    return found
+
+
+def session(runner, ctx, case, points, estimate, label, shifts, options, full):
+    name, deck = points_deck(ctx, case, points, estimate, label, shifts, options, full)
+    where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label})"
+    found = point_records(case, runner.run(name, deck, len(point_runs(case, points)), partial=True, rerun=full),
+                          where)
+    missing = [p.key for p in point_runs(case, points) if p.key not in found]
     if missing:
         raise BesigError(f"{where}: no result for points {', '.join(missing)}")
-    if case.kind == DISABLE:
-        return {p.key: found[f"{p.input_edge}_{p.slew:.6g}"] for p in points}
     return found
+
+
+def run_points(runner, ctx, case, points, estimate, label, shifts=None, options=None):
+    """Delay and slew at each point for one case, in one ngspice session at the short stop. The points whose runs
+    ended before a crossing run once more at the full stop in a second session, and a point that has no crossing
+    even then is an error."""
+    if not points:
+        return {}
+    found = session(runner, ctx, case, points, estimate, label, shifts, options, False)
+    late = [p for p in points if isinstance(found[run_key(case, p)], str)]
+    if late:
+        found |= session(runner, ctx, case, late, estimate, f"{label}_full", shifts, options, True)
+        for p in late:
+            if isinstance(found[run_key(case, p)], str):
+                stop = ctx.stops(case, p, estimate(case, p))[1]
+                raise BesigError(f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label}): point {p.key} "
+                                 f"reaches no crossing even at the full stop of {stop:.6g} ns: "
+                                 f"{found[run_key(case, p)]}")
+    return {p.key: found[run_key(case, p)] for p in points}
 
 
 # a driven output pushes far more than this into a source half a supply away; leakage is nanoamperes
@@ -76,16 +117,6 @@ def check_driven(case, driven, where):
         raise BesigError(f"{where}: the held output carries {driven * 1e6:.4g} uA before the disable edge; an "
                          f"output driven to {level} carries at least {DRIVEN_MINIMUM_A * 1e6:g} uA "
                          f"{'into' if expected > 0 else 'out of'} the source")
-
-
-def check_held(case, record, where):
-    """A disable run's held current: driven before the edge, and under the end level when the run stops, since the
-    time above a level is only counted up to the end of the run."""
-    check_driven(case, spice.float_of(record, "driven", where), where)
-    final = spice.float_of(record, "final", where)
-    if not final < END_FRACTION:
-        raise BesigError(f"{where}: the held current is still {100 * final:.3g}% of its driven value at the end of "
-                         f"the run; it must fall under {100 * END_FRACTION:g}%")
 
 
 def parallel(runner, tasks):

@@ -81,7 +81,7 @@ SPEC = {
     "distribution": {"mu": NUMBER, "s": POSITIVE, "unit_mv": POSITIVE, "width_um": POSITIVE, "length_um": POSITIVE,
                      "tail_draws": COUNT, "tail_quantile": QUANTILE, "seed": WHOLE},
     "nominal": {"refine_pct": POSITIVE, "refine_ps": POSITIVE, "refine_rounds": COUNT, "points_per_slew": COUNT,
-                "minimum_step_ps": POSITIVE, "start_ns": NOT_NEGATIVE},
+                "minimum_step_ps": POSITIVE, "start_ns": NOT_NEGATIVE, "stop_margin": POSITIVE},
     "linearity": {"nmos": DEVICE, "pmos": DEVICE, "iv_steps": AT_LEAST_TWO, "shifts_mv": SHIFTS,
                   "limit_pct": POSITIVE, "sum_fraction": POSITIVE, "sum_limit_pct": POSITIVE,
                   "sum_limit_ps": POSITIVE, "sum_target_ps": POSITIVE},
@@ -93,7 +93,8 @@ SPEC = {
                    "analytic_draws": COUNT, "analytic_limit_pct": POSITIVE,
                    "sample": {"corners": SOME_NAMES, "points": SOME_NAMES, "arcs": LISTED}},
     "sensitivity": {"step_mv": POSITIVE, "check_step_mv": POSITIVE, "refine_pct": POSITIVE, "refine_rounds": COUNT,
-                    "reference": INDICES, "points_per_slew": CAPS, "disable_halvings": COUNT},
+                    "reference": INDICES, "points_per_slew": CAPS, "disable_halvings": COUNT,
+                    "points_per_session": COUNT},
 }
 OPTIONAL = {"build", "run.cells", "run.corners", "run.sample", "library.corners", "library.sample"}
 

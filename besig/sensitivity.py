@@ -4,57 +4,95 @@ import numpy as np
 
 from besig import BesigError, arcs as arcs_step, commit, kit, load_json, save_json, save_record, spice
 from besig.bench import DISABLE, Point, bilinear, cases
-from besig.characterise import EDGES, Estimator, check_held, context, parallel, parallel_with_progress
+from besig.characterise import EDGES, Estimator, context, parallel, parallel_with_progress, point_key, short_of
 
 
 def load_char(config, cell, corner):
     return load_json(config.build / "char" / corner / f"{cell}.json", "nominal")
 
 
-def run_point(runner, ctx, case, point_slew, point_load, estimator, step_mv, label, options=None):
-    """Nominal and +-step runs of every gate source at one point, both input edges, in one session."""
+def session(runner, ctx, case, places, estimator, step_mv, label, options, full):
+    """The records of one ngspice session over places, keyed by point, source and shift; for a run that ended before
+    a crossing, the reason as text."""
     sources = " ".join(f"v_dvt_{t['name'].lower()}" for t in ctx.cell["transistors"])
     shifts = f"{spice.number(-step_mv * 1e-3)} {spice.number(step_mv * 1e-3)}"
     blocks = []
-    points = [Point(e, point_slew, point_load, e) for e in case.input_edges]
-    for p in points:
-        values = ctx.point_values(case, p, estimator(case, p))
-        blocks.append(spice.render(case.template("sensitivity"), sources=sources, shifts=shifts, **values))
+    for s, c in places:
+        for e in case.input_edges:
+            p = Point(point_key(e, s, c), s, c, e)
+            values = ctx.point_values(case, p, estimator(case, p), full)
+            blocks.append(spice.render(case.template("sensitivity"), sources=sources, shifts=shifts, **values))
     title = f"{ctx.cell['cell']} {case.name} {ctx.corner.name} sensitivity {label}"
-    count = len(points) * (1 + 2 * len(ctx.cell["transistors"]))
+    count = len(places) * len(case.input_edges) * (1 + 2 * len(ctx.cell["transistors"]))
     records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.sens.{label}",
-                         ctx.deck(case, title, blocks, options=options), count)
-    where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name}, slew {point_slew} ns, load {point_load} pF"
+                         ctx.deck(case, title, blocks, options=options), count, partial=True, rerun=full)
+    where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name} ({label})"
     found = {}
     for record in records:
         key = (record.get("point"), record.get("source"), record.get("shift"))
         if key in found:
             raise BesigError(f"{where}: {key} reported twice")
-        if case.kind == DISABLE:
-            check_held(case, record, f"{where}: {key}")
+        reason = short_of(case, record, f"{where}: {key}")
+        if reason is not None:
+            found[key] = reason
+            continue
         found[key] = (spice.float_of(record, "delay", where) * 1e9, spice.float_of(record, "slew", where) * 1e9)
+    return found
+
+
+def coefficients(ctx, case, found, s, c, step_mv, where):
+    """Nominal delay and slew and their gate source coefficients at one place, per output edge, or the reason as text
+    when a run of the place ended before a crossing."""
     out = {}
-    for p in points:
-        nominal = found.get((p.key, "none", "0"))
-        if nominal is None:
-            raise BesigError(f"{where}: no nominal result for input {p.key}")
+    for e in case.input_edges:
+        key = point_key(e, s, c)
+        if (key, "none", "0") not in found:
+            raise BesigError(f"{where}: no nominal result for input {e}")
+        nominal = found[(key, "none", "0")]
         delay_g, slew_g = [], []
         for t in ctx.cell["transistors"]:
             source = f"v_dvt_{t['name'].lower()}"
-            minus = plus = None
-            for (key, src, shift), value in found.items():
-                if key == p.key and src == source:
-                    if float(shift) < 0:
-                        minus = value
-                    elif float(shift) > 0:
-                        plus = value
-            if minus is None or plus is None:
-                raise BesigError(f"{where}: no shifted result for {source} on input {p.key}")
+            runs = [(float(shift), value) for (point, src, shift), value in found.items()
+                    if point == key and src == source]
+            minus = [value for shift, value in runs if shift < 0]
+            plus = [value for shift, value in runs if shift > 0]
+            if not minus or not plus:
+                raise BesigError(f"{where}: no shifted result for {source} on input {e}")
+            for value in (nominal, minus[0], plus[0]):
+                if isinstance(value, str):
+                    return value
+            minus, plus = minus[0], plus[0]
             delay_g.append((plus[0] - minus[0]) / (2 * step_mv * 1e-3))
             slew_g.append((plus[1] - minus[1]) / (2 * step_mv * 1e-3))
-        out[case.output_edge(p.key)] = {"delay": nominal[0], "slew": nominal[1],
-                                        "delay_g": delay_g, "slew_g": slew_g}
+        out[case.output_edge(e)] = {"delay": nominal[0], "slew": nominal[1], "delay_g": delay_g, "slew_g": slew_g}
     return out
+
+
+def run_points(runner, ctx, case, places, estimator, step_mv, label, options=None):
+    """Nominal and +-step runs of every gate source at several places, both input edges, in one session at the short
+    stop. A place with a run that ended before a crossing runs again at the full stop, and is an error if it still
+    has one."""
+    found = session(runner, ctx, case, places, estimator, step_mv, label, options, False)
+    out, late = {}, []
+    for s, c in places:
+        where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name}, slew {s} ns, load {c} pF"
+        out[(s, c)] = coefficients(ctx, case, found, s, c, step_mv, where)
+        if isinstance(out[(s, c)], str):
+            late.append((s, c))
+    if late:
+        again = session(runner, ctx, case, late, estimator, step_mv, f"{label}_full", options, True)
+        for s, c in late:
+            where = f"{ctx.cell['cell']} {case.name} at {ctx.corner.name}, slew {s} ns, load {c} pF"
+            out[(s, c)] = coefficients(ctx, case, again, s, c, step_mv, where)
+            if isinstance(out[(s, c)], str):
+                raise BesigError(f"{where}: a run reaches no crossing even at the full stop: {out[(s, c)]}")
+    return out
+
+
+def run_point(runner, ctx, case, point_slew, point_load, estimator, step_mv, label, options=None):
+    """Nominal and +-step runs of every gate source at one point, both input edges, in one session."""
+    return run_points(runner, ctx, case, [(point_slew, point_load)], estimator, step_mv, label, options)[
+        (point_slew, point_load)]
 
 
 def vector_error(direct, interpolated):
@@ -81,16 +119,17 @@ def nearest_inside(index, low, high):
     return min(inside, key=lambda x: abs(x - middle))
 
 
-def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store, stage, contexts=None):
+def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store, stage, contexts=None, per_session=1):
     """Coefficients of every case at the points not yet in the store, each case with its own context where
     contexts names one.
 
-    A disable case runs once for each slew, because its held output makes every load alike. Progress counts
-    ngspice sessions, each one case at one point.
+    A session holds up to per_session points of one case. A disable case runs once for each slew, because
+    its held output makes every load alike. Progress counts points, each one case at one place.
     """
     contexts = contexts or {}
-    tasks, keys, followers = [], [], {}
+    tasks, owners, followers = [], [], {}
     for case in all_cases:
+        wanted = []
         for s, c in points:
             key = (case.name, s, c)
             if key in store:
@@ -104,14 +143,19 @@ def gather(runner, ctx, all_cases, points, estimator, step_mv, label, store, sta
                     followers[key[:2]].append(key)
                     continue
                 followers[key[:2]] = []
-            keys.append(key)
-            tasks.append((run_point, runner, contexts.get(case.name, ctx), case, s, c, estimator, step_mv,
-                          f"{label}_{s:.6g}_{c:.6g}"))
+            wanted.append((s, c))
+        for first in range(0, len(wanted), per_session):
+            places = wanted[first:first + per_session]
+            name = f"{label}_{places[0][0]:.6g}_{places[0][1]:.6g}" + (f"_{len(places)}" if len(places) > 1 else "")
+            tasks.append((run_points, runner, contexts.get(case.name, ctx), case, places, estimator, step_mv, name))
+            owners.append(case)
     heading = f"sensitivity: {ctx.cell['cell']} at {ctx.corner.name} {stage}"
-    for key, result in zip(keys, parallel_with_progress(runner, tasks, heading, "ngspice sessions")):
-        store[key] = result
-        for other in followers.get(key[:2], []):
-            store[other] = result
+    sizes = [len(task[4]) for task in tasks]
+    for case, result in zip(owners, parallel_with_progress(runner, tasks, heading, "points", sizes)):
+        for (s, c), coefficients_at in result.items():
+            store[(case.name, s, c)] = coefficients_at
+            for other in followers.get((case.name, s), []):
+                store[other] = coefficients_at
 
 
 def grid_arrays(case, store, index_1, index_2, edge, kind):
@@ -166,6 +210,7 @@ def sensitivities(config, runner, cell_name, corner_name):
     ctx = context(config, cell, corner_name).capped(config.coefficient_cap(corner_name))
     settings = config.sensitivity
     step_mv = float(settings["step_mv"])
+    per_session = int(settings["points_per_session"])
     pct = float(settings["refine_pct"])
     rounds = int(settings["refine_rounds"])
     arcs = arcs_step.timing_arcs(cell)
@@ -197,10 +242,10 @@ def sensitivities(config, runner, cell_name, corner_name):
     history = []
     for round_number in range(rounds + 1):
         gather(runner, ctx, all_cases, [(s, c) for s in index_1 for c in index_2], estimator, step_mv,
-               f"grid{round_number}", store, f"round {round_number} grid", contexts)
+               f"grid{round_number}", store, f"round {round_number} grid", contexts, per_session)
         centres = check_points(table_1, table_2, index_1, index_2)
         gather(runner, ctx, all_cases, [(s, c) for s, c, _, _ in centres], estimator, step_mv,
-               f"centres{round_number}", store, f"round {round_number} centres", contexts)
+               f"centres{round_number}", store, f"round {round_number} centres", contexts, per_session)
         misses, slew_errors = centre_errors(all_cases, store, index_1, index_2, centres, pct)
         worst = max(misses, key=lambda m: m["error_pct"], default=None)
         history.append({"round": round_number, "points": [len(index_1), len(index_2)], "misses": len(misses),
@@ -243,7 +288,8 @@ def check_step(config, runner, ctx, all_cases, ref, estimator, store, step_mv, o
     check_mv = float(config.sensitivity["check_step_mv"])
     pct = float(config.sensitivity["refine_pct"])
     other = dict(other or {})
-    gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other, "step check", contexts)
+    gather(runner, ctx, all_cases, [ref], estimator, check_mv, "step_check", other, "step check", contexts,
+           int(config.sensitivity["points_per_session"]))
     worst = {"delay_g": None, "slew_g": None}
     rows = []
     for case in all_cases:

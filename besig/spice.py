@@ -13,6 +13,9 @@ from besig import BesigError
 PLACEHOLDER = re.compile(r"<<(\w+)>>")
 RECORD = re.compile(r"^besig\s+(.*)$")
 ERROR = re.compile(r"^\s*(Error\b.*|.*\bfailed!.*|.*[Ff]atal.*)$")
+# what ngspice prints when a run ends before a measure's crossing; the record then holds an empty value
+NO_CROSSING = re.compile(r"^\s*(Error: measure\s+\w+\s+\w+\(\w+\) : out of interval|Error: &\w+: no such variable\.|"
+                         r"meas tran \w+ .* failed!)\s*$")
 
 # a stop refuses every later run and kills those running; the lock is reentrant because the main thread may be
 # stopped while it holds it
@@ -145,6 +148,7 @@ class Runner:
         self.lock = threading.Lock()
         self.sessions = 0
         self.runs = 0
+        self.reruns = 0
         self.by_group = {}
 
     def tagged(self, tag):
@@ -153,11 +157,13 @@ class Runner:
     def counted(self, cell, corner):
         """ngspice sessions and transient runs so far for one cell and corner."""
         with self.lock:
-            sessions, runs = self.by_group.get(f"{cell}.{corner}", (0, 0))
-        return {"sessions": sessions, "runs": runs}
+            sessions, runs, reruns = self.by_group.get(f"{cell}.{corner}", (0, 0, 0))
+        return {"sessions": sessions, "runs": runs, "reruns": reruns}
 
-    def run(self, name, deck, transients):
-        """Run one deck; return its besig records. Any ngspice error or failed measure raises."""
+    def run(self, name, deck, transients, partial=False, rerun=False):
+        """Run one deck; return its besig records. Any ngspice error or failed measure raises, except that with
+        partial a measure that found no crossing leaves its value empty for the caller to run again. A rerun's
+        transients are counted apart as well."""
         folder = self.folders.get()
         try:
             safe = re.sub(r"[^A-Za-z0-9_.-]", "_", name)
@@ -189,12 +195,13 @@ class Runner:
             self.sessions += 1
             self.runs += transients
             group = ".".join(name.split(".")[:2])
-            sessions, runs = self.by_group.get(group, (0, 0))
-            self.by_group[group] = (sessions + 1, runs + transients)
+            sessions, runs, reruns = self.by_group.get(group, (0, 0, 0))
+            self.by_group[group] = (sessions + 1, runs + transients, reruns + (transients if rerun else 0))
+            self.reruns += transients if rerun else 0
         if process.returncode != 0:
             raise BesigError(f"ngspice failed on {name} (exit {process.returncode}), see {log_path}")
         for line in output.splitlines():
-            if ERROR.match(line):
+            if ERROR.match(line) and not (partial and NO_CROSSING.match(line)):
                 raise BesigError(f"ngspice error on {name}: {line.strip()} (see {log_path})")
         records = parse_records(stdout)
         if not records:
@@ -213,8 +220,8 @@ class Tagged:
     def __getattr__(self, name):
         return getattr(self.runner, name)
 
-    def run(self, name, deck, transients):
-        return self.runner.run(f"{self.tag}:{name}", deck, transients)
+    def run(self, name, deck, transients, **options):
+        return self.runner.run(f"{self.tag}:{name}", deck, transients, **options)
 
     def tagged(self, tag):
         return Tagged(self, tag)

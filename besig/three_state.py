@@ -131,8 +131,9 @@ def capacitance_check(runner, ctx, out, measured):
 def hold_point(runner, ctx, case, slew, estimate):
     """Disable delay, transition and driven current at one input slew, from the holding testbench."""
     (input_edge,) = case.input_edges
+    # the full stop, since this reading does not check that the held current has fallen by the end of the run
     values = ctx.point_values(case, Point("hold", slew, ctx.load_offset[case.output_edge(input_edge)] + 1.0,
-                                          input_edge), estimate)
+                                          input_edge), estimate, True)
     deck = ctx.deck(case, f"{ctx.cell['cell']} {case.name} {ctx.corner.name} hold check",
                     [spice.render(case.template("point"), **values)])
     records = runner.run(f"{ctx.cell['cell']}.{ctx.corner.name}.{case.name}.hold", deck, 1)

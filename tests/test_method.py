@@ -96,7 +96,7 @@ def test_default_tolerances_against_tight_run(inverter):
 
 def test_failed_measure_names_point(inverter):
     point = Point("short", *REFERENCE, "rise")
-    with pytest.raises(BesigError, match=r"meas tran (delay|slew) .* failed"):
+    with pytest.raises(BesigError, match=r"point short reaches no crossing even at the full stop"):
         run_points(inverter.runner, inverter.ctx, inverter.case, [point], lambda c, p: (0.0, 1e-4), "short")
 
 
@@ -105,7 +105,7 @@ def test_failed_measure_writes_nothing(inverter, monkeypatch):
 
     monkeypatch.setattr(characterise, "pilot", lambda runner, ctx, case, slew, loads, estimator: None)
     monkeypatch.setattr(characterise.Estimator, "__call__", lambda self, case, point: (0.0, 1e-4))
-    with pytest.raises(BesigError, match=r"meas tran (delay|slew) .* failed"):
+    with pytest.raises(BesigError, match=r"reaches no crossing even at the full stop"):
         characterise.write(inverter.setup, inverter.runner, "sg13g2_inv_1", "nom")
     assert not (inverter.setup.build / "char").exists()
 

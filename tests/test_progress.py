@@ -174,29 +174,35 @@ def test_simulate_grid_counts_points_of_its_sessions(monkeypatch, capsys):
     assert blocks[heading(1)] == [f"{heading(1)}: 0 points"]
 
 
-def test_gather_counts_sessions_and_runs_a_disable_case_once_a_slew(monkeypatch, capsys):
+@pytest.mark.parametrize("per_session", [1, 4])
+def test_gather_counts_points_and_runs_a_disable_case_once_a_slew(monkeypatch, capsys, per_session):
     calls = []
 
-    def run_point(runner, ctx, case, slew, load, estimator, step_mv, label):
-        calls.append((case.name, slew, load))
-        return {"rise": {"delay": slew + load}}
+    def run_points(runner, ctx, case, places, estimator, step_mv, label):
+        calls.append((case.name, list(places)))
+        return {(s, c): {"rise": {"delay": s + c}} for s, c in places}
 
-    monkeypatch.setattr(sensitivity, "run_point", run_point)
+    monkeypatch.setattr(sensitivity, "run_points", run_points)
     all_cases = cases(EBUFN, arcs.timing_arcs(EBUFN))
     disable = [c for c in all_cases if c.kind == DISABLE]
     assert disable and len(disable) < len(all_cases)
     ctx = SimpleNamespace(cell=EBUFN, corner=SimpleNamespace(name="v0p6"))
     points = [(s, c) for s in SLEWS[:3] for c in LOADS[:3]]
     store = {}
-    gather(Runner(2), ctx, all_cases, points, None, 5.0, "grid0", store, "round 0 grid")
-    gather(Runner(2), ctx, all_cases, points, None, 5.0, "grid1", store, "round 1 grid")
-    sessions = (len(all_cases) - len(disable)) * len(points) + len(disable) * 3
+    gather(Runner(2), ctx, all_cases, points, None, 5.0, "grid0", store, "round 0 grid", per_session=per_session)
+    gather(Runner(2), ctx, all_cases, points, None, 5.0, "grid1", store, "round 1 grid", per_session=per_session)
+    places = (len(all_cases) - len(disable)) * len(points) + len(disable) * 3
+    sessions = (len(all_cases) - len(disable)) * -(-len(points) // per_session) + len(disable) * -(-3 // per_session)
+    assert sum(len(p) for _, p in calls) == places
     assert len(calls) == sessions
+    assert all(len(p) <= per_session for _, p in calls)
     assert len(store) == len(all_cases) * len(points)
+    held = {case.name for case in disable}
+    assert all(store[(name, s, c)]["rise"]["delay"] == s + (LOADS[0] if name in held else c) for name, s, c in store)
     names = [f"sensitivity: sg13g2_ebufn_2 at v0p6 round {n} grid" for n in range(2)]
     blocks = rounds_of(capsys.readouterr().out.splitlines(), names)
-    assert len(counts_of(blocks[names[0]], names[0], sessions, "ngspice sessions")) == min(sessions, 10)
-    assert blocks[names[1]] == [f"{names[1]}: 0 ngspice sessions"]
+    assert 0 < len(counts_of(blocks[names[0]], names[0], places, "points")) <= 10
+    assert blocks[names[1]] == [f"{names[1]}: 0 points"]
 
 
 def test_a_failed_task_is_not_counted_and_raises(capsys):

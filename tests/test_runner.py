@@ -20,10 +20,11 @@ def test_tagged_runs_count_apart(project):
     validation = runner.tagged("validate")
     validation.run("sg13g2_inv_1.nom.A_Y.draws", DECK, 5)
     validation.run("sg13g2_inv_1.nom.A_Y.draws", DECK, 7)
-    assert runner.counted("sg13g2_inv_1", "nom") == {"sessions": 1, "runs": 3}
-    assert validation.counted("sg13g2_inv_1", "nom") == {"sessions": 2, "runs": 12}
-    assert runner.counted("sg13g2_inv_1", "v0p6") == {"sessions": 0, "runs": 0}
-    assert (runner.sessions, runner.runs) == (3, 15)
+    validation.run("sg13g2_inv_1.nom.A_Y.draws_full", DECK, 2, rerun=True)
+    assert runner.counted("sg13g2_inv_1", "nom") == {"sessions": 1, "runs": 3, "reruns": 0}
+    assert validation.counted("sg13g2_inv_1", "nom") == {"sessions": 3, "runs": 14, "reruns": 2}
+    assert runner.counted("sg13g2_inv_1", "v0p6") == {"sessions": 0, "runs": 0, "reruns": 0}
+    assert (runner.sessions, runner.runs, runner.reruns) == (4, 17, 2)
     assert validation.workers == 1
 
 

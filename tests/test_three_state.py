@@ -175,7 +175,7 @@ def hold_waveform(ebufn, ctx, case, slew, folder):
     """The deck of hold_point run with its measure swapped for a dump of time, i(vhold) and v(te_b)."""
     (input_edge,) = case.input_edges
     values = ctx.point_values(case, Point("hold", slew, ctx.load_offset[case.output_edge(input_edge)] + 1.0,
-                                          input_edge), (0.2, 0.2))
+                                          input_edge), (0.2, 0.2), True)
     deck = ctx.deck(case, f"{ctx.cell['cell']} {case.name} {ctx.corner.name} hold waveform",
                     [spice.render(case.template("point"), **(values | {"measure": WAVEFORM}))])
     folder.mkdir()
