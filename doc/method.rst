@@ -67,8 +67,17 @@ session per arc state alters the load and the ramp and loops over its points, on
 
 Runs use ngspice's default tolerances. The ramp's corners are breakpoints of the pulse source. The
 time step of a nominal run is capped at the expected output slew divided by 25 (``points_per_slew``
-of ``[nominal]``), and the stop time leaves three expected delays and four expected slews after the
-ramp. The coefficient runs take a cap for each corner (``points_per_slew`` of ``[sensitivity]``): the
+of ``[nominal]``), and the cap is given to ngspice both as the step and as the largest step of the
+``tran`` line. A run stops half the expected delay plus slew (``stop_margin``) after the last
+threshold that its measurements need, the output slew's second threshold, and never before 101 steps.
+ngspice starts at a tenth of the smaller of the step and a hundredth of the stop, so with at least
+101 steps and the largest step given, the stop changes neither the first step nor any later one,
+and a run gives the same digits as a run to the full stop. The full stop leaves three expected
+delays and four expected slews after the ramp. A run whose measure finds no crossing by its stop
+leaves an empty value, and its point runs once more to the full stop in a session of its own; a
+point that has no crossing even then stops the step with the point named. A disable run counts as
+short of its crossing while its held current is still above a tenth of the driven value. The
+coefficient runs take a cap for each corner (``points_per_slew`` of ``[sensitivity]``): the
 slew over 50 at nom, v1p0 and v0p8 and over 25 at v0p6. ``benchmarks/time_step_cap.py`` sets it,
 against runs with ``reltol=1e-6`` and the slew over 800, on the delay and on the slew coefficients at
 each corner's largest point and reference point. The README gives its figures. The validation's step
@@ -216,7 +225,9 @@ Sensitivity coefficients
 For one arc state and one point, ``sensitivity_point.sp`` runs the nominal transient and then loops
 in one ngspice session over every gate source, sets it to −5 mV and +5 mV and resets it. That is
 1 + 2n transients per input edge for n transistors. The central difference gives dτ/dVT and
-dslew/dVT, and k = (dτ/dVT)/τ.
+dslew/dVT, and k = (dτ/dVT)/τ. A session holds up to four points of one arc state
+(``points_per_session`` of ``[sensitivity]``), since each session first loads the PSP models, and
+its records are told apart by point, source and shift.
 
 Coefficients are simulated on a sensitivity grid that starts with the table's four corners and the
 reference point (the third index of each of the cell's own axes, 0.174 ns and 0.039 pF for most
