@@ -159,7 +159,6 @@ class Context:
         t_in = self.thresholds[point.input_edge]
         t_out = self.thresholds[out_edge]
         ramp = self.ramp(point.slew, point.input_edge)
-        delay_guess, slew_guess = estimate
         start = float(self.nominal["start_ns"])
         short, longest = self.stops(case, point, estimate)
         stop = longest if full else short

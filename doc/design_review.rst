@@ -2,13 +2,14 @@ Design review
 =============
 
 The rows below are the faults found in the architecture before any design work (R1 to R12), the
-cases of the second review of the plan (S1 to S3), the review of the cost change made after the
-first cells landed (C1 to C5), the findings of the sg13g2_ebufn_2 build (E1 to E4), of the first
-validation (V1), of the review of the linearity and disable change that followed it (L1 to L5),
-of the first Monte Carlo (M1 to M3), of the plan to validate every written arc (W1 to W7), and of
-the shift-precision and tail-draw change and of the disable definition (P1, W8, T1 to T5). Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it. A row
-marked open names the issue that will build its cover.
+cases of the second review of the plan (S1 to S3), the review of the cost changes made after the
+first cells landed and before the whole-library rebuild (C1 to C7), the findings of the
+sg13g2_ebufn_2 build (E1 to E4), of the first validation (V1), of the review of the linearity and
+disable change that followed it (L1 to L5), of the first Monte Carlo (M1 to M3), of the plan to
+validate every written arc (W1 to W7), and of the shift-precision and tail-draw change and of the
+disable definition (P1, W8, T1 to T5). Each row gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. A row marked open names the issue that
+will build its cover.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +183,29 @@ marked open names the issue that will build its cover.
      - medium
      - Not built. Every device runs at every point.
      - the sensitivity step, which perturbs every device of every arc at every point
+   * - C6
+     - A run stopped sooner than before changes the numbers: ngspice takes the smaller of the step
+       and a fiftieth of the stop as its largest step and starts at a tenth of the smaller of the
+       step and a hundredth of the stop. In a run of ``benchmarks/runner_cost.py`` on sg13g2_nor3_1
+       at v0p6 with the largest step given and no floor on the stop, the nominal delay at 0.0966 ns
+       and 0.039 pF moved by 0.45% (5.5 ps), nearly the benchmark's tenth of the bound.
+     - high
+     - The step cap is given as the largest step too, and the short stop is kept past 101 steps, so
+       that the first step and every later one are those of a run to the full stop.
+     - ``tests/test_stop.py``: the largest step equal to the cap at a short and a long stop, the
+       short stop at its last threshold, at 101 steps and at the full stop, and a short run against
+       the runner before the change; ``benchmarks/runner_cost.py`` (README, Benchmarks)
+   * - C7
+     - A short stop before a crossing gives an empty measure, or for a disable run a delay cut at
+       the end of the run.
+     - high
+     - A run without a crossing, and a disable run whose held current is still above a tenth of
+       its driven value, runs once more to the full stop in a session of its own, and a point that
+       has no crossing even then stops the step with the point named. No run gets a default.
+     - ``tests/test_stop.py``: a short stop before the output's crossing rerun to the same values
+       as a run to the full stop, and a sensitivity point that misses rerun alone;
+       ``tests/test_method.py``: a point with no crossing at either stop;
+       ``tests/test_three_state.py``: a held current just above a tenth at both stops
    * - E1
      - The sign-off command loads Z of sg13g2_ebufn_2 with the table's index value, while OpenSTA
        adds Z's own capacitance to the net before it looks a table up. Its arcs check at nom missed

@@ -175,6 +175,7 @@ tests.
 | Command | Prints |
 |---|---|
 | `python sensitivity_cost.py` | the ngspice runs and core-seconds that one LVF table point costs with the sensitivity method and with a 200-sample Monte Carlo of the same point, on sg13g2_xor2_1 A to X at nom and v0p6, at the reference point and at the largest slew and load |
+| `python runner_cost.py` | the seconds per sensitivity point and the core-milliseconds per transient run of the runner before and after the short stop and the sessions of several points, side by side on the same workers, for the nominal table on the kit's grid and the coefficients at the nine points that the first, reference and last index of each axis make, on sg13g2_nor3_1 and sg13g2_mux2_1 at nom and v0p6, and the largest change of any nominal delay or slew, coefficient and sigma; `--cells`, `--corners` and `--workers` choose what runs |
 | `python time_step_cap.py` | the error of the delay and slew coefficients at the step caps of the output slew over 25, 50, 100 and 200 against a run at `reltol=1e-6` and the slew over 800, for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_1 at each corner's largest point and reference point and at all five points of nom, and the coarsest cap that holds every coefficient within 1% at each corner; `--cells` and `--corners` choose what runs |
 
 The coefficient runs cap their time step at the expected output slew over `points_per_slew` of
