@@ -105,6 +105,9 @@ def test_failed_measure_writes_nothing(inverter, monkeypatch):
 
     monkeypatch.setattr(characterise, "pilot", lambda runner, ctx, case, slew, loads, estimator: None)
     monkeypatch.setattr(characterise.Estimator, "__call__", lambda self, case, point: (0.0, 1e-4))
+    # the smallest slew alone, since a slew guess of 1e-4 ns sets the 0.1 ps minimum step over every ramp
+    grid = characterise.grid_points
+    monkeypatch.setattr(characterise, "grid_points", lambda case, index_1, index_2: grid(case, index_1[:1], index_2))
     with pytest.raises(BesigError, match=r"reaches no crossing even at the full stop"):
         characterise.write(inverter.setup, inverter.runner, "sg13g2_inv_1", "nom")
     assert not (inverter.setup.build / "char").exists()

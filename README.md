@@ -201,6 +201,25 @@ at 25 (0.243 ps apart of 0.200 ps allowed) and met it at 50. The side files of t
 nom, v1p0 and v0p8 that CI does not rebuild were built at the slew over 25 and stand in
 signoff/pending until the library is rebuilt.
 
+A run stops half its expected delay plus slew past the slew's last threshold, never before 101
+steps, with the step cap given to ngspice as its largest step, and a sensitivity session holds up
+to four points of one arc state (doc/method.rst, Testbenches). The runner benchmark ran the runner
+before this change and after it side by side at commit 49ed466, on one worker held to one core,
+over the nominal table on the kit's 7 by 7 grid and the coefficients at nine points of every arc
+state. It took 939 s before and 541 s after, 1.74 times less. Every nominal delay and slew, every
+coefficient and every sigma came out with the same six printed digits, so the largest change of
+each was zero against a tenth of its bound (0.5% or 0.2 ps, and 0.1% of the coefficient vector).
+
+| Cell | Corner | Seconds per sensitivity point, before | after | Ratio | Core-ms per coefficient run, before | after | Core-ms per nominal run, before | after | Reruns at the full stop |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_nor3_1 | nom | 1.432 | 0.754 | 1.90 | 54.5 | 28.7 | 40.5 | 27.6 | 0 |
+| sg13g2_nor3_1 | v0p6 | 0.597 | 0.375 | 1.59 | 22.7 | 14.2 | 27.1 | 22.2 | 3 |
+| sg13g2_mux2_1 | nom | 10.834 | 6.006 | 1.80 | 216.0 | 119.6 | 83.1 | 52.8 | 0 |
+| sg13g2_mux2_1 | v0p6 | 3.505 | 2.144 | 1.64 | 69.7 | 42.5 | 67.5 | 39.5 | 0 |
+
+The nominal runs of sg13g2_nor3_1 at v0p6 gain least. Their cap of the slew over 25 puts 101 steps
+at four expected slews, and the full stop is only the ramp and three delays longer.
+
 ## Outputs
 
 | Path | Contents |
