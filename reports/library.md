@@ -8,16 +8,9 @@ Each row is an invocation of `besig all` that made a published pair. A row recor
 
 | Run | Invocation | Finished | Commit | Cores | Workers | Wall time (s) | ngspice runs | Recorded in |
 |---|---|---|---|---|---|---|---|---|
-| 1 | besig all | still running when published on 2026-12-20 17:19 UTC | 5cc2cc5 | 8 | 7 | not known | not known | reports/library.md |
-| 2 | besig all | 2026-12-20 19:22 UTC | df99689 | 4 | 4 | 4965 | 70371 | reports/library_mux2_1_v0p6.md |
-| 3 | besig all | 2026-12-21 00:20 UTC | 1416396 | 6 | 6 | 3841 | 183240 | reports/library_xor2_1.md |
-| 4 | besig all | 2026-12-21 00:26 UTC | 5fe6174 | 8 | 8 | 84 | 4676 | reports/library_xor2_1.md |
-| 5 | besig all | 2026-12-21 22:04 UTC | 0c5211b | 8 | 7 | 687 | 71323 | build/runs.jsonl |
-| 6 | besig all | 2026-12-21 22:29 UTC | 027c512 | 8 | 8 | 256 | 44757 | build/runs.jsonl |
-| 7 | besig all | 2026-12-21 22:36 UTC | 0aa75c8 | 8 | 8 | 114 | 6649 | build/runs.jsonl |
-| 8 | besig all | 2026-12-22 00:56 UTC | be45862 | 8 | 7 | 3498 | 266246 | build/runs.jsonl |
+| 1 | besig all | 2026-12-22 05:02 UTC | 7f22378 | 8 | 7 | 9550 | 1129386 | build/runs.jsonl |
 
-The 7 finished runs took 13445 s (3.73 h) of wall time and 647262 transient runs. Run 1 was still running when its pairs were published, so its wall time is not known. Its 16 pairs took 566609 transient runs and 15942 s of nominal and sensitivity steps.
+The 1 finished runs took 9550 s (2.65 h) of wall time and 1129386 transient runs.
 
 ## Slew targets
 
@@ -34,38 +27,38 @@ The table holds every pair of the library in the order of `[library]` in config/
 
 | Cell | Corner | Written | Table grid | Sensitivity grid | ngspice runs | Step time (s) | Commit | Run |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | nom | yes | 22 × 17 | 21 × 17 | 5451 | 36 | 0c5211b | 5, 6, 7 |
-| sg13g2_nand2_1 | nom | yes | 23 × 14 | 20 × 14 | 14450 | 91 | 027c512 | 6, 7 |
-| sg13g2_a21oi_1 | nom | left out | 23 × 14 | 21 × 14 | 49053 | 650 | 5cc2cc5 | 1 |
-| sg13g2_nor3_1 | nom | left out | 22 × 15 | 22 × 15 | 30267 | 410 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | nom | without B_X_nA, A_X_B, B_X_A | 21 × 13 | 19 × 13 | 50610 | 2062 | 1416396 | 3, 4 |
-| sg13g2_mux2_1 | nom | yes | 20 × 10 | 10 × 10 | 46719 | 2334 | 5cc2cc5 | 1 |
-| sg13g2_buf_8 | nom | yes | 21 × 10 | 9 × 10 | 3429 | 36 | 0c5211b | 5 |
-| sg13g2_ebufn_2 | nom | yes | 29 × 28 | 13 × 18 | 34272 | 937 | be45862 | 8 |
-| sg13g2_inv_1 | v1p0 | yes | 25 × 17 | 23 × 17 | 6207 | 40 | 027c512 | 6, 7 |
-| sg13g2_nand2_1 | v1p0 | yes | 23 × 15 | 23 × 15 | 15542 | 298 | 5cc2cc5 | 1 |
-| sg13g2_a21oi_1 | v1p0 | without A2_Y | 24 × 15 | 24 × 15 | 55069 | 899 | 5cc2cc5 | 1 |
-| sg13g2_nor3_1 | v1p0 | without B_Y | 23 × 15 | 22 × 15 | 31551 | 442 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | v1p0 | without A_X_B | 19 × 13 | 18 × 13 | 45858 | 1981 | 1416396 | 3, 4 |
-| sg13g2_mux2_1 | v1p0 | yes | 23 × 11 | 11 × 11 | 58911 | 2825 | 5cc2cc5 | 1 |
-| sg13g2_buf_8 | v1p0 | yes | 20 × 10 | 8 × 9 | 2877 | 114 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v1p0 | yes | 33 × 21 | 19 × 18 | 42136 | 1424 | be45862 | 8 |
-| sg13g2_inv_1 | v0p8 | yes | 26 × 17 | 23 × 17 | 6441 | 42 | 027c512 | 6, 7 |
-| sg13g2_nand2_1 | v0p8 | without A_Y | 24 × 15 | 23 × 15 | 16194 | 352 | 5cc2cc5 | 1 |
-| sg13g2_a21oi_1 | v0p8 | without A2_Y, A1_Y | 24 × 15 | 24 × 15 | 55229 | 1049 | 5cc2cc5 | 1 |
-| sg13g2_nor3_1 | v0p8 | without A_Y, B_Y | 23 × 15 | 23 × 15 | 31629 | 596 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | v0p8 | left out | 19 × 12 | 17 × 12 | 42298 | 1775 | 1416396 | 3, 4 |
-| sg13g2_mux2_1 | v0p8 | yes | 21 × 11 | 15 × 11 | 71427 | 3458 | 5cc2cc5 | 1 |
-| sg13g2_buf_8 | v0p8 | left out | 19 × 10 | 5 × 7 | 1821 | 60 | 5cc2cc5 | 1 |
-| sg13g2_ebufn_2 | v0p8 | yes | 35 × 13 | 27 × 13 | 35172 | 1013 | be45862 | 8 |
-| sg13g2_inv_1 | v0p6 | left out | 24 × 17 | 22 × 17 | 5967 | 36 | 0c5211b | 5 |
-| sg13g2_nand2_1 | v0p6 | yes | 25 × 14 | 23 × 14 | 15786 | 283 | 5cc2cc5 | 1 |
-| sg13g2_a21oi_1 | v0p6 | without B1_Y | 23 × 16 | 21 × 16 | 56223 | 1312 | 5cc2cc5 | 1 |
-| sg13g2_nor3_1 | v0p6 | without A_Y | 23 × 14 | 19 × 14 | 28311 | 860 | 5cc2cc5 | 1 |
-| sg13g2_xor2_1 | v0p6 | yes | 20 × 11 | 20 × 11 | 41210 | 1731 | 1416396 | 3, 4 |
-| sg13g2_mux2_1 | v0p6 | without S_X_A0_nA1 | 19 × 12 | 14 × 12 | 70371 | 4959 | df99689 | 2 |
-| sg13g2_buf_8 | v0p6 | left out | 20 × 10 | 11 × 10 | 3897 | 41 | 0c5211b | 5 |
-| sg13g2_ebufn_2 | v0p6 | without A_Z | 46 × 13 | 38 × 13 | 45896 | 539 | be45862 | 8 |
+| sg13g2_inv_1 | nom | yes | 22 × 17 | 21 × 17 | 5453 | 22 | 7f22378 | 1 |
+| sg13g2_nand2_1 | nom | yes | 23 × 14 | 20 × 14 | 14456 | 77 | 7f22378 | 1 |
+| sg13g2_a21oi_1 | nom | yes | 23 × 14 | 21 × 14 | 49070 | 354 | 7f22378 | 1 |
+| sg13g2_nor3_1 | nom | yes | 22 × 15 | 22 × 15 | 30279 | 243 | 7f22378 | 1 |
+| sg13g2_xor2_1 | nom | yes | 21 × 13 | 17 × 13 | 50288 | 830 | 7f22378 | 1 |
+| sg13g2_mux2_1 | nom | yes | 20 × 10 | 10 × 10 | 46731 | 1565 | 7f22378 | 1 |
+| sg13g2_buf_8 | nom | yes | 21 × 10 | 8 × 9 | 3179 | 58 | 7f22378 | 1 |
+| sg13g2_ebufn_2 | nom | yes | 29 × 28 | 13 × 18 | 34280 | 806 | 7f22378 | 1 |
+| sg13g2_inv_1 | v1p0 | yes | 25 × 17 | 23 × 17 | 6210 | 39 | 7f22378 | 1 |
+| sg13g2_nand2_1 | v1p0 | yes | 23 × 15 | 23 × 15 | 15550 | 81 | 7f22378 | 1 |
+| sg13g2_a21oi_1 | v1p0 | yes | 24 × 15 | 24 × 15 | 55090 | 375 | 7f22378 | 1 |
+| sg13g2_nor3_1 | v1p0 | yes | 23 × 15 | 22 × 15 | 31563 | 254 | 7f22378 | 1 |
+| sg13g2_xor2_1 | v1p0 | yes | 19 × 13 | 17 × 13 | 45708 | 794 | 7f22378 | 1 |
+| sg13g2_mux2_1 | v1p0 | yes | 23 × 11 | 10 × 11 | 58629 | 2071 | 7f22378 | 1 |
+| sg13g2_buf_8 | v1p0 | yes | 20 × 10 | 8 × 9 | 2880 | 80 | 7f22378 | 1 |
+| sg13g2_ebufn_2 | v1p0 | yes | 33 × 21 | 19 × 18 | 42146 | 1086 | 7f22378 | 1 |
+| sg13g2_inv_1 | v0p8 | yes | 26 × 17 | 23 × 17 | 6445 | 29 | 7f22378 | 1 |
+| sg13g2_nand2_1 | v0p8 | yes | 24 × 15 | 23 × 15 | 16204 | 72 | 7f22378 | 1 |
+| sg13g2_a21oi_1 | v0p8 | without A2_Y | 24 × 15 | 24 × 15 | 55260 | 417 | 7f22378 | 1 |
+| sg13g2_nor3_1 | v0p8 | yes | 23 × 15 | 22 × 15 | 31569 | 290 | 7f22378 | 1 |
+| sg13g2_xor2_1 | v0p8 | yes | 19 × 12 | 17 × 12 | 42324 | 683 | 7f22378 | 1 |
+| sg13g2_mux2_1 | v0p8 | yes | 21 × 11 | 14 × 11 | 71157 | 2154 | 7f22378 | 1 |
+| sg13g2_buf_8 | v0p8 | yes | 19 × 10 | 5 × 7 | 1826 | 39 | 7f22378 | 1 |
+| sg13g2_ebufn_2 | v0p8 | yes | 35 × 13 | 27 × 13 | 35186 | 778 | 7f22378 | 1 |
+| sg13g2_inv_1 | v0p6 | left out | 24 × 17 | 22 × 17 | 5998 | 71 | 7f22378 | 1 |
+| sg13g2_nand2_1 | v0p6 | yes | 25 × 14 | 23 × 14 | 15831 | 63 | 7f22378 | 1 |
+| sg13g2_a21oi_1 | v0p6 | without B1_Y | 23 × 16 | 21 × 16 | 56317 | 440 | 7f22378 | 1 |
+| sg13g2_nor3_1 | v0p6 | without A_Y | 23 × 14 | 19 × 14 | 28377 | 179 | 7f22378 | 1 |
+| sg13g2_xor2_1 | v0p6 | yes | 20 × 11 | 20 × 11 | 41256 | 395 | 7f22378 | 1 |
+| sg13g2_mux2_1 | v0p6 | yes | 19 × 12 | 14 × 12 | 70432 | 1242 | 7f22378 | 1 |
+| sg13g2_buf_8 | v0p6 | left out | 20 × 10 | 11 × 10 | 3909 | 54 | 7f22378 | 1 |
+| sg13g2_ebufn_2 | v0p6 | without A_Z | 46 × 13 | 38 × 13 | 45918 | 636 | 7f22378 | 1 |
 
 ## Three-state outputs
 
@@ -95,25 +88,9 @@ At nom the disable delay of the holding testbench is held to the kit's own three
 
 ## Left out
 
-- sg13g2_a21oi_1 at nom: every arc is left out: A1_Y: coefficients at nom: A1_Y_A21_B10 fall at the largest point, draw 115: slew linear sum 9.044 ps from the library's coefficients against 8.765 ps from those at the slew over 50, 0.279 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: A2_Y: coefficients at nom: A2_Y_A11_B10 fall at the largest point, draw 132: slew linear sum 2.865 ps from the library's coefficients against 3.286 ps from those at the slew over 50, 0.421 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: B1_Y: coefficients at nom: B1_Y_A10_A20 rise at the largest point, draw 22: slew linear sum 6.717 ps from the library's coefficients against 6.162 ps from those at the slew over 50, 0.555 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; coefficients at nom: B1_Y_A10_A21 rise at the largest point, draw 22: slew linear sum 10.951 ps from the library's coefficients against 10.493 ps from those at the slew over 50, 0.458 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; coefficients at nom: B1_Y_A11_A20 rise at the largest point, draw 22: slew linear sum 9.753 ps from the library's coefficients against 9.471 ps from those at the slew over 50, 0.282 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_nor3_1 at nom: every arc is left out: A_Y: coefficients at nom: A_Y_B0_C0 fall at the largest point, draw 22: slew linear sum 1.666 ps from the library's coefficients against 1.872 ps from those at the slew over 50, 0.206 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; coefficients at nom: A_Y_B0_C0 rise at the largest point, draw 115: slew linear sum 17.012 ps from the library's coefficients against 15.066 ps from those at the slew over 50, 1.946 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: B_Y: coefficients at nom: B_Y_A0_C0 rise at the largest point, draw 132: slew linear sum 7.976 ps from the library's coefficients against 8.580 ps from those at the slew over 50, 0.605 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: C_Y: coefficients at nom: C_Y_A0_B0 rise at the largest point, draw 62: slew linear sum 13.194 ps from the library's coefficients against 12.526 ps from those at the slew over 100, 0.668 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_xor2_1 at nom, arc B_X_nA: tail run at nom: B_X_nA_A0 fall at the largest point, every device at 49.37 times its median at scale 4: delay 11.44 ps against 14.77 ps direct, off by 3.33 ps of 2.00 ps (2 ps governs)
-- sg13g2_xor2_1 at nom, arc A_X_B: coefficients at nom: A_X_B_B1 fall at the largest point, draw 79: slew linear sum 3.884 ps from the library's coefficients against 4.328 ps from those at the slew over 50, 0.444 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_xor2_1 at nom, arc B_X_A: coefficients at nom: B_X_A_A1 rise at the largest point, draw 157: slew linear sum 8.885 ps from the library's coefficients against 9.257 ps from those at the slew over 50, 0.372 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_a21oi_1 at v1p0, arc A2_Y: coefficients at v1p0: A2_Y_A11_B10 rise at the largest point, draw 105: slew linear sum 5.468 ps from the library's coefficients against 5.186 ps from those at the slew over 50, 0.283 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_nor3_1 at v1p0, arc B_Y: draw gate at v1p0: B_Y_A0_C0 rise at the largest point, draw 132 at scale 8: slew 40.89 ps against 43.96 ps direct, off by 3.07 ps of 2.20 ps (5% governs)
-- sg13g2_xor2_1 at v1p0, arc A_X_B: coefficients at v1p0: A_X_B_B1 fall at the largest point, draw 79: slew linear sum 15.343 ps from the library's coefficients against 15.555 ps from those at the slew over 100, 0.212 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_nand2_1 at v0p8, arc A_Y: tail run at v0p8: A_Y_B1 fall at the largest point, XN0 alone at 14.97 times its median at scale 2: slew 33.09 ps against 35.35 ps direct, off by 2.26 ps of 2.00 ps (2 ps governs)
-- sg13g2_a21oi_1 at v0p8, arc A2_Y: draw gate at v0p8: A2_Y_A11_B10 fall at the largest point, draw 132 at scale 2: slew 38.09 ps against 40.95 ps direct, off by 2.86 ps of 2.05 ps (5% governs)
-- sg13g2_a21oi_1 at v0p8, arc A1_Y: coefficients at v0p8: A1_Y_A21_B10 fall at the largest point, draw 115: slew linear sum 36.338 ps from the library's coefficients against 36.651 ps from those at the slew over 100, 0.314 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_nor3_1 at v0p8, arc A_Y: coefficients at v0p8: A_Y_B0_C0 rise at the largest point, draw 115: slew linear sum 18.044 ps from the library's coefficients against 17.694 ps from those at the slew over 50, 0.350 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_nor3_1 at v0p8, arc B_Y: coefficients at v0p8: B_Y_A0_C0 rise at the largest point, draw 132: slew linear sum 37.827 ps from the library's coefficients against 37.299 ps from those at the slew over 100, 0.528 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_xor2_1 at v0p8: every arc is left out: A_X_nB: coefficients at v0p8: A_X_nB_B0 rise at the largest point, draw 142: slew linear sum 14.488 ps from the library's coefficients against 14.066 ps from those at the slew over 100, 0.422 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: B_X_nA: coefficients at v0p8: B_X_nA_A0 rise at the largest point, draw 63: slew linear sum 12.558 ps from the library's coefficients against 13.109 ps from those at the slew over 50, 0.551 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap; every arc is left out: B_X_A: coefficients at v0p8: B_X_A_A1 fall at the largest point, draw 79: slew linear sum 50.959 ps from the library's coefficients against 50.554 ps from those at the slew over 50, 0.405 ps apart of 0.258 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_xor2_1 at v0p8, arc A_X_B: draw gate at v0p8: A_X_B_B1 fall at the largest point, draw 79 at scale 2: slew 42.95 ps against 45.87 ps direct, off by 2.92 ps of 2.29 ps (5% governs)
-- sg13g2_buf_8 at v0p8: every arc is left out: A_X: coefficients at v0p8: A_X rise at the largest point, draw 173: slew linear sum 4.003 ps from the library's coefficients against 3.228 ps from those at the slew over 50, 0.774 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
+- sg13g2_a21oi_1 at v0p8, arc A2_Y: draw gate at v0p8: A2_Y_A11_B10 fall at the largest point, draw 132 at scale 4: slew 76.43 ps against 80.61 ps direct, off by 4.18 ps of 4.03 ps (5% governs)
 - sg13g2_inv_1 at v0p6: every arc is left out: A_Y: tail run at v0p6: A_Y fall at the largest point, XN0 alone at 14.97 times its median at scale 4: slew 415.20 ps against 444.00 ps direct, off by 28.80 ps of 22.20 ps (5% governs); tail run at v0p6: A_Y fall at the largest point, the upper percentile draw, draw 817255 of rank 998650 at scale 4: slew 418.35 ps against 447.50 ps direct, off by 29.15 ps of 22.37 ps (5% governs)
 - sg13g2_a21oi_1 at v0p6, arc B1_Y: coefficients at v0p6: B1_Y_A10_A20 rise at the largest point, draw 22: slew linear sum 52.850 ps from the library's coefficients against 52.537 ps from those at the slew over 200, 0.313 ps apart of 0.264 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_nor3_1 at v0p6, arc A_Y: coefficients at v0p6: A_Y_B0_C0 rise at the largest point, draw 115: slew linear sum 142.409 ps from the library's coefficients against 143.920 ps from those at the slew over 50, 1.511 ps apart of 0.732 ps allowed; the pair waits for a rebuild at a finer coefficient cap
-- sg13g2_mux2_1 at v0p6, arc S_X_A0_nA1: tail run at v0p6: S_X_A0_nA1_A01_A10 fall at the largest point, XN0 alone at 14.97 times its median at scale 2: slew -0.03 ps against 2.10 ps direct, off by 2.13 ps of 2.00 ps (2 ps governs)
 - sg13g2_buf_8 at v0p6: every arc is left out: A_X: coefficients at v0p6: A_X rise at the largest point, draw 173: slew linear sum 5.195 ps from the library's coefficients against 4.822 ps from those at the slew over 100, 0.374 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
 - sg13g2_ebufn_2 at v0p6, arc A_Z: coefficients at v0p6: A_Z_TE_B0 rise at the largest point, draw 43: slew linear sum 33.326 ps from the library's coefficients against 32.886 ps from those at the slew over 50, 0.441 ps apart of 0.200 ps allowed; the pair waits for a rebuild at a finer coefficient cap
