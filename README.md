@@ -37,35 +37,36 @@ writes the findings of the library into [reports/findings.md](reports/findings.m
 files to `lib/`, enters them in the ledger [reports/library.json](reports/library.json) and writes
 [reports/library.md](reports/library.md), the report of the whole published library. An arc that
 misses the validation or the Monte Carlo is listed in its report and left out of its side file, and
-the build goes on. It takes hours on eight cores, and a build that is stopped resumes where it
-stopped.
+the build goes on. It takes close to three hours on eight cores, and a build that is stopped
+resumes where it stopped.
 
-The committed side files were validated together at commit be45862, on the committed library placed
-in `build/lib/`, with sg13g2_ebufn_2 rebuilt at all four corners in the same run, by `besig all
---library` for those pairs followed by `besig validate --library` and `besig montecarlo --library`,
-all with 7 workers on 8 cores. The run checked 21 arcs, 27 arc states a corner, at four corners. The
-validation took 26,218 transient runs, of which the step study took 9,237 (2,170 at nom, 2,395 at
-v1p0, 2,196 at v0p8 and 2,476 at v0p6), and the Monte Carlo 82,552 sample runs and 2,416 read-back
-runs. `besig all` took 3,498 s of wall time, with the validation and Monte Carlo of the whole list
-running beside the four ebufn_2 pairs, whose steps took 157,476 transient runs, and the read-back
-198 s more (3,704 s from start to end). The step study settled every arc at every corner, at the
-slew over 25 for 18 arcs, 50 for 40, 100 for 25 and 200 for one, in two rounds for 79 arcs, one for
-three and three for two, with 640 comparisons of a cap with its half. The Monte Carlo samples ran at
-the slew over 25 for 57 arcs and finer for 27.
+The committed side files and every report under `reports/` come from one `make library` at
+commit 7f22378, with 7 workers. The machine has 8 cores. For part of the run the build was held to
+cores 1 to 7, and for 20 minutes to cores 2 to 7, while the runner benchmark and a CI measurement
+used the others. `besig all --library` took 9,550 s of wall time and 1,129,386 transient runs, of
+which the validation took 26,780 runs and the Monte Carlo 83,085. The Monte Carlo's read-back took
+3,176 runs more, and the whole of `make library` took 163 minutes. The 32 cell and corner steps
+took 1,019,521 runs. sg13g2_mux2_1 was the largest pair, with 46,731 to 71,157 runs and 1,242 s to
+2,154 s of steps at each corner, against 2,334 s to 4,965 s in the build at 5cc2cc5.
 
-The validation ran every arc with the coefficients at the corner's present cap, the slew over 50 at
-nom, v1p0 and v0p8 and 25 at v0p6. Six listed arcs miss. The coefficient check leaves out
-sg13g2_a21oi_1 B1_Y, sg13g2_nor3_1 A_Y, sg13g2_buf_8 A_X and sg13g2_ebufn_2 A_Z at v0p6, where the
-library's coefficients at the slew over 25 and those at the studied cap give linear sums of the
-study's draws more than a tenth of the bound apart. sg13g2_a21oi_1 A2_Y at v0p8 misses a draw, and
-sg13g2_inv_1 A_Y at v0p6 misses its tail runs at scale 4. Twenty-two arcs pass but are not in lib/,
-since the earlier runs that left them out did not keep their tables, and they wait for their pairs'
-rebuild. All but one of them were left out with coefficients at the slew over 25 at a corner whose
-cap is now 50. lib/ therefore holds no sg13g2_a21oi_1 and
-sg13g2_nor3_1 at nom, no sg13g2_buf_8 and sg13g2_xor2_1 at v0p8, and no sg13g2_inv_1 and
-sg13g2_buf_8 at v0p6. sg13g2_ebufn_2 is in lib/ at every corner with its disable arc, and without
-A_Z at v0p6. Each arc left out stands in signoff/pending with its error or with the run that it
-waits for.
+The validation and the Monte Carlo gates of the library's list are those of the validation at
+be45862, figure for figure, because the runner gives the same digits as before. The read-back of
+the written sigma tables now covers the rebuilt pairs, and every row of it is within. Six listed
+arcs miss. The
+coefficient check leaves out sg13g2_a21oi_1 B1_Y, sg13g2_nor3_1 A_Y, sg13g2_buf_8 A_X and
+sg13g2_ebufn_2 A_Z at v0p6, where the library's coefficients at the slew over 25 and those at the
+studied cap give linear sums of the study's draws more than a tenth of the bound apart.
+sg13g2_a21oi_1 A2_Y at v0p8 misses a draw, and sg13g2_inv_1 A_Y at v0p6 misses its tail runs at
+scale 4. Every other arc of the eight cells is written at all four corners, 78 arcs of 84. lib/
+therefore holds no sg13g2_inv_1 and sg13g2_buf_8 at v0p6, and each arc left out stands in
+signoff/pending with its error.
+
+| Corner | Arcs written | Left out |
+|---|---|---|
+| nom | 21 of 21 | none |
+| v1p0 | 21 of 21 | none |
+| v0p8 | 20 of 21 | sg13g2_a21oi_1 A2_Y |
+| v0p6 | 16 of 21 | sg13g2_inv_1 A_Y, sg13g2_a21oi_1 B1_Y, sg13g2_nor3_1 A_Y, sg13g2_buf_8 A_X, sg13g2_ebufn_2 A_Z |
 
 `besig` runs one step or all of them, on the CI sample, on the library (`--library`) or on
 `--cells` and `--corners`. Two cell and corner pairs are worked on at a time, each spread over all
@@ -197,9 +198,8 @@ nom and v1p0 take the slew over 50, where the scaled error is within 1%. The err
 alone that stay large there lie at slow light points of vectors near zero, where ngspice's six printed
 digits alone move a coefficient by up to 2.6% of its vector. v0p8 takes 50 as well, because the slew
 vector alone misses 1% at 25 and the validation's coefficient check of sg13g2_inv_1 A_Y at v0p8 missed
-at 25 (0.243 ps apart of 0.200 ps allowed) and met it at 50. The side files of the library pairs at
-nom, v1p0 and v0p8 that CI does not rebuild were built at the slew over 25 and stand in
-signoff/pending until the library is rebuilt.
+at 25 (0.243 ps apart of 0.200 ps allowed) and met it at 50. Every side file in lib/ was built at
+these caps.
 
 A run stops half its expected delay plus slew past the slew's last threshold, never before 101
 steps, with the step cap given to ngspice as its largest step, and a sensitivity session holds up
@@ -232,7 +232,7 @@ at four expected slews, and the full stop is only the ramp and three delays long
 | `build/lib/CORNER/CELL.lib` | side files of the last `besig all` |
 | `build/var/CORNER/CELL.json` | mean shift, sigma and skewness tables, and the 99.865th percentile of the delay shift at the reference point |
 | `reports/characterisation.md` | grid sizes, refinement residuals, run counts and reference-point figures of the library build that the findings read |
-| `reports/findings.md` | the ranking, dominant transistors, departures and 3-sigma tails of seven library cells at four corners, from `besig report --library` with the runs it names; sg13g2_mux2_1 is not in it yet and stands in signoff/pending |
+| `reports/findings.md` | the ranking, dominant transistors, departures and 3-sigma tails of the eight library cells at four corners, from `besig report --library` on the library build that it names |
 | `reports/linearity.md` | α and VT, the device range of each corner and sign, the cell range of each listed arc beside the stated 99.865th percentile, the step study with the cap found for each arc, the validation scale of each arc, the draw gate, the tail runs, the sigma at each listed largest point with the floor points, and the study of sign patterns with its departures, from `besig validate --library --report reports/linearity.md` at the commit it names |
 | `reports/montecarlo.md` | the Monte Carlo of the library's list of arcs at four corners and both points, with the written tables read back, the analytic figures against quadrature and 10⁶ draws, and the standard errors, from `besig montecarlo --library` at the commit it names |
 | `build/report/` | the plots of the three curves per cell and corner, the histograms of the draw gate's, the tail runs' and the study's errors over their bound, one histogram of the Monte Carlo's errors per arc class, and one error histogram per finding |
