@@ -145,9 +145,7 @@ def test_opensta_reads_the_nom_library(tmp_path):
 
 
 @pytest.mark.parametrize("corner", [
-    "nom", "v1p0",
-    pytest.param("v0p8", marks=pytest.mark.xfail(strict=True, reason="listed miss: lib/v0p8 holds no buffer, since "
-                                                 "the validation left sg13g2_buf_8 out at v0p8, and abc needs one")),
+    "nom", "v1p0", "v0p8",
     pytest.param("v0p6", marks=pytest.mark.xfail(strict=True, reason="listed miss: lib/v0p6 holds no inverter and no "
                                                  "buffer, since the validation left sg13g2_inv_1 and sg13g2_buf_8 out "
                                                  "at v0p6")),
