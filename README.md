@@ -24,9 +24,10 @@ takes another Python.
 | `make run` | builds the CI sample of config/besig.toml (`[run.sample]`: sg13g2_inv_1 at all four corners and sg13g2_nand2_1 at nom) into `build/lib/`, places the committed side files of the other library pairs beside it, times the written tables of sg13g2_ebufn_2 with `besig direct`, checks the linear sum on the CI validation list with `besig validate`, holds its sigma to the Monte Carlo with `besig montecarlo`, and writes the characterisation summary and the findings of the sample to `build/report/` with `besig report` |
 | `make test` | runs the test suite, `python -m pytest -q` |
 
-In a CI run of commit 788e81e on a fresh clone with an empty `HOME`, held to 2 cores of this
-machine, the tests took 105 s, `make run` took 1,048 s (17 minutes) and 48,581 transient runs, of
-which `besig all` took 1,020 s and 48,365 runs, and the whole of `.ci/run` took 1,271 s. `.ci/run`
+In a CI run of commit 46f8905 on a fresh clone with an empty `HOME`, held to 2 cores of this
+machine, the tests took 85 s, `make run` took 747 s and 48,839 transient runs, and the whole of
+`.ci/run` took 950 s. Before the short stop and the sessions of several points, at commit 788e81e,
+the same run took 105 s, 1,048 s and 48,581 runs, and 1,271 s in all. `.ci/run`
 prints these figures of its own run.
 
 The whole library, eight cells at four corners, is built by `make library`. It finds each corner's
