@@ -28,8 +28,8 @@ def point_runs(case, points):
         return points
     first = {}
     for p in points:
-        first.setdefault((p.input_edge, p.slew), p)
-    return [Point(f"{e}_{s:.6g}", s, p.load, e) for (e, s), p in first.items()]
+        first.setdefault(run_key(case, p), p)
+    return [Point(key, p.slew, p.load, p.input_edge) for key, p in first.items()]
 
 
 def points_deck(ctx, case, points, estimate, label, shifts=None, options=None, full=False):
